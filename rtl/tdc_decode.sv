@@ -1,0 +1,61 @@
+// word[i] is dck as it was i taps before smp. r is the last rising edge (between taps r and r + 1) and D spans
+// k whole periods between the first edge and the farthest edge of the same kind (D = twice the first pulse, k = 1,
+// with two edges), so frac = round(256 * (1 - k * (r + 1/2) / D)). keep needs two edges and r, D/k - 1 - r >= guard.
+module tdc_decode #(parameter int TAPS = 64) (
+  input  logic [TAPS-1:0] word,
+  input  logic [5:0]      guard,
+  output logic [7:0]      frac,
+  output logic [7:0]      period,
+  output logic            keep);
+
+  localparam int W = $clog2(TAPS) + 2;
+
+  logic [W-1:0] edges, first, second, last_even;
+
+  // edge positions along the line
+  always_comb begin
+    edges     = '0;
+    first     = '0;
+    second    = '0;
+    last_even = '0;
+    for (int i = 0; i < TAPS - 1; i++) begin
+      if (word[i] != word[i + 1]) begin
+        if (edges == 0)
+          first = W'(i);
+        if (edges == 1)
+          second = W'(i);
+        if ((edges & 1) == 0)
+          last_even = W'(i);
+        edges = edges + 1'b1;
+      end
+    end
+  end
+
+  logic [W-1:0]       rise, span, cycles;
+  logic [2*W+1:0]     need, spent;
+  logic signed [2*W+2:0] remain;
+  logic               valid;
+  logic [2*W+9:0]     numerator, quotient;
+  logic [W:0]         whole;
+
+  assign rise   = word[0] ? first : second;
+  assign cycles = (edges >= 3) ? (edges - 1'b1) >> 1 : W'(1);
+  assign span   = (edges >= 3) ? last_even - first : W'((second - first) << 1);
+
+  // time to the next rising edge in half taps, times k
+  assign spent  = (2 * W + 2)'(cycles) * (2 * (2 * W + 2)'(rise) + 1);
+  assign remain = $signed({1'b0, (2 * W + 2)'(span) << 1}) - $signed({1'b0, spent});
+  assign valid  = edges >= 2 && span != '0 && remain > 0;
+
+  assign numerator = ((2 * W + 10)'(remain) << 7) + (2 * W + 10)'(span >> 1);
+  assign quotient  = valid ? numerator / (2 * W + 10)'(span) : '0;
+  assign whole     = ((W + 1)'(span) + (W + 1)'(cycles >> 1)) / (W + 1)'(cycles);
+
+  // r >= guard and r + 1 + guard <= D / k
+  assign need = (2 * W + 2)'(cycles) * ((2 * W + 2)'(rise) + (2 * W + 2)'(guard) + 1);
+
+  assign frac   = (quotient > 255) ? 8'd255 : quotient[7:0];
+  assign period = (whole > 255) ? 8'd255 : 8'(whole);
+  assign keep   = valid && rise >= W'(guard) && need <= (2 * W + 2)'(span);
+
+endmodule

@@ -1,0 +1,526 @@
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tanfrac import fit, loopmeasure, spice, waves
+
+FREF = 156.25e6
+PERIOD = 1 / FREF
+N_INT = 25
+N_FRAC = round(0.6 * 2**24)
+N = N_INT + N_FRAC / 2**24
+TARGET = N * FREF
+
+PRESET_CODE = 16
+HOLD_LEVEL = 8
+VTUNE_POINTS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+VTUNE_ERROR = 0.02
+PHASE_ERROR = 1e-9
+OFFSET = 50e-12
+FIRST_EDGE = 10e-9
+TRANSISTOR_CYCLES = 10
+SETTLE_CYCLES = 480
+EDGE = 25e-12
+
+# a larger kick leaves a large current in the coil at the operating point, and
+# the fast corner then fails to converge in the first nanosecond
+KICK = 0.05
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def level(bit, high="vdd", low="0"):
+    return high if bit else low
+
+
+def ports(cell):
+    text = (spice.ROOT / "cells" / f"{cell}.spice").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)$", text)
+    if not found:
+        raise spice.SpiceError(f"cells/{cell}.spice has no subckt {cell}")
+    return found.group(1).split()
+
+
+def instance(name, cell, nets, spare=()):
+    """An instance line that connects ports by name.
+
+    Ports named in spare (outputs that nothing reads) get nets of their own;
+    any other port missing from nets is an error, so a changed cell fails loudly.
+    """
+    line = []
+    for port in ports(cell):
+        if port in nets:
+            line.append(nets[port])
+        elif re.fullmatch("|".join(spare) or "(?!)", port):
+            line.append(f"{name}_{port}")
+        else:
+            raise spice.SpiceError(f"port {port} of {cell} has no net in the loop deck")
+    return f"{name} {' '.join(line)} {cell}"
+
+
+def header(settings):
+    return f".include {settings['header']}\n.include {settings['netlist']}\n"
+
+
+def vbn_diode():
+    return ("ivbn vdd vbn 100u\n"
+            "xmvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1\n"
+            "cw_vbn vbn 0 5f  ; wire estimate\n")
+
+
+def oscillator_deck(settings, code, tail, vtune, stop=10e-9):
+    vdd = settings["vdd"]
+    code_bits = " ".join(level(bit) for bit in bits(code, 5))
+    tail_bits = " ".join(level(bit) for bit in bits(tail, 4))
+    return f"""oscillator at code {code}, tail {tail}, vtune {vtune:.3f} V
+{header(settings)}.include cells/vco.spice
+vsupply vdd 0 {vdd}
+vtune vtune 0 {vtune:.4f}
+iosc ibvco 0 50u
+{vbn_diode()}xvco vdd 0 vtune {code_bits} {tail_bits} ibvco outp outn amp_hi vco
+xbuf vdd 0 outp outn vbn bufp bufn vbuf
+* mmd, post divider and counter inputs
+cloadp bufp 0 55f
+cloadn bufn 0 55f
+xamp amp amp_hi vdd 0 sg13g2_buf_2
+.ic v(outp)={vdd + KICK} v(outn)={vdd - KICK}
+.options method=trap
+.control
+tran 5p {stop} 0 5p
+wrdata osc.txt v(outp)-v(outn) v(amp)
+.endc
+.end
+"""
+
+
+def oscillator_run(settings, folder, code, tail, vtune):
+    """Frequency in Hz, and whether the swing comparator is high at the end."""
+    name = f"osc_c{code}_t{tail}_v{round(vtune * 1000)}"
+    spice.run(oscillator_deck(settings, code, tail, vtune), folder / name, name)
+    time, value = waves.read_wrdata(folder / name / "osc.txt", ["tank", "amp"])
+    start = 0.6 * time[-1]
+    swing = np.max(np.abs(value["tank"][time > start]))
+    if swing < 0.1:
+        raise waves.WaveError(f"{name}: the oscillator did not start (tank swing {swing:.3f} V)")
+    high = np.mean(value["amp"][time > time[-1] - 1e-9]) > settings["vdd"] / 2
+    return waves.frequency(time, value["tank"], 0.0, start=start), bool(high)
+
+
+def trim_tail(settings, folder, code):
+    """Tail code where amp_hi first clears, stepping down from full scale as the logic does."""
+    vtune = 0.5 * settings["vdd"]
+    for tail in range(15, 0, -1):
+        if not oscillator_run(settings, folder, code, tail, vtune)[1]:
+            return tail
+    return 0
+
+
+def choose_code(settings, folder, tail):
+    """Bank code nearest the target at mid-supply from two codes eight apart, and the band step."""
+    vtune = 0.5 * settings["vdd"]
+    first = oscillator_run(settings, folder, PRESET_CODE, tail, vtune)[0]
+    second_code = PRESET_CODE + 8
+    second = oscillator_run(settings, folder, second_code, tail, vtune)[0]
+    step = (second - first) / 8
+    return fit.nearest_code(PRESET_CODE, first, second_code, second, TARGET), step
+
+
+def band(settings, folder, code, tail):
+    points = [share * settings["vdd"] for share in VTUNE_POINTS]
+    frequencies = [oscillator_run(settings, folder, code, tail, vtune)[0] for vtune in points]
+    for vtune, frequency in zip(points, frequencies):
+        print(f"fit point code {code} tail {tail} vtune {vtune:.3f} V: {frequency / 1e9:.5f} GHz")
+    return fit.Curve(points, frequencies)
+
+
+def oscillator_fit(settings, folder):
+    """Tail code, and the bank code and curve of the band that locks nearest mid-supply.
+
+    The varactor curve is flat at one end of the window, so of the band found at
+    mid-supply and its neighbour, the one whose lock point lies nearer the middle
+    is taken, as the logic's check window moves the code by one.
+    """
+    tail = trim_tail(settings, folder, PRESET_CODE)
+    code, step = choose_code(settings, folder, tail)
+    lower = 1 if step < 0 else -1
+    middle = 0.5 * settings["vdd"]
+    curves = {code: band(settings, folder, code, tail)}
+    try:
+        too_high = curves[code].vtune_for(TARGET) < middle
+    except fit.FitError:
+        too_high = TARGET < curves[code].frequency.min()
+    neighbour = code + (lower if too_high else -lower)
+    if 0 <= neighbour <= 31:
+        curves[neighbour] = band(settings, folder, neighbour, tail)
+
+    distance = {}
+    for candidate, curve in curves.items():
+        try:
+            distance[candidate] = abs(curve.vtune_for(TARGET) - middle)
+        except fit.FitError:
+            continue
+    if not distance:
+        raise fit.FitError(f"neither code {' nor '.join(map(str, curves))} reaches {TARGET / 1e9:.4f} GHz within the window")
+    code = min(distance, key=distance.get)
+    return code, tail, curves[code]
+
+
+def divider_deck(settings, code, tail, vtune, release, stop):
+    vdd = settings["vdd"]
+    code_bits = " ".join(level(bit) for bit in bits(code, 5))
+    tail_bits = " ".join(level(bit) for bit in bits(tail, 4))
+    modulus_bits = {f"p{index}": level(bit) for index, bit in enumerate(bits(N_INT - 16, 4))}
+    nets = {"vdd": "vdd", "vss": "0", "ckp": "bufp", "ckn": "bufn", "rst": "mmd_rst", "vbn": "vbn", "fb": "fb"}
+    return f"""divider delay at code {code}, vtune {vtune:.3f} V
+{header(settings)}.include cells/vco.spice
+.include cells/mmd.spice
+vsupply vdd 0 {vdd}
+vtune vtune 0 {vtune:.4f}
+iosc ibvco 0 50u
+{vbn_diode()}xvco vdd 0 vtune {code_bits} {tail_bits} ibvco outp outn amp_hi vco
+xbuf vdd 0 outp outn vbn bufp bufn vbuf
+* post divider and counter inputs
+cloadp bufp 0 35f
+cloadn bufn 0 35f
+vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release + EDGE} 0)
+xrst mmd_rst rst_source vdd 0 sg13g2_buf_2
+{instance("xmmd", "mmd", nets | modulus_bits)}
+cw_mmd_rst mmd_rst 0 3f  ; wire estimate
+cw_fb fb 0 5f  ; wire estimate
+* pfd and logic inputs
+cfb fb 0 5f
+.ic v(outp)={vdd + KICK} v(outn)={vdd - KICK}
+.options method=trap
+.control
+tran 5p {stop} 0 5p
+wrdata divider.txt v(outp)-v(outn) v(fb)
+.endc
+.end
+"""
+
+
+def divider_fit(settings, folder, code, tail, vtune):
+    """Delay of fb behind the oscillator edge, and the time from the end of reset to the first fb edge.
+
+    The delay is the lag within one oscillator period plus one whole period.
+    Whole periods of latency do not change the loop, and d_cosim must hold its
+    output delay above the longest timestep: an output that falls inside a step
+    that has already passed makes ngspice back up behind Icarus, which cannot
+    follow ("time reversal").
+    """
+    release, stop = 3e-9, 3e-9 + 2.6 * N / TARGET
+    spice.run(divider_deck(settings, code, tail, vtune, release, stop), folder / "divider", "divider")
+    time, value = waves.read_wrdata(folder / "divider" / "divider.txt", ["tank", "fb"])
+    clock = waves.crossings(time, value["tank"], 0.0)
+    feedback = waves.crossings(time, value["fb"], settings["vdd"] / 2)
+    feedback = feedback[feedback > release]
+    if feedback.size < 2:
+        raise waves.WaveError("the divider gave fewer than two fb edges after reset")
+    counts = loopmeasure.edge_counts(clock, feedback)
+    if np.any(counts != N_INT):
+        raise waves.WaveError(f"the divider counted {counts} at modulus {N_INT}")
+    period = np.median(np.diff(clock[clock > release]))
+    return (fit.divider_lag(clock, feedback) + 1) * period, feedback[0] - release
+
+
+def build_verilog(folder, output, sources):
+    command = ["iverilog", "-g2012", "-o", str(folder / output)]
+    command += [str(spice.ROOT / source) for source in sources]
+    folder.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SpiceError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def logic_models(settings):
+    vdd = settings["vdd"]
+    return f"""atie_one one tie_one
+atie_zero zero tie_zero
+.model tie_one d_pullup
+.model tie_zero d_pulldown
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p
+"""
+
+
+def ratio_bits():
+    int_bits = " ".join("one" if bit else "zero" for bit in reversed(bits(N_INT, 5)))
+    frac_bits = " ".join("one" if bit else "zero" for bit in reversed(bits(N_FRAC, 24)))
+    return f"{int_bits} {frac_bits}"
+
+
+def core(pump):
+    """PFD, bias, pump and filter on transistors, with their wire estimates."""
+    common = {"vdd": "vdd", "vss": "0", "en": "vdd", "ibcp": "ibcp", "ibvco": "ibvco", "vbn": "vbn",
+              "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "hold": "0", "vctrl": "vctrl", "vtune": "vtune"}
+    pump_bits = {f"icp{index}": level(bit) for index, bit in enumerate(bits(pump, 6))}
+    hold_bits = {f"hl{index}": level(bit) for index, bit in enumerate(bits(HOLD_LEVEL, 4))}
+    lines = [
+        instance("xpfd", "pfd", common | {"ref": "ref", "fb": "fb", "win": "win", "rst": "pfd_rst"}),
+        instance("xbias", "bias", common),
+        instance("xcp", "cp", common | pump_bits | hold_bits),
+        instance("xlpf", "lpf", common),
+    ]
+    wires = ["up 3", "upb 3", "dn 3", "dnb 3", "win 1", "ibcp 5", "ibvco 5", "vbn 10", "vctrl 10", "vtune 10"]
+    lines += [f"cw_{net} {net} 0 {load}f  ; wire estimate" for net, load in (wire.split() for wire in wires)]
+    return "\n".join(lines) + "\n"
+
+
+def settling_deck(settings, folder, curve, pump, vtune_start, delay, cycles):
+    vdd = settings["vdd"]
+    ref_edge = 2e-9
+    release = ref_edge + EDGE / 2 + PHASE_ERROR - delay - 0.5 / TARGET
+    stop = ref_edge + cycles * PERIOD
+    control = " ".join(f"{vtune:.5f}" for vtune in curve.vtune)
+    half_rate = " ".join(f"{frequency / 2:.7e}" for frequency in curve.frequency)
+    return f"""loop settling run, behavioural oscillator and divider
+{header(settings)}vsupply vdd 0 {vdd}
+
+* reference through a kit buffer
+vref ref_source 0 pulse(0 {vdd} {ref_edge} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+xref ref ref_source vdd 0 sg13g2_buf_2
+cw_ref ref 0 5f  ; wire estimate
+
+* pfd held clear until the first reference edge
+vpfd_rst pfd_rst_source 0 pwl(0 {vdd} 1n {vdd} {1e-9 + EDGE} 0)
+xpfd_rst pfd_rst pfd_rst_source vdd 0 sg13g2_buf_2
+
+* pfd, bias, pump and filter
+{core(pump)}
+* the oscillator's reference diode loads ibvco in place of the behavioural oscillator
+xmibvco ibvco ibvco vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* behavioural oscillator and divider, fitted at this corner
+* the oscillator runs at half rate and the divider counts both of its edges,
+* so the solver hits half as many events
+aosc vtune osc oscillator
+.model oscillator d_osc cntl_array=[{control}] freq_array=[{half_rate}] duty_cycle=0.5 rise_delay=1e-13 fall_delay=1e-13
+vdiv_rst div_rst_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + 20e-12:.6g} 0)
+vmash_rst mash_rst_source 0 pwl(0 0 0.5n 0 {0.5e-9 + 20e-12} {vdd})
+abridge_in [div_rst_source mash_rst_source] [div_rst mash_rstn] to_logic
+alogic [osc div_rst mash_rstn {ratio_bits()}] [fbd pd3 pd2 pd1 pd0 refused] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{folder / 'settle.vvp'}"] delay={delay:.4g}
+{logic_models(settings)}
+abridge_fb [fbd] [fb_logic] to_analog
+xfb fb fb_logic vdd 0 sg13g2_buf_2
+cw_fb fb 0 5f  ; wire estimate
+
+.ic v(vctrl)={vtune_start:.5f} v(vtune)={vtune_start:.5f}
+.options method=trap
+* the step limit must stay below the d_cosim output delay, at least one oscillator period
+.control
+tran 100p {stop:.6g}
+wrdata settle.txt v(ref) v(fb) v(vtune) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def lock_us(reference, error):
+    try:
+        return loopmeasure.lock_time(reference, error, 100e-12) * 1e6
+    except waves.WaveError:
+        return None
+
+
+def settling_run(settings, folder, curve, pump, delay):
+    build_verilog(folder, "settle.vvp", ["rtl/mash111.sv", "rtl/cosim/mmd_behav.sv", "rtl/cosim/settle_cosim.sv"])
+    vtune_start = curve.vtune_for(TARGET) - VTUNE_ERROR
+    deck = settling_deck(settings, folder, curve, pump, vtune_start, delay, SETTLE_CYCLES)
+    spice.run(deck, folder, "settle")
+    time, value = waves.read_wrdata(folder / "settle.txt", ["ref", "fb", "vtune", "up", "dn"])
+    half = settings["vdd"] / 2
+    reference = waves.crossings(time, value["ref"], half)
+    feedback = waves.crossings(time, value["fb"], half)
+    error = loopmeasure.phase_errors(reference, feedback, PERIOD)
+    return {
+        "vtune_start_v": vtune_start,
+        "phase_start_ps": error[0] * 1e12,
+        "settled_ps": loopmeasure.settled_ps(error),
+        "lock_us": lock_us(reference, error),
+        "vtune_end_v": float(np.mean(value["vtune"][time > time[-1] - 64 * PERIOD])),
+        "error": error,
+    }
+
+
+def transistor_deck(settings, folder, code, tail, pump, vtune_start, latency,
+                    cycles=TRANSISTOR_CYCLES, offset=OFFSET, title="ten reference cycles from lock"):
+    vdd = settings["vdd"]
+    ref_edge = FIRST_EDGE
+    release = ref_edge + EDGE / 2 + offset - latency
+    stop = ref_edge + cycles * PERIOD + 1.5e-9
+    code_bits = " ".join(level(bit) for bit in bits(code, 5))
+    tail_bits = " ".join(level(bit) for bit in bits(tail, 4))
+    clock = {"vdd": "vdd", "vss": "0", "ckp": "bufp", "ckn": "bufn", "vbn": "vbn"}
+    idle = {"en": "0", "smp": "0"}
+    return f"""loop transistor run, {title}
+{header(settings)}.include cells/vco.spice
+.include cells/mmd.spice
+vsupply vdd 0 {vdd}
+
+* reference through a kit buffer
+vref ref_source 0 pulse(0 {vdd} {ref_edge} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+xref ref ref_source vdd 0 sg13g2_buf_2
+cw_ref ref 0 5f  ; wire estimate
+
+* pfd held clear until shortly before the first reference edge
+vpfd_rst pfd_rst_source 0 pwl(0 {vdd} {ref_edge - 2e-9} {vdd} {ref_edge - 2e-9 + EDGE} 0)
+xpfd_rst pfd_rst pfd_rst_source vdd 0 sg13g2_buf_2
+
+* pfd, bias, pump and filter
+{core(pump)}
+* oscillator and buffer
+xvco vdd 0 vtune {code_bits} {tail_bits} ibvco outp outn amp_hi vco
+xamp amp amp_hi vdd 0 sg13g2_buf_2
+xbuf vdd 0 outp outn vbn bufp bufn vbuf
+cw_outp outp 0 10f  ; wire estimate
+cw_outn outn 0 10f  ; wire estimate
+cw_bufp bufp 0 20f  ; wire estimate
+cw_bufn bufn 0 20f  ; wire estimate
+cw_amp_hi amp_hi 0 3f  ; wire estimate
+
+* divider, restarted so that its first fb edge lands just after a reference edge
+vmmd_rst mmd_rst_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + EDGE:.6g} 0)
+xmmd_rst mmd_rst mmd_rst_source vdd 0 sg13g2_buf_2
+{instance("xmmd", "mmd", clock | {"p0": "p0", "p1": "p1", "p2": "p2", "p3": "p3", "rst": "mmd_rst", "fb": "fb"})}
+cw_mmd_rst mmd_rst 0 3f  ; wire estimate
+cw_fb fb 0 10f  ; wire estimate
+
+* post divider at 2 with its output buffer
+{instance("xpost", "postdiv", clock | {"s0": "0", "s1": "0", "en": "vdd", "outp": "postp", "outn": "postn"})}
+{instance("xout", "cml2cmos", {"vdd": "vdd", "vss": "0", "inp": "postp", "inn": "postn", "out": "ck_out", "outb": "ck_outb"})}
+cw_postp postp 0 5f  ; wire estimate
+cw_postn postn 0 5f  ; wire estimate
+cout ck_out 0 200f
+coutb ck_outb 0 200f
+
+* idle counter and tdc
+{instance("xcount", "counter", clock | idle | {"dck": "dck"}, spare=["q[0-9]+"])}
+{instance("xtdc", "tdc", {"vdd": "vdd", "vss": "0", "dck": "dck"} | idle, spare=["t[0-9]+"])}
+cw_dck dck 0 10f  ; wire estimate
+
+* modulator: fb through a kit buffer into the logic, p back through kit buffers
+xfb fb_buffered fb vdd 0 sg13g2_buf_2
+vmash_rst mash_rst_source 0 pwl(0 0 {ref_edge - 4e-9} 0 {ref_edge - 4e-9 + EDGE} {vdd})
+abridge_in [fb_buffered mash_rst_source] [fbd mash_rstn] to_logic
+amash [fbd mash_rstn {ratio_bits()}] [pd3 pd2 pd1 pd0 refused] mash
+* the logic's clock-to-output delay, longer than the 5 ps step as d_cosim needs
+.model mash d_cosim simulation="ivlng" sim_args=["{folder / 'mash.vvp'}"] delay=5e-11
+{logic_models(settings)}
+abridge_p [pd0 pd1 pd2 pd3] [pl0 pl1 pl2 pl3] to_analog
+xp0 p0 pl0 vdd 0 sg13g2_buf_2
+xp1 p1 pl1 vdd 0 sg13g2_buf_2
+xp2 p2 pl2 vdd 0 sg13g2_buf_2
+xp3 p3 pl3 vdd 0 sg13g2_buf_2
+cw_p0 p0 0 5f  ; wire estimate
+cw_p1 p1 0 5f  ; wire estimate
+cw_p2 p2 0 5f  ; wire estimate
+cw_p3 p3 0 5f  ; wire estimate
+
+.ic v(vctrl)={vtune_start:.5f} v(vtune)={vtune_start:.5f} v(outp)={vdd + KICK} v(outn)={vdd - KICK}
+.options method=trap
+.control
+tran 5p {stop:.6g} 0 5p
+wrdata transistor.txt v(outp)-v(outn) v(ref) v(fb) v(up) v(dn) v(p0) v(p1) v(p2) v(p3) v(vtune)
+.endc
+.end
+"""
+
+
+def transistor_run(settings, folder, code, tail, pump, vtune_start, latency):
+    build_verilog(folder, "mash.vvp", ["rtl/mash111.sv", "rtl/cosim/mash_cosim.sv"])
+    deck = transistor_deck(settings, folder, code, tail, pump, vtune_start, latency)
+    spice.run(deck, folder, "transistor")
+    names = ["tank", "ref", "fb", "up", "dn", "p0", "p1", "p2", "p3", "vtune"]
+    time, value = waves.read_wrdata(folder / "transistor.txt", names)
+    half = settings["vdd"] / 2
+    reference = waves.crossings(time, value["ref"], half)
+    feedback = waves.crossings(time, value["fb"], half)
+    clock = waves.crossings(time, value["tank"], 0.0)
+    feedback = feedback[feedback > FIRST_EDGE - PERIOD / 2]
+    if reference.size < TRANSISTOR_CYCLES + 1 or feedback.size < TRANSISTOR_CYCLES + 1:
+        raise waves.WaveError(f"{reference.size} reference and {feedback.size} fb edges, "
+                              f"{TRANSISTOR_CYCLES + 1} of each needed")
+    reference = reference[-(TRANSISTOR_CYCLES + 1):]
+    feedback = feedback[-(TRANSISTOR_CYCLES + 1):]
+    offsets = loopmeasure.phase_errors(reference, feedback, PERIOD)
+
+    # the mmd loads p for a cycle during the cycle before, so each cycle's
+    # modulus is read from the p inputs 1 ns before the fb edge that starts it
+    loaded = feedback[:-1] - 1e-9
+    moduli = 16 + sum((np.interp(loaded, time, value[f"p{index}"]) > half).astype(int) << index for index in range(4))
+    counts = loopmeasure.edge_counts(clock, feedback)
+    for index, (count, modulus) in enumerate(zip(counts, moduli)):
+        print(f"divider cycle {index}: {count} oscillator cycles, modulus {modulus}")
+
+    net = loopmeasure.net_widths(reference, loopmeasure.pulses(time, value["up"], half),
+                                 loopmeasure.pulses(time, value["dn"], half), PERIOD)
+    for index, (offset, correction) in enumerate(zip(offsets, net)):
+        print(f"reference cycle {index}: fb - ref {offset * 1e12:.1f} ps, up - dn {correction * 1e12:.1f} ps")
+    return {
+        "count_errors": loopmeasure.count_errors(counts, moduli),
+        "sign_errors": loopmeasure.sign_errors(offsets, net),
+        "transistor_frequency_ghz": (counts.sum() / (feedback[-1] - feedback[0])) / 1e9,
+    }
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    settings = spice.corner()
+    folder = Path(settings["dir"])
+
+    # oscillator and divider at the corner
+    start = cpu_seconds()
+    code, tail, curve = oscillator_fit(settings, folder / "fit")
+    vtune_lock = curve.vtune_for(TARGET)
+    kvco = curve.gain(vtune_lock)
+    pump = fit.pump_code(kvco, N)
+    delay, latency = divider_fit(settings, folder / "fit", code, tail, vtune_lock)
+    report("divider_delay_ps", delay * 1e12)
+    report("divider_latency_ns", latency * 1e9)
+    report("fit_residual_mhz", curve.residual / 1e6)
+    report("kvco_mhz_per_v", kvco / 1e6)
+    report("bank_code", code)
+    report("tail_code", tail)
+    report("pump_code", pump)
+    report("cpu_fit_s", cpu_seconds() - start)
+
+    # settling run
+    start = cpu_seconds()
+    settled = settling_run(settings, folder / "settle", curve, pump, delay)
+    for name in ("vtune_start_v", "phase_start_ps", "settled_ps", "lock_us", "vtune_end_v"):
+        if settled[name] is None:
+            print(f"{name} not reached")
+        else:
+            report(name, settled[name])
+    report("cpu_settle_s", cpu_seconds() - start)
+
+    # transistor run from lock
+    start = cpu_seconds()
+    checked = transistor_run(settings, folder / "transistor", code, tail, pump, settled["vtune_end_v"], latency)
+    for name in ("count_errors", "sign_errors", "transistor_frequency_ghz"):
+        report(name, checked[name])
+    report("cpu_transistor_s", cpu_seconds() - start)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, waves.WaveError, fit.FitError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

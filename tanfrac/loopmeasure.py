@@ -1,0 +1,131 @@
+import numpy as np
+
+from tanfrac.waves import WaveError, crossings
+
+
+def phase_errors(reference, feedback, period):
+    """Feedback minus reference for each reference edge, in seconds.
+
+    Every reference edge must have a feedback edge within half a period, so a
+    cycle slip or a dead divider raises rather than drops cycles.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise WaveError("no edges to pair")
+    index = np.searchsorted(feedback, reference)
+    left = feedback[np.clip(index - 1, 0, feedback.size - 1)]
+    right = feedback[np.clip(index, 0, feedback.size - 1)]
+    nearest = np.where(np.abs(left - reference) <= np.abs(right - reference), left, right)
+    error = nearest - reference
+    lost = np.nonzero(np.abs(error) >= period / 2)[0]
+    if lost.size:
+        raise WaveError(f"reference edge at {reference[lost[0]]:.4g} s has no feedback edge within half a period")
+    return error
+
+
+def window_means(error, width=16):
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < width:
+        raise WaveError(f"need at least {width} phase errors, got {error.size}")
+    if not np.all(np.isfinite(error)):
+        raise WaveError("non-finite phase error")
+    return np.convolve(error, np.ones(width) / width, mode="valid")
+
+
+def settled_ps(error, width=16, span=64):
+    """Largest magnitude of the width-cycle mean phase error over the last span cycles, in ps."""
+    error = np.asarray(error, dtype=float)
+    if error.size < span:
+        raise WaveError(f"need {span} reference cycles, got {error.size}")
+    return float(np.max(np.abs(window_means(error[-span:], width)))) * 1e12
+
+
+def lock_time(times, error, limit, width=16):
+    """First time after which every width-cycle mean stays within limit.
+
+    The time is that of the last edge of the first good window. A run whose
+    last window is still outside the limit raises.
+    """
+    times = np.asarray(times, dtype=float)
+    means = window_means(error, width)
+    if times.shape != np.shape(error):
+        raise WaveError("times and errors differ in length")
+    bad = np.nonzero(np.abs(means) > limit)[0]
+    if bad.size and bad[-1] == means.size - 1:
+        raise WaveError("the phase error never stays within the limit")
+    first = bad[-1] + 1 if bad.size else 0
+    return float(times[first + width - 1])
+
+
+def edge_counts(clock, feedback):
+    """Clock edges in each feedback cycle.
+
+    The cycle boundaries are moved back from the feedback edges by the mean lag
+    of feedback behind the clock, less half a clock period, so they sit between
+    clock edges whatever the divider's delay.
+    """
+    clock = np.asarray(clock, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if clock.size < 4 or feedback.size < 2:
+        raise WaveError("too few clock or feedback edges to count")
+    inside = feedback[(feedback > clock[1]) & (feedback < clock[-1])]
+    if inside.size < 2:
+        raise WaveError("feedback edges lie outside the clock record")
+    index = np.searchsorted(clock, inside, side="right") - 1
+    period = (clock[index + 1] - clock[index])
+    angle = 2 * np.pi * (inside - clock[index]) / period
+    lag = np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) / (2 * np.pi)
+    shift = (lag - 0.5) * np.median(period)
+    boundary = np.searchsorted(clock, inside - shift, side="right")
+    return np.diff(boundary)
+
+
+def count_errors(counts, moduli):
+    counts = np.asarray(counts)
+    moduli = np.asarray(moduli)
+    if counts.shape != moduli.shape or counts.size == 0:
+        raise WaveError("counts and moduli must be equal non-empty vectors")
+    return int(np.count_nonzero(counts != moduli))
+
+
+def pulses(time, value, level):
+    """Rise time and width of each complete high pulse."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    pairs = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            pairs.append((rise, after[0] - rise))
+    return np.array(pairs).reshape(-1, 2)
+
+
+def net_widths(reference, up, down, period):
+    """UP width minus DN width of the pulses that start within half a period of each reference edge."""
+    reference = np.asarray(reference, dtype=float)
+
+    def total(train):
+        widths = np.zeros(reference.size)
+        for rise, width in train:
+            nearest = np.argmin(np.abs(reference - rise))
+            if abs(reference[nearest] - rise) < period / 2:
+                widths[nearest] += width
+        return widths
+
+    return total(up) - total(down)
+
+
+def sign_errors(offsets, net):
+    """Cycles whose net pump correction does not have the sign of the phase offset.
+
+    fb late (positive offset) needs more UP than DN, so the correction must carry
+    the offset's sign. A zero correction against a non-zero offset counts as wrong.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    net = np.asarray(net, dtype=float)
+    if offsets.shape != net.shape or offsets.size == 0:
+        raise WaveError("offsets and corrections must be equal non-empty vectors")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(net))):
+        raise WaveError("non-finite offset or correction")
+    return int(np.count_nonzero(np.sign(net) != np.sign(offsets)))

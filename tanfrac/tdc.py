@@ -1,0 +1,508 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tanfrac import spice, waves
+
+TAPS = 40
+BITS = 8
+GUARD = 1
+
+CLOCK_HZ = 4.0e9
+POSITIONS = 32
+SPACING = 4
+NEAR = 4
+SETTLE = 28.0e-9
+EDGE = 40e-12
+SOURCE_OHMS = 500.0
+LOAD_F = 5e-15
+
+LATE = [(0, 0), (1, 0), (0, 0), (0, 1)]
+
+ROOT = spice.ROOT
+DECODER = ROOT / "rtl" / "tdc_decode.sv"
+
+REPLAY = """`timescale 1ns / 1ps
+module tdc_replay;
+  parameter int TAPS = 64;
+
+  logic [TAPS-1:0] words [0:4095];
+  logic [TAPS-1:0] word;
+  logic [5:0]      guard;
+  logic [7:0]      frac, period;
+  logic            keep;
+  string           path;
+  int              count, limit;
+
+  tdc_decode #(.TAPS(TAPS)) decoder (.word, .guard, .frac, .period, .keep);
+
+  initial begin
+    if (!$value$plusargs("words=%s", path) || !$value$plusargs("count=%d", count)
+        || !$value$plusargs("guard=%d", limit))
+      $fatal(1, "words, count and guard are required");
+    $readmemh(path, words);
+    guard = 6'(limit);
+    for (int i = 0; i < count; i++) begin
+      word = words[i];
+      if ($isunknown(word))
+        $fatal(1, "word %0d is missing or not binary", i);
+      #1 $display("decoded %0d %0d %0d", frac, period, keep);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+class TdcError(RuntimeError):
+    pass
+
+
+def decode(words, guard, folder, taps=TAPS):
+    """frac, period and keep of each word, from the logic's own decoder run in Icarus."""
+    words = [int(word) for word in words]
+    if not words:
+        raise TdcError("no words to decode")
+    if any(word < 0 or word >= 1 << taps for word in words):
+        raise TdcError(f"a word does not fit in {taps} taps")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    digits = (taps + 3) // 4
+    (folder / "words.hex").write_text("".join(f"{word:0{digits}x}\n" for word in words))
+    (folder / "tdc_replay.sv").write_text(REPLAY)
+    build = subprocess.run(["iverilog", "-g2012", f"-Ptdc_replay.TAPS={taps}", "-o", "tdc_replay.vvp",
+                            "tdc_replay.sv", str(DECODER)], cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise TdcError("iverilog failed: " + build.stderr.strip())
+    result = subprocess.run(["vvp", "-n", "tdc_replay.vvp", "+words=words.hex", f"+count={len(words)}",
+                             f"+guard={guard}"], cwd=folder, capture_output=True, text=True)
+    rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("decoded ")]
+    if result.returncode != 0 or len(rows) != len(words) or "FATAL" in result.stdout:
+        raise TdcError("decoder run failed: " + (result.stdout + result.stderr).strip()[-400:])
+    decoded = np.array(rows, dtype=int)
+    return decoded[:, 0], decoded[:, 1], decoded[:, 2].astype(bool)
+
+
+def levels_to_bits(levels, vdd):
+    """Logic values of sampled node voltages. A level between 30 % and 70 % of vdd is an error."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise TdcError("no sampled levels")
+    unresolved = (levels > 0.3 * vdd) & (levels < 0.7 * vdd)
+    if np.any(unresolved):
+        raise TdcError(f"{int(unresolved.sum())} sampled levels are unresolved")
+    return (levels >= 0.5 * vdd).astype(int)
+
+
+def pack(bits):
+    """Integers from rows of bits, column i weighing 2**i."""
+    bits = np.asarray(bits, dtype=int)
+    return [sum(int(bit) << index for index, bit in enumerate(row)) for row in bits]
+
+
+def timing_errors(counts, fracs, times, period):
+    """Measured minus true sample time in seconds, less their common latency.
+
+    counts - fracs / 256 places each sample edge in dck periods on the counter's scale. The latency from
+    the source's edges to that scale is unknown, so the median of the differences (modulo the count's
+    range) is removed.
+    """
+    counts = np.asarray(counts, dtype=float)
+    fracs = np.asarray(fracs, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if counts.size == 0 or not counts.shape == fracs.shape == times.shape:
+        raise TdcError("counts, fractions and times must be equal, non-empty vectors")
+    if period <= 0:
+        raise TdcError("period must be positive")
+    wrap = float(1 << BITS)
+    offset = (counts - fracs / 256.0 - times / period) % wrap
+    reference = offset[0]
+    centred = (offset - reference + wrap / 2) % wrap - wrap / 2
+    centred -= np.median(centred)
+    return centred * period
+
+
+def misreads(errors, keep, tap, period):
+    """Kept samples more than one tap from the best common latency.
+
+    Errors within half a period of zero set the latency as the midpoint of their range, so one whole
+    count wrong cannot move it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    keep = np.asarray(keep, dtype=bool)
+    if errors.shape != keep.shape or not keep.any():
+        raise TdcError("no kept samples")
+    if tap <= 0 or period <= 0:
+        raise TdcError("tap and period must be positive")
+    kept = errors[keep]
+    near = kept[np.abs(kept) < period / 2]
+    latency = (near.max() + near.min()) / 2 if near.size else 0.0
+    return int(np.sum(np.abs(kept - latency) > tap)), latency
+
+
+def line_delay(first, near, last, near_taps, last_taps):
+    """Mean delay per tap along the line, from rising edges at three of its nodes.
+
+    The near node lies less than a period down the line, so its edges pair with the first node's
+    without doubt. Its delay then picks, for each edge, the matching edge at the last node. Medians
+    are taken because each sampling pulse slows the line slightly for a few edges.
+    """
+    first, near, last = (np.asarray(edges, dtype=float) for edges in (first, near, last))
+    if min(first.size, near.size, last.size) < 4 or not 0 < near_taps < last_taps:
+        raise TdcError("too few line edges")
+    period = float(np.median(np.diff(first)))
+    following = np.searchsorted(near, first)
+    usable = following < near.size
+    short = near[following[usable]] - first[usable]
+    if short.size < 3 or np.ptp(short) > 0.1 * period or np.max(short) >= period:
+        raise TdcError("line edges do not pair up")
+    guess = first + np.median(short) * last_taps / near_taps
+    index = np.clip(np.searchsorted(last, guess), 1, last.size - 1)
+    nearest = np.where(np.abs(last[index] - guess) < np.abs(last[index - 1] - guess), last[index], last[index - 1])
+    matched = np.abs(nearest - guess) < period / 4
+    delays = (nearest - first)[matched]
+    if delays.size < 3 or np.ptp(delays) > 0.1 * period:
+        raise TdcError("line edges do not pair up")
+    return float(np.median(delays)) / last_taps
+
+
+def sample_delays(starts, sources, delayed, codes):
+    """Median delay from smp to smpd for each late code, from the rising edges of both."""
+    starts = np.asarray(starts, dtype=float)
+    sources, delayed = np.asarray(sources, dtype=float), np.asarray(delayed, dtype=float)
+    if starts.size == 0 or len(codes) != starts.size or sources.size < starts.size or delayed.size < starts.size:
+        raise TdcError("missing sample edges")
+    found = {}
+    for start, code in zip(starts, codes):
+        source = sources[np.argmin(np.abs(sources - start))]
+        after = delayed[delayed > source]
+        if abs(source - start) > 50e-12 or after.size == 0:
+            raise TdcError("a sample edge is missing")
+        found.setdefault(code, []).append(after[0] - source)
+    if (0, 0) not in found:
+        raise TdcError("no sample at the undelayed position")
+    return {code: float(np.median(values)) for code, values in found.items()}
+
+
+def counter_threshold(samples, seen, rises):
+    """Delay after the sample edge beyond which a dck edge is the counter's first, and the half-width
+    of its bracket.
+
+    The first retiming flop's output falls after the dck edge that caught the sample, so that edge is
+    at least the threshold late and the one before it was not.
+    """
+    samples, seen, rises = (np.asarray(values, dtype=float) for values in (samples, seen, rises))
+    if samples.size < 2 or seen.size == 0 or rises.size < 3:
+        raise TdcError("too few counter edges")
+    period = float(np.median(np.diff(rises)))
+    caught = []
+    for sample in samples:
+        falls = seen[seen > sample]
+        if falls.size == 0:
+            raise TdcError("the counter missed a sample")
+        before = rises[rises < falls[0]]
+        if before.size == 0 or before[-1] < sample - period:
+            raise TdcError("no dck edge before the counter's decision")
+        caught.append(before[-1] - sample)
+    caught = np.array(caught)
+    low, high = float(np.max(caught)) - period, float(np.min(caught))
+    if low > high:
+        raise TdcError("the counter's decisions are inconsistent")
+    return (low + high) / 2, (high - low) / 2
+
+
+def tdc_offset(samples, fracs, rises, period):
+    """Delay after the sample edge at which the word wraps, from the decoded fractions.
+
+    frac places the next dck rising edge frac / 256 periods after the wrap, so each sample gives the
+    wrap's delay modulo a period. The circular median of those is returned.
+    """
+    samples, fracs, rises = (np.asarray(values, dtype=float) for values in (samples, fracs, rises))
+    if samples.size == 0 or samples.shape != fracs.shape or rises.size < 2 or period <= 0:
+        raise TdcError("no kept samples for the tdc offset")
+    after = [rises[rises > sample] for sample in samples]
+    if any(edges.size == 0 for edges in after):
+        raise TdcError("no dck edge after a sample")
+    phases = np.array([(edges[0] - sample - frac / 256.0 * period) % period
+                       for edges, sample, frac in zip(after, samples, fracs)])
+    reference = phases[0]
+    centred = (phases - reference + period / 2) % period - period / 2
+    return float((reference + np.median(centred)) % period)
+
+
+def duty_error(rises, falls):
+    """High time over period, less one half."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 3:
+        raise TdcError("too few dck edges")
+    period = float(np.mean(np.diff(rises)))
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    if not highs:
+        raise TdcError("no dck falling edges")
+    return float(np.mean(highs)) / period - 0.5
+
+
+def late_source(name, bit, vdd):
+    """PWL source stepping the late code between samples, while smp is low."""
+    starts, _, _ = sample_times()
+    repeat = starts[1] - starts[0]
+    points = [(0.0, LATE[0][bit] * vdd)]
+    for index, start in enumerate(starts[1:], 1):
+        change = start - repeat / 4
+        points += [(change, LATE[(index - 1) % len(LATE)][bit] * vdd), (change + 20e-12, LATE[index % len(LATE)][bit] * vdd)]
+    return f"v{name} {name}source 0 pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
+
+
+APERTURE_STEP = 4e-12
+APERTURE_SPAN = 250e-12
+
+
+def aperture_deck(settings):
+    """The first retiming flop alone, with the sample edge swept across a dck edge by a vernier."""
+    vdd = settings["vdd"]
+    dck = 2.0 / CLOCK_HZ
+    count = int(round(2 * APERTURE_SPAN / APERTURE_STEP)) + 1
+    first = 2 * dck - APERTURE_SPAN
+    stop = first + count * (3 * dck + APERTURE_STEP) + dck
+    return f"""aperture of the retiming flop
+.include {settings['header']}
+.include {settings['netlist']}
+
+vsupply vdd 0 {{vdd}}
+
+* dck as the counter drives it
+vclock clocksource 0 pulse(0 {{vdd}} {dck / 2} 25p 25p {dck / 2 - 25e-12} {dck})
+xclockbuf clock clocksource vdd 0 sg13g2_buf_8
+cclock clock 0 30f
+
+* sample edge through the counter's alignment stages
+vdata datasource 0 pulse(0 {{vdd}} {first} 25p 25p {1.5 * dck} {3 * dck + APERTURE_STEP})
+xdatabuf data datasource vdd 0 sg13g2_buf_2
+xalign1p align1 data vdd vdd sg13_lv_pmos w=0.3u l=0.55u ng=1
+xalign1n align1 data 0 0 sg13_lv_nmos w=0.15u l=0.55u ng=1
+xalign2p align2 align1 vdd vdd sg13_lv_pmos w=0.3u l=0.55u ng=1
+xalign2n align2 align1 0 0 sg13_lv_nmos w=0.15u l=0.55u ng=1
+
+xflop align2 clock seen vdd 0 counter_tspc
+xnext seen clock next vdd 0 counter_tspc
+
+.options method=trap
+.tran 2p {stop} 0 2p uic
+
+.control
+run
+linearize
+wrdata aperture.txt v(clock) v(align2) v(seen)
+quit
+.endc
+.end
+"""
+
+
+def aperture(clock, data, seen, vdd, window):
+    """Width of the data-to-clock window in which the flop neither captures cleanly nor misses cleanly.
+
+    A capture is clean when its clock-to-output delay is within 10 % of the delay with early data, and
+    a miss is clean when the output moves by less than 10 % of vdd at that clock edge.
+    """
+    clock, data, seen = (np.asarray(values, dtype=float) for values in (clock, data, seen))
+    if clock.size < 3 or data.size < 3 or seen.ndim != 2 or seen.shape[0] < 3:
+        raise TdcError("too few aperture edges")
+    rows = []
+    for edge in data:
+        nearest = clock[np.argmin(np.abs(clock - edge))]
+        span = (seen[:, 0] > nearest) & (seen[:, 0] < nearest + window)
+        if not span.any():
+            raise TdcError("no flop output after a clock edge")
+        level = seen[span, 1]
+        times = seen[span, 0]
+        falls = np.nonzero((level[:-1] >= vdd / 2) & (level[1:] < vdd / 2))[0]
+        delay = times[falls[0]] - nearest if falls.size else np.nan
+        rows.append((nearest - edge, delay, vdd - level.min()))
+    rows = np.array(rows)
+    order = np.argsort(rows[:, 0])
+    rows = rows[order]
+    captured = ~np.isnan(rows[:, 1])
+    if captured.all() or not captured.any():
+        raise TdcError("the sweep does not cross the flop's decision")
+    nominal = float(np.min(rows[captured, 1]))
+    clean_capture = captured & (rows[:, 1] <= 1.1 * nominal)
+    clean_miss = ~captured & (rows[:, 2] < 0.1 * vdd)
+    if not clean_capture.any() or not clean_miss.any():
+        raise TdcError("no clean capture or miss in the sweep")
+    setup = float(np.min(rows[clean_capture, 0]))
+    hold = float(np.max(rows[clean_miss & (rows[:, 0] < setup), 0]))
+    return setup - hold
+
+
+def measure_aperture(settings, folder):
+    vdd = settings["vdd"]
+    folder = Path(folder)
+    spice.run(aperture_deck(settings), folder, "aperture")
+    time, nodes = waves.read_wrdata(folder / "aperture.txt", ["clock", "data", "seen"])
+    clock = waves.crossings(time, nodes["clock"], vdd / 2, "rise")
+    data = waves.crossings(time, nodes["data"], vdd / 2, "rise")
+    seen = np.column_stack([time, nodes["seen"]])
+    return aperture(clock, data, seen, vdd, 1.0 / CLOCK_HZ)
+
+
+def deck(settings):
+    vdd = settings["vdd"]
+    clock = 1.0 / CLOCK_HZ
+    dck = 2 * clock
+    step = dck / POSITIONS
+    repeat = SPACING * dck + step
+    stop = SETTLE + POSITIONS * repeat + 3 * dck
+    high, low = vdd - 0.05, vdd - 0.45
+    width = clock / 2 - EDGE
+    tq = " ".join(f"q{bit}" for bit in range(BITS))
+    tt = " ".join(f"t{tap}" for tap in range(TAPS))
+    loads = "\n".join([f"cload_q{bit} q{bit} 0 {LOAD_F}" for bit in range(BITS)]
+                      + [f"cload_t{tap} t{tap} 0 {LOAD_F}" for tap in range(TAPS)])
+    sampled = " ".join([f"v(q{bit})" for bit in range(BITS)] + [f"v(t{tap})" for tap in range(TAPS)])
+    return f"""tdc bench
+.include {settings['header']}
+.include {settings['netlist']}
+
+vsupply vdd 0 {{vdd}}
+
+* bias, as the bias block's diode
+ibias vdd vbn 100u
+xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+
+* clean 4 GHz cml-like clock behind its source resistance
+vsourcep sourcep 0 pulse({low} {high} 0 {EDGE} {EDGE} {width} {clock})
+vsourcen sourcen 0 pulse({high} {low} 0 {EDGE} {EDGE} {width} {clock})
+rsourcep sourcep ckp {SOURCE_OHMS}
+rsourcen sourcen ckn {SOURCE_OHMS}
+
+* logic inputs through kit buffers
+vsmp smpsource 0 pulse(0 {{vdd}} {SETTLE} 25p 25p {repeat / 2} {repeat})
+xsmpbuf smp smpsource vdd 0 sg13g2_buf_2
+ven ensource 0 {{vdd}}
+xenbuf en ensource vdd 0 sg13g2_buf_2
+{late_source("late0", 0, vdd)}
+xlate0buf late0 late0source vdd 0 sg13g2_buf_2
+{late_source("late1", 1, vdd)}
+xlate1buf late1 late1source vdd 0 sg13g2_buf_2
+
+xdelay vdd 0 smp late0 late1 smpd smpdly
+xcounter vdd 0 ckp ckn en smpd {tq} dck vbn counter
+xtdc vdd 0 dck en smpd {tt} tdc
+
+* logic inputs, an equal load
+{loads}
+
+.ic v(xcounter.masterp)={high} v(xcounter.mastern)={low}
+.options method=trap
+.tran 50p {stop} 0 5p uic
+
+.control
+run
+wrdata edges.txt v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd) v(xcounter.seen1b)
+linearize
+wrdata samples.txt {sampled}
+quit
+.endc
+.end
+"""
+
+
+def sample_times():
+    """True times of the sample edges (the smp source's mid-point), and when to read the word and the count.
+
+    The word is read just before the next sample edge. The count is captured two dck periods after its
+    edge and settles later, so it is read two periods after the next edge, before that edge's capture.
+    """
+    dck = 2.0 / CLOCK_HZ
+    step = dck / POSITIONS
+    repeat = SPACING * dck + step
+    starts = SETTLE + 12.5e-12 + repeat * np.arange(POSITIONS)
+    return starts, starts + repeat - 2 * step, starts + repeat + 2 * dck
+
+
+def measure(settings, folder):
+    vdd = settings["vdd"]
+    folder = Path(folder)
+    spice.run(deck(settings), folder, "tdc")
+
+    time, nodes = waves.read_wrdata(folder / "edges.txt", ["dck", "first", "near", "last", "smp", "smpd", "seen"])
+    rises = waves.crossings(time, nodes["dck"], vdd / 2, "rise")
+    falls = waves.crossings(time, nodes["dck"], vdd / 2, "fall")
+    rises = rises[rises > SETTLE]
+    duty = duty_error(rises, falls)
+    line = [waves.crossings(time, nodes[name], vdd / 2, "rise") for name in ("first", "near", "last")]
+    line = [edges[edges > SETTLE] for edges in line]
+    tap = line_delay(*line, NEAR, TAPS - 2)
+
+    names = [f"q{bit}" for bit in range(BITS)] + [f"t{tap}" for tap in range(TAPS)]
+    grid, values = waves.read_wrdata(folder / "samples.txt", names)
+    starts, word_reads, count_reads = sample_times()
+    if count_reads[-1] > grid[-1]:
+        raise TdcError("the run ended before the last sample")
+    counts = pack(levels_to_bits(np.array([np.interp(count_reads, grid, values[name])
+                                           for name in names[:BITS]]).T, vdd))
+    words = pack(levels_to_bits(np.array([np.interp(word_reads, grid, values[name])
+                                          for name in names[BITS:]]).T, vdd))
+
+    fracs, periods, keep = decode(words, GUARD, folder / "decode")
+    dck = 2.0 / CLOCK_HZ
+
+    sources = waves.crossings(time, nodes["smp"], vdd / 2, "rise")
+    delayed = waves.crossings(time, nodes["smpd"], vdd / 2, "rise")
+    codes = [LATE[index % len(LATE)] for index in range(POSITIONS)]
+    delays = sample_delays(starts, sources, delayed, codes)
+    extra = np.array([delays[code] - delays[(0, 0)] for code in codes])
+    seen = waves.crossings(time, nodes["seen"], vdd / 2, "fall")
+    samples = delayed[np.searchsorted(delayed, starts)]
+    threshold, spread = counter_threshold(samples, seen, rises)
+    offset = tdc_offset(samples[keep], fracs[keep], rises, dck)
+    skew = (threshold - offset + dck / 2) % dck - dck / 2
+
+    errors = timing_errors(counts, fracs, starts + extra, dck)
+    wrong, latency = misreads(errors, keep, tap, dck)
+    return {
+        "misreads": wrong,
+        "kept_pct": 100.0 * keep.mean(),
+        "tap_ps": tap * 1e12,
+        "span_ps": tap * (TAPS - 1) * 1e12,
+        "period_taps": float(np.median(periods[keep])),
+        "duty_error_pct": 100.0 * duty,
+        "worst_error_taps": float(np.max(np.abs(errors[keep] - latency)) / tap),
+        "smpd_delay_ps": delays[(0, 0)] * 1e12,
+        "late_quarter_ps": delays[(1, 0)] * 1e12 - delays[(0, 0)] * 1e12,
+        "late_half_ps": delays[(0, 1)] * 1e12 - delays[(0, 0)] * 1e12,
+        "skew_ps": skew * 1e12,
+        "skew_resolution_ps": spread * 1e12,
+        "samples": (counts, words, fracs, periods, keep, errors),
+    }
+
+
+def main():
+    settings = spice.corner()
+    folder = Path(settings["dir"]) / "tdc"
+    result = measure(settings, folder)
+    counts, words, fracs, periods, keep, errors = result.pop("samples")
+    for index in range(len(counts)):
+        print(f"sample {index:2d}: q {counts[index]:3d} word {words[index]:012x} frac {fracs[index]:3d} "
+              f"period {periods[index]:2d} keep {int(keep[index])} error {errors[index] * 1e12:7.1f} ps")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}", flush=True)
+
+    aperture_ps = measure_aperture(settings, Path(settings["dir"]) / "aperture") * 1e12
+    needed = (abs(result["skew_ps"]) + result["skew_resolution_ps"] + aperture_ps / 2) / result["tap_ps"]
+    print(f"aperture_ps = {aperture_ps:.4g}")
+    print(f"guard_needed_taps = {np.ceil(needed):.4g}")
+    print(f"guard_taps = {GUARD}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TdcError, spice.SpiceError, waves.WaveError) as error:
+        print(f"tdc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

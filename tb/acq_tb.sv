@@ -1,0 +1,297 @@
+`timescale 1ns/1ps
+
+module acq_tb;
+
+    // the transistor line runs with TAPS 40, TAP_NS 0.056 and GUARD 1
+    parameter int  TAPS = 64;
+    parameter real TAP_NS = 0.009;
+    parameter int  GUARD = 4;
+
+    localparam real REF_NS = 6.4;
+    localparam real LOW_GHZ = 3.70;
+    localparam real HIGH_GHZ = 4.30;
+
+    logic            ref_clk = 1'b0;
+    logic            rst_n = 1'b1;
+    logic            start = 1'b0;
+    logic [4:0]      n_int = 5'd25;
+    logic [23:0]     n_frac = '0;
+    logic [4:0]      c0 = 5'd16;
+    logic [7:0]      cnt_q = '0;
+    logic [TAPS-1:0] tdc_t = '0;
+    logic [5:0]      guard = 6'(GUARD);
+    logic [4:0]      code;
+    logic            smp;
+    logic [1:0]      late;
+    logic            cnt_en, busy, done, cal_fail;
+
+    int passed = 0;
+    int failed = 0;
+    int exact = 0;
+    int cases = 0;
+    bit verbose = 1'b1;
+
+    acq #(.TAPS(TAPS)) dut (.*);
+
+    always #(REF_NS / 2) ref_clk = ~ref_clk;
+
+    // oscillator bank, f = 1 / sqrt(a + b (31 - u)) from 3.70 to 4.30 GHz
+    bit  rising = 1'b0;
+    real offset_ghz = 0.0;
+
+    function automatic real bank_ghz(input int value);
+        real a, b;
+        int  u;
+        a = 1.0 / (HIGH_GHZ * HIGH_GHZ);
+        b = (1.0 / (LOW_GHZ * LOW_GHZ) - a) / 31.0;
+        u = rising ? value : 31 - value;
+        return 1.0 / $sqrt(a + b * (31 - u)) + offset_ghz;
+    endfunction
+
+    // dck phase in cycles, continuous across code changes
+    real phase_at_change = 0.0;
+    real time_at_change = 0.0;
+    real dck_ns = 0.5;
+
+    function automatic real phase_at(input real when);
+        return phase_at_change + (when - time_at_change) / dck_ns;
+    endfunction
+
+    always @(code) begin
+        phase_at_change = phase_at($realtime);
+        time_at_change = $realtime;
+        dck_ns = 2.0 / bank_ghz(code);
+    end
+
+    // counter and TDC, ideal; align puts the next sample just ahead of a dck edge
+    bit align = 1'b0;
+
+    function automatic real wrapped(input real x);
+        return x - $floor(x);
+    endfunction
+
+    always @(posedge smp) begin
+        real sample, phase;
+        sample = $realtime + (late == 2'd0 ? 0.0 : late == 2'd1 ? 0.125 : 0.250);
+        phase = phase_at(sample);
+        if (align) begin
+            phase_at_change += $ceil(phase) - 0.002 - phase;
+            phase = phase_at(sample);
+            align = 1'b0;
+        end
+        #1;
+        cnt_q = 8'(longint'($floor(phase)) + 1);
+        for (int i = 0; i < TAPS; i++)
+            tdc_t[i] = wrapped(phase - i * TAP_NS / dck_ns) < 0.5;
+    end
+
+    // window log, x marks a discarded window
+    int       samples;
+    int       discards;
+    int       window_codes[$];
+    bit [1:0] window_lates[$];
+    bit       window_kept[$];
+
+    always @(posedge smp) begin
+        if (samples % 2 == 0) begin
+            window_codes.push_back(code);
+            window_lates.push_back(late);
+        end
+        samples++;
+    end
+
+    always @(posedge ref_clk)
+        if (dut.state.name() == "EVALUATE")
+            window_kept.push_back(dut.clean);
+
+    // one clean window a code, or a discard followed by exactly two clean windows
+    function automatic bit averaged_after_discard();
+        int first = 0;
+        int kept;
+        while (first < window_kept.size()) begin
+            int last = first;
+            while (last + 1 < window_kept.size() && window_codes[last + 1] == window_codes[first])
+                last++;
+            kept = 0;
+            for (int i = first; i <= last; i++)
+                kept += window_kept[i];
+            if (window_kept[first] ? last != first : (kept != 2 || !window_kept[last]) && !cal_fail)
+                return 1'b0;
+            first = last + 1;
+        end
+        return 1'b1;
+    endfunction
+
+    function automatic string windows();
+        string text = "";
+        foreach (window_codes[i]) begin
+            if (i > 0)
+                text = {text, " "};
+            text = {text, $sformatf("%0d/%0d", window_codes[i], window_lates[i])};
+            if (i < window_kept.size() && !window_kept[i])
+                text = {text, "x"};
+        end
+        return text;
+    endfunction
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    function automatic bit known();
+        return !$isunknown(code) && !$isunknown(smp) && !$isunknown(late) && !$isunknown(cnt_en)
+            && !$isunknown(busy) && !$isunknown(done) && !$isunknown(cal_fail);
+    endfunction
+
+    function automatic int nearest_code(input real target_ghz);
+        int  best = 0;
+        real error, best_error = 1.0e9;
+        for (int c = 0; c < 32; c++) begin
+            error = bank_ghz(c) - target_ghz;
+            if (error < 0) error = -error;
+            if (error < best_error) begin
+                best_error = error;
+                best = c;
+            end
+        end
+        return best;
+    endfunction
+
+    // one acquisition from reset; returns the final code and whether it failed
+    task automatic acquire(input real n, input int start_code, input real start_phase,
+                           output int final_code, output bit failed_flag, output bit clean);
+        int cycles = 0;
+        clean = 1'b1;
+        @(negedge ref_clk);
+        rst_n = 1'b0;
+        n_int = 5'(int'($floor(n)));
+        n_frac = 24'(longint'((n - $floor(n)) * real'(1 << 24) + 0.5));
+        c0 = 5'(start_code);
+        phase_at_change = start_phase;
+        time_at_change = $realtime;
+        dck_ns = 2.0 / bank_ghz(start_code);
+        samples = 0;
+        window_codes.delete();
+        window_lates.delete();
+        window_kept.delete();
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        clean &= known();
+        @(negedge ref_clk);
+        start = 1'b1;
+        @(negedge ref_clk);
+        start = 1'b0;
+        while (!done && cycles < 4000) begin
+            @(negedge ref_clk);
+            clean &= known();
+            cycles++;
+        end
+        final_code = code;
+        failed_flag = cal_fail;
+        clean &= done && !busy && !cnt_en;
+    endtask
+
+    function automatic int second_code(input int start_code);
+        foreach (window_codes[i])
+            if (window_codes[i] != start_code) return window_codes[i];
+        return -99;
+    endfunction
+
+    // a normal case: right band, second code eight away and inside the range
+    task automatic band_case(input string name, input real n, input int start_code, input real start_phase);
+        int  final_code, ideal;
+        bit  failed_flag, clean;
+        real target_ghz, residual;
+        acquire(n, start_code, start_phase, final_code, failed_flag, clean);
+        target_ghz = n * 0.15625;
+        ideal = nearest_code(target_ghz);
+        residual = (bank_ghz(final_code) - target_ghz) * 1000.0;
+        check(clean, $sformatf("%s: unknown output or no done", name));
+        check(!failed_flag, $sformatf("%s: cal_fail", name));
+        check(window_codes.size() > 0 && window_codes[0] == start_code, $sformatf("%s: first window not at c0", name));
+        check(second_code(start_code) - start_code == 8 || start_code - second_code(start_code) == 8,
+              $sformatf("%s: second code %0d from %0d", name, second_code(start_code), start_code));
+        check(window_kept.size() == window_codes.size() && averaged_after_discard(),
+              $sformatf("%s: windows %s not one clean or two clean after a discard", name, windows()));
+        check(final_code - ideal <= 1 && ideal - final_code <= 1 && residual < 30.0 && residual > -30.0,
+              $sformatf("%s: code %0d, nearest %0d, residual %.1f MHz", name, final_code, ideal, residual));
+        if (verbose)
+            $display("%s: windows %s, code %0d (nearest %0d), residual %.1f MHz", name, windows(),
+                     final_code, ideal, residual);
+        exact += (final_code == ideal);
+        cases++;
+    endtask
+
+    initial begin
+        int  final_code;
+        bit  failed_flag, clean;
+        real target_ghz;
+
+        // reset
+        #0.2 rst_n = 1'b0;
+        #1;
+        check(known(), "unknown output in reset");
+
+        // 3.9 and 4.1 GHz from code 16, falling bank
+        band_case("3.9 GHz from 16", 24.96, 16, 0.3);
+        band_case("4.1 GHz from 16", 26.24, 16, 0.7);
+
+        // rising bank, so the nominal direction of the second code is wrong
+        rising = 1'b1;
+        band_case("3.9 GHz from 16, rising bank", 24.96, 16, 0.3);
+        band_case("4.1 GHz from 16, rising bank", 26.24, 16, 0.7);
+        rising = 1'b0;
+
+        // same-frequency relock, c0 already right
+        target_ghz = 25.6 * 0.15625;
+        band_case("relock at the same frequency", 25.6, nearest_code(target_ghz), 0.1);
+        check(second_code(nearest_code(target_ghz)) >= 0, "relock: no window away from the first code");
+
+        // every starting code, both directions, both bank senses
+        verbose = 1'b0;
+        for (int sense = 0; sense < 2; sense++) begin
+            rising = sense[0];
+            for (int c = 0; c < 32; c++) begin
+                band_case($sformatf("3.9 GHz from %0d, %s bank", c, rising ? "rising" : "falling"), 24.96, c, 0.05 * c);
+                band_case($sformatf("4.1 GHz from %0d, %s bank", c, rising ? "rising" : "falling"), 26.24, c, 0.5 + 0.03 * c);
+            end
+        end
+        rising = 1'b0;
+        verbose = 1'b1;
+
+        // N 25.625 holds 102.5 dck periods a window, started on the wrap
+        offset_ghz = 25.625 * 0.15625 - bank_ghz(16);
+        align = 1'b1;
+        band_case("half-integer window on the wrap", 26.24, 16, 0.0);
+        check(window_codes.size() >= 2 && window_codes[1] == 16 && window_lates[1] != window_lates[0],
+              "half-integer window: first window not repeated at another position");
+        // first window on the wrap over a spread of frequencies at code 16
+        verbose = 1'b0;
+        for (int k = 0; k < 40; k++) begin
+            offset_ghz = 0.0;
+            offset_ghz = 3.90 + 0.005 * k - bank_ghz(16);
+            align = 1'b1;
+            band_case($sformatf("wrap at %.3f GHz", 3.90 + 0.005 * k), 26.24, 16, 0.0);
+        end
+        verbose = 1'b1;
+        offset_ghz = 0.0;
+
+        // targets out of reach
+        acquire(29.0, 16, 0.4, final_code, failed_flag, clean);
+        check(clean && failed_flag, $sformatf("4.53 GHz: no cal_fail (code %0d)", final_code));
+        $display("4.53 GHz from 16: windows %s, cal_fail %0b", windows(), failed_flag);
+        acquire(22.0, 16, 0.4, final_code, failed_flag, clean);
+        check(clean && failed_flag, $sformatf("3.44 GHz: no cal_fail (code %0d)", final_code));
+        $display("3.44 GHz from 16: windows %s, cal_fail %0b", windows(), failed_flag);
+
+        $display("%0d of %0d band cases on the nearest code", exact, cases);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

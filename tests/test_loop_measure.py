@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from tanfrac import loopmeasure
+from tanfrac.waves import WaveError
+
+PERIOD = 6.4e-9
+
+
+def reference_edges(count):
+    return 2e-9 + PERIOD * np.arange(count)
+
+
+def test_phase_errors_keep_sign():
+    reference = reference_edges(8)
+    offsets = np.array([1e-9, -3e-10, 5e-11, 0.0, -2e-9, 2e-9, 1e-12, -1e-12])
+    error = loopmeasure.phase_errors(reference, reference + offsets, PERIOD)
+    assert error == pytest.approx(offsets, abs=1e-15)
+
+
+def test_phase_errors_missing_feedback_fails():
+    reference = reference_edges(8)
+    feedback = np.delete(reference + 1e-10, 4)
+    with pytest.raises(WaveError):
+        loopmeasure.phase_errors(reference, feedback, PERIOD)
+    with pytest.raises(WaveError):
+        loopmeasure.phase_errors(reference, [], PERIOD)
+
+
+def test_settled_takes_largest_window_in_both_orders():
+    error = np.zeros(100)
+    error[-40:-24] = 80e-12
+    error[-20:-4] = -50e-12
+    assert loopmeasure.settled_ps(error) == pytest.approx(80.0)
+    error[-40:-24] = -80e-12
+    error[-20:-4] = 120e-12
+    assert loopmeasure.settled_ps(error) == pytest.approx(120.0)
+
+
+def test_settled_uses_last_64_cycles_only():
+    error = np.zeros(100)
+    error[:30] = 1e-9
+    assert loopmeasure.settled_ps(error) == pytest.approx(0.0)
+    error[-64:-48] = 1e-9
+    assert loopmeasure.settled_ps(error) == pytest.approx(1000.0)
+
+
+def test_settled_mean_not_peak():
+    error = np.tile([300e-12, -100e-12], 50)
+    assert loopmeasure.settled_ps(error) == pytest.approx(100.0)
+
+
+def test_settled_short_or_garbled_fails():
+    with pytest.raises(WaveError):
+        loopmeasure.settled_ps(np.zeros(63))
+    error = np.zeros(80)
+    error[70] = np.nan
+    with pytest.raises(WaveError):
+        loopmeasure.settled_ps(error)
+
+
+def test_lock_time_known_answer():
+    times = reference_edges(200)
+    error = np.where(np.arange(200) < 50, 1e-9, 10e-12)
+    # a window mean drops under 100 ps once it holds one large error, from cycle 49
+    assert loopmeasure.lock_time(times, error, 100e-12) == pytest.approx(times[64])
+
+
+def test_lock_time_counts_a_late_excursion():
+    times = reference_edges(200)
+    error = np.full(200, 10e-12)
+    error[120:140] = -500e-12
+    # windows holding four of the excursion's cycles exceed 100 ps, up to the one from 136
+    assert loopmeasure.lock_time(times, error, 100e-12) == pytest.approx(times[152])
+
+
+def test_lock_time_never_locked_fails():
+    times = reference_edges(100)
+    with pytest.raises(WaveError):
+        loopmeasure.lock_time(times, np.full(100, 200e-12), 100e-12)
+
+
+def divided(counts, delay, period=250e-12, start=1e-9):
+    clock = start + period * np.arange(sum(counts) + 40)
+    index = np.concatenate([[0], np.cumsum(counts)]) + 5
+    return clock, clock[index] + delay
+
+
+@pytest.mark.parametrize("delay", [0.0, 30e-12, 240e-12, 410e-12, 620e-12])
+def test_edge_counts_any_delay(delay):
+    counts = [25, 26, 24, 27, 25, 21, 30]
+    clock, feedback = divided(counts, delay)
+    assert list(loopmeasure.edge_counts(clock, feedback)) == counts
+
+
+def test_edge_counts_and_errors_catch_a_wrong_cycle():
+    counts = [25, 26, 24, 27]
+    clock, feedback = divided(counts, 100e-12)
+    measured = loopmeasure.edge_counts(clock, feedback)
+    assert loopmeasure.count_errors(measured, [25, 26, 24, 27]) == 0
+    assert loopmeasure.count_errors(measured, [25, 25, 24, 27]) == 1
+    assert loopmeasure.count_errors(measured, [26, 25, 24, 27]) == 2
+
+
+def test_count_inputs_must_match():
+    with pytest.raises(WaveError):
+        loopmeasure.count_errors([25, 26], [25])
+    with pytest.raises(WaveError):
+        loopmeasure.count_errors([], [])
+    with pytest.raises(WaveError):
+        loopmeasure.edge_counts([1e-9, 2e-9], [1.5e-9])
+
+
+def pump_waves(reference, offsets, reset=150e-12, step=1e-12):
+    """UP rises on ref and DN on fb; both clear a reset delay after the later one."""
+    time = np.arange(0, reference[-1] + PERIOD, step)
+    up = np.zeros_like(time)
+    down = np.zeros_like(time)
+    for edge, offset in zip(reference, offsets):
+        clear = edge + max(offset, 0.0) + reset
+        up[(time >= edge) & (time < clear)] = 1.2
+        down[(time >= edge + offset) & (time < clear)] = 1.2
+    return time, up, down
+
+
+def test_net_widths_follow_offset():
+    reference = reference_edges(4)
+    offsets = np.array([100e-12, -200e-12, 40e-12, -60e-12])
+    time, up, down = pump_waves(reference, offsets)
+    net = loopmeasure.net_widths(reference, loopmeasure.pulses(time, up, 0.6),
+                                 loopmeasure.pulses(time, down, 0.6), PERIOD)
+    assert net == pytest.approx(offsets, abs=3e-12)
+    assert loopmeasure.sign_errors(offsets, net) == 0
+
+
+def test_sign_errors_catch_swapped_pump():
+    reference = reference_edges(4)
+    offsets = np.array([100e-12, -200e-12, 40e-12, -60e-12])
+    time, up, down = pump_waves(reference, offsets)
+    swapped = loopmeasure.net_widths(reference, loopmeasure.pulses(time, down, 0.6),
+                                     loopmeasure.pulses(time, up, 0.6), PERIOD)
+    assert loopmeasure.sign_errors(offsets, swapped) == 4
+    assert loopmeasure.sign_errors(offsets, np.zeros(4)) == 4
+
+
+def test_sign_inputs_must_match():
+    with pytest.raises(WaveError):
+        loopmeasure.sign_errors([1e-12, 2e-12], [1e-12])
+    with pytest.raises(WaveError):
+        loopmeasure.sign_errors([], [])
+    with pytest.raises(WaveError):
+        loopmeasure.sign_errors([np.nan], [1e-12])
