@@ -43,8 +43,9 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - A switch shorts R1 in hold; the pump's buffer drives Vctrl to a 4-bit ladder
        level at the predicted voltage; the divider restarts on a reference edge at
        release.
-     - switch in ``cells/lpf.spice``, ladder in ``cells/cp.spice``, restart in
-       ``cells/mmd.spice``; the relock rows need the model, not built yet
+     - hold bench, rows hold_level and hold_settle at every corner, and the planted
+       fault ``tests/faults/lpf_hold_switch_swapped.patch``; restart latency in the mmd
+       bench; the relock rows need the model, not built yet
    * - R4
      - With the first-cut filter and damping 1.0 at typical, peaking reaches 1.94 to
        2.01 dB at ff with N = 26.24.
@@ -80,13 +81,14 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - serious
      - The pump's amplifier matches UP to DN at the actual Vctrl; eps is budgeted at
        1.5 % over the Vctrl window.
-     - pump bench prints eps over the window at every corner and mismatch sample
+     - pump bench prints eps at 0.2, 0.5 and 0.8 VDD (eps_max_pct) for every corner
+       and mismatch sample
    * - R9
      - The whole acquisition on transistors takes 54 to 87 minutes a corner.
      - serious
      - Each window is its own transistor run of about 60 ns, and the logic runs between
        runs; the TDC samplers are custom latches.
-     - acq bench, with its CPU time in the README
+     - acq bench, each window its own transistor run, with its CPU time in the README
    * - R10
      - A 64-tap line of 500 ps at ff is shorter than the lowest bands' divided period, so
        one sample in twenty shows no whole period.
@@ -94,7 +96,7 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - The line spans at least 1.25 of the longest divided period at ff. The period in
        taps comes from a rising and a falling edge; a word with fewer than two edges
        is discarded.
-     - tdc bench prints the span and the duty error of the divided clock
+     - tdc bench prints the line span (span_ps) and the duty error of the divided clock
    * - R11
      - The first-cut filter figures ignored R3C3 loading C2.
      - moderate
@@ -107,7 +109,8 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - serious
      - The PFD has a reset input, held through hold and the divider restart and released
        between the restart's reference edge and the first feedback edge.
-     - reset port in ``cells/pfd.spice``; the release sequence in the logic and the
+     - reset port in ``cells/pfd.spice``, held until just before the first reference
+       edge in the loop's transistor run; the release sequence in the logic and the
        model's PFD state are not built yet
    * - P2
      - A held frequency whose window holds a half-integer number of divided periods puts
@@ -130,5 +133,5 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - serious
      - fb is to be constrained to 21 oscillator cycles at 3.9 GHz, and p's output delay
        taken from the MMD bench's timing window.
-     - the MMD bench prints the timing window of p; the flow and its constraints are
-       not built yet
+     - the mmd bench's timing window of p, row mmd_p_window; the flow and its
+       constraints are not built yet
