@@ -1,43 +1,47 @@
 .subckt tdc_tap_even a b pulse t vdd vss
 xlinep b a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ equal rise and fall
 xlinen b a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sets the tap delay
-
-* latch
-xlatchpx x y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ weaker than the pair and tail
-xlatchnx x y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ current at the metastable point at ss
-xlatchpy y x vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xlatchny y x vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* The pair compares the tap's input with its output, so the decision lies half a
-* tap down the line for either edge and needs no local inverter.
-xinx x b tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xiny y a tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtail tail pulse vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xoutp t x vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, keeps the latch fast
-xoutn t x vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkeeppx x y vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 $ weak, so the set path wins
+xkeepnx x y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xkeeppy y x vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+xkeepny y x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Both sides read node a, one through a local inverter, so the cell turns as a crosses
+* the same level in either direction. The pulse device sits next to the cell so that,
+* between samples, the line never connects a held node to a floating one.
+xopenx x pulse setx vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xsetx setx a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gate load only on the line
+xopeny y pulse sety vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xsety sety ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlocalp ab a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ fast local inverse of a
+xlocaln ab a vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+xoutp t y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, keeps the latch fast
+xoutn t y vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * wire estimates
 cw_b b vss 1f
 cw_x x vss 1f
 cw_y y vss 1f
-cw_tail tail vss 1f
+cw_setx setx vss 1f
+cw_sety sety vss 1f
+cw_ab ab vss 1f
 .ends
 
 .subckt tdc_tap_odd a b pulse t vdd vss
 xlinep b a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ equal rise and fall
 xlinen b a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sets the tap delay
-
-* latch
-xlatchpx x y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ weaker than the pair and tail
-xlatchnx x y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ current at the metastable point at ss
-xlatchpy y x vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xlatchny y x vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* The pair compares the tap's input with its output, so the decision lies half a
-* tap down the line for either edge and needs no local inverter.
-xinx x a tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xiny y b tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtail tail pulse vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xkeeppx x y vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 $ weak, so the set path wins
+xkeepnx x y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xkeeppy y x vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+xkeepny y x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Both sides read node a, one through a local inverter, so the cell turns as a crosses
+* the same level in either direction. The pulse device sits next to the cell so that,
+* between samples, the line never connects a held node to a floating one.
+xopenx x pulse setx vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xsetx setx a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gate load only on the line
+xopeny y pulse sety vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xsety sety ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlocalp ab a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ fast local inverse of a
+xlocaln ab a vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 xoutp t x vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, keeps the latch fast
 xoutn t x vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
@@ -45,7 +49,9 @@ xoutn t x vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 cw_b b vss 1f
 cw_x x vss 1f
 cw_y y vss 1f
-cw_tail tail vss 1f
+cw_setx setx vss 1f
+cw_sety sety vss 1f
+cw_ab ab vss 1f
 .ends
 
 .subckt tdc vdd vss dck en smp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39
@@ -71,7 +77,7 @@ xnorna pulseb smpb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnornb pulseb delay3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdrive1p pulsea pulseb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdrive1n pulsea pulseb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdrive2p pulse pulsea vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ 40 tails
+xdrive2p pulse pulsea vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ 80 gates
 xdrive2n pulse pulsea vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * taps

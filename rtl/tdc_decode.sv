@@ -1,6 +1,8 @@
-// word[i] is dck as it was i taps before smp. r is the last rising edge (between taps r and r + 1) and D spans
-// k whole periods between the first edge and the farthest edge of the same kind (D = twice the first pulse, k = 1,
-// with two edges), so frac = round(256 * (1 - k * (r + 1/2) / D)). keep needs two edges and r, D/k - 1 - r >= guard.
+// word[i] is dck as it was i taps before smp. Each inner bit is first replaced by the majority of itself and its
+// neighbours, which removes one-tap bubbles and leaves clean edges in place. r is the last rising edge (between taps
+// r and r + 1) and D spans k whole periods between the first edge and the farthest edge of the same kind (D = twice
+// the first pulse, k = 1, with two edges), so frac = round(256 * (1 - k * (r + 1/2) / D)). keep needs two edges and
+// r, D/k - 1 - r >= guard.
 module tdc_decode #(parameter int TAPS = 64) (
   input  logic [TAPS-1:0] word,
   input  logic [5:0]      guard,
@@ -10,7 +12,13 @@ module tdc_decode #(parameter int TAPS = 64) (
 
   localparam int W = $clog2(TAPS) + 2;
 
-  logic [W-1:0] edges, first, second, last_even;
+  logic [TAPS-1:0] clean;
+  logic [W-1:0]    edges, first, second, last_even;
+
+  // bubble filter
+  assign clean = {word[TAPS-1],
+                  (word[TAPS-1:2] & word[TAPS-2:1]) | (word[TAPS-2:1] & word[TAPS-3:0]) | (word[TAPS-1:2] & word[TAPS-3:0]),
+                  word[0]};
 
   // edge positions along the line
   always_comb begin
@@ -19,7 +27,7 @@ module tdc_decode #(parameter int TAPS = 64) (
     second    = '0;
     last_even = '0;
     for (int i = 0; i < TAPS - 1; i++) begin
-      if (word[i] != word[i + 1]) begin
+      if (clean[i] != clean[i + 1]) begin
         if (edges == 0)
           first = W'(i);
         if (edges == 1)
@@ -38,7 +46,7 @@ module tdc_decode #(parameter int TAPS = 64) (
   logic [2*W+9:0]     numerator, quotient;
   logic [W:0]         whole;
 
-  assign rise   = word[0] ? first : second;
+  assign rise   = clean[0] ? first : second;
   assign cycles = (edges >= 3) ? (edges - 1'b1) >> 1 : W'(1);
   assign span   = (edges >= 3) ? last_even - first : W'((second - first) << 1);
 

@@ -169,16 +169,19 @@ def line_delay(first, near, last, near_taps, last_taps):
 
 
 def sample_delays(starts, sources, delayed, codes):
-    """Median delay from smp to smpd for each late code, from the rising edges of both."""
+    """Median delay from smp (after its buffer) to smpd for each late code, from the rising edges of both."""
     starts = np.asarray(starts, dtype=float)
     sources, delayed = np.asarray(sources, dtype=float), np.asarray(delayed, dtype=float)
     if starts.size == 0 or len(codes) != starts.size or sources.size < starts.size or delayed.size < starts.size:
         raise TdcError("missing sample edges")
     found = {}
     for start, code in zip(starts, codes):
-        source = sources[np.argmin(np.abs(sources - start))]
+        following = sources[sources > start - 20e-12]
+        if following.size == 0 or following[0] > start + 200e-12:
+            raise TdcError("a sample edge is missing")
+        source = following[0]
         after = delayed[delayed > source]
-        if abs(source - start) > 50e-12 or after.size == 0:
+        if after.size == 0:
             raise TdcError("a sample edge is missing")
         found.setdefault(code, []).append(after[0] - source)
     if (0, 0) not in found:
@@ -186,27 +189,32 @@ def sample_delays(starts, sources, delayed, codes):
     return {code: float(np.median(values)) for code, values in found.items()}
 
 
-def counter_threshold(samples, seen, rises):
-    """Delay after the sample edge beyond which a dck edge is the counter's first, and the half-width
-    of its bracket.
+def counter_threshold(samples, counts, rises):
+    """Delay after the sample edge beyond which a dck edge is the counter's first, modulo a period,
+    and the half-width of its bracket.
 
-    The first retiming flop's output falls after the dck edge that caught the sample, so that edge is
-    at least the threshold late and the one before it was not.
+    The count less the index of the first dck edge after the sample takes two adjacent values: the
+    samples with the higher one were caught an edge later. The counter's starting state is unknown, so
+    the threshold is known only modulo a period, which is all the comparison with the word needs.
     """
-    samples, seen, rises = (np.asarray(values, dtype=float) for values in (samples, seen, rises))
-    if samples.size < 2 or seen.size == 0 or rises.size < 3:
-        raise TdcError("too few counter edges")
+    samples, rises = np.asarray(samples, dtype=float), np.asarray(rises, dtype=float)
+    counts = np.asarray(counts, dtype=int)
+    if samples.size < 2 or samples.shape != counts.shape or rises.size < 3:
+        raise TdcError("too few counter samples")
     period = float(np.median(np.diff(rises)))
-    caught = []
-    for sample in samples:
-        falls = seen[seen > sample]
-        if falls.size == 0:
-            raise TdcError("the counter missed a sample")
-        before = rises[rises < falls[0]]
-        if before.size == 0 or before[-1] < sample - period:
-            raise TdcError("no dck edge before the counter's decision")
-        caught.append(before[-1] - sample)
-    caught = np.array(caught)
+    index = np.searchsorted(rises, samples)
+    if np.any(index >= rises.size):
+        raise TdcError("no dck edge after a sample")
+    margins = rises[index] - samples
+    values = (counts - index) % (1 << BITS)
+    found = sorted(set(values.tolist()))
+    if len(found) == 1:
+        lower = found[0]
+    elif len(found) == 2 and (found[1] - found[0]) % (1 << BITS) in (1, (1 << BITS) - 1):
+        lower = found[0] if (found[1] - found[0]) % (1 << BITS) == 1 else found[1]
+    else:
+        raise TdcError("the counter's decisions are inconsistent")
+    caught = margins + period * ((values - lower) % (1 << BITS))
     low, high = float(np.max(caught)) - period, float(np.min(caught))
     if low > high:
         raise TdcError("the counter's decisions are inconsistent")
@@ -252,11 +260,12 @@ def late_source(name, bit, vdd):
     points = [(0.0, LATE[0][bit] * vdd)]
     for index, start in enumerate(starts[1:], 1):
         change = start - repeat / 4
-        points += [(change, LATE[(index - 1) % len(LATE)][bit] * vdd), (change + 20e-12, LATE[index % len(LATE)][bit] * vdd)]
+        before, after = LATE[(index - 1) % len(LATE)][bit], LATE[index % len(LATE)][bit]
+        points += [(change, before * vdd), (change + 20e-12, after * vdd)]
     return f"v{name} {name}source 0 pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
 
 
-APERTURE_STEP = 4e-12
+APERTURE_STEP = 8e-12
 APERTURE_SPAN = 250e-12
 
 
@@ -305,8 +314,10 @@ quit
 def aperture(clock, data, seen, vdd, window):
     """Width of the data-to-clock window in which the flop neither captures cleanly nor misses cleanly.
 
-    A capture is clean when its clock-to-output delay is within 10 % of the delay with early data, and
-    a miss is clean when the output moves by less than 10 % of vdd at that clock edge.
+    A sample is captured when the output is low a window after the clock edge. A capture is clean when
+    the output has then settled within 10 % of vdd of ground and its clock-to-output delay is within
+    10 % of the fastest. The dynamic output dips at every clock edge even when it misses, so a miss is
+    clean when it has settled within 10 % of vdd and its dip is within 10 % of vdd of the median miss.
     """
     clock, data, seen = (np.asarray(values, dtype=float) for values in (clock, data, seen))
     if clock.size < 3 or data.size < 3 or seen.ndim != 2 or seen.shape[0] < 3:
@@ -315,25 +326,25 @@ def aperture(clock, data, seen, vdd, window):
     for edge in data:
         nearest = clock[np.argmin(np.abs(clock - edge))]
         span = (seen[:, 0] > nearest) & (seen[:, 0] < nearest + window)
-        if not span.any():
+        if np.count_nonzero(span) < 2:
             raise TdcError("no flop output after a clock edge")
-        level = seen[span, 1]
-        times = seen[span, 0]
+        level, times = seen[span, 1], seen[span, 0]
+        captured = level[-1] < vdd / 2
         falls = np.nonzero((level[:-1] >= vdd / 2) & (level[1:] < vdd / 2))[0]
-        delay = times[falls[0]] - nearest if falls.size else np.nan
-        rows.append((nearest - edge, delay, vdd - level.min()))
+        delay = times[falls[0]] - nearest if captured and falls.size else np.nan
+        rows.append((nearest - edge, captured, delay, vdd - level.min(), level[-1]))
     rows = np.array(rows)
-    order = np.argsort(rows[:, 0])
-    rows = rows[order]
-    captured = ~np.isnan(rows[:, 1])
+    rows = rows[np.argsort(rows[:, 0])]
+    captured = rows[:, 1] > 0.5
     if captured.all() or not captured.any():
         raise TdcError("the sweep does not cross the flop's decision")
-    nominal = float(np.min(rows[captured, 1]))
-    clean_capture = captured & (rows[:, 1] <= 1.1 * nominal)
-    clean_miss = ~captured & (rows[:, 2] < 0.1 * vdd)
+    nominal = float(np.nanmin(rows[captured, 2]))
+    dip = float(np.median(rows[~captured, 3]))
+    clean_capture = captured & (rows[:, 2] <= 1.1 * nominal) & (rows[:, 4] < 0.1 * vdd)
+    clean_miss = ~captured & (np.abs(rows[:, 3] - dip) < 0.1 * vdd) & (rows[:, 4] > 0.9 * vdd)
     if not clean_capture.any() or not clean_miss.any():
         raise TdcError("no clean capture or miss in the sweep")
-    setup = float(np.min(rows[clean_capture, 0]))
+    setup = float(np.min(rows[clean_capture & (rows[:, 0] > 0), 0]))
     hold = float(np.max(rows[clean_miss & (rows[:, 0] < setup), 0]))
     return setup - hold
 
@@ -380,7 +391,8 @@ rsourcep sourcep ckp {SOURCE_OHMS}
 rsourcen sourcen ckn {SOURCE_OHMS}
 
 * logic inputs through kit buffers
-vsmp smpsource 0 pulse(0 {{vdd}} {SETTLE} 25p 25p {repeat / 2} {repeat})
+* smp stays high for 1.5 dck periods, so that at ss the retiming flops clear before the next sample
+vsmp smpsource 0 pulse(0 {{vdd}} {SETTLE} 25p 25p {1.5 * dck} {repeat})
 xsmpbuf smp smpsource vdd 0 sg13g2_buf_2
 ven ensource 0 {{vdd}}
 xenbuf en ensource vdd 0 sg13g2_buf_2
@@ -402,7 +414,7 @@ xtdc vdd 0 dck en smpd {tt} tdc
 
 .control
 run
-wrdata edges.txt v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd) v(xcounter.seen1b)
+wrdata edges.txt v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd)
 linearize
 wrdata samples.txt {sampled}
 quit
@@ -429,7 +441,7 @@ def measure(settings, folder):
     folder = Path(folder)
     spice.run(deck(settings), folder, "tdc")
 
-    time, nodes = waves.read_wrdata(folder / "edges.txt", ["dck", "first", "near", "last", "smp", "smpd", "seen"])
+    time, nodes = waves.read_wrdata(folder / "edges.txt", ["dck", "first", "near", "last", "smp", "smpd"])
     rises = waves.crossings(time, nodes["dck"], vdd / 2, "rise")
     falls = waves.crossings(time, nodes["dck"], vdd / 2, "fall")
     rises = rises[rises > SETTLE]
@@ -456,9 +468,8 @@ def measure(settings, folder):
     codes = [LATE[index % len(LATE)] for index in range(POSITIONS)]
     delays = sample_delays(starts, sources, delayed, codes)
     extra = np.array([delays[code] - delays[(0, 0)] for code in codes])
-    seen = waves.crossings(time, nodes["seen"], vdd / 2, "fall")
     samples = delayed[np.searchsorted(delayed, starts)]
-    threshold, spread = counter_threshold(samples, seen, rises)
+    threshold, spread = counter_threshold(samples, counts, rises)
     offset = tdc_offset(samples[keep], fracs[keep], rises, dck)
     skew = (threshold - offset + dck / 2) % dck - dck / 2
 

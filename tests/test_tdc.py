@@ -141,3 +141,107 @@ def test_duty_error_sign():
     assert tdc.duty_error(rises, rises + 240e-12) == pytest.approx(-0.02)
     with pytest.raises(tdc.TdcError):
         tdc.duty_error(rises[:2], rises[:2] + 1e-10)
+
+
+def test_sample_delays_per_code():
+    starts = 1e-9 + np.arange(8) * 2e-9
+    codes = [tdc.LATE[index % 4] for index in range(8)]
+    added = {(0, 0): 0.0, (1, 0): 125e-12, (0, 1): 250e-12}
+    delayed = np.array([start + 200e-12 + added[code] for start, code in zip(starts, codes)])
+    delays = tdc.sample_delays(starts, starts + 3e-12, delayed, codes)
+    assert delays[(0, 0)] == pytest.approx(197e-12)
+    assert delays[(1, 0)] - delays[(0, 0)] == pytest.approx(125e-12)
+    assert delays[(0, 1)] - delays[(0, 0)] == pytest.approx(250e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.sample_delays(starts, starts[:4], delayed, codes)
+    with pytest.raises(tdc.TdcError):
+        tdc.sample_delays(starts, starts, delayed, [(1, 0)] * 8)
+
+
+def counter_samples(threshold, period=500e-12, count=32, start=17):
+    rises = np.arange(200) * period
+    samples = 3e-9 + np.arange(count) * (4 * period + period / count)
+    counts = np.array([(start + np.nonzero(rises - sample > threshold)[0][0]) % 256 for sample in samples])
+    return samples, counts, rises
+
+
+@pytest.mark.parametrize("threshold", [120e-12, 480e-12, -60e-12])
+def test_counter_threshold_known_answer(threshold):
+    samples, counts, rises = counter_samples(threshold)
+    found, spread = tdc.counter_threshold(samples, counts, rises)
+    assert spread <= 500e-12 / 32 / 2 + 1e-15
+    assert abs((found - threshold + 250e-12) % 500e-12 - 250e-12) <= spread
+    assert tdc.counter_threshold(samples[::-1], counts[::-1], rises) == (found, spread)
+
+
+def test_counter_threshold_across_count_wrap():
+    samples, counts, rises = counter_samples(120e-12, start=200)
+    assert np.any(np.diff(counts) < 0)
+    found, spread = tdc.counter_threshold(samples, counts, rises)
+    assert abs(found - 120e-12) <= spread
+
+
+def test_counter_threshold_refuses_garbled_counts():
+    samples, counts, rises = counter_samples(120e-12)
+    counts[3] += 5
+    with pytest.raises(tdc.TdcError):
+        tdc.counter_threshold(samples, counts, rises)
+    with pytest.raises(tdc.TdcError):
+        tdc.counter_threshold(samples[:1], counts[:1], rises)
+
+
+@pytest.mark.parametrize("offset", [80e-12, 490e-12])
+def test_tdc_offset_known_answer(offset):
+    period = 500e-12
+    rises = np.arange(100) * period
+    samples = 3e-9 + np.arange(16) * (4 * period + period / 16)
+    fracs = []
+    for sample in samples:
+        edge = rises[rises >= sample + offset][0]
+        fracs.append(np.round((edge - sample - offset) / period * 256))
+    fracs = np.array(fracs)
+    found = tdc.tdc_offset(samples, fracs, rises, period)
+    assert (found - offset + period / 2) % period - period / 2 == pytest.approx(0, abs=2e-12)
+    assert tdc.tdc_offset(samples[::-1], fracs[::-1], rises, period) == pytest.approx(found)
+    with pytest.raises(tdc.TdcError):
+        tdc.tdc_offset(samples, fracs[:3], rises, period)
+
+
+def flop_waves(vdd=1.2, period=500e-12):
+    clock = 1e-9 + np.arange(40) * 3 * period
+    offsets = np.linspace(-100e-12, 100e-12, 40)
+    data = clock - offsets
+    time = np.arange(0, clock[-1] + 2 * period, 1e-12)
+    seen = np.full(time.size, vdd)
+    for edge, offset in zip(clock, offsets):
+        seen[(time > edge + 20e-12) & (time < edge + 40e-12)] = 0.2 * vdd
+        if offset > 30e-12:
+            delay = 40e-12 if offset > 45e-12 else 60e-12
+            seen[(time > edge + delay) & (time < edge + period)] = 0.0
+        elif offset > 20e-12:
+            seen[(time > edge + 40e-12) & (time < edge + period)] = 0.5 * vdd
+    return clock, data, np.column_stack([time, seen])
+
+
+def test_aperture_known_answer():
+    clock, data, seen = flop_waves()
+    width = tdc.aperture(clock, data, seen, 1.2, 250e-12)
+    step = 200e-12 / 39
+    assert 25e-12 - 2 * step <= width <= 25e-12 + 2 * step
+    assert tdc.aperture(clock[::-1], data[::-1], seen, 1.2, 250e-12) == pytest.approx(width)
+
+
+def test_aperture_needs_both_outcomes():
+    clock, data, seen = flop_waves()
+    with pytest.raises(tdc.TdcError):
+        tdc.aperture(clock, clock - 80e-12, np.column_stack([seen[:, 0], np.zeros(len(seen))]), 1.2, 250e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.aperture(clock[:2], data[:2], seen, 1.2, 250e-12)
+
+
+def test_decoder_removes_one_tap_bubbles(tmp_path):
+    clean = ideal_word(3.7, 9.0)
+    inside = [i for i in range(2, tdc.TAPS - 2) if (clean >> (i - 2)) & 31 in (0, 31)]
+    bubbled = clean ^ (1 << inside[2]) ^ (1 << inside[-3])
+    fracs, periods, keep = tdc.decode([clean, bubbled], 1, tmp_path)
+    assert fracs[0] == fracs[1] and periods[0] == periods[1] == 9
