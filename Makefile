@@ -2,6 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/tanfrac.toml
+SETTLE_CYCLES ?= 40
+COLD_CYCLES ?= 30
 
 .PHONY: setup test signoff lock settle-transistors cold-start clean
 
@@ -22,10 +24,10 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 settle-transistors: setup
-	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m tanfrac.longruns settle --corner tt --out runs/settle-transistors
+	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m tanfrac.longruns settle --corner tt --cycles $(SETTLE_CYCLES) --out runs/settle-transistors
 
 cold-start: setup
-	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m tanfrac.longruns cold-start --corner tt --out runs/cold-start
+	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m tanfrac.longruns cold-start --corner tt --cycles $(COLD_CYCLES) --out runs/cold-start
 
 clean:
 	rm -rf build runs
