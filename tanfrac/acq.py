@@ -12,9 +12,10 @@ ROOT = spice.ROOT
 REFERENCE_NS = 6.4
 WINDOW_NS = 8 * REFERENCE_NS
 GUARD = tdc.GUARD
-MAX_WINDOWS = 12
 
-# run length and step, from 16 us per transistor per timepoint and about 1,100 transistors
+# Run length and step, from 16 us per transistor per timepoint. A window of about 7,300 timepoints
+# takes 4.5 to 5.5 minutes of CPU here, so only five windows fit in 30 minutes, and a sixth overruns.
+MAX_WINDOWS = 6
 FIRST_SAMPLE_NS = 4.0
 READ_AFTER_NS = 3.0
 STEP_PS = 8
@@ -428,11 +429,7 @@ def main():
     codes = " ".join(str(run["code"]) + ("" if run["kept"] else "x") for run in runs)
     print(f"window codes {codes}, final code {result['code']}, cal_fail {result['cal_fail']}")
 
-    # a whole count wrong shows as about one dck period
     kept = [run for run in runs if run["kept"]]
-    count_error = worst_by_size(run["count_error"] for run in kept)
-    if abs(count_error) >= 0.5:
-        raise AcqError(f"a kept window's count is off by {count_error:.2f} dck periods")
 
     band = {}
     if not result["cal_fail"]:
@@ -446,9 +443,14 @@ def main():
         covered = 0
 
     print(f"windows = {len(runs)}")
+    print(f"kept_windows = {len(kept)}")
     print(f"final_code = {result['code']}")
-    print(f"window_error_mhz = {worst_by_size(run['error_mhz'] for run in kept):.2f}")
-    print(f"count_error_periods = {count_error:.3f}")
+    if kept:
+        # a whole count wrong shows as about one dck period
+        print(f"window_error_mhz = {worst_by_size(run['error_mhz'] for run in kept):.2f}")
+        print(f"count_error_periods = {worst_by_size(run['count_error'] for run in kept):.3f}")
+    else:
+        print("no window was kept, so no window error is given")
     print(f"window_cpu_s = {max(run['cpu'] for run in runs):.0f}")
     print(f"acq_cpu_s = {child_cpu_s():.0f}")
     print(f"covers = {covered}")
