@@ -85,10 +85,171 @@ Static phase measured in a running filter
    2 fC. The pump bench now holds Vctrl with the bench source, steps at 20 ps at most,
    averages settled cycles and takes the zero from two offsets near lock.
 
+Replica amplifier out of gain at the window edges
+   At low Vctrl the replica's PMOS input pair sat in triode and the replica ran 53 mV above
+   Vctrl (2 % eps); above 0.85 V at ss the NMOS pair had 0.1 V across it and the offset grew
+   to 21 mV. The amplifier is now rail-to-rail with its input drains at diode voltages,
+   with 4× wider diode loads and pair and wider PMOS steering switches. eps at ss stays under
+   1.5 % up to about 0.825 VDD.
+
+Static phase error at ss from the dummy buffer
+   The dummy buffer's tails were in triode, and its offset was stepped onto the switched
+   nodes at every edge (mean about −3.5 fC a cycle). Widening the UP switches first made it
+   worse (4 of 8 seeds up to 70.6 ps). The buffer was rebiased and resized and the NMOS
+   steering switches widened to balance the charge injection.
+
+Hold ladder and hold settling
+   The first ladder drew a code-dependent current from its divider, and the hold buffer
+   could not reach the upper levels (87 mV short at code 15). Settling took 240 ns because
+   the ladder was gated by hold, the R1 switch had about 190 Ω, and switching the buffer's
+   tails kicked the bias nodes. The ladder is now a resistor string with a switch tree
+   powered with en, a separate rail-to-rail hold buffer drives Vctrl, the R1 switch is 4×
+   wider and the buffer's tails stay on. Off output devices leaked about 2 µA into Vctrl at
+   125 °C, and are now stacked. Settling is 57 ns at tt and 59 ns at ss.
+
+Comparator threshold and hysteresis of the Vctrl window
+   The single-stage comparator's output inverter tripped away from the mirror's balance, so
+   the high threshold was 25 mV low with 3 mV of hysteresis. A second stage balanced at the
+   mirror voltage fixed both.
+
+Spur bench stopped at ff
+   An initial condition of ±50 mV on the tank stored about 54 mA in the coil at the
+   operating point, and the ring at t = 0 collapsed the time step. The aborted run still
+   printed a spur of −70.8 dBc, which only the ngspice error voided. The tank now starts from
+   a 40 fC current pulse.
+
 Lost measurements in control blocks
    Measured values belong to the plot that made them and disappear after ``reset``, and
    ``let const.x`` does nothing for a vector that does not exist yet. The decks carry
    values in ``set`` variables and create vectors before filling them.
+
+Dividers
+--------
+
+CML latch with an NMOS tail at ss
+   With a tail, a clock pair and a data pair stacked at 1.14 V and a threshold near 0.5 V, the
+   tail node sat near 0.2 V and the off clock device kept conducting, so the cell did not
+   toggle. The clock pairs are now AC-coupled, biased at vbn, over a 330 Ω resistive tail.
+
+CML-to-CMOS delay varied with the swallow pattern
+   An AC-coupled self-biased converter loaded the first cell and moved its delay between
+   140 and 350 ps, which pushed the first cell's loop past two input cycles: 8 of 16 cycles
+   miscounted at ss and 4.1 GHz. It is now DC-coupled mirrored differential stages with a
+   quarter-size cross-coupled pair.
+
+Loads of the first 2/3 cell
+   With 1.1 to 1.65 kΩ loads the ÷3 timing wandered at ss, and lower values stopped the cell.
+   2 kΩ restored the loop gain.
+
+Stray fb edge at power-up
+   The retiming flop clocked before the reset synchroniser had seen an edge. The flop is now
+   held directly by rst.
+
+Post divider ratio logic
+   c = a gave ÷4, and c = not b had a stuck state (001). c3 = nor(b, c3) copies a and
+   corrects itself. An over-strong override in the OR gate held the ÷3 output high about
+   60 ps too long (57 % duty at ff), and a CML ÷2 clocked by the OR output sat balanced at ss,
+   so the ÷6 toggle is TSPC.
+
+Swapped enable devices
+   The post divider's enable switches had gate and source exchanged, so ÷2 was dead.
+
+Counter and TDC
+---------------
+
+CML ÷2 of the counter did not divide
+   With 2 µm devices and the clock at VDD − 0.25 V the clock pair was in triode and the swing
+   collapsed to about 50 mV. 8 µm devices give 0.45 V at every corner.
+
+Counter too slow at ss
+   The ripple carry of the 8-bit count missed at ss. The count is split into two nibbles with
+   a carry registered one period early.
+
+Counter decision behind the TDC wrap
+   The counter's decision point lagged tap 0 by about 90 ps at tt and gave whole-count
+   misreads. A longer alignment delay on smp moved it onto tap 0 (skew −12.5 ps at tt,
+   −13.2 ps at ff).
+
+Metastable count capture at ss
+   The first retiming flop went metastable near the edge and left count bits unresolved.
+   The count is captured from the second flop, so q counts to the second divided edge after
+   the sample while the TDC times the first; the offset is constant.
+
+TDC bubbles and two-tap steps
+   A shared write node flipped held cells between samples, and cells that compared two line
+   nodes switched at the later node's threshold. Each cell now has pulse-gated write devices
+   next to its nodes and reads one line node through a local inverter. The decoder takes the
+   majority of each bit and its neighbours, which removed the last bubbles at tt.
+
+Decoder error above one tap
+   Measuring the period over one divided period allowed up to 1.5 taps of error. The period
+   is taken over two or more periods, so the line spans about 2.5 divided periods at ff.
+
+Slow metastable resolution at ss (open)
+   The sampling latch's balance point sits in weak inversion at ss and 125 °C (1.7 to 2.8 µA),
+   a time constant of 80 to 100 ps, and a balanced write leaves both nodes low. Wider keepers
+   gained about 170 ps, not enough: the tdc bench stops at ss on taps still between 30 and
+   70 % of VDD at the read, and the words also show an even/odd tap error and a high phase
+   of dck that shrinks along the line. An equalised latch, weaker latch PMOS and a tail-pair
+   cell were tried and dropped. The rows are pending at ss.
+
+Loop and acquisition benches
+----------------------------
+
+Two Icarus co-simulations in one run
+   A second d_cosim instance stopped ngspice ("This VVP simulation has already run"). The
+   MASH and the behavioural divider share one wrapper.
+
+Time reversal between Icarus and ngspice
+   Delays inside the divider's Verilog, or a d_cosim output delay shorter than the time
+   step, ran Icarus ahead of ngspice. The Verilog has no delays, and the output delay is
+   longer than the step.
+
+Cubic fit through the varactor curve
+   The S-shaped curve made the cubic turn back on itself. The fit is straight segments
+   through the measured points, with a leave-one-out residual.
+
+Band chosen at mid-supply
+   Lock at 0.35 V, where Kvco is 10 MHz/V, asked for pump code 253. Of that band and its
+   neighbour, the one whose lock point is nearer mid-supply is taken.
+
+Divider latency in the count check
+   The behavioural divider applied p in the same cycle and the count check read p
+   mid-cycle, giving 7 false errors in 10. Both follow the transistor MMD's one-cycle
+   pipeline.
+
+Wide d_cosim ports
+   Icarus through d_cosim garbled an input port wider than 32 bits, so the first cold start
+   held the logic in reset and the oscillator never started (1496 s of CPU lost). Inputs
+   are split into ports of 32 bits or fewer.
+
+Repeated windows read the same word
+   Every window run starts from the same state, so a repeat at one code read the same word
+   and was discarded again. The first sample is delayed by the logic's elapsed time modulo
+   the divided period.
+
+Slow operating point of the window runs
+   Gmin and source stepping took about 60 s a window, and an ``.ic`` on the counter's latch
+   made it fail. One operating point a corner is reused as ``.nodeset``.
+
+Bit widths in the repeat search
+   A 2-bit field turned a gap of four windows into zero, and a product inside a concatenation
+   was cut to 8 bits. The 64-tap logic bench caught both.
+
+Kept window with a TDC error (open)
+   At tt a window at code 8 read 24 MHz low, so the code stayed at 8, whose band starts at
+   4.121 GHz, and acq_covers read 0. The decoder's bubble filter came after that run, and the
+   acq bench has not yet reached covers = 1.
+
+Hold level from power-up (open)
+   In the cold start on transistors Vtune was still 0.02 V during the first window and
+   reached only 0.36 V of the 0.62 V hold level after 200 ns, so the first window measured
+   the band at the bottom of Vtune.
+
+Operating point of the power bench at ss (open)
+   With every block in one deck the operating point does not converge at ss, with or without
+   initial conditions on the counter's divider. The power row is held at tt only, where it
+   converges.
 
 Logic
 -----
