@@ -1,6 +1,6 @@
 import numpy as np
 
-from tanfrac.waves import WaveError, crossings
+from tanfrac.waves import WaveError, crossings, edge_pairs
 
 
 def phase_errors(reference, feedback, period):
@@ -10,17 +10,10 @@ def phase_errors(reference, feedback, period):
     cycle slip or a dead divider raises rather than drops cycles.
     """
     reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    if reference.size == 0 or feedback.size == 0:
-        raise WaveError("no edges to pair")
-    index = np.searchsorted(feedback, reference)
-    left = feedback[np.clip(index - 1, 0, feedback.size - 1)]
-    right = feedback[np.clip(index, 0, feedback.size - 1)]
-    nearest = np.where(np.abs(left - reference) <= np.abs(right - reference), left, right)
-    error = nearest - reference
-    lost = np.nonzero(np.abs(error) >= period / 2)[0]
-    if lost.size:
-        raise WaveError(f"reference edge at {reference[lost[0]]:.4g} s has no feedback edge within half a period")
+    kept, error = edge_pairs(reference, feedback, period)
+    if kept.size != reference.size:
+        lost = reference[~np.isin(reference, kept)][0]
+        raise WaveError(f"reference edge at {lost:.4g} s has no feedback edge within half a period")
     return error
 
 
