@@ -47,6 +47,19 @@ is not built yet, so no figure comes from the model.
 
 Rows not met or not built stand in `signoff/pending`, which CI prints.
 
+![Bands at tt](doc/plots/tuning_tt.png)
+
+Bands at tt from the osc bench (schematic, `signoff sim`, tail code 8): each bar spans Vtune
+0.2 to 0.8 VDD. Drawn by `tools/plots.py tuning`.
+
+![Settling run at tt](doc/plots/lock_tt.png)
+
+The loop bench's settling run at tt (transistor PFD, pump, filter and bias; fitted behavioural
+oscillator and dividers; `signoff sim`), drawn by `tools/plots.py lock`. The phase error
+settles from 1.1 ns within about 0.4 µs, and the MASH's quantization swings it by about
+±200 ps from cycle to cycle. Vtune carries a ripple of about 20 mV peak to peak with a period
+near 75 ns after settling, which is not analysed yet.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus Verilog,
