@@ -33,8 +33,8 @@ cloadb ck_out_b 0 200f
 
 * counter and tdc counting, sample edges at the reference rate
 xdly vddm 0 smp late0 late1 smpd smpdly
-xcnt vddm 0 bp bn en smpd q0 q1 q2 q3 q4 q5 q6 q7 dck vbn counter
-xtdc vddm 0 dck en smpd t00 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
+xcnt vddm 0 bp bn cnt_en smpd q0 q1 q2 q3 q4 q5 q6 q7 dck vbn counter
+xtdc vddm 0 dck cnt_en smpd t00 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 + t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 tdc
 
 * reference and sample edges from the logic's drivers
@@ -47,10 +47,16 @@ xsmpb smp ssmp vdd 0 sg13g2_buf_2
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
 ven sen 0 {vdd}
 ren sen en 100
+
+* the counter and the divider start after the operating point, because their dynamic
+* tspc nodes have no dc solution, as the logic holds them at power-up
+vcnt scnt 0 pwl(0 0 1n 0 1.03n {vdd})
+rcnt scnt cnt_en 100
+vrst srst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
+rrp srst rstpfd 100
+rrm srst rstmmd 100
 vlow slow 0 0
 rhold slow hold 100
-rrp slow rstpfd 100
-rrm slow rstmmd 100
 rl0 slow late0 100
 rl1 slow late1 100
 rs0 slow s0 100

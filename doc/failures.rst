@@ -246,38 +246,10 @@ Hold level from power-up (open)
    reached only 0.36 V of the 0.62 V hold level after 200 ns, so the first window measured
    the band at the bottom of Vtune.
 
-Operating point of the power bench at ss (open)
-   With every block in one deck the operating point does not converge at ss, with or without
-   initial conditions on the counter's divider. The power row is held at tt only, where it
-   converges.
-
-Logic
------
-
-Check window moved the code by one only
-   From starting codes far from the target the secant over eight codes mispredicted by up to
-   three codes, because the band step grows with f³ (15.5 to 24.3 MHz). The check window now
-   corrects by the rounded residual over the local step, taken against the nearer measured
-   code.
-
-Discarded windows repeated on the same wrap
-   Near 4.097 GHz the phase gained in the 16 cycles before a retry cancelled the
-   quarter-period change of the sample position, so six windows in a row were discarded and
-   cal_fail was raised. The logic now predicts the ends of the next windows from the
-   measured fraction change and starts the first one predicted clear of the guard.
-
-Integer ratio after a fractional one wrapped the modulus
-   The accumulators kept their residue, which swung the modulus by −3 to +4, so n_int 16
-   wrapped to 31. A zero fraction now clears the accumulators.
-
-Signed and unsigned mix in the MASH testbench
-   ``16 + p`` compared with an int of −1 was evaluated unsigned and hid the modulus maximum.
-   p is cast to int first.
-
-``$isunknown`` on a concatenation
-   In Icarus 13 it returned 1 for known bits, so every reset check failed. Each output is
-   tested on its own.
-
-ngspice "timestep too small" at the bridges
-   With 10 ps adc_bridge delays the MASH co-simulation stopped at the corners of the fb
-   pulse. The bridges use 1 ps delays and the run a 5 ps maximum step.
+Operating point of the power bench
+   With every block in one deck the operating point did not converge, first at ss and then,
+   after the pump and window comparator changed, at tt too. The divider's and the counter's
+   TSPC nodes have no DC solution while they run. The deck now holds the MMD and the PFD in
+   reset and the counter disabled over the operating point and releases them at 1 ns, as the
+   logic does at power-up; tt converges by source stepping and gives 22.0 mW. The row is held
+   at tt only, and ss was not run again.
