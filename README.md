@@ -25,25 +25,28 @@ Application* (Sung-Joon Lee, Seoul National University, 2022), section 3.3.
 ## Results
 
 Figures from the schematic (kit transistors, junction areas from the kit's pre-layout models,
-estimated wire loads). Each names the run that made it: `signoff run` means the CI run of
-`signoff/tanfrac.toml` recorded in `runs/` (see below), `signoff sim` a single bench at one
-corner. No block is drawn yet, so no figure comes from an extracted layout, and the loop model
-is not built yet, so no figure comes from the model.
+estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout, and
+the loop model is not built yet, so no figure comes from the model.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.638 | 3.439 | 3.813 | schematic, osc bench, `signoff sim` |
-| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.377 | 4.190 | 4.529 | schematic, osc bench, `signoff sim` |
-| osc_overlap, worst band overlap (MHz) | ≥ 0 | 17.9 | 14.4 | 18.5 | schematic, osc bench, `signoff sim` |
-| static_phase, with mismatch (ps) | < 50 | 25.5 (20 seeds) | 21.6 (8 seeds) | 16.4 (8 seeds) | schematic, pump bench, `signoff sim --samples` |
-| spur (dBc) | < −40 | −101.8 | −99.9 | −105.0 | schematic, spur bench, `signoff sim` |
-| power (mW) | < 90 | 22.1 | | | schematic, power bench, `signoff sim` |
-| tdc_consistency, misreads | 0 | 0 | fails, see pending | 0 | schematic, tdc bench, `signoff sim` |
-| tdc_kept (%) | ≥ 50 | 78.1 | fails, see pending | 78.1 | schematic, tdc bench, `signoff sim` |
-| acq_covers | 1 | ACQ_TT | | | schematic, acq bench, `signoff sim` |
-| lock_typical and lock_corners, settled_ps | < 100 | 18.3 | 28.2 | 34.9 | schematic with fitted behavioural oscillator and dividers, loop bench settling run, `signoff sim` |
-| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, loop bench transistor run, `signoff sim` |
-| lock_sign, sign errors | 0 | 0 | 0 | 0 | schematic, loop bench transistor run, `signoff sim` |
+| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.638 | 3.439 | 3.813 | schematic, osc bench, CI |
+| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.377 | 4.190 | 4.529 | schematic, osc bench, CI |
+| osc_overlap, worst band overlap (MHz) | ≥ 0 | 17.9 | 14.4 | 18.5 | schematic, osc bench, CI |
+| static_phase, worst of 20 mismatch seeds (ps) | < 50 | 25.5 | 30.1 | 30.8 | schematic, pump bench, CI |
+| spur (dBc) | < −40 | −101.8 | −99.9 | −105.0 | schematic, spur bench, CI |
+| power (mW) | < 90 | 22.0 | | | schematic, power bench, `signoff sim` at tt |
+| tdc_consistency, misreads | 0 | 0 | no value | 0 | schematic, tdc bench, CI |
+| tdc_kept (%) | ≥ 50 | 78.1 | no value | 78.1 | schematic, tdc bench, CI |
+| acq_covers | 1 | not met: five code-8 windows in a row on the wrap | not met: code-8 windows on the wrap | 1 | schematic, acq bench, CI |
+| lock_typical and lock_corners, settled_ps (ps) | < 100 | 17.7 | 26.2 | 34.7 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
+| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, `signoff sim` (ss on an earlier revision of the bench) |
+| lock_sign, sign errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, `signoff sim` (ss on an earlier revision of the bench) |
+
+CI is the `signoff run` of `.ci/run` on a clean clone on 2026-12-20. The power figure comes from
+a `signoff sim` run at tt after the power deck was mended, because the CI run used the earlier
+deck, whose operating point did not converge. "No value" means the bench stopped: at ss the
+TDC's sampling latch leaves taps unresolved at the read (see `signoff/pending`).
 
 Rows not met or not built stand in `signoff/pending`, which CI prints.
 
@@ -157,7 +160,7 @@ calibration and lock detection are not built yet.
 | postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | 109 s |
 | power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | 191 s |
 | tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | 560 s |
-| acq | command `tanfrac/acq.py` | Each window its own transistor run, the logic between runs through `tb/acq_replay.sv`, then the final band at Vctrl 0.2 and 0.8 VDD | acq_covers | ACQ_CPU |
+| acq | command `tanfrac/acq.py` | Each window its own transistor run, the logic between runs through `tb/acq_replay.sv`, then the final band at Vctrl 0.2 and 0.8 VDD | acq_covers | about 300 s a window, up to six windows |
 | loop | command `tanfrac/loop.py` | Oscillator and divider fit, settling run, ten-cycle transistor run | lock_typical, lock_corners, lock_count, lock_sign | 2134 s (fit 95, settling 873, transistor 1166) |
 
 The loop bench has two runs, because the whole loop on transistors at 50 steps a cycle costs
