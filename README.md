@@ -40,8 +40,8 @@ the loop model is not built yet, so no figure comes from the model.
 | tdc_kept (%) | ≥ 50 | 78.1 | no value | 78.1 | schematic, tdc bench, CI |
 | acq_covers | 1 | not met: five code-8 windows in a row on the wrap | not met: code-8 windows on the wrap | 1 | schematic, acq bench, CI |
 | lock_typical and lock_corners, settled_ps (ps) | < 100 | 17.7 | 26.2 | 34.7 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
-| lock_count, count errors | 0 XX
-| lock_sign, sign errors | 0 XX
+| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, CI at tt and ss, `signoff sim` at ff |
+| lock_sign, sign errors | 0 | 0 | 2, see pending | 0 | schematic, loop bench ten-cycle transistor run, CI at tt and ss, `signoff sim` at ff |
 
 CI is the `signoff run` of `.ci/run` on a clean clone on 2026-12-20. The power figure comes from
 a `signoff sim` run at tt after the power deck was mended, because the CI run used the earlier
