@@ -135,3 +135,36 @@ Where that test belongs to work not built yet, the row says so, and the item sta
        taken from the MMD bench's timing window.
      - the mmd bench's timing window of p, row mmd_p_window; the flow and its
        constraints are not built yet
+
+The first loop was reviewed after it landed, from its netlists, benches, logs and plots. The
+rows below are the findings that work since then has taken up. The others (L1, L2, L4 to L8
+and V1 to V5) belong to the calibrated loop and stand in ``signoff/pending`` under the items
+that they change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L3
+     - At ss and 125 °C the TDC's sampling latch leaves taps between 30 and 70 % of VDD
+       at the read, so tdc_consistency, tdc_kept and acq_covers fail there.
+     - serious
+     - Each tap is a sense amplifier with a clocked tail and a set-reset latch, clocked
+       by the sample edge.
+     - tdc bench at every corner (rows tdc_consistency and tdc_kept)
+   * - L9
+     - At ff the acq bench kept code 16, whose band reaches 4.1 GHz only at 0.2 VDD, so
+       covers read 1 with the lock level on the rail. The kept windows there read three
+       taps over the tank while the tdc bench, driven from a clean source, showed
+       nothing over one tap.
+     - serious
+     - The acq bench finds the chosen band's lock level from its frequency at 0.25, 0.5
+       and 0.75 VDD and sets covers only within 0.25 to 0.75 VDD. The tdc bench is still
+       driven from a clean source.
+     - acq bench (row acq_covers) for the lock level; driving the tdc bench from the
+       oscillator is not built yet

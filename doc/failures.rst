@@ -185,13 +185,17 @@ Decoder error above one tap
    Measuring the period over one divided period allowed up to 1.5 taps of error. The period
    is taken over two or more periods, so the line spans about 2.5 divided periods at ff.
 
-Slow metastable resolution at ss (open)
-   The sampling latch's balance point sits in weak inversion at ss and 125 °C (1.7 to 2.8 µA),
-   a time constant of 80 to 100 ps, and a balanced write leaves both nodes low. Wider keepers
-   gained about 170 ps, not enough: the tdc bench stops at ss on taps still between 30 and
-   70 % of VDD at the read, and the words also show an even/odd tap error and a high phase
-   of dck that shrinks along the line. An equalised latch, weaker latch PMOS and a tail-pair
-   cell were tried and dropped. The rows are pending at ss.
+Pulsed sampling latch
+   The first sampler was a cross-coupled latch written through the line node for as long as
+   a 310 ps pulse was high (about 450 ps at ss), about five taps. The rising side of a
+   flipped cell was pulled up only by its 0.25 µm keeper, so a cell took about 130 ps to
+   change. Cells whose node moved in that time kept either value, which showed as one-tap
+   pulses and shortened runs near the start of the line at tt, and as unresolved cells at
+   ss and 125 °C, where the balance point sits in weak inversion. Wider keepers, an
+   equalised latch, a weaker latch PMOS and a tail-pair cell were tried, and a narrower
+   pulse turned into a runt at tt. Each tap is now a sense amplifier with a clocked tail and
+   a set-reset latch, clocked by the buffered sample edge. The clock's two long-channel
+   stages place the sample so that the TDC's wrap meets the counter's decision.
 
 Loop and acquisition benches
 ----------------------------

@@ -29,10 +29,11 @@ TAIL_CODE = {"tt": 8, "ss": 15, "ff": 5}
 # hold ladder code 7 is 0.492 vdd, the nearest level to mid-supply
 HOLD_CODE = 7
 
-# the acq row: 4.1 GHz from code 16, bands judged over the Vctrl window
+# the acq row: 4.1 GHz from code 16, the chosen band's lock level within the logic's release range
 TARGET_N = 26.24
 START_CODE = 16
-VCTRL_WINDOW = (0.2, 0.8)
+BAND_LEVELS = (0.25, 0.5, 0.75)
+RELEASE_RANGE = (0.25, 0.75)
 
 CELLS = ("coil", "vco_bank", "vbuf", "counter", "tdc", "smpdly", "lpf", "cp", "bias")
 
@@ -216,7 +217,8 @@ def window_deck(settings, code, late, taps, delay_ns=0.0, step_ps=STEP_PS, nodes
     hold = {f"hl{index}": bit for index, bit in enumerate(bits(HOLD_CODE, 4))}
     pump = {"en": 1, "hold": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     pump.update({f"icp{index}": 0 for index in range(6)})
-    tap_ports = " ".join(f"t{index}" for index in range(taps))
+    # the word's nets are named apart from the tail code's t0..t3
+    tap_ports = " ".join(f"tap{index}" for index in range(taps))
     count_ports = " ".join(f"q{index}" for index in range(8))
     deck = f"""acq window at code {code} late {late}
 .include {settings['header']}
@@ -251,7 +253,7 @@ wrdata window.txt v(outp)-v(outn) v(smpd) v(dck)
         for index in range(8):
             deck += f"meas tran q{end}{index} find v(q{index}) at={at_ns:.4f}n\n"
         for index in range(taps):
-            deck += f"meas tran t{end}{index} find v(t{index}) at={at_ns:.4f}n\n"
+            deck += f"meas tran t{end}{index} find v(tap{index}) at={at_ns:.4f}n\n"
     deck += ".endc\n.end\n"
     return deck
 
@@ -365,12 +367,31 @@ def band_frequency_ghz(folder, settings, code, level):
     return waves.frequency(time_s, signal["tank"], 0.0, start=BAND_FROM_NS * 1e-9) / 1e9
 
 
-def covers(low_ghz, high_ghz, target_ghz):
-    """1 when the band between its two vtune ends reaches the target."""
-    for value in (low_ghz, high_ghz, target_ghz):
+def lock_level(levels, frequencies_ghz, target_ghz):
+    """Vtune, as a share of VDD, at which the band reaches the target, or None outside the levels.
+
+    Straight segments between the measured levels, which must be given in rising order.
+    """
+    levels = list(levels)
+    frequencies = list(frequencies_ghz)
+    if len(levels) < 2 or len(levels) != len(frequencies):
+        raise AcqError("a lock level needs two or more levels, each with a frequency")
+    for value in frequencies + [target_ghz]:
         if not (value == value) or value <= 0:
             raise AcqError(f"bad frequency {value}")
-    return int(min(low_ghz, high_ghz) <= target_ghz <= max(low_ghz, high_ghz))
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise AcqError("levels must rise")
+    for (low, f_low), (high, f_high) in zip(zip(levels, frequencies), zip(levels[1:], frequencies[1:])):
+        if min(f_low, f_high) <= target_ghz <= max(f_low, f_high):
+            if f_high == f_low:
+                return (low + high) / 2
+            return low + (high - low) * (target_ghz - f_low) / (f_high - f_low)
+    return None
+
+
+def covers(level, release=RELEASE_RANGE):
+    """1 when a lock level exists and lies within the release range."""
+    return int(level is not None and release[0] <= level <= release[1])
 
 
 def worst_by_size(values):
@@ -431,16 +452,21 @@ def main():
 
     kept = [run for run in runs if run["kept"]]
 
-    band = {}
+    level = None
     if not result["cal_fail"]:
-        for level in VCTRL_WINDOW:
+        band = []
+        for vtune in BAND_LEVELS:
             before = child_cpu_s()
-            band[level] = band_frequency_ghz(folder / f"band_{level}", settings, result["code"], level)
-            print(f"band {result['code']} at vtune {level} vdd: {band[level]:.4f} GHz, "
+            band.append(band_frequency_ghz(folder / f"band_{vtune}", settings, result["code"], vtune))
+            print(f"band {result['code']} at vtune {vtune} vdd: {band[-1]:.4f} GHz, "
                   f"cpu {child_cpu_s() - before:.0f} s", flush=True)
-        covered = covers(band[VCTRL_WINDOW[0]], band[VCTRL_WINDOW[1]], TARGET_N * 0.15625)
-    else:
-        covered = 0
+        level = lock_level(BAND_LEVELS, band, TARGET_N * 0.15625)
+        if level is None:
+            print(f"band {result['code']} does not reach {TARGET_N * 0.15625:.4f} GHz between "
+                  f"{BAND_LEVELS[0]} and {BAND_LEVELS[-1]} vdd")
+        else:
+            print(f"lock_level = {level:.3f}")
+    covered = covers(level)
 
     print(f"windows = {len(runs)}")
     print(f"kept_windows = {len(kept)}")

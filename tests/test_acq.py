@@ -113,13 +113,40 @@ def test_tdc_taps():
         acq.tdc_taps(".subckt counter vdd vss\n")
 
 
-def test_covers_either_order():
-    assert acq.covers(4.08, 4.14, 4.1) == 1
-    assert acq.covers(4.14, 4.08, 4.1) == 1
-    assert acq.covers(4.02, 4.09, 4.1) == 0
-    assert acq.covers(4.09, 4.02, 4.1) == 0
+def test_lock_level_known_answer():
+    # 40 MHz over half of VDD: 4.1 GHz is a quarter of the way from 0.25 to 0.75
+    assert acq.lock_level([0.25, 0.75], [4.09, 4.13], 4.1) == pytest.approx(0.375)
+    # the segment that holds the target, not the first one
+    assert acq.lock_level([0.25, 0.5, 0.75], [4.0967, 4.1053, 4.1353], 4.1) == pytest.approx(0.3459, abs=1e-3)
+    assert acq.lock_level([0.25, 0.5, 0.75], [4.0733, 4.0816, 4.1116], 4.1) == pytest.approx(0.6533, abs=1e-3)
+
+
+def test_lock_level_falling_band():
+    assert acq.lock_level([0.25, 0.75], [4.13, 4.09], 4.1) == pytest.approx(0.625)
+
+
+def test_lock_level_outside():
+    assert acq.lock_level([0.25, 0.5, 0.75], [4.1214, 4.1302, 4.1604], 4.1) is None
+    assert acq.lock_level([0.25, 0.5, 0.75], [4.0494, 4.0574, 4.0872], 4.1) is None
+
+
+def test_lock_level_garbled():
     with pytest.raises(acq.AcqError):
-        acq.covers(float("nan"), 4.2, 4.1)
+        acq.lock_level([0.25, 0.75], [float("nan"), 4.2], 4.1)
+    with pytest.raises(acq.AcqError):
+        acq.lock_level([0.75, 0.25], [4.09, 4.13], 4.1)
+    with pytest.raises(acq.AcqError):
+        acq.lock_level([0.25, 0.75], [4.09], 4.1)
+    with pytest.raises(acq.AcqError):
+        acq.lock_level([0.25, 0.75], [4.09, 0.0], 4.1)
+
+
+def test_covers_release_range():
+    assert acq.covers(0.5) == 1
+    assert acq.covers(0.25) == 1
+    assert acq.covers(0.22) == 0
+    assert acq.covers(0.78) == 0
+    assert acq.covers(None) == 0
 
 
 def test_split_n():
@@ -132,7 +159,7 @@ def test_window_deck_reads_every_tap_at_both_ends():
     settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "ss"}
     deck = acq.window_deck(settings, 21, 2, 48, delay_ns=0.25)
     assert deck.startswith("acq window at code 21 late 2\n")
-    assert " t47 tdc\n" in deck and " t48 " not in deck
+    assert " tap47 tdc\n" in deck and " tap48 " not in deck
     assert sum(line.startswith("meas tran ") for line in deck.splitlines()) == 2 * (8 + 48)
     assert "vb4src b4src 0 {vdd}" in deck and "vb0src b0src 0 {vdd}" in deck and "vb1src b1src 0 0" in deck
     assert "vlate1src late1src 0 {vdd}" in deck and "vlate0src late0src 0 0" in deck
@@ -142,6 +169,18 @@ def test_window_deck_reads_every_tap_at_both_ends():
     assert f"pulse(0 {{vdd}} {acq.FIRST_SAMPLE_NS + 0.25:.4f}n 25p 25p 3.2n 51.2n)" in deck
     with pytest.raises(acq.AcqError):
         acq.window_deck(dict(settings, corner="nokit"), 21, 2, 48)
+
+
+def test_window_deck_keeps_word_apart_from_tail_code():
+    # the oscillator's tail code t0..t3 and the tdc word once shared nets, which tied the
+    # first four taps to the tail code
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
+    deck = acq.window_deck(settings, 8, 0, 40)
+    lines = deck.splitlines()
+    tdc_nets = next(line for line in lines if line.startswith("xtdc ")).split()[1:-1]
+    vco_nets = next(line for line in lines if line.startswith("xvco ")).split()[1:-1]
+    assert not set(tdc_nets[5:]) & set(vco_nets)
+    assert "meas tran ts3 find v(tap3)" in deck
 
 
 def test_window_periods_count_and_fraction():
