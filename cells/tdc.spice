@@ -18,14 +18,14 @@ xprep outp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xpren outn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * set-reset latch holds the decision while the amplifier precharges
-xnandap1 qa outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xnandap2 qa qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xnandan1 qa outp nanda vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xnandan2 nanda qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xnandbp1 qb outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xnandbp2 qb qa vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xnandbn1 qb outn nandb vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xnandbn2 nandb qa vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xnandap1 qa outp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xnandap2 qa qb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xnandan1 qa outp nanda vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xnandan2 nanda qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xnandbp1 qb outn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xnandbp2 qb qa vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xnandbn1 qb outn nandb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xnandbn2 nandb qa vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * wire estimates
 cw_b b vss 1f
