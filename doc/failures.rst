@@ -259,6 +259,21 @@ Word nets tied to the tail code
    decks. The word's nets are now tap0 to tap39, and a test keeps them apart from the tail
    code.
 
+Repeats at code 8 on the wrap (open)
+   With the word nets apart and the sense amplifiers in, but before the latch gates were
+   resized, the tt run's windows read within 0.05 of a divided period of the tank, yet the
+   first three windows at code 8 (4.126 GHz, 105.62 divided periods a window) each had one
+   end near the wrap, and six windows cannot hold two clean ones and a check window after
+   that. The guard keeps a sample only with its last rising edge 1 to 7 taps back in a 9-tap
+   period, about 70 % of phases, so about 45 % of start phases keep both ends at this
+   advance. The logic predicts a repeat's phase from the discarded window's words and counts
+   a tap of error for every window ahead, so no candidate looked clear and it took the best of
+   bad ones. Its advance came from the end word on the wrap, 0.57 against 0.62 of a period,
+   and the repeat it chose started on the wrap. With the resized gates the words moved by a
+   tap, the window at code 8 was kept at once, and the CI run met acq_covers at tt in three
+   windows. The repeat choice itself is unchanged, so a case like the first one can still run
+   out of windows.
+
 Hold level from power-up (open)
    In the cold start on transistors Vtune was still 0.02 V during the first window and
    reached only 0.36 V of the 0.62 V hold level after 200 ns, so the first window measured

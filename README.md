@@ -35,18 +35,19 @@ the loop model is not built yet, so no figure comes from the model.
 | osc_overlap, worst band overlap (MHz) | ≥ 0 | 17.9 | 14.4 | 18.5 | schematic, osc bench, CI |
 | static_phase, worst of 20 mismatch seeds (ps) | < 50 | 25.5 | 30.1 | 30.8 | schematic, pump bench, CI |
 | spur (dBc) | < −40 | −101.8 | −99.9 | −105.0 | schematic, spur bench, CI |
-| power (mW) | < 90 | 22.0 | | | schematic, power bench, `signoff sim` at tt |
+| power (mW) | < 90 | 22.0 | | | schematic, power bench, CI |
 | tdc_consistency, misreads | 0 | 0 | no value | 0 | schematic, tdc bench, CI |
-| tdc_kept (%) | ≥ 50 | 78.1 | no value | 78.1 | schematic, tdc bench, CI |
-| acq_covers | 1 | not met: five code-8 windows in a row on the wrap | not met: code-8 windows on the wrap | 1 | schematic, acq bench, CI |
+| tdc_kept (%) | ≥ 50 | 68.8 | no value | 78.1 | schematic, tdc bench, CI |
+| acq_covers | 1 | 1 (code 9, lock level 0.345 VDD, three windows) | not met: the logic was not done after six windows (one discard at code 16, one at code 8) | 1 (code 16, lock level 0.282 VDD, five windows) | schematic, acq bench, CI |
 | lock_typical and lock_corners, settled_ps (ps) | < 100 | 17.7 | 26.2 | 34.7 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
-| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, CI at tt and ss, `signoff sim` at ff |
-| lock_sign, sign errors | 0 | 0 | 2, see pending | 0 | schematic, loop bench ten-cycle transistor run, CI at tt and ss, `signoff sim` at ff |
+| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, CI |
+| lock_sign, sign errors | 0 | 0 | 2, see pending | 0 | schematic, loop bench ten-cycle transistor run, CI |
 
-CI is the `signoff run` of `.ci/run` on a clean clone on 2026-12-20. The power figure comes from
-a `signoff sim` run at tt after the power deck was mended, because the CI run used the earlier
-deck, whose operating point did not converge. "No value" means the bench stopped: at ss the
-TDC's sampling latch leaves taps unresolved at the read (see `signoff/pending`).
+CI is the `signoff run` of `.ci/run` on a clean clone of the current design on 2026-12-20.
+"No value" means the bench stopped: at ss the TDC's sense amplifiers leave a tap next to an
+edge in transit unresolved at the read (see `signoff/pending`). The acq figure at tt is the
+lock level of the chosen band at 4.1 GHz (tt and ff), interpolated between its frequencies at 0.25, 0.5
+and 0.75 VDD.
 
 Rows not met or not built stand in `signoff/pending`, which CI prints.
 
@@ -149,19 +150,24 @@ calibration and lock detection are not built yet.
 
 ## Verification
 
-| Bench | Kind | Content | Rows | CPU a corner at tt |
+| Bench | Kind | Content | Rows | CPU a corner at tt, CI |
 |---|---|---|---|---|
-| osc | deck `benches/osc.sp` | Swing trim at code 16, then every code at Vctrl 0.2 and 0.8 VDD; stress voltages and the worst device printed | osc_low, osc_high, osc_overlap | 221 s |
-| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held; net charge at two offsets gives the static phase; eps at 0.2, 0.5 and 0.8 VDD | static_phase (20 mismatch seeds) | 46 s a seed |
-| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | 63 s |
-| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 1 min |
-| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | under 1 min |
-| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | 575 s |
-| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | 109 s |
-| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | 191 s |
-| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | 560 s |
-| acq | command `tanfrac/acq.py` | Each window its own transistor run, the logic between runs through `tb/acq_replay.sv`, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | about 300 s a window, up to six windows |
-| loop | command `tanfrac/loop.py` | Oscillator and divider fit, settling run, ten-cycle transistor run | lock_typical, lock_corners, lock_count, lock_sign | 2134 s (fit 95, settling 873, transistor 1166) |
+| osc | deck `benches/osc.sp` | Swing trim at code 16, then every code at Vctrl 0.2 and 0.8 VDD; stress voltages and the worst device printed | osc_low, osc_high, osc_overlap | 467 s |
+| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held; net charge at two offsets gives the static phase; eps at 0.2, 0.5 and 0.8 VDD | static_phase (20 mismatch seeds) | 77 s a seed |
+| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | 172 s |
+| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | 75 s |
+| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | 7 s |
+| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | 829 s |
+| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | 193 s |
+| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | 342 s |
+| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | 1401 s |
+| acq | command `tanfrac/acq.py` | Each window its own transistor run, the logic between runs through `tb/acq_replay.sv`, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 2029 s (three windows of about 600 s, 92 s of operating point); 3615 s at ss (six windows) |
+| loop | command `tanfrac/loop.py` | Oscillator and divider fit, settling run, ten-cycle transistor run | lock_typical, lock_corners, lock_count, lock_sign | 4191 s (fit 207, settling 1710, transistor 2062) |
+
+The CPU figures were taken in CI, with eight runs at once, which costs about twice the CPU of
+a run on an idle machine. The whole run held about 590 minutes of CPU and took 83 minutes on 8
+cores, so it cannot end within CI's 120 minutes on fewer than five cores (ci-time in
+`signoff/pending`).
 
 The loop bench has two runs, because the whole loop on transistors at 50 steps a cycle costs
 hours a corner. The settling run keeps the PFD, pump, buffer, filter and bias on transistors
@@ -181,7 +187,9 @@ building the design, with their causes and fixes, in `doc/failures.rst`.
 
 ## Long runs
 
-Both ran once at tt on the schematic, outside CI, on 2026-12-20, with one ngspice thread each.
+Both ran once at tt on the schematic, outside CI, on 2026-12-20, with one ngspice thread each,
+before the TDC's samplers became sense amplifiers, so their counter and TDC are the earlier
+pulsed latches.
 
 | Target | What ran | Result | CPU |
 |---|---|---|---|
