@@ -5,8 +5,8 @@ xlocalp ab a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ local inverse of a for t
 xlocaln ab a vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 
 * sense amplifier with a clocked tail
-* It decides within a few picoseconds of the clock edge, from the tail current rather than a
-* keeper, so its aperture stays short at ss and 125 C.
+* It regenerates from the tail current rather than a keeper, so it samples on the clock edge
+* instead of over a write pulse.
 xtail tail clk vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xinp dp a tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the line
 xinn dn ab tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -199,13 +199,14 @@ Pulsed sampling latch
    0.6 µm. At ss a tap whose node is in transit at the clock still resolves 300 to 800 ps
    after it, and the tdc bench reads some of them mid-rail, so the rows stay open at ss.
 
-Line delay check at ss
-   The tdc bench required the delay to the far end of the line to stay within a tenth of a
-   period over every edge. Each sampling clock slows the edges in flight, and at ss the line
-   holds about six periods, so with the sense amplifiers the far node's delay spread over
-   61 ps against a 50 ps bound, and the bench stopped. The check now asks what it was there
-   for: that at least 80 % of the edges pair with the far node's edge predicted from the near
-   node, since a slipped pair stands a whole period off. The tap delay is still the median.
+Far end of the line slowed by the sampling clock at ss (open)
+   The tdc bench requires the delay to the far end of the line to stay within a tenth of a
+   period over every edge, which shows that its edges pair. Each sampling clock slows the
+   edges in flight, and at ss the line holds about six periods, so with the sense amplifiers
+   the far node's delay spread over 72.5 ps against 50 ps in the CI run (37.4 ps at tt and
+   46.0 ps at ff), and the bench stops there at ss. With the check relaxed for a trial run,
+   the same ss run went on to stop on two levels still mid-rail at the read. The check is
+   kept, and the clock's kick on the line is to be cut.
 
 Loop and acquisition benches
 ----------------------------

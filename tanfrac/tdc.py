@@ -163,11 +163,7 @@ def line_delay(first, near, last, near_taps, last_taps):
     nearest = np.where(np.abs(last[index] - guess) < np.abs(last[index - 1] - guess), last[index], last[index - 1])
     matched = np.abs(nearest - guess) < period / 4
     delays = (nearest - first)[matched]
-    # A sampling clock slows the edges in flight, and at ss the line holds six periods, so the far
-    # node's delay spreads by about a tenth of a period. A pair that slipped would stand a whole
-    # period off the guess and go unmatched, so most edges must match.
-    inside = (guess > last[0] - period / 4) & (guess < last[-1] + period / 4)
-    if delays.size < 3 or delays.size < 0.8 * inside.sum():
+    if delays.size < 3 or np.ptp(delays) > 0.1 * period:
         raise TdcError("line edges do not pair up")
     return float(np.median(delays)) / last_taps
 

@@ -135,20 +135,6 @@ def test_line_delay_and_pairing():
         tdc.line_delay(first[:2], near[:2], last[:2], 4, 46)
 
 
-def test_line_delay_with_edges_slowed_by_sampling():
-    first = np.arange(40) * 500e-12
-    tap = 45e-12
-    near = first + 4 * tap
-    slowed = np.zeros(40)
-    slowed[::10] = 60e-12
-    assert tdc.line_delay(first, near, first + 46 * tap + slowed, 4, 46) == pytest.approx(tap)
-    # half the far edges half a period late do not pair
-    slipped = np.zeros(40)
-    slipped[::2] = 250e-12
-    with pytest.raises(tdc.TdcError):
-        tdc.line_delay(first, near, first + 46 * tap + slipped, 4, 46)
-
-
 def test_duty_error_sign():
     rises = np.arange(10) * 500e-12
     assert tdc.duty_error(rises, rises + 260e-12) == pytest.approx(0.02)

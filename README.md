@@ -44,8 +44,9 @@ the loop model is not built yet, so no figure comes from the model.
 | lock_sign, sign errors | 0 | 0 | 2, see pending | 0 | schematic, loop bench ten-cycle transistor run, CI |
 
 CI is the `signoff run` of `.ci/run` on a clean clone of the current design on 2026-12-20.
-"No value" means the bench stopped: at ss the TDC's sense amplifiers leave a tap next to an
-edge in transit unresolved at the read (see `signoff/pending`). The acq figure at tt is the
+"No value" means the bench stopped: at ss the sampling clock slows the line's edges beyond
+the bench's pairing bound, and a tap next to an edge in transit resolves late (see
+`signoff/pending`). The acq figure at tt is the
 lock level of the chosen band at 4.1 GHz (tt and ff), interpolated between its frequencies at 0.25, 0.5
 and 0.75 VDD.
 
