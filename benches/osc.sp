@@ -1,4 +1,4 @@
-oscillator band coverage, every bank code at vtune 0.2 and 0.8 of vdd
+oscillator band coverage and gain, every bank code at vtune 0.2, 0.4, 0.6 and 0.8 of vdd
 .include cells/vco.spice
 .param code=16 frac=0.5 tail=15
 
@@ -59,9 +59,9 @@ cw_bp bp 0 10f  ; wire estimate
 cw_bn bn 0 10f  ; wire estimate
 xlogic amp_hi_buf amp_hi vdd 0 sg13g2_buf_2
 
-* a short differential current pulse starts every run, about 50 mV on the tank, because a
-* large kick leaves slow offsets on the ac-coupled nodes and .ic stalled the step at vtune
-ikick outp outn pulse(0 1m 20p 20p 20p 40p 1)
+* a short differential current pulse starts every run with about 0.3 V on the tank, near the
+* trimmed swing, so the frequency settles within eight cycles. .ic stalled the step at vtune.
+ikick outp outn pulse(0 6m 20p 20p 20p 40p 1)
 .options method=trap
 
 .control
@@ -69,22 +69,27 @@ setplot const
 let supply = 0
 let high = 0
 let low = 0
-let flo = vector(32)
-let fhi = vector(32)
+let f2 = vector(32)*0
+let f4 = vector(32)*0
+let f6 = vector(32)*0
+let f8 = vector(32)*0
 let vds_max = 0
 let vox_max = 0
+let vgb_max = 0
 let buf_swing = 10
 let amp_min = 10
 let buf_drop_min = 10
 let buf_drop_max = 0
+let stop = 12n
+let late_from = 6n
 
 * every transistor as name, drain, gate, source, bulk
 set devices = ( xosc.xm1 outp outn xosc.tail ground xosc.xm2 outn outp xosc.tail ground )
 set devices = ( $devices xosc.xpr ibvco ibvco vdd vdd xosc.xpm xosc.vgn ibvco vdd vdd xosc.xnr xosc.vgn xosc.vgn ground ground )
 set devices = ( $devices xosc.xs0 xosc.tail t0 xosc.d0 ground xosc.xs1 xosc.tail t1 xosc.d1 ground )
 set devices = ( $devices xosc.xs2 xosc.tail t2 xosc.d2 ground xosc.xs3 xosc.tail t3 xosc.d3 ground )
-set devices = ( $devices xosc.xn0 xosc.d0 xosc.vgn ground ground xosc.xn1 xosc.d1 xosc.vgn ground ground )
-set devices = ( $devices xosc.xn2 xosc.d2 xosc.vgn ground ground xosc.xn3 xosc.d3 xosc.vgn ground ground )
+set devices = ( $devices xosc.xn0 xosc.d0 xosc.vgf ground ground xosc.xn1 xosc.d1 xosc.vgf ground ground )
+set devices = ( $devices xosc.xn2 xosc.d2 xosc.vgf ground ground xosc.xn3 xosc.d3 xosc.vgf ground ground )
 set devices = ( $devices xosc.xfp vdd xosc.gp xosc.peak ground xosc.xfn vdd xosc.gn xosc.peak ground )
 set devices = ( $devices xosc.xfr vdd xosc.vref xosc.level ground xosc.xfs vdd xosc.vref xosc.level ground )
 set devices = ( $devices xosc.xkp xosc.peak xosc.vgn ground ground xosc.xkr xosc.level xosc.vgn ground ground )
@@ -93,56 +98,117 @@ set devices = ( $devices xosc.xpb xosc.ob xosc.level xosc.cs vdd xosc.xna xosc.o
 set devices = ( $devices xosc.xbank.xs0 xosc.xbank.xa0 b0 xosc.xbank.xb0 ground xosc.xbank.xs1 xosc.xbank.xa1 b1 xosc.xbank.xb1 ground )
 set devices = ( $devices xosc.xbank.xs2 xosc.xbank.xa2 b2 xosc.xbank.xb2 ground xosc.xbank.xs3 xosc.xbank.xa3 b3 xosc.xbank.xb3 ground )
 set devices = ( $devices xosc.xbank.xs4 xosc.xbank.xa4 b4 xosc.xbank.xb4 ground )
-set devices = ( $devices xosc.xbank.xva vtune xosc.xbank.ga vtune ground xosc.xbank.xvb vtune xosc.xbank.gb vtune ground )
+set devices = ( $devices xosc.xbank.xva0 vtune xosc.xbank.ga0 vtune ground xosc.xbank.xvb0 vtune xosc.xbank.gb0 vtune ground )
+set devices = ( $devices xosc.xbank.xva1 vtune xosc.xbank.ga1 vtune ground xosc.xbank.xvb1 vtune xosc.xbank.gb1 vtune ground )
+set devices = ( $devices xosc.xbank.xva2 vtune xosc.xbank.ga2 vtune ground xosc.xbank.xvb2 vtune xosc.xbank.gb2 vtune ground )
+set devices = ( $devices xosc.xbank.xva3 vtune xosc.xbank.ga3 vtune ground xosc.xbank.xvb3 vtune xosc.xbank.gb3 vtune ground )
+set devices = ( $devices xosc.xbank.xva4 vtune xosc.xbank.ga4 vtune ground xosc.xbank.xvb4 vtune xosc.xbank.gb4 vtune ground )
 set devices = ( $devices xbuf.xm1 bn xbuf.gp xbuf.tail ground xbuf.xm2 bp xbuf.gn xbuf.tail ground xbuf.xt xbuf.tail vbn ground ground )
 set vds_device = none
 set vox_device = none
 set vgb_device = none
-let vgb_max = 0
 
-* swing trim at code 16 and mid-supply, full tail first
-let tc = 15
-while tc gt 1
+* swing trim at code 16 and mid-supply
+* the trim steps up from tail code 3 and stops at the first code whose swing trips amp_hi, so the
+* pair never sees more tail current than the target swing needs. stress counts every trim step.
+let tc = 3
+let trimmed = 0
+while tc le 15
   alterparam code=16
   alterparam frac=0.5
   alterparam tail=$&tc
   reset
-  tran 5p 12n 0 5p
-  let stop = vecmax(time)
-  if stop lt 11.99n
-    echo "error: trim run at tail $&tc stopped at $&stop s"
+  tran 5p 10n 0 5p
+  let end = vecmax(time)
+  if end lt 9.99n
+    echo "error: trim run at tail $&tc stopped at $&end s"
     quit 1
   end
-  meas tran swing_hi avg v(amp_hi) from=11n to=12n
-  meas tran supply avg v(vdd) from=11n to=12n
+  meas tran swing_hi avg v(amp_hi) from=9n to=10n
+  meas tran supply avg v(vdd) from=9n to=10n
   let const.supply = supply
   let const.high = swing_hi gt supply/2
+  let const.stop = 10n
+  let const.late_from = 6n
+  * stress after the kick has settled
+  * gate oxide is taken from gate to source and to drain, and gate to bulk is printed apart,
+  * because an inverted channel shields the bulk
+  let late = time gt const.late_from
+  let n = 0
+  while n lt $#devices
+    let i = n + 1
+    set name = $devices[$&i]
+    let i = n + 2
+    set d = $devices[$&i]
+    let i = n + 3
+    set g = $devices[$&i]
+    let i = n + 4
+    set s = $devices[$&i]
+    let i = n + 5
+    set b = $devices[$&i]
+    let peak = vecmax(abs(v($d)-v($s))*late)
+    if peak gt const.vds_max
+      let const.vds_max = peak
+      set vds_device = $name
+    end
+    let peak = vecmax(abs(v($g)-v($s))*late)
+    let peak_gd = vecmax(abs(v($g)-v($d))*late)
+    if peak_gd gt peak
+      let peak = peak_gd
+    end
+    if peak gt const.vox_max
+      let const.vox_max = peak
+      set vox_device = $name
+    end
+    let peak = vecmax(abs(v($g)-v($b))*late)
+    if peak gt const.vgb_max
+      let const.vgb_max = peak
+      set vgb_device = $name
+    end
+    let n = n + 5
+  end
   destroy all
-  if high = 0
+  if high = 1
+    let trimmed = 1
     break
   end
-  let tc = tc - 1
+  let tc = tc + 1
+end
+if trimmed = 0
+  echo "error: the swing stays under amp_hi's trip at full tail"
+  quit 1
 end
 echo "tail code $&tc"
 alterparam tail=$&tc
 
 * bands
+* each run lasts 21 cycles of the code's lowest frequency, and frequency is taken over rises 8 to 20
 let c = 0
 while c lt 32
-  foreach fraction 0.2 0.8
+  foreach fraction 0.2 0.4 0.6 0.8
+    if c = 0
+      let slowest = 3.3e9
+    else
+      let slowest = 0.97e9*f2[c-1]
+    end
+    if $fraction > 0.2
+      let slowest = 0.99e9*f2[c]
+    end
+    let stop = 21/slowest + 0.3n
+    let late_from = stop - 2n
     alterparam code=$&c
     alterparam frac=$fraction
     reset
-    tran 5p 10n 0 5p
-    let stop = vecmax(time)
+    tran 5p $&stop 0 5p
+    let end = vecmax(time)
     let vd = v(outp)-v(outn)
-    let amplitude = vecmax(abs(vd)*(time gt 8n))/2
-    if stop lt 9.99n
-      echo "error: code $&c at vtune $fraction vdd stopped at $&stop s"
+    let amplitude = vecmax(abs(vd)*(time gt const.stop - 1.5n))/2
+    if end lt const.stop - 1p
+      echo "error: code $&c at vtune $fraction vdd stopped at $&end s"
       quit 1
     end
     if amplitude lt 0.1
-      echo "error: code $&c at vtune $fraction vdd does not oscillate, $&amplitude V after 8 ns"
+      echo "error: code $&c at vtune $fraction vdd does not oscillate, $&amplitude V at the end"
       quit 1
     end
     if amplitude lt const.amp_min
@@ -150,23 +216,30 @@ while c lt 32
     end
     let first = 0
     let last = 0
-    meas tran first when vd=0 rise=12
-    meas tran last when vd=0 rise=30
+    meas tran first when vd=0 rise=8
+    meas tran last when vd=0 rise=20
     if last le first
       echo "error: code $&c at vtune $fraction vdd has too few cycles"
       quit 1
     end
-    let f = 18/(last-first)/1e9
+    let f = 12/(last-first)/1e9
     if $fraction = 0.2
-      let const.flo[c] = f
-    else
-      let const.fhi[c] = f
+      let const.f2[c] = f
+    end
+    if $fraction = 0.4
+      let const.f4[c] = f
+    end
+    if $fraction = 0.6
+      let const.f6[c] = f
+    end
+    if $fraction = 0.8
+      let const.f8[c] = f
     end
 
     * stress after the kick has settled
     * gate oxide is taken from gate to source and to drain, and gate to bulk is printed apart,
     * because an inverted channel shields the bulk
-    let late = time gt 6n
+    let late = time gt const.late_from
     let n = 0
     while n lt $#devices
       let i = n + 1
@@ -202,6 +275,7 @@ while c lt 32
     end
 
     * buffer output, worst over every run
+    let late = time gt const.late_from
     let swing = vecmax(abs(v(bp)-v(bn))*late)
     let drop = const.supply - mean((v(bp)+v(bn))/2*late)/mean(late)
     if swing lt const.buf_swing
@@ -215,28 +289,115 @@ while c lt 32
     end
     destroy all
   end
-  let low = flo[c]
-  let high = fhi[c]
-  echo "band $&c $&low to $&high GHz"
+  let low = f2[c]
+  let high = f8[c]
+  let mid_low = f4[c]
+  let mid_high = f6[c]
+  echo "band $&c $&low $&mid_low $&mid_high $&high GHz at 0.2 0.4 0.6 0.8 vdd"
   let c = c + 1
 end
 
-* figures
-let kvco = (fhi - flo)/(0.6*supply)*1000
+* table points
+* codes 6 to 12 at the lock level's limits and mid-supply
+let c = 6
+while c le 12
+  set line = "table $&c"
+  foreach fraction 0.25 0.5 0.75
+    let stop = 21/(0.99e9*f2[c]) + 0.3n
+    alterparam code=$&c
+    alterparam frac=$fraction
+    reset
+    tran 5p $&stop 0 5p
+    let end = vecmax(time)
+    let vd = v(outp)-v(outn)
+    let amplitude = vecmax(abs(vd)*(time gt const.stop - 1.5n))/2
+    if end lt const.stop - 1p
+      echo "error: code $&c at vtune $fraction vdd stopped at $&end s"
+      quit 1
+    end
+    if amplitude lt 0.1
+      echo "error: code $&c at vtune $fraction vdd does not oscillate, $&amplitude V at the end"
+      quit 1
+    end
+    let first = 0
+    let last = 0
+    meas tran first when vd=0 rise=8
+    meas tran last when vd=0 rise=20
+    if last le first
+      echo "error: code $&c at vtune $fraction vdd has too few cycles"
+      quit 1
+    end
+    let f = 12/(last-first)/1e9
+    set line = "$line $&f"
+    destroy all
+  end
+  echo "$line GHz at 0.25 0.5 0.75 vdd"
+  let c = c + 1
+end
+
+* kvco at 0.3, 0.5 and 0.7 of vdd
+* each point is the central difference over 0.1 vdd either side, from the runs at 0.2 to 0.8 vdd
+setplot const
+let missing = (vecmin(f2) le 0) + (vecmin(f4) le 0) + (vecmin(f6) le 0) + (vecmin(f8) le 0)
+if missing gt 0
+  echo "error: a band frequency is missing"
+  quit 1
+end
+let k3 = (f4 - f2)/(0.2*supply)*1000
+let k5 = (f6 - f4)/(0.2*supply)*1000
+let k7 = (f8 - f6)/(0.2*supply)*1000
+let kmean = (k3 + k5 + k7)/3
+let kvco_spread = 0
+let c = 0
+while c lt length(f2)
+  let at_low = k3[c]
+  let at_mid = k5[c]
+  let at_high = k7[c]
+  let spread = abs(at_low - kmean[c])
+  if abs(at_mid - kmean[c]) gt spread
+    let spread = abs(at_mid - kmean[c])
+  end
+  if abs(at_high - kmean[c]) gt spread
+    let spread = abs(at_high - kmean[c])
+  end
+  let spread = 100*spread/kmean[c]
+  echo "kvco $&c $&at_low $&at_mid $&at_high MHz/V at 0.3 0.5 0.7 vdd, spread $&spread %"
+  if spread gt kvco_spread
+    let kvco_spread = spread
+  end
+  let c = c + 1
+end
+let kvco_min = vecmin(k3)
+if vecmin(k5) lt kvco_min
+  let kvco_min = vecmin(k5)
+end
+if vecmin(k7) lt kvco_min
+  let kvco_min = vecmin(k7)
+end
+let kvco_max = vecmax(k3)
+if vecmax(k5) gt kvco_max
+  let kvco_max = vecmax(k5)
+end
+if vecmax(k7) gt kvco_max
+  let kvco_max = vecmax(k7)
+end
+
+* band figures
 let gap = vector(31)
 let c = 0
 while c lt 31
-  let gap[c] = (fhi[c+1] - flo[c])*1000
+  let gap[c] = (f8[c+1] - f2[c])*1000
   let c = c + 1
 end
-let fmin = vecmin(flo)
-let fmax = vecmax(fhi)
+let fmin = vecmin(f2)
+let fmax = vecmax(f8)
 let overlap = vecmin(gap)
-let kmax = vecmax(kvco)
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
 echo "overlap_mhz = $&overlap"
-echo "kvco_max_mhz_per_v = $&kmax"
+echo "kvco_spread_pct = $&kvco_spread"
+echo "kvco_min_mhz_per_v = $&kvco_min"
+echo "kvco_max_mhz_per_v = $&kvco_max"
 echo "vds_max_v = $&vds_max"
 echo "vox_max_v = $&vox_max"
 echo "worst drain-source: $vds_device"

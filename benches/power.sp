@@ -1,7 +1,7 @@
 power at 4.0 GHz with the 2.0 GHz output, every analog block running
 .include cells/vco.spice
 .include cells/mmd.spice
-.param code=16 tail=8 icp=25 fref=156.25e6
+.param code=16 tail=6 icp=25 fref=156.25e6
 
 * one supply a block group, so the split can be printed
 vsup vdd 0 {vdd}

@@ -1,7 +1,7 @@
 reference spur from pump ripple on vtune and the gain of the top band
 .include cells/vco.spice
 .param off=0 tref=3.2n pref=6.4n edge=25p
-.param hsel=0 level=8 code=0 tail=8 vic={vdd/2}
+.param hsel=0 level=8 code=0 tail=6 vic={vdd/2}
 
 * supply and controls
 vdd vdd 0 {vdd}

@@ -7,6 +7,18 @@ xpoff vbpc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpoffr ibcp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xnoff vbnf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
+* start-up kick
+* for about 20 ns after en rises, ibcp is pulled down through 3 kohm. The node carries several
+* picofarads of mirror gates, mostly the hold buffer's tail, which the 10 ua reference alone takes
+* over 100 ns to bring down, and the hold buffer waits on it.
+xkr en kdl vss rhigh w=0.5u l=34u    ; 100 kohm
+xkc kdl vss cap_cmim w=14u l=14u
+xki kdlb kdl vdd vss sg13g2_inv_1
+xkg kickb en kdlb vdd vss sg13g2_nand2_1
+xkk kick kickb vdd vss sg13g2_inv_1
+xkd ibcp kick kr vss sg13_lv_nmos w=2u l=0.13u ng=1
+xkrs kr vss vss rppd w=1u l=11u    ; 3 kohm
+
 * reference and amplifier bias
 xpref ibcp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2      ; two units for 10 ua
 xpbl vbnl ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
@@ -220,6 +232,11 @@ cw_vbpc vbpc vss 10f ; wire estimate
 cw_vbnl vbnl vss 3f ; wire estimate
 cw_vbnf vbnf vss 10f ; wire estimate
 cw_run run vss 5f ; wire estimate
+cw_kdl kdl vss 1f ; wire estimate
+cw_kdlb kdlb vss 1f ; wire estimate
+cw_kickb kickb vss 1f ; wire estimate
+cw_kick kick vss 1f ; wire estimate
+cw_kr kr vss 1f ; wire estimate
 cw_enb enb vss 3f ; wire estimate
 cw_asn asn vss 1f ; wire estimate
 cw_asp asp vss 1f ; wire estimate

@@ -19,15 +19,24 @@ xnr vgn vgn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 cw_ibvco ibvco vss 3f  ; wire estimate
 cw_vgn vgn vss 5f  ; wire estimate
 
-* tail dac, 0.5 mA a step, 7.5 mA at full code
-xs0 tail t0 d0 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xs1 tail t1 d1 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xs2 tail t2 d2 vss sg13_lv_nmos w=32u l=0.13u ng=8
-xs3 tail t3 d3 vss sg13_lv_nmos w=64u l=0.13u ng=16
-xn0 d0 vgn vss vss sg13_lv_nmos w=32u l=0.5u ng=8
-xn1 d1 vgn vss vss sg13_lv_nmos w=64u l=0.5u ng=16
-xn2 d2 vgn vss vss sg13_lv_nmos w=128u l=0.5u ng=32
-xn3 d3 vgn vss vss sg13_lv_nmos w=256u l=0.5u ng=64
+* tail mirror gate filter
+* the mirror gates sit behind a low-pass near 90 kHz, far under the loop bandwidth, which keeps
+* the reference's noise off the tail. vgf settles to 1 % about 8.5 us after ibvco comes up, so
+* the swing trim waits that long after enable
+xrf vgn vgf vss rhigh w=0.5u l=110u  ; 360 kohm
+xcf vgf vss cap_cmim w=36u l=36u  ; 2 pF, and the mirror gates add about 3 pF
+cw_vgf vgf vss 5f  ; wire estimate
+
+* tail dac, 0.75 mA a step, 11.25 mA at full code
+* the step reaches the target swing at code 12 or less at ss
+xs0 tail t0 d0 vss sg13_lv_nmos w=12u l=0.13u ng=3
+xs1 tail t1 d1 vss sg13_lv_nmos w=24u l=0.13u ng=6
+xs2 tail t2 d2 vss sg13_lv_nmos w=48u l=0.13u ng=12
+xs3 tail t3 d3 vss sg13_lv_nmos w=96u l=0.13u ng=24
+xn0 d0 vgf vss vss sg13_lv_nmos w=48u l=0.5u ng=12
+xn1 d1 vgf vss vss sg13_lv_nmos w=96u l=0.5u ng=24
+xn2 d2 vgf vss vss sg13_lv_nmos w=192u l=0.5u ng=48
+xn3 d3 vgf vss vss sg13_lv_nmos w=384u l=0.5u ng=96
 cw_d0 d0 vss 1f  ; wire estimate
 cw_d1 d1 vss 1f  ; wire estimate
 cw_d2 d2 vss 1f  ; wire estimate

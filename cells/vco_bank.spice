@@ -65,16 +65,65 @@ cw_xb4 xb4 vss 1f  ; wire estimate
 cw_bn4 bn4 vss 1f  ; wire estimate
 
 * fixed part
-xcf ta tb cap_cmim w=22.3u l=22.3u  ; 0.76 pF
+xcf ta tb cap_cmim w=22.0u l=22.0u  ; 0.74 pF
 
 * varactors
-* the gates sit at vdd through rhigh and the channel at vtune, so the capacitance falls as vtune rises
-xcva ta ga cap_cmim w=14u l=14u  ; coupling, 0.3 pF
-xcvb tb gb cap_cmim w=14u l=14u
-xva vtune ga vtune vss sg13_lv_nmos w=20u l=0.5u ng=10 rfmode=1
-xvb vtune gb vtune vss sg13_lv_nmos w=20u l=0.5u ng=10 rfmode=1
-xrva ga vdd vss rhigh w=0.5u l=20u
-xrvb gb vdd vss rhigh w=0.5u l=20u
-cw_ga ga vss 1f  ; wire estimate
-cw_gb gb vss 1f  ; wire estimate
+* five pairs on a ladder at 0.5, 0.63, 0.77, 0.9 and 1 of vdd place their capacitance steps about
+* 0.16 V apart across the vtune window, so the gain stays near flat from 0.3 to 0.7 of vdd
+* each coupling cap is a third of its varactor's gate capacitance, so the gates swing about a
+* quarter of the tank and the steps stay sharp at every code's swing
+xl0 vg1 vss vss rhigh w=1u l=9u  ; about 45 uA through the ladder
+xl1 vg2 vg1 vss rhigh w=1u l=2.4u
+xl2 vg3 vg2 vss rhigh w=1u l=2.4u
+xl3 vg4 vg3 vss rhigh w=1u l=2.4u
+xl4 vdd vg4 vss rhigh w=1u l=1.8u
+cw_vg1 vg1 vss 2f  ; wire estimate
+cw_vg2 vg2 vss 2f  ; wire estimate
+cw_vg3 vg3 vss 2f  ; wire estimate
+cw_vg4 vg4 vss 2f  ; wire estimate
+
+xcva0 ta ga0 cap_cmim w=5.60u l=5.60u
+xcvb0 tb gb0 cap_cmim w=5.60u l=5.60u
+xva0 vtune ga0 vtune vss sg13_lv_nmos w=18u l=0.5u ng=9 rfmode=1
+xvb0 vtune gb0 vtune vss sg13_lv_nmos w=18u l=0.5u ng=9 rfmode=1
+xrva0 ga0 vg1 vss rhigh w=0.5u l=4u  ; 13 kohm, so the gates settle within a few ns
+xrvb0 gb0 vg1 vss rhigh w=0.5u l=4u
+cw_ga0 ga0 vss 1f  ; wire estimate
+cw_gb0 gb0 vss 1f  ; wire estimate
+
+xcva1 ta ga1 cap_cmim w=6.47u l=6.47u
+xcvb1 tb gb1 cap_cmim w=6.47u l=6.47u
+xva1 vtune ga1 vtune vss sg13_lv_nmos w=24u l=0.5u ng=12 rfmode=1
+xvb1 vtune gb1 vtune vss sg13_lv_nmos w=24u l=0.5u ng=12 rfmode=1
+xrva1 ga1 vg2 vss rhigh w=0.5u l=4u
+xrvb1 gb1 vg2 vss rhigh w=0.5u l=4u
+cw_ga1 ga1 vss 1f  ; wire estimate
+cw_gb1 gb1 vss 1f  ; wire estimate
+
+xcva2 ta ga2 cap_cmim w=4.94u l=4.94u
+xcvb2 tb gb2 cap_cmim w=4.94u l=4.94u
+xva2 vtune ga2 vtune vss sg13_lv_nmos w=14u l=0.5u ng=7 rfmode=1
+xvb2 vtune gb2 vtune vss sg13_lv_nmos w=14u l=0.5u ng=7 rfmode=1
+xrva2 ga2 vg3 vss rhigh w=0.5u l=4u
+xrvb2 gb2 vg3 vss rhigh w=0.5u l=4u
+cw_ga2 ga2 vss 1f  ; wire estimate
+cw_gb2 gb2 vss 1f  ; wire estimate
+
+xcva3 ta ga3 cap_cmim w=5.28u l=5.28u
+xcvb3 tb gb3 cap_cmim w=5.28u l=5.28u
+xva3 vtune ga3 vtune vss sg13_lv_nmos w=16u l=0.5u ng=8 rfmode=1
+xvb3 vtune gb3 vtune vss sg13_lv_nmos w=16u l=0.5u ng=8 rfmode=1
+xrva3 ga3 vg4 vss rhigh w=0.5u l=4u
+xrvb3 gb3 vg4 vss rhigh w=0.5u l=4u
+cw_ga3 ga3 vss 1f  ; wire estimate
+cw_gb3 gb3 vss 1f  ; wire estimate
+
+xcva4 ta ga4 cap_cmim w=7.23u l=7.23u
+xcvb4 tb gb4 cap_cmim w=7.23u l=7.23u
+xva4 vtune ga4 vtune vss sg13_lv_nmos w=30u l=0.5u ng=15 rfmode=1
+xvb4 vtune gb4 vtune vss sg13_lv_nmos w=30u l=0.5u ng=15 rfmode=1
+xrva4 ga4 vdd vss rhigh w=0.5u l=4u
+xrvb4 gb4 vdd vss rhigh w=0.5u l=4u
+cw_ga4 ga4 vss 1f  ; wire estimate
+cw_gb4 gb4 vss 1f  ; wire estimate
 .ends vco_bank

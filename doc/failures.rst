@@ -53,6 +53,20 @@ Peak detector wrong both ways
    within a trim step. The reference is now a matched follower pair, with a 20 µA sink and
    a 100 fF hold capacitor.
 
+Oscillator gain steep at the top of the window
+   The varactor gates sat at VDD through rhigh, so the capacitance step fell near
+   Vtune = VDD − Vt and Kvco varied about tenfold over the window (about 10 MHz/V from 0.2 to
+   0.35 VDD). Five varactor pairs now have their gates on an rhigh ladder at about 0.49,
+   0.63, 0.76 and 0.90 of VDD and at VDD, so their steps lie about 0.16 V apart. Each coupling
+   capacitor is a third of its varactor's gate capacitance, which keeps the gate swing near a
+   quarter of the tank's and the steps sharp at every code's swing.
+
+Swing trim from full tail
+   At ss the swing stayed under amp_hi's trip even at full tail, and at ff full tail put about
+   2 V from gate to drain on the pair. The tail step is now 0.75 mA and the trim steps up from
+   tail code 3 to the first code that sets amp_hi (6 at tt, 11 at ss and 4 at ff in the osc
+   bench).
+
 Charge pump and phase detector
 ------------------------------
 
@@ -122,6 +136,37 @@ Lost measurements in control blocks
    Measured values belong to the plot that made them and disappear after ``reset``, and
    ``let const.x`` does nothing for a vector that does not exist yet. The decks carry
    values in ``set`` variables and create vectors before filling them.
+
+PFD reset follows the divider's short fb pulse
+   fb is high for one cycle of the divider's last stage, so at ss it fell while the PFD was
+   resetting, whereas ref stayed high. The kit flop resets about 40 ps later with its clock
+   low, so DN outlasted UP, and at ss up − dn read 37 ps less than fb − ref in the loop's
+   transistor run. The old pump bench drove fb with a long pulse and did not see it. Each
+   flop's clock is now held high by its own output until the reset clears it, and the copied
+   ss transistor deck showed the offset at about 5 ps with no sign errors.
+
+Pump bias slow from power-up
+   ibcp carries several picofarads of mirror gates, and the 10 µA reference alone took over
+   100 ns to bring it down, so Vtune reached only 0.38 V of the 0.62 V hold level after
+   200 ns. A 20 ns pull-down through 3 kΩ when en rises brings Vtune within 2 mV of its hold
+   level by 100 ns at tt and ss in a short deck.
+
+Pump replica loop oscillates at 11 MHz (open)
+   In the loop's settling run at tt the pump's replica node swings about 0.47 V peak to peak
+   at 11 MHz and vbpc about 23 mV, from power-up and at an integer ratio too. UP and DN
+   overlap for about 0.39 ns every cycle, so the UP current error reaches Vctrl as charge at
+   zero phase and puts 17 to 22 mV of ripple on Vtune. Reruns at a 10 ps step and at an
+   integer ratio gave the same ripple, which rules out the solver and the MASH. The same
+   loop is the likely cause of the pump bench's UP gain running 15 % under DN at loop
+   conditions. The replica amplifier needs compensation that holds at every pump code and
+   Vctrl.
+
+Static phase at loop conditions over the limit (open)
+   With fb launched by the divider's retiming flop, the worst of the mismatch samples at
+   0.7 VDD reached 71.3 ps at ss and 54.2 ps at tt, against 46.3 ps at ff. Pulsed flop clocks
+   were tried with matched and with the original drivers, and dropped (−20.9 fC at zero, and
+   a slower reset with the clock low). The clock-hold gates add a random skew between the two
+   paths that the old PFD did not have.
 
 Dividers
 --------
@@ -260,25 +305,70 @@ Word nets tied to the tail code
    decks. The word's nets are now tap0 to tap39, and a test keeps them apart from the tail
    code.
 
-Repeats at code 8 on the wrap (open)
-   With the word nets apart and the sense amplifiers in, but before the latch gates were
-   resized, the tt run's windows read within 0.05 of a divided period of the tank, yet the
-   first three windows at code 8 (4.126 GHz, 105.62 divided periods a window) each had one
-   end near the wrap, and six windows cannot hold two clean ones and a check window after
-   that. The guard keeps a sample only with its last rising edge 1 to 7 taps back in a 9-tap
-   period, about 70 % of phases, so about 45 % of start phases keep both ends at this
-   advance. The logic predicts a repeat's phase from the discarded window's words and counts
-   a tap of error for every window ahead, so no candidate looked clear and it took the best of
-   bad ones. Its advance came from the end word on the wrap, 0.57 against 0.62 of a period,
-   and the repeat it chose started on the wrap. With the resized gates the words moved by a
-   tap, the window at code 8 was kept at once, and the CI run met acq_covers at tt in three
-   windows. The repeat choice itself is unchanged, so a case like the first one can still run
-   out of windows.
+Repeats at code 8 on the wrap
+   The repeat's phase came from the discarded window's words, with a tap of error for each
+   window ahead, and the sample delays were taken as a quarter and a half of a period,
+   although at ff they are 0.19 and 0.38 of it. A tt run with the first latch gates
+   discarded three windows in a row at code 8. Phases are now handled in taps, the delays
+   enter as fixed tap counts (2.3 and 4.6 taps), and the eight-cycle advance is refined at
+   each later window at the code. On the logic bench's 56 ps line the repeats that landed on
+   the wrap again fell from 73 of 354 to 42 of 339, and on the 70 ps line the cases that ran
+   out of discards fell from 10 to 3. It has not been shown on transistors yet.
 
-Hold level from power-up (open)
+Same repeat after a discarded repeat
+   A repeat that was itself discarded could be placed again at the same gap and position.
+   Near a half-integer advance (98.5 divided periods a window at code 22 on the 56 ps line)
+   it landed on the wrap six times and ended in cal_fail. A discarded repeat now moves to
+   another position.
+
+Check window at a measured code
+   With a check window on every computed code, a code equal to the first or second one took
+   itself as the reference for the code step, a step of zero, and ended in cal_fail. The
+   logic bench caught it. The reference is now the nearer of the other measured codes.
+
+Step limit slows the tank
+   Trap integration runs an LC tank slow by about (2πfh)²/12. At code 16 and tt the band deck
+   read 3.9468, 3.9449, 3.9371 and 3.9212 GHz at 4, 5, 8 and 12 ps steps, 12.9 MHz low at the
+   windows' 8 ps. The band runs that judged the lock level used 5 ps, so they saw a faster
+   oscillator than the windows had measured, about a tenth of VDD of lock level. The band runs
+   now use the windows' step, and a 4 ps run beside it gives the band at a zero step.
+
+Band deck biased apart from the windows
+   The band and trim decks fed the oscillator an ideal 50 µA where the windows have the bias
+   block. At code 9 and tt the band deck ran 4.7 MHz below the check window's tank, about
+   0.07 VDD of lock level. The band and trim decks now take the bias block.
+
+First sample before the line is full
+   At ss dck started 3.4 ns into a window run and the first sample came at 4 ns, so the far
+   18 taps of the start word had not seen an edge, and the boundary of a filling line decodes
+   as a false edge. The first sample now waits 7 ns, and a word whose far period holds no edge
+   fails the window.
+
+Count still moving at the read
+   At ss the count lands 2.4 to 2.8 ns after a sample edge, against a read at 3.0 ns. The read
+   now comes 3.4 ns after the sample, and the bits must agree at probes 0.2 and 0.4 ns before
+   it.
+
+Counter high bits at ss (open)
+   In an ss window run at 4.118 GHz the sixteen-cycle check window's count should have
+   reached 223 from 12, but bits 6 and 7 never set and the count read 19 periods. Eight-cycle
+   windows never reach 128 from the start counts seen, so they missed it. The carry into the
+   high nibble is too slow at ss.
+
+Oscillator-driven tdc bench does not start (open)
+   The tdc bench was rebuilt to clock the counter from the oscillator and its buffer, with
+   each sample timed from the tank's zero crossings. The whole deck finds no operating point,
+   so it starts from uic with the oscillator at its own operating point. With the old tail
+   mirror it ran at tt and ff (misreads 0, kept 62.5 % and 84.4 %), but with the filtered
+   tail mirror the tank stays at microvolts after that start at ss and ff. The bench in the
+   product still drives the counter from a clean source.
+
+Hold level from power-up
    In the cold start on transistors Vtune was still 0.02 V during the first window and
    reached only 0.36 V of the 0.62 V hold level after 200 ns, so the first window measured
-   the band at the bottom of Vtune.
+   the band at the bottom of Vtune. The pump's start-up pull-down (Charge pump and phase
+   detector, Pump bias slow from power-up) mends it in a short deck. The long cold start has
+   not been run again.
 
 Operating point of the power bench
    With every block in one deck the operating point did not converge, first at ss and then,
@@ -287,3 +377,21 @@ Operating point of the power bench
    reset and the counter disabled over the operating point and releases them at 1 ns, as the
    logic does at power-up; tt converges by source stepping and gives 22.0 mW. The row is held
    at tt only, and ss was not run again.
+
+Logic
+-----
+
+Kvco table written one code late
+   The write strobe and the code counter advanced on the same edge, so every entry landed on
+   the next code and code 0 stayed zero. The write code is now a register of its own, and the
+   logic bench's table check caught the fault.
+
+Logic windows ran out of tries on a 56 ps line
+   Repeats rotated the three sample positions blindly. At code 3 on a 9-tap period, nine
+   segments made a whole period, so every repeat met the same phases and the power-up fill
+   ended in cal_fail. Repeats are now placed by prediction from the failed window's count.
+
+Top-band relock on a 56 ps line after the trim was reversed (open)
+   With the swing trim stepping up from code 3, every later window's sample phase moved, and
+   the logic bench's top-band relock on a 56 ps line ran out of discards at code 17 and
+   ended in cal_fail. It stays in the bench as a listed miss.

@@ -68,7 +68,11 @@ module acq #(
     parameter bit CODE_RAISES_FREQUENCY = 1'b0,
     parameter int SETTLE_CYCLES         = 4,
     parameter int DISCARD_LIMIT         = 6,
-    parameter int LATE_STEP             = 64
+    parameter int CHECK_CYCLES          = 16,
+    parameter int QUARTER_SIXTEENTHS    = 37,
+    parameter int HALF_SIXTEENTHS       = 74,
+    parameter int KW                    = 10,
+    parameter int KVCO_NOMINAL          = 123
 ) (
     input  logic            ref_clk,
     input  logic            rst_n,
@@ -85,25 +89,34 @@ module acq #(
     output logic            cnt_en,
     output logic            busy,
     output logic            done,
-    output logic            cal_fail
+    output logic            cal_fail,
+    // Kvco table read, one entry a cycle. An instance without the table reads the nominal gain.
+    input  logic [KW-1:0]   kvco = KW'(KVCO_NOMINAL),
+    output logic [4:0]      kvco_code,
+    output logic [1:0]      kvco_level,
+    output logic            kvco_read
 );
 
-    // window of eight reference cycles, words read two cycles after each sample edge
+    // windows of eight reference cycles and a longer check window, words read two cycles after each sample edge
     localparam int WINDOW_CYCLES = 8;
     localparam int READ_DELAY    = 2;
     localparam int CODE_STEP     = 8;
-    localparam int EVALUATE_AT   = WINDOW_CYCLES + READ_DELAY + 3;
 
-    // frequencies are dck periods per window in 1/256 units, 4 N at the target
+    // frequencies are dck periods per eight-cycle window in 1/256 units, 4 N at the target
     localparam int FW = 18;
 
-    typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, EVALUATE, DIVIDE, FINISH} state_t;
+    // Kvco table levels 0.35, 0.5 and 0.65 of VDD, entries in counts per quarter of VDD
+    localparam logic [1:0] LEVEL_LOW  = 2'd0;
+    localparam logic [1:0] LEVEL_MID  = 2'd1;
+    localparam logic [1:0] LEVEL_HIGH = 2'd2;
+
+    typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, EVALUATE, DIVIDE, CHOOSE, FINISH} state_t;
     typedef enum logic [1:0] {AT_FIRST, AT_SECOND, AT_CHECK} step_t;
 
     state_t state;
     step_t  step;
 
-    logic [5:0] timer;
+    logic [6:0] timer;
     logic [3:0] discards;
 
     // after a discard the code's frequency is the mean of the next two clean windows
@@ -113,6 +126,15 @@ module acq #(
     logic signed [FW-1:0] target;
     logic [4:0]           first_code, second_code;
     logic signed [FW-1:0] first_count, second_count;
+
+    logic       checking;
+    logic [6:0] window_cycles, evaluate_at;
+    logic [1:0] span;
+
+    assign checking      = step == AT_CHECK;
+    assign window_cycles = checking ? 7'(CHECK_CYCLES) : 7'(WINDOW_CYCLES);
+    assign evaluate_at   = window_cycles + 7'(READ_DELAY + 3);
+    assign span          = checking ? 2'(CHECK_CYCLES / WINDOW_CYCLES) : 2'd1;
 
     // decoder of the captured word
     logic [7:0] frac, period;
@@ -127,69 +149,138 @@ module acq #(
     logic [7:0]           whole_periods;
 
     logic signed [FW:0]   pair_sum;
-    logic signed [FW-1:0] window_count;
+    logic signed [FW-1:0] window_total, window_count;
     logic                 clean, repeat_window;
 
     assign whole_periods = end_q - start_q;
     assign measured      = $signed({2'b00, whole_periods, 8'h00})
                          + $signed(FW'(start_frac)) - $signed(FW'(end_frac));
     assign pair_sum      = $signed({first_half[FW-1], first_half}) + $signed({measured[FW-1], measured});
-    assign window_count  = half_done ? FW'(pair_sum >>> 1) : measured;
+    assign window_total  = half_done ? FW'(pair_sum >>> 1) : measured;
+    assign window_count  = checking ? FW'((window_total + 1) >>> 1) : window_total;
     assign clean         = start_keep && end_keep;
     assign repeat_window = !clean || (averaging && !half_done);
 
-    // A repeat starts two, three or four windows after the last one, at one of the three sample
-    // positions. Its phase is predicted from the words: it steps by (start_frac - end_frac) each
-    // window and by about a quarter period (LATE_STEP) for each position. A word is good to about a
-    // tap, so a phase predicted k windows ahead loses k taps of clearance from the wrap, and a change
-    // of position one more. The position is kept only when a gap there is still predicted clear,
-    // otherwise the best gap at another position is taken. A blind change of position can land where
-    // the gap's phase cancels the position step, and a coarse line meets that often.
-    logic [7:0]         advance;
-    logic [2:0]         best_windows, same_windows, moved_windows;
-    logic [1:0]         best_late, moved_late;
-    logic signed [17:0] same_best, moved_best;
-    logic [5:0]         gap;
+    // Repeat choice. Phases are taps since the last rising edge, in sixteenths of a tap, so that the
+    // sample delays enter as the fixed times they are. At ff a quarter-period step would be a tap off.
+    // The repeat's phase is predicted from the clean end of the last window and the phase that an
+    // eight-cycle wait adds. That advance comes first from the window's whole measured period count,
+    // good to about a tap, and is refined at each later window at the code from the phase moved
+    // since the first clean sample there, so its error shrinks with the windows between them.
+    // Each candidate gap and position is scored by the clearance of both its ends from the guard,
+    // less half a tap (a quarter once refined) for each window predicted ahead, and the best is
+    // taken, the shorter gap on a tie. A repeat that was itself discarded moves to another
+    // position, because near a half-integer advance the same gap and position land on the wrap
+    // again however the prediction errs.
+    localparam int PW = 14;
 
-    function automatic logic signed [17:0] clearance(input logic [7:0] frac_value, input logic [7:0] period_taps,
-                                                      input int uncertain_taps);
-        logic [7:0] distance;
-        distance = (frac_value >= 8'd128) ? 8'd255 - frac_value : frac_value;
-        return $signed({2'b00, 16'(distance) * 16'(period_taps)}) - $signed(18'(uncertain_taps * 256));
+    logic [PW-1:0]        period_sixteenths;
+    logic [PW-1:0]        wait_advance, reference_phase;
+    logic [2:0]           reference_windows;
+    logic [2:0]           best_windows, first_windows;
+    logic [1:0]           best_late;
+    logic signed [PW+1:0] best_score;
+    logic [5:0]           gap;
+
+    function automatic logic [PW-1:0] sample_delay(input logic [1:0] position);
+        return (position == 2'd1) ? PW'(QUARTER_SIXTEENTHS) : (position == 2'd2) ? PW'(HALF_SIXTEENTHS) : '0;
     endfunction
 
-    assign advance = start_frac - end_frac;
+    function automatic logic [PW-1:0] phase_of(input logic [7:0] frac_value, input logic [PW-1:0] full);
+        return PW'((32'(full) * (32'd256 - 32'(frac_value))) >> 8);
+    endfunction
+
+    // x modulo the period for 0 <= x < 12 periods
+    function automatic logic [PW+3:0] wrapped(input logic [PW+3:0] x, input logic [PW-1:0] full);
+        logic [PW+3:0] value;
+        value = x;
+        for (int k = 0; k < 12; k++)
+            if (value >= (PW + 4)'(full))
+                value = value - (PW + 4)'(full);
+        return value;
+    endfunction
+
+    function automatic logic signed [PW+1:0] clearance(input logic [PW+3:0] phase, input logic [PW-1:0] full,
+                                                       input logic [5:0] guard_taps);
+        logic signed [PW+1:0] early, late_side;
+        early     = $signed((PW + 2)'(phase)) - $signed((PW + 2)'(16 * int'(guard_taps) + 8));
+        late_side = $signed((PW + 2)'(full)) - $signed((PW + 2)'(16 * int'(guard_taps) + 8)) - $signed((PW + 2)'(phase));
+        return (early < late_side) ? early : late_side;
+    endfunction
+
+    assign period_sixteenths = PW'(16 * int'(end_period));
+    assign wait_advance      = PW'((32'(period_sixteenths) * 32'(checking ? measured[8:1] : measured[7:0])) >> 8);
+    assign reference_phase   = (!start_keep && end_keep) ? phase_of(end_frac, period_sixteenths)
+                                                         : phase_of(start_frac, period_sixteenths);
+    assign reference_windows = (!start_keep && end_keep) ? 3'(span) : 3'd0;
+    assign first_windows     = checking ? 3'd3 : 3'd2;
+
+    // advance refined across the windows at one code, times in eight-cycle steps from its first window
+    localparam int AW = 20;
+
+    logic [5:0]    window_time, anchor_time, sample_time, first_time;
+    logic [PW-1:0] anchor_phase, known_advance, sample_phase, first_phase;
+    logic          anchor_valid, sample_valid, refined;
+    logic [PW-1:0] refined_advance, advance;
+
+    function automatic logic [PW-1:0] undelayed(input logic [PW-1:0] phase, input logic [1:0] position,
+                                                input logic [PW-1:0] full);
+        return PW'(wrapped((PW + 4)'(phase) + (PW + 4)'(full) - (PW + 4)'(sample_delay(position)), full));
+    endfunction
+
+    assign sample_valid = start_keep || end_keep;
+    assign sample_phase = undelayed(phase_of(end_keep ? end_frac : start_frac, period_sixteenths), late, period_sixteenths);
+    assign sample_time  = end_keep ? window_time + 6'(span) : window_time;
+    assign first_phase  = undelayed(phase_of(start_keep ? start_frac : end_frac, period_sixteenths), late, period_sixteenths);
+    assign first_time   = start_keep ? window_time : window_time + 6'(span);
 
     always_comb begin
-        logic [7:0]         first_end;
-        logic signed [17:0] first_score, last_score, worst;
-        logic [1:0]         position;
-        same_best     = -18'sd65536;
-        moved_best    = -18'sd65536;
-        same_windows  = 3'd2;
-        moved_windows = 3'd2;
-        moved_late    = late;
-        for (int j = 2; j <= 4; j++)
+        logic [5:0]    elapsed;
+        logic [AW-1:0] moved, expected, turns, unwrapped;
+        elapsed   = sample_time - anchor_time;
+        moved     = AW'(wrapped((PW + 4)'(sample_phase) + (PW + 4)'(period_sixteenths) - (PW + 4)'(anchor_phase),
+                                period_sixteenths));
+        expected  = AW'(elapsed) * AW'(known_advance);
+        turns     = (expected + AW'(period_sixteenths >> 1) >= moved && period_sixteenths != '0)
+                  ? (expected + AW'(period_sixteenths >> 1) - moved) / AW'(period_sixteenths) : '0;
+        unwrapped = moved + turns * AW'(period_sixteenths);
+        refined   = anchor_valid && sample_valid && elapsed != '0 && elapsed < 6'd48;
+        refined_advance = refined ? PW'(wrapped((PW + 4)'(unwrapped / AW'(elapsed)), period_sixteenths)) : wait_advance;
+    end
+
+    assign advance = refined ? refined_advance : wait_advance;
+
+    always_comb begin
+        logic [PW+3:0]        phase_start, phase_end;
+        logic signed [PW+1:0] score_start, score_end, score;
+        logic [2:0]           windows, ahead;
+        logic [1:0]           position;
+        int                   penalty;
+        penalty      = refined ? 4 : 8;
+        best_score   = -(PW + 2)'(1 << PW);
+        best_windows = first_windows;
+        best_late    = late;
+        for (int j = 0; j < 3; j++)
             for (int offset = 0; offset < 3; offset++) begin
+                windows     = first_windows + 3'(j);
                 position    = 2'((int'(late) + offset) % 3);
-                first_end   = start_frac - 8'(j) * advance - 8'(int'(position) - int'(late)) * 8'(LATE_STEP);
-                first_score = clearance(first_end, end_period, j + (offset != 0));
-                last_score  = clearance(first_end - advance, end_period, j + 1 + (offset != 0));
-                worst       = (first_score < last_score) ? first_score : last_score;
-                if (offset == 0 && worst > same_best) begin
-                    same_best    = worst;
-                    same_windows = 3'(j);
-                end
-                if (offset != 0 && worst > moved_best) begin
-                    moved_best    = worst;
-                    moved_windows = 3'(j);
-                    moved_late    = position;
+                ahead       = windows - reference_windows;
+                phase_start = wrapped((PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(advance)
+                                      + (PW + 4)'(sample_delay(position)) + (PW + 4)'(period_sixteenths)
+                                      - (PW + 4)'(sample_delay(late)), period_sixteenths);
+                phase_end   = wrapped(phase_start + (PW + 4)'(span) * (PW + 4)'(advance), period_sixteenths);
+                score_start = clearance(phase_start, period_sixteenths, guard) - (PW + 2)'(penalty * int'(ahead))
+                            - (PW + 2)'(offset != 0 ? 4 : 0);
+                score_end   = clearance(phase_end, period_sixteenths, guard) - (PW + 2)'(penalty * (int'(ahead) + int'(span)))
+                            - (PW + 2)'(offset != 0 ? 4 : 0);
+                score       = (score_start < score_end) ? score_start : score_end;
+                if (score > best_score && !(offset == 0 && !clean && averaging)) begin
+                    best_score   = score;
+                    best_windows = windows;
+                    best_late    = position;
                 end
             end
     end
-
-    assign best_windows = (same_best >= 0) ? same_windows : moved_windows;
-    assign best_late    = (same_best >= 0) ? late : moved_late;
 
     // second code, eight codes toward the target, reflected at the ends
     logic       below_target, step_up;
@@ -203,23 +294,23 @@ module acq #(
     assign second_choice = step_up ? (raised > 6'd31 ? lowered[4:0] : raised[4:0])
                                    : (code < 5'(CODE_STEP) ? raised[4:0] : lowered[4:0]);
 
-    // reference point for the code step, the nearer of the two earlier codes
-    logic signed [6:0] to_first, to_second, to_reference;
+    // reference point for the code step, the nearer of the two earlier codes other than this one
+    logic signed [6:0]    to_first, to_second, to_reference;
     logic signed [FW-1:0] reference_count;
+    logic                 from_first;
 
     assign to_first        = $signed({2'b00, code}) - $signed({2'b00, first_code});
     assign to_second       = $signed({2'b00, code}) - $signed({2'b00, second_code});
-    assign to_reference    = (step == AT_SECOND) ? to_first
-                           : ((to_first < 0 ? -to_first : to_first) < (to_second < 0 ? -to_second : to_second))
-                             ? to_first : to_second;
-    assign reference_count = (step == AT_SECOND) ? first_count
-                           : ((to_first < 0 ? -to_first : to_first) < (to_second < 0 ? -to_second : to_second))
-                             ? first_count : second_count;
+    assign from_first      = (step == AT_SECOND) || (to_second == 0)
+                          || (to_first != 0 && (to_first < 0 ? -to_first : to_first) < (to_second < 0 ? -to_second : to_second));
+    assign to_reference    = from_first ? to_first : to_second;
+    assign reference_count = from_first ? first_count : second_count;
 
     // code = code + round((target - f) (code - reference) / (f - f_reference))
     logic                 divide_start, divide_ready;
     logic signed [24:0]   numerator;
     logic signed [FW-1:0] denominator, step_count;
+    logic signed [6:0]    reference_codes;
     logic signed [26:0]   quotient;
     logic signed [27:0]   next_code;
 
@@ -232,64 +323,125 @@ module acq #(
 
     assign next_code = $signed({23'd0, code}) + 28'(quotient);
 
+    // Band choice after the check window. With the code step s measured there, a code k lies
+    // d(k) = D(k) / (c - ref) from the target, where D(k) = (k - c) (f - f_ref) - (target - f) (c - ref).
+    // The nearest code c* and its neighbour across the target are compared without a division, and
+    // the one with the smaller |d| / Kvco keeps its lock level nearer the hold level. Each Kvco is
+    // the mean of the table's mid entry and the entry on its lock level's side.
+    localparam int DW = 27;
+
+    logic signed [DW-1:0] center_distance, next_distance;
+    logic [4:0]           center_code, next_code_kept;
+    logic                 next_exists;
+    logic [1:0]           read_index;
+    logic [KW:0]          center_gain, next_gain;
+    logic [KW-1:0]        gain_mid;
+
+    function automatic logic [DW-1:0] size_of(input logic signed [DW-1:0] value);
+        return value[DW-1] ? DW'(-value) : DW'(value);
+    endfunction
+
+    // lock level above the hold level when the code's frequency lies below the target
+    function automatic logic [1:0] side_level(input logic signed [DW-1:0] distance, input logic negative_reference);
+        return ((distance < 0) != negative_reference) ? LEVEL_HIGH : LEVEL_LOW;
+    endfunction
+
+    logic                 reference_negative;
+    logic signed [DW-1:0] quotient_distance;
+    logic                 toward_up;
+    logic [5:0]           neighbour;
+    logic [DW+KW:0]       center_weight, next_weight, center_reach, next_reach;
+
+    assign quotient_distance = $signed(DW'(quotient)) * $signed(DW'(denominator)) - $signed(DW'(numerator));
+    assign toward_up         = (quotient_distance < 0) == (denominator > 0);
+    assign neighbour         = toward_up ? {1'b0, next_code[4:0]} + 6'd1 : {1'b0, next_code[4:0]} - 6'd1;
+
+    assign center_weight = (DW + KW + 1)'(size_of(next_distance)) * (DW + KW + 1)'(center_gain);
+    assign next_weight   = (DW + KW + 1)'(size_of(center_distance)) * (DW + KW + 1)'(next_gain);
+    assign center_reach  = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes) * (DW + KW + 1)'(center_gain);
+    assign next_reach    = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes) * (DW + KW + 1)'(next_gain);
+
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= IDLE;
-            step          <= AT_FIRST;
-            timer         <= '0;
-            discards      <= '0;
-            averaging     <= 1'b0;
-            half_done     <= 1'b0;
-            first_half    <= '0;
-            target        <= '0;
-            first_code    <= '0;
-            second_code   <= '0;
-            first_count   <= '0;
-            second_count  <= '0;
-            start_q       <= '0;
-            start_frac    <= '0;
-            start_keep    <= 1'b0;
-            end_q         <= '0;
-            end_frac      <= '0;
-            end_keep      <= 1'b0;
-            end_period    <= '0;
-            gap           <= '0;
-            numerator     <= '0;
-            denominator   <= '0;
-            divide_start  <= 1'b0;
-            code          <= '0;
-            smp           <= 1'b0;
-            late          <= 2'd0;
-            cnt_en        <= 1'b0;
-            busy          <= 1'b0;
-            done          <= 1'b0;
-            cal_fail      <= 1'b0;
+            state              <= IDLE;
+            step               <= AT_FIRST;
+            timer              <= '0;
+            discards           <= '0;
+            averaging          <= 1'b0;
+            half_done          <= 1'b0;
+            first_half         <= '0;
+            target             <= '0;
+            first_code         <= '0;
+            second_code        <= '0;
+            first_count        <= '0;
+            second_count       <= '0;
+            start_q            <= '0;
+            start_frac         <= '0;
+            start_keep         <= 1'b0;
+            end_q              <= '0;
+            end_frac           <= '0;
+            end_keep           <= 1'b0;
+            end_period         <= '0;
+            gap                <= '0;
+            window_time        <= '0;
+            anchor_time        <= '0;
+            anchor_phase       <= '0;
+            anchor_valid       <= 1'b0;
+            known_advance      <= '0;
+            numerator          <= '0;
+            denominator        <= '0;
+            reference_codes    <= '0;
+            reference_negative <= 1'b0;
+            divide_start       <= 1'b0;
+            center_distance    <= '0;
+            next_distance      <= '0;
+            center_code        <= '0;
+            next_code_kept     <= '0;
+            next_exists        <= 1'b0;
+            read_index         <= '0;
+            center_gain        <= '0;
+            next_gain          <= '0;
+            gain_mid           <= '0;
+            kvco_code          <= '0;
+            kvco_level         <= LEVEL_MID;
+            kvco_read          <= 1'b0;
+            code               <= '0;
+            smp                <= 1'b0;
+            late               <= 2'd0;
+            cnt_en             <= 1'b0;
+            busy               <= 1'b0;
+            done               <= 1'b0;
+            cal_fail           <= 1'b0;
         end else begin
             divide_start <= 1'b0;
             smp          <= 1'b0;
+            kvco_read    <= 1'b0;
 
             case (state)
                 IDLE: begin
                     if (start) begin
-                        target   <= $signed({3'b000, n_int, 10'd0}) + $signed(FW'(n_frac[23:14]));
-                        code     <= c0;
-                        step     <= AT_FIRST;
+                        target    <= $signed({3'b000, n_int, 10'd0}) + $signed(FW'(n_frac[23:14]));
+                        code      <= c0;
+                        step      <= AT_FIRST;
                         discards  <= '0;
                         averaging <= 1'b0;
                         half_done <= 1'b0;
                         timer     <= '0;
-                        gap      <= 6'(SETTLE_CYCLES - 1);
-                        cnt_en   <= 1'b1;
-                        busy     <= 1'b1;
-                        done     <= 1'b0;
-                        cal_fail <= 1'b0;
-                        state    <= SETTLE;
+                        late      <= 2'd0;
+                        gap       <= 6'(SETTLE_CYCLES - 1);
+                        window_time  <= '0;
+                        anchor_valid <= 1'b0;
+                        cnt_en    <= 1'b1;
+                        busy      <= 1'b1;
+                        done      <= 1'b0;
+                        cal_fail  <= 1'b0;
+                        state     <= SETTLE;
                     end
                 end
 
                 SETTLE: begin
                     timer <= timer + 1'b1;
-                    if (timer == gap) begin
+                    if (timer == 7'(gap)) begin
                         timer <= '0;
                         smp   <= 1'b1;
                         state <= WINDOW;
@@ -298,16 +450,16 @@ module acq #(
 
                 WINDOW: begin
                     timer <= timer + 1'b1;
-                    if (timer == 6'(WINDOW_CYCLES - 1))
+                    if (timer == window_cycles - 7'd1)
                         smp <= 1'b1;
-                    if (timer == 6'(READ_DELAY)) begin
+                    if (timer == 7'(READ_DELAY)) begin
                         start_q    <= cnt_q;
                         start_frac <= frac;
                         start_keep <= keep;
                     end
-                    if (timer == 6'(WINDOW_CYCLES + READ_DELAY)) begin
-                        end_q    <= cnt_q;
-                        end_frac <= frac;
+                    if (timer == window_cycles + 7'(READ_DELAY)) begin
+                        end_q      <= cnt_q;
+                        end_frac   <= frac;
                         end_keep   <= keep;
                         end_period <= period;
                         state      <= EVALUATE;
@@ -315,13 +467,24 @@ module acq #(
                 end
 
                 // A window with either end near the wrap is discarded, and the code is measured again
-                // as the mean of two clean windows. Each repeat is placed by the prediction above.
+                // as the mean of two clean windows. Each repeat is placed by the choice above.
                 EVALUATE: begin
                     timer <= '0;
-                    gap <= 6'(SETTLE_CYCLES - 1);
+                    gap   <= 6'(SETTLE_CYCLES - 1);
+                    window_time  <= '0;
+                    anchor_valid <= 1'b0;
                     if (repeat_window) begin
-                        gap  <= 6'(WINDOW_CYCLES) * 6'(best_windows) - 6'(EVALUATE_AT);
-                        late <= best_late;
+                        gap          <= 6'(7'(WINDOW_CYCLES) * 7'(best_windows) - evaluate_at);
+                        late         <= best_late;
+                        window_time  <= window_time + 6'(best_windows);
+                        anchor_valid <= anchor_valid || sample_valid;
+                        if (!anchor_valid && sample_valid) begin
+                            anchor_phase  <= first_phase;
+                            anchor_time   <= first_time;
+                            known_advance <= wait_advance;
+                        end else if (refined) begin
+                            known_advance <= refined_advance;
+                        end
                     end
 
                     if (!clean) begin
@@ -359,36 +522,87 @@ module acq #(
                                     cal_fail <= 1'b1;
                                     state    <= FINISH;
                                 end else begin
-                                    numerator    <= 25'(target - window_count) * 25'(to_reference);
-                                    denominator  <= step_count;
-                                    divide_start <= 1'b1;
-                                    state        <= DIVIDE;
+                                    numerator          <= 25'(target - window_count) * 25'(to_reference);
+                                    denominator        <= step_count;
+                                    reference_codes    <= to_reference;
+                                    reference_negative <= to_reference < 0;
+                                    divide_start       <= 1'b1;
+                                    state              <= DIVIDE;
                                 end
                             end
                         endcase
                     end
                 end
 
+                // every computed code gets a check window, and the check ends in the band choice
                 DIVIDE: begin
                     if (divide_ready && !divide_start) begin
                         if (next_code < 0 || next_code > 31) begin
                             cal_fail <= 1'b1;
                             state    <= FINISH;
+                        end else if (step == AT_SECOND) begin
+                            code  <= next_code[4:0];
+                            step  <= AT_CHECK;
+                            state <= SETTLE;
                         end else begin
-                            code <= next_code[4:0];
-                            // a computed code equal to a measured one needs no check window,
-                            // because its correction would round to zero
-                            if (step == AT_SECOND && next_code[4:0] != first_code && next_code[4:0] != second_code) begin
-                                step  <= AT_CHECK;
-                                state <= SETTLE;
-                            end else begin
-                                state <= FINISH;
-                            end
+                            code            <= next_code[4:0];
+                            center_code     <= next_code[4:0];
+                            center_distance <= quotient_distance;
+                            next_code_kept  <= neighbour[4:0];
+                            next_distance   <= quotient_distance + (toward_up ? DW'(denominator) : -DW'(denominator));
+                            next_exists     <= quotient_distance != 0 && neighbour <= 6'd31;
+                            kvco_code       <= next_code[4:0];
+                            kvco_level      <= LEVEL_MID;
+                            kvco_read       <= 1'b1;
+                            read_index      <= '0;
+                            state           <= CHOOSE;
                         end
                     end
                 end
 
+                // table reads of the centre's mid and side entries, then the neighbour's, each a cycle later
+                CHOOSE: begin
+                    read_index <= read_index + 1'b1;
+                    case (read_index)
+                        2'd0: begin
+                            gain_mid   <= kvco;
+                            kvco_level <= side_level(center_distance, reference_negative);
+                            kvco_read  <= 1'b1;
+                        end
+                        2'd1: begin
+                            center_gain <= (KW + 1)'(gain_mid) + (KW + 1)'(kvco);
+                            if (next_exists) begin
+                                kvco_code  <= next_code_kept;
+                                kvco_level <= LEVEL_MID;
+                                kvco_read  <= 1'b1;
+                            end
+                        end
+                        2'd2: begin
+                            gain_mid <= kvco;
+                            if (next_exists) begin
+                                kvco_level <= side_level(next_distance, reference_negative);
+                                kvco_read  <= 1'b1;
+                            end
+                        end
+                        default: begin
+                            if (next_exists)
+                                next_gain <= (KW + 1)'(gain_mid) + (KW + 1)'(kvco);
+                            state <= FINISH;
+                        end
+                    endcase
+                end
+
                 FINISH: begin
+                    if (busy && !cal_fail && step == AT_CHECK) begin
+                        // keep the code whose lock level lies nearer the hold level, within a quarter of VDD of it
+                        if (next_exists && center_weight < next_weight) begin
+                            code <= next_code_kept;
+                            if ((DW + KW + 1)'(size_of(next_distance)) * 2 > next_reach)
+                                cal_fail <= 1'b1;
+                        end else if ((DW + KW + 1)'(size_of(center_distance)) * 2 > center_reach) begin
+                            cal_fail <= 1'b1;
+                        end
+                    end
                     cnt_en <= 1'b0;
                     busy   <= 1'b0;
                     done   <= 1'b1;

@@ -10,24 +10,51 @@ from tanfrac import spice, tdc, waves
 
 ROOT = spice.ROOT
 REFERENCE_NS = 6.4
-WINDOW_NS = 8 * REFERENCE_NS
+WINDOW_CYCLES = 8
+WINDOW_NS = WINDOW_CYCLES * REFERENCE_NS
 GUARD = tdc.GUARD
 
-# Run length and step, from 16 us per transistor per timepoint. A window of about 7,300 timepoints
-# takes 4.5 to 5.5 minutes of CPU here, so only five windows fit in 30 minutes, and a sixth overruns.
-MAX_WINDOWS = 6
-FIRST_SAMPLE_NS = 4.0
-READ_AFTER_NS = 3.0
+# Run length and step, from 16 us per transistor per timepoint. An eight-cycle window of about
+# 7,000 timepoints takes about 300 s of CPU alone and the sixteen-cycle check about twice that.
+# Eight windows hold a discard at each of the two measured codes and the check.
+MAX_WINDOWS = 8
+
+# At ss dck starts 3.4 ns into a run and the line holds about 2.9 ns, so the first sample waits
+# 7 ns for a full line. The count lands 2.4 to 2.8 ns after a sample at ss, so the read waits
+# 3.4 ns and the bits must hold for the last 0.4 ns of it.
+FIRST_SAMPLE_NS = 7.0
+READ_AFTER_NS = 3.4
+PROBE_NS = 0.2
+PROBES = 8
+SETTLED_PROBES = 2
 STEP_PS = 8
-BAND_STEP_PS = 5
+
+# Trap integration runs the tank slow by about (2 pi f h)^2 / 12, 15 MHz at 8 ps and 4.1 GHz. The
+# band runs that stand in for the Kvco windows and judge the lock level use the windows' step, so
+# that they see the oscillator that the windows measured. A second run at 4 ps gives the chosen
+# band at a zero step by extrapolation, which is printed beside it.
+BAND_STEPS_PS = (4, STEP_PS)
 BAND_STOP_NS = 12.0
 BAND_FROM_NS = 6.0
 
-# tail code from the oscillator bench's swing trim at each corner
-TAIL_CODE = {"tt": 8, "ss": 15, "ff": 5}
+# swing trim as in the oscillator bench: 12 ns runs, amp_hi read over the last nanosecond
+TRIM_STOP_NS = 12.0
+TRIM_STEP_PS = 5
+TAIL_FULL = 15
+
+# the trim steps up, because full tail at ff puts about 2 V gate to drain on the pair
+TRIM_START = 3
 
 # hold ladder code 7 is 0.492 vdd, the nearest level to mid-supply
 HOLD_CODE = 7
+HOLD_LEVEL = 0.3 + HOLD_CODE * 0.412 / 15
+
+# Kvco table levels and units: counts of 1/256 dck period per eight-cycle window, per quarter of
+# vdd, from frequency in GHz
+KVCO_LEVELS = (0.35, 0.5, 0.65)
+COUNTS_PER_GHZ = 256 * WINDOW_NS / 2
+KVCO_MAX = 1023
+REFERENCE_GHZ = 1 / REFERENCE_NS
 
 # the acq row: 4.1 GHz from code 16, the chosen band's lock level within the logic's release range
 TARGET_N = 26.24
@@ -86,47 +113,87 @@ def write_samples(path, samples, taps):
 
 
 def parse_replay(output):
-    """The logic's next step: ('request', code, late, cycle) or ('done', code, cal_fail)."""
-    request = re.search(r"^request code=(\d+) late=(\d+) cycle=(\d+)$", output, re.MULTILINE)
+    """The logic's next step.
+
+    ('request', code, late, cycle, cycles) for a window of cycles reference cycles, ('kvco', code,
+    level) for a Kvco table entry, or ('done', code, cal_fail, choice) with the band choice's
+    figures, or None when there was no choice.
+    """
+    request = re.search(r"^request code=(\d+) late=(\d+) cycle=(\d+) cycles=(\d+)$", output, re.MULTILINE)
+    table = re.search(r"^request kvco code=(\d+) level=(\d+)$", output, re.MULTILINE)
     done = re.search(r"^done code=(\d+) cal_fail=([01]) samples=(\d+)$", output, re.MULTILINE)
-    if bool(request) == bool(done):
+    if sum(bool(match) for match in (request, table, done)) != 1:
         raise AcqError("replay printed neither one request nor done: " + output.strip()[-300:])
     if request:
-        code, late, cycle = (int(group) for group in request.groups())
-        if not (0 <= code <= 31 and late in (0, 1, 2)):
-            raise AcqError(f"request out of range: code {code} late {late}")
-        return "request", code, late, cycle
-    return "done", int(done.group(1)), int(done.group(2))
+        code, late, cycle, cycles = (int(group) for group in request.groups())
+        if not (0 <= code <= 31 and late in (0, 1, 2) and cycles in (8, 16)):
+            raise AcqError(f"request out of range: code {code} late {late} cycles {cycles}")
+        return "request", code, late, cycle, cycles
+    if table:
+        code, level = (int(group) for group in table.groups())
+        if not (0 <= code <= 31 and level in (0, 1, 2)):
+            raise AcqError(f"kvco request out of range: code {code} level {level}")
+        return "kvco", code, level
+    choice = None
+    found = re.search(r"^choice centre=(\d+) neighbour=(\d+) exists=([01]) centre_distance=(-?\d+) "
+                      r"neighbour_distance=(-?\d+) reference=(-?\d+) centre_gain=(\d+) neighbour_gain=(\d+)$",
+                      output, re.MULTILINE)
+    if found:
+        names = ("centre", "neighbour", "exists", "centre_distance", "neighbour_distance", "reference",
+                 "centre_gain", "neighbour_gain")
+        choice = dict(zip(names, (int(group) for group in found.groups())))
+        if choice["reference"] == 0:
+            raise AcqError("band choice with no code step")
+    return "done", int(done.group(1)), int(done.group(2)), choice
 
 
-def replay(image, folder, samples, n, start_code, taps, guard=GUARD):
+def write_table(path, table):
+    lines = []
+    for code, gains in sorted(table.items()):
+        for level, gain in enumerate(gains):
+            if not (0 <= code <= 31 and 0 <= gain <= KVCO_MAX):
+                raise AcqError(f"kvco entry out of range: code {code} level {level} gain {gain}")
+            lines.append(f"{code} {level} {int(gain)}")
+    Path(path).write_text("".join(line + "\n" for line in lines))
+
+
+def replay(image, folder, samples, n, start_code, taps, guard=GUARD, table=None):
     path = Path(folder) / "samples.txt"
     write_samples(path, samples, taps)
+    table_path = Path(folder) / "kvco.txt"
+    write_table(table_path, table or {})
     whole, fraction = split_n(n)
-    result = subprocess.run(["vvp", "-n", str(image), f"+samples={path}", f"+n_int={whole}",
-                             f"+n_frac={fraction}", f"+c0={start_code}", f"+guard={guard}"],
+    result = subprocess.run(["vvp", "-n", str(image), f"+samples={path}", f"+kvco={table_path}",
+                             f"+n_int={whole}", f"+n_frac={fraction}", f"+c0={start_code}", f"+guard={guard}"],
                             capture_output=True, text=True, timeout=300)
     if result.returncode != 0 or "FATAL" in result.stdout:
         raise AcqError("replay failed: " + (result.stdout + result.stderr).strip()[-300:])
     return parse_replay(result.stdout)
 
 
-def acquire(run_window, image, folder, n, start_code, taps, guard=GUARD, max_windows=MAX_WINDOWS):
+def acquire(run_window, image, folder, n, start_code, taps, guard=GUARD, max_windows=MAX_WINDOWS, gains=None):
     """Alternate the logic and the window runs until the logic is done.
 
-    run_window(code, late, cycle) returns the two samples (count, word) of one window whose first
-    sample edge is the logic's reference cycle number cycle.
+    run_window(code, late, cycle, cycles) returns the two samples (count, word) of one window of
+    cycles reference cycles whose first sample edge is the logic's reference cycle number cycle.
+    gains(code) returns the code's three Kvco table entries when the logic first reads one.
     """
     samples = []
     windows = []
-    for _ in range(max_windows + 1):
-        step = replay(image, folder, samples, n, start_code, taps, guard)
+    table = {}
+    for _ in range(max_windows + 2 * 32 + 1):
+        step = replay(image, folder, samples, n, start_code, taps, guard, table)
         if step[0] == "done":
-            return {"code": step[1], "cal_fail": step[2], "windows": windows}
-        _, code, late, cycle = step
+            return {"code": step[1], "cal_fail": step[2], "windows": windows, "choice": step[3], "table": table}
+        if step[0] == "kvco":
+            if gains is None or step[1] in table:
+                raise AcqError(f"the logic reads Kvco of code {step[1]} and no table entry is given")
+            table[step[1]] = tuple(gains(step[1]))
+            continue
+        _, code, late, cycle, cycles = step
         if len(windows) == max_windows:
             break
-        pair = run_window(code, late, cycle)
+        pair = run_window(code, late, cycle, cycles)
         if len(pair) != 2:
             raise AcqError("a window must give two samples")
         samples.extend(pair)
@@ -171,12 +238,6 @@ def levels(values):
     return "\n".join(lines) + "\n"
 
 
-def tail_code(corner):
-    if corner not in TAIL_CODE:
-        raise AcqError(f"no tail code for corner {corner!r}")
-    return TAIL_CODE[corner]
-
-
 def oscillator(code, tail):
     controls = {f"b{index}": bit for index, bit in enumerate(bits(code, 5))}
     controls.update({f"t{index}": bit for index, bit in enumerate(bits(tail, 4))})
@@ -209,11 +270,14 @@ ikick outp outn pulse(0 1m 20p 20p 20p 40p 1)
 """
 
 
-def window_deck(settings, code, late, taps, delay_ns=0.0, step_ps=STEP_PS, nodeset=""):
-    """One window: smp at two reference edges 51.2 ns apart, count and word read after each."""
+def window_deck(settings, code, late, taps, tail, delay_ns=0.0, step_ps=STEP_PS, nodeset="", cycles=8,
+                read_after_ns=READ_AFTER_NS, save=True):
+    """One window: smp at two reference edges cycles reference periods apart, count and word read
+    after each, and probed at PROBE_NS steps before the read to show when they settled."""
+    length_ns = cycles * REFERENCE_NS
     first_ns = FIRST_SAMPLE_NS + delay_ns
-    end_ns = first_ns + WINDOW_NS
-    stop_ns = end_ns + READ_AFTER_NS + 0.1
+    end_ns = first_ns + length_ns
+    stop_ns = end_ns + read_after_ns + 0.1
     hold = {f"hl{index}": bit for index, bit in enumerate(bits(HOLD_CODE, 4))}
     pump = {"en": 1, "hold": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     pump.update({f"icp{index}": 0 for index in range(6)})
@@ -233,9 +297,9 @@ xbias vdd 0 en ibcp ibvco vbn bias
 xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hl0 hl1 hl2 hl3 hold ibcp en vctrl cp
 xlpf vctrl vtune hold 0 vdd lpf
 .ic v(vctrl)={{{0.3 + HOLD_CODE * 0.412 / 15:.4f}*vdd}} v(xlpf.zero)={{{0.3 + HOLD_CODE * 0.412 / 15:.4f}*vdd}}
-{oscillator(code, tail_code(settings['corner']))}
+{oscillator(code, tail)}
 * sample edges from the reference, through a kit buffer
-vsmp smpsrc 0 pulse(0 {{vdd}} {first_ns:.4f}n 25p 25p {REFERENCE_NS / 2}n {WINDOW_NS}n)
+vsmp smpsrc 0 pulse(0 {{vdd}} {first_ns:.4f}n 25p 25p {REFERENCE_NS / 2}n {length_ns}n)
 xbsmp smp smpsrc vdd 0 sg13g2_buf_2
 {levels({"late0": late & 1, "late1": late >> 1 & 1})}
 * counter and tdc, logic inputs as loads
@@ -246,14 +310,17 @@ xtdc vdd 0 dck en smpd {tap_ports} tdc
 {nodeset}
 .options method=trap
 .control
+{"save outp outn smpd dck " + count_ports + " " + tap_ports if save else ""}
 tran {step_ps}p {stop_ns:.4f}n
 wrdata window.txt v(outp)-v(outn) v(smpd) v(dck)
 """
-    for end, at_ns in (("s", first_ns + READ_AFTER_NS), ("e", end_ns + READ_AFTER_NS)):
-        for index in range(8):
-            deck += f"meas tran q{end}{index} find v(q{index}) at={at_ns:.4f}n\n"
-        for index in range(taps):
-            deck += f"meas tran t{end}{index} find v(tap{index}) at={at_ns:.4f}n\n"
+    for end, at_ns in (("s", first_ns + read_after_ns), ("e", end_ns + read_after_ns)):
+        for probe in range(PROBES):
+            early = f"p{probe}x" if probe else ""
+            for index in range(8):
+                deck += f"meas tran q{end}{early}{index} find v(q{index}) at={at_ns - probe * PROBE_NS:.4f}n\n"
+            for index in range(taps):
+                deck += f"meas tran t{end}{early}{index} find v(tap{index}) at={at_ns - probe * PROBE_NS:.4f}n\n"
     deck += ".endc\n.end\n"
     return deck
 
@@ -285,22 +352,64 @@ def nodeset_lines(text):
     return "\n".join(lines) + "\n"
 
 
-def read_samples(values, vdd, taps):
-    """(count, word) at both ends of a window from the measured levels."""
+def probe_bits(values, vdd, taps, end, probe):
+    early = f"p{probe}x" if probe else ""
+    levels = []
+    for name in [f"q{end}{early}{index}" for index in range(8)] + [f"t{end}{early}{index}" for index in range(taps)]:
+        if name not in values:
+            raise AcqError(f"measure {name} missing")
+        levels.append(values[name] / vdd)
+    return levels
+
+
+def read_samples(values, vdd, taps, settled=SETTLED_PROBES):
+    """(count, word) at both ends of a window from the measured levels.
+
+    The bits probed up to settled probes before the read must agree with it, so that a count or a
+    tap still moving at the read fails the window rather than passing as a logic level.
+    """
     samples = []
     for end in ("s", "e"):
-        bits_read = []
-        for name in [f"q{end}{index}" for index in range(8)] + [f"t{end}{index}" for index in range(taps)]:
-            if name not in values:
-                raise AcqError(f"measure {name} missing")
-            level = values[name] / vdd
-            if 0.2 < level < 0.8:
-                raise AcqError(f"{name} at {values[name]:.3f} V is no logic level")
-            bits_read.append(int(level >= 0.5))
-        count = sum(bit << index for index, bit in enumerate(bits_read[:8]))
-        word = sum(bit << index for index, bit in enumerate(bits_read[8:]))
+        reads = []
+        for probe in range(settled + 1):
+            levels = probe_bits(values, vdd, taps, end, probe)
+            for index, level in enumerate(levels):
+                if 0.2 < level < 0.8:
+                    raise AcqError(f"bit {index} of the {'start' if end == 's' else 'end'} sample at "
+                                   f"{level * vdd:.3f} V is no logic level, {probe * PROBE_NS:.1f} ns before the read")
+            reads.append([int(level >= 0.5) for level in levels])
+        if any(other != reads[0] for other in reads[1:]):
+            raise AcqError(f"the {'start' if end == 's' else 'end'} sample had not settled "
+                           f"{settled * PROBE_NS:.1f} ns before its read")
+        count = sum(bit << index for index, bit in enumerate(reads[0][:8]))
+        word = sum(bit << index for index, bit in enumerate(reads[0][8:]))
         samples.append((count, word))
     return samples
+
+
+def settled_after_ns(values, vdd, taps, read_after_ns=READ_AFTER_NS):
+    """Time after the sample edge from which every probe agrees with the read, worse of both ends."""
+    worst = 0.0
+    for end in ("s", "e"):
+        final = [level >= 0.5 for level in probe_bits(values, vdd, taps, end, 0)]
+        probe = 0
+        while probe + 1 < PROBES:
+            levels = probe_bits(values, vdd, taps, end, probe + 1)
+            if any(0.2 < level < 0.8 for level in levels) or [level >= 0.5 for level in levels] != final:
+                break
+            probe += 1
+        worst = max(worst, read_after_ns - probe * PROBE_NS)
+    return worst
+
+
+def line_filled(word, taps, period_taps):
+    """True when the far period of the line holds an edge, so that dck had run through the whole
+    line before the sample; a line still filling ends in a run of equal taps that would decode as
+    a false edge."""
+    if not 0 < period_taps < taps:
+        raise AcqError(f"period of {period_taps} taps does not fit the {taps}-tap line")
+    far = [(word >> index) & 1 for index in range(taps - period_taps - 1, taps)]
+    return 0 < sum(far) < len(far)
 
 
 def window_periods(samples, fracs):
@@ -331,19 +440,21 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def band_deck(settings, code, level, tail):
-    return f"""band check at code {code}, vtune {level:.2f} vdd
+def band_deck(settings, code, level, tail, step_ps, stop_ns=BAND_STOP_NS, trim=False):
+    return f"""{'swing trim' if trim else 'band check'} at code {code}, tail {tail}, vtune {level:.4f} vdd
 .include {settings['header']}
 .include {settings['netlist']}
 .include cells/vco.spice
 
 vsup vdd 0 {{vdd}}
-ibias ibvco 0 50u
-ivbn vdd vbn 100u
-xvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+
+* the bias block as in the windows, whose tail current the ideal 50 uA of the oscillator bench
+* misses by enough to move the band about 5 MHz at tt
+{levels({"en": 1})}xbias vdd 0 en ibcp ibvco vbn bias
+xlcp ibcp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2  ; the pump's reference diode
 
 * vtune through the filter's last section, as in the oscillator bench
-vtn vctrl 0 {{{level}*vdd}}
+vtn vctrl 0 {{{level:.4f}*vdd}}
 rtn vctrl vtune 8k
 ctn vtune 0 1p
 {oscillator(code, tail)}
@@ -353,18 +464,117 @@ clcn bn 0 25f
 
 .options method=trap
 .control
-tran {BAND_STEP_PS}p {BAND_STOP_NS}n
-wrdata band.txt v(outp)-v(outn)
+tran {step_ps}p {stop_ns}n
+{"meas tran swing_hi avg v(amp_hi) from=" + str(stop_ns - 1) + "n to=" + str(stop_ns) + "n" if trim else "wrdata band.txt v(outp)-v(outn)"}
 .endc
 .end
 """
 
 
-def band_frequency_ghz(folder, settings, code, level):
-    folder = Path(folder)
-    spice.run(band_deck(settings, code, level, tail_code(settings["corner"])), folder, "band")
-    time_s, signal = waves.read_wrdata(folder / "band.txt", ["tank"])
-    return waves.frequency(time_s, signal["tank"], 0.0, start=BAND_FROM_NS * 1e-9) / 1e9
+def swing_trim(settings, folder, code=START_CODE, level=HOLD_LEVEL):
+    """Tail code from TRIM_START up to the first whose swing sets amp_hi, as the logic trims.
+
+    Returns the code and the tail codes tried with amp_hi's mean level over the last nanosecond.
+    """
+    tried = []
+    for tail in range(TRIM_START, TAIL_FULL + 1):
+        log = spice.run(band_deck(settings, code, level, tail, TRIM_STEP_PS, TRIM_STOP_NS, trim=True),
+                        Path(folder) / f"tail{tail}", "trim")
+        values = spice.measures(log)
+        if "swing_hi" not in values:
+            raise AcqError(f"no amp_hi level in the trim run at tail {tail}")
+        tried.append((tail, values["swing_hi"]))
+        if trim_high(values["swing_hi"], settings["vdd"]):
+            return tail, tried
+    return TAIL_FULL, tried
+
+
+def trim_high(level, vdd):
+    """amp_hi's logic value from its mean level; a level near mid-rail has not decided and fails."""
+    if not level == level or not -0.1 * vdd < level < 1.1 * vdd:
+        raise AcqError(f"amp_hi level {level} is no voltage")
+    if 0.3 * vdd < level < 0.7 * vdd:
+        raise AcqError(f"amp_hi at {level:.3f} V is between logic levels")
+    return level >= 0.5 * vdd
+
+
+def extrapolated(frequencies):
+    """Frequency at a zero step from runs at the steps of BAND_STEPS_PS, with an error that grows as
+    the step squared."""
+    (short, f_short), (long, f_long) = sorted(frequencies.items())
+    if not (f_short > 0 and f_long > 0):
+        raise AcqError(f"bad band frequencies {frequencies}")
+    return f_short + (f_short - f_long) * short ** 2 / (long ** 2 - short ** 2)
+
+
+class Bands:
+    """Band frequencies by code and vtune level, each run once at each step limit."""
+
+    def __init__(self, settings, folder, tail):
+        self.settings, self.folder, self.tail = settings, Path(folder), tail
+        self.runs = {}
+        self.cpu = 0.0
+
+    def frequency(self, code, level, step_ps):
+        key = (code, round(level, 4), step_ps)
+        if key not in self.runs:
+            before = child_cpu_s()
+            folder = self.folder / f"band{code}_{level:.2f}_{step_ps}ps"
+            spice.run(band_deck(self.settings, code, level, self.tail, step_ps), folder, "band")
+            time_s, signal = waves.read_wrdata(folder / "band.txt", ["tank"])
+            self.runs[key] = waves.frequency(time_s, signal["tank"], 0.0, start=BAND_FROM_NS * 1e-9) / 1e9
+            self.cpu += child_cpu_s() - before
+        return self.runs[key]
+
+    def exact(self, code, level):
+        return extrapolated({step: self.frequency(code, level, step) for step in BAND_STEPS_PS})
+
+
+def kvco_entries(frequencies_ghz, spacing=KVCO_LEVELS[1] - KVCO_LEVELS[0]):
+    """Table entries at the three levels from the band's frequency there.
+
+    Each entry is the slope of the parabola through the three points at its level, in counts per
+    quarter of vdd, so that the logic's mean of the mid entry and a side entry gives back the chord
+    to that side exactly.
+    """
+    low, mid, high = frequencies_ghz
+    if not all(value > 0 for value in (low, mid, high)):
+        raise AcqError(f"bad band frequencies {frequencies_ghz}")
+    slopes = ((-3 * low + 4 * mid - high), (high - low), (low - 4 * mid + 3 * high))
+    entries = []
+    for slope in slopes:
+        counts = slope / (2 * spacing) * 0.25 * COUNTS_PER_GHZ
+        entries.append(int(min(max(round(counts), 0), KVCO_MAX)))
+    return tuple(entries)
+
+
+def check_error_vdd(period_taps, cycles, gain, error_taps=1):
+    """Lock level error, in shares of vdd, that a reading error of error_taps moves, gain being
+    the Kvco in table counts per quarter of vdd.
+
+    A window reads to about a tap, half a tap of rounding at each end.
+    """
+    if period_taps <= 0 or cycles <= 0 or not gain > 0:
+        raise AcqError(f"no reading error without a period ({period_taps} taps), a length and a gain ({gain})")
+    counts = error_taps / period_taps * 256 * WINDOW_CYCLES / cycles
+    return 0.25 * counts / gain
+
+
+def predicted_levels(choice, hold=HOLD_LEVEL):
+    """The logic's predicted lock levels of the centre code and its neighbour, in shares of vdd.
+
+    A distance d in counts below the target needs vtune d / K above the hold level, K the mean of
+    two table entries in counts per quarter of vdd.
+    """
+    levels = {}
+    for name in ("centre", "neighbour") if choice["exists"] else ("centre",):
+        distance = choice[f"{name}_distance"] / choice["reference"]
+        gain = choice[f"{name}_gain"] / 2
+        if gain <= 0:
+            levels[choice[name]] = None
+        else:
+            levels[choice[name]] = hold - 0.25 * distance / gain
+    return levels
 
 
 def lock_level(levels, frequencies_ghz, target_ghz):
@@ -413,22 +623,37 @@ def main():
     image = build_replay(folder / "logic", taps)
     phases = PhaseKeeper()
     runs = []
+    target_ghz = TARGET_N * REFERENCE_GHZ
+
+    # swing trim at the start code and the hold level
+    before = child_cpu_s()
+    tail, tried = swing_trim(settings, folder / "trim")
+    print("swing trim: " + ", ".join(f"tail {code} amp_hi {level:.2f} V" for code, level in tried)
+          + f", cpu {child_cpu_s() - before:.0f} s", flush=True)
+    print(f"tail_code = {tail}")
+    bands = Bands(settings, folder / "bands", tail)
 
     # One operating point at the start code seeds every window's, which then converges in a few
     # iterations instead of a minute of gmin and source stepping.
     before = child_cpu_s()
-    spice.run(operating_point_deck(window_deck(settings, START_CODE, 0, taps)), folder / "op", "op")
+    spice.run(operating_point_deck(window_deck(settings, START_CODE, 0, taps, tail)), folder / "op", "op")
     nodeset = nodeset_lines((folder / "op" / "op.txt").read_text())
     print(f"operating point: cpu {child_cpu_s() - before:.0f} s", flush=True)
 
-    def run_window(code, late, cycle):
+    def run_window(code, late, cycle, cycles):
         name = f"window{len(runs)}"
         delay = phases.delay_ns(code, cycle)
         before = child_cpu_s()
-        log = spice.run(window_deck(settings, code, late, taps, delay, nodeset=nodeset), folder / name, name)
+        log = spice.run(window_deck(settings, code, late, taps, tail, delay, nodeset=nodeset, cycles=cycles),
+                        folder / name, name)
         cpu = child_cpu_s() - before
-        samples = read_samples(spice.measures(log), settings["vdd"], taps)
-        fracs, _, keep = tdc.decode([word for _, word in samples], GUARD, folder / name / "decode", taps)
+        values = spice.measures(log)
+        samples = read_samples(values, settings["vdd"], taps)
+        settled = settled_after_ns(values, settings["vdd"], taps)
+        fracs, period_taps, keep = tdc.decode([word for _, word in samples], GUARD, folder / name / "decode", taps)
+        for (_, word), period in zip(samples, period_taps):
+            if not line_filled(word, taps, int(period)):
+                raise AcqError(f"{name}: word {word:x} shows a line still filling at the sample")
 
         time_s, nodes = waves.read_wrdata(folder / name / "window.txt", ["tank", "sample", "dck"])
         edges, tank_hz, tank_periods = zero_crossing_reference(time_s, nodes["tank"], nodes["sample"],
@@ -436,17 +661,28 @@ def main():
         phases.record(code, cycle, 2e9 / tank_hz)
         periods = window_periods(samples, fracs)
         measured_hz = 2 * periods / (edges[1] - edges[0])
-        run = {"code": code, "late": late, "cpu": cpu, "kept": bool(keep.all()),
-               "count_error": periods - tank_periods, "error_mhz": (measured_hz - tank_hz) / 1e6}
+        run = {"code": code, "late": late, "cycles": cycles, "cpu": cpu, "kept": bool(keep.all()),
+               "count_error": periods - tank_periods, "error_mhz": (measured_hz - tank_hz) / 1e6,
+               "measured_ghz": measured_hz / 1e9, "tank_ghz": tank_hz / 1e9, "settled": settled, "period_taps": int(min(period_taps))}
         runs.append(run)
-        print(f"{name}: code {code} late {late} cycle {cycle} delay {delay * 1e3:.0f} ps, samples "
+        print(f"{name}: code {code} late {late} cycle {cycle} cycles {cycles} delay {delay * 1e3:.0f} ps, samples "
               f"{samples[0][0]}/{samples[0][1]:x} {samples[1][0]}/{samples[1][1]:x}, "
               f"{'kept' if run['kept'] else 'discarded'}, {periods:.3f} dck periods against "
               f"{tank_periods:.3f} from zero crossings, {measured_hz / 1e9:.5f} GHz against "
-              f"{tank_hz / 1e9:.5f} GHz, cpu {cpu:.0f} s", flush=True)
+              f"{tank_hz / 1e9:.5f} GHz, settled {settled:.1f} ns after the sample or earlier, cpu {cpu:.0f} s",
+              flush=True)
         return samples
 
-    result = acquire(run_window, image, folder / "logic", TARGET_N, START_CODE, taps)
+    # The logic's Kvco table is filled at power-up from windows at the three levels. Here the band
+    # runs at those levels stand in for them, measured when the logic first reads a code's entry.
+    def gains(code):
+        frequencies = [bands.frequency(code, level, STEP_PS) for level in KVCO_LEVELS]
+        entries = kvco_entries(frequencies)
+        print(f"kvco table, code {code}: " + ", ".join(f"{value:.4f}" for value in frequencies)
+              + f" GHz at {', '.join(str(level) for level in KVCO_LEVELS)} vdd, entries {entries}", flush=True)
+        return entries
+
+    result = acquire(run_window, image, folder / "logic", TARGET_N, START_CODE, taps, gains=gains)
     codes = " ".join(str(run["code"]) + ("" if run["kept"] else "x") for run in runs)
     print(f"window codes {codes}, final code {result['code']}, cal_fail {result['cal_fail']}")
 
@@ -454,16 +690,44 @@ def main():
 
     level = None
     if not result["cal_fail"]:
-        band = []
-        for vtune in BAND_LEVELS:
-            before = child_cpu_s()
-            band.append(band_frequency_ghz(folder / f"band_{vtune}", settings, result["code"], vtune))
-            print(f"band {result['code']} at vtune {vtune} vdd: {band[-1]:.4f} GHz, "
-                  f"cpu {child_cpu_s() - before:.0f} s", flush=True)
-        level = lock_level(BAND_LEVELS, band, TARGET_N * 0.15625)
+        band_levels = sorted(set(BAND_LEVELS) | set(KVCO_LEVELS))
+        band = [bands.frequency(result["code"], vtune, STEP_PS) for vtune in band_levels]
+        exact = [bands.exact(result["code"], vtune) for vtune in band_levels]
+        for name, values in ((f"at the windows' {STEP_PS} ps step", band), ("extrapolated to a zero step", exact)):
+            print(f"band {result['code']} {name}: " + ", ".join(f"{value:.4f}" for value in values) + " GHz at "
+                  + ", ".join(str(vtune) for vtune in band_levels) + " vdd", flush=True)
+        level = lock_level(band_levels, band, target_ghz)
+        zero_step_level = lock_level(band_levels, exact, target_ghz)
+        print("lock level at a zero step: " + ("none within the levels" if zero_step_level is None
+                                                 else f"{zero_step_level:.3f} vdd"))
+        warp = band[band_levels.index(0.5)] - exact[band_levels.index(0.5)]
+        print(f"step_warp_mhz = {warp * 1e3:.1f}")
+        checked = [run for run in kept if run["cycles"] > WINDOW_CYCLES and run["code"] == result["code"]]
+        if checked:
+            deck = float(np.interp(HOLD_LEVEL, band_levels, band))
+            offset = worst_by_size(deck - run["tank_ghz"] for run in checked)
+            print(f"band deck at the hold level against the check window's tank: {offset * 1e3:.1f} MHz")
+        if result["choice"]:
+            predicted = predicted_levels(result["choice"])
+            for code, value in predicted.items():
+                shown = "none" if value is None else f"{value:.3f} vdd"
+                print(f"predicted lock level of code {code}: {shown}")
+            if predicted.get(result["code"]) is not None:
+                print(f"predicted_lock_level = {predicted[result['code']]:.3f}")
+            checks = [run for run in kept if run["cycles"] > WINDOW_CYCLES]
+            gain = (result["choice"]["centre_gain"] if result["code"] == result["choice"]["centre"]
+                    else result["choice"]["neighbour_gain"]) / 2
+            if checks and gain > 0:
+                bound = max(check_error_vdd(run["period_taps"], run["cycles"], gain) for run in checks)
+                actual = worst_by_size(run["error_mhz"] * 1e-3 * COUNTS_PER_GHZ * 0.25 / gain for run in checks)
+                print(f"check window reading: a tap moves the predicted lock level {bound:.3f} vdd, "
+                      f"the kept check's error against the zero crossings {actual:.3f} vdd")
+                print(f"check_error_vdd = {bound:.3f}")
+        if level is not None and result["choice"] and predicted.get(result["code"]) is not None:
+            print(f"prediction_error_vdd = {predicted[result['code']] - level:.3f}")
         if level is None:
-            print(f"band {result['code']} does not reach {TARGET_N * 0.15625:.4f} GHz between "
-                  f"{BAND_LEVELS[0]} and {BAND_LEVELS[-1]} vdd")
+            print(f"band {result['code']} does not reach {target_ghz:.4f} GHz between "
+                  f"{band_levels[0]} and {band_levels[-1]} vdd")
         else:
             print(f"lock_level = {level:.3f}")
     covered = covers(level)
@@ -478,6 +742,8 @@ def main():
     else:
         print("no window was kept, so no window error is given")
     print(f"window_cpu_s = {max(run['cpu'] for run in runs):.0f}")
+    print(f"read_settled_ns = {max(run['settled'] for run in runs):.1f}")
+    print(f"band_cpu_s = {bands.cpu:.0f}")
     print(f"acq_cpu_s = {child_cpu_s():.0f}")
     print(f"covers = {covered}")
 

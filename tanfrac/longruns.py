@@ -156,8 +156,9 @@ def settle(settings, folder, record, cycles):
     spice.run(deck, run, "transistor", timeout=6 * 3600)
     cpu = loop.cpu_seconds() - start
 
-    names = ["tank", "ref", "fb", "up", "dn", "p0", "p1", "p2", "p3", "vtune"]
+    names = ["tank", "ref", "fb", "up", "dn", "p0", "p1", "p2", "p3", "vtune", "dck"]
     moment, value = waves.read_wrdata(run / "transistor.txt", names)
+    loop.check_idle(value["dck"], settings["vdd"])
     half = settings["vdd"] / 2
     reference = waves.crossings(moment, value["ref"], half)
     feedback = waves.crossings(moment, value["fb"], half)

@@ -23,7 +23,11 @@ PHASE_ERROR = 1e-9
 OFFSET = 50e-12
 FIRST_EDGE = 10e-9
 TRANSISTOR_CYCLES = 10
-SETTLE_CYCLES = 480
+# the slow tail of the filter's zero leaves the 16-cycle mean at tt by about
+# cycle 290, so the last 64 cycles of the run start after it
+SETTLE_CYCLES = 352
+# a 10 ps limit gives the same phase errors within 2.5 ps and the same ripple, at twice the cpu
+SETTLE_STEP = 100e-12
 EDGE = 25e-12
 
 # a larger kick leaves a large current in the coil at the operating point, and
@@ -98,6 +102,7 @@ xamp amp amp_hi vdd 0 sg13g2_buf_2
 .ic v(outp)={vdd + KICK} v(outn)={vdd - KICK}
 .options method=trap
 .control
+save v(outp) v(outn) v(amp)
 tran 5p {stop} 0 5p
 wrdata osc.txt v(outp)-v(outn) v(amp)
 .endc
@@ -119,12 +124,12 @@ def oscillator_run(settings, folder, code, tail, vtune):
 
 
 def trim_tail(settings, folder, code):
-    """Tail code where amp_hi first clears, stepping down from full scale as the logic does."""
+    """Tail code where amp_hi is first set, stepping up from code 3 as the logic does."""
     vtune = 0.5 * settings["vdd"]
-    for tail in range(15, 0, -1):
-        if not oscillator_run(settings, folder, code, tail, vtune)[1]:
+    for tail in range(3, 16):
+        if oscillator_run(settings, folder, code, tail, vtune)[1]:
             return tail
-    return 0
+    return 15
 
 
 def choose_code(settings, folder, tail):
@@ -204,6 +209,7 @@ cfb fb 0 5f
 .ic v(outp)={vdd + KICK} v(outn)={vdd - KICK}
 .options method=trap
 .control
+save v(outp) v(outn) v(fb)
 tran 5p {stop} 0 5p
 wrdata divider.txt v(outp)-v(outn) v(fb)
 .endc
@@ -255,9 +261,9 @@ atie_zero zero tie_zero
 """
 
 
-def ratio_bits():
-    int_bits = " ".join("one" if bit else "zero" for bit in reversed(bits(N_INT, 5)))
-    frac_bits = " ".join("one" if bit else "zero" for bit in reversed(bits(N_FRAC, 24)))
+def ratio_bits(n_int=N_INT, n_frac=N_FRAC):
+    int_bits = " ".join("one" if bit else "zero" for bit in reversed(bits(n_int, 5)))
+    frac_bits = " ".join("one" if bit else "zero" for bit in reversed(bits(n_frac, 24)))
     return f"{int_bits} {frac_bits}"
 
 
@@ -278,18 +284,20 @@ def core(pump):
     return "\n".join(lines) + "\n"
 
 
-def settling_deck(settings, folder, curve, pump, vtune_start, delay, cycles):
+def settling_deck(settings, folder, curve, pump, vtune_start, delay, cycles, step=SETTLE_STEP,
+                  n_int=N_INT, n_frac=N_FRAC):
     vdd = settings["vdd"]
+    period = (n_int + n_frac / 2**24) / TARGET
     ref_edge = 2e-9
     release = ref_edge + EDGE / 2 + PHASE_ERROR - delay - 0.5 / TARGET
-    stop = ref_edge + cycles * PERIOD
+    stop = ref_edge + cycles * period
     control = " ".join(f"{vtune:.5f}" for vtune in curve.vtune)
     half_rate = " ".join(f"{frequency / 2:.7e}" for frequency in curve.frequency)
     return f"""loop settling run, behavioural oscillator and divider
 {header(settings)}vsupply vdd 0 {vdd}
 
 * reference through a kit buffer
-vref ref_source 0 pulse(0 {vdd} {ref_edge} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+vref ref_source 0 pulse(0 {vdd} {ref_edge} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})
 xref ref ref_source vdd 0 sg13g2_buf_2
 cw_ref ref 0 5f  ; wire estimate
 
@@ -310,7 +318,7 @@ aosc vtune osc oscillator
 vdiv_rst div_rst_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + 20e-12:.6g} 0)
 vmash_rst mash_rst_source 0 pwl(0 0 0.5n 0 {0.5e-9 + 20e-12} {vdd})
 abridge_in [div_rst_source mash_rst_source] [div_rst mash_rstn] to_logic
-alogic [osc div_rst mash_rstn {ratio_bits()}] [fbd pd3 pd2 pd1 pd0 refused] logic
+alogic [osc div_rst mash_rstn {ratio_bits(n_int, n_frac)}] [fbd pd3 pd2 pd1 pd0 refused] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{folder / 'settle.vvp'}"] delay={delay:.4g}
 {logic_models(settings)}
 abridge_fb [fbd] [fb_logic] to_analog
@@ -321,7 +329,8 @@ cw_fb fb 0 5f  ; wire estimate
 .options method=trap
 * the step limit must stay below the d_cosim output delay, at least one oscillator period
 .control
-tran 100p {stop:.6g}
+save v(ref) v(fb) v(vtune) v(up) v(dn)
+tran {step:.3g} {stop:.6g} 0 {step:.3g}
 wrdata settle.txt v(ref) v(fb) v(vtune) v(up) v(dn)
 .endc
 .end
@@ -351,6 +360,7 @@ def settling_run(settings, folder, curve, pump, delay):
         "settled_ps": loopmeasure.settled_ps(error),
         "lock_us": lock_us(reference, error),
         "vtune_end_v": float(np.mean(value["vtune"][time > time[-1] - 64 * PERIOD])),
+        "vtune_ripple_mv": loopmeasure.ripple_mv(time, value["vtune"], reference),
         "error": error,
     }
 
@@ -432,20 +442,32 @@ cw_p3 p3 0 5f  ; wire estimate
 .ic v(vctrl)={vtune_start:.5f} v(vtune)={vtune_start:.5f} v(outp)={vdd + KICK} v(outn)={vdd - KICK}
 .options method=trap
 .control
+save v(outp) v(outn) v(ref) v(fb) v(up) v(dn) v(p0) v(p1) v(p2) v(p3) v(vtune) v(dck)
 tran 5p {stop:.6g} 0 5p
-wrdata transistor.txt v(outp)-v(outn) v(ref) v(fb) v(up) v(dn) v(p0) v(p1) v(p2) v(p3) v(vtune)
+wrdata transistor.txt v(outp)-v(outn) v(ref) v(fb) v(up) v(dn) v(p0) v(p1) v(p2) v(p3) v(vtune) v(dck)
 .endc
 .end
 """
+
+
+def check_idle(dck, vdd):
+    """Fail when dck leaves the low level, because the counter and tdc are meant to be idle through the run."""
+    dck = np.asarray(dck, dtype=float)
+    if dck.size == 0 or not np.all(np.isfinite(dck)):
+        raise waves.WaveError("no finite dck record")
+    highest = float(np.max(dck))
+    if highest > vdd / 2:
+        raise waves.WaveError(f"dck reached {highest:.3f} V with the counter idle, so the tdc is not idle")
 
 
 def transistor_run(settings, folder, code, tail, pump, vtune_start, latency):
     build_verilog(folder, "mash.vvp", ["rtl/mash111.sv", "rtl/cosim/mash_cosim.sv"])
     deck = transistor_deck(settings, folder, code, tail, pump, vtune_start, latency)
     spice.run(deck, folder, "transistor")
-    names = ["tank", "ref", "fb", "up", "dn", "p0", "p1", "p2", "p3", "vtune"]
+    names = ["tank", "ref", "fb", "up", "dn", "p0", "p1", "p2", "p3", "vtune", "dck"]
     time, value = waves.read_wrdata(folder / "transistor.txt", names)
     half = settings["vdd"] / 2
+    check_idle(value["dck"], settings["vdd"])
     reference = waves.crossings(time, value["ref"], half)
     feedback = waves.crossings(time, value["fb"], half)
     clock = waves.crossings(time, value["tank"], 0.0)
@@ -503,7 +525,7 @@ def main():
     # settling run
     start = cpu_seconds()
     settled = settling_run(settings, folder / "settle", curve, pump, delay)
-    for name in ("vtune_start_v", "phase_start_ps", "settled_ps", "lock_us", "vtune_end_v"):
+    for name in ("vtune_start_v", "phase_start_ps", "settled_ps", "lock_us", "vtune_end_v", "vtune_ripple_mv"):
         if settled[name] is None:
             print(f"{name} not reached")
         else:

@@ -122,3 +122,29 @@ def sign_errors(offsets, net):
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(net))):
         raise WaveError("non-finite offset or correction")
     return int(np.count_nonzero(np.sign(net) != np.sign(offsets)))
+
+
+def ripple_mv(time, value, reference, span=64):
+    """Peak to peak of value over the last span reference cycles, in mV.
+
+    The record must reach the last reference edge, so a run cut short fails
+    rather than reading a shorter window.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise WaveError("time and value must be equal vectors of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.all(np.isfinite(reference))):
+        raise WaveError("non-finite sample or reference edge")
+    if reference.size < span + 1:
+        raise WaveError(f"need {span + 1} reference edges, got {reference.size}")
+    if np.any(np.diff(reference) <= 0):
+        raise WaveError("reference edges do not increase")
+    first, last = reference[-span - 1], reference[-1]
+    if time[0] > first or time[-1] < last:
+        raise WaveError("the record does not cover the last reference cycles")
+    inside = value[(time >= first) & (time <= last)]
+    if inside.size < 2 * span:
+        raise WaveError(f"{inside.size} samples over {span} reference cycles")
+    return float(np.ptp(inside)) * 1e3

@@ -19,9 +19,14 @@ def read_wrdata(path, names):
         raise WaveError(f"{path}: expected {2 * len(names)} columns of data, found shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: non-finite values")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
+    # wrdata prints time to ten digits, so timepoints closer than that print equal; the last of each is kept
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
         raise WaveError(f"{path}: time does not increase")
+    data = data[np.append(step > 0, True)]
+    if data.shape[0] < 2:
+        raise WaveError(f"{path}: fewer than two distinct timepoints")
+    time = data[:, 0]
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 

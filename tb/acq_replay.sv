@@ -17,12 +17,16 @@ module acq_replay;
     logic            smp;
     logic [1:0]      late;
     logic            cnt_en, busy, done, cal_fail;
+    logic [9:0]      kvco;
+    logic [4:0]      kvco_code;
+    logic [1:0]      kvco_level;
+    logic            kvco_read;
 
     acq #(.TAPS(TAPS)) dut (.*);
 
     always #3.2 ref_clk = ~ref_clk;
 
-    string path;
+    string path, table_path;
     int    file;
     int    samples = 0;
     int    cycles = 0;
@@ -32,9 +36,16 @@ module acq_replay;
         if (start)
             cycles++;
 
+    // Kvco entries that the bench has measured so far, one line each: code, level and entry
+    int  gains[32][3];
+    bit  known_gain[32][3];
+
+    assign kvco = known_gain[kvco_code][kvco_level] ? 10'(gains[kvco_code][kvco_level]) : 'x;
+
     initial begin
-        int value;
+        int value, table_file, entry_code, entry_level, entry;
         if (!$value$plusargs("samples=%s", path)) $fatal(1, "no +samples file");
+        if (!$value$plusargs("kvco=%s", table_path)) $fatal(1, "no +kvco file");
         if (!$value$plusargs("n_int=%d", value)) $fatal(1, "no +n_int");
         n_int = 5'(value);
         if (!$value$plusargs("n_frac=%d", value)) $fatal(1, "no +n_frac");
@@ -45,6 +56,15 @@ module acq_replay;
         guard = 6'(value);
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cannot open %s", path);
+        table_file = $fopen(table_path, "r");
+        if (table_file == 0) $fatal(1, "cannot open %s", table_path);
+        while ($fscanf(table_file, "%d %d %d\n", entry_code, entry_level, entry) == 3) begin
+            if (entry_code < 0 || entry_code > 31 || entry_level < 0 || entry_level > 2 || entry < 0 || entry > 1023)
+                $fatal(1, "kvco entry out of range: %0d %0d %0d", entry_code, entry_level, entry);
+            gains[entry_code][entry_level] = entry;
+            known_gain[entry_code][entry_level] = 1'b1;
+        end
+        if (!$feof(table_file)) $fatal(1, "garbled kvco file");
 
         #0.5 rst_n = 1'b0;
         repeat (2) @(negedge ref_clk);
@@ -55,6 +75,13 @@ module acq_replay;
         $fatal(1, "no request and no done after 20000 reference cycles");
     end
 
+    // an entry not measured yet ends the replay with a request for it
+    always @(negedge ref_clk)
+        if (kvco_read && !known_gain[kvco_code][kvco_level]) begin
+            $display("request kvco code=%0d level=%0d", kvco_code, kvco_level);
+            $finish;
+        end
+
     // one line a sample edge: the count in decimal and the word in hex, tap 0 in the lowest bit
     always @(posedge smp) begin
         int       count, fields;
@@ -62,7 +89,7 @@ module acq_replay;
         fields = $fscanf(file, "%d %h\n", count, word);
         if (fields != 2) begin
             if (samples % 2 != 0) $fatal(1, "samples end inside a window");
-            $display("request code=%0d late=%0d cycle=%0d", code, late, cycles);
+            $display("request code=%0d late=%0d cycle=%0d cycles=%0d", code, late, cycles, dut.window_cycles);
             $finish;
         end
         if (count < 0 || count > 255 || $isunknown(word)) $fatal(1, "garbled sample %0d", samples);
@@ -72,7 +99,12 @@ module acq_replay;
         tdc_t = word;
     end
 
+    // the band choice's figures, in counts of 1/256 dck period per eight-cycle window
     always @(posedge done) begin
+        if (dut.step == 2'd2 && !cal_fail)
+            $display("choice centre=%0d neighbour=%0d exists=%0b centre_distance=%0d neighbour_distance=%0d reference=%0d centre_gain=%0d neighbour_gain=%0d",
+                     dut.center_code, dut.next_code_kept, dut.next_exists, dut.center_distance, dut.next_distance,
+                     dut.reference_codes, dut.center_gain, dut.next_gain);
         $display("done code=%0d cal_fail=%0b samples=%0d", code, cal_fail, samples);
         $finish;
     end

@@ -24,6 +24,10 @@ module acq_tb;
     logic            smp;
     logic [1:0]      late;
     logic            cnt_en, busy, done, cal_fail;
+    logic [9:0]      kvco;
+    logic [4:0]      kvco_code;
+    logic [1:0]      kvco_level;
+    logic            kvco_read;
 
     int passed = 0;
     int failed = 0;
@@ -31,7 +35,11 @@ module acq_tb;
     int cases = 0;
     bit verbose = 1'b1;
 
-    acq #(.TAPS(TAPS)) dut (.*);
+    // sample delays of 125 and 250 ps, as the model below applies them
+    localparam int QUARTER = $rtoi(2.0 / TAP_NS + 0.5);
+    localparam int HALF = $rtoi(4.0 / TAP_NS + 0.5);
+
+    acq #(.TAPS(TAPS), .QUARTER_SIXTEENTHS(QUARTER), .HALF_SIXTEENTHS(HALF)) dut (.*);
 
     always #(REF_NS / 2) ref_clk = ~ref_clk;
 
@@ -46,6 +54,27 @@ module acq_tb;
         b = (1.0 / (LOW_GHZ * LOW_GHZ) - a) / 31.0;
         u = rising ? value : 31 - value;
         return 1.0 / $sqrt(a + b * (31 - u)) + offset_ghz;
+    endfunction
+
+    // Kvco table in counts per quarter of VDD, 123 is 75 MHz/V at 1.2 V; one code can be set apart
+    int gain_all = 123;
+    int gain_odd_code = -1;
+    int gain_odd = 123;
+    int table_reads;
+
+    function automatic int gain_of(input int value);
+        return value == gain_odd_code ? gain_odd : gain_all;
+    endfunction
+
+    always @(kvco_code, gain_all, gain_odd, gain_odd_code)
+        kvco = 10'(gain_of(kvco_code));
+
+    always @(posedge ref_clk)
+        if (kvco_read) table_reads++;
+
+    // lock level from the hold level in quarters of VDD, frequency per count is 2 / (51.2 ns * 256)
+    function automatic real lock_offset(input int value, input real target_ghz);
+        return (target_ghz - bank_ghz(value)) * 6553.6 / gain_of(value);
     endfunction
 
     // dck phase in cycles, continuous across code changes
@@ -89,16 +118,34 @@ module acq_tb;
     int       samples;
     int       discards;
     int       window_codes[$];
+    int       window_steps[$];
     bit [1:0] window_lates[$];
     bit       window_kept[$];
+    int       all_windows = 0;
+    int       all_discards = 0;
 
     always @(posedge smp) begin
         if (samples % 2 == 0) begin
             window_codes.push_back(code);
+            window_steps.push_back(int'(dut.step));
             window_lates.push_back(late);
         end
         samples++;
     end
+
+    // repeats placed after a discard, and how many of them land on the wrap again
+    int  repeat_windows = 0;
+    int  repeat_discards = 0;
+    bit  after_discard = 1'b0;
+
+    always @(posedge ref_clk)
+        if (dut.state.name() == "EVALUATE") begin
+            all_windows++;
+            all_discards += !dut.clean;
+            repeat_windows += after_discard;
+            repeat_discards += after_discard && !dut.clean;
+            after_discard = !dut.clean;
+        end
 
     always @(posedge ref_clk)
         if (dut.state.name() == "EVALUATE")
@@ -110,7 +157,8 @@ module acq_tb;
         int kept;
         while (first < window_kept.size()) begin
             int last = first;
-            while (last + 1 < window_kept.size() && window_codes[last + 1] == window_codes[first])
+            while (last + 1 < window_kept.size() && window_codes[last + 1] == window_codes[first]
+                   && window_steps[last + 1] == window_steps[first])
                 last++;
             kept = 0;
             for (int i = first; i <= last; i++)
@@ -177,7 +225,9 @@ module acq_tb;
         dck_ns = 2.0 / bank_ghz(start_code);
         samples = 0;
         window_codes.delete();
+        window_steps.delete();
         window_lates.delete();
+        table_reads = 0;
         window_kept.delete();
         @(negedge ref_clk);
         rst_n = 1'b1;
@@ -195,6 +245,22 @@ module acq_tb;
         failed_flag = cal_fail;
         clean &= done && !busy && !cnt_en;
     endtask
+
+    // no neighbour's lock level nearer the hold level by more than the check window's reading error,
+    // taken as 3 MHz
+    function automatic bit kept_nearer(input int kept, input real target_ghz);
+        real own, other;
+        own = lock_offset(kept, target_ghz);
+        own = own < 0 ? -own : own;
+        for (int side = -1; side <= 1; side += 2)
+            if (kept + side >= 0 && kept + side <= 31) begin
+                other = lock_offset(kept + side, target_ghz);
+                other = other < 0 ? -other : other;
+                if (other + 3e-3 * 6553.6 / gain_of(kept + side) < own)
+                    return 1'b0;
+            end
+        return 1'b1;
+    endfunction
 
     function automatic int second_code(input int start_code);
         foreach (window_codes[i])
@@ -220,7 +286,12 @@ module acq_tb;
               $sformatf("%s: windows %s not one clean or two clean after a discard", name, windows()));
         check(final_code - ideal <= 1 && ideal - final_code <= 1 && residual < 30.0 && residual > -30.0,
               $sformatf("%s: code %0d, nearest %0d, residual %.1f MHz", name, final_code, ideal, residual));
-        if (verbose)
+        check(window_steps.size() > 0 && window_steps[window_steps.size() - 1] == 2,
+              $sformatf("%s: no check window", name));
+        check(kept_nearer(final_code, target_ghz),
+              $sformatf("%s: code %0d keeps lock level %.2f, a neighbour is nearer", name, final_code,
+                        lock_offset(final_code, target_ghz)));
+        if (verbose || failed_flag)
             $display("%s: windows %s, code %0d (nearest %0d), residual %.1f MHz", name, windows(),
                      final_code, ideal, residual);
         exact += (final_code == ideal);
@@ -281,6 +352,34 @@ module acq_tb;
         verbose = 1'b1;
         offset_ghz = 0.0;
 
+        // one code with a quarter of the gain: 4.1 GHz 40 % of a step from it, so the neighbour keeps the
+        // nearer lock level although its band is farther in frequency
+        begin
+            int near_code, far_code;
+            real step_ghz;
+            near_code = nearest_code(4.1);
+            far_code = bank_ghz(near_code) < 4.1 ? near_code - 1 : near_code + 1;
+            step_ghz = bank_ghz(far_code) - bank_ghz(near_code);
+            offset_ghz = 4.1 - (bank_ghz(near_code) + 0.4 * step_ghz);
+            gain_odd_code = near_code;
+            gain_odd = 30;
+            band_case("low gain on the nearest band", 26.24, 16, 0.35);
+            check(code == far_code, $sformatf("low gain: code %0d kept, %0d expected", code, far_code));
+            check(table_reads == 4, $sformatf("low gain: %0d table reads, 4 expected", table_reads));
+            gain_odd = 123;
+            gain_odd_code = -1;
+            offset_ghz = 0.0;
+        end
+
+        // a gain so low that the lock level lies beyond a quarter of VDD from the hold level
+        gain_all = 20;
+        offset_ghz = 4.1 - (bank_ghz(nearest_code(4.1)) + bank_ghz(nearest_code(4.1) + 1)) / 2;
+        acquire(26.24, 16, 0.45, final_code, failed_flag, clean);
+        check(clean && failed_flag, $sformatf("lock level out of range: no cal_fail (code %0d)", final_code));
+        $display("lock level out of range from 16: windows %s, cal_fail %0b", windows(), failed_flag);
+        gain_all = 123;
+        offset_ghz = 0.0;
+
         // targets out of reach
         acquire(29.0, 16, 0.4, final_code, failed_flag, clean);
         check(clean && failed_flag, $sformatf("4.53 GHz: no cal_fail (code %0d)", final_code));
@@ -290,6 +389,8 @@ module acq_tb;
         $display("3.44 GHz from 16: windows %s, cal_fail %0b", windows(), failed_flag);
 
         $display("%0d of %0d band cases on the nearest code", exact, cases);
+        $display("%0d windows, %0d discarded, %0d of %0d repeats after a discard discarded again", all_windows,
+                 all_discards, repeat_discards, repeat_windows);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

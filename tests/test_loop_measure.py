@@ -150,3 +150,55 @@ def test_sign_inputs_must_match():
         loopmeasure.sign_errors([], [])
     with pytest.raises(WaveError):
         loopmeasure.sign_errors([np.nan], [1e-12])
+
+
+def ripple_wave(amplitude, period, cycles=100, step=50e-12):
+    time = np.arange(0, 2e-9 + cycles * PERIOD, step)
+    return time, 0.75 + amplitude * np.sin(2 * np.pi * time / period)
+
+
+def test_ripple_known_answer():
+    time, value = ripple_wave(10e-3, 75e-9)
+    reference = reference_edges(100)
+    assert loopmeasure.ripple_mv(time, value, reference) == pytest.approx(20.0, rel=0.01)
+
+
+def test_ripple_reads_the_last_cycles_only():
+    time, value = ripple_wave(0.0, 75e-9)
+    reference = reference_edges(100)
+    value[time < reference[-70]] += 0.3
+    high = (time > reference[-30]) & (time < reference[-29])
+    low = (time > reference[-10]) & (time < reference[-9])
+    value[high] += 0.05
+    value[low] -= 0.02
+    assert loopmeasure.ripple_mv(time, value, reference) == pytest.approx(70.0)
+    value[high] -= 0.07
+    value[low] += 0.07
+    assert loopmeasure.ripple_mv(time, value, reference) == pytest.approx(70.0)
+
+
+def test_ripple_span_sets_the_window():
+    time, value = ripple_wave(0.0, 75e-9)
+    reference = reference_edges(100)
+    value[(time > reference[-40]) & (time < reference[-39])] += 0.01
+    assert loopmeasure.ripple_mv(time, value, reference, span=32) == pytest.approx(0.0)
+    assert loopmeasure.ripple_mv(time, value, reference, span=64) == pytest.approx(10.0)
+
+
+def test_ripple_garbled_or_short_fails():
+    time, value = ripple_wave(10e-3, 75e-9)
+    reference = reference_edges(100)
+    with pytest.raises(WaveError):
+        loopmeasure.ripple_mv(time, value, reference[:60])
+    with pytest.raises(WaveError):
+        loopmeasure.ripple_mv(time[time < reference[-2]], value[time < reference[-2]], reference)
+    with pytest.raises(WaveError):
+        loopmeasure.ripple_mv(time, value[:-1], reference)
+    broken = value.copy()
+    broken[-100] = np.nan
+    with pytest.raises(WaveError):
+        loopmeasure.ripple_mv(time, broken, reference)
+    with pytest.raises(WaveError):
+        loopmeasure.ripple_mv(time[::200], value[::200], reference)
+    with pytest.raises(WaveError):
+        loopmeasure.ripple_mv(time, value, reference[::-1])

@@ -49,3 +49,30 @@ def test_too_few_edges_fails():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(waves.WaveError):
         waves.frequency(time, np.zeros_like(time), 0.5)
+
+
+def write_columns(path, rows):
+    path.write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def test_read_wrdata_keeps_last_of_equal_times(tmp_path):
+    path = tmp_path / "run.txt"
+    write_columns(path, [[0.0, 0.1], [1e-9, 0.2], [1e-9, 0.3], [2e-9, 0.4]])
+    time, value = waves.read_wrdata(path, ["v"])
+    assert time == pytest.approx([0.0, 1e-9, 2e-9])
+    assert value["v"] == pytest.approx([0.1, 0.3, 0.4])
+
+
+def test_read_wrdata_garbled_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    write_columns(path, [[0.0, 0.1], [2e-9, 0.2], [1e-9, 0.3]])
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(path, ["v"])
+    write_columns(path, [[1e-9, 0.1], [1e-9, 0.2]])
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(path, ["v"])
+    write_columns(path, [[0.0, 0.1, 0.0], [1e-9, 0.2, 1e-9]])
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(path, ["v"])
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(tmp_path / "missing.txt", ["v"])

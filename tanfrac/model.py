@@ -1,0 +1,1038 @@
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
+from scipy.interpolate import PchipInterpolator
+
+from tanfrac import fit, spice, tdc, waves
+from tanfrac import loop as loop_bench
+
+FREF = 156.25e6
+PERIOD = 1 / FREF
+BOLTZMANN = 1.380649e-23
+
+TARGET = 4.0e9
+N_INT = 25
+N_FRAC = round(0.6 * 2**24)
+
+LEVELS = (0.35, 0.5, 0.65)
+DRIFT = (0.3, 0.7)
+LADDER = tuple(0.3 + 0.4 * step / 15 for step in range(16))
+KVCO_SPAN = 4
+KVCO_WINDOW = 64
+KVCO_LIMIT = 0.05
+
+FIT_VTUNE = (0.2, 0.3, 0.35, 0.4, 0.5, 0.6, 0.65, 0.7, 0.8)
+BIT_CODES = (0, 1, 2, 4, 8, 16, 31)
+EDGE_CODES = (0, 31)
+PRESET_CODE = 16
+OSC_STOP = 10e-9
+OSC_STEP = 5e-12
+
+PUMP_CODE = 25
+PUMP_UNITS = 63
+
+KICKS = 24
+KICK_SPACING = 12
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 10e-12
+KICK_START = 10e-9
+KICK_STEP = 2.5e-12
+BIAS_POINTS = 8
+WHITE_HZ = 100e6
+
+JITTER_BAND = (10e3, 50e6)
+MODEL_CYCLES = 2**16
+SETTLE_CYCLES = 4000
+VARACTOR_LOAD = 0.2e-12
+
+# ref and fb each pass one kit buffer of two inverters on their way into the PFD
+PATH_STAGES = 4
+
+BENCHES = spice.ROOT / "benches"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# block runs
+
+def simulate(settings, folder, bench, params, analysis="", files=None):
+    """Run one of the model's decks with its parameters and analysis line in setup.spice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f".include {settings['header']}", f".include {settings['netlist']}"]
+    lines += [f".param {name}={value:.9g}" for name, value in params.items()]
+    if analysis:
+        lines.append(analysis)
+    (folder / "setup.spice").write_text("\n".join(lines) + "\n")
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    deck = (BENCHES / f"model_{bench}.sp").read_text()
+    return spice.run(deck, folder, bench)
+
+
+def oscillator_params(code, tail, vtune):
+    params = {f"b{index}": bit for index, bit in enumerate(bits(code, 5))}
+    params |= {f"t{index}": bit for index, bit in enumerate(bits(tail, 4))}
+    params["vtune"] = vtune
+    return params
+
+
+def oscillator_run(settings, folder, code, tail, share, kicks="* no kicks\n", stop=OSC_STOP, step=OSC_STEP):
+    """Frequency in Hz, whether amp_hi is high at the end, and the waveforms."""
+    vtune = share * settings["vdd"]
+    name = f"osc_c{code}_t{tail}_v{round(share * 1000)}"
+    simulate(settings, folder / name, "osc", oscillator_params(code, tail, vtune),
+             f".tran {step:.4g} {stop:.6g} 0 {step:.4g}", {"kicks.spice": kicks})
+    time, value = waves.read_wrdata(folder / name / "osc.txt", ["tank", "amp", "outp", "outn"])
+    start = 0.6 * time[-1] if stop == OSC_STOP else 0.5 * KICK_START
+    swing = np.max(np.abs(value["tank"][time > start]))
+    if swing < 0.1:
+        raise ModelError(f"{name}: the oscillator did not start (tank swing {swing:.3f} V)")
+    high = np.mean(value["amp"][time > time[-1] - 1e-9]) > settings["vdd"] / 2
+    frequency = waves.frequency(time, value["tank"], 0.0, start=start)
+    return frequency, bool(high), time, value
+
+
+def trim_tail(settings, folder):
+    """Smallest tail code that sets amp_hi at the preset code and mid-supply.
+
+    amp_hi rises monotonically with the tail code, so a bisection finds the code
+    where the logic's upward steps stop.
+    """
+    low, high = 0, 15
+    if not oscillator_run(settings, folder, PRESET_CODE, high, 0.5)[1]:
+        return high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if oscillator_run(settings, folder, PRESET_CODE, middle, 0.5)[1]:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+class Tank:
+    """Oscillator frequency against bank code and vtune.
+
+    The tank's inverse squared frequency is the sum of a fixed part, one part
+    for each bank bit and a varactor part in vtune. The varactor part scales
+    linearly with the code, because the swing, and with it the varactor's
+    averaged capacitance, changes across the bank. The bit parts are fitted
+    from single-bit codes, the varactor part from one code's sweep and its
+    scaling from the end codes, so 32 bands follow from about twenty runs.
+    """
+
+    def __init__(self, points, vdd):
+        codes = np.array([point[0] for point in points], dtype=int)
+        shares = np.array([point[1] for point in points], dtype=float)
+        frequency = np.array([point[2] for point in points], dtype=float)
+        if np.any(~np.isfinite(frequency)) or np.any(frequency <= 0):
+            raise ModelError("the tank fit needs positive frequencies")
+        self.vdd = vdd
+        self.shares = np.unique(shares)
+        if 0.5 not in self.shares or len(self.shares) < 4:
+            raise ModelError("the tank fit needs mid-supply and three more vtune points")
+        varactor = [share for share in self.shares if share != 0.5]
+        columns = 6 + len(varactor)
+        best = None
+        for scaling in np.linspace(-0.8, 0.8, 161):
+            matrix = np.zeros((len(points), columns))
+            matrix[:, 0] = 1
+            for row, code in enumerate(codes):
+                matrix[row, 1:6] = bits(int(code), 5)
+                if shares[row] != 0.5:
+                    matrix[row, 6 + varactor.index(shares[row])] = 1 + scaling * (code - PRESET_CODE) / 31
+            if np.linalg.matrix_rank(matrix) < columns:
+                raise ModelError("the tank fit's runs do not fix every bit and vtune point")
+            solution = np.linalg.lstsq(matrix, frequency ** -2, rcond=None)[0]
+            error = np.max(np.abs(frequency - (matrix @ solution) ** -0.5))
+            if best is None or error < best[0]:
+                best = (error, scaling, solution)
+        _, self.scaling, solution = best
+        self.fixed, self.bit_parts = solution[0], solution[1:6]
+        offsets = dict(zip(varactor, solution[6:]))
+        offsets[0.5] = 0.0
+        self.varactor = PchipInterpolator(self.shares, [offsets[share] for share in self.shares])
+        self.error = np.abs(frequency - self(codes, shares * vdd))
+        self.residual = float(np.max(self.error))
+
+    def weight(self, code):
+        return 1 + self.scaling * (np.asarray(code, dtype=float) - PRESET_CODE) / 31
+
+    def inverse_square(self, code, vtune):
+        code = np.asarray(code, dtype=int)
+        bank = sum(((code >> index) & 1) * part for index, part in enumerate(self.bit_parts))
+        return self.fixed + bank + self.weight(code) * self.varactor(np.asarray(vtune, dtype=float) / self.vdd)
+
+    def __call__(self, code, vtune):
+        return self.inverse_square(code, vtune) ** -0.5
+
+    def gain(self, code, vtune):
+        """Kvco in Hz/V."""
+        slope = self.varactor.derivative()(np.asarray(vtune, dtype=float) / self.vdd) / self.vdd
+        return -0.5 * self(code, vtune) ** 3 * self.weight(code) * slope
+
+    def vtune_for(self, code, frequency):
+        """vtune within the fitted range where code reaches frequency, or None."""
+        grid = np.linspace(self.shares[0], self.shares[-1], 601) * self.vdd
+        values = self(code, grid)
+        if not values.min() <= frequency <= values.max():
+            return None
+        order = np.argsort(values)
+        return float(np.interp(frequency, values[order], grid[order]))
+
+
+def tank_fit(settings, folder, tail):
+    points = []
+    for code in BIT_CODES:
+        points.append((code, 0.5, oscillator_run(settings, folder, code, tail, 0.5)[0]))
+    for share in FIT_VTUNE:
+        if share != 0.5:
+            points.append((PRESET_CODE, share, oscillator_run(settings, folder, PRESET_CODE, tail, share)[0]))
+    for code in EDGE_CODES:
+        for share in (FIT_VTUNE[0], FIT_VTUNE[-1]):
+            points.append((code, share, oscillator_run(settings, folder, code, tail, share)[0]))
+    for code, share, frequency in points:
+        print(f"tank point code {code} vtune {share:.2f} VDD: {frequency / 1e9:.5f} GHz")
+    return Tank(points, settings["vdd"])
+
+
+class Filter:
+    """Third-order passive filter as a state-space system.
+
+    The states are the voltages on C1, at vctrl and at vtune. The input is
+    the pump current into vctrl, and two more inputs are noise voltages in
+    series with R1 and R3. leak is the resistance from vctrl to ground of the
+    hold switches' junctions, which matters at 125 C.
+    """
+
+    def __init__(self, r1, c1, c2, r3, c3, leak=np.inf):
+        values = np.array([r1, c1, c2, r3, c3, leak], dtype=float)
+        if np.any(np.isnan(values)) or np.any(~np.isfinite(values[:5])) or np.any(values <= 0):
+            raise ModelError("filter values must be positive")
+        self.r1, self.c1, self.c2, self.r3, self.c3, self.leak = values
+        g1, g3, gl = 1 / r1, 1 / r3, 1 / leak
+        self.a = np.array([[-g1 / c1, g1 / c1, 0],
+                           [g1 / c2, -(g1 + g3 + gl) / c2, g3 / c2],
+                           [0, g3 / c3, -g3 / c3]])
+        self.b = np.array([[0, g1 / c1, 0],
+                           [1 / c2, -g1 / c2, g3 / c2],
+                           [0, 0, -g3 / c3]])
+        eigenvalues, vectors = np.linalg.eig(self.a)
+        order = np.argsort(np.abs(eigenvalues))
+        self.eigenvalues = np.real(eigenvalues[order])
+        self.vectors = np.real(vectors[:, order])
+        self.inverse = np.linalg.inv(self.vectors)
+        self.input = self.inverse @ self.b[:, 0]
+        self.output = self.vectors[2]
+
+    def response(self, frequency, output=2, source=0):
+        s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+        system = s[:, None, None] * np.eye(3) - self.a
+        drive = np.broadcast_to(self.b[:, source], (s.size, 3))[..., None]
+        return np.linalg.solve(system, drive)[:, output, 0]
+
+    def impedances(self, frequency):
+        return self.response(frequency, 1), self.response(frequency, 2)
+
+
+def lpf_fit(settings, folder):
+    """R1, C1, C2, R3 and C3 at the corner from the filter cell's impedances."""
+    simulate(settings, folder / "lpf", "lpf", {"cload": VARACTOR_LOAD})
+    data = np.loadtxt(folder / "lpf" / "lpf.txt", ndmin=2)
+    if data.shape[1] != 6 or data.shape[0] < 20:
+        raise ModelError(f"lpf.txt has shape {data.shape}")
+    frequency = data[:, 0]
+    vctrl = data[:, 1] + 1j * data[:, 2]
+    vtune = data[:, 4] + 1j * data[:, 5]
+    return fit_filter(frequency, vctrl, vtune)
+
+
+def fit_filter(frequency, input_impedance, transimpedance, guess=(13e3, 60e-12, 1.5e-12, 8e3, 1.2e-12, 1e11)):
+    """Filter whose input impedance and transimpedance match the measured ones; the guess only starts the search."""
+    frequency = np.asarray(frequency, dtype=float)
+    measured = np.concatenate([np.log(input_impedance), np.log(transimpedance)])
+    if not np.all(np.isfinite(measured)):
+        raise ModelError("the filter impedances are not finite")
+
+    def residual(logs):
+        model = Filter(*np.exp(logs))
+        values = np.concatenate([np.log(part) for part in model.impedances(frequency)])
+        difference = values - measured
+        return np.concatenate([difference.real, np.angle(np.exp(1j * difference.imag))])
+
+    solution = optimize.least_squares(residual, np.log(guess), xtol=1e-12, ftol=1e-12)
+    error = float(np.max(np.abs(residual(solution.x))))
+    if error > 0.05:
+        raise ModelError(f"the filter fit misses the measured impedance by {100 * error:.1f} %")
+    return Filter(*np.exp(solution.x)), error
+
+
+class Pump:
+    """Charge into vctrl per reference cycle against fb - ref, at one pump code.
+
+    Beyond the measured range the charge grows with the pump current at the
+    range's edge, which is how the PFD holds UP or DN on through a long error.
+    """
+
+    def __init__(self, offsets, charge, code, overlap):
+        self.offsets = np.asarray(offsets, dtype=float)
+        self.charge = np.asarray(charge, dtype=float)
+        if self.offsets.size < 5 or self.offsets.shape != self.charge.shape:
+            raise ModelError("the pump curve needs five points or more")
+        if np.any(np.diff(self.offsets) <= 0) or not np.all(np.isfinite(self.charge)):
+            raise ModelError("the pump curve is garbled")
+        if not self.charge[0] < 0 < self.charge[-1]:
+            raise ModelError("the pump curve does not change sign: fb late must charge vctrl up")
+        if not overlap > 0:
+            raise ModelError("the PFD reset overlap must be positive")
+        self.code = code
+        self.overlap = overlap
+        self.up = (self.charge[-1] - self.charge[-2]) / (self.offsets[-1] - self.offsets[-2])
+        self.down = (self.charge[1] - self.charge[0]) / (self.offsets[1] - self.offsets[0])
+        if self.up <= 0 or self.down <= 0:
+            raise ModelError("the pump current at the curve's ends is not positive")
+        near = np.abs(self.offsets) <= 0.2e-9
+        self.slope = np.polyfit(self.offsets[near], self.charge[near], 1)[0]
+        self.zero = float(np.interp(0.0, self.charge, self.offsets))
+        self.mismatch = 2 * abs(self.up - self.down) / (self.up + self.down)
+
+    def __call__(self, offset, code=None):
+        scale = (code if code is not None else self.code) / self.code
+        offset = float(offset)
+        if offset < self.offsets[0]:
+            value = self.charge[0] - self.down * (self.offsets[0] - offset)
+        elif offset > self.offsets[-1]:
+            value = self.charge[-1] + self.up * (offset - self.offsets[-1])
+        else:
+            value = np.interp(offset, self.offsets, self.charge)
+        return scale * value
+
+    def linear(self):
+        """A pump of the same gain, linear through the curve's zero."""
+        charge = self.slope * (self.offsets - self.zero)
+        return Pump(self.offsets, charge, self.code, self.overlap)
+
+
+def pump_fit(settings, folder, level=0.5):
+    params = {f"c{index}": bit for index, bit in enumerate(bits(PUMP_CODE, 6))} | {"level": level}
+    log = simulate(settings, folder / "pump", "pump", params)
+    offsets, charge, settled, overlap, slope = charge_points(log)
+    report("pump_settle_fc", float(np.max(np.abs(charge - settled))) * 1e15)
+    middle = int(np.argmin(np.abs(offsets)))
+    pump = Pump(offsets, charge, PUMP_CODE, overlap[middle] / settings["vdd"] * PERIOD)
+    pump_noise = read_noise(folder / "pump" / "pumpnoise.txt")
+    reference_noise = read_noise(folder / "pump" / "refnoise.txt")
+    return pump, pump_noise, reference_noise, float(slope[middle])
+
+
+def charge_points(log, count=7):
+    """Offsets, charge in the last and the cycle before, dn's mean level and the reference slope from the pump log."""
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("charge_point"):
+            try:
+                rows.append([float(value) for value in line.split()[1:]])
+            except ValueError as error:
+                raise ModelError(f"garbled pump line: {line}") from error
+    if len(rows) != count or any(len(row) != 5 for row in rows):
+        raise ModelError(f"the pump deck gave {len(rows)} complete charge points, {count} expected")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(data[:, 4] <= 0):
+        raise ModelError("the pump deck gave a non-finite charge or a non-positive reference slope")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+
+
+def read_noise(path):
+    """Frequency and one-sided noise density squared from an onoise_spectrum file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from error
+    if data.shape[1] < 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: garbled noise spectrum")
+    return data[:, 0], data[:, -1] ** 2
+
+
+def tdc_fit(settings, folder):
+    """TDC tap delay at the corner, from the line with the samplers idle."""
+    loads = "\n".join(f"cload_t{tap} t{tap} 0 5f" for tap in range(40))
+    simulate(settings, folder / "tdc", "tdc", {}, ".tran 5p 8n 0 5p", {"loads.spice": loads + "\n"})
+    time, value = waves.read_wrdata(folder / "tdc" / "line.txt", ["first", "near", "last"])
+    half = settings["vdd"] / 2
+    first, near, last = (waves.crossings(time, value[name], half) for name in ("first", "near", "last"))
+
+    # the first edges through a line that sat idle run slower at ss, so timing starts at 3 ns
+    try:
+        return tdc.line_delay(first[first > 3e-9], near, last, 4, 38)
+    except tdc.TdcError as error:
+        raise ModelError(f"tdc line: {error}") from error
+
+
+# oscillator noise
+
+def kick_source(times, charge=KICK_CHARGE, width=KICK_WIDTH):
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for start in times:
+        points += [f"{start:.6e} 0", f"{start + width / 2:.6e} {peak:.6e}", f"{start + width:.6e} 0"]
+    return "ikick outn outp pwl(" + " ".join(points) + ")\n"
+
+
+def kick_response(crossings, kicks, period):
+    """Phase of each kick in the cycle (rad from the rising crossing) and the phase step it caused (rad).
+
+    Each step is the shift of the crossings 6 to 11 cycles after the kick from
+    the line through the five crossings before it.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    phases, steps = [], []
+    for kick in kicks:
+        before = crossings[crossings < kick][-5:]
+        after = crossings[(crossings > kick + 6 * period) & (crossings < kick + (KICK_SPACING - 1) * period)]
+        if before.size < 5 or after.size < 3:
+            raise ModelError("too few crossings around a kick")
+        index = np.arange(before.size)
+        slope, intercept = np.polyfit(index, before, 1)
+        predicted = intercept + slope * (np.round((after - before[0]) / slope))
+        shift = float(np.mean(after - predicted))
+        phases.append(2 * np.pi * ((kick - before[-1]) / slope % 1))
+        steps.append(-2 * np.pi * shift / slope)
+    return np.array(phases), np.array(steps)
+
+
+def fourier_fit(phase, value, order=3):
+    columns = [np.ones_like(phase)]
+    for harmonic in range(1, order + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    coefficients = np.linalg.lstsq(np.stack(columns, axis=1), value, rcond=None)[0]
+
+    def series(x):
+        x = np.asarray(x, dtype=float)
+        total = coefficients[0] * np.ones_like(x)
+        for harmonic in range(1, order + 1):
+            total = total + coefficients[2 * harmonic - 1] * np.cos(harmonic * x) + coefficients[2 * harmonic] * np.sin(harmonic * x)
+        return total
+    return series
+
+
+def oscillator_noise(settings, folder, code, tail, share, frequency):
+    """Phase noise density of the free-running oscillator, rad^2/Hz against offset, an estimate.
+
+    ngspice devices are silent in transient, so the phase sensitivity comes from
+    charge kicks in one transient and the noise from .noise with the tank held
+    at points of its cycle. The coil's own noise in those runs is baseband noise
+    of its series loss, so it is removed with a run of the coil alone and its
+    noise at the carrier is put back from its admittance there.
+    """
+    period = 1 / frequency
+    kicks = KICK_START + np.arange(KICKS) * (KICK_SPACING + 1 / KICKS) * period
+    stop = kicks[-1] + KICK_SPACING * period
+    _, _, time, value = oscillator_run(settings, folder / "isf", code, tail, share, kick_source(kicks), stop, KICK_STEP)
+    crossings = waves.crossings(time, value["tank"], 0.0)
+    phases, steps = kick_response(crossings, kicks, period)
+    sensitivity = fourier_fit(phases, steps / KICK_CHARGE)
+    for phase, step in zip(phases, steps):
+        print(f"kick at {np.degrees(phase):6.1f} deg: phase step {step * 1e3:.4f} mrad")
+
+    # bias points over the last cycle before the first kick
+    first = crossings[crossings < kicks[0]][-2]
+    points = []
+    vtune = share * settings["vdd"]
+    for index in range(BIAS_POINTS):
+        moment = first + index * period / BIAS_POINTS
+        held = {"vp": float(np.interp(moment, time, value["outp"])), "vn": float(np.interp(moment, time, value["outn"]))}
+        run = folder / f"oscnoise_{index}"
+        simulate(settings, run, "oscnoise", oscillator_params(code, tail, vtune) | held)
+        points.append((2 * np.pi * index / BIAS_POINTS, held, read_noise(run / "noise.txt")))
+
+    vdd = settings["vdd"]
+    simulate(settings, folder / "coil", "coil", {"vp": vdd, "vn": vdd, "f0": frequency})
+    coil_frequency, coil_base = read_noise(folder / "coil" / "coilnoise.txt")
+    admittance = np.loadtxt(folder / "coil" / "coilac.txt", ndmin=2)
+    conductance = abs(admittance[0, 1])
+    kelvin = settings["temp"] + 273.15
+    coil_carrier = 4 * BOLTZMANN * kelvin * conductance
+
+    offsets = points[0][2][0]
+    white = []
+    flicker = []
+    for phase, _, (grid, density) in points:
+        if grid.shape != offsets.shape or coil_frequency.shape != grid.shape:
+            raise ModelError("noise runs on different frequency grids")
+        device = np.maximum(density - coil_base, 0.0)
+        floor = float(np.interp(WHITE_HZ, grid, device))
+        white.append(sensitivity(phase) ** 2 * (floor + coil_carrier))
+        flicker.append(sensitivity(phase) * np.sqrt(np.maximum(device - floor, 0.0)))
+    upconverted = np.mean(flicker, axis=0) ** 2
+    phase_density = (np.mean(white) + upconverted) / (2 * np.pi * offsets) ** 2
+    gamma = sensitivity(np.linspace(0, 2 * np.pi, 256, endpoint=False))
+    return offsets, phase_density, {
+        "isf_rms_mrad_per_fc": float(np.sqrt(np.mean(gamma ** 2))) * 1e-12,
+        "isf_dc_mrad_per_fc": float(np.mean(gamma)) * 1e-12,
+        "coil_conductance_ms": conductance * 1e3,
+    }
+
+
+# loop
+
+class Loop:
+    """Linear loop at one band and lock level, for bandwidth, peaking and noise shaping."""
+
+    def __init__(self, filter, pump_slope, kvco, n):
+        self.filter, self.pump_slope, self.kvco, self.n = filter, pump_slope, kvco, n
+
+    def open(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return self.pump_slope * self.filter.response(frequency) * self.kvco / (2j * np.pi * frequency * self.n)
+
+    def closed(self, frequency):
+        gain = self.open(frequency)
+        return gain / (1 + gain)
+
+    def bandwidth(self):
+        """-3 dB bandwidth in Hz and peaking in dB of the reference-to-output transfer."""
+        grid = np.logspace(4, 8.5, 1200)
+        magnitude = np.abs(self.closed(grid))
+        peak = int(np.argmax(magnitude))
+        below = np.nonzero(magnitude[peak:] < 2 ** -0.5)[0]
+        if below.size == 0:
+            raise ModelError("the closed loop does not fall 3 dB below 300 MHz")
+        index = peak + below[0]
+        edge = np.interp(-2 ** -0.5, -magnitude[index - 1:index + 1], grid[index - 1:index + 1])
+        return float(edge), float(20 * np.log10(magnitude[peak]))
+
+
+def integrate(frequency, density, band=JITTER_BAND):
+    """Integral of a one-sided density over the band, on a log grid."""
+    grid = np.logspace(np.log10(band[0]), np.log10(band[1]), 2000)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    return float(np.trapezoid(values, grid))
+
+
+def kvco_table(tank, vdd, tap, window=KVCO_WINDOW):
+    """Kvco table entries, their worst error, the window that holds every entry within 5 %, and the
+    number of entries whose secant alone misses 5 %.
+
+    Each entry is the secant between two ladder levels KVCO_SPAN steps apart
+    around the level. Each window's frequency reads within one tap over its
+    length, so an entry's reading error is 2 f tap / (window Kvco dV); the
+    secant's own departure from the gain at the level is added.
+    """
+    worst, needed, misses = 0.0, window, 0
+    entries = {}
+    for code in range(32):
+        for level in LEVELS:
+            low, high = ladder_pair(level)
+            delta = (high - low) * vdd
+            frequency = float(tank(code, level * vdd))
+            secant = float(tank(code, high * vdd) - tank(code, low * vdd)) / delta
+            local = float(tank.gain(code, level * vdd))
+            if secant <= 0 or local <= 0:
+                raise ModelError(f"Kvco is not positive at code {code}, {level:.2f} VDD")
+            entries[code, level] = secant
+            reading = 2 * frequency * tap / (window * PERIOD * secant * delta)
+            shape = abs(secant - local) / local
+            worst = max(worst, reading + shape)
+            if shape < KVCO_LIMIT:
+                needed = max(needed, 2 * frequency * tap / (PERIOD * secant * delta * (KVCO_LIMIT - shape)))
+            else:
+                misses += 1
+    return worst, int(np.ceil(needed)), misses, entries
+
+
+def ladder_pair(level):
+    nearest = int(np.argmin(np.abs(np.array(LADDER) - level)))
+    low = max(0, min(nearest - KVCO_SPAN // 2, len(LADDER) - 1 - KVCO_SPAN))
+    return LADDER[low], LADDER[low + KVCO_SPAN]
+
+
+def table_pump_code(kvco, n, largest=PUMP_UNITS):
+    """The pump table's code, held at the ends of its range as the logic's register holds it."""
+    try:
+        return fit.pump_code(kvco, n), False
+    except fit.FitError:
+        nominal = 127e-6 * (100e6 / kvco) * (n / 25.6) / 5e-6
+        return (largest if nominal > largest else 1), True
+
+
+def band_loops(tank, filter, pump, entries, vdd):
+    """Bandwidth and peaking of every band at each lock level, and over the drift window with the code held."""
+    rows = []
+    for code in range(32):
+        for level in LEVELS:
+            vtune = level * vdd
+            n = float(tank(code, vtune)) / FREF
+            pump_code, held = table_pump_code(entries[code, level], n)
+            slope = pump.slope * pump_code / pump.code
+            bandwidth, peaking = Loop(filter, slope, float(tank.gain(code, vtune)), n).bandwidth()
+            drift = []
+            for share in np.linspace(DRIFT[0], DRIFT[1], 9):
+                drift.append(Loop(filter, slope, float(tank.gain(code, share * vdd)), n).bandwidth()[0])
+            rows.append((code, level, pump_code, held, bandwidth, peaking, min(drift), max(drift)))
+    return rows
+
+
+# edge-by-edge model
+
+class Mash111:
+    """MASH 1-1-1 with the logic's registers, clocked by fb."""
+
+    def __init__(self, n_int, n_frac):
+        self.n_int, self.n_frac = n_int, n_frac
+        self.accumulators = [0, 0, 0]
+        self.c2_1 = self.c3_1 = self.c3_2 = 0
+        self.p = n_int - 16
+
+    def clock(self):
+        mask = (1 << 24) - 1
+        if self.n_frac == 0:
+            self.p = self.n_int - 16
+            return self.p
+        sum1 = self.accumulators[0] + self.n_frac
+        sum2 = self.accumulators[1] + (sum1 & mask)
+        sum3 = self.accumulators[2] + (sum2 & mask)
+        c1, c2, c3 = sum1 >> 24, sum2 >> 24, sum3 >> 24
+        self.p = self.n_int - 16 + c1 + c2 - self.c2_1 + c3 - 2 * self.c3_1 + self.c3_2
+        self.accumulators = [sum1 & mask, sum2 & mask, sum3 & mask]
+        self.c2_1, self.c3_2, self.c3_1 = c2, self.c3_1, c3
+        return self.p
+
+
+class EdgeLoop:
+    """The loop stepped from edge to edge.
+
+    The filter is solved exactly between edges in its eigenbasis, with the
+    pump current constant in each interval. The oscillator runs at
+    tank(code, vtune), linearised at the start of each interval, and its
+    phase in cycles is a fourth state. A PFD pulse carries the pump's current
+    at the curve's ends while only one edge has arrived, and the rest of the
+    measured charge for that edge pair flows during the reset overlap.
+    """
+
+    def __init__(self, tank, filter, pump, code, pump_code, divider_delay, vtune, n_int=N_INT, n_frac=N_FRAC):
+        self.tank, self.filter, self.pump = tank, filter, pump
+        self.pump_code, self.delay = pump_code, divider_delay
+        self.scale = pump_code / pump.code
+        self.eigenvalues = [float(value) for value in filter.eigenvalues]
+        self.input = [float(value) for value in filter.input]
+        self.output = [float(value) for value in filter.output]
+        self.state = [float(value) for value in filter.inverse @ np.full(3, vtune)]
+        self.set_code(code)
+        self.time = 0.0
+        self.phase = 0.0
+        self.current = 0.0
+        self.mash = Mash111(n_int, n_frac)
+        self.count = float(16 + self.mash.p)
+        self.reference_edges = 0
+        self.pending_fb = []
+        self.ref_time = None
+        self.fb_time = None
+        self.overlap_end = None
+        self.log = []
+
+    def set_code(self, code):
+        """Tabulate the band's frequency and gain, so that each edge costs no spline call."""
+        self.code = code
+        vdd = self.tank.vdd
+        grid = np.linspace(self.tank.shares[0], self.tank.shares[-1], 2001) * vdd
+        self.grid_start = float(grid[0])
+        self.grid_step = float(grid[1] - grid[0])
+        self.frequencies = [float(value) for value in self.tank(code, grid)]
+        self.gains = [float(value) for value in self.tank.gain(code, grid)]
+
+    def oscillator(self, vtune):
+        """Frequency and gain at vtune, held at the fitted range's ends outside it."""
+        position = (vtune - self.grid_start) / self.grid_step
+        last = len(self.frequencies) - 1
+        if position <= 0:
+            return self.frequencies[0], 0.0
+        if position >= last:
+            return self.frequencies[last], 0.0
+        index = int(position)
+        share = position - index
+        frequency = self.frequencies[index] + share * (self.frequencies[index + 1] - self.frequencies[index])
+        return frequency, self.gains[index] + share * (self.gains[index + 1] - self.gains[index])
+
+    def vtune(self, state=None):
+        state = self.state if state is None else state
+        return sum(weight * value for weight, value in zip(self.output, state))
+
+    def _advance(self, interval):
+        """State after interval, and the integral of vtune over it."""
+        state, area = [], 0.0
+        for value, rate, drive, weight in zip(self.state, self.eigenvalues, self.input, self.output):
+            product = rate * interval
+            if abs(product) < 1e-4:
+                grow = 1 + product * (1 + product / 2)
+                first = interval * (1 + product * (1 / 2 + product / 6))
+                second = interval * interval * (1 / 2 + product * (1 / 6 + product / 24))
+            else:
+                grow = math.exp(product)
+                first = (grow - 1) / rate
+                second = (grow - 1 - product) / (rate * rate)
+            state.append(grow * value + first * drive * self.current)
+            area += weight * (first * value + second * drive * self.current)
+        return state, area
+
+    def _step(self, interval):
+        start = self.vtune()
+        frequency, gain = self.oscillator(start)
+        state, area = self._advance(interval)
+        self.phase += frequency * interval + gain * (area - start * interval)
+        self.state = state
+        self.time += interval
+
+    def _crossing(self, limit):
+        """Time from now at which the phase reaches the count, if before limit."""
+        start = self.vtune()
+        frequency, gain = self.oscillator(start)
+
+        def phase_after(interval):
+            state, area = self._advance(interval)
+            return self.phase + frequency * interval + gain * (area - start * interval), state
+
+        if phase_after(limit)[0] < self.count:
+            return None
+        low, high = 0.0, limit
+        guess = min(max((self.count - self.phase) / frequency, 0.0), limit)
+        for _ in range(40):
+            value, state = phase_after(guess)
+            value -= self.count
+            if abs(value) < 1e-7:
+                break
+            if value < 0:
+                low = guess
+            else:
+                high = guess
+            guess -= value / (frequency + gain * (self.vtune(state) - start))
+            if not low < guess < high:
+                guess = (low + high) / 2
+        return guess
+
+    def _pfd(self, kind):
+        if kind == "ref" and self.ref_time is None:
+            self.ref_time = self.time
+        if kind == "fb" and self.fb_time is None:
+            self.fb_time = self.time
+        if self.ref_time is not None and self.fb_time is not None:
+            offset = self.fb_time - self.ref_time
+            flowed = self.scale * (self.pump.up * max(offset, 0) - self.pump.down * max(-offset, 0))
+            rest = self.scale * self.pump(offset) - flowed
+            self.log.append((self.ref_time, offset))
+            self.ref_time = self.fb_time = None
+            self.current = rest / self.pump.overlap
+            self.overlap_end = self.time + self.pump.overlap
+        elif self.ref_time is not None:
+            self.current = self.scale * self.pump.up
+        else:
+            self.current = -self.scale * self.pump.down
+
+    def run_until(self, stop):
+        while True:
+            moment, kind = stop, "stop"
+            edge = (self.reference_edges + 1) * PERIOD
+            if edge < moment:
+                moment, kind = edge, "ref"
+            if self.pending_fb and self.pending_fb[0] < moment:
+                moment, kind = self.pending_fb[0], "fb"
+            if self.overlap_end is not None and self.overlap_end < moment:
+                moment, kind = self.overlap_end, "overlap"
+            crossing = self._crossing(max(moment - self.time, 0.0))
+            if crossing is not None and self.time + crossing < moment:
+                self._step(crossing)
+                self.pending_fb.append(self.time + self.delay)
+                self.count += 16 + self.mash.p
+                continue
+            self._step(max(moment - self.time, 0.0))
+            if kind == "stop":
+                return
+            if kind == "ref":
+                self.reference_edges += 1
+                self._pfd("ref")
+            elif kind == "fb":
+                self.pending_fb.pop(0)
+                self.mash.clock()
+                self._pfd("fb")
+            else:
+                self.overlap_end = None
+                if self.ref_time is None and self.fb_time is None:
+                    self.current = 0.0
+
+    def time_error(self, cycles, target):
+        """Oscillator time error at each reference edge, in seconds."""
+        errors = np.empty(cycles)
+        for index in range(cycles):
+            self.run_until((self.reference_edges + 1) * PERIOD - 1e-15)
+            errors[index] = self.phase / target - self.time
+            self.run_until((self.reference_edges + 1) * PERIOD + 1e-15)
+        return errors
+
+
+class Plant:
+    """The analog side of the loop for a logic bench, one reference cycle a step.
+
+    step() is called just after each reference edge with the logic's outputs
+    as they stand after that edge. It runs the loop to the next reference
+    edge and returns what the logic will see there: the PFD's edge pairs of
+    the cycle, win, vc_hi, vc_lo and amp_hi, and when smp was raised the
+    counter and TDC words captured at the sample edge (the reference edge
+    delayed by the late setting).
+    """
+
+    def __init__(self, loop, vdd, tap, trimmed_tail, taps=40, late_sixteenths=(0, 37, 74), hold_tau=20e-9):
+        self.loop, self.vdd, self.tap, self.trimmed_tail, self.taps = loop, vdd, tap, trimmed_tail, taps
+        self.late_delays = [tap * value / 16 for value in late_sixteenths]
+        self.hold_tau = hold_tau
+
+    def set_ratio(self, n_int, n_frac):
+        self.loop.mash = Mash111(n_int, n_frac)
+
+    def step(self, code, pump_code, p=None, hold=False, hold_level=8, tail=None, smp=False, late=0):
+        loop = self.loop
+        if code != loop.code:
+            loop.set_code(code)
+        loop.pump_code = pump_code
+        loop.scale = 0.0 if hold else pump_code / loop.pump.code
+        if p is not None:
+            loop.mash.p = p
+        edge = loop.reference_edges * PERIOD
+        end = edge + PERIOD
+        first = len(loop.log)
+        readings = {"ref_time": end}
+        if smp:
+            loop.run_until(edge + self.late_delays[late])
+            readings["cnt_q"], readings["tdc_t"] = self.sample()
+        loop.run_until(end - 1e-15)
+        if hold:
+            level = (0.3 + 0.4 * hold_level / 15) * self.vdd
+            held = loop.filter.inverse @ np.full(3, level)
+            weight = math.exp(-PERIOD / self.hold_tau)
+            loop.state = [weight * value + (1 - weight) * target for value, target in zip(loop.state, held)]
+            loop.current = 0.0
+            loop.ref_time = loop.fb_time = None
+        offsets = [offset for _, offset in loop.log[first:]]
+        vctrl = float(loop.filter.vectors[1] @ np.array(loop.state))
+        readings["fb_offsets"] = offsets
+        readings["vc_hi"] = vctrl > 0.8 * self.vdd
+        readings["vc_lo"] = vctrl < 0.2 * self.vdd
+        readings["win"] = bool(offsets) and abs(offsets[-1]) < 1e-9
+        readings["amp_hi"] = (tail if tail is not None else self.trimmed_tail) > self.trimmed_tail
+        loop.run_until(end + 1e-15)
+        return readings
+
+    def sample(self):
+        """Counter and TDC word now: the count at the first divided edge after the sample edge, and
+        the divided clock as it was at each tap's delay before the sample edge."""
+        frequency = self.loop.oscillator(self.loop.vtune())[0]
+        phase = self.loop.phase
+        count = (int(np.floor(phase / 2)) + 1) % 256
+        word = 0
+        for index in range(self.taps):
+            if int(np.floor(phase - frequency * index * self.tap)) % 2 == 0:
+                word |= 1 << index
+        return count, word
+
+
+def settle_time(tank, filter, pump, code, pump_code, delay, vtune_start, target, cycles=1024, window=32, limit=10e-6):
+    """Time from release until the end of the first window after which every window's mean frequency is within limit.
+
+    The loop starts at vtune_start with the divider restarted on a reference
+    edge. The modulator's running error has a mean near half an oscillator
+    cycle, so the restart is placed where the fb edges centre on the
+    reference, as the best the logic can do; windows are counted from there.
+    """
+    n = target / FREF
+    n_int = math.floor(n)
+    loop = EdgeLoop(tank, filter, pump, code, pump_code, delay, vtune_start, n_int=n_int,
+                    n_frac=round((n - n_int) * 2**24))
+    mash = Mash111(loop.mash.n_int, loop.mash.n_frac)
+    moduli = [16 + mash.p] + [16 + mash.clock() for _ in range(255)]
+    running = np.concatenate([[0.0], np.cumsum(np.array(moduli) - n)])
+    loop.phase = loop.count - float(tank(code, vtune_start)) * (PERIOD - delay) + float(np.mean(running))
+    phases = [loop.phase]
+    for index in range(cycles):
+        loop.run_until((index + 1) * PERIOD + 1e-15)
+        phases.append(loop.phase)
+    phases = np.array(phases)
+    ends = np.arange(window, cycles + 1, window)
+    errors = np.abs((phases[ends] - phases[ends - window]) / (window * PERIOD) / target - 1)
+    outside = np.nonzero(errors > limit)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise ModelError(f"the loop is not within {limit * 1e6:.0f} ppm after {cycles} reference cycles")
+    settled = ends[outside[-1] + 1] if outside.size else ends[0]
+    return settled * PERIOD
+
+
+def oscillator_jitter(offsets, phase_density, loop, carrier):
+    """Output time jitter in s from the oscillator's phase noise (rad^2/Hz), high-passed by the loop."""
+    rejection = np.abs(1 - loop.closed(offsets)) ** 2
+    return np.sqrt(integrate(offsets, phase_density * rejection)) / (2 * np.pi * carrier)
+
+
+def pump_jitter(frequency, density, duty, loop):
+    """Output time jitter in s from the pump's current noise (A^2/Hz with both switches on) over its on-time share."""
+    passed = np.abs(loop.closed(frequency)) ** 2
+    return np.sqrt(integrate(frequency, density * duty * passed)) / (loop.pump_slope * FREF)
+
+
+def filter_jitter(filter, loop, kelvin, carrier):
+    """Output time jitter in s from the thermal noise of R1 and R3."""
+    frequency = np.logspace(3, 9, 241)
+    phase = np.zeros_like(frequency)
+    for source, ohms in ((1, filter.r1), (2, filter.r3)):
+        vtune = np.abs(filter.response(frequency, 2, source)) ** 2 * 4 * BOLTZMANN * kelvin * ohms
+        phase += vtune * loop.kvco ** 2 / (2 * np.pi * frequency) ** 2
+    rejection = np.abs(1 - loop.closed(frequency)) ** 2
+    return np.sqrt(integrate(frequency, phase * rejection)) / carrier
+
+
+def reference_jitter(frequency, density, slope, loop, stages=PATH_STAGES):
+    """Output time jitter in s from buffer noise at the PFD inputs.
+
+    Each edge's timing error is an inverter's output noise over its edge's
+    slope, white once sampled at the reference rate, and the loop passes it
+    low-pass. The noise is taken at the first inverter's output with its input
+    at the switching point; the buffer's output there would carry that noise
+    times the second stage's small-signal gain, which a switching edge never
+    sees. Every stage on the path is counted like the first.
+    """
+    variance = stages * np.trapezoid(density, frequency) / slope ** 2
+    grid = np.logspace(3, np.log10(FREF / 2), 241)
+    flat = np.full_like(grid, variance / (FREF / 2))
+    return np.sqrt(integrate(grid, flat * np.abs(loop.closed(grid)) ** 2))
+
+
+def jitter_density(errors):
+    frequency, density = signal.welch(errors - np.mean(errors), fs=FREF, nperseg=min(errors.size, 2**14),
+                                      detrend="linear")
+    return frequency[1:], density[1:]
+
+
+def model_jitter(tank, filter, pump, code, pump_code, delay, vtune, target):
+    loop = EdgeLoop(tank, filter, pump, code, pump_code, delay, vtune)
+    errors = loop.time_error(MODEL_CYCLES + SETTLE_CYCLES, target)[SETTLE_CYCLES:]
+    frequency, density = jitter_density(errors)
+    return float(np.sqrt(integrate(frequency, density))), loop
+
+
+def main():
+    settings = spice.corner()
+    folder = Path(settings["dir"]) / "model"
+    vdd = settings["vdd"]
+    print("every jitter figure below is an estimate: ngspice devices are silent in transient and it has no "
+          "periodic noise analysis, so noise comes from .noise at bias points and simulated sensitivities")
+
+    # block runs at the corner
+    start = cpu_seconds()
+    filter, filter_error = lpf_fit(settings, folder)
+    for name in ("r1", "c1", "c2", "r3", "c3"):
+        value = getattr(filter, name)
+        report(f"lpf_{name}_{'kohm' if name[0] == 'r' else 'pf'}", value / 1e3 if name[0] == "r" else value * 1e12)
+    report("lpf_leak_mohm", filter.leak / 1e6)
+    report("lpf_fit_error_pct", 100 * filter_error)
+    pump, pump_noise, reference_noise, reference_slope = pump_fit(settings, folder)
+    report("pump_slope_ua", pump.slope * 1e6)
+    report("pump_up_ua", pump.up * 1e6)
+    report("pump_down_ua", pump.down * 1e6)
+    report("pump_zero_ps", pump.zero * 1e12)
+    report("pump_overlap_ps", pump.overlap * 1e12)
+    report("pump_mismatch_pct", 100 * pump.mismatch)
+    tap = tdc_fit(settings, folder)
+    report("tdc_tap_ps", tap * 1e12)
+    tail = trim_tail(settings, folder)
+    report("tail_code", tail)
+    tank = tank_fit(settings, folder, tail)
+    report("tank_fit_residual_mhz", tank.residual / 1e6)
+    report("cpu_blocks_s", cpu_seconds() - start)
+
+    # lock band for 4.0 GHz, the level nearest mid-supply
+    candidates = {}
+    for code in range(32):
+        vtune = tank.vtune_for(code, TARGET)
+        if vtune is not None:
+            candidates[code] = vtune
+    if not candidates:
+        raise ModelError(f"no band reaches {TARGET / 1e9:.2f} GHz")
+    code = min(candidates, key=lambda key: abs(candidates[key] - 0.5 * vdd))
+    vtune = candidates[code]
+    n = N_INT + N_FRAC / 2**24
+    kvco = float(tank.gain(code, vtune))
+    pump_code = table_pump_code(kvco, n)[0]
+    report("lock_code", code)
+    report("lock_vtune_v", vtune)
+    report("lock_kvco_mhz_per_v", kvco / 1e6)
+    report("lock_pump_code", pump_code)
+    start = cpu_seconds()
+    delay, _ = loop_bench.divider_fit(settings, folder / "divider", code, tail, vtune)
+    report("divider_delay_ps", delay * 1e12)
+
+    # bands
+    error, window, misses, entries = kvco_table(tank, vdd, tap)
+    report("kvco_table_error_pct", 100 * error)
+    report("kvco_window_needed_cycles", window)
+    report("kvco_secant_misses", misses)
+    rows = band_loops(tank, filter, pump, entries, vdd)
+    for code_row, level, code_pump, held, bandwidth, peaking, low, high in rows:
+        print(f"band {code_row:2d} at {level:.2f} VDD: pump code {code_pump:2d}{' (held at the end)' if held else ''}, "
+              f"{bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB, drift {low / 1e6:.3f} to {high / 1e6:.3f} MHz")
+    report("pump_code_held", sum(row[3] for row in rows))
+    report("bw_min_mhz", min(row[4] for row in rows) / 1e6)
+    report("bw_max_mhz", max(row[4] for row in rows) / 1e6)
+    report("peaking_db", max(row[5] for row in rows))
+    report("bw_drift_min_mhz", min(row[6] for row in rows) / 1e6)
+    report("bw_drift_max_mhz", max(row[7] for row in rows) / 1e6)
+
+    # jitter by source
+    slope = pump.slope * pump_code / pump.code
+    loop = Loop(filter, slope, kvco, n)
+    offsets, osc_density, isf = oscillator_noise(settings, folder / "oscnoise", code, tail, vtune / vdd, TARGET)
+    for name, value in isf.items():
+        report(name, value)
+    shares = {"rj_osc_ps": oscillator_jitter(offsets, osc_density, loop, TARGET)}
+    grid, density = pump_noise
+    shares["rj_pump_ps"] = pump_jitter(grid, density * pump_code / pump.code, pump.overlap / PERIOD, loop)
+    shares["rj_filter_ps"] = filter_jitter(filter, loop, settings["temp"] + 273.15, TARGET)
+    shares["rj_reference_ps"] = reference_jitter(*reference_noise, reference_slope, loop)
+    quantization, _ = model_jitter(tank, filter, pump.linear(), code, pump_code, delay, vtune, TARGET)
+    total_mash, edge_loop = model_jitter(tank, filter, pump, code, pump_code, delay, vtune, TARGET)
+    shares["rj_mash_ps"] = quantization
+    shares["rj_folding_ps"] = np.sqrt(max(total_mash ** 2 - quantization ** 2, 0.0))
+    for name, value in shares.items():
+        report(name, value * 1e12)
+    report("rj_ps", np.sqrt(sum(value ** 2 for value in shares.values())) * 1e12)
+    report("model_offset_ps", np.mean([offset for _, offset in edge_loop.log[-4096:]]) * 1e12)
+    level_error = 0.5 * (LADDER[1] - LADDER[0]) * vdd
+    for sign, name in ((1, "settle_above_us"), (-1, "settle_below_us")):
+        report(name, settle_time(tank, filter, pump, code, pump_code, delay, vtune + sign * level_error, TARGET) * 1e6)
+    report("cpu_model_s", cpu_seconds() - start)
+    report("cpu_total_s", cpu_seconds())
+    print("relock_computed_us and relock_search_us are not printed: the logic's sequencer does not run around the model yet")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, waves.WaveError, fit.FitError, ModelError, np.linalg.LinAlgError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
