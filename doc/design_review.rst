@@ -34,8 +34,8 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - serious
      - The second code lies eight codes from the first toward the target. A check window
        at the computed code moves it by one where the curvature needs it.
-     - logic unit bench ``tb/acq_tb.sv`` (same-frequency case); the self-checking
-       bench around the model is not built yet
+     - ``tb/acq_tb.sv`` and the logic testbench ``tb/logic_tb.sv`` (same-frequency
+       relock through the top); the self-checking bench around the model is not built yet
    * - R3
      - In hold, C1 charges through R1 with a time constant near 0.8 to 1 us, so Vctrl
        snaps back at release and relock runs to 5.0 to 5.1 us at ss.
@@ -45,26 +45,26 @@ Where that test belongs to work not built yet, the row says so, and the item sta
        release.
      - hold bench, rows hold_level and hold_settle at every corner, and the planted
        fault ``tests/faults/lpf_hold_switch_swapped.patch``; restart latency in the mmd
-       bench; the relock rows need the model, not built yet
+       bench; the release sequence in ``tb/logic_tb.sv``; the relock rows need the
+       bench around the model, not built yet
    * - R4
      - With the first-cut filter and damping 1.0 at typical, peaking reaches 1.94 to
        2.01 dB at ff with N = 26.24.
      - serious
      - C2 = 1.5 pF, C3 = 1.0 pF, and the pump table aims at damping 1.1 at typical.
-     - filter values in ``cells/lpf.spice``; the peaking row needs the model, not
-       built yet
+     - model bench (row peaking), 1.01 to 1.49 dB over the bands outside CI
    * - R5
      - A 0.1 V hold step moves the oscillator by a quarter count, so one or two taps of
        error give 12 to 30 % error in Kvco and the pump code lands 40 to 50 % off.
      - serious
-     - Kvco is measured at the chosen code with the hold level at mid - 0.15 V and
-       mid + 0.15 V, two windows each.
-     - not built yet (pump calibration)
+     - Replaced by the Kvco table of L2 and V1, filled at power-up.
+     - model bench (row kvco_table, pending); pump code against the table formula in
+       ``tb/logic_tb.sv``
    * - R6
      - A fixed 4 mA tail gives 0.9 V swing at ff, so drains reach 2.0 to 2.2 V and a
        varactor's oxide sees about 1.5 V; a tail cut for ff does not start at ss.
      - serious
-     - A 4-bit tail DAC and a peak comparator; the swing is trimmed down from full tail.
+     - A 4-bit tail DAC and a peak comparator; the swing is trimmed up from tail code 3 (L7).
        The varactors are AC-coupled with their gates biased through rhigh.
      - osc bench prints the largest drain-source and oxide voltages at every corner
    * - R7
@@ -73,16 +73,17 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - serious
      - cal_fail in both modes when the code leaves 0 to 31 or the predicted Vctrl leaves
        0.25 to 0.75 VDD; rail timer at every release; n_int range refused.
-     - code range in ``tb/acq_tb.sv``, n_int range in ``tb/mash_tb.sv``; the Vctrl
-       range, rail timer and retries are not built yet
+     - code range in ``tb/acq_tb.sv``, n_int range in ``tb/mash_tb.sv``; cal_fail with
+       hold kept in both modes, the rail timer with two retries and the refused n_int in
+       ``tb/logic_tb.sv``
    * - R8
      - Pump mismatch folds the MASH phase noise into the loop band: 0.96 ps at 5 %, and
        the 32-cycle mean frequency wanders beyond 10 ppm.
      - serious
      - The pump's amplifier matches UP to DN at the actual Vctrl; eps is budgeted at
        1.5 % over the Vctrl window.
-     - pump bench prints eps at 0.2, 0.5 and 0.8 VDD (eps_max_pct) for every corner
-       and mismatch sample
+     - pump bench (row pump_gain_match, pending) and the model's folding share of the
+       jitter
    * - R9
      - The whole acquisition on transistors takes 54 to 87 minutes a corner.
      - serious
@@ -101,7 +102,7 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - The first-cut filter figures ignored R3C3 loading C2.
      - moderate
      - The plan's figures were recomputed with the loaded filter.
-     - the bandwidth and peaking rows of the model, not built yet
+     - the model bench's bandwidth and peaking rows
    * - P1
      - After a divider restart, reference edges find the PFD latched with UP high. The
        first feedback edge only clears it, so UP is high for 6.3 of every 6.4 ns and
@@ -110,8 +111,8 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - The PFD has a reset input, held through hold and the divider restart and released
        between the restart's reference edge and the first feedback edge.
      - reset port in ``cells/pfd.spice``, held until just before the first reference
-       edge in the loop's transistor run; the release sequence in the logic and the
-       model's PFD state are not built yet
+       edge in the loop's transistor run; the logic's pfd_rst falls half a reference
+       cycle after div_rst in ``tb/logic_tb.sv``; the model's PFD state is not built yet
    * - P2
      - A held frequency whose window holds a half-integer number of divided periods puts
        one end on the TDC wrap at sample position 0 and the other end there at position
@@ -136,10 +137,9 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - the mmd bench's timing window of p, row mmd_p_window; the flow and its
        constraints are not built yet
 
-The first loop was reviewed after it landed, from its netlists, benches, logs and plots. The
-rows below are the findings that work since then has taken up. The others (L1, L2, L4 to L8
-and V1 to V5) belong to the calibrated loop and stand in ``signoff/pending`` under the items
-that they change.
+The first loop was reviewed after it landed, from its netlists, benches, logs and plots, and
+the plan with those findings folded in was reviewed again by reading (V1 to V5). Where a fix
+is built but its row is not yet met, the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +150,68 @@ that they change.
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - The varactor gates sat at VDD, so the capacitance step lay near VDD − Vt and Kvco
+       varied about tenfold over the Vctrl window. A band locked at 0.35 V saw about
+       10 MHz/V, and the pump table asked for code 253.
+     - serious
+     - Five varactor pairs with their gates on an rhigh ladder at about 0.49 to 1.0 of
+       VDD spread the step over the window. The osc bench prints Kvco at 0.3, 0.5 and
+       0.7 VDD on every code and the worst spread.
+     - osc bench at every corner (rows osc_kvco_spread, osc_low, osc_high, osc_overlap)
+   * - L2
+     - 40 taps of 30 to 80 ps give ±50 % in a Kvco measured from a 0.3 V hold step in one
+       window.
+     - serious
+     - No Kvco window lies on a relock's path. The logic fills a Kvco table of every code
+       at three ladder levels at power-up, with windows of 64 · 2^k reference cycles set
+       by a register.
+     - model bench (row kvco_table, pending: 64-cycle windows give 10 to 15 %); the
+       logic's table fill in the logic testbench against a stand-in
    * - L3
      - At ss and 125 °C the TDC's sampling latch leaves taps between 30 and 70 % of VDD
        at the read, so tdc_consistency, tdc_kept and acq_covers fail there.
      - serious
      - Each tap is a sense amplifier with a clocked tail and a set-reset latch, clocked
        by the sample edge.
-     - tdc bench at every corner (rows tdc_consistency and tdc_kept)
+     - tdc bench at every corner (rows tdc_consistency and tdc_kept, open at ss)
+   * - L4
+     - The pump bench drove fb from an ideal pulse at mid level and code 25, while the ss
+       transistor run showed up − dn following (fb − ref) − 36 ps.
+     - serious
+     - The pump bench launches fb from a copy of the divider's retiming flop and sweeps
+       the lock levels and the table's end codes. The cause was fb's short pulse falling
+       during the PFD's reset; each PFD flop's clock is now held high until its reset.
+     - pump bench (row static_phase, pending at loop conditions); loop bench at ss
+       (row lock_sign)
+   * - L5
+     - Vtune showed about 20 mV of periodic ripple after lock at tt.
+     - serious
+     - Reruns at a 10 ps step and at an integer ratio gave the same ripple, so it is real.
+       Its source is an 11 MHz oscillation of the pump's replica loop, which also leaves
+       UP about 15 % under DN. The pump bench prints the charge against phase over
+       ±0.6 ns, and the loop bench prints the ripple. The compensation is open.
+     - loop bench (row loop_ripple), pump bench (row pump_gain_match), model bench
+       (jitter share of the folding), all pending
+   * - L6
+     - The tail mirror's gate carried only 5 fF, so the reference's noise reached the tail
+       multiplied by about 60.
+     - moderate
+     - An RC filter on the mirror's gate (360 kΩ rhigh and 2 pF cap_cmim, near 90 kHz).
+     - model bench, oscillator share of the jitter (rj_osc_ps)
+   * - L7
+     - The acquisition bench had tail codes typed in, and at ss the trim ended at full
+       scale with the swing still short.
+     - moderate
+     - The tail step is 0.75 mA and the trim steps up from code 3 to the first code that
+       sets amp_hi, in the logic and in the osc, acq and loop benches.
+     - osc bench (row osc_tail_code, 11 at ss); acq bench prints its own trim
+   * - L8
+     - CI took an hour, with the loop bench started after the short benches.
+     - moderate
+     - The locked rows begin with the loop and acquisition rows. The loop bench's settling
+       run ends at 352 cycles and its decks save only what they read.
+     - the CPU table in the README (item ci-time pending)
    * - L9
      - At ff the acq bench kept code 16, whose band reaches 4.1 GHz only at 0.2 VDD, so
        covers read 1 with the lock level on the rail. The kept windows there read three
@@ -164,7 +219,46 @@ that they change.
        nothing over one tap.
      - serious
      - The acq bench finds the chosen band's lock level from its frequency at 0.25, 0.5
-       and 0.75 VDD and sets covers only within 0.25 to 0.75 VDD. The tdc bench is still
-       driven from a clean source.
-     - acq bench (row acq_covers) for the lock level; driving the tdc bench from the
-       oscillator is not built yet
+       and 0.75 VDD and sets covers only within 0.25 to 0.75 VDD. A tdc bench driven from
+       the oscillator and its buffer was built and ran at tt and ff with the earlier tail
+       mirror, but it does not start with the filtered one, so the bench still uses a
+       clean source.
+     - acq bench (row acq_covers) for the lock level; the oscillator-driven tdc bench is
+       open
+   * - V1
+     - Kvco windows on the relock path need 55 to 78 cycles for ±10 % at ss, which takes
+       a computed relock past 5 µs.
+     - serious
+     - As L2: the table is filled at power-up, and the pump code reads it at the predicted
+       lock level.
+     - logic testbench (pump code against the table formula); model bench (row kvco_table)
+   * - V2
+     - With Kvco allowed ±30 % over 0.3 to 0.7 VDD, a lock level that drifts with
+       temperature takes the bandwidth to 0.93 to 2.3 MHz.
+     - serious
+     - Kvco within ±20 % of its mean (L1), and the model prints the bandwidth over 0.3 to
+       0.7 VDD with the pump code set at the lock level.
+     - osc bench (row osc_kvco_spread); model bench (rows bandwidth_drift_low and
+       bandwidth_drift_high, the high one pending)
+   * - V3
+     - A binary search ends on the code on one fixed side of the target, which can leave
+       the lock level at 0.77 VDD.
+     - serious
+     - The search ends with one more window on the neighbour across the target and keeps
+       the code whose lock level lies nearer mid-supply.
+     - logic testbench, targets three quarters of a step past a band in both directions
+   * - V4
+     - An eight-cycle check window reads only to ±6 MHz at ss, so a kept band can lock at
+       0.78 VDD.
+     - serious
+     - A sixteen-cycle check window on every computed code, and of c and its neighbour on
+       the target's side the code whose predicted lock level lies nearer mid-supply is
+       kept, with Kvco from the table.
+     - acq testbench (low-gain and out-of-range cases), acq bench (predicted and measured
+       lock level printed)
+   * - V5
+     - An offset current that holds the loop off zero, named as a remedy in L5, breaks
+       static_phase.
+     - serious
+     - No offset current. The pump is to be made linear through zero.
+     - pump bench, charge against phase over ±0.6 ns

@@ -363,6 +363,28 @@ Oscillator-driven tdc bench does not start (open)
    tail mirror the tank stays at microvolts after that start at ss and ff. The bench in the
    product still drives the counter from a clean source.
 
+Step-up trim stopped on a still tank at ss
+   With the trim stepping up from tail code 3, the loop bench's oscillator run at ss found a
+   tank that had not started within 10 ns at code 3 and stopped the bench as on a failed run,
+   so the CI run had no loop figures at ss. A still tank is now taken as a small swing and the
+   trim steps on, and the rerun at ss ended at tail code 11 with no count or sign errors.
+
+Loop transistor run at ff over its time limit (open)
+   In the CI run the ten-cycle transistor run at ff, with the idle TDC's latches starting at
+   mid-rail from the operating point, was still running when the loop bench reached its
+   90-minute limit with nine runs sharing 8 cores. The limit is now 110 minutes, and the run's
+   cost is to be cut.
+
+Trim undecided at ss in the acq bench (open)
+   At ss the acq bench's trim run at tail 10 read amp_hi at 0.356 V averaged over its last
+   nanosecond, between logic levels, and the bench stopped. The peak detector settles slowly
+   near its trip point at ss, so the 12 ns trim runs are too short there.
+
+Band run at ff stopped on its first step (open)
+   At ff the band run that judges the chosen code's lock level at 0.25 VDD stopped on its first
+   time step (time step too small on the Vtune source), although the runs at 0.35 to 0.65 VDD
+   completed, so the acq bench gave no figure at ff.
+
 Hold level from power-up
    In the cold start on transistors Vtune was still 0.02 V during the first window and
    reached only 0.36 V of the 0.62 V hold level after 200 ns, so the first window measured

@@ -110,24 +110,41 @@ wrdata osc.txt v(outp)-v(outn) v(amp)
 """
 
 
-def oscillator_run(settings, folder, code, tail, vtune):
-    """Frequency in Hz, and whether the swing comparator is high at the end."""
+def tank_state(time, tank, amp, vdd):
+    """Whether the tank swings over 0.1 V in the last 40 % of the run, and amp_hi's level at the end."""
+    time, tank, amp = (np.asarray(values, dtype=float) for values in (time, tank, amp))
+    if time.size < 10 or not (time.size == tank.size == amp.size) or not np.all(np.isfinite(tank)):
+        raise waves.WaveError("no usable oscillator record")
+    start = 0.6 * time[-1]
+    started = bool(np.max(np.abs(tank[time > start])) >= 0.1)
+    high = bool(np.mean(amp[time > time[-1] - 1e-9]) > vdd / 2)
+    return started, high
+
+
+def oscillator_run(settings, folder, code, tail, vtune, quiet_ok=False):
+    """Frequency in Hz, and whether the swing comparator is high at the end.
+
+    With quiet_ok a tank that does not start gives no frequency and amp_hi low, as the trim sees it.
+    """
     name = f"osc_c{code}_t{tail}_v{round(vtune * 1000)}"
     spice.run(oscillator_deck(settings, code, tail, vtune), folder / name, name)
     time, value = waves.read_wrdata(folder / name / "osc.txt", ["tank", "amp"])
-    start = 0.6 * time[-1]
-    swing = np.max(np.abs(value["tank"][time > start]))
-    if swing < 0.1:
-        raise waves.WaveError(f"{name}: the oscillator did not start (tank swing {swing:.3f} V)")
-    high = np.mean(value["amp"][time > time[-1] - 1e-9]) > settings["vdd"] / 2
-    return waves.frequency(time, value["tank"], 0.0, start=start), bool(high)
+    started, high = tank_state(time, value["tank"], value["amp"], settings["vdd"])
+    if not started:
+        if quiet_ok:
+            return None, False
+        raise waves.WaveError(f"{name}: the oscillator did not start")
+    return waves.frequency(time, value["tank"], 0.0, start=0.6 * time[-1]), high
 
 
 def trim_tail(settings, folder, code):
-    """Tail code where amp_hi is first set, stepping up from code 3 as the logic does."""
+    """Tail code where amp_hi is first set, stepping up from code 3 as the logic does.
+
+    A low code may leave the tank still at the slow corner, which the trim takes as a small swing.
+    """
     vtune = 0.5 * settings["vdd"]
     for tail in range(3, 16):
-        if oscillator_run(settings, folder, code, tail, vtune)[1]:
+        if oscillator_run(settings, folder, code, tail, vtune, quiet_ok=True)[1]:
             return tail
     return 15
 

@@ -54,3 +54,32 @@ def test_check_idle():
         loop.check_idle([], 1.2)
     with pytest.raises(WaveError):
         loop.check_idle([0.0, np.nan], 1.2)
+
+
+def test_tank_state():
+    time = np.linspace(0, 10e-9, 2001)
+    swinging = 0.3 * np.sin(2 * np.pi * 4e9 * time)
+    amp_high = np.where(time > 5e-9, 1.2, 0.0)
+    assert loop.tank_state(time, swinging, amp_high, 1.2) == (True, True)
+    assert loop.tank_state(time, 0.02 * swinging, np.zeros_like(time), 1.2) == (False, False)
+    # a kick that dies away is not a start
+    dying = 0.3 * np.exp(-time / 1e-9) * np.sin(2 * np.pi * 4e9 * time)
+    assert loop.tank_state(time, dying, 1.2 - amp_high, 1.2) == (False, False)
+    with pytest.raises(WaveError):
+        loop.tank_state(time[:5], swinging[:5], amp_high[:5], 1.2)
+    with pytest.raises(WaveError):
+        loop.tank_state(time, np.full_like(time, np.nan), amp_high, 1.2)
+
+
+def test_trim_steps_up_through_a_still_tank(monkeypatch, tmp_path):
+    results = {3: (None, False), 4: (None, False), 5: (4.0e9, False), 6: (4.0e9, True), 7: (4.0e9, True)}
+    asked = []
+
+    def fake_run(settings, folder, code, tail, vtune, quiet_ok=False):
+        assert quiet_ok
+        asked.append(tail)
+        return results[tail]
+
+    monkeypatch.setattr(loop, "oscillator_run", fake_run)
+    assert loop.trim_tail({"vdd": 1.2}, tmp_path, 16) == 6
+    assert asked == [3, 4, 5, 6]

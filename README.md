@@ -24,46 +24,69 @@ Application* (Sung-Joon Lee, Seoul National University, 2022), section 3.3.
 
 ## Results
 
-Figures from the schematic (kit transistors, junction areas from the kit's pre-layout models,
-estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout, and
-the loop model is not built yet, so no figure comes from the model.
+Figures come from the schematic (kit transistors, junction areas from the kit's pre-layout
+models, estimated wire loads) or from the loop model fitted to schematic block runs at the
+corner, as each row says. No block is drawn yet, so no figure comes from an extracted layout.
+"CI" is the `signoff run` of `.ci/run` on a clean clone on 2026-12-20 and 21 (commit c8ec21a).
+It ended SIGNOFF FAIL on two rows that are not on the pending list, lock_corners and lock_count:
+at ss the loop bench stopped in its swing trim, because the step-up trim took a tank that had
+not started at tail code 3 as an error, and at ff its ten-cycle transistor run reached the
+bench's 90-minute limit. The trim now takes a still tank as a small swing, and the ss figures
+below come from a `signoff sim` run of the loop bench with that change, outside CI. The loop
+bench's limit is now 110 minutes. "Own" marks the project's own rows.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.638 | 3.439 | 3.813 | schematic, osc bench, CI |
-| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.377 | 4.190 | 4.529 | schematic, osc bench, CI |
-| osc_overlap, worst band overlap (MHz) | ≥ 0 | 17.9 | 14.4 | 18.5 | schematic, osc bench, CI |
-| static_phase, worst of 20 mismatch seeds (ps) | < 50 | 25.5 | 30.1 | 30.8 | schematic, pump bench, CI |
-| spur (dBc) | < −40 | −101.8 | −99.9 | −105.0 | schematic, spur bench, CI |
-| power (mW) | < 90 | 22.0 | | | schematic, power bench, CI |
-| tdc_consistency, misreads | 0 | 0 | no value | 0 | schematic, tdc bench, CI |
-| tdc_kept (%) | ≥ 50 | 68.8 | no value | 78.1 | schematic, tdc bench, CI |
-| acq_covers | 1 | 1 (code 9, lock level 0.345 VDD, three windows) | not met: the logic was not done after six windows (one discard at code 16, one at code 8) | 1 (code 16, lock level 0.282 VDD, five windows) | schematic, acq bench, CI |
-| lock_typical and lock_corners, settled_ps (ps) | < 100 | 17.7 | 26.2 | 34.7 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
-| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, CI |
-| lock_sign, sign errors | 0 | 0 | 2, see pending | 0 | schematic, loop bench ten-cycle transistor run, CI |
+| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.606 | 3.416 | 3.769 | schematic, osc bench, CI |
+| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.346 | 4.164 | 4.484 | schematic, osc bench, CI |
+| osc_overlap, worst band overlap (MHz) | ≥ 0 | 32.9 | 30.4 | 34.9 | schematic, osc bench, CI |
+| osc_kvco_spread (own), Kvco from its code's mean (%) | ≤ 20 | 6.8 | 13.5 | 10.4 | schematic, osc bench, CI |
+| osc_tail_code (own), trim ends at | ≤ 12 | 6 | 11 | 4 | schematic, osc bench, CI |
+| static_phase, worst of 20 mismatch samples (ps) | < 50 | 54.1, not met | 77.7, not met | 46.7 | schematic, pump bench at loop conditions, CI |
+| pump_gain_match (own), UP against DN (%) | ±1.5 | −20.4, not met | −18.8, not met | −21.3, not met | schematic, pump bench, worst sample, CI |
+| spur (dBc) | < −40 | −101.5 | −97.6 | −105.2 | schematic, spur bench, CI |
+| power (mW) | < 90 | 22.7 | | | schematic, power bench, CI |
+| tdc_consistency, misreads | 0 | 0 | no value | 0 | schematic, tdc bench (clean source), CI |
+| tdc_kept (%) | ≥ 50 | 68.75 | no value | 78.12 | schematic, tdc bench (clean source), CI |
+| acq_covers | 1 | 1 (code 7, lock level 0.538 VDD, five windows) | not met: the trim read amp_hi mid-rail at tail 10 | not met: the lock-level band run at code 14 and 0.25 VDD stopped on its first step | schematic, acq bench, CI |
+| lock_typical and lock_corners, settled_ps (ps) | < 100 | 42.0 | 47.9 | 46.6 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI at tt and ff, `signoff sim` at ss |
+| lock_count, count errors | 0 | 0 | 0 | no value (time limit) | schematic, loop bench ten-cycle transistor run, CI at tt, `signoff sim` at ss |
+| lock_sign, sign errors | 0 | 0 | 0 | no value (time limit) | schematic, loop bench ten-cycle transistor run, CI at tt, `signoff sim` at ss |
+| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 25.1, not met | 26.0, not met | 22.0, not met | as lock_typical |
+| jitter, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 3.35, not met | 2.90, not met | 4.00, not met | model estimate, model bench, CI |
+| bandwidth_low (MHz) | ≥ 1 | 1.74 | 2.02 | 1.59 | model, CI |
+| bandwidth_high (MHz) | ≤ 2 | 1.84 | 2.13, not met | 1.67 | model, CI |
+| peaking (dB) | < 2 | 1.21 | 1.01 | 1.47 | model, CI |
+| kvco_table (own), worst entry with 64-cycle windows (%) | ≤ 5 | 10.9, not met | 14.7, not met | 8.3, not met | model, CI |
+| bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.32 to 2.17 | 1.54 to 2.34 | 1.18 to 2.04 | model, CI; the high end is not met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic bench, CI |
 
-CI is the `signoff run` of `.ci/run` on a clean clone of the current design on 2026-12-20.
-"No value" means the bench stopped: at ss the sampling clock slows the line's edges beyond
-the bench's pairing bound, and a tap next to an edge in transit resolves late (see
-`signoff/pending`). The acq figure at tt is the
-lock level of the chosen band at 4.1 GHz (tt and ff), interpolated between its frequencies at 0.25, 0.5
-and 0.75 VDD.
+The relock rows, model_agreement, logic_bench and the flow rows are not built yet, and every
+row that is not met stands in `signoff/pending` with its reason. "No value" means the bench
+stopped: at ss the sampling clock slows the TDC line's edges beyond the bench's pairing bound.
+The pump bench now launches fb from a copy of the divider's retiming flop and sweeps the lock
+levels and the table's end codes, which is why static_phase, met with the earlier bench, is not
+met now. The jitter estimate is dominated by the pump's UP/DN mismatch folding the
+modulator's noise (about 3 ps of the total), and the mismatch and the Vtune ripple both come
+from an oscillation of the pump's replica loop (doc/failures.rst).
 
-Rows not met or not built stand in `signoff/pending`, which CI prints.
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-![Bands at tt](doc/plots/tuning_tt.png)
-
-Bands at tt from the osc bench (schematic, `signoff sim`, tail code 8): each bar spans Vtune
-0.2 to 0.8 VDD. Drawn by `tools/plots.py tuning`.
+Tuning curves of the 32 bands at tt from the osc bench (schematic, CI, tail code 6), drawn by
+`tools/plots.py tuning`.
 
 ![Settling run at tt](doc/plots/lock_tt.png)
 
 The loop bench's settling run at tt (transistor PFD, pump, filter and bias; fitted behavioural
-oscillator and dividers; `signoff sim`), drawn by `tools/plots.py lock`. The phase error
-settles from 1.1 ns within about 0.4 µs, and the MASH's quantization swings it by about
-±200 ps from cycle to cycle. Vtune carries a ripple of about 20 mV peak to peak with a period
-near 75 ns after settling, which is not analysed yet.
+oscillator and dividers; CI), drawn by `tools/plots.py lock`. Vtune carries a ripple of about
+25 mV peak to peak at about 11 MHz after settling, from the pump's replica loop.
+
+![Jitter by source](doc/plots/jitter.png)
+
+Jitter by source at the 2.0 GHz output, 10 kHz to 50 MHz, at tt, ss and ff (model estimates
+from .noise at the oscillator's bias points through its impulse sensitivity, .noise of the pump,
+filter and reference path, and the modulator through the edge-by-edge model; CI), drawn by
+`tools/plots.py jitter`. A phase noise plot by source is not drawn yet.
 
 ## Set-up and use
 
@@ -84,8 +107,8 @@ Two long runs are make targets outside CI, and their results are recorded below:
 `make settle-transistors` (the whole loop on transistors from the preset state) and
 `make cold-start` (the cold start on transistors).
 
-The Python packages are numpy, scipy, matplotlib and pytest, installed from PyPI by the
-Makefile.
+The Python packages are numpy, scipy, matplotlib, pytest and cocotb, installed from PyPI by
+the Makefile.
 
 ## Design
 
@@ -107,13 +130,13 @@ ngspice: it is a pi model of L, R and C.
 | Block | File | Ports | Design |
 |---|---|---|---|
 | Bias | `bias.spice` | vdd vss en ibcp ibvco vbn | Constant-gm core on rppd with a start-up circuit. ibcp sinks 10 µA, ibvco 50 µA, and vbn biases the CML stages. The pump reference is a voltage over rppd, so Icp·R1 tracks the filter |
-| PFD | `pfd.spice` | vdd vss ref fb up upb dn dnb win rst | Kit sg13g2_dfrbpq_1 flops reset through an a21oi, about 0.42 ns of UP/DN overlap. win flags fb within about ±1 ns of ref. rst holds both flops clear |
-| Charge pump | `cp.spice` | vdd vss up upb dn dnb icp0..icp5 hl0..hl3 hold ibcp en vctrl | 5 µA units steered into a dummy node held at Vctrl by a unity-gain buffer; a replica amplifier matches UP to DN at Vctrl. In hold a rail-to-rail buffer drives Vctrl to a 16-level ladder, 0.3 to 0.7 VDD |
+| PFD | `pfd.spice` | vdd vss ref fb up upb dn dnb win rst | Kit sg13g2_dfrbpq_1 flops reset through an a21oi_2, about 0.34 ns of UP/DN overlap at tt. Each flop's clock is an or2 of its input and its own output, so both flops reset with the clock high even when fb's pulse ends during the reset. win flags fb within about ±1.1 ns of ref. rst holds both flops clear |
+| Charge pump | `cp.spice` | vdd vss up upb dn dnb icp0..icp5 hl0..hl3 hold ibcp en vctrl | 5 µA units steered into a dummy node held at Vctrl by a unity-gain buffer; a replica amplifier matches UP to DN at Vctrl. In hold a rail-to-rail buffer drives Vctrl to a 16-level ladder, 0.3 to 0.7 VDD. For about 20 ns after en rises, ibcp is pulled down through 3 kΩ so the mirrors and the hold buffer start at once |
 | Vctrl window | `vwin.spice` | vdd vss vctrl vc_hi vc_lo | Two-stage comparators at 0.2 and 0.8 VDD with about 30 mV of hysteresis |
 | Loop filter | `lpf.spice` | vctrl vtune hold vss vdd | rppd and cap_cmim: R1 13 kΩ, C1 60 pF, C2 1.5 pF, R3 8 kΩ, C3 1.0 pF. A transmission gate shorts R1 in hold |
 | Coil | `coil.spice` | ta tb ct | Pi model, 1.2 nH as two coupled halves, Q 10.8 at 4 GHz at tt; series loss scaled by coil_rs and TopMetal2's temperature coefficient |
-| Bank | `vco_bank.spice` | ta tb vtune b0..b4 vdd vss | Five binary cap_cmim bits with NMOS switches, off nodes held at 2/3 VDD through rhigh; sg13_lv_nmos varactors (rfmode=1) AC-coupled through cap_cmim |
-| Oscillator | `vco.spice` | vdd vss vtune b0..b4 t0..t3 ibvco outp outn amp_hi | NMOS cross-coupled pair 96u/0.26u on the coil and bank, 4-bit tail DAC of 0.5 mA steps, peak comparator near 0.35 V single-ended |
+| Bank | `vco_bank.spice` | ta tb vtune b0..b4 vdd vss | Five binary cap_cmim bits with NMOS switches, off nodes held at 2/3 VDD through rhigh. Five pairs of sg13_lv_nmos varactors (rfmode=1), AC-coupled through cap_cmim, with their gates on an rhigh ladder at about 0.49, 0.63, 0.76 and 0.90 of VDD and at VDD, so their capacitance steps lie about 0.16 V apart and Kvco stays within about ±14 % of each code's mean over 0.3 to 0.7 VDD |
+| Oscillator | `vco.spice` | vdd vss vtune b0..b4 t0..t3 ibvco outp outn amp_hi | NMOS cross-coupled pair 96u/0.26u on the coil and bank, 4-bit tail DAC of 0.75 mA steps whose mirror gate is filtered by 360 kΩ and 2 pF (near 90 kHz, settled 8.5 µs after the bias starts), peak comparator near 0.35 V single-ended |
 | Oscillator buffer | `vbuf.spice` | vdd vss inp inn vbn outp outn | CML, 4.8 mA tail, drives the MMD, the post divider and the counter |
 | CML 2/3 cell | `div23_cml.spice` | vdd vss ckp ckn p mi vbn op on mo | First MMD cell at the oscillator rate, AC-coupled clock pairs over resistive tails |
 | TSPC 2/3 cell | `div23_tspc.spice` | vdd vss ck p mi rst o mo | Later MMD cells |
@@ -126,71 +149,121 @@ ngspice: it is a pi model of L, R and C.
 
 ### Acquisition
 
-With Vctrl held by the pump's buffer at a ladder level (R1 shorted), the counter and the TDC
-are sampled at two reference edges eight cycles (51.2 ns) apart. The count is taken in the
+With Vctrl held by the pump's buffer at a ladder level (R1 shorted), the swing trim steps the
+tail up from code 3 to the first code that sets amp_hi. The counter and the TDC are then
+sampled at two reference edges eight cycles (51.2 ns) apart. The count is taken in the
 divided clock's own domain through two retiming flops, and the TDC word times the first
 divided edge after the sample, so the window spans
 (q_end − q_start mod 256) + (frac_start − frac_end)/256 divided periods against a target of
-4·N. A window with either end within GUARD taps of the TDC's wrap is discarded, and two clean
-windows at another sample position (0, about a quarter or about a half of a divided period
-late) are averaged. The second code lies eight codes from the first toward the target, or
-eight the other way where that leaves 0 to 31. The band step gives the computed code, and a
-check window at that code corrects it by the residual over the local step. cal_fail is
-raised when the code leaves 0 to 31.
+4·N. A window with either end within GUARD taps of the TDC's wrap is discarded, and the
+repeat is placed, in taps, at the sample position (0, 2.3 or 4.6 taps late) whose predicted
+phase lies clearest of the wrap. The second code lies eight codes from the first toward the
+target, or eight the other way where that leaves 0 to 31. The band step gives the computed
+code c, and a sixteen-cycle check window at c measures its band. Of c and its neighbour on
+the target's side, the code whose predicted lock level, mid + (ft − f(c))/Kvco with Kvco from
+the table, lies nearer mid-supply is kept. cal_fail is raised when the code leaves 0 to 31 or
+the kept code's lock level lies more than a quarter of VDD from the hold level.
+
+At power-up the logic fills a Kvco table with every code's gain at the ladder levels near
+0.35, 0.5 and 0.65 VDD, from windows of 64 · 2^k reference cycles (k from the GUARD register).
+The pump code is PUMP_TABLE[c] · (N / 25.6) · Kvco_nominal(c) / Kvco(c, level) at the
+predicted lock level. The loop is released at that level: div_rst falls on a reference edge
+and the PFD's reset half a reference cycle later. In search mode the same windows compare the
+band with the target one bit at a time from the MSB, and one more window on the neighbour
+across the target keeps the code whose lock level lies nearer mid-supply. After release, vc_hi
+or vc_lo for 16 reference cycles starts a new measurement, and two retries precede cal_fail.
 
 ### Logic
 
 | Module | File | Function |
 |---|---|---|
-| mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, clocked by fb; p = 16 + modulus offset, registered; refuses n_int outside 19 to 27 with a fraction (16 to 31 without) |
-| acq | `rtl/acq.sv` | Windows, discard and averaging, second code, computed code and check window, cal_fail |
+| tanfrac_logic | `rtl/tanfrac_logic.sv` | Top: registers, sequencer, acquisition, search, lock and the MASH |
+| logic_registers | `rtl/logic_registers.sv` | SP0 to SP3, CTRL, KDCO_NOM, GUARD, INDEX, PUMP_TABLE, KVCO (read-only), STATUS, and the last window and TDC word; refuses n_int outside 19 to 27 with a fraction (16 to 31 without) |
+| logic_sequencer | `rtl/logic_sequencer.sv` | Power-up Kvco table, hold, swing trim, acquisition or search, check of the neighbour, pump code, release with div_rst and the PFD reset, rail timer and retries, cal_fail with hold kept |
+| logic_window | `rtl/logic_window.sv` | Kvco windows of 2^k eight-cycle segments, with repeats placed by prediction |
+| logic_search | `rtl/logic_search.sv` | Binary band search from the MSB |
+| logic_lock | `rtl/logic_lock.sv` | Synchronisers, lock and loss of lock from win, the rail timer |
+| logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle |
+| mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, clocked by fb; p = 16 + modulus offset, registered |
+| acq | `rtl/acq.sv` | Computed acquisition: windows, discards and repeats, second code, computed code, check window, band choice by the Kvco table, cal_fail |
 | tdc_decode | `rtl/tdc_decode.sv` | TDC word to the fraction of a divided period and the period in taps, with the guard |
 
-The register file, the start-up and set-point sequencer, swing trim, search mode, pump
-calibration and lock detection are not built yet.
+| Register | Address | Fields |
+|---|---|---|
+| SP0 to SP3 | 0 to 3 | n_frac[23:0], n_int[28:24], postdiv[30:29] |
+| CTRL | 4 | enable[0], search[1], preset code[6:2], force_code[7], code[12:8], force_pump[13], pump[19:14] |
+| KDCO_NOM | 5 | nominal band step in counter units [15:0] |
+| GUARD | 6 | TDC guard in taps [5:0], Kvco window length 64 · 2^k cycles [9:8] |
+| INDEX | 7 | code[4:0] and level[6:5] for the tables |
+| PUMP_TABLE | 8 | pump code[5:0] and Kvco_nominal[27:16] at INDEX |
+| KVCO | 9 | measured Kvco at INDEX [11:0], table filled [31], read-only |
+| STATUS | 10 | lock, cal_fail, refused write, busy, code, tail, pump code, hold level, set-point, retries |
+| WINDOW, TDC word | 11 to 13 | last count, fraction, period and keep flag; raw TDC word |
+
+The logic is read by yosys with read_slang and synthesised with `synth -noabc` in `make test`.
+It has not been through the OpenROAD flow yet.
 
 ## Verification
 
-| Bench | Kind | Content | Rows | CPU a corner at tt, CI |
+| Bench | Kind | Content | Rows | CPU a corner in CI (tt, ss, ff) |
 |---|---|---|---|---|
-| osc | deck `benches/osc.sp` | Swing trim at code 16, then every code at Vctrl 0.2 and 0.8 VDD; stress voltages and the worst device printed | osc_low, osc_high, osc_overlap | 467 s |
-| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held; net charge at two offsets gives the static phase; eps at 0.2, 0.5 and 0.8 VDD | static_phase (20 mismatch seeds) | 77 s a seed |
-| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | 172 s |
-| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | 75 s |
-| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | 7 s |
-| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | 829 s |
-| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | 193 s |
-| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | 342 s |
-| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | 1401 s |
-| acq | command `tanfrac/acq.py` | Each window its own transistor run, the logic between runs through `tb/acq_replay.sv`, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 2029 s (three windows of about 600 s, 92 s of operating point); 3615 s at ss (six windows) |
-| loop | command `tanfrac/loop.py` | Oscillator and divider fit, settling run, ten-cycle transistor run | lock_typical, lock_corners, lock_count, lock_sign | 4191 s (fit 207, settling 1710, transistor 2062) |
+| loop | command `tanfrac/loop.py` | Oscillator and divider fit, settling run of 352 reference cycles with the Vtune ripple after lock, ten-cycle transistor run | lock_typical, lock_corners, lock_count, lock_sign, loop_ripple | 4469 s (fit 241, settling 1584, transistor 2644); 4013 s at ss in the `signoff sim` run; at ff fit 230 and settling 1682 s, then the transistor run reached the 90-minute limit |
+| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run with the logic between runs through `tb/acq_replay.sv`, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 4396 s at tt (five windows, the sixteen-cycle check 1230 s of it); ss stopped in the trim after about 110 s; ff about 3300 s until the band run stopped |
+| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the oscillator's impulse sensitivity from 24 charge kicks and .noise at 8 bias points), the fit, the linear loop on every band and the edge-by-edge loop with the MASH | jitter, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high | 877, 918, 951 s |
+| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1500, 1420, 1590 s |
+| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD; Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 1220, 1230, 1080 s |
+| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop; charge a cycle against phase over ±0.6 ns, static phase at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43), and the UP/DN gain mismatch | static_phase (20 mismatch samples), pump_gain_match | about 125, 100, 125 s a sample, 20 samples and the nominal run |
+| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 225, 205, 210 s |
+| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 95, 95, 100 s |
+| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 7 s |
+| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 1130, 1130, 1220 s |
+| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 290, 300, 300 s |
+| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 670 s at tt |
+| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus | logic_reset | under 1 s, no corners |
 
-The CPU figures were taken in CI, with eight runs at once, which costs about twice the CPU of
-a run on an idle machine. The whole run held about 590 minutes of CPU and took 83 minutes on 8
-cores, so it cannot end within CI's 120 minutes on fewer than five cores (ci-time in
-`signoff/pending`).
+Figures given as "about" are the wall time of the run in CI with eight or nine runs at once on
+8 cores, which is close to its CPU time; the others are the CPU time that the bench prints. The
+whole run held about 606 minutes of CPU and took 103 minutes on 8 cores, over the 60 minutes
+aimed at, and it cannot end within 120 minutes on fewer than six cores (ci-time in
+`signoff/pending`). The loop and acq benches set its length.
+
+`make test` also runs the logic testbench `tb/logic_tb.sv` against a scripted stand-in for the
+analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40 taps of 56 and
+70 ps: power-up with the Kvco table, relocks in both directions in both modes, the search's
+neighbour targets, a same-frequency relock, cal_fail with hold kept beyond both ends of the
+bank, a rail retry and two retries before cal_fail. The 56 and 70 ps lines are listed misses:
+the computed acquisition runs out of discards on some relocks there. It also runs yosys with
+read_slang on every module, a synthesis of the top, and a cocotb test of the top's registers and
+enable.
 
 The loop bench has two runs, because the whole loop on transistors at 50 steps a cycle costs
 hours a corner. The settling run keeps the PFD, pump, buffer, filter and bias on transistors
 and the MASH in SystemVerilog through d_cosim, with the oscillator and dividers behavioural
 (an XSPICE d_osc whose curve is fitted to the oscillator's own transistor runs at the corner,
 and a divider in Verilog with the MMD's fitted delay). It starts from the preset code and
-voltage with a 1 ns phase error and runs 480 reference cycles. The second run holds every
-block on transistors, the idle counter and TDC included, for ten reference cycles started in
-lock, and checks each divider cycle's count against the MASH's modulus and each pump
-correction's sign against the measured phase offset.
+voltage with a 1 ns phase error and runs 352 reference cycles, and it prints the Vtune ripple
+over the last 64. The second run holds every block on transistors, the idle counter and TDC
+included, for ten reference cycles started in lock, and checks each divider cycle's count
+against the MASH's modulus and each pump correction's sign against the measured phase offset.
+A rerun of the tt settling run at a 10 ps step limit gave the same phase errors within 2.4 ps
+and the same ripple (22.3 against 22.3 mV), so the bench keeps its 100 ps limit.
 
-Random jitter, phase noise, bandwidth, peaking and relock time need the loop model, which is
-not built yet.
+The model bench gives random jitter as an estimate. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the oscillator's share comes from .noise at eight bias
+points of its cycle through the impulse sensitivity measured with 24 charge kicks in one
+transient, and the pump, filter and reference shares from .noise of those blocks. The
+modulator's share and the folding by the pump's UP/DN mismatch come from the edge-by-edge loop,
+which solves the filter exactly between edges and drives it with the measured charge against
+phase. Relock times need the logic around the model through cocotb, which is not built yet.
 
-The design review of the plan is in `doc/design_review.rst`, and the faults met while
-building the design, with their causes and fixes, in `doc/failures.rst`.
+The design review of the plan and of the first loop is in `doc/design_review.rst`, and the
+faults met while building the design, with their causes and fixes, in `doc/failures.rst`.
 
 ## Long runs
 
 Both ran once at tt on the schematic, outside CI, on 2026-12-20, with one ngspice thread each,
-before the TDC's samplers became sense amplifiers, so their counter and TDC are the earlier
-pulsed latches.
+before the TDC's samplers became sense amplifiers and before the varactor bank, the tail, the
+PFD and the pump last changed, so they show an earlier design and have not been run again.
 
 | Target | What ran | Result | CPU |
 |---|---|---|---|
