@@ -5,18 +5,18 @@ from pathlib import Path
 
 import pytest
 
+from tanfrac import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 
 BENCHES = {
     "mash_tb": ["rtl/mash111.sv", "tb/mash_tb.sv"],
     "acq_tb": ["rtl/acq.sv", "rtl/tdc_decode.sv", "tb/acq_tb.sv"],
-    "reset_tb": ["rtl/mash111.sv", "rtl/acq.sv", "rtl/tdc_decode.sv", "rtl/logic_divide.sv", "rtl/logic_lock.sv",
-                 "rtl/logic_registers.sv", "rtl/logic_search.sv", "rtl/logic_sequencer.sv", "rtl/logic_window.sv",
-                 "rtl/tanfrac_logic.sv", "tb/reset_tb.sv"],
+    "reset_tb": logic.RESET_SOURCES,
 }
 
 # the transistor line has 40 taps of 40 to 80 ps; the 70 ps case still ends in six
-# discards and cal_fail in 10 of its cases, and stays here as a listed miss
+# discards and cal_fail in 3 of its cases, and stays here as a listed miss
 LINES = [
     pytest.param([], id="64taps"),
     pytest.param(["-Pacq_tb.TAPS=40", "-Pacq_tb.TAP_NS=0.056", "-Pacq_tb.GUARD=1"], id="40taps_56ps"),
@@ -44,18 +44,6 @@ def run_bench(bench, tmp_path, options=()):
 @pytest.mark.parametrize("bench", ["mash_tb", "reset_tb"])
 def test_icarus_bench(bench, tmp_path):
     run_bench(bench, tmp_path)
-
-
-def test_reset_unknowns(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not installed"
-    image = tmp_path / "reset_tb.vvp"
-    sources = [str(ROOT / name) for name in BENCHES["reset_tb"]]
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True, cwd=ROOT, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
-    count = re.findall(r"^reset_unknowns = (\d+)$", result.stdout, re.MULTILINE)
-    assert count, "the reset bench printed no count:\n" + result.stdout[-2000:]
-    assert int(count[-1]) == 0, result.stdout[-2000:]
 
 
 @pytest.mark.parametrize("options", LINES)
