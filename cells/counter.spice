@@ -129,21 +129,30 @@ xc5b carryb5 b4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xc5c carryb5 carry4 c5s vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xc5d c5s b4 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xc5i carryb5 carry5 vdd vss counter_inv
+* Bits 6 and 7 take carry4 through one nand, as bit 5 does, with the bits above bit 3 gathered
+* in h6 and h7 beforehand, because a nand3 and nand4 after carry4 let bit 6 miss its dck edge
+* at ss. Bits 4 to 6 hold for fifteen periods before carry4 rises.
+xh6a h6b b4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xh6b h6b b5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xh6c h6b b4 h6s vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xh6d h6s b5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xh6i h6b h6 vdd vss counter_inv
 xc6a carryb6 carry4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc6b carryb6 b4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc6c carryb6 b5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc6d carryb6 carry4 c6s1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xc6e c6s1 b4 c6s2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xc6f c6s2 b5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xc6b carryb6 h6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xc6c carryb6 carry4 c6s vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xc6d c6s h6 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xc6i carryb6 carry6 vdd vss counter_inv
+xh7a h7b b4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xh7b h7b b5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xh7c h7b b6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xh7d h7b b4 h7s1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xh7e h7s1 b5 h7s2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xh7f h7s2 b6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xh7i h7b h7 vdd vss counter_inv
 xc7a carryb7 carry4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc7b carryb7 b4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc7c carryb7 b5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc7d carryb7 b6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc7e carryb7 carry4 c7s1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xc7f c7s1 b4 c7s2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xc7g c7s2 b5 c7s3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xc7h c7s3 b6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xc7b carryb7 h7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xc7c carryb7 carry4 c7s vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xc7d c7s h7 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xc7i carryb7 carry7 vdd vss counter_inv
 
 * static copies of the bits for the muxes and the capture
@@ -253,11 +262,15 @@ cw_w1 w1 vss 1f
 cw_w2 w2 vss 1f
 cw_w3 w3 vss 1f
 cw_c5s c5s vss 1f
-cw_c6s1 c6s1 vss 1f
-cw_c6s2 c6s2 vss 1f
-cw_c7s1 c7s1 vss 1f
-cw_c7s2 c7s2 vss 1f
-cw_c7s3 c7s3 vss 1f
+cw_h6b h6b vss 1f
+cw_h6s h6s vss 1f
+cw_h6 h6 vss 1f
+cw_c6s c6s vss 1f
+cw_h7b h7b vss 1f
+cw_h7s1 h7s1 vss 1f
+cw_h7s2 h7s2 vss 1f
+cw_h7 h7 vss 1f
+cw_c7s c7s vss 1f
 cw_align1 align1 vss 1f
 cw_align2 align2 vss 1f
 cw_seen1b seen1b vss 1f

@@ -24,7 +24,7 @@ xpref ibcp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2      ; two units for 10 
 xpbl vbnl ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
 xnbl vbnl vbnl vss vss sg13_lv_nmos w=4u l=1u ng=1
 xpbf vbnf ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
-xnbf vbnf vbnf vss vss sg13_lv_nmos w=12u l=6u ng=2 m=2
+xnbf vbnf vbnf vss vss sg13_lv_nmos w=12.7u l=6u ng=2 m=2    ; 6 % wider than a unit, sets 5 ua units at vctrl
 
 * current arrays, 5 ua units
 xbit0 pen0 icp0 run vdd vss sg13g2_nand2_1
@@ -114,29 +114,34 @@ xap2 nd2 vctrl asp vdd sg13_lv_pmos w=12u l=2u ng=2
 xal1 pud pud vdd vdd sg13_lv_pmos w=40u l=2u ng=8    ; low vsg, nmos pair saturated near vdd
 xal2 pd2 pd2 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
 xal3 pdd pd2 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-xal4 vbpc pud vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-xam1 pdd pdd vss vss sg13_lv_nmos w=5u l=2u ng=1
-xam2 nd2 nd2 vss vss sg13_lv_nmos w=5u l=2u ng=1
-xam3 pud nd2 vss vss sg13_lv_nmos w=5u l=2u ng=1
-xam4 vbpc pdd vss vss sg13_lv_nmos w=5u l=2u ng=1
+xal4 vbpc pud vdd vdd sg13_lv_pmos w=5u l=2u ng=1    ; an eighth of its diode, see xmc
+xam1 pdd pdd vss vss sg13_lv_nmos w=40u l=2u ng=8
+xam2 nd2 nd2 vss vss sg13_lv_nmos w=40u l=2u ng=8
+xam3 pud nd2 vss vss sg13_lv_nmos w=40u l=2u ng=8
+xam4 vbpc pdd vss vss sg13_lv_nmos w=5u l=2u ng=1    ; an eighth of its diode, see xmc
 xatn asn vbnl vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 xatp asp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
-xcc vbpc vdd cap_cmim w=30u l=30u     ; dominant pole
+* miller compensation around the replica array
+* vbpc and rep are both high-impedance nodes, so without it the loop rings at about 11 mhz.
+* the output mirrors run at an eighth so that the crossover, gm/8 over 10 pf, stays near
+* 0.3 mhz, under the right-half-plane zero of a one-unit code. xmz moves that zero out.
+xmz vbpc mz vss rppd w=1u l=37.45u    ; 10 kohm
+xmc mz rep cap_cmim w=81.65u l=81.65u    ; 10 pf
 
 * dummy buffer, holds dummy at vctrl
 * its offset is stepped onto the top and bottom nodes, about 0.3 pf together, at every switch
 * edge, so it sets most of the static phase error. Lower tail currents keep the tails saturated.
 xbn1 bdn1 vctrl bsn vss sg13_lv_nmos w=20u l=1u ng=4
 xbn2 dummy dummy bsn vss sg13_lv_nmos w=20u l=1u ng=4
-xbl1 bdn1 bdn1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-xbl2 dummy bdn1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+xbl1 bdn1 bdn1 vdd vdd sg13_lv_pmos w=80u l=1u ng=16    ; low vsg, xbn1 saturated at 0.7 vdd
+xbl2 dummy bdn1 vdd vdd sg13_lv_pmos w=80u l=1u ng=16
 xbp1 bdp1 vctrl bsp vdd sg13_lv_pmos w=40u l=1u ng=8
 xbp2 dummy dummy bsp vdd sg13_lv_pmos w=40u l=1u ng=8
-xbm1 bdp1 bdp1 vss vss sg13_lv_nmos w=20u l=2u ng=4
-xbm2 dummy bdp1 vss vss sg13_lv_nmos w=20u l=2u ng=4
+xbm1 bdp1 bdp1 vss vss sg13_lv_nmos w=40u l=1u ng=8    ; low vgs, xbp1 saturated at 0.3 vdd
+xbm2 dummy bdp1 vss vss sg13_lv_nmos w=40u l=1u ng=8
 xbtn bsn vbnl vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8    ; absorbs a one-sided pulse
 xbtp bsp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=16
-xcd dummy vss cap_cmim w=20u l=20u     ; holds dummy through pump edges
+xcd dummy vss cap_cmim w=60u l=60u     ; 5.4 pf, holds dummy within 20 mv through a 0.6 ns pulse
 
 * hold buffer, drives vctrl and c1 to the ladder level, off outside hold
 xhen henb hold en vdd vss sg13g2_nand2_1
@@ -229,6 +234,7 @@ cw_rep rep vss 2f ; wire estimate
 cw_rtop rtop vss 2f ; wire estimate
 cw_rbot rbot vss 2f ; wire estimate
 cw_vbpc vbpc vss 10f ; wire estimate
+cw_mz mz vss 2f ; wire estimate
 cw_vbnl vbnl vss 3f ; wire estimate
 cw_vbnf vbnf vss 10f ; wire estimate
 cw_run run vss 5f ; wire estimate

@@ -1,68 +1,3 @@
-// Signed division rounded to the nearest integer (halves away from zero), one
-// quotient bit a cycle, so the long divide stays off the reference-clock path.
-module acq_divide #(
-    parameter int NW = 25,
-    parameter int DW = 18
-) (
-    input  logic                 clk,
-    input  logic                 rst_n,
-    input  logic                 start,
-    input  logic signed [NW-1:0] numerator,
-    input  logic signed [DW-1:0] denominator,
-    output logic                 ready,
-    output logic signed [NW+1:0] quotient
-);
-
-    localparam int QW = NW + 1;
-    localparam int RW = DW + 1;
-
-    logic [QW-1:0] shifter;
-    logic [RW-1:0] divisor, remainder;
-    logic [RW:0]   trial;
-    logic          negative;
-    logic [$clog2(QW + 1)-1:0] count;
-
-    logic [NW-1:0] numerator_size;
-    logic [DW-1:0] denominator_size;
-
-    assign numerator_size   = numerator[NW-1] ? NW'(-numerator) : NW'(numerator);
-    assign denominator_size = denominator[DW-1] ? DW'(-denominator) : DW'(denominator);
-    assign trial            = {remainder, shifter[QW-1]};
-
-    // |n| / |d| rounded is (2|n| + |d|) / 2|d|, truncated
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            shifter   <= '0;
-            divisor   <= '0;
-            remainder <= '0;
-            negative  <= 1'b0;
-            count     <= '0;
-            ready     <= 1'b0;
-        end else if (start) begin
-            shifter   <= {numerator_size, 1'b0} + QW'(denominator_size);
-            divisor   <= {denominator_size, 1'b0};
-            remainder <= '0;
-            negative  <= numerator[NW-1] ^ denominator[DW-1];
-            count     <= '0;
-            ready     <= 1'b0;
-        end else if (!ready) begin
-            if (trial >= {1'b0, divisor}) begin
-                remainder <= RW'(trial - {1'b0, divisor});
-                shifter   <= {shifter[QW-2:0], 1'b1};
-            end else begin
-                remainder <= RW'(trial);
-                shifter   <= {shifter[QW-2:0], 1'b0};
-            end
-            count <= count + 1'b1;
-            ready <= (count == QW - 1);
-        end
-    end
-
-    assign quotient = negative ? -$signed({1'b0, shifter}) : $signed({1'b0, shifter});
-
-endmodule
-
-
 module acq #(
     parameter int TAPS                  = 64,
     parameter bit CODE_RAISES_FREQUENCY = 1'b0,
@@ -306,19 +241,23 @@ module acq #(
     assign to_reference    = from_first ? to_first : to_second;
     assign reference_count = from_first ? first_count : second_count;
 
-    // code = code + round((target - f) (code - reference) / (f - f_reference))
+    // code = code + round((target - f) (code - reference) / (f - f_reference)); a step of 64 codes or
+    // more overflows the divider and is out of range like any step past the ends
+    localparam int QW = 6;
+
     logic                 divide_start, divide_ready;
     logic signed [24:0]   numerator;
     logic signed [FW-1:0] denominator, step_count;
     logic signed [6:0]    reference_codes;
-    logic signed [26:0]   quotient;
+    logic signed [QW:0]   quotient;
+    logic                 divide_overflow;
     logic signed [27:0]   next_code;
 
     assign step_count = window_count - reference_count;
 
-    acq_divide #(.NW(25), .DW(FW)) divide (
+    logic_divide #(.NW(25), .DW(FW), .QW(QW)) divide (
         .clk(ref_clk), .rst_n, .start(divide_start), .numerator, .denominator,
-        .ready(divide_ready), .quotient
+        .ready(divide_ready), .overflow(divide_overflow), .quotient
     );
 
     assign next_code = $signed({23'd0, code}) + 28'(quotient);
@@ -537,7 +476,7 @@ module acq #(
                 // every computed code gets a check window, and the check ends in the band choice
                 DIVIDE: begin
                     if (divide_ready && !divide_start) begin
-                        if (next_code < 0 || next_code > 31) begin
+                        if (divide_overflow || next_code < 0 || next_code > 31) begin
                             cal_fail <= 1'b1;
                             state    <= FINISH;
                         end else if (step == AT_SECOND) begin

@@ -120,7 +120,8 @@ module logic_registers #(
             setpoints[3]    <= {2'b11, RESET_INT, RESET_FRAC};
             control         <= 20'(16) << 2;
             kdco            <= 16'd157;
-            guard_word      <= 10'd1;
+            // 256-cycle Kvco windows, which hold every table entry within 5 % on the slow corner's taps
+            guard_word      <= {2'd2, 2'b00, 6'd1};
             index           <= '0;
             refused         <= 1'b0;
             control_written <= 1'b0;

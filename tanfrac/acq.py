@@ -37,8 +37,15 @@ BAND_STEPS_PS = (4, STEP_PS)
 BAND_STOP_NS = 12.0
 BAND_FROM_NS = 6.0
 
-# swing trim as in the oscillator bench: 12 ns runs, amp_hi read over the last nanosecond
-TRIM_STOP_NS = 12.0
+# the band runs' start above their vtune level, in shares of vdd, and the step's remainder at
+# BAND_FROM_NS moves a band by about 0.1 MHz at ff
+BAND_START_OFFSET = 0.002
+
+# Each trim run starts the tank from a kick and reads amp_hi over its last nanosecond. The logic
+# reads amp_hi 12.8 ns after a tail step, through its synchroniser, and the tank needs up to 6 ns
+# from the kick to its swing, so the runs last 20 ns at every corner. Near its trip point at ss
+# the comparator takes about 6 ns after the swing is up.
+TRIM_STOP_NS = 20.0
 TRIM_STEP_PS = 5
 TAIL_FULL = 15
 
@@ -94,7 +101,7 @@ def build_replay(folder, taps):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "acq_replay.vvp"
-    sources = [ROOT / "rtl/acq.sv", ROOT / "rtl/tdc_decode.sv", ROOT / "tb/acq_replay.sv"]
+    sources = [ROOT / "rtl/acq.sv", ROOT / "rtl/logic_divide.sv", ROOT / "rtl/tdc_decode.sv", ROOT / "tb/acq_replay.sv"]
     result = subprocess.run(["iverilog", "-g2012", f"-Pacq_replay.TAPS={taps}", "-o", str(image)]
                             + [str(source) for source in sources], capture_output=True, text=True)
     if result.returncode != 0:
@@ -454,7 +461,9 @@ vsup vdd 0 {{vdd}}
 xlcp ibcp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2  ; the pump's reference diode
 
 * vtune through the filter's last section, as in the oscillator bench
-vtn vctrl 0 {{{level:.4f}*vdd}}
+* The source starts a little above its level and steps down within 0.5 ns, because at ff the
+* transient could not leave an operating point with vtune between 0.248 and 0.250 vdd.
+vtn vctrl 0 pwl(0 {{{level + BAND_START_OFFSET:.4f}*vdd}} 0.5n {{{level:.4f}*vdd}})
 rtn vctrl vtune 8k
 ctn vtune 0 1p
 {oscillator(code, tail)}

@@ -334,7 +334,7 @@ def cold_start(settings, folder, record, cycles):
     values = {"TAPS": taps, "N_INT": loop.N_INT, "N_FRAC": loop.N_FRAC, "C0": START_CODE, "GUARD": tdc.GUARD}
     command = ["iverilog", "-g2012", "-o", str(run / "coldstart.vvp")]
     command += [f"-Pcoldstart_cosim.{name}={value}" for name, value in values.items()]
-    command += [str(spice.ROOT / source) for source in ("rtl/acq.sv", "rtl/tdc_decode.sv", "rtl/cosim/coldstart_cosim.sv")]
+    command += [str(spice.ROOT / source) for source in ("rtl/acq.sv", "rtl/logic_divide.sv", "rtl/tdc_decode.sv", "rtl/cosim/coldstart_cosim.sv")]
     built = subprocess.run(command, capture_output=True, text=True)
     if built.returncode != 0:
         raise LongRunError(f"iverilog failed: {built.stderr.strip()}")

@@ -29,6 +29,13 @@ SETTLE_CYCLES = 352
 # a 10 ps limit gives the same phase errors within 2.5 ps and the same ripple, at twice the cpu
 SETTLE_STEP = 100e-12
 EDGE = 25e-12
+VARACTOR_LOAD = 0.2e-12
+
+# the reference steps 1 ns late at the end of the settling run, and the
+# model's response to the same step is compared over the cycles after it
+PHASE_STEP = 1e-9
+STEP_CYCLES = 48
+MODEL_SETTLE = 2048
 
 # a larger kick leaves a large current in the coil at the operating point, and
 # the fast corner then fails to converge in the first nanosecond
@@ -37,7 +44,8 @@ KICK = 0.05
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
 def bits(value, width):
@@ -301,20 +309,33 @@ def core(pump):
     return "\n".join(lines) + "\n"
 
 
+def reference_source(vdd, first, period, cycles, step_cycles=0, phase_step=PHASE_STEP):
+    """The reference's source line, a pulse train whose edges after the first cycles come phase_step late."""
+    if not step_cycles:
+        return f"vref ref_source 0 pulse(0 {vdd} {first} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})"
+    points = ["0 0"]
+    for index in range(cycles + step_cycles):
+        rise = first + index * period + (phase_step if index >= cycles else 0.0)
+        fall = rise + period / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
+    lines = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "vref ref_source 0 pwl(" + "\n+ ".join(lines) + ")"
+
+
 def settling_deck(settings, folder, curve, pump, vtune_start, delay, cycles, step=SETTLE_STEP,
-                  n_int=N_INT, n_frac=N_FRAC):
+                  n_int=N_INT, n_frac=N_FRAC, step_cycles=0):
     vdd = settings["vdd"]
     period = (n_int + n_frac / 2**24) / TARGET
     ref_edge = 2e-9
     release = ref_edge + EDGE / 2 + PHASE_ERROR - delay - 0.5 / TARGET
-    stop = ref_edge + cycles * period
+    stop = ref_edge + (cycles + step_cycles) * period
     control = " ".join(f"{vtune:.5f}" for vtune in curve.vtune)
     half_rate = " ".join(f"{frequency / 2:.7e}" for frequency in curve.frequency)
     return f"""loop settling run, behavioural oscillator and divider
 {header(settings)}vsupply vdd 0 {vdd}
 
 * reference through a kit buffer
-vref ref_source 0 pulse(0 {vdd} {ref_edge} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})
+{reference_source(vdd, ref_edge, period, cycles, step_cycles)}
 xref ref ref_source vdd 0 sg13g2_buf_2
 cw_ref ref 0 5f  ; wire estimate
 
@@ -324,8 +345,9 @@ xpfd_rst pfd_rst pfd_rst_source vdd 0 sg13g2_buf_2
 
 * pfd, bias, pump and filter
 {core(pump)}
-* the oscillator's reference diode loads ibvco in place of the behavioural oscillator
+* the oscillator's reference diode loads ibvco, and its varactors vtune, in place of the behavioural oscillator
 xmibvco ibvco ibvco vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+cvaractor vtune 0 {VARACTOR_LOAD:.4g}
 
 * behavioural oscillator and divider, fitted at this corner
 * the oscillator runs at half rate and the divider counts both of its edges,
@@ -362,23 +384,64 @@ def lock_us(reference, error):
 
 
 def settling_run(settings, folder, curve, pump, delay):
+    """Settling from a phase and vtune error, then the response to a reference phase step.
+
+    The settling figures come from the cycles before the step, so the step
+    leaves them as they were.
+    """
     build_verilog(folder, "settle.vvp", ["rtl/mash111.sv", "rtl/cosim/mmd_behav.sv", "rtl/cosim/settle_cosim.sv"])
     vtune_start = curve.vtune_for(TARGET) - VTUNE_ERROR
-    deck = settling_deck(settings, folder, curve, pump, vtune_start, delay, SETTLE_CYCLES)
+    deck = settling_deck(settings, folder, curve, pump, vtune_start, delay, SETTLE_CYCLES, step_cycles=STEP_CYCLES)
     spice.run(deck, folder, "settle")
     time, value = waves.read_wrdata(folder / "settle.txt", ["ref", "fb", "vtune", "up", "dn"])
     half = settings["vdd"] / 2
     reference = waves.crossings(time, value["ref"], half)
     feedback = waves.crossings(time, value["fb"], half)
     error = loopmeasure.phase_errors(reference, feedback, PERIOD)
+    step_time = 2e-9 + SETTLE_CYCLES * PERIOD
+    before = int(np.count_nonzero(reference < step_time))
+    if before != SETTLE_CYCLES or reference.size != SETTLE_CYCLES + STEP_CYCLES:
+        raise waves.WaveError(f"{before} reference edges before the step and {reference.size - before} after it, "
+                              f"{SETTLE_CYCLES} and {STEP_CYCLES} expected")
+    settling = time <= step_time
     return {
         "vtune_start_v": vtune_start,
         "phase_start_ps": error[0] * 1e12,
-        "settled_ps": loopmeasure.settled_ps(error),
-        "lock_us": lock_us(reference, error),
-        "vtune_end_v": float(np.mean(value["vtune"][time > time[-1] - 64 * PERIOD])),
-        "vtune_ripple_mv": loopmeasure.ripple_mv(time, value["vtune"], reference),
+        "settled_ps": loopmeasure.settled_ps(error[:before]),
+        "lock_us": lock_us(reference[:before], error[:before]),
+        "vtune_end_v": float(np.mean(value["vtune"][settling & (time > step_time - 64 * PERIOD)])),
+        "vtune_ripple_mv": loopmeasure.ripple_mv(time[settling], value["vtune"][settling], reference[:before]),
         "error": error,
+        "reference": reference,
+        "feedback": feedback,
+        "before": before,
+    }
+
+
+def model_comparison(settings, folder, code, curve, pump, delay, settled):
+    """The model's share of the step in rms difference from the settling run's step response.
+
+    The model is built from the filter and pump fitted at the corner and the
+    band's measured curve, and its modulator is placed where the settling
+    run's stands at the step.
+    """
+    from tanfrac import model
+
+    before = settled["before"]
+    edge = int(np.argmin(np.abs(settled["feedback"] - settled["reference"][before - 1])))
+    moduli = loopmeasure.fb_moduli(settled["feedback"], edge, TARGET, 64, STEP_CYCLES)
+    filter, filter_error = model.lpf_fit(settings, folder)
+    vtune = curve.vtune_for(TARGET)
+    fitted_pump = model.pump_fit(settings, folder, vtune / settings["vdd"])[0]
+    band = model.Band(curve, code, settings["vdd"])
+    modelled = model.aligned_step(band, filter, fitted_pump, code, pump, delay, vtune, moduli, MODEL_SETTLE,
+                                  STEP_CYCLES, PHASE_STEP)
+    measured = settled["error"][before - 64:]
+    for index, (one, other) in enumerate(zip(measured, modelled)):
+        print(f"step cycle {index - 64:3d}: settling run {one * 1e12:8.1f} ps, model {other * 1e12:8.1f} ps")
+    return {
+        "model_filter_fit_pct": 100 * filter_error,
+        "model_error_pct": loopmeasure.model_error_pct(measured, modelled, 64, PHASE_STEP),
     }
 
 
@@ -556,10 +619,19 @@ def main():
         report(name, checked[name])
     report("cpu_transistor_s", cpu_seconds() - start)
 
+    # model against the settling run's phase step
+    start = cpu_seconds()
+    compared = model_comparison(settings, folder / "model", code, curve, pump, delay, settled)
+    for name, value in compared.items():
+        report(name, value)
+    report("cpu_model_s", cpu_seconds() - start)
+
 
 if __name__ == "__main__":
+    from tanfrac.model import ModelError
+
     try:
         main()
-    except (spice.SpiceError, waves.WaveError, fit.FitError) as failure:
+    except (spice.SpiceError, waves.WaveError, fit.FitError, ModelError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -148,3 +148,40 @@ def ripple_mv(time, value, reference, span=64):
     if inside.size < 2 * span:
         raise WaveError(f"{inside.size} samples over {span} reference cycles")
     return float(np.ptp(inside)) * 1e3
+
+
+def model_error_pct(measured, modelled, before, step):
+    """Rms difference of two phase-step responses over the cycles after the step, as a share of the step in %.
+
+    Both are fb - ref at each reference edge, the first before edges ahead of
+    the step. Their difference's mean over those edges, the two static
+    offsets, is taken out first.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape:
+        raise WaveError("the two responses must be equal vectors")
+    if not 1 <= before < measured.size:
+        raise WaveError(f"need edges on both sides of the step, got {before} of {measured.size} before it")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise WaveError("non-finite phase error in a step response")
+    if not step > 0:
+        raise WaveError("the step must be positive")
+    difference = measured - modelled
+    difference = difference[before:] - np.mean(difference[:before])
+    return float(np.sqrt(np.mean(difference ** 2)) / step * 100)
+
+
+def fb_moduli(feedback, edge, frequency, before, after):
+    """Oscillator periods at frequency in each fb cycle from before cycles ahead of feedback[edge] to after
+    cycles past it; a cycle that is not within a quarter period of a whole number fails."""
+    feedback = np.asarray(feedback, dtype=float)
+    if feedback.ndim != 1 or not np.all(np.isfinite(feedback)):
+        raise WaveError("no finite fb record")
+    if edge - before < 0 or edge + after >= feedback.size:
+        raise WaveError(f"fb edges {edge - before} to {edge + after} are needed, the record has {feedback.size}")
+    periods = np.diff(feedback[edge - before:edge + after + 1]) * frequency
+    moduli = np.round(periods)
+    if np.max(np.abs(periods - moduli)) > 0.25:
+        raise WaveError("an fb cycle is not a whole number of oscillator periods")
+    return moduli.astype(int)

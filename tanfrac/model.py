@@ -7,8 +7,9 @@ import numpy as np
 from scipy import optimize, signal
 from scipy.interpolate import PchipInterpolator
 
-from tanfrac import fit, spice, tdc, waves
+from tanfrac import fit, loopmeasure, spice, tdc, waves
 from tanfrac import loop as loop_bench
+from tanfrac import relock
 
 FREF = 156.25e6
 PERIOD = 1 / FREF
@@ -22,10 +23,10 @@ LEVELS = (0.35, 0.5, 0.65)
 DRIFT = (0.3, 0.7)
 LADDER = tuple(0.3 + 0.4 * step / 15 for step in range(16))
 KVCO_SPAN = 4
-KVCO_WINDOW = 64
+KVCO_WINDOW = 256
 KVCO_LIMIT = 0.05
 
-FIT_VTUNE = (0.2, 0.3, 0.35, 0.4, 0.5, 0.6, 0.65, 0.7, 0.8)
+FIT_VTUNE = (0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8)
 BIT_CODES = (0, 1, 2, 4, 8, 16, 31)
 EDGE_CODES = (0, 31)
 PRESET_CODE = 16
@@ -47,7 +48,7 @@ WHITE_HZ = 100e6
 JITTER_BAND = (10e3, 50e6)
 MODEL_CYCLES = 2**16
 SETTLE_CYCLES = 4000
-VARACTOR_LOAD = 0.2e-12
+VARACTOR_LOAD = loop_bench.VARACTOR_LOAD
 
 # ref and fb each pass one kit buffer of two inverters on their way into the PFD
 PATH_STAGES = 4
@@ -152,26 +153,29 @@ class Tank:
         self.shares = np.unique(shares)
         if 0.5 not in self.shares or len(self.shares) < 4:
             raise ModelError("the tank fit needs mid-supply and three more vtune points")
-        varactor = [share for share in self.shares if share != 0.5]
-        columns = 6 + len(varactor)
+        preset = {share: value for code, share, value in zip(codes, shares, frequency) if code == PRESET_CODE}
+        if set(preset) != set(self.shares):
+            raise ModelError("the tank fit needs the preset code at every vtune point")
+
+        # the varactor part is the preset code's own sweep, so that its local gain is never set by the
+        # bit fit's residual at mid-supply, which is a large share of the step between close points
+        offsets = {share: preset[share] ** -2 - preset[0.5] ** -2 for share in self.shares}
+        varactor = np.array([offsets[share] for share in shares])
         best = None
         for scaling in np.linspace(-0.8, 0.8, 161):
-            matrix = np.zeros((len(points), columns))
+            matrix = np.zeros((len(points), 6))
             matrix[:, 0] = 1
             for row, code in enumerate(codes):
                 matrix[row, 1:6] = bits(int(code), 5)
-                if shares[row] != 0.5:
-                    matrix[row, 6 + varactor.index(shares[row])] = 1 + scaling * (code - PRESET_CODE) / 31
-            if np.linalg.matrix_rank(matrix) < columns:
-                raise ModelError("the tank fit's runs do not fix every bit and vtune point")
-            solution = np.linalg.lstsq(matrix, frequency ** -2, rcond=None)[0]
-            error = np.max(np.abs(frequency - (matrix @ solution) ** -0.5))
+            if np.linalg.matrix_rank(matrix) < 6:
+                raise ModelError("the tank fit's runs do not fix every bit")
+            weight = 1 + scaling * (codes - PRESET_CODE) / 31
+            solution = np.linalg.lstsq(matrix, frequency ** -2 - weight * varactor, rcond=None)[0]
+            error = np.max(np.abs(frequency - (matrix @ solution + weight * varactor) ** -0.5))
             if best is None or error < best[0]:
                 best = (error, scaling, solution)
         _, self.scaling, solution = best
         self.fixed, self.bit_parts = solution[0], solution[1:6]
-        offsets = dict(zip(varactor, solution[6:]))
-        offsets[0.5] = 0.0
         self.varactor = PchipInterpolator(self.shares, [offsets[share] for share in self.shares])
         self.error = np.abs(frequency - self(codes, shares * vdd))
         self.residual = float(np.max(self.error))
@@ -539,7 +543,7 @@ def kvco_table(tank, vdd, tap, window=KVCO_WINDOW):
     length, so an entry's reading error is 2 f tap / (window Kvco dV); the
     secant's own departure from the gain at the level is added.
     """
-    worst, needed, misses = 0.0, window, 0
+    worst, needed, misses = 0.0, 0.0, 0
     entries = {}
     for code in range(32):
         for level in LEVELS:
@@ -587,7 +591,7 @@ def band_loops(tank, filter, pump, entries, vdd):
             slope = pump.slope * pump_code / pump.code
             bandwidth, peaking = Loop(filter, slope, float(tank.gain(code, vtune)), n).bandwidth()
             drift = []
-            for share in np.linspace(DRIFT[0], DRIFT[1], 9):
+            for share in np.linspace(DRIFT[0], DRIFT[1], 17):
                 drift.append(Loop(filter, slope, float(tank.gain(code, share * vdd)), n).bandwidth()[0])
             rows.append((code, level, pump_code, held, bandwidth, peaking, min(drift), max(drift)))
     return rows
@@ -618,6 +622,38 @@ class Mash111:
         self.c2_1, self.c3_2, self.c3_1 = c2, self.c3_1, c3
         return self.p
 
+    @classmethod
+    def at(cls, n_int, n_frac, index):
+        """The modulator as it stands after index clocks from reset.
+
+        The accumulators after s clocks are n_frac times s, s (s + 1) / 2 and
+        s (s + 1) (s + 2) / 6, so any index, negative ones too, is reached
+        without clocking through it. Three clocks from there fill the delayed
+        carries, so from index 3 on the state is the one a reset modulator has.
+        """
+        mash = cls(n_int, n_frac)
+        start = index - 3
+        mask = (1 << 24) - 1
+        mash.accumulators = [n_frac * start & mask, n_frac * (start * (start + 1) // 2) & mask,
+                             n_frac * (start * (start + 1) * (start + 2) // 6) & mask]
+        for _ in range(3):
+            mash.clock()
+        return mash
+
+
+def mash_index(moduli, n_int, n_frac, first, last):
+    """First index between first and last from which the modulator gives moduli, 16 + p after each clock."""
+    moduli = np.asarray(moduli)
+    if moduli.ndim != 1 or moduli.size == 0:
+        raise ModelError("no moduli to place the modulator by")
+    mash = Mash111.at(n_int, n_frac, first)
+    sequence = np.array([16 + mash.p] + [16 + mash.clock() for _ in range(last - first + moduli.size)])
+    windows = np.lib.stride_tricks.sliding_window_view(sequence, moduli.size)[:last - first]
+    found = np.nonzero(np.all(windows == moduli, axis=1))[0]
+    if found.size == 0:
+        raise ModelError(f"the fb cycles are not the modulator's sequence anywhere from index {first} to {last}")
+    return first + int(found[0])
+
 
 class EdgeLoop:
     """The loop stepped from edge to edge.
@@ -645,6 +681,7 @@ class EdgeLoop:
         self.mash = Mash111(n_int, n_frac)
         self.count = float(16 + self.mash.p)
         self.reference_edges = 0
+        self.reference_shift = 0.0
         self.pending_fb = []
         self.ref_time = None
         self.fb_time = None
@@ -751,7 +788,7 @@ class EdgeLoop:
     def run_until(self, stop):
         while True:
             moment, kind = stop, "stop"
-            edge = (self.reference_edges + 1) * PERIOD
+            edge = (self.reference_edges + 1) * PERIOD + self.reference_shift
             if edge < moment:
                 moment, kind = edge, "ref"
             if self.pending_fb and self.pending_fb[0] < moment:
@@ -882,6 +919,81 @@ def settle_time(tank, filter, pump, code, pump_code, delay, vtune_start, target,
         raise ModelError(f"the loop is not within {limit * 1e6:.0f} ppm after {cycles} reference cycles")
     settled = ends[outside[-1] + 1] if outside.size else ends[0]
     return settled * PERIOD
+
+
+class Band:
+    """One band's measured curve in the tank's interface, for a loop run at that band only."""
+
+    def __init__(self, curve, code, vdd):
+        self.curve, self.code, self.vdd = curve, code, vdd
+        self.shares = curve.vtune / vdd
+        self.slopes = np.diff(curve.frequency) / np.diff(curve.vtune)
+
+    def _check(self, code):
+        if np.any(np.asarray(code) != self.code):
+            raise ModelError(f"the band holds code {self.code} only")
+
+    def __call__(self, code, vtune):
+        self._check(code)
+        return self.curve(vtune)
+
+    def gain(self, code, vtune):
+        self._check(code)
+        segment = np.clip(np.searchsorted(self.curve.vtune, vtune), 1, self.curve.vtune.size - 1)
+        return self.slopes[segment - 1]
+
+
+def step_response(tank, filter, pump, code, pump_code, delay, vtune, mash_start, settle, cycles, step):
+    """fb - ref at each reference edge and the fb edges, for a reference that steps late by step
+    after edge settle.
+
+    The loop starts at vtune with the modulator at index mash_start. Edges are
+    numbered from 1, so the result's entry k - 1 belongs to edge k.
+    """
+    if not 0 < abs(step) < PERIOD / 2:
+        raise ModelError("the phase step must be shorter than half a reference period")
+    loop = EdgeLoop(tank, filter, pump, code, pump_code, delay, vtune)
+    loop.mash = Mash111.at(loop.mash.n_int, loop.mash.n_frac, mash_start)
+    loop.count = float(16 + loop.mash.p)
+    loop.run_until((settle + 0.5) * PERIOD)
+    loop.reference_shift = step
+    loop.run_until((settle + cycles + 0.5) * PERIOD + step)
+    errors = np.full(settle + cycles, np.nan)
+    feedback = []
+    for reference, offset in loop.log:
+        index = round(reference / PERIOD)
+        if 1 <= index <= settle + cycles:
+            errors[index - 1] = offset
+        feedback.append(reference + offset)
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("a reference edge of the step run has no fb edge")
+    return errors, np.sort(feedback)
+
+
+def aligned_step(tank, filter, pump, code, pump_code, delay, vtune, moduli, settle, cycles, step, before=64):
+    """The model's fb - ref over the before edges ahead of a reference step and the cycles after it.
+
+    moduli are the compared run's fb cycles from before cycles ahead of the
+    fb edge paired with the last edge before the step. The model's modulator
+    is started where it gives the same moduli over the same cycles, so that
+    the modulator's pattern cancels in the comparison. The modulator's
+    sequence repeats itself closely, so a stretch of moduli may be found at
+    several places; any of them gives the same moduli over the compared cycles.
+    The cycle that starts at the model's fb edge number i (from 0) has
+    modulator index start + i.
+    """
+    moduli = np.asarray(moduli)
+    n_int, n_frac = loop_bench.N_INT, loop_bench.N_FRAC
+    index = mash_index(moduli, n_int, n_frac, 0, 4 * settle)
+    _, feedback = step_response(tank, filter, pump, code, pump_code, delay, vtune, 0, settle, cycles, step)
+    edge = int(np.argmin(np.abs(feedback - settle * PERIOD)))
+    start = index - (edge - before)
+    errors, feedback = step_response(tank, filter, pump, code, pump_code, delay, vtune, start, settle, cycles, step)
+    edge = int(np.argmin(np.abs(feedback - settle * PERIOD)))
+    own = loopmeasure.fb_moduli(feedback, edge, FREF * loop_bench.N, before, moduli.size - before)
+    if not np.array_equal(own, moduli):
+        raise ModelError("the model's fb cycles around the step differ from the compared run's")
+    return errors[settle - before:]
 
 
 def oscillator_jitter(offsets, phase_density, loop, carrier):
@@ -1026,13 +1138,19 @@ def main():
     for sign, name in ((1, "settle_above_us"), (-1, "settle_below_us")):
         report(name, settle_time(tank, filter, pump, code, pump_code, delay, vtune + sign * level_error, TARGET) * 1e6)
     report("cpu_model_s", cpu_seconds() - start)
+
+    # relock through the logic top around the fitted loop
+    relock_start = cpu_seconds()
+    for name, value in relock.relock(tank, filter, pump, tap, delay, vdd, tail, folder / "relock").items():
+        report(name, value)
+    report("cpu_relock_s", cpu_seconds() - relock_start)
     report("cpu_total_s", cpu_seconds())
-    print("relock_computed_us and relock_search_us are not printed: the logic's sequencer does not run around the model yet")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, waves.WaveError, fit.FitError, ModelError, np.linalg.LinAlgError) as failure:
+    except (spice.SpiceError, waves.WaveError, fit.FitError, ModelError, relock.RelockError,
+            np.linalg.LinAlgError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -5,7 +5,7 @@ module logic_tb;
     parameter int  TAPS = 64;
     parameter real TAP_NS = 0.009;
     parameter int  GUARD = 4;
-    parameter int  KVCO_LOG = 0;
+    parameter int  KVCO_LOG = 2;
 
     localparam real REF_NS = 6.4;
     localparam real VDD = 1.2;

@@ -385,17 +385,35 @@ def test_swing_trim_stops_at_first_high(monkeypatch, tmp_path):
     def fake_run(deck, folder, name):
         tail = int(deck.split(", tail ")[1].split(",")[0])
         asked.append(tail)
-        assert "meas tran swing_hi avg v(amp_hi) from=11.0n to=12.0n" in deck
+        assert "tran 5p 20.0n" in deck and "meas tran swing_hi avg v(amp_hi) from=19.0n to=20.0n" in deck
         return f"swing_hi = {levels[tail]}\n"
 
     monkeypatch.setattr(acq.spice, "run", fake_run)
-    settings = {"header": "h", "netlist": "n", "vdd": 1.2, "corner": "tt"}
-    tail, tried = acq.swing_trim(settings, tmp_path)
-    assert tail == 6 and asked == [3, 4, 5, 6] and tried[-1] == (6, 1.19)
+    for corner, vdd in (("tt", 1.2), ("ss", 1.14), ("ff", 1.26)):
+        asked.clear()
+        settings = {"header": "h", "netlist": "n", "vdd": vdd, "corner": corner}
+        tail, tried = acq.swing_trim(settings, tmp_path)
+        assert tail == 6 and asked == [3, 4, 5, 6] and tried[-1] == (6, 1.19)
 
     monkeypatch.setattr(acq.spice, "run", lambda deck, folder, name: "no measure here\n")
     with pytest.raises(acq.AcqError):
         acq.swing_trim(settings, tmp_path)
+
+
+def test_swing_trim_undecided_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(acq.spice, "run", lambda deck, folder, name: "swing_hi = 0.356\n")
+    settings = {"header": "h", "netlist": "n", "vdd": 1.14, "corner": "ss"}
+    with pytest.raises(acq.AcqError, match="between logic levels"):
+        acq.swing_trim(settings, tmp_path)
+
+
+def test_band_deck_steps_down_to_its_level():
+    settings = {"header": "h", "netlist": "n", "vdd": 1.26, "corner": "ff"}
+    deck = acq.band_deck(settings, 16, 0.25, 4, 8)
+    source = next(line for line in deck.splitlines() if line.startswith("vtn "))
+    assert source == "vtn vctrl 0 pwl(0 {0.2520*vdd} 0.5n {0.2500*vdd})"
+    assert "uic" not in deck and "tran 8p 12.0n" in deck
+    assert acq.BAND_START_OFFSET * 1.26 < 0.005
 
 
 def test_write_table_refuses_bad_entries(tmp_path):

@@ -9,18 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 LOGIC = [str(path) for path in RTL] + [str(ROOT / "tests/cases/analog_standin.sv"), str(ROOT / "tb/logic_tb.sv")]
 
-# The transistor line has 40 taps of 40 to 80 ps, and the Kvco windows run 128 cycles there. On a
-# 70 ps line the computed acquisition still runs out of discards on the first relock and on a rail
-# retry and ends in cal_fail, a listed miss. On a 56 ps line the top-band relock ends in cal_fail
-# at code 17 since the trim steps up from code 3, which moves every later window's sample phase;
-# also a listed miss.
+# The transistor line has 40 taps of 40 to 80 ps, and the Kvco windows run 256 cycles there. On a
+# 70 ps line the computed acquisition still runs out of discards on the 4.1 GHz relock and ends in
+# cal_fail, a listed miss.
 LINES = [
     pytest.param([], id="64taps"),
-    pytest.param(["-Plogic_tb.TAPS=40", "-Plogic_tb.TAP_NS=0.056", "-Plogic_tb.GUARD=1", "-Plogic_tb.KVCO_LOG=1"],
-                 id="40taps_56ps",
-                 marks=pytest.mark.xfail(reason="listed miss: the top-band relock ends in cal_fail on a 56 ps "
-                                                "line", strict=False)),
-    pytest.param(["-Plogic_tb.TAPS=40", "-Plogic_tb.TAP_NS=0.070", "-Plogic_tb.GUARD=1", "-Plogic_tb.KVCO_LOG=1"],
+    pytest.param(["-Plogic_tb.TAPS=40", "-Plogic_tb.TAP_NS=0.056", "-Plogic_tb.GUARD=1"], id="40taps_56ps"),
+    pytest.param(["-Plogic_tb.TAPS=40", "-Plogic_tb.TAP_NS=0.070", "-Plogic_tb.GUARD=1"],
                  id="40taps_70ps",
                  marks=pytest.mark.xfail(reason="listed miss: the computed acquisition runs out of discards "
                                                 "on a 70 ps line", strict=False)),

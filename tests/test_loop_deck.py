@@ -83,3 +83,20 @@ def test_trim_steps_up_through_a_still_tank(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "oscillator_run", fake_run)
     assert loop.trim_tail({"vdd": 1.2}, tmp_path, 16) == 6
     assert asked == [3, 4, 5, 6]
+
+
+def test_reference_steps_late_after_the_settling_cycles():
+    source = loop.reference_source(1.2, 2e-9, 6.4e-9, 3, step_cycles=2, phase_step=1e-9)
+    values = [float(value) for value in re.search(r"pwl\((.*)\)", source.replace("\n+", " ")).group(1).split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(time) > 0)
+    rises = time[1:][(level[1:] == 1.2) & (level[:-1] == 0)]
+    assert rises - loop.EDGE == pytest.approx([2e-9, 8.4e-9, 14.8e-9, 22.2e-9, 28.6e-9])
+    assert "pulse(" in loop.reference_source(1.2, 2e-9, 6.4e-9, 3)
+
+
+def test_settling_deck_runs_on_through_the_step(tmp_path):
+    deck = settling(tmp_path, step_cycles=64)
+    assert re.search(r"^tran 1e-10 1.0516e-06 0 1e-10$", deck, re.M)
+    assert re.search(r"^vref ref_source 0 pwl\(", deck, re.M)
+    assert re.search(r"^cvaractor vtune 0 2e-13$", deck, re.M)

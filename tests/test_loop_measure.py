@@ -202,3 +202,82 @@ def test_ripple_garbled_or_short_fails():
         loopmeasure.ripple_mv(time[::200], value[::200], reference)
     with pytest.raises(WaveError):
         loopmeasure.ripple_mv(time, value, reference[::-1])
+
+
+# model comparison
+
+def step_response(step=1e-9, before=64, after=64, tau=12.0):
+    response = np.zeros(before + after)
+    response[before:] = -step * np.exp(-np.arange(after) / tau)
+    return response
+
+
+def test_model_error_zero_for_equal_responses():
+    response = step_response() + 30e-12
+    assert loopmeasure.model_error_pct(response, response, 64, 1e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_error_removes_static_offsets():
+    response = step_response()
+    assert loopmeasure.model_error_pct(response + 40e-12, response - 25e-12, 64, 1e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_error_of_a_doubled_response():
+    response = step_response()
+    expected = 100 * np.sqrt(np.mean(np.exp(-2 * np.arange(64) / 12.0)))
+    assert loopmeasure.model_error_pct(2 * response, response, 64, 1e-9) == pytest.approx(expected, rel=1e-9)
+    assert loopmeasure.model_error_pct(response, 2 * response, 64, 1e-9) == pytest.approx(expected, rel=1e-9)
+    assert 25 < expected < 45
+
+
+def test_model_error_of_a_swapped_sign():
+    response = step_response()
+    doubled = loopmeasure.model_error_pct(2 * response, response, 64, 1e-9)
+    assert loopmeasure.model_error_pct(-response, response, 64, 1e-9) == pytest.approx(2 * doubled, rel=1e-9)
+
+
+def test_model_error_reads_only_after_the_step():
+    response = step_response()
+    early = response.copy()
+    early[:64] += np.linspace(-50e-12, 50e-12, 64)
+    assert loopmeasure.model_error_pct(early, response, 64, 1e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_error_missing_or_garbled_fails():
+    response = step_response()
+    with pytest.raises(WaveError):
+        loopmeasure.model_error_pct(response[:-1], response, 64, 1e-9)
+    with pytest.raises(WaveError):
+        loopmeasure.model_error_pct([], [], 0, 1e-9)
+    with pytest.raises(WaveError):
+        loopmeasure.model_error_pct(response, response, 128, 1e-9)
+    garbled = response.copy()
+    garbled[70] = np.nan
+    with pytest.raises(WaveError):
+        loopmeasure.model_error_pct(garbled, response, 64, 1e-9)
+    with pytest.raises(WaveError):
+        loopmeasure.model_error_pct(response, response, 64, 0.0)
+
+
+def test_fb_moduli_known_answer():
+    moduli = np.array([25, 26, 24, 27, 25, 26, 28, 23, 25, 27])
+    feedback = 1e-9 + np.concatenate([[0.0], np.cumsum(moduli)]) / 4.0e9
+    feedback += 3e-12 * np.sin(np.arange(feedback.size))
+    assert list(loopmeasure.fb_moduli(feedback, 4, 4.0e9, 4, 6)) == list(moduli)
+    assert list(loopmeasure.fb_moduli(feedback, 5, 4.0e9, 2, 3)) == list(moduli[3:8])
+
+
+def test_fb_moduli_short_or_garbled_fails():
+    moduli = np.full(10, 25)
+    feedback = np.concatenate([[0.0], np.cumsum(moduli)]) / 4.0e9
+    with pytest.raises(WaveError):
+        loopmeasure.fb_moduli(feedback, 4, 4.0e9, 5, 6)
+    with pytest.raises(WaveError):
+        loopmeasure.fb_moduli(feedback, 4, 4.0e9, 4, 7)
+    late = feedback.copy()
+    late[6:] += 0.4 / 4.0e9
+    with pytest.raises(WaveError):
+        loopmeasure.fb_moduli(late, 4, 4.0e9, 4, 6)
+    late[6] = np.nan
+    with pytest.raises(WaveError):
+        loopmeasure.fb_moduli(late, 4, 4.0e9, 4, 6)

@@ -1,8 +1,14 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from tanfrac import model
+from tanfrac import fit, loopmeasure, model
 
+ROOT = Path(__file__).resolve().parent.parent
 NOMINAL = (13e3, 60e-12, 1.5e-12, 8e3, 1.2e-12)
 
 
@@ -113,6 +119,31 @@ def test_tank_needs_mid_supply():
         model.Tank(points, 1.2)
 
 
+def test_tank_gain_follows_the_preset_sweep_through_a_bit_misfit():
+    def frequency(code, share):
+        ripple = 0.003 * np.sin(2 * np.pi * share / 0.3)
+        misfit = 4e-4 if code == 16 else 0.0
+        return (1 / 3.6e9 ** 2 * (1 - 0.006 * code - 0.04 * share - ripple + misfit)) ** -0.5
+
+    points = [(code, 0.5, frequency(code, 0.5)) for code in model.BIT_CODES]
+    points += [(16, share, frequency(16, share)) for share in model.FIT_VTUNE if share != 0.5]
+    points += [(code, share, frequency(code, share)) for code in model.EDGE_CODES for share in (0.2, 0.8)]
+    tank = model.Tank(points, 1.2)
+    shares = np.array(model.FIT_VTUNE)
+    measured = np.diff([frequency(16, share) for share in shares]) / np.diff(shares * 1.2)
+    fitted = np.diff(tank(16, shares * 1.2)) / np.diff(shares * 1.2)
+    assert fitted == pytest.approx(measured, rel=0.01)
+
+
+def test_tank_needs_the_preset_code_at_every_point():
+    tank, frequency = slope_tank()
+    points = [(code, 0.5, frequency(code, 0.5)) for code in model.BIT_CODES]
+    points += [(16, share, frequency(16, share)) for share in (0.2, 0.3, 0.6)]
+    points += [(0, 0.8, frequency(0, 0.8)), (31, 0.8, frequency(31, 0.8))]
+    with pytest.raises(model.ModelError):
+        model.Tank(points, 1.2)
+
+
 def test_tank_vtune_for():
     tank, frequency = slope_tank()
     target = frequency(12, 0.45)
@@ -124,11 +155,17 @@ def test_tank_vtune_for():
 
 def test_kvco_table_error_follows_tap_and_window():
     tank, _ = slope_tank()
-    coarse = model.kvco_table(tank, 1.2, 60e-12)[0]
-    fine = model.kvco_table(tank, 1.2, 30e-12)[0]
+    coarse = model.kvco_table(tank, 1.2, 60e-12, window=64)[0]
+    fine = model.kvco_table(tank, 1.2, 30e-12, window=64)[0]
     long = model.kvco_table(tank, 1.2, 60e-12, window=128)[0]
     assert coarse > fine
     assert long == pytest.approx(fine, rel=0.02)
+
+
+def test_kvco_table_uses_the_logic_window():
+    tank, _ = slope_tank()
+    assert model.KVCO_WINDOW == 256
+    assert model.kvco_table(tank, 1.2, 60e-12)[0] == model.kvco_table(tank, 1.2, 60e-12, window=256)[0]
 
 
 def test_ladder_pair_spans_the_level():
@@ -337,3 +374,135 @@ def test_charge_points_parse_and_refuse():
         model.charge_points("\n".join(lines[:-1] + ["charge_point 6E-10 nan 1 0.07 2.9E+10"]))
     with pytest.raises(model.ModelError):
         model.charge_points("\n".join(lines[:-1] + ["charge_point 6E-10 oops 1 0.07 2.9E+10"]))
+
+
+# phase step against a compared run
+
+FRACTION = round(0.6 * 2**24)
+
+
+def step_band():
+    vtune = np.linspace(0.24, 0.96, 7)
+    return fit.Curve(vtune, 3.96e9 + 80e6 * (vtune - 0.24))
+
+
+def test_mash_at_matches_a_clocked_modulator():
+    mash = model.Mash111(25, FRACTION)
+    sequence = [mash.clock() for _ in range(300)]
+    for index in (3, 4, 17, 299):
+        placed = model.Mash111.at(25, FRACTION, index + 1)
+        assert placed.p == sequence[index]
+        assert placed.accumulators == model.Mash111.at(25, FRACTION, index + 1).accumulators
+    early = model.Mash111.at(25, FRACTION, -500)
+    for _ in range(600):
+        early.clock()
+    assert early.accumulators == model.Mash111.at(25, FRACTION, 100).accumulators
+
+
+def test_mash_index_finds_the_first_place():
+    mash = model.Mash111.at(25, FRACTION, 40)
+    moduli = [16 + mash.p] + [16 + mash.clock() for _ in range(99)]
+    found = model.mash_index(moduli, 25, FRACTION, 0, 400)
+    assert found <= 40
+    again = model.Mash111.at(25, FRACTION, found)
+    assert [16 + again.p] + [16 + again.clock() for _ in range(99)] == moduli
+    with pytest.raises(model.ModelError):
+        model.mash_index([25] * 100, 25, FRACTION, 0, 400)
+    with pytest.raises(model.ModelError):
+        model.mash_index([], 25, FRACTION, 0, 400)
+
+
+def test_band_follows_its_curve_only():
+    curve = step_band()
+    band = model.Band(curve, 14, 1.2)
+    assert band(14, 0.6) == pytest.approx(curve(0.6))
+    assert np.allclose(band.gain(14, np.array([0.3, 0.9])), 80e6)
+    with pytest.raises(model.ModelError):
+        band(15, 0.6)
+
+
+def test_step_response_sign_and_recovery():
+    curve = step_band()
+    band = model.Band(curve, 14, 1.2)
+    vtune = curve.vtune_for(4.0e9)
+    errors, _ = model.step_response(band, model.Filter(*NOMINAL), linear_pump(), 14, 25, 350e-12, vtune, 0,
+                                    1024, 256, 1e-9)
+    before = np.mean(errors[1024 - 64:1024])
+    assert errors[1024] - before == pytest.approx(-1e-9, abs=0.3e-9)
+    assert abs(np.mean(errors[-64:]) - before) < 0.1e-9
+    with pytest.raises(model.ModelError):
+        model.step_response(band, model.Filter(*NOMINAL), linear_pump(), 14, 25, 350e-12, vtune, 0, 64, 64, 4e-9)
+
+
+def compared_run(pump, start=7, settle=400):
+    curve = step_band()
+    band = model.Band(curve, 14, 1.2)
+    vtune = curve.vtune_for(4.0e9)
+    errors, feedback = model.step_response(band, model.Filter(*NOMINAL), pump, 14, 25, 350e-12, vtune, start,
+                                           settle, 64, 1e-9)
+    edge = int(np.argmin(np.abs(feedback - settle * model.PERIOD)))
+    moduli = loopmeasure.fb_moduli(feedback, edge, 4.0e9, 64, 64)
+    return band, vtune, errors[settle - 64:], moduli
+
+
+def test_aligned_step_matches_a_run_of_the_same_loop():
+    band, vtune, measured, moduli = compared_run(linear_pump())
+    modelled = model.aligned_step(band, model.Filter(*NOMINAL), linear_pump(), 14, 25, 350e-12, vtune, moduli,
+                                  2048, 64, 1e-9)
+    assert loopmeasure.model_error_pct(measured, modelled, 64, 1e-9) < 1
+
+
+def test_aligned_step_sees_a_halved_pump():
+    band, vtune, measured, moduli = compared_run(linear_pump(62.5e-6))
+    modelled = model.aligned_step(band, model.Filter(*NOMINAL), linear_pump(), 14, 25, 350e-12, vtune, moduli,
+                                  2048, 64, 1e-9)
+    assert loopmeasure.model_error_pct(measured, modelled, 64, 1e-9) > 20
+
+
+def test_aligned_step_refuses_moduli_off_the_sequence():
+    band, vtune, _, moduli = compared_run(linear_pump())
+    with pytest.raises(model.ModelError):
+        model.aligned_step(band, model.Filter(*NOMINAL), linear_pump(), 14, 25, 350e-12, vtune, np.full(128, 25),
+                           2048, 64, 1e-9)
+
+
+# circuit fault
+
+def filter_rows(tmp_path, cells):
+    """bw_min and peaking over the bands of a stand-in tank with the filter fitted from cells at tt."""
+    tmp_path.mkdir()
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    models = kit / "libs.tech/ngspice/models"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
+                      f".lib {models}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n"
+                      f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {cells}/lpf.spice\n")
+    settings = {"header": header, "netlist": netlist, "vdd": 1.2}
+    filter, _ = model.lpf_fit(settings, tmp_path)
+    tank, _ = slope_tank(0.05)
+    entries = model.kvco_table(tank, 1.2, 50e-12)[3]
+    rows = model.band_loops(tank, filter, linear_pump(), entries, 1.2)
+    assert not any(row[3] for row in rows)
+    return min(row[4] for row in rows), max(row[5] for row in rows)
+
+
+def test_lpf_r1_short_length_fault(tmp_path):
+    tool = shutil.which("patch")
+    assert tool, "patch is not installed"
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "cells", copy / "cells")
+    applied = subprocess.run([tool, "-p1", "-i", str(ROOT / "tests/faults/lpf_r1_short_length.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    bandwidth, peaking = filter_rows(tmp_path / "clean", ROOT / "cells")
+    assert bandwidth > 1e6 and peaking < 2
+    bandwidth, peaking = filter_rows(tmp_path / "fault", copy / "cells")
+    assert bandwidth < 1e6 and peaking > 2
+
+
+def test_filter_meets_the_bandwidth_rows(tmp_path):
+    bandwidth, peaking = filter_rows(tmp_path / "cells", ROOT / "cells")
+    assert bandwidth > 1e6, f"bandwidth_low missed with the filter as drawn: {bandwidth / 1e6:.2f} MHz"
+    assert peaking < 2, f"peaking missed with the filter as drawn: {peaking:.2f} dB"

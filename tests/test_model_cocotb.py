@@ -104,7 +104,8 @@ async def target_beyond_the_bank_fails(dut):
 
 def test_logic_chooses_the_model_band(tmp_path):
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl/tdc_decode.sv", ROOT / "rtl/acq.sv"], hdl_toplevel="acq",
+    runner.build(sources=[ROOT / "rtl/tdc_decode.sv", ROOT / "rtl/logic_divide.sv", ROOT / "rtl/acq.sv"],
+                 hdl_toplevel="acq",
                  build_dir=tmp_path, parameters={"TAPS": TAPS}, timescale=("1ns", "1ps"), always=True)
     path = os.pathsep.join([str(ROOT), str(ROOT / "tests"), os.environ.get("PYTHONPATH", "")])
     results = runner.test(hdl_toplevel="acq", test_module="test_model_cocotb", build_dir=tmp_path,

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BENCHES = {
     "mash_tb": ["rtl/mash111.sv", "tb/mash_tb.sv"],
-    "acq_tb": ["rtl/acq.sv", "rtl/tdc_decode.sv", "tb/acq_tb.sv"],
+    "acq_tb": ["rtl/acq.sv", "rtl/logic_divide.sv", "rtl/tdc_decode.sv", "tb/acq_tb.sv"],
     "reset_tb": logic.RESET_SOURCES,
 }
 
