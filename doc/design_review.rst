@@ -35,7 +35,7 @@ Where that test belongs to work not built yet, the row says so, and the item sta
      - The second code lies eight codes from the first toward the target. A check window
        at the computed code moves it by one where the curvature needs it.
      - ``tb/acq_tb.sv`` and the logic testbench ``tb/logic_tb.sv`` (same-frequency
-       relock through the top); the self-checking bench around the model is not built yet
+       relock through the top); the logic bench around the model (same-frequency relock)
    * - R3
      - In hold, C1 charges through R1 with a time constant near 0.8 to 1 us, so Vctrl
        snaps back at release and relock runs to 5.0 to 5.1 us at ss.
@@ -45,8 +45,9 @@ Where that test belongs to work not built yet, the row says so, and the item sta
        release.
      - hold bench, rows hold_level and hold_settle at every corner, and the planted
        fault ``tests/faults/lpf_hold_switch_swapped.patch``; restart latency in the mmd
-       bench; the release sequence in ``tb/logic_tb.sv``; the relock rows need the
-       bench around the model, not built yet
+       bench; the release sequence in ``tb/logic_tb.sv``; the relock rows of the model
+       bench, run through the logic top (pending, Design failures, Relock never within
+       10 ppm)
    * - R4
      - With the first-cut filter and damping 1.0 at typical, peaking reaches 1.94 to
        2.01 dB at ff with N = 26.24.
@@ -58,7 +59,7 @@ Where that test belongs to work not built yet, the row says so, and the item sta
        error give 12 to 30 % error in Kvco and the pump code lands 40 to 50 % off.
      - serious
      - Replaced by the Kvco table of L2 and V1, filled at power-up.
-     - model bench (row kvco_table, pending); pump code against the table formula in
+     - model bench (row kvco_table); pump code against the table formula in
        ``tb/logic_tb.sv``
    * - R6
      - A fixed 4 mA tail gives 0.9 V swing at ff, so drains reach 2.0 to 2.2 V and a
@@ -75,15 +76,18 @@ Where that test belongs to work not built yet, the row says so, and the item sta
        0.25 to 0.75 VDD; rail timer at every release; n_int range refused.
      - code range in ``tb/acq_tb.sv``, n_int range in ``tb/mash_tb.sv``; cal_fail with
        hold kept in both modes, the rail timer with two retries and the refused n_int in
-       ``tb/logic_tb.sv``
+       ``tb/logic_tb.sv``; cal_fail beyond both ends and two retries on a leaking filter in
+       both modes in the logic bench around the model (row logic_bench, fault
+       rail_retry_count)
    * - R8
      - Pump mismatch folds the MASH phase noise into the loop band: 0.96 ps at 5 %, and
        the 32-cycle mean frequency wanders beyond 10 ppm.
      - serious
      - The pump's amplifier matches UP to DN at the actual Vctrl; eps is budgeted at
        1.5 % over the Vctrl window.
-     - pump bench (row pump_gain_match, pending) and the model's folding share of the
-       jitter
+     - pump bench (row pump_gain_match, pending at about −5 %) and the model's folding
+       share of the jitter; the relock rows, where the 32-cycle mean still wanders 10 to
+       23 ppm (pending)
    * - R9
      - The whole acquisition on transistors takes 54 to 87 minutes a corner.
      - serious
@@ -112,7 +116,8 @@ Where that test belongs to work not built yet, the row says so, and the item sta
        between the restart's reference edge and the first feedback edge.
      - reset port in ``cells/pfd.spice``, held until just before the first reference
        edge in the loop's transistor run; the logic's pfd_rst falls half a reference
-       cycle after div_rst in ``tb/logic_tb.sv``; the model's PFD state is not built yet
+       cycle after div_rst in ``tb/logic_tb.sv`` and in the logic bench around the model,
+       whose plant restarts the divider and clears the PFD when div_rst falls
    * - P2
      - A held frequency whose window holds a half-integer number of divided periods puts
        one end on the TDC wrap at sample position 0 and the other end there at position
@@ -165,9 +170,10 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
      - serious
      - No Kvco window lies on a relock's path. The logic fills a Kvco table of every code
        at three ladder levels at power-up, with windows of 64 · 2^k reference cycles set
-       by a register.
-     - model bench (row kvco_table, pending: 64-cycle windows give 10 to 15 %); the
-       logic's table fill in the logic testbench against a stand-in
+       by a register whose reset value gives 256 cycles.
+     - model bench (row kvco_table); the logic bench around the model checks every entry
+       within 5 % of its tank. The model's table points differ from the logic's (Design
+       failures)
    * - L3
      - At ss and 125 °C the TDC's sampling latch leaves taps between 30 and 70 % of VDD
        at the read, so tdc_consistency, tdc_kept and acq_covers fail there.
@@ -188,11 +194,11 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
      - Vtune showed about 20 mV of periodic ripple after lock at tt.
      - serious
      - Reruns at a 10 ps step and at an integer ratio gave the same ripple, so it is real.
-       Its source is an 11 MHz oscillation of the pump's replica loop, which also leaves
-       UP about 15 % under DN. The pump bench prints the charge against phase over
-       ±0.6 ns, and the loop bench prints the ripple. The compensation is open.
-     - loop bench (row loop_ripple), pump bench (row pump_gain_match), model bench
-       (jitter share of the folding), all pending
+       Its source was an 11 MHz oscillation of the pump's replica loop. The loop now has
+       Miller compensation from vbpc to rep, with at least 55° of margin at every code,
+       level and corner, and the ripple at tt is 4.9 mV.
+     - loop bench (row loop_ripple), pump bench (row pump_gain_match, pending at about
+       −5 %), model bench (jitter share of the folding)
    * - L6
      - The tail mirror's gate carried only 5 fF, so the reference's noise reached the tail
        multiplied by about 60.
@@ -204,8 +210,10 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        scale with the swing still short.
      - moderate
      - The tail step is 0.75 mA and the trim steps up from code 3 to the first code that
-       sets amp_hi, in the logic and in the osc, acq and loop benches.
-     - osc bench (row osc_tail_code, 11 at ss); acq bench prints its own trim
+       sets amp_hi, in the logic and in the osc, acq and loop benches. The acq bench's trim
+       runs last 20 ns at every corner, past the logic's own read.
+     - osc bench (row osc_tail_code, 11 at ss); acq bench prints its own trim (tail 10 at
+       ss)
    * - L8
      - CI took an hour, with the loop bench started after the short benches.
      - moderate
@@ -223,21 +231,24 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        the oscillator and its buffer was built and ran at tt and ff with the earlier tail
        mirror, but it does not start with the filtered one, so the bench still uses a
        clean source.
-     - acq bench (row acq_covers) for the lock level; the oscillator-driven tdc bench is
-       open
+     - acq bench (row acq_covers) for the lock level at every corner; the
+       oscillator-driven tdc bench is open
    * - V1
      - Kvco windows on the relock path need 55 to 78 cycles for ±10 % at ss, which takes
        a computed relock past 5 µs.
      - serious
      - As L2: the table is filled at power-up, and the pump code reads it at the predicted
        lock level.
-     - logic testbench (pump code against the table formula); model bench (row kvco_table)
+     - logic testbench (pump code against the table formula); the logic bench around the
+       model checks the pump code against the table on every relock; model bench (row
+       kvco_table)
    * - V2
      - With Kvco allowed ±30 % over 0.3 to 0.7 VDD, a lock level that drifts with
        temperature takes the bandwidth to 0.93 to 2.3 MHz.
      - serious
      - Kvco within ±20 % of its mean (L1), and the model prints the bandwidth over 0.3 to
-       0.7 VDD with the pump code set at the lock level.
+       0.7 VDD, read at 17 levels from code 16's own sweep, with the pump code set at the
+       lock level.
      - osc bench (row osc_kvco_spread); model bench (rows bandwidth_drift_low and
        bandwidth_drift_high, the high one pending)
    * - V3
@@ -246,7 +257,9 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
      - serious
      - The search ends with one more window on the neighbour across the target and keeps
        the code whose lock level lies nearer mid-supply.
-     - logic testbench, targets three quarters of a step past a band in both directions
+     - logic testbench and the logic bench around the model, targets three quarters of a
+       step past a band in both directions, in both modes, with the neighbour's window
+       checked
    * - V4
      - An eight-cycle check window reads only to ±6 MHz at ss, so a kept band can lock at
        0.78 VDD.
@@ -260,5 +273,7 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
      - An offset current that holds the loop off zero, named as a remedy in L5, breaks
        static_phase.
      - serious
-     - No offset current. The pump is to be made linear through zero.
-     - pump bench, charge against phase over ±0.6 ns
+     - No offset current. The replica loop's compensation and the dummy buffer's
+       saturated inputs make the pump more linear; eps and static phase are still
+       pending.
+     - pump bench, charge against phase over ±0.6 ns, 20 mismatch samples

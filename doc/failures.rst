@@ -151,22 +151,31 @@ Pump bias slow from power-up
    200 ns. A 20 ns pull-down through 3 kΩ when en rises brings Vtune within 2 mV of its hold
    level by 100 ns at tt and ss in a short deck.
 
-Pump replica loop oscillates at 11 MHz (open)
-   In the loop's settling run at tt the pump's replica node swings about 0.47 V peak to peak
-   at 11 MHz and vbpc about 23 mV, from power-up and at an integer ratio too. UP and DN
-   overlap for about 0.39 ns every cycle, so the UP current error reaches Vctrl as charge at
-   zero phase and puts 17 to 22 mV of ripple on Vtune. Reruns at a 10 ps step and at an
-   integer ratio gave the same ripple, which rules out the solver and the MASH. The same
-   loop is the likely cause of the pump bench's UP gain running 15 % under DN at loop
-   conditions. The replica amplifier needs compensation that holds at every pump code and
-   Vctrl.
+Pump replica loop oscillates at 11 MHz
+   In the loop's settling run at tt the pump's replica node swung about 0.47 V peak to peak
+   at 11 MHz, which put 17 to 26 mV of ripple on Vtune and left UP about 15 % under DN at
+   loop conditions. vbpc and rep are both high-impedance nodes, and a double-injection
+   loop-gain run showed the loop crossing over at 14 to 19 MHz with −25 to −30° of phase
+   margin. A 10 pF capacitor in series with 10 kΩ now runs from vbpc to rep, the
+   amplifier's output mirrors run at an eighth and the capacitor on vbpc is gone. The margin
+   is at least 55° at codes 1 to 63, 0.3 to 0.7 VDD and every corner, and the settling run
+   at tt shows 4.9 mV of ripple. The replica's offset rose to 7 to 17 mV, and vbpc takes
+   about 7 µs to come down from power-up.
+
+Dummy node drooped through long pump pulses
+   With UP or DN on, the dummy buffer carried the whole array's current into 0.6 pF, so the
+   dummy moved by up to 100 mV and its recovery coupled into Vctrl. The pump bench's UP gain
+   read 13 % under DN. The dummy's capacitor is now 5.4 pF, which holds it within 20 mV and
+   brings the error near −5 %. The rest is open under pump_gain_match.
 
 Static phase at loop conditions over the limit (open)
-   With fb launched by the divider's retiming flop, the worst of the mismatch samples at
-   0.7 VDD reached 71.3 ps at ss and 54.2 ps at tt, against 46.3 ps at ff. Pulsed flop clocks
-   were tried with matched and with the original drivers, and dropped (−20.9 fC at zero, and
-   a slower reset with the clock low). The clock-hold gates add a random skew between the two
-   paths that the old PFD did not have.
+   With fb launched by the divider's retiming flop, the worst mismatch sample reached
+   71.3 ps at ss and 54.2 ps at tt. At 0.7 VDD the dummy buffer's PMOS tail left
+   saturation, so the dummy sat 18 mV under Vctrl at ss. Wider and shorter loads keep both
+   input pairs saturated, and the ss zero without mismatch moved from 26 ps to under 7 ps.
+   With mismatch the worst sample is now 57.7 ps at ss and 51.6 ps at tt. What is left is the
+   same at every level and code, which points to a random skew between the UP and DN paths,
+   including the PFD's clock-hold gates. Pulsed flop clocks were tried earlier and dropped.
 
 Dividers
 --------
@@ -349,11 +358,14 @@ Count still moving at the read
    now comes 3.4 ns after the sample, and the bits must agree at probes 0.2 and 0.4 ns before
    it.
 
-Counter high bits at ss (open)
+Counter high bits at ss (open at ff)
    In an ss window run at 4.118 GHz the sixteen-cycle check window's count should have
-   reached 223 from 12, but bits 6 and 7 never set and the count read 19 periods. Eight-cycle
-   windows never reach 128 from the start counts seen, so they missed it. The carry into the
-   high nibble is too slow at ss.
+   reached 223 from 12, but bits 6 and 7 never set. Alone at ss and 4.12 GHz the counter lost
+   bit 6 at every step from 63 to 64, because its next state settled only about 135 ps before
+   the dck edge. Bits 6 and 7 now take carry4 through one nand2 as bit 5 does, with the bits
+   above bit 3 gathered beforehand, and the counter counts all 286 edges of that run. With
+   this counter the tdc bench at ff finds two samples 0.2 ps apart on opposite sides of the
+   counter's threshold and stops, so tdc_consistency and tdc_kept at ff are open again.
 
 Oscillator-driven tdc bench does not start (open)
    The tdc bench was rebuilt to clock the counter from the oscillator and its buffer, with
@@ -369,21 +381,26 @@ Step-up trim stopped on a still tank at ss
    so the CI run had no loop figures at ss. A still tank is now taken as a small swing and the
    trim steps on, and the rerun at ss ended at tail code 11 with no count or sign errors.
 
-Loop transistor run at ff over its time limit (open)
+Loop transistor run at ff over its time limit
    In the CI run the ten-cycle transistor run at ff, with the idle TDC's latches starting at
    mid-rail from the operating point, was still running when the loop bench reached its
-   90-minute limit with nine runs sharing 8 cores. The limit is now 110 minutes, and the run's
-   cost is to be cut.
+   90-minute limit with nine runs sharing 8 cores. The limit is now 110 minutes. In the next
+   CI run the ff transistor run took 3182 s of CPU and the whole bench 5585 s, inside the
+   limit; its cost sets the length of CI (ci-time in the pending list).
 
-Trim undecided at ss in the acq bench (open)
-   At ss the acq bench's trim run at tail 10 read amp_hi at 0.356 V averaged over its last
-   nanosecond, between logic levels, and the bench stopped. The peak detector settles slowly
-   near its trip point at ss, so the 12 ns trim runs are too short there.
+Trim undecided at ss in the acq bench
+   At ss the acq bench's trim run at tail 10 read amp_hi at 0.356 V over its last nanosecond.
+   The comparator switched 11.6 ns into the 12 ns run, about 6 ns after the swing came near
+   its trip point. The logic reads amp_hi 12.8 ns after a tail step, so the trim runs now
+   last 20 ns at every corner, and an undecided level still stops the bench. At ss the trim
+   picks tail 10.
 
-Band run at ff stopped on its first step (open)
-   At ff the band run that judges the chosen code's lock level at 0.25 VDD stopped on its first
-   time step (time step too small on the Vtune source), although the runs at 0.35 to 0.65 VDD
-   completed, so the acq bench gave no figure at ff.
+Band run at ff stopped on its first step
+   At ff the transient could not leave the operating point for Vtune between 0.248 and
+   0.250 VDD at codes 10 and 16, while 0.24 and 0.251 VDD ran. Gear, tighter tolerances,
+   more iterations and leaving out the kick did not help, and a start with uic moved the band
+   by 80 MHz. The band run's source now starts 0.002 VDD above its level and steps down within
+   0.5 ns, which moves a band by about 0.1 MHz.
 
 Hold level from power-up
    In the cold start on transistors Vtune was still 0.02 V during the first window and
@@ -400,6 +417,40 @@ Operating point of the power bench
    logic does at power-up; tt converges by source stepping and gives 22.0 mW. The row is held
    at tt only, and ss was not run again.
 
+Model
+-----
+
+Model's Kvco near mid-supply set by the bit fit
+   The tank fit solved the varactor part together with the bank bits, so code 16's
+   mid-supply frequency came from the bit fit, 0.75 MHz off its own run, and its points were
+   0.1 VDD apart around mid-supply. Against a sweep in 0.025 VDD steps the model's local Kvco
+   was off by up to 12 % between 0.44 and 0.59 VDD and read the drift bandwidth about 6 %
+   low. The varactor part now comes from code 16's own sweep with points at 0.45 and
+   0.55 VDD, and the drift is read at 17 levels. The fit agrees within 1.5 % over 0.31 to
+   0.69 VDD.
+
+Settling run left Vtune unloaded
+   The behavioural oscillator of the settling run draws nothing from Vtune, while the
+   model's filter carries the varactors' 0.2 pF. The settling deck now carries 0.2 pF on
+   Vtune.
+
+Kvco window need never read below the window in use
+   The model started its needed-cycles figure at the window's length, so it could not show a
+   shorter need. It now starts at zero.
+
+Bandwidth drift over 0.3 to 0.7 VDD (open)
+   Kvco peaks near 0.62 to 0.65 VDD at 1.16 to 1.42 times its mid-supply value, so a pump
+   code set at the lock level gives 2.18 to 2.29 MHz at the far side of the window. With the
+   pump at exactly 5 µA a unit the model still gives 2.03 to 2.13 MHz, and a lower pump table
+   target takes the low side under 1 MHz at ff. A flatter Kvco over the window, or a
+   narrower drift range for the lock level, is needed.
+
+Model's Kvco table points differ from the logic's (open)
+   The model's table takes 4-step secants at 0.35, 0.5 and 0.65 VDD on a 0.4/15 ladder,
+   while the logic takes ladder points 0, 4, 11 and 15 on a 0.412/15 ladder. The logic's own
+   entries, computed from the same fits, have a worst error of 5.09 % at tt, 4.94 % at ss and
+   4.89 % at ff against the model's 2.88, 3.94 and 3.54 %.
+
 Logic
 -----
 
@@ -413,7 +464,32 @@ Logic windows ran out of tries on a 56 ps line
    segments made a whole period, so every repeat met the same phases and the power-up fill
    ended in cal_fail. Repeats are now placed by prediction from the failed window's count.
 
-Top-band relock on a 56 ps line after the trim was reversed (open)
+Relocks on 40-tap lines run out of discards (open)
    With the swing trim stepping up from code 3, every later window's sample phase moved, and
-   the logic bench's top-band relock on a 56 ps line ran out of discards at code 17 and
-   ended in cal_fail. It stays in the bench as a listed miss.
+   the logic bench's top-band relock on a 56 ps line ran out of discards. Since the Kvco
+   windows run 256 cycles, the power-up ends on another sample phase and the 56 ps line
+   passes, but the cause was not removed. The 70 ps line still ends in cal_fail on its
+   4.1 GHz relock and stays as a listed miss.
+
+Lock never asserted around the model
+   The plant read win only from PFD pairs logged inside one reference cycle. A pair whose fb
+   edge came early is closed by the next reference edge, so win fell each time the
+   modulator's error changed sign and the 64-cycle lock count never finished. The relock
+   bench now takes win from the last pair of this or the previous cycle.
+
+Logic bench read the previous cal_fail
+   A set-point write clears cal_fail a cycle later, so the bench's first check read the old
+   flag. The bench now waits for a cal_fail raised after the write.
+
+Relock never within 10 ppm (open)
+   Around the loops fitted at tt, ss and ff the logic releases in 1.3 to 2.5 µs on the
+   expected band, but the 32-cycle mean frequency still wanders 10 to 23 ppm after lock. A
+   32-cycle window spans 205 ns, so 10 ppm is 2 ps of phase between its ends, and the pump's
+   remaining UP/DN mismatch and the kink of its charge near zero fold the modulator's noise
+   into that much. With the pump linear through zero the tt plant relocks in 3.17 µs computed
+   and 4.70 µs searched.
+
+Computed acquisition releases late (open)
+   Release takes 1.3 to 2.6 µs against the 0.7 µs planned. Each discard adds two averaged
+   windows, and the sequencer repeats acq's check window at the chosen code. The divider
+   shared with acq now takes about 8 cycles a divide instead of 28.

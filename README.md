@@ -27,13 +27,9 @@ Application* (Sung-Joon Lee, Seoul National University, 2022), section 3.3.
 Figures come from the schematic (kit transistors, junction areas from the kit's pre-layout
 models, estimated wire loads) or from the loop model fitted to schematic block runs at the
 corner, as each row says. No block is drawn yet, so no figure comes from an extracted layout.
-"CI" is the `signoff run` of `.ci/run` on a clean clone on 2026-12-20 and 21 (commit c8ec21a).
-It ended SIGNOFF FAIL on two rows that are not on the pending list, lock_corners and lock_count:
-at ss the loop bench stopped in its swing trim, because the step-up trim took a tank that had
-not started at tail code 3 as an error, and at ff its ten-cycle transistor run reached the
-bench's 90-minute limit. The trim now takes a still tank as a small swing, and the ss figures
-below come from a `signoff sim` run of the loop bench with that change, outside CI. The loop
-bench's limit is now 110 minutes. "Own" marks the project's own rows.
+"CI" is the `signoff run` of `.ci/run` on a clean clone on 2026-12-21 (commit b6f4aec), which
+ended SIGNOFF OPEN: every row that failed is on the pending list. It took 115 minutes on 8
+cores, with `make test` (260 passed, 2 listed misses) running beside the sign-off. "Own" marks the project's own rows.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -42,33 +38,40 @@ bench's limit is now 110 minutes. "Own" marks the project's own rows.
 | osc_overlap, worst band overlap (MHz) | ≥ 0 | 32.9 | 30.4 | 34.9 | schematic, osc bench, CI |
 | osc_kvco_spread (own), Kvco from its code's mean (%) | ≤ 20 | 6.8 | 13.5 | 10.4 | schematic, osc bench, CI |
 | osc_tail_code (own), trim ends at | ≤ 12 | 6 | 11 | 4 | schematic, osc bench, CI |
-| static_phase, worst of 20 mismatch samples (ps) | < 50 | 54.1, not met | 77.7, not met | 46.7 | schematic, pump bench at loop conditions, CI |
-| pump_gain_match (own), UP against DN (%) | ±1.5 | −20.4, not met | −18.8, not met | −21.3, not met | schematic, pump bench, worst sample, CI |
-| spur (dBc) | < −40 | −101.5 | −97.6 | −105.2 | schematic, spur bench, CI |
-| power (mW) | < 90 | 22.7 | | | schematic, power bench, CI |
-| tdc_consistency, misreads | 0 | 0 | no value | 0 | schematic, tdc bench (clean source), CI |
-| tdc_kept (%) | ≥ 50 | 68.75 | no value | 78.12 | schematic, tdc bench (clean source), CI |
-| acq_covers | 1 | 1 (code 7, lock level 0.538 VDD, five windows) | not met: the trim read amp_hi mid-rail at tail 10 | not met: the lock-level band run at code 14 and 0.25 VDD stopped on its first step | schematic, acq bench, CI |
-| lock_typical and lock_corners, settled_ps (ps) | < 100 | 42.0 | 47.9 | 46.6 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI at tt and ff, `signoff sim` at ss |
-| lock_count, count errors | 0 | 0 | 0 | no value (time limit) | schematic, loop bench ten-cycle transistor run, CI at tt, `signoff sim` at ss |
-| lock_sign, sign errors | 0 | 0 | 0 | no value (time limit) | schematic, loop bench ten-cycle transistor run, CI at tt, `signoff sim` at ss |
-| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 25.1, not met | 26.0, not met | 22.0, not met | as lock_typical |
-| jitter, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 3.35, not met | 2.90, not met | 4.00, not met | model estimate, model bench, CI |
-| bandwidth_low (MHz) | ≥ 1 | 1.74 | 2.02 | 1.59 | model, CI |
-| bandwidth_high (MHz) | ≤ 2 | 1.84 | 2.13, not met | 1.67 | model, CI |
-| peaking (dB) | < 2 | 1.21 | 1.01 | 1.47 | model, CI |
-| kvco_table (own), worst entry with 64-cycle windows (%) | ≤ 5 | 10.9, not met | 14.7, not met | 8.3, not met | model, CI |
-| bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.32 to 2.17 | 1.54 to 2.34 | 1.18 to 2.04 | model, CI; the high end is not met |
+| static_phase, worst of 20 mismatch samples (ps) | < 50 | 51.6, not met | 57.7, not met | 49.5 | schematic, pump bench at loop conditions, CI |
+| pump_gain_match (own), UP against DN (%) | ±1.5 | −6.1, not met | −5.3, not met | −7.7, not met | schematic, pump bench without mismatch, CI; the 20 mismatch samples range from −1.6 to −10.1 at tt, −2.2 to −9.2 at ss and −2.1 to −13.0 at ff |
+| spur (dBc) | < −40 | −100.1 | −97.0 | −103.1 | schematic, spur bench, CI |
+| power (mW) | < 90 | 22.6 | | | schematic, power bench, CI |
+| tdc_consistency, misreads | 0 | 0 | no value | no value | schematic, tdc bench (clean source), CI |
+| tdc_kept (%) | ≥ 50 | 68.75 | no value | no value | schematic, tdc bench (clean source), CI |
+| acq_covers | 1 | 1 (code 7, lock level 0.537 VDD against 0.545 predicted, five windows) | 1 (code 1, lock level 0.510 VDD against 0.500 predicted, five windows) | 1 (code 14, lock level 0.480 VDD against 0.477 predicted, three windows) | schematic, acq bench, CI |
+| lock_typical and lock_corners, settled_ps (ps) | < 100 | 33.2 | 36.0 | 39.7 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
+| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, CI |
+| lock_sign, sign errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, CI |
+| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 4.9 | 3.6 | 6.7 | as lock_typical |
+| model_agreement, model against the settling run's 1 ns step (%) | ≤ 20 | 9.1 | 12.6 | 8.9 | model and schematic, loop bench, CI |
+| jitter, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 1.15 | 1.02 | 1.25 | model estimate, model bench, CI |
+| bandwidth_low (MHz) | ≥ 1 | 1.62 | 1.89 | 1.47 | model, CI |
+| bandwidth_high (MHz) | ≤ 2 | 1.69 | 1.98 | 1.56 | model, CI |
+| peaking (dB) | < 2 | 1.27 | 1.04 | 1.54 | model, CI |
+| kvco_table (own), worst entry with 256-cycle windows (%) | ≤ 5 | 2.88 | 3.94 | 3.54 | model, CI |
+| bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.26 to 2.18 | 1.53 to 2.29 | 1.14 to 2.19 | model, CI; the high end is not met |
+| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm (µs) | < 5 | 15.36, not met | 15.36, not met | 15.36, not met | model with the logic top in Icarus, model bench, CI; 15.36 µs is the record's length, counted when the 32-cycle mean still leaves 10 ppm at its end |
+| relock_search (µs) | < 7 | 15.36, not met | 15.36, not met | 15.36, not met | as relock_computed |
+| code_agreement (stretch), computed against searched code | ≤ 1 | 0 | 0 | 0 | as relock_computed |
+| logic_bench, failed checks | 0 | 0 of 152 | | | Icarus around the model with a typed-in tank, logic bench, CI |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic bench, CI |
 
-The relock rows, model_agreement, logic_bench and the flow rows are not built yet, and every
-row that is not met stands in `signoff/pending` with its reason. "No value" means the bench
-stopped: at ss the sampling clock slows the TDC line's edges beyond the bench's pairing bound.
-The pump bench now launches fb from a copy of the divider's retiming flop and sweeps the lock
-levels and the table's end codes, which is why static_phase, met with the earlier bench, is not
-met now. The jitter estimate is dominated by the pump's UP/DN mismatch folding the
-modulator's noise (about 3 ps of the total), and the mismatch and the Vtune ripple both come
-from an oscillation of the pump's replica loop (doc/failures.rst).
+Every row that is not met stands in `signoff/pending` with its reason, and so do the flow rows,
+which are not built yet. "No value" means the bench stopped: at ss the sampling clock slows the
+TDC line's edges beyond the bench's pairing bound, and at ff, with the counter whose high bits
+now take their carry through one gate, two samples 0.2 ps apart fall on opposite sides of the
+counter's threshold. The replica loop of the pump no longer rings, so the Vtune ripple fell from
+22 to 26 mV to 3.6 to 6.7 mV and the jitter estimate from 2.9 to 4.0 ps to 1.0 to 1.25 ps. The
+pump's remaining UP/DN mismatch and the kink of its charge near zero still fold enough of the
+modulator's noise into 32-cycle windows that no relock stays within 10 ppm; with a pump linear
+through zero the tt plant relocks in 3.17 µs computed and 4.70 µs searched (doc/failures.rst,
+Relock never within 10 ppm).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -78,15 +81,20 @@ Tuning curves of the 32 bands at tt from the osc bench (schematic, CI, tail code
 ![Settling run at tt](doc/plots/lock_tt.png)
 
 The loop bench's settling run at tt (transistor PFD, pump, filter and bias; fitted behavioural
-oscillator and dividers; CI), drawn by `tools/plots.py lock`. Vtune carries a ripple of about
-25 mV peak to peak at about 11 MHz after settling, from the pump's replica loop.
+oscillator and dividers) from the CI run of the earlier commit c8ec21a, drawn by
+`tools/plots.py lock`. It still shows the 25 mV ripple at about 11 MHz of the pump's replica
+loop, which has since been compensated (4.9 mV at tt in the latest CI); the plot has not been
+redrawn.
 
 ![Jitter by source](doc/plots/jitter.png)
 
 Jitter by source at the 2.0 GHz output, 10 kHz to 50 MHz, at tt, ss and ff (model estimates
 from .noise at the oscillator's bias points through its impulse sensitivity, .noise of the pump,
-filter and reference path, and the modulator through the edge-by-edge model; CI), drawn by
-`tools/plots.py jitter`. A phase noise plot by source is not drawn yet.
+filter and reference path, and the modulator through the edge-by-edge model), drawn by
+`tools/plots.py jitter` from the CI run of the earlier commit c8ec21a, before the pump's
+replica loop was compensated; it has not been redrawn, and its folding share (about 3 ps) is
+now about 1 ps (rj 1.15, 1.02 and 1.25 ps in the latest CI). A phase noise plot by source is not
+drawn yet.
 
 ## Set-up and use
 
@@ -131,7 +139,7 @@ ngspice: it is a pi model of L, R and C.
 |---|---|---|---|
 | Bias | `bias.spice` | vdd vss en ibcp ibvco vbn | Constant-gm core on rppd with a start-up circuit. ibcp sinks 10 µA, ibvco 50 µA, and vbn biases the CML stages. The pump reference is a voltage over rppd, so Icp·R1 tracks the filter |
 | PFD | `pfd.spice` | vdd vss ref fb up upb dn dnb win rst | Kit sg13g2_dfrbpq_1 flops reset through an a21oi_2, about 0.34 ns of UP/DN overlap at tt. Each flop's clock is an or2 of its input and its own output, so both flops reset with the clock high even when fb's pulse ends during the reset. win flags fb within about ±1.1 ns of ref. rst holds both flops clear |
-| Charge pump | `cp.spice` | vdd vss up upb dn dnb icp0..icp5 hl0..hl3 hold ibcp en vctrl | 5 µA units steered into a dummy node held at Vctrl by a unity-gain buffer; a replica amplifier matches UP to DN at Vctrl. In hold a rail-to-rail buffer drives Vctrl to a 16-level ladder, 0.3 to 0.7 VDD. For about 20 ns after en rises, ibcp is pulled down through 3 kΩ so the mirrors and the hold buffer start at once |
+| Charge pump | `cp.spice` | vdd vss up upb dn dnb icp0..icp5 hl0..hl3 hold ibcp en vctrl | 5 µA units steered into a dummy node held at Vctrl by a unity-gain buffer; a replica amplifier matches UP to DN at Vctrl, with Miller compensation (10 pF and 10 kΩ) from its output to the replica node, so its loop crosses over near 0.2 to 0.6 MHz with at least 55° of margin. In hold a rail-to-rail buffer drives Vctrl to a 16-level ladder, 0.3 to 0.7 VDD. For about 20 ns after en rises, ibcp is pulled down through 3 kΩ so the mirrors and the hold buffer start at once |
 | Vctrl window | `vwin.spice` | vdd vss vctrl vc_hi vc_lo | Two-stage comparators at 0.2 and 0.8 VDD with about 30 mV of hysteresis |
 | Loop filter | `lpf.spice` | vctrl vtune hold vss vdd | rppd and cap_cmim: R1 13 kΩ, C1 60 pF, C2 1.5 pF, R3 8 kΩ, C3 1.0 pF. A transmission gate shorts R1 in hold |
 | Coil | `coil.spice` | ta tb ct | Pi model, 1.2 nH as two coupled halves, Q 10.8 at 4 GHz at tt; series loss scaled by coil_rs and TopMetal2's temperature coefficient |
@@ -165,7 +173,7 @@ the table, lies nearer mid-supply is kept. cal_fail is raised when the code leav
 the kept code's lock level lies more than a quarter of VDD from the hold level.
 
 At power-up the logic fills a Kvco table with every code's gain at the ladder levels near
-0.35, 0.5 and 0.65 VDD, from windows of 64 · 2^k reference cycles (k from the GUARD register).
+0.35, 0.5 and 0.65 VDD, from windows of 64 · 2^k reference cycles (k from the GUARD register, 2 after reset, so 256 cycles).
 The pump code is PUMP_TABLE[c] · (N / 25.6) · Kvco_nominal(c) / Kvco(c, level) at the
 predicted lock level. The loop is released at that level: div_rst falls on a reference edge
 and the PFD's reset half a reference cycle later. In search mode the same windows compare the
@@ -183,7 +191,7 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | logic_window | `rtl/logic_window.sv` | Kvco windows of 2^k eight-cycle segments, with repeats placed by prediction |
 | logic_search | `rtl/logic_search.sv` | Binary band search from the MSB |
 | logic_lock | `rtl/logic_lock.sv` | Synchronisers, lock and loss of lock from win, the rail timer |
-| logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle |
+| logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle, with overflow; shared by the sequencer and acq |
 | mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, clocked by fb; p = 16 + modulus offset, registered |
 | acq | `rtl/acq.sv` | Computed acquisition: windows, discards and repeats, second code, computed code, check window, band choice by the Kvco table, cal_fail |
 | tdc_decode | `rtl/tdc_decode.sv` | TDC word to the fraction of a divided period and the period in taps, with the guard |
@@ -207,9 +215,9 @@ It has not been through the OpenROAD flow yet.
 
 | Bench | Kind | Content | Rows | CPU a corner in CI (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | command `tanfrac/loop.py` | Oscillator and divider fit, settling run of 352 reference cycles with the Vtune ripple after lock, ten-cycle transistor run | lock_typical, lock_corners, lock_count, lock_sign, loop_ripple | 4469 s (fit 241, settling 1584, transistor 2644); 4013 s at ss in the `signoff sim` run; at ff fit 230 and settling 1682 s, then the transistor run reached the 90-minute limit |
-| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run with the logic between runs through `tb/acq_replay.sv`, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 4396 s at tt (five windows, the sixteen-cycle check 1230 s of it); ss stopped in the trim after about 110 s; ff about 3300 s until the band run stopped |
-| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the oscillator's impulse sensitivity from 24 charge kicks and .noise at 8 bias points), the fit, the linear loop on every band and the edge-by-edge loop with the MASH | jitter, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high | 877, 918, 951 s |
+| loop | command `tanfrac/loop.py` | Oscillator and divider fit, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, ten-cycle transistor run, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, lock_count, lock_sign, loop_ripple, model_agreement | 4810, 4316, 5585 s (fit 242, 276, 230; settling 1789, 1642, 1841; transistor 2461, 2095, 3182; model 317, 303, 332) |
+| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run with the logic between runs through `tb/acq_replay.sv`, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 4315, 5146, 3009 s (five, five and three windows; a sixteen-cycle check window costs about 1100 to 1280 s) |
+| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the oscillator's impulse sensitivity from 24 charge kicks and .noise at 8 bias points), the fit, the linear loop on every band and the edge-by-edge loop with the MASH, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 950, 964, 1010 s (relock 77, 73, 58 s) |
 | tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1500, 1420, 1590 s |
 | osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD; Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 1220, 1230, 1080 s |
 | pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop; charge a cycle against phase over ±0.6 ns, static phase at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43), and the UP/DN gain mismatch | static_phase (20 mismatch samples), pump_gain_match | about 125, 100, 125 s a sample, 20 samples and the nominal run |
@@ -219,20 +227,21 @@ It has not been through the OpenROAD flow yet.
 | mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 1130, 1130, 1220 s |
 | postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 290, 300, 300 s |
 | power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 670 s at tt |
-| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus | logic_reset | under 1 s, no corners |
+| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | about 90 s, no corners |
 
 Figures given as "about" are the wall time of the run in CI with eight or nine runs at once on
 8 cores, which is close to its CPU time; the others are the CPU time that the bench prints. The
-whole run held about 606 minutes of CPU and took 103 minutes on 8 cores, over the 60 minutes
-aimed at, and it cannot end within 120 minutes on fewer than six cores (ci-time in
-`signoff/pending`). The loop and acq benches set its length.
+whole run held about 825 minutes of CPU and took 115 minutes on 8 cores, over the 60 minutes
+aimed at, and it cannot end within 120 minutes on fewer than eight cores (ci-time in
+`signoff/pending`). The loop bench at ff (5585 s) and the acq bench at ss (5146 s) set its
+length.
 
 `make test` also runs the logic testbench `tb/logic_tb.sv` against a scripted stand-in for the
 analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40 taps of 56 and
 70 ps: power-up with the Kvco table, relocks in both directions in both modes, the search's
 neighbour targets, a same-frequency relock, cal_fail with hold kept beyond both ends of the
-bank, a rail retry and two retries before cal_fail. The 56 and 70 ps lines are listed misses:
-the computed acquisition runs out of discards on some relocks there. It also runs yosys with
+bank, a rail retry and two retries before cal_fail. The 70 ps line is a listed miss: the
+computed acquisition runs out of discards on its 4.1 GHz relock. It also runs yosys with
 read_slang on every module, a synthesis of the top, and a cocotb test of the top's registers and
 enable.
 
@@ -254,7 +263,24 @@ points of its cycle through the impulse sensitivity measured with 24 charge kick
 transient, and the pump, filter and reference shares from .noise of those blocks. The
 modulator's share and the folding by the pump's UP/DN mismatch come from the edge-by-edge loop,
 which solves the filter exactly between edges and drives it with the measured charge against
-phase. Relock times need the logic around the model through cocotb, which is not built yet.
+phase. The relock times come from the logic top in Icarus, driven through cocotb around the
+edge-by-edge loop fitted at the corner: after the power-up Kvco table, the set-point is
+written through the register file from 3.9 to 4.1 GHz and back, in computed and in search
+mode. A relock ends at the first 32-cycle window after which every window, one at each
+reference edge, stays within 10 ppm over a record of 2400 reference cycles; a relock still
+outside at the record's end is counted as the record's length (15.36 µs). The loop bench
+compares the model with its settling run: the run goes on for 48 cycles with the reference
+1 ns late, the model is driven by the same moduli read from the run, and model_error_pct is
+the rms difference of the two phase responses as a share of the step.
+
+Three planted faults are patches in `tests/faults/`, each applied by the sign-off to a copy of
+the project, whose first lines say that it is a deliberate test bug:
+
+| Fault | Patch to | Caught by |
+|---|---|---|
+| lpf_hold_switch_swapped | `cells/lpf.spice`, the gates of the switch across R1 swapped | hold bench, row hold_settle |
+| rail_retry_count | `rtl/logic_sequencer.sv`, cal_fail after one rail retry instead of two | logic bench, row logic_bench |
+| lpf_r1_short_length | `cells/lpf.spice`, R1 drawn at 25.8 µm instead of 52.8 µm | the model's filter fit and band loops in `tests/test_model.py` (bandwidth_low 0.90 MHz, peaking 3.30 dB on a stand-in tank), run alone because the whole model bench would cost about 14 minutes of CPU a corner on the copy |
 
 The design review of the plan and of the first loop is in `doc/design_review.rst`, and the
 faults met while building the design, with their causes and fixes, in `doc/failures.rst`.
