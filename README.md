@@ -81,10 +81,10 @@ Tuning curves of the 32 bands at tt from the osc bench (schematic, CI, tail code
 ![Settling run at tt](doc/plots/lock_tt.png)
 
 The loop bench's settling run at tt (transistor PFD, pump, filter and bias; fitted behavioural
-oscillator and dividers) from the CI run of the earlier commit c8ec21a, drawn by
-`tools/plots.py lock`. It still shows the 25 mV ripple at about 11 MHz of the pump's replica
-loop, which has since been compensated (4.9 mV at tt in the latest CI); the plot has not been
-redrawn.
+oscillator and dividers; CI of commit b6f4aec), drawn by `tools/plots.py lock`. The loop locks
+from a 1 ns phase error in about 0.6 µs with 4.9 mV of Vtune ripple; the pattern of about
+±150 ps on fb − ref is the modulator's. At 2.25 µs the reference steps 1 ns late for the
+comparison with the model.
 
 ![Jitter by source](doc/plots/jitter.png)
 
