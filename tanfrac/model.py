@@ -688,6 +688,17 @@ class EdgeLoop:
         self.overlap_end = None
         self.log = []
 
+    def set_filter(self, filter):
+        """Swap the filter, keeping its node voltages."""
+        if filter is self.filter:
+            return
+        voltages = self.filter.vectors @ np.array(self.state)
+        self.filter = filter
+        self.eigenvalues = [float(value) for value in filter.eigenvalues]
+        self.input = [float(value) for value in filter.input]
+        self.output = [float(value) for value in filter.output]
+        self.state = [float(value) for value in filter.inverse @ voltages]
+
     def set_code(self, code):
         """Tabulate the band's frequency and gain, so that each edge costs no spline call."""
         self.code = code
@@ -841,9 +852,23 @@ class Plant:
         self.loop, self.vdd, self.tap, self.trimmed_tail, self.taps = loop, vdd, tap, trimmed_tail, taps
         self.late_delays = [tap * value / 16 for value in late_sixteenths]
         self.hold_tau = hold_tau
+        self.steps = 0
+        self.logged = len(loop.log)
+        self.paired = -2
 
     def set_ratio(self, n_int, n_frac):
         self.loop.mash = Mash111(n_int, n_frac)
+
+    def restart(self, code):
+        """Divider restart as div_rst falls: the next fb edge one modulus after this reference edge,
+        and the PFD cleared."""
+        loop = self.loop
+        if code != loop.code:
+            loop.set_code(code)
+        loop.count = loop.phase + 16 + loop.mash.p
+        loop.pending_fb = []
+        loop.ref_time = loop.fb_time = loop.overlap_end = None
+        loop.current = 0.0
 
     def step(self, code, pump_code, p=None, hold=False, hold_level=8, tail=None, smp=False, late=0):
         loop = self.loop
@@ -873,9 +898,15 @@ class Plant:
         readings["fb_offsets"] = offsets
         readings["vc_hi"] = vctrl > 0.8 * self.vdd
         readings["vc_lo"] = vctrl < 0.2 * self.vdd
-        readings["win"] = bool(offsets) and abs(offsets[-1]) < 1e-9
         readings["amp_hi"] = (tail if tail is not None else self.trimmed_tail) > self.trimmed_tail
         loop.run_until(end + 1e-15)
+
+        # a pair that the next reference edge closes after an early fb edge is logged only now
+        self.steps += 1
+        if len(loop.log) > self.logged:
+            self.logged = len(loop.log)
+            self.paired = self.steps
+        readings["win"] = not hold and self.steps - self.paired <= 1 and abs(loop.log[-1][1]) < 1e-9
         return readings
 
     def sample(self):

@@ -96,11 +96,8 @@ class ShiftedTank:
 class Bench:
     """The logic top around model.Plant, one plant step at each reference edge.
 
-    The divider restart and the PFD's reset are not in the plant: at the edge where div_rst is first
-    seen low, the next feedback edge is set one modulus after that edge and the PFD's state is cleared.
-    The plant's modulator follows the logic's ratio word, which the logic changes only in hold. win is
-    taken from the last edge pair of this or the previous cycle, because a pair that a reference edge
-    closes after an early feedback edge lands in the previous step, which the plant's own reading misses.
+    The plant restarts the divider at the edge where div_rst is first seen low. Its modulator
+    follows the logic's ratio word, which the logic changes only in hold.
     """
 
     def __init__(self, dut, tank, filter, pump, tap, delay, vdd, trimmed_tail, taps=TAPS):
@@ -121,10 +118,8 @@ class Bench:
         self.closed_loop_ratio_changes = 0
         self.neighbour_edges = []
         self.restart_delays = []
-        self.logged = 0
         self.failures = []
         self.failing = False
-        self.paired = -2
 
     @property
     def loop(self):
@@ -138,17 +133,6 @@ class Bench:
         base = self.filter
         self.leak_filter = None if resistance is None else model.Filter(base.r1, base.c1, base.c2, base.r3, base.c3,
                                                                        leak=resistance)
-
-    def use_filter(self, filter):
-        loop = self.loop
-        if filter is loop.filter:
-            return
-        voltages = loop.filter.vectors @ np.array(loop.state)
-        loop.filter = filter
-        loop.eigenvalues = [float(value) for value in filter.eigenvalues]
-        loop.input = [float(value) for value in filter.input]
-        loop.output = [float(value) for value in filter.output]
-        loop.state = [float(value) for value in filter.inverse @ voltages]
 
     def drift(self, shift):
         self.loop.tank = ShiftedTank(self.tank, shift) if shift else self.tank
@@ -198,28 +182,19 @@ class Bench:
                     self.closed_loop_ratio_changes += 1
                 self.plant.set_ratio(*ratio)
                 self.ratio = ratio
-            self.use_filter(self.leak_filter if self.leak_filter is not None and not hold else self.filter)
+            loop.set_filter(self.leak_filter if self.leak_filter is not None and not hold else self.filter)
             if div_rst:
                 self.restart = True
             elif self.restart:
                 self.restart = False
                 self.releases.append(self.edges)
-                if code != loop.code:
-                    loop.set_code(code)
-                loop.count = loop.phase + 16 + loop.mash.p
-                loop.pending_fb = []
-                loop.ref_time = loop.fb_time = loop.overlap_end = None
-                loop.current = 0.0
+                self.plant.restart(code)
             if self.phase_kick:
                 loop.phase += self.phase_kick
                 self.phase_kick = 0.0
             readings = self.plant.step(code, icp if cp_en else 0, hold=hold, hold_level=hl, tail=tail, smp=smp,
                                        late=min(late, 2))
             self.edges += 1
-            if len(loop.log) > self.logged:
-                self.logged = len(loop.log)
-                self.paired = self.edges
-            readings["win"] = not hold and self.edges - self.paired <= 1 and abs(loop.log[-1][1]) < 1e-9
             self.phases.append(loop.phase)
             self.vctrl.append(self.vctrl_now())
             self.holds.append(hold)
