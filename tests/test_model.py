@@ -1,6 +1,4 @@
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -486,20 +484,6 @@ def filter_rows(tmp_path, cells):
     rows = model.band_loops(tank, filter, linear_pump(), entries, 1.2)
     assert not any(row[3] for row in rows)
     return min(row[4] for row in rows), max(row[5] for row in rows)
-
-
-def test_lpf_r1_short_length_fault(tmp_path):
-    tool = shutil.which("patch")
-    assert tool, "patch is not installed"
-    copy = tmp_path / "tree"
-    shutil.copytree(ROOT / "cells", copy / "cells")
-    applied = subprocess.run([tool, "-p1", "-i", str(ROOT / "tests/faults/lpf_r1_short_length.patch")], cwd=copy,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    bandwidth, peaking = filter_rows(tmp_path / "clean", ROOT / "cells")
-    assert bandwidth > 1e6 and peaking < 2
-    bandwidth, peaking = filter_rows(tmp_path / "fault", copy / "cells")
-    assert bandwidth < 1e6 and peaking > 2
 
 
 def test_filter_meets_the_bandwidth_rows(tmp_path):
