@@ -158,8 +158,9 @@ class LogicBench:
         self.check(len(releases) == 1, f"{name}: one release", f"{len(releases)}")
         release = (releases[0] - taken) * model.PERIOD if releases else None
         try:
-            time = (relock.settled_edge(bench.phases, taken, n * model.FREF, settled=SETTLED) - taken) * model.PERIOD
-            self.check(True, f"{name}: within 10 ppm")
+            figures = bench.measure(taken, n, settled=SETTLED)
+            time = figures["time"]
+            self.check(time is not None, f"{name}: within 10 ppm", figures.get("miss", ""))
         except relock.RelockError as failure:
             time = None
             self.check(False, f"{name}: within 10 ppm", str(failure))
@@ -347,6 +348,9 @@ async def logic_bench(dut):
 
     bench.check(bench.bench.closed_loop_ratio_changes == 0, "modulator word changes only in hold",
                 f"{bench.bench.closed_loop_ratio_changes} changes with the loop closed")
+    bench.check(bench.bench.fb_edges > 0 and bench.bench.mismatches == 0,
+                "modulator: p equal to the register's MASH 1-1-1 at every fb edge",
+                f"{bench.bench.mismatches} differ over {bench.bench.fb_edges} fb edges")
 
     Path(os.environ[relock.INPUTS]).with_suffix(".json").write_text(
         json.dumps({"checks": bench.checks.entries, "relocks": bench.relocks}, indent=1))

@@ -610,7 +610,11 @@ class Mash111:
 
     def clock(self):
         mask = (1 << 24) - 1
+
+        # a zero fraction clears the accumulators, as the register's modulator does
         if self.n_frac == 0:
+            self.accumulators = [0, 0, 0]
+            self.c2_1 = self.c3_1 = self.c3_2 = 0
             self.p = self.n_int - 16
             return self.p
         sum1 = self.accumulators[0] + self.n_frac
@@ -621,6 +625,30 @@ class Mash111:
         self.accumulators = [sum1 & mask, sum2 & mask, sum3 & mask]
         self.c2_1, self.c3_2, self.c3_1 = c2, self.c3_1, c3
         return self.p
+
+    def state(self):
+        return tuple(self.accumulators) + (self.c2_1, self.c3_1, self.c3_2)
+
+    def before(self, count):
+        """The count outputs that lead into this state at this ratio, oldest first.
+
+        The accumulators step back exactly, and three clocks from the earliest of them refill the
+        delayed carries.
+        """
+        mask = (1 << 24) - 1
+        if self.n_frac == 0:
+            return [self.n_int - 16] * count
+        first, second, third = self.accumulators
+        for _ in range(count + 3):
+            first, second, third = (first - self.n_frac) & mask, (second - first) & mask, (third - second) & mask
+        earlier = Mash111(self.n_int, self.n_frac)
+        earlier.accumulators = [first, second, third]
+        for _ in range(3):
+            earlier.clock()
+        outputs = [earlier.clock() for _ in range(count)]
+        if earlier.state() != self.state():
+            raise ModelError("the modulator's state is not on its own sequence")
+        return outputs
 
     @classmethod
     def at(cls, n_int, n_frac, index):
@@ -639,6 +667,24 @@ class Mash111:
         for _ in range(3):
             mash.clock()
         return mash
+
+
+class Playback:
+    """Moduli offsets played in order, for a loop divided by a sequence made elsewhere."""
+
+    def __init__(self, offsets):
+        self.offsets = list(offsets)
+        if not self.offsets:
+            raise ModelError("no moduli to play")
+        self.index = 0
+        self.p = self.offsets[0]
+
+    def clock(self):
+        self.index += 1
+        if self.index >= len(self.offsets):
+            raise ModelError("the loop ran past its moduli")
+        self.p = self.offsets[self.index]
+        return self.p
 
 
 def mash_index(moduli, n_int, n_frac, first, last):
@@ -687,6 +733,7 @@ class EdgeLoop:
         self.fb_time = None
         self.overlap_end = None
         self.log = []
+        self.moduli = []
 
     def set_filter(self, filter):
         """Swap the filter, keeping its node voltages."""
@@ -796,7 +843,8 @@ class EdgeLoop:
         else:
             self.current = -self.scale * self.pump.down
 
-    def run_until(self, stop):
+    def run_until(self, stop, pause=False):
+        """Run to stop; with pause, return False at the first fb edge, before the modulator's clock."""
         while True:
             moment, kind = stop, "stop"
             edge = (self.reference_edges + 1) * PERIOD + self.reference_shift
@@ -810,18 +858,21 @@ class EdgeLoop:
             if crossing is not None and self.time + crossing < moment:
                 self._step(crossing)
                 self.pending_fb.append(self.time + self.delay)
+                self.moduli.append(16 + self.mash.p)
                 self.count += 16 + self.mash.p
                 continue
             self._step(max(moment - self.time, 0.0))
             if kind == "stop":
-                return
+                return True
             if kind == "ref":
                 self.reference_edges += 1
                 self._pfd("ref")
             elif kind == "fb":
                 self.pending_fb.pop(0)
-                self.mash.clock()
                 self._pfd("fb")
+                if pause:
+                    return False
+                self.mash.clock()
             else:
                 self.overlap_end = None
                 if self.ref_time is None and self.fb_time is None:
@@ -845,13 +896,26 @@ class Plant:
     edge and returns what the logic will see there: the PFD's edge pairs of
     the cycle, win, vc_hi, vc_lo and amp_hi, and when smp was raised the
     counter and TDC words captured at the sample edge (the reference edge
-    delayed by the late setting).
+    delayed by the late setting). walk() does the same for a logic that
+    clocks its own modulator from the plant's fb edges.
+
+    levels holds what the block benches measured at the corner: the hold
+    ladder's 16 levels and its settling time constant, the window
+    comparators' assert and release levels, and the sample delay added by
+    each late code. Without it the plant takes the design's nominal values.
     """
 
-    def __init__(self, loop, vdd, tap, trimmed_tail, taps=40, late_sixteenths=(0, 37, 74), hold_tau=20e-9):
+    def __init__(self, loop, vdd, tap, trimmed_tail, taps=40, late_sixteenths=(0, 37, 74, 111), hold_tau=20e-9,
+                 levels=None):
         self.loop, self.vdd, self.tap, self.trimmed_tail, self.taps = loop, vdd, tap, trimmed_tail, taps
-        self.late_delays = [tap * value / 16 for value in late_sixteenths]
-        self.hold_tau = hold_tau
+        if levels is None:
+            levels = {"ladder": [(0.3 + 0.4 * step / 15) * vdd for step in range(16)], "hold_tau": hold_tau,
+                      "window": (0.8 * vdd, 0.8 * vdd, 0.2 * vdd, 0.2 * vdd),
+                      "late": [tap * value / 16 for value in late_sixteenths]}
+        self.ladder, self.hold_tau = list(levels["ladder"]), levels["hold_tau"]
+        self.high_on, self.high_off, self.low_on, self.low_off = levels["window"]
+        self.late_delays = list(levels["late"])
+        self.high = self.low = False
         self.steps = 0
         self.logged = len(loop.log)
         self.paired = -2
@@ -859,18 +923,42 @@ class Plant:
     def set_ratio(self, n_int, n_frac):
         self.loop.mash = Mash111(n_int, n_frac)
 
-    def restart(self, code):
+    def restart(self, code, p=None):
         """Divider restart as div_rst falls: the next fb edge one modulus after this reference edge,
         and the PFD cleared."""
         loop = self.loop
         if code != loop.code:
             loop.set_code(code)
+        if p is not None:
+            loop.mash.p = p
         loop.count = loop.phase + 16 + loop.mash.p
+        loop.moduli.append(16 + loop.mash.p)
         loop.pending_fb = []
         loop.ref_time = loop.fb_time = loop.overlap_end = None
         loop.current = 0.0
 
+    def hold_divider(self):
+        """div_rst high: the divider sits in reset, so no fb edge reaches the PFD or the modulator."""
+        self.loop.count = math.inf
+        self.loop.pending_fb = []
+
     def step(self, code, pump_code, p=None, hold=False, hold_level=8, tail=None, smp=False, late=0):
+        """One reference cycle with the loop's own modulator clocked at each fb edge."""
+        walk = self.walk(code, pump_code, p, hold, hold_level, tail, smp, late)
+        try:
+            next(walk)
+            while True:
+                walk.send(self.loop.mash.clock())
+        except StopIteration as done:
+            return done.value
+
+    def _run(self, stop):
+        while not self.loop.run_until(stop, pause=True):
+            self.loop.mash.p = yield self.loop.time
+
+    def walk(self, code, pump_code, p=None, hold=False, hold_level=8, tail=None, smp=False, late=0):
+        """One reference cycle as a generator: it yields the time of each fb edge and takes the modulus
+        offset that the edge clocks out, then returns the readings."""
         loop = self.loop
         if code != loop.code:
             loop.set_code(code)
@@ -883,23 +971,24 @@ class Plant:
         first = len(loop.log)
         readings = {"ref_time": end}
         if smp:
-            loop.run_until(edge + self.late_delays[late])
+            yield from self._run(edge + self.late_delays[late])
             readings["cnt_q"], readings["tdc_t"] = self.sample()
-        loop.run_until(end - 1e-15)
+        yield from self._run(end - 1e-15)
         if hold:
-            level = (0.3 + 0.4 * hold_level / 15) * self.vdd
-            held = loop.filter.inverse @ np.full(3, level)
+            held = loop.filter.inverse @ np.full(3, self.ladder[hold_level])
             weight = math.exp(-PERIOD / self.hold_tau)
             loop.state = [weight * value + (1 - weight) * target for value, target in zip(loop.state, held)]
             loop.current = 0.0
             loop.ref_time = loop.fb_time = None
         offsets = [offset for _, offset in loop.log[first:]]
         vctrl = float(loop.filter.vectors[1] @ np.array(loop.state))
+        self.high = vctrl > (self.high_off if self.high else self.high_on)
+        self.low = vctrl < (self.low_off if self.low else self.low_on)
         readings["fb_offsets"] = offsets
-        readings["vc_hi"] = vctrl > 0.8 * self.vdd
-        readings["vc_lo"] = vctrl < 0.2 * self.vdd
+        readings["vc_hi"] = self.high
+        readings["vc_lo"] = self.low
         readings["amp_hi"] = (tail if tail is not None else self.trimmed_tail) > self.trimmed_tail
-        loop.run_until(end + 1e-15)
+        yield from self._run(end + 1e-15)
 
         # a pair that the next reference edge closes after an early fb edge is logged only now
         self.steps += 1

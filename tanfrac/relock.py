@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 import os
@@ -24,11 +25,22 @@ PRESET = 16
 LOW_N, HIGH_N = 24.96, 26.24
 
 WINDOW = 32
+LONG_WINDOW = 256
 LIMIT = 10e-6
 OBSERVED = 2400
 SETTLED = 640
 TABLE_CYCLES = 150000
 LOCK_CYCLES = 6000
+
+# fb edges from the register's MASH 1-1-1 to the logic's p, found by the modulator's test
+MASH_LATENCY = 0
+
+# reference cycles run ahead of the release, so that the reference loop is locked when the compared
+# record begins; the filter's slowest time constant is under 1 us
+LEAD_CYCLES = 4000
+
+# sim time between an fb edge and the read of the p that it clocks out, in ps
+FB_PULSE_PS = 5
 
 
 class RelockError(RuntimeError):
@@ -52,28 +64,100 @@ def control_word(enable=True, search=False, preset=PRESET, force_code=None):
     return word
 
 
+def record(phases, edges=None):
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or not np.all(np.isfinite(phases)) or (edges is not None and phases.size != edges):
+        raise RelockError("the phase record is garbled")
+    return phases
+
+
 def window_errors(phases, start, target, window=WINDOW):
     """Relative error of the mean frequency over each window of reference edges that ends after start + window."""
-    phases = np.asarray(phases, dtype=float)
-    if phases.ndim != 1 or not np.all(np.isfinite(phases)):
-        raise RelockError("the phase record is garbled")
+    phases = record(phases)
     if not 0 <= start < phases.size - window:
         raise RelockError(f"the phase record holds {phases.size} edges, too few after edge {start}")
     ends = np.arange(start + window, phases.size)
     return ends, (phases[ends] - phases[ends - window]) / (window * model.PERIOD) / target - 1
 
 
-def settled_edge(phases, start, target, window=WINDOW, limit=LIMIT, settled=SETTLED):
-    """First reference edge after start that ends a window with every later window's mean frequency
-    within limit of target; phases are oscillator cycles at consecutive reference edges."""
+def relock_edge(phases, reference, start, target, window=WINDOW, long_window=LONG_WINDOW, limit=LIMIT,
+                settled=SETTLED):
+    """Reference edge that ends the relock.
+
+    phases are oscillator cycles at consecutive reference edges from the relock run, and reference
+    the same from the plant locked at target under the reference modulator sequence. The relock ends
+    at the first window after start after which every window's mean frequency, less the reference's
+    over the same edges, stays within limit of target, and from which every long window's own mean
+    frequency stays within limit of target. The difference takes the modulator's pattern out, and the
+    long windows catch a wrong ratio that both records would share. A relock that leaves fewer than
+    settled edges before the record's end has not ended.
+    """
+    phases = record(phases)
+    reference = record(reference, phases.size)
+    if settled < long_window:
+        raise RelockError(f"a settled span of {settled} edges holds no window of {long_window}")
     ends, errors = window_errors(phases, start, target, window)
-    if ends.size <= settled:
-        raise RelockError(f"the phase record holds {ends.size} windows after edge {start}, too few")
-    outside = np.nonzero(np.abs(errors) > limit)[0]
-    if outside.size and ends[outside[-1]] > ends[-1] - settled:
+    locked = window_errors(reference, start, target, window)[1]
+    outside = np.nonzero(np.abs(errors - locked) > limit)[0]
+    edge = int(ends[0]) if not outside.size else int(ends[outside[-1]]) + 1
+    if edge < phases.size - long_window:
+        ends, errors = window_errors(phases, edge, target, long_window)
+        outside = np.nonzero(np.abs(errors) > limit)[0]
+        if outside.size:
+            edge = int(ends[outside[-1]]) - long_window + 1
+    if edge > phases.size - 1 - settled:
         raise RelockError(f"not within {limit * 1e6:.0f} ppm of {target / 1e9:.4f} GHz "
                           f"{settled} edges before the record ends")
-    return int(ends[outside[-1] + 1]) if outside.size else int(ends[0])
+    return edge
+
+
+def worst_error(phases, start, target, window=WINDOW):
+    """Largest absolute error of the mean frequency over the windows that begin at start or later."""
+    errors = window_errors(phases, start, target, window)[1]
+    return float(np.max(np.abs(errors)))
+
+
+class Playback:
+    """Modulus offsets played in order, for a loop divided by a sequence made elsewhere."""
+
+    def __init__(self, offsets):
+        self.offsets = [int(value) for value in offsets]
+        if not self.offsets:
+            raise RelockError("no moduli to play")
+        self.index = 0
+        self.p = self.offsets[0]
+
+    def clock(self):
+        self.index += 1
+        if self.index >= len(self.offsets):
+            raise RelockError("the reference loop ran past its moduli")
+        self.p = self.offsets[self.index]
+        return self.p
+
+
+def locked_phases(tank, filter, pump, code, pump_code, delay, target, cycles, edges):
+    """Oscillator cycles at each reference edge of the plant locked at target, divided by cycles
+    (whole moduli, one for each fb cycle), edges reference edges long.
+
+    The loop starts at the code's lock level with its first fb edge on reference edge 1, so that
+    fb cycle i ends near reference edge i + 1.
+    """
+    vtune = tank.vtune_for(code, target)
+    if vtune is None:
+        raise RelockError(f"code {code} does not reach {target / 1e9:.4f} GHz")
+    loop = model.EdgeLoop(tank, filter, pump, code, pump_code, delay, vtune)
+    loop.mash = Playback([value - 16 for value in cycles[1:]])
+    loop.count = float(16 + loop.mash.p)
+    loop.phase = loop.count - float(tank(code, vtune)) * (model.PERIOD - delay)
+    phases = [loop.phase]
+    for index in range(edges - 1):
+        loop.run_until((index + 1) * model.PERIOD + 1e-15)
+        phases.append(loop.phase)
+    return np.array(phases)
+
+
+def legal(n_int, n_frac):
+    return 19 <= n_int <= 27 if n_frac else 16 <= n_int <= 31
 
 
 class ShiftedTank:
@@ -96,14 +180,16 @@ class ShiftedTank:
 class Bench:
     """The logic top around model.Plant, one plant step at each reference edge.
 
-    The plant restarts the divider at the edge where div_rst is first seen low. Its modulator
-    follows the logic's ratio word, which the logic changes only in hold.
+    The plant's fb edges clock the logic, and the plant divides by the logic's p. The register's
+    MASH 1-1-1, modelled here from the words written, is clocked by the same edges and takes the
+    active set-point's ratio at each release. It gives the reference sequence and checks p.
     """
 
-    def __init__(self, dut, tank, filter, pump, tap, delay, vdd, trimmed_tail, taps=TAPS):
+    def __init__(self, dut, tank, filter, pump, tap, delay, vdd, trimmed_tail, taps=TAPS, levels=None):
         self.dut, self.vdd, self.tank = dut, vdd, tank
         loop = model.EdgeLoop(tank, filter, pump, PRESET, pump.code, delay, 0.5 * vdd)
-        self.plant = model.Plant(loop, vdd, tap, trimmed_tail, taps=taps)
+        self.plant = model.Plant(loop, vdd, tap, trimmed_tail, taps=taps, levels=levels)
+        self.pump, self.delay = pump, delay
         self.edges = 0
         self.phases = [loop.phase]
         self.vctrl = [0.5 * vdd]
@@ -120,6 +206,16 @@ class Bench:
         self.restart_delays = []
         self.failures = []
         self.failing = False
+
+        # the register's modulator, from reset
+        self.registers = {SP0 + index: ratio_words(25.6) for index in range(4)}
+        self.mash = model.Mash111(*self.registers[SP0])
+        self.outputs = [self.mash.p]
+        self.marks = []
+        self.fb_edges = 0
+        self.mismatches = 0
+        self.edge_time = 0
+        self.latest = 0
 
     @property
     def loop(self):
@@ -165,10 +261,13 @@ class Bench:
         while True:
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
+            self.edge_time = round(get_sim_time("ps"))
+            self.latest = self.edge_time + round(model.PERIOD * 1e12) - 4 * FB_PULSE_PS
             code, icp, hl = int(dut.code.value), int(dut.icp.value), int(dut.hl.value)
             hold, tail, smp = bool(int(dut.hold.value)), int(dut.tail.value), bool(int(dut.smp.value))
             late, div_rst, cp_en = int(dut.smp_late.value), bool(int(dut.div_rst.value)), bool(int(dut.cp_en.value))
             ratio = (int(dut.sequencer.ratio_int.value), int(dut.sequencer.ratio_frac.value))
+            p = int(dut.p.value)
             failing = bool(int(dut.cal_fail.value))
             if failing and not self.failing:
                 self.failures.append(self.edges)
@@ -180,20 +279,26 @@ class Bench:
             if ratio != self.ratio:
                 if self.ratio is not None and not hold:
                     self.closed_loop_ratio_changes += 1
-                self.plant.set_ratio(*ratio)
                 self.ratio = ratio
             loop.set_filter(self.leak_filter if self.leak_filter is not None and not hold else self.filter)
             if div_rst:
                 self.restart = True
+                self.plant.hold_divider()
             elif self.restart:
                 self.restart = False
                 self.releases.append(self.edges)
-                self.plant.restart(code)
+                self.release(p, code)
             if self.phase_kick:
                 loop.phase += self.phase_kick
                 self.phase_kick = 0.0
-            readings = self.plant.step(code, icp if cp_en else 0, hold=hold, hold_level=hl, tail=tail, smp=smp,
-                                       late=min(late, 2))
+            start = loop.reference_edges * model.PERIOD
+            walk = self.plant.walk(code, icp if cp_en else 0, hold=hold, hold_level=hl, tail=tail, smp=smp, late=late)
+            try:
+                moment = next(walk)
+                while True:
+                    moment = walk.send(await self.clock_fb(self.edge_time + (moment - start) * 1e12))
+            except StopIteration as done:
+                readings = done.value
             self.edges += 1
             self.phases.append(loop.phase)
             self.vctrl.append(self.vctrl_now())
@@ -207,6 +312,89 @@ class Bench:
                 dut.cnt_q.value = readings["cnt_q"]
                 dut.tdc_t.value = readings["tdc_t"]
 
+    def release(self, p, code):
+        """div_rst falls: the register's modulator takes the active set-point's ratio, and the divider
+        restarts on the logic's p."""
+        self.mash.n_int, self.mash.n_frac = self.registers[SP0 + int(self.dut.setpoint.value)]
+        self.marks.append({"edge": self.edges, "fb": self.fb_edges, "mash": copy.deepcopy(self.mash),
+                           "cycle": len(self.loop.moduli)})
+        self.check_p(p, self.fb_edges)
+        self.plant.restart(code, p)
+
+    def check_p(self, p, edge):
+        if edge - MASH_LATENCY >= 0 and p != self.outputs[edge - MASH_LATENCY]:
+            self.mismatches += 1
+
+    async def clock_fb(self, moment):
+        """An fb edge at sim time moment in ps, kept after now and ahead of the next reference edge;
+        returns the p that it clocks out of the logic."""
+        dut = self.dut
+        now = round(get_sim_time("ps"))
+        moment = min(max(round(moment), now + 1), max(self.latest, now + 1))
+        await Timer(moment - now, unit="ps")
+        dut.fb.value = 1
+        await Timer(FB_PULSE_PS, unit="ps")
+        p = int(dut.p.value)
+        dut.fb.value = 0
+        self.fb_edges += 1
+        self.outputs.append(self.mash.clock())
+        self.check_p(p, self.fb_edges)
+        return p
+
+    def modulator_cycles(self, mark, count):
+        """Whole moduli of the count fb cycles from a release on, from the register's modulator: the
+        relock's own, and the reference sequence that leads into them at the new ratio."""
+        last = mark["fb"] + count
+        future = copy.deepcopy(self.mash)
+        outputs = list(self.outputs)
+        while len(outputs) <= last:
+            outputs.append(future.clock())
+        before = mark["mash"].before(LEAD_CYCLES + MASH_LATENCY + 2)
+
+        def sequence(index):
+            return before[len(before) - 1 - (mark["fb"] - index)] if index <= mark["fb"] else outputs[index]
+
+        own = [16 + outputs[mark["fb"] + max(cycle, 1) - 1 - MASH_LATENCY] for cycle in range(count)]
+        reference = [16 + sequence(mark["fb"] + cycle - 1 - MASH_LATENCY) for cycle in range(-LEAD_CYCLES, count)]
+        return own, reference
+
+    def measure(self, taken, n, settled=SETTLED):
+        """Relock figures of the record since the set-point write at edge taken, to ratio n."""
+        marks = [mark for mark in self.marks if mark["edge"] > taken]
+        if len(marks) != 1:
+            raise RelockError(f"{len(marks)} releases after the set-point write, not one")
+        mark = marks[0]
+        n_int, n_frac = self.registers[SP0 + int(self.dut.setpoint.value)]
+        target = (n_int + n_frac / 2**24) * model.FREF
+        phases = np.array(self.phases)
+        count = phases.size - mark["edge"] + 2
+        own, reference = self.modulator_cycles(mark, count)
+        used = self.loop.moduli[mark["cycle"]:]
+        if used != own[:len(used)]:
+            raise RelockError("the plant's moduli are not the register's MASH 1-1-1 after the release")
+        code, pump_code = int(self.dut.code.value), int(self.dut.icp.value)
+        locked = locked_phases(self.tank, self.filter, self.pump, code, pump_code, self.delay, target, reference,
+                               LEAD_CYCLES + phases.size - mark["edge"])
+        first = mark["edge"] - LEAD_CYCLES
+        aligned = np.empty(phases.size)
+        aligned[max(first, 0):] = locked[max(-first, 0):]
+        if first > 0:
+            aligned[:first] = locked[0] - np.arange(first, 0, -1) * target * model.PERIOD
+        out = {"release": (mark["edge"] - taken) * model.PERIOD, "record": (phases.size - 1 - taken) * model.PERIOD,
+               "code": code, "level": float(np.mean(self.vctrl[-64:])) / self.vdd, "mismatches": self.mismatches}
+        try:
+            edge = relock_edge(phases, aligned, taken, target, settled=settled)
+            out["time"] = (edge - taken) * model.PERIOD
+        except RelockError as failure:
+            out["time"], out["miss"] = None, str(failure)
+            edge = phases.size - settled
+        out["worst_ppm"] = worst_error(phases, edge, target) * 1e6
+        difference = window_errors(phases, edge, target)[1] - window_errors(aligned, edge, target)[1]
+        out["worst_difference_ppm"] = float(np.max(np.abs(difference))) * 1e6
+        out["worst_long_ppm"] = worst_error(phases, min(edge, phases.size - LONG_WINDOW - 1), target,
+                                            LONG_WINDOW) * 1e6
+        return out
+
     async def write(self, address, data):
         """Register write; returns the reference edge that takes it."""
         dut = self.dut
@@ -215,6 +403,8 @@ class Bench:
         dut.cfg_wdata.value = data
         dut.cfg_we.value = 1
         taken = self.edges
+        if SP0 <= address < SP0 + 4 and legal((data >> 24) & 0x1F, data & 0xFFFFFF):
+            self.registers[address] = ((data >> 24) & 0x1F, data & 0xFFFFFF)
         await FallingEdge(dut.ref_clk)
         dut.cfg_we.value = 0
         return taken
@@ -254,24 +444,12 @@ class Bench:
         return done and self.flag("lock")
 
     async def relock(self, n, observed=OBSERVED):
-        """Write the active set-point and follow the loop for observed edges; the relock time in s (None
-        when the record ends first), the released code, the lock level and the largest frequency error
-        over the record's last settled edges."""
+        """Write the active set-point and follow the loop for observed edges; the relock's figures."""
         taken = await self.write(SP0, setpoint_word(n))
         await self.until(lambda: self.edges >= taken + observed, observed + 8)
         if self.flag("cal_fail"):
             raise RelockError(f"cal_fail on the relock to N {n}")
-        releases = [edge for edge in self.releases if edge > taken]
-        if len(releases) != 1:
-            raise RelockError(f"{len(releases)} releases on the relock to N {n}, not one")
-        try:
-            time = (settled_edge(self.phases, taken, n * model.FREF) - taken) * model.PERIOD
-        except RelockError:
-            time = None
-        errors = window_errors(self.phases, taken, n * model.FREF)[1][-SETTLED:]
-        return {"time": time, "record": observed * model.PERIOD, "release": (releases[0] - taken) * model.PERIOD,
-                "code": int(self.dut.code.value), "level": float(np.mean(self.vctrl[-64:])) / self.vdd,
-                "wander": float(np.max(np.abs(errors)))}
+        return self.measure(taken, n)
 
 
 # The model bench runs as __main__, whose classes the simulator's Python can't unpickle, so the tank,
@@ -316,6 +494,7 @@ async def relock_sequence(dut):
                 raise RelockError("no lock after the change to search mode")
         for n in (HIGH_N, LOW_N):
             results["relocks"].append({"search": search, "n": n} | await bench.relock(n))
+    results["fb_edges"], results["mismatches"] = bench.fb_edges, bench.mismatches
     Path(os.environ[INPUTS]).with_suffix(".json").write_text(json.dumps(results, indent=1))
 
 
@@ -361,9 +540,11 @@ def figures(results):
     for search, name in ((False, "computed"), (True, "search")):
         times = [entry["time"] if entry["time"] is not None else entry["record"]
                  for entry in relocks if entry["search"] == search]
-        if len(times) != 2 or not all(math.isfinite(time) and time > 0 for time in times):
+        releases = [entry["release"] for entry in relocks if entry["search"] == search]
+        if len(times) != 2 or not all(math.isfinite(time) and time > 0 for time in times + releases):
             raise RelockError(f"the {name} relocks are missing or garbled")
         out[f"relock_{name}_us"] = max(times) * 1e6
+        out[f"release_{name}_us"] = max(releases) * 1e6
     codes = {}
     for entry in relocks:
         codes.setdefault(entry["n"], {})[entry["search"]] = entry["code"]
@@ -389,17 +570,26 @@ def check_plant(tank, filter, pump, tap, delay, vdd, trimmed_tail):
         raise RelockError("the tank gives no frequency at mid-supply")
 
 
-def relock(tank, filter, pump, tap, delay, vdd, trimmed_tail, folder, taps=TAPS):
+def relock(tank, filter, pump, tap, delay, vdd, trimmed_tail, folder, taps=TAPS, levels=None):
     """Relock figures of the logic top around the model at one corner, with every relock printed."""
     check_plant(tank, filter, pump, tap, delay, vdd, trimmed_tail)
     inputs = {"plant": {"tank": tank, "filter": filter, "pump": pump, "tap": tap, "delay": delay, "vdd": vdd,
-                        "trimmed_tail": trimmed_tail, "taps": taps}}
+                        "trimmed_tail": trimmed_tail, "taps": taps, "levels": levels}}
     results = simulate(folder, "tanfrac.relock", "relock_sequence", inputs, taps)
+    if results.get("mismatches") != 0 or not results.get("fb_edges"):
+        raise RelockError(f"the logic's p left the register's MASH 1-1-1 {results.get('mismatches')} times "
+                          f"over {results.get('fb_edges')} fb edges")
+    print(f"logic's p equal to the register's MASH 1-1-1 over {results['fb_edges']} fb edges")
     for entry in results["relocks"]:
         mode = "search" if entry["search"] else "computed"
-        time = (f"{entry['time'] * 1e6:.3f} us" if entry["time"] is not None
-                else f"not within 10 ppm by the record's end, counted as {entry['record'] * 1e6:.2f} us")
-        print(f"relock {mode} to {entry['n'] * model.FREF / 1e9:.4f} GHz: {time}, release "
-              f"{entry['release'] * 1e6:.3f} us, code {entry['code']}, lock level {entry['level']:.3f} VDD, "
-              f"largest error over the last {SETTLED} windows {entry['wander'] * 1e6:.1f} ppm")
+        if entry["time"] is not None:
+            time = (f"{entry['time'] * 1e6:.3f} us, then 32-cycle windows within {entry['worst_difference_ppm']:.1f} "
+                    f"ppm of the reference run's and {entry['worst_ppm']:.1f} ppm of the target")
+        else:
+            time = (f"not within 10 ppm by the record's end ({entry['miss']}), counted as "
+                    f"{entry['record'] * 1e6:.2f} us, 32-cycle windows within {entry['worst_ppm']:.1f} ppm "
+                    f"over the last {SETTLED} edges")
+        print(f"relock {mode} to {entry['n'] * model.FREF / 1e9:.4f} GHz: {time} and 256-cycle windows within "
+              f"{entry['worst_long_ppm']:.1f} ppm of the target, release {entry['release'] * 1e6:.3f} us, "
+              f"code {entry['code']}, lock level {entry['level']:.3f} VDD")
     return figures(results)

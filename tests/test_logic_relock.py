@@ -8,37 +8,117 @@ import pytest
 from tanfrac import logic, model, relock
 
 TARGET = 4.1e9
+CYCLE = TARGET * model.PERIOD
 
 
-def record(error, until, edges=1000, target=TARGET):
-    steps = np.full(edges, target * model.PERIOD)
-    steps[:until] *= 1 + error
+def record(errors, edges=1200, target=TARGET):
+    """Phases at each reference edge for per-cycle relative frequency errors (a number or an array)."""
+    steps = np.full(edges, target * model.PERIOD) * (1 + np.broadcast_to(errors, (edges,)))
     return np.concatenate([[0.0], np.cumsum(steps)])
 
 
-@pytest.mark.parametrize("error, expected", [(100e-6, 129), (-100e-6, 129), (200e-6, 131)])
-def test_settled_edge_known_answer(error, expected):
-    assert relock.settled_edge(record(error, 100), 0, TARGET, settled=320) == expected
+def pattern(edges=1200):
+    """A modulator-like pattern that swings 32-cycle means by about 28 ppm and 256-cycle means by 3.5 ppm."""
+    swing = 600e-6 * CYCLE * np.where(np.arange(edges + 1) % 3 == 0, 1.0, -0.5)
+    return swing - swing[0]
 
 
-def test_settled_edge_window_length():
-    assert relock.settled_edge(record(100e-6, 100), 0, TARGET, window=64, settled=320) == 158
+def decaying(amplitude, tau, edges=1200):
+    return amplitude * np.exp(-np.arange(edges) / tau)
 
 
-def test_settled_edge_counts_from_start():
-    assert relock.settled_edge(record(0.0, 0), 40, TARGET, settled=320) == 72
+def first_settled(errors, window=relock.WINDOW):
+    """End edge of the first window after which every window's mean error stays within 10 ppm, by brute force."""
+    means = [np.mean(errors[end - window:end]) for end in range(window, errors.size + 1)]
+    last = max(index for index, value in enumerate(means) if abs(value) > 10e-6)
+    return last + 1 + window
 
 
-@pytest.mark.parametrize("phases", [record(100e-6, 900), np.array([0.0, 1.0, np.nan] * 400), record(0.0, 0, 100)])
-def test_settled_edge_garbled(phases):
+@pytest.mark.parametrize("amplitude", [20e-6, -20e-6])
+def test_decaying_transient_gives_its_time(amplitude):
+    errors = decaying(amplitude, 100.0)
+    phases = record(errors) + pattern()
+    reference = record(0.0) + pattern()
+    expected = first_settled(errors)
+    assert 60 < expected < 140
+    assert relock.relock_edge(phases, reference, 0, TARGET, settled=320) == expected
+
+
+def test_pattern_alone_settles_at_once_only_against_the_reference():
+    phases = record(0.0) + pattern()
+    assert relock.relock_edge(phases, record(0.0) + pattern(), 0, TARGET, settled=320) == relock.WINDOW
     with pytest.raises(relock.RelockError):
-        relock.settled_edge(phases, 0, TARGET, settled=320)
+        relock.relock_edge(phases, record(0.0), 0, TARGET, settled=320)
 
 
-def entries(times, codes, record=15e-6):
+def test_time_counts_from_the_write():
+    errors = decaying(20e-6, 100.0)
+    phases = record(np.concatenate([np.full(40, 500e-6), errors[:-40]]))
+    expected = 40 + first_settled(errors[:-40])
+    assert relock.relock_edge(phases, record(0.0), 40, TARGET, settled=320) == expected
+
+
+@pytest.mark.parametrize("offset", [11e-6, -11e-6])
+def test_steady_offset_never_settles(offset):
+    with pytest.raises(relock.RelockError):
+        relock.relock_edge(record(offset), record(0.0), 0, TARGET, settled=320)
+
+
+def test_offset_inside_the_limit_settles():
+    assert relock.relock_edge(record(9e-6), record(0.0), 0, TARGET, settled=320) == relock.WINDOW
+
+
+def test_wrong_ratio_shared_by_the_reference_never_settles():
+    # 26.23828 for 26.24, a fraction that lost its low 16 bits
+    wrong = 26.23828 / 26.24 - 1
+    assert wrong == pytest.approx(-65.5e-6, rel=0.01)
+    phases, reference = record(wrong) + pattern(), record(wrong) + pattern()
+    with pytest.raises(relock.RelockError):
+        relock.relock_edge(phases, reference, 0, TARGET, settled=320)
+
+
+def test_long_windows_move_the_time():
+    # the difference is settled from the start, but the absolute long windows only from edge 300 on
+    errors = np.where(np.arange(1200) < 300, 15e-6, 0.0)
+    phases, reference = record(errors), record(errors)
+    edge = relock.relock_edge(phases, reference, 0, TARGET, settled=320)
+    means = [np.mean(errors[start:start + relock.LONG_WINDOW]) for start in range(0, 1200 - relock.LONG_WINDOW + 1)]
+    assert edge == max(index for index, value in enumerate(means) if abs(value) > 10e-6) + 1
+    assert 100 < edge < 300
+
+
+@pytest.mark.parametrize("phases, reference", [
+    (np.array([0.0, 1.0, np.nan] * 400), record(0.0)),
+    (record(0.0), record(0.0)[:-1]),
+    (record(0.0)[None, :], record(0.0)[None, :]),
+    (record(0.0, edges=300), record(0.0, edges=300)),
+    (np.array([]), np.array([])),
+])
+def test_garbled_or_short_record_fails(phases, reference):
+    with pytest.raises(relock.RelockError):
+        relock.relock_edge(phases, reference, 0, TARGET, settled=320)
+
+
+def test_late_transient_in_a_short_tail_fails():
+    errors = np.where(np.arange(1200) > 1000, 30e-6, 0.0)
+    with pytest.raises(relock.RelockError):
+        relock.relock_edge(record(errors), record(0.0), 0, TARGET, settled=320)
+
+
+@pytest.mark.parametrize("first, second", [(15e-6, -25e-6), (-25e-6, 15e-6)])
+def test_worst_error_both_orders(first, second):
+    errors = np.zeros(1200)
+    errors[400:432], errors[800:832] = first, second
+    assert relock.worst_error(record(errors), 100, TARGET) * 1e6 == pytest.approx(25, rel=1e-6)
+    assert relock.worst_error(record(errors), 500, TARGET) * 1e6 == pytest.approx(abs(second) * 1e6, rel=1e-6)
+
+
+def entries(times, codes, record=15e-6, releases=(1e-6, 2e-6, 3e-6, 4e-6)):
     out = []
-    for (search, n), time, code in zip([(False, 26.24), (False, 24.96), (True, 26.24), (True, 24.96)], times, codes):
-        out.append({"search": search, "n": n, "time": time, "record": record, "code": code, "level": 0.5})
+    for (search, n), time, code, release in zip([(False, 26.24), (False, 24.96), (True, 26.24), (True, 24.96)],
+                                                times, codes, releases):
+        out.append({"search": search, "n": n, "time": time, "record": record, "code": code, "level": 0.5,
+                    "release": release})
     return {"relocks": out}
 
 
@@ -48,6 +128,14 @@ def test_figures_take_the_worse_direction(times):
     assert found["relock_computed_us"] == pytest.approx(4.0)
     assert found["relock_search_us"] == pytest.approx(6.0)
     assert found["code_error_steps"] == 0
+
+
+@pytest.mark.parametrize("releases, computed, search", [((1e-6, 2e-6, 4e-6, 3e-6), 2.0, 4.0),
+                                                          ((2e-6, 1e-6, 3e-6, 4e-6), 2.0, 4.0)])
+def test_release_figures_take_the_later(releases, computed, search):
+    found = relock.figures(entries((1e-6,) * 4, (1, 2, 1, 2), releases=releases))
+    assert found["release_computed_us"] == pytest.approx(computed)
+    assert found["release_search_us"] == pytest.approx(search)
 
 
 @pytest.mark.parametrize("codes, steps", [((10, 20, 12, 19), 2), ((12, 19, 10, 20), 2), ((10, 20, 10, 21), 1)])
@@ -66,6 +154,7 @@ def test_unsettled_relock_counts_as_its_record(times):
     entries((1e-6, None, 1e-6, 1e-6), (1, 2, 1, 2), record=math.nan),
     entries((1e-6, 1e-6, math.inf, 1e-6), (1, 2, 1, 2)),
     entries((1e-6, 1e-6, -1e-6, 1e-6), (1, 2, 1, 2)),
+    entries((1e-6,) * 4, (1, 2, 1, 2), releases=(1e-6, math.nan, 1e-6, 1e-6)),
     {"relocks": entries((1e-6,) * 4, (1, 2, 1, 2))["relocks"][:3]},
 ])
 def test_figures_garbled(broken):
@@ -84,13 +173,15 @@ def test_relock_around_the_synthetic_tank(tmp_path):
     plant = logic.synthetic_plant()
     found = relock.relock(folder=tmp_path, **plant)
     results = json.loads((tmp_path / "relock_sequence.json").read_text())
+    assert results["mismatches"] == 0 and results["fb_edges"] > 4 * relock.OBSERVED
     for entry in results["relocks"]:
         levels = logic.lock_levels(plant["tank"], entry["n"] * model.FREF)
         best = min(levels, key=lambda code: abs(levels[code] - 0.5))
         assert abs(levels[entry["code"]] - 0.5) <= abs(levels[best] - 0.5) + 0.05, entry
         assert 0.25 <= entry["level"] <= 0.75, entry
-        assert 0 < entry["time"] < 20e-6, entry
-    assert 0 < found["relock_computed_us"] < 20 and 0 < found["relock_search_us"] < 20
+        assert entry["time"] is not None and entry["release"] < entry["time"] < 10e-6, entry
+        assert entry["worst_long_ppm"] < 10, entry
+    assert 0 < found["relock_computed_us"] < 10 and 0 < found["relock_search_us"] < 10
     assert found["code_error_steps"] <= 1
 
 

@@ -1,0 +1,85 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import pytest
+from cocotb.triggers import Timer
+from cocotb_tools.runner import get_results, get_runner
+
+from tanfrac import model, relock
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = "TANFRAC_MASH_OUTPUT"
+
+# ratios in the order written, each held for a number of fb edges; the integer ratio clears the accumulators
+RATIOS = [(25.6, 3000), (26.24, 3000), (24.96, 2000), (25.0, 200), (25.125, 600), (26.24, 1000)]
+
+
+@cocotb.test()
+async def mash_edges(dut):
+    """fb edges at the fb period, with each ratio changed while fb is stopped; p after every edge."""
+    dut.fb.value = 0
+    dut.rst_n.value = 0
+    n_int, n_frac = relock.ratio_words(RATIOS[0][0])
+    dut.n_int.value, dut.n_frac.value = n_int, n_frac
+    await Timer(10, unit="ns")
+    dut.rst_n.value = 1
+    outputs = [int(dut.p.value)]
+    for n, edges in RATIOS:
+        dut.n_int.value, dut.n_frac.value = relock.ratio_words(n)
+        await Timer(20, unit="ns")
+        for _ in range(edges):
+            dut.fb.value = 1
+            await Timer(2, unit="ns")
+            outputs.append(int(dut.p.value))
+            dut.fb.value = 0
+            await Timer(4, unit="ns")
+    Path(os.environ[OUTPUT]).write_text(json.dumps(outputs))
+
+
+def register_outputs():
+    """The register's MASH 1-1-1 from reset, p after each fb edge, with the same ratio changes."""
+    mash = model.Mash111(*relock.ratio_words(RATIOS[0][0]))
+    outputs = [mash.p]
+    for n, edges in RATIOS:
+        mash.n_int, mash.n_frac = relock.ratio_words(n)
+        outputs += [mash.clock() for _ in range(edges)]
+    return outputs
+
+
+def latencies(logic, register, largest=8):
+    """Every delay in fb edges at which the logic's p equals the register's modulator, after the first delay edges."""
+    if len(logic) != len(register) or len(logic) <= largest:
+        raise ValueError("the two sequences differ in length or are too short")
+    return [delay for delay in range(largest + 1) if logic[delay:] == register[:len(register) - delay]]
+
+
+def test_latency_found_in_both_directions():
+    register = register_outputs()
+    assert latencies(register, register) == [0]
+    assert latencies([9, 9] + register[:-2], register) == [2]
+    with pytest.raises(ValueError):
+        latencies(register[:-1], register)
+
+
+def test_register_modulator_mean_follows_each_ratio():
+    register = register_outputs()
+    first = register[1:3001]
+    assert 16 + sum(first) / len(first) == pytest.approx(25.6, abs=2e-3)
+    integer = register[8001:8201]
+    assert set(integer) == {9}
+
+
+def test_logic_moduli_equal_the_register_modulator(tmp_path):
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl/mash111.sv"], hdl_toplevel="mash111", build_dir=tmp_path,
+                 timescale=("1ns", "1ps"), always=True)
+    path = os.pathsep.join([str(ROOT), str(ROOT / "tests"), os.environ.get("PYTHONPATH", "")])
+    output = tmp_path / "outputs.json"
+    results = runner.test(hdl_toplevel="mash111", test_module="test_relock_mash", build_dir=tmp_path,
+                          test_dir=tmp_path, extra_env={"PYTHONPATH": path, OUTPUT: str(output)})
+    total, failed = get_results(results)
+    assert total == 1 and failed == 0
+    logic = json.loads(output.read_text())
+    assert latencies(logic, register_outputs()) == [relock.MASH_LATENCY]
