@@ -1259,9 +1259,19 @@ def main():
         report(name, settle_time(tank, filter, pump, code, pump_code, delay, vtune + sign * level_error, TARGET) * 1e6)
     report("cpu_model_s", cpu_seconds() - start)
 
-    # relock through the logic top around the fitted loop
+    # relock through the logic top around the fitted loop, with the plant's levels from their decks
     relock_start = cpu_seconds()
-    for name, value in relock.relock(tank, filter, pump, tap, delay, vdd, tail, folder / "relock").items():
+    levels = relock.plant_levels(settings, folder / "levels", VARACTOR_LOAD)
+    report("hold_ladder_low_v", levels["ladder"][0])
+    report("hold_ladder_high_v", levels["ladder"][-1])
+    report("hold_tau_ns", levels["hold_tau"] * 1e9)
+    for name, value in zip(("vc_hi_on_v", "vc_hi_off_v", "vc_lo_on_v", "vc_lo_off_v"), levels["window"]):
+        report(name, value)
+    for name, value in zip(("late_quarter_ps", "late_half_ps", "late_both_ps"), levels["late"][1:]):
+        report(name, value * 1e12)
+    report("cpu_levels_s", cpu_seconds() - relock_start)
+    for name, value in relock.relock(tank, filter, pump, tap, delay, vdd, tail, folder / "relock",
+                                     levels=levels).items():
         report(name, value)
     report("cpu_relock_s", cpu_seconds() - relock_start)
     report("cpu_total_s", cpu_seconds())

@@ -13,7 +13,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 from cocotb_tools.runner import get_results, get_runner
 
-from tanfrac import model
+from tanfrac import model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "tanfrac_logic"
@@ -38,6 +38,12 @@ MASH_LATENCY = 0
 # reference cycles run ahead of the release, so that the reference loop is locked when the compared
 # record begins; the filter's slowest time constant is under 1 us
 LEAD_CYCLES = 4000
+
+# hold settling run: start level, hold edge and the band that counts as settled
+HOLD_START = 0.2
+HOLD_EDGE = 5e-9
+HOLD_BAND = 2e-3
+LADDER_STEPS = (0, 5, 10, 15)
 
 # sim time between an fb edge and the read of the p that it clocks out, in ps
 FB_PULSE_PS = 5
@@ -154,6 +160,69 @@ def locked_phases(tank, filter, pump, code, pump_code, delay, target, cycles, ed
         loop.run_until((index + 1) * model.PERIOD + 1e-15)
         phases.append(loop.phase)
     return np.array(phases)
+
+
+def hold_tau(time, vctrl, zero, start, edge=HOLD_EDGE, band=HOLD_BAND):
+    """Time constant of an exponential that settles from start to the final level within band when
+    both vctrl and C1's node do, counted from the hold edge."""
+    time, vctrl, zero = (np.asarray(values, dtype=float) for values in (time, vctrl, zero))
+    if time.ndim != 1 or time.size < 20 or vctrl.shape != time.shape or zero.shape != time.shape \
+            or not np.all(np.isfinite(np.concatenate([time, vctrl, zero]))) or np.any(np.diff(time) <= 0):
+        raise RelockError("the hold run's waveform is garbled")
+    final = vctrl[-1]
+    if abs(final - start) < 10 * band:
+        raise RelockError("the hold run did not move vctrl")
+    outside = np.nonzero((np.abs(vctrl - final) > band) | (np.abs(zero - final) > band))[0]
+    if not outside.size or time[outside[-1]] <= edge or time[outside[-1]] > time[0] + 0.8 * (time[-1] - time[0]):
+        raise RelockError("the hold run did not settle within its record, or moved before hold")
+    return float((time[outside[-1]] - edge) / math.log(abs(final - start) / band))
+
+
+def ladder_levels(measured):
+    """All 16 hold levels from the measured steps, by the cubic through them.
+
+    The ladder is resistive and its buffer's error grows smoothly with the level, so four steps hold
+    the rest within a fraction of a millivolt, and each operating point costs seconds.
+    """
+    steps = sorted(measured)
+    levels = [measured[step] for step in steps]
+    if len(steps) != 4 or not all(math.isfinite(level) for level in levels):
+        raise RelockError(f"the hold deck gave ladder levels {measured}")
+    return [float(value) for value in np.polyval(np.polyfit(steps, levels, 3), np.arange(16))]
+
+
+def plant_levels(settings, folder, load):
+    """The hold ladder, hold settling, window comparator levels and late-code sample delays at the corner,
+    from the model's short decks of the pump, filter, window and sample delay cells."""
+    folder = Path(folder)
+    vdd = settings["vdd"]
+    values = spice.measures(model.simulate(settings, folder / "hold", "hold", {"cload": load}))
+    ladder = ladder_levels({step: values.get(f"ladder_{step}", math.nan) for step in LADDER_STEPS})
+    data = np.loadtxt(folder / "hold" / "hold.txt", ndmin=2)
+    if data.shape[1] != 3:
+        raise RelockError(f"hold.txt has {data.shape[1]} columns, not 3")
+    tau = hold_tau(data[:, 0], data[:, 1], data[:, 2], HOLD_START * vdd)
+    values = spice.measures(model.simulate(settings, folder / "vwin", "vwin", {}))
+    window = tuple(values.get(name, math.nan) for name in ("high_on_v", "high_off_v", "low_on_v", "low_off_v"))
+    values = spice.measures(model.simulate(settings, folder / "smpdly", "smpdly", {}))
+    delays = [values.get(f"sample_delay_{code}", math.nan) for code in range(4)]
+    return checked_levels({"ladder": ladder, "hold_tau": tau, "window": window,
+                           "late": [delay - delays[0] for delay in delays]}, vdd)
+
+
+def checked_levels(levels, vdd):
+    ladder, window, late = levels["ladder"], levels["window"], levels["late"]
+    numbers = list(ladder) + list(window) + list(late) + [levels["hold_tau"]]
+    if len(ladder) != 16 or len(window) != 4 or len(late) != 4 or not all(math.isfinite(value) for value in numbers):
+        raise RelockError("a plant level is missing or not a number")
+    if np.any(np.diff(ladder) <= 0) or not 0 < ladder[0] and ladder[-1] < vdd:
+        raise RelockError("the hold ladder does not rise within the supply")
+    high_on, high_off, low_on, low_off = window
+    if not 0 < low_on < low_off < high_off < high_on < vdd:
+        raise RelockError("the window's levels are out of order")
+    if not 0 < late[1] < late[2] < late[3] < 2e-9 or not 0 < levels["hold_tau"] < 1e-6:
+        raise RelockError("a late code's delay or the hold time constant is out of range")
+    return levels
 
 
 def legal(n_int, n_frac):
