@@ -458,8 +458,9 @@ class Bench:
             out["time"], out["miss"] = None, str(failure)
             edge = phases.size - settled
         out["worst_ppm"] = worst_error(phases, edge, target) * 1e6
-        difference = window_errors(phases, edge, target)[1] - window_errors(aligned, edge, target)[1]
-        out["worst_difference_ppm"] = float(np.max(np.abs(difference))) * 1e6
+        tail = phases.size - settled
+        difference = window_errors(phases, tail, target)[1] - window_errors(aligned, tail, target)[1]
+        out["tail_difference_ppm"] = float(np.max(np.abs(difference))) * 1e6
         out["worst_long_ppm"] = worst_error(phases, min(edge, phases.size - LONG_WINDOW - 1), target,
                                             LONG_WINDOW) * 1e6
         return out
@@ -652,13 +653,14 @@ def relock(tank, filter, pump, tap, delay, vdd, trimmed_tail, folder, taps=TAPS,
     for entry in results["relocks"]:
         mode = "search" if entry["search"] else "computed"
         if entry["time"] is not None:
-            time = (f"{entry['time'] * 1e6:.3f} us, then 32-cycle windows within {entry['worst_difference_ppm']:.1f} "
-                    f"ppm of the reference run's and {entry['worst_ppm']:.1f} ppm of the target")
+            time = (f"{entry['time'] * 1e6:.3f} us, then 32-cycle windows within {entry['worst_ppm']:.1f} ppm "
+                    f"of the target")
         else:
             time = (f"not within 10 ppm by the record's end ({entry['miss']}), counted as "
                     f"{entry['record'] * 1e6:.2f} us, 32-cycle windows within {entry['worst_ppm']:.1f} ppm "
                     f"over the last {SETTLED} edges")
         print(f"relock {mode} to {entry['n'] * model.FREF / 1e9:.4f} GHz: {time} and 256-cycle windows within "
-              f"{entry['worst_long_ppm']:.1f} ppm of the target, release {entry['release'] * 1e6:.3f} us, "
-              f"code {entry['code']}, lock level {entry['level']:.3f} VDD")
+              f"{entry['worst_long_ppm']:.1f} ppm, release {entry['release'] * 1e6:.3f} us, code {entry['code']}, "
+              f"lock level {entry['level']:.3f} VDD, last {SETTLED} windows within "
+              f"{entry['tail_difference_ppm']:.2f} ppm of the reference run's")
     return figures(results)
