@@ -1012,7 +1012,9 @@ class Plant:
 
 
 def settle_time(tank, filter, pump, code, pump_code, delay, vtune_start, target, cycles=1024, window=32, limit=10e-6):
-    """Time from release until the end of the first window after which every window's mean frequency is within limit.
+    """Time from release until the end of the first window after which every window's mean frequency,
+    less that of the same plant locked at the target under the same modulator sequence, is within
+    limit, and every 256-cycle window's own mean frequency is too.
 
     The loop starts at vtune_start with the divider restarted on a reference
     edge. The modulator's running error has a mean near half an oscillator
@@ -1021,23 +1023,29 @@ def settle_time(tank, filter, pump, code, pump_code, delay, vtune_start, target,
     """
     n = target / FREF
     n_int = math.floor(n)
-    loop = EdgeLoop(tank, filter, pump, code, pump_code, delay, vtune_start, n_int=n_int,
-                    n_frac=round((n - n_int) * 2**24))
-    mash = Mash111(loop.mash.n_int, loop.mash.n_frac)
-    moduli = [16 + mash.p] + [16 + mash.clock() for _ in range(255)]
-    running = np.concatenate([[0.0], np.cumsum(np.array(moduli) - n)])
+    n_frac = round((n - n_int) * 2**24)
+    loop = EdgeLoop(tank, filter, pump, code, pump_code, delay, vtune_start, n_int=n_int, n_frac=n_frac)
+    mash = Mash111(n_int, n_frac)
+    moduli = [16 + mash.p] + [16 + mash.clock() for _ in range(cycles + 8)]
+    running = np.concatenate([[0.0], np.cumsum(np.array(moduli[:256]) - n)])
     loop.phase = loop.count - float(tank(code, vtune_start)) * (PERIOD - delay) + float(np.mean(running))
     phases = [loop.phase]
     for index in range(cycles):
         loop.run_until((index + 1) * PERIOD + 1e-15)
         phases.append(loop.phase)
-    phases = np.array(phases)
-    ends = np.arange(window, cycles + 1, window)
-    errors = np.abs((phases[ends] - phases[ends - window]) / (window * PERIOD) / target - 1)
-    outside = np.nonzero(errors > limit)[0]
-    if outside.size and outside[-1] == errors.size - 1:
-        raise ModelError(f"the loop is not within {limit * 1e6:.0f} ppm after {cycles} reference cycles")
-    settled = ends[outside[-1] + 1] if outside.size else ends[0]
+
+    # the loop's fb cycle j ends near edge j + 1 and divides by moduli[max(j, 1) - 1], so the reference
+    # leads in with the outputs that reach the reset state and then follows the loop from cycle 2
+    lead = relock.LEAD_CYCLES
+    cycles_in = [16 + value for value in Mash111(n_int, n_frac).before(lead + 1)] + moduli[1:]
+    try:
+        reference = relock.locked_phases(tank, filter, pump, code, pump_code, delay, target, cycles_in,
+                                         lead + cycles)[lead - 1:]
+        settled = relock.relock_edge(phases, reference, 0, target, window, relock.LONG_WINDOW, limit,
+                                     relock.LONG_WINDOW)
+    except relock.RelockError as failure:
+        raise ModelError(f"the loop is not within {limit * 1e6:.0f} ppm after {cycles} reference cycles: "
+                         f"{failure}") from failure
     return settled * PERIOD
 
 
