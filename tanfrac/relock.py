@@ -215,7 +215,7 @@ def checked_levels(levels, vdd):
     numbers = list(ladder) + list(window) + list(late) + [levels["hold_tau"]]
     if len(ladder) != 16 or len(window) != 4 or len(late) != 4 or not all(math.isfinite(value) for value in numbers):
         raise RelockError("a plant level is missing or not a number")
-    if np.any(np.diff(ladder) <= 0) or not 0 < ladder[0] and ladder[-1] < vdd:
+    if np.any(np.diff(ladder) <= 0) or not 0 < ladder[0] < ladder[-1] < vdd:
         raise RelockError("the hold ladder does not rise within the supply")
     high_on, high_off, low_on, low_off = window
     if not 0 < low_on < low_off < high_off < high_on < vdd:
@@ -435,6 +435,8 @@ class Bench:
         mark = marks[0]
         n_int, n_frac = self.registers[SP0 + int(self.dut.setpoint.value)]
         target = (n_int + n_frac / 2**24) * model.FREF
+        if abs(target / model.FREF - n) > 1e-6:
+            raise RelockError(f"the active set-point holds {target / model.FREF:.6f}, not the written {n}")
         phases = np.array(self.phases)
         count = phases.size - mark["edge"] + 2
         own, reference = self.modulator_cycles(mark, count)

@@ -63,6 +63,7 @@ def nominal():
     {"late": [0.0, 127e-12, 251e-12]},
     {"hold_tau": math.nan},
     {"ladder": [VDD * (0.7 - 0.4 * step / 15) for step in range(16)]},
+    {"ladder": [VDD * (0.5 + 0.04 * step) for step in range(16)]},
 ])
 def test_checked_levels_refuse_disorder(change):
     relock.checked_levels(nominal(), VDD)
