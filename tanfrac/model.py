@@ -669,24 +669,6 @@ class Mash111:
         return mash
 
 
-class Playback:
-    """Moduli offsets played in order, for a loop divided by a sequence made elsewhere."""
-
-    def __init__(self, offsets):
-        self.offsets = list(offsets)
-        if not self.offsets:
-            raise ModelError("no moduli to play")
-        self.index = 0
-        self.p = self.offsets[0]
-
-    def clock(self):
-        self.index += 1
-        if self.index >= len(self.offsets):
-            raise ModelError("the loop ran past its moduli")
-        self.p = self.offsets[self.index]
-        return self.p
-
-
 def mash_index(moduli, n_int, n_frac, first, last):
     """First index between first and last from which the modulator gives moduli, 16 + p after each clock."""
     moduli = np.asarray(moduli)
