@@ -83,3 +83,34 @@ def test_logic_moduli_equal_the_register_modulator(tmp_path):
     assert total == 1 and failed == 0
     logic = json.loads(output.read_text())
     assert latencies(logic, register_outputs()) == [relock.MASH_LATENCY]
+
+
+@pytest.mark.parametrize("n", [25.6, 24.96, 26.24])
+def test_outputs_before_a_state_are_the_ones_that_led_there(n):
+    mash = model.Mash111(*relock.ratio_words(n))
+    outputs = [mash.clock() for _ in range(700)]
+    assert mash.before(300) == outputs[-300:]
+
+
+def test_outputs_before_a_ratio_change_lead_in_at_the_new_ratio():
+    mash = model.Mash111(*relock.ratio_words(24.96))
+    for _ in range(500):
+        mash.clock()
+    mash.n_int, mash.n_frac = relock.ratio_words(26.24)
+    lead = mash.before(2000)
+    assert 16 + sum(lead) / len(lead) == pytest.approx(26.24, abs=2e-3)
+    after = [mash.clock() for _ in range(2000)]
+    running = [sum(lead[:index]) - index * (26.24 - 16) for index in range(len(lead))]
+    running += [running[-1] + sum(after[:index]) - index * (26.24 - 16) for index in range(len(after))]
+    assert max(running) - min(running) < 4
+
+
+def test_integer_ratio_clears_the_accumulators():
+    mash = model.Mash111(*relock.ratio_words(25.6))
+    for _ in range(100):
+        mash.clock()
+    mash.n_int, mash.n_frac = 25, 0
+    assert mash.clock() == 9 and mash.state() == (0, 0, 0, 0, 0, 0)
+    mash.n_int, mash.n_frac = relock.ratio_words(25.6)
+    fresh = model.Mash111(*relock.ratio_words(25.6))
+    assert [mash.clock() for _ in range(50)] == [fresh.clock() for _ in range(50)]
