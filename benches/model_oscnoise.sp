@@ -14,8 +14,14 @@ vt1 t1 0 {t1*vdd}
 vt2 t2 0 {t2*vdd}
 vt3 t3 0 {t3*vdd}
 
-* bias as the bias block's outputs
-iosc ibvco 0 50u
+* the bias block sinks from ibvco for its noise, and a noiseless source tops its current up
+* to the 50 ua of the transient runs so that the tank keeps their bias
+xbias vdd 0 vdd vdd ibsink vbnb bias
+vsink ibvco ibsink 0
+itop ibvco 0 0
+cw_vbnb vbnb 0 5f  ; wire estimate
+
+* buffer bias as the bias block's output
 ivbn vdd vbn 100u
 xmvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 cw_vbn vbn 0 5f  ; wire estimate
@@ -35,6 +41,11 @@ hp sense half vp 0.5
 hn half 0 vn -0.5
 
 .control
+op
+let top = 50e-6 - vsink#branch
+let sunk = vsink#branch
+echo "bias_sink $&sunk"
+alter itop dc = $&top
 noise v(sense) vtune dec 10 1k 1g
 setplot noise1
 wrdata noise.txt onoise_spectrum

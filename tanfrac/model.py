@@ -36,7 +36,7 @@ OSC_STEP = 5e-12
 PUMP_CODE = 25
 PUMP_UNITS = 63
 
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 12
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
@@ -44,14 +44,19 @@ KICK_START = 10e-9
 KICK_STEP = 2.5e-12
 BIAS_POINTS = 8
 WHITE_HZ = 100e6
+LOAD_HZ = 2e6
+LOAD_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
 
 JITTER_BAND = (10e3, 50e6)
-MODEL_CYCLES = 2**16
-SETTLE_CYCLES = 4000
+SWEEP_RECORD = 3 * 2**13
+SWEEP_SEGMENT = 2**14
+SWEEP_SETTLE = 2048
+SWEEP_POWERS = range(6, 14)
 VARACTOR_LOAD = loop_bench.VARACTOR_LOAD
 
-# ref and fb each pass one kit buffer of two inverters on their way into the PFD
-PATH_STAGES = 4
+# ref and fb each pass one kit buffer of two inverters on their way into the PFD, then an or gate,
+# a flip-flop's clock to output and the pump's drivers, about eight gate stages more each
+PATH_STAGES = 20
 
 BENCHES = spice.ROOT / "benches"
 
@@ -227,14 +232,18 @@ class Filter:
     The states are the voltages on C1, at vctrl and at vtune. The input is
     the pump current into vctrl, and two more inputs are noise voltages in
     series with R1 and R3. leak is the resistance from vctrl to ground of the
-    hold switches' junctions, which matters at 125 C.
+    hold switches' junctions, which matters at 125 C. load is the part of C3
+    that the oscillator's varactors make.
     """
 
-    def __init__(self, r1, c1, c2, r3, c3, leak=np.inf):
+    def __init__(self, r1, c1, c2, r3, c3, leak=np.inf, load=0.0):
         values = np.array([r1, c1, c2, r3, c3, leak], dtype=float)
         if np.any(np.isnan(values)) or np.any(~np.isfinite(values[:5])) or np.any(values <= 0):
             raise ModelError("filter values must be positive")
+        if not 0 <= load < c3:
+            raise ModelError("the varactor load must lie between zero and C3")
         self.r1, self.c1, self.c2, self.r3, self.c3, self.leak = values
+        self.load = float(load)
         g1, g3, gl = 1 / r1, 1 / r3, 1 / leak
         self.a = np.array([[-g1 / c1, g1 / c1, 0],
                            [g1 / c2, -(g1 + g3 + gl) / c2, g3 / c2],
@@ -259,17 +268,24 @@ class Filter:
     def impedances(self, frequency):
         return self.response(frequency, 1), self.response(frequency, 2)
 
+    def with_load(self, load):
+        """The same cell with another varactor load on vtune."""
+        if not load > 0:
+            raise ModelError(f"the varactor load must be positive, not {load!r}")
+        return Filter(self.r1, self.c1, self.c2, self.r3, self.c3 - self.load + load, self.leak, load)
 
-def lpf_fit(settings, folder):
-    """R1, C1, C2, R3 and C3 at the corner from the filter cell's impedances."""
-    simulate(settings, folder / "lpf", "lpf", {"cload": VARACTOR_LOAD})
+
+def lpf_fit(settings, folder, load=VARACTOR_LOAD):
+    """R1, C1, C2, R3 and C3 at the corner from the filter cell's impedances, with load on vtune."""
+    simulate(settings, folder / "lpf", "lpf", {"cload": load})
     data = np.loadtxt(folder / "lpf" / "lpf.txt", ndmin=2)
     if data.shape[1] != 6 or data.shape[0] < 20:
         raise ModelError(f"lpf.txt has shape {data.shape}")
     frequency = data[:, 0]
     vctrl = data[:, 1] + 1j * data[:, 2]
     vtune = data[:, 4] + 1j * data[:, 5]
-    return fit_filter(frequency, vctrl, vtune)
+    filter, error = fit_filter(frequency, vctrl, vtune)
+    return Filter(filter.r1, filter.c1, filter.c2, filter.r3, filter.c3, filter.leak, load), error
 
 
 def fit_filter(frequency, input_impedance, transimpedance, guess=(13e3, 60e-12, 1.5e-12, 8e3, 1.2e-12, 1e11)):
@@ -460,15 +476,17 @@ def oscillator_noise(settings, folder, code, tail, share, frequency):
         print(f"kick at {np.degrees(phase):6.1f} deg: phase step {step * 1e3:.4f} mrad")
 
     # bias points over the last cycle before the first kick
-    first = crossings[crossings < kicks[0]][-2]
+    before = time < crossings[crossings < kicks[0]][-1]
+    held = held_points(time[before], {name: value[name][before] for name in ("tank", "outp", "outn")}, period)
     points = []
     vtune = share * settings["vdd"]
-    for index in range(BIAS_POINTS):
-        moment = first + index * period / BIAS_POINTS
-        held = {"vp": float(np.interp(moment, time, value["outp"])), "vn": float(np.interp(moment, time, value["outn"]))}
+    for index, point in enumerate(held):
         run = folder / f"oscnoise_{index}"
-        simulate(settings, run, "oscnoise", oscillator_params(code, tail, vtune) | held)
-        points.append((2 * np.pi * index / BIAS_POINTS, held, read_noise(run / "noise.txt")))
+        log = simulate(settings, run, "oscnoise", oscillator_params(code, tail, vtune) | point)
+        sunk = [float(line.split()[1]) for line in log.splitlines() if line.startswith("bias_sink")]
+        if len(sunk) != 1 or not 0.5 < sunk[0] / 50e-6 < 1.5:
+            raise ModelError(f"{run}: the bias block does not sink about 50 uA from ibvco ({sunk})")
+        points.append((2 * np.pi * index / BIAS_POINTS, point, read_noise(run / "noise.txt")))
 
     vdd = settings["vdd"]
     simulate(settings, folder / "coil", "coil", {"vp": vdd, "vn": vdd, "f0": frequency})
@@ -495,7 +513,79 @@ def oscillator_noise(settings, folder, code, tail, share, frequency):
         "isf_rms_mrad_per_fc": float(np.sqrt(np.mean(gamma ** 2))) * 1e-12,
         "isf_dc_mrad_per_fc": float(np.mean(gamma)) * 1e-12,
         "coil_conductance_ms": conductance * 1e3,
-    }
+        "bias_ibvco_ua": sunk[0] * 1e6,
+    }, held
+
+
+# varactor load on vtune
+
+def held_points(time, value, period, count=BIAS_POINTS):
+    """Tank voltages at count even points of the last whole cycle of a run."""
+    crossings = waves.crossings(time, value["tank"], 0.0)
+    crossings = crossings[crossings < time[-1] - period]
+    if crossings.size < 1:
+        raise ModelError("no whole oscillator cycle to take bias points from")
+    moments = crossings[-1] + np.arange(count) * period / count
+    return [{"vp": float(np.interp(moment, time, value["outp"])), "vn": float(np.interp(moment, time, value["outn"]))}
+            for moment in moments]
+
+
+def load_points(log, shares, points=BIAS_POINTS, frequency=LOAD_HZ):
+    """Capacitance in F at each level, the mean over the tank's bias points, from the load deck's log of the
+    vtune source's current at 1 V."""
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("load_point"):
+            try:
+                rows.append([float(value) for value in line.split()[1:]])
+            except ValueError as error:
+                raise ModelError(f"garbled load line: {line}") from error
+    if len(rows) != points * len(shares) or any(len(row) != 5 for row in rows):
+        raise ModelError(f"the load deck gave {len(rows)} complete points, {points * len(shares)} expected")
+    data = np.array(rows).reshape(points, len(shares), 5)
+    if (not np.all(np.isfinite(data)) or not np.allclose(data[..., 1], np.broadcast_to(shares, data.shape[:2]))
+            or not np.allclose(data[..., 2], frequency) or not np.array_equal(data[:, 0, 0], np.arange(points))):
+        raise ModelError("the load deck's points, levels or frequency are not the ones asked for")
+    capacitance = -data[..., 4] / (2 * np.pi * frequency)
+    if np.any(capacitance <= 0) or np.any(np.abs(data[..., 3]) > np.abs(data[..., 4])):
+        raise ModelError("the vtune load is not a capacitance")
+    return np.mean(capacitance, axis=0)
+
+
+def varactor_load(settings, folder, code, tail, held, shares=LOAD_SHARES):
+    """Varactors' load on vtune at each level with the tank running at code: the mean .ac capacitance over the
+    tank's bias points.
+
+    The bias points come from one level's run, because the swing moves by
+    under 1 % across the window while the tail code is held.
+    """
+    if len(shares) != 5 or len(held) != BIAS_POINTS:
+        raise ModelError(f"the load deck takes five levels and {BIAS_POINTS} bias points")
+    params = oscillator_params(code, tail, 0.5 * settings["vdd"]) | {"fload": LOAD_HZ}
+    params |= {f"l{index}": share for index, share in enumerate(shares)}
+    for index, point in enumerate(held):
+        params |= {f"vp{index}": point["vp"], f"vn{index}": point["vn"]}
+    return load_points(simulate(settings, folder, "vload", params), shares)
+
+
+class VaractorLoad:
+    """Load on vtune against code and vtune, from one band's levels.
+
+    The load scales across the bank as the tank's varactor part does, since
+    both follow the swing.
+    """
+
+    def __init__(self, tank, code, shares, loads):
+        shares, loads = np.asarray(shares, dtype=float), np.asarray(loads, dtype=float)
+        if shares.size < 3 or np.any(np.diff(shares) <= 0) or np.any(~(loads > 0)):
+            raise ModelError("the load needs three or more rising levels with positive loads")
+        self.tank, self.code, self.vdd = tank, code, tank.vdd
+        self.curve = PchipInterpolator(shares, loads)
+        self.shares = shares
+
+    def __call__(self, code, vtune):
+        share = np.clip(np.asarray(vtune, dtype=float) / self.vdd, self.shares[0], self.shares[-1])
+        return float(self.curve(share) * self.tank.weight(code) / self.tank.weight(self.code))
 
 
 # loop
@@ -580,8 +670,15 @@ def table_pump_code(kvco, n, largest=PUMP_UNITS):
         return (largest if nominal > largest else 1), True
 
 
-def band_loops(tank, filter, pump, entries, vdd):
-    """Bandwidth and peaking of every band at each lock level, and over the drift window with the code held."""
+def band_loops(tank, filter, pump, entries, vdd, load=None):
+    """Bandwidth and peaking of every band at each lock level, and over the drift window with the code held.
+
+    load(code, vtune) gives the varactors' load at the band's level; without
+    it the filter keeps its own.
+    """
+    def loaded(code, vtune):
+        return filter if load is None else filter.with_load(load(code, vtune))
+
     rows = []
     for code in range(32):
         for level in LEVELS:
@@ -589,10 +686,10 @@ def band_loops(tank, filter, pump, entries, vdd):
             n = float(tank(code, vtune)) / FREF
             pump_code, held = table_pump_code(entries[code, level], n)
             slope = pump.slope * pump_code / pump.code
-            bandwidth, peaking = Loop(filter, slope, float(tank.gain(code, vtune)), n).bandwidth()
+            bandwidth, peaking = Loop(loaded(code, vtune), slope, float(tank.gain(code, vtune)), n).bandwidth()
             drift = []
             for share in np.linspace(DRIFT[0], DRIFT[1], 17):
-                drift.append(Loop(filter, slope, float(tank.gain(code, share * vdd)), n).bandwidth()[0])
+                drift.append(Loop(loaded(code, share * vdd), slope, float(tank.gain(code, share * vdd)), n).bandwidth()[0])
             rows.append((code, level, pump_code, held, bandwidth, peaking, min(drift), max(drift)))
     return rows
 
@@ -1027,31 +1124,32 @@ def aligned_step(tank, filter, pump, code, pump_code, delay, vtune, moduli, sett
     return errors[settle - before:]
 
 
-def oscillator_jitter(offsets, phase_density, loop, carrier):
-    """Output time jitter in s from the oscillator's phase noise (rad^2/Hz), high-passed by the loop."""
+def oscillator_density(offsets, phase_density, loop, carrier):
+    """Output time-jitter density in s^2/Hz from the oscillator's phase noise (rad^2/Hz), high-passed by the loop."""
     rejection = np.abs(1 - loop.closed(offsets)) ** 2
-    return np.sqrt(integrate(offsets, phase_density * rejection)) / (2 * np.pi * carrier)
+    return offsets, phase_density * rejection / (2 * np.pi * carrier) ** 2
 
 
-def pump_jitter(frequency, density, duty, loop):
-    """Output time jitter in s from the pump's current noise (A^2/Hz with both switches on) over its on-time share."""
+def pump_density(frequency, density, duty, loop):
+    """Output time-jitter density from the pump's current noise (A^2/Hz with both switches on) over its on-time
+    share, low-passed by the loop."""
     passed = np.abs(loop.closed(frequency)) ** 2
-    return np.sqrt(integrate(frequency, density * duty * passed)) / (loop.pump_slope * FREF)
+    return frequency, density * duty * passed / (loop.pump_slope * FREF) ** 2
 
 
-def filter_jitter(filter, loop, kelvin, carrier):
-    """Output time jitter in s from the thermal noise of R1 and R3."""
+def filter_density(filter, loop, kelvin, carrier):
+    """Output time-jitter density from the thermal noise of R1 and R3."""
     frequency = np.logspace(3, 9, 241)
     phase = np.zeros_like(frequency)
     for source, ohms in ((1, filter.r1), (2, filter.r3)):
         vtune = np.abs(filter.response(frequency, 2, source)) ** 2 * 4 * BOLTZMANN * kelvin * ohms
         phase += vtune * loop.kvco ** 2 / (2 * np.pi * frequency) ** 2
     rejection = np.abs(1 - loop.closed(frequency)) ** 2
-    return np.sqrt(integrate(frequency, phase * rejection)) / carrier
+    return frequency, phase * rejection / carrier ** 2
 
 
-def reference_jitter(frequency, density, slope, loop, stages=PATH_STAGES):
-    """Output time jitter in s from buffer noise at the PFD inputs.
+def reference_density(frequency, density, slope, loop, stages=PATH_STAGES):
+    """Output time-jitter density from gate noise on the paths into the PFD and through it.
 
     Each edge's timing error is an inverter's output noise over its edge's
     slope, white once sampled at the reference rate, and the loop passes it
@@ -1062,21 +1160,228 @@ def reference_jitter(frequency, density, slope, loop, stages=PATH_STAGES):
     """
     variance = stages * np.trapezoid(density, frequency) / slope ** 2
     grid = np.logspace(3, np.log10(FREF / 2), 241)
-    flat = np.full_like(grid, variance / (FREF / 2))
-    return np.sqrt(integrate(grid, flat * np.abs(loop.closed(grid)) ** 2))
+    return grid, np.full_like(grid, variance / (FREF / 2)) * np.abs(loop.closed(grid)) ** 2
 
 
-def jitter_density(errors):
-    frequency, density = signal.welch(errors - np.mean(errors), fs=FREF, nperseg=min(errors.size, 2**14),
-                                      detrend="linear")
-    return frequency[1:], density[1:]
+def edge_density(frequency, density, slope, rate):
+    """Time-jitter density of edges at rate from a stage's noise (V^2/Hz) over its slope (V/s), outside the loop.
+
+    Slow noise moves every edge alike, and the whole spectrum folds into the
+    sampled edges, so the band gets the density itself and the variance spread
+    over half the edge rate.
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if not slope > 0 or frequency.size < 10 or np.any(density < 0):
+        raise ModelError("an edge's noise needs a positive slope and a spectrum")
+    grid = np.logspace(np.log10(JITTER_BAND[0]) - 0.5, np.log10(JITTER_BAND[1]) + 0.5, 241)
+    folded = np.trapezoid(density, frequency) / (rate / 2)
+    return grid, (np.interp(grid, frequency, density) + folded) / slope ** 2
 
 
-def model_jitter(tank, filter, pump, code, pump_code, delay, vtune, target):
-    loop = EdgeLoop(tank, filter, pump, code, pump_code, delay, vtune)
-    errors = loop.time_error(MODEL_CYCLES + SETTLE_CYCLES, target)[SETTLE_CYCLES:]
-    frequency, density = jitter_density(errors)
-    return float(np.sqrt(integrate(frequency, density))), loop
+def output_fit(settings, folder):
+    """Noise spectra and edge slopes of the post divider by 2 and of the output buffer's input stage."""
+    log = simulate(settings, folder / "output", "output", {})
+    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("output_edges")]
+    try:
+        divider_slope, buffer_slope, _ = (float(value) for value in rows[0])
+    except (IndexError, ValueError) as error:
+        raise ModelError(f"the output deck gave no edge slopes: {rows}") from error
+    return {"postdiv": (*read_noise(folder / "output" / "divnoise.txt"), divider_slope),
+            "cml2cmos": (*read_noise(folder / "output" / "outnoise.txt"), buffer_slope)}
+
+
+def oscillator_jitter(offsets, phase_density, loop, carrier):
+    """Output time jitter in s from the oscillator's phase noise (rad^2/Hz), high-passed by the loop."""
+    return np.sqrt(integrate(*oscillator_density(offsets, phase_density, loop, carrier)))
+
+
+def pump_jitter(frequency, density, duty, loop):
+    """Output time jitter in s from the pump's current noise (A^2/Hz with both switches on) over its on-time share."""
+    return np.sqrt(integrate(*pump_density(frequency, density, duty, loop)))
+
+
+def filter_jitter(filter, loop, kelvin, carrier):
+    """Output time jitter in s from the thermal noise of R1 and R3."""
+    return np.sqrt(integrate(*filter_density(filter, loop, kelvin, carrier)))
+
+
+def reference_jitter(frequency, density, slope, loop, stages=PATH_STAGES):
+    """Output time jitter in s from gate noise on the paths into the PFD and through it."""
+    return np.sqrt(integrate(*reference_density(frequency, density, slope, loop, stages)))
+
+
+# modulator's deterministic terms
+
+def sweep_fractions(lock=N_FRAC / 2**24):
+    """Set-point fractions of the sweep as 24-bit words: even thirty-seconds, thirds, 2^-k and 1 - 2^-k, and
+    the lock ratio's own.
+
+    Below 2^-13 the modulator's pattern repeats more slowly than the 10 kHz
+    band edge, so k stops at 13.
+    """
+    values = [step / 32 for step in range(32)] + [1 / 3, 2 / 3, lock]
+    values += [2.0 ** -power for power in SWEEP_POWERS] + [1 - 2.0 ** -power for power in SWEEP_POWERS]
+    return sorted({round(value * 2**24) for value in values})
+
+
+def mash_moduli(n_int, n_fracs, cycles):
+    """Moduli of MASH 1-1-1 modulators from reset, one row for each fraction word, as Mash111 gives them."""
+    n_fracs = np.asarray(n_fracs, dtype=np.int64)
+    mask = (1 << 24) - 1
+    accumulators = np.zeros((3, n_fracs.size), dtype=np.int64)
+    c2_1, c3_1, c3_2 = (np.zeros(n_fracs.size, dtype=np.int64) for _ in range(3))
+    moduli = np.empty((n_fracs.size, cycles), dtype=np.int64)
+    moduli[:, 0] = n_int
+    for index in range(1, cycles):
+        sum1 = accumulators[0] + n_fracs
+        sum2 = accumulators[1] + (sum1 & mask)
+        sum3 = accumulators[2] + (sum2 & mask)
+        c1, c2, c3 = sum1 >> 24, sum2 >> 24, sum3 >> 24
+        moduli[:, index] = n_int + c1 + c2 - c2_1 + c3 - 2 * c3_1 + c3_2
+        accumulators = np.stack([sum1 & mask, sum2 & mask, sum3 & mask])
+        c2_1, c3_2, c3_1 = c2, c3_1, c3
+    return moduli
+
+
+def pump_charge(pump, offsets, scale=1.0):
+    """The pump curve at many offsets, extended at the ends as Pump does."""
+    offsets = np.asarray(offsets, dtype=float)
+    inside = np.interp(offsets, pump.offsets, pump.charge)
+    below = pump.charge[0] - pump.down * (pump.offsets[0] - offsets)
+    above = pump.charge[-1] + pump.up * (offsets - pump.offsets[-1])
+    return scale * np.where(offsets < pump.offsets[0], below, np.where(offsets > pump.offsets[-1], above, inside))
+
+
+def edge_errors(filter, pumps, pump_code, kvco, n_int, n_fracs, record=SWEEP_RECORD, settle=SWEEP_SETTLE):
+    """Oscillator time error and fb - ref at each reference edge of noiseless loops, one row for each pump and
+    fraction word, pump by pump.
+
+    The runs step one reference period at a time, all of them at once. The
+    PFD pulse is the edge loop's: the pump's current at the curve's ends while
+    one edge has arrived, then the rest of the measured charge over the reset
+    overlap. The filter is solved exactly over each piece and the fb edge is
+    found from the oscillator's phase by a Newton step. The oscillator is
+    linearised at the lock level, which the loop's few millivolts of vtune
+    ripple allow. Each run starts from the modulator's reset with the divider's
+    phase at the mean of the modulator's running error.
+    """
+    n_fracs = np.asarray(n_fracs, dtype=np.int64)
+    if n_fracs.ndim != 1 or n_fracs.size == 0 or record < 1 or not pumps:
+        raise ModelError("a sweep needs pumps, fraction words and a record")
+    cycles = settle + record
+    ratio = n_int + n_fracs / 2**24
+    carrier = np.tile(ratio * FREF, len(pumps))
+    quantization = np.cumsum(mash_moduli(n_int, n_fracs, cycles) - ratio[:, None], axis=1)
+    quantization = np.tile(quantization, (len(pumps), 1)) / carrier[:, None]
+    scale = pump_code / np.repeat([pump.code for pump in pumps], n_fracs.size)
+    up = scale * np.repeat([pump.up for pump in pumps], n_fracs.size)
+    down = scale * np.repeat([pump.down for pump in pumps], n_fracs.size)
+    overlap = np.repeat([pump.overlap for pump in pumps], n_fracs.size)
+    groups = [slice(index * n_fracs.size, (index + 1) * n_fracs.size) for index in range(len(pumps))]
+    half = PERIOD / 2
+
+    # the integrator's mode is given a decay of 1e-9 a period, so that the closed forms below stay exact
+    rates = -np.maximum(-np.asarray(filter.eigenvalues, dtype=float), 1e-9 / PERIOD)
+    drive = np.asarray(filter.input, dtype=float)
+    weight = np.asarray(filter.output, dtype=float)
+    coupling = weight * drive
+    gain = kvco / carrier
+    decay = np.exp(rates * PERIOD)
+    free = weight * np.expm1(rates * PERIOD) / rates
+
+    def pieces(intervals):
+        """(exp(rate t) - 1) / rate and (exp(rate t) - 1 - rate t) / rate^2 for each interval and mode."""
+        first = np.expm1(rates * intervals[..., None]) / rates
+        return first, (first - intervals[..., None]) / rates
+
+    state = np.zeros((carrier.size, 3))
+    error = np.mean(quantization[:, :1024], axis=1)
+    errors = np.empty((carrier.size, cycles))
+    offsets = np.empty((carrier.size, cycles))
+    for index in range(cycles):
+        errors[:, index] = error
+
+        # fb edge within the period, which starts half a period before the reference edge
+        target = quantization[:, index] - error
+        moment = half + target
+        grow, area = pieces(np.stack([moment, np.maximum(target, 0.0)], axis=1))
+        swing = (state * weight * grow[:, 0]).sum(axis=1) + up * (coupling * area[:, 1]).sum(axis=1)
+        speed = (state * weight * (1 + rates * grow[:, 0])).sum(axis=1) + up * (coupling * grow[:, 1]).sum(axis=1)
+        offset = target - gain * swing / (1 + gain * speed)
+        offsets[:, index] = offset
+
+        # the pulse's charge over its two pieces
+        first = np.where(offset > 0, up, -down)
+        charge = np.concatenate([pump_charge(pump, offset[group], scale[group]) for pump, group in zip(pumps, groups)])
+        rest = (charge - first * np.abs(offset)) / overlap
+        middle = half + np.maximum(offset, 0.0)
+        edges = PERIOD - np.stack([half + np.minimum(offset, 0.0), middle, middle + overlap], axis=1)
+        grow, area = pieces(edges)
+        currents = np.stack([first, rest], axis=1)[..., None]
+        states = drive * (grow[:, :2] - grow[:, 1:]) * currents
+        areas = coupling * (area[:, :2] - area[:, 1:]) * currents
+        error = error + gain * (state @ free + areas.sum(axis=(1, 2)))
+        state = state * decay + states.sum(axis=1)
+    if np.max(np.abs(offsets) + overlap[:, None]) > half:
+        raise ModelError("fb - ref of a noiseless run leaves the half period that its pulse must fit in")
+    return errors[:, settle:], offsets[:, settle:]
+
+
+def record_density(errors, segment=SWEEP_SEGMENT):
+    """One-sided density of each row of time errors in s^2/Hz, from Welch segments as long as the band's lower
+    edge needs."""
+    errors = np.atleast_2d(errors)
+    if errors.shape[1] < segment or not np.all(np.isfinite(errors)):
+        raise ModelError("a time-error record is shorter than one segment or not finite")
+    frequency, density = signal.welch(errors, fs=FREF, nperseg=segment, detrend="linear", axis=1)
+    return frequency[1:], density[:, 1:]
+
+
+def record_jitter(errors, segment=SWEEP_SEGMENT):
+    """rms of each row of time errors over the band."""
+    frequency, density = record_density(errors, segment)
+    return np.array([np.sqrt(integrate(frequency, row)) for row in density])
+
+
+def modulator_sweep(filter, pump, pump_code, kvco, n_int=N_INT, fractions=None, record=SWEEP_RECORD,
+                    segment=SWEEP_SEGMENT):
+    """Quantization through the linear pump and folding by the measured one at each fraction, in seconds, with
+    the mean and mean |fb - ref| and both densities under the measured pump."""
+    fractions = sweep_fractions() if fractions is None else list(fractions)
+    errors, offsets = edge_errors(filter, [pump.linear(), pump], pump_code, kvco, n_int, fractions, record)
+    frequency, density = record_density(errors, segment)
+    figures = np.array([np.sqrt(integrate(frequency, row)) for row in density])
+    count = len(fractions)
+    quantization, total = figures[:count], figures[count:]
+    folding = np.sqrt(np.maximum(total ** 2 - quantization ** 2, 0.0))
+    return [{"fraction": word / 2**24, "quantization": float(quantization[index]), "folding": float(folding[index]),
+             "swing": float(np.mean(np.abs(offsets[count + index]))), "offset": float(np.mean(offsets[count + index])),
+             "spectrum": (frequency, density[index], np.maximum(density[count + index] - density[index], 0.0))}
+            for index, word in enumerate(fractions)]
+
+
+def worst_fraction(rows):
+    """The sweep's row whose quantization and folding together are largest."""
+    if not rows:
+        raise ModelError("the fraction sweep is empty")
+    return max(rows, key=lambda row: row["quantization"] ** 2 + row["folding"] ** 2)
+
+
+def write_phase_noise(path, densities, worst, carrier=TARGET / 2):
+    """Single-sideband phase noise in dBc/Hz at the output by source over the band, an estimate, with the
+    modulator's noiseless terms at the worst fraction beside it."""
+    grid = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 121)
+    sources = dict(densities)
+    frequency, quantization, folding = worst["spectrum"]
+    sources["quantization"] = (frequency, quantization)
+    sources["folding"] = (frequency, folding)
+    columns = [grid]
+    for frequency, density in sources.values():
+        values = np.interp(np.log(grid), np.log(frequency), np.maximum(density, 1e-300))
+        columns.append(10 * np.log10(np.maximum((2 * np.pi * carrier) ** 2 * values / 2, 1e-30)))
+    header = (f"model estimate at the {carrier / 1e9:.1f} GHz output, dBc/Hz; quantization and folding are noiseless "
+              f"terms at fraction {worst['fraction']:.8f}\noffset_hz " + " ".join(sources))
+    np.savetxt(path, np.stack(columns, axis=1), fmt="%.6g", header=header)
 
 
 def main():
@@ -1130,15 +1435,28 @@ def main():
     delay, _ = loop_bench.divider_fit(settings, folder / "divider", code, tail, vtune)
     report("divider_delay_ps", delay * 1e12)
 
+    # oscillator noise, and the varactors' load on vtune with the tank running at the lock band
+    offsets, osc_density, isf, held = oscillator_noise(settings, folder / "oscnoise", code, tail, vtune / vdd, TARGET)
+    for name, value in isf.items():
+        report(name, value)
+    loads = varactor_load(settings, folder / "vload", code, tail, held)
+    for share, value in zip(LOAD_SHARES, loads):
+        print(f"varactor load at code {code}, {share:.2f} VDD: {value * 1e12:.3f} pF")
+    load = VaractorLoad(tank, code, LOAD_SHARES, loads)
+    report("vtune_load_pf", load(code, vtune) * 1e12)
+    cell = filter
+    filter = cell.with_load(load(code, vtune))
+
     # bands
     error, window, misses, entries = kvco_table(tank, vdd, tap)
     report("kvco_table_error_pct", 100 * error)
     report("kvco_window_needed_cycles", window)
     report("kvco_secant_misses", misses)
-    rows = band_loops(tank, filter, pump, entries, vdd)
-    for code_row, level, code_pump, held, bandwidth, peaking, low, high in rows:
-        print(f"band {code_row:2d} at {level:.2f} VDD: pump code {code_pump:2d}{' (held at the end)' if held else ''}, "
-              f"{bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB, drift {low / 1e6:.3f} to {high / 1e6:.3f} MHz")
+    rows = band_loops(tank, cell, pump, entries, vdd, load)
+    for code_row, level, code_pump, held_end, bandwidth, peaking, low, high in rows:
+        print(f"band {code_row:2d} at {level:.2f} VDD: pump code {code_pump:2d}{' (held at the end)' if held_end else ''}, "
+              f"load {load(code_row, level * vdd) * 1e12:.3f} pF, {bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB, "
+              f"drift {low / 1e6:.3f} to {high / 1e6:.3f} MHz")
     report("pump_code_held", sum(row[3] for row in rows))
     report("bw_min_mhz", min(row[4] for row in rows) / 1e6)
     report("bw_max_mhz", max(row[4] for row in rows) / 1e6)
@@ -1146,25 +1464,40 @@ def main():
     report("bw_drift_min_mhz", min(row[6] for row in rows) / 1e6)
     report("bw_drift_max_mhz", max(row[7] for row in rows) / 1e6)
 
-    # jitter by source
+    # modulator's quantization and folding from noiseless runs over the set-point fractions
     slope = pump.slope * pump_code / pump.code
     loop = Loop(filter, slope, kvco, n)
-    offsets, osc_density, isf = oscillator_noise(settings, folder / "oscnoise", code, tail, vtune / vdd, TARGET)
-    for name, value in isf.items():
-        report(name, value)
-    shares = {"rj_osc_ps": oscillator_jitter(offsets, osc_density, loop, TARGET)}
+    sweep = modulator_sweep(filter, pump, pump_code, kvco)
+    for row in sweep:
+        print(f"fraction {row['fraction']:.8f}: quantization {row['quantization'] * 1e12:.4f} ps, folding "
+              f"{row['folding'] * 1e12:.4f} ps, mean |fb - ref| {row['swing'] * 1e12:.1f} ps, noiseless")
+    worst = worst_fraction(sweep)
+    lock_row = min(sweep, key=lambda row: abs(row["fraction"] - N_FRAC / 2**24))
+    swing = max(row["swing"] for row in sweep)
+    report("worst_fraction", worst["fraction"])
+    report("mash_quantization_ps", worst["quantization"] * 1e12)
+    report("mash_folding_ps", worst["folding"] * 1e12)
+    report("mash_swing_ps", swing * 1e12)
+    report("model_offset_ps", lock_row["offset"] * 1e12)
+
+    # random jitter by source, device noise alone
     grid, density = pump_noise
-    shares["rj_pump_ps"] = pump_jitter(grid, density * pump_code / pump.code, pump.overlap / PERIOD, loop)
-    shares["rj_filter_ps"] = filter_jitter(filter, loop, settings["temp"] + 273.15, TARGET)
-    shares["rj_reference_ps"] = reference_jitter(*reference_noise, reference_slope, loop)
-    quantization, _ = model_jitter(tank, filter, pump.linear(), code, pump_code, delay, vtune, TARGET)
-    total_mash, edge_loop = model_jitter(tank, filter, pump, code, pump_code, delay, vtune, TARGET)
-    shares["rj_mash_ps"] = quantization
-    shares["rj_folding_ps"] = np.sqrt(max(total_mash ** 2 - quantization ** 2, 0.0))
+    output = output_fit(settings, folder)
+    densities = {
+        "osc": oscillator_density(offsets, osc_density, loop, TARGET),
+        "pump": pump_density(grid, density * pump_code / pump.code, (pump.overlap + swing) / PERIOD, loop),
+        "filter": filter_density(filter, loop, settings["temp"] + 273.15, TARGET),
+        "reference": reference_density(*reference_noise, reference_slope, loop),
+    }
+    parts = [edge_density(*output[name], TARGET / 2) for name in ("postdiv", "cml2cmos")]
+    densities["output"] = (parts[0][0], parts[0][1] + parts[1][1])
+    shares = {name: np.sqrt(integrate(*value)) for name, value in densities.items()}
     for name, value in shares.items():
-        report(name, value * 1e12)
-    report("rj_ps", np.sqrt(sum(value ** 2 for value in shares.values())) * 1e12)
-    report("model_offset_ps", np.mean([offset for _, offset in edge_loop.log[-4096:]]) * 1e12)
+        report(f"rj_{name}_ps", value * 1e12)
+    random = np.sqrt(sum(value ** 2 for value in shares.values()))
+    report("rj_ps", random * 1e12)
+    report("jitter_total_ps", np.hypot(random, np.hypot(worst["quantization"], worst["folding"])) * 1e12)
+    write_phase_noise(folder / "phase_noise.txt", densities, worst)
     level_error = 0.5 * (LADDER[1] - LADDER[0]) * vdd
     for sign, name in ((1, "settle_above_us"), (-1, "settle_below_us")):
         report(name, settle_time(tank, filter, pump, code, pump_code, delay, vtune + sign * level_error, TARGET) * 1e6)
