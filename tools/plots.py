@@ -3,6 +3,7 @@
     python tools/plots.py tuning OSC_RUN_LOG doc/plots/tuning_tt.png
     python tools/plots.py lock LOOP_SETTLE_FOLDER doc/plots/lock_tt.png
     python tools/plots.py jitter MODEL_LOG_TT MODEL_LOG_SS MODEL_LOG_FF doc/plots/jitter.png
+    python tools/plots.py phasenoise MODEL_PHASE_NOISE_TABLE doc/plots/phase_noise_tt.png
 """
 import re
 import sys
@@ -37,33 +38,62 @@ def tuning(log, output):
     figure.savefig(output)
 
 
-SOURCES = ("osc", "pump", "filter", "reference", "mash", "folding")
+RANDOM = ("osc", "pump", "filter", "reference", "output")
+NOISELESS = ("quantization", "folding")
+
+
+def figure_line(text, name, log):
+    found = re.findall(rf"^{name} = ([\d.eE+-]+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"{log}: expected one {name} line, found {len(found)}")
+    return float(found[0])
 
 
 def jitter_shares(log):
     text = Path(log).read_text()
-    shares = {}
-    for source in SOURCES:
-        found = re.findall(rf"^rj_{source}_ps = ([\d.eE+-]+)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise SystemExit(f"{log}: expected one rj_{source}_ps line, found {len(found)}")
-        shares[source] = float(found[0])
-    return shares
+    shares = {source: figure_line(text, f"rj_{source}_ps", log) for source in RANDOM}
+    shares |= {source: figure_line(text, f"mash_{source}_ps", log) for source in NOISELESS}
+    return shares, figure_line(text, "worst_fraction", log)
 
 
 def jitter(logs, output):
     corners = ("tt", "ss", "ff")
-    shares = [jitter_shares(log) for log in logs]
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    sources = RANDOM + NOISELESS
+    figure, axes = plt.subplots(figsize=(7, 3.8), dpi=100)
     width = 0.25
-    for index, (corner, share) in enumerate(zip(corners, shares)):
-        positions = np.arange(len(SOURCES)) + (index - 1) * width
-        axes.bar(positions, [share[source] for source in SOURCES], width, label=corner)
-    axes.set_xticks(np.arange(len(SOURCES)), SOURCES)
+    for index, (corner, log) in enumerate(zip(corners, logs)):
+        shares, fraction = jitter_shares(log)
+        positions = np.arange(len(sources)) + (index - 1) * width
+        bars = axes.bar(positions, [shares[source] for source in sources], width,
+                        label=f"{corner}, worst fraction {fraction:.4f}")
+        for bar in bars[len(RANDOM):]:
+            bar.set_hatch("//")
+    axes.set_xticks(np.arange(len(sources)), sources)
+    axes.axvline(len(RANDOM) - 0.5, color="grey", linewidth=0.8)
     axes.set_yscale("log")
-    axes.set_ylabel("rms jitter at 2.0 GHz (ps), estimate")
-    axes.legend()
+    axes.set_ylabel("rms jitter at 2.0 GHz (ps)")
+    axes.set_title("model estimate, 10 kHz to 50 MHz: device noise, then the noiseless modulator terms", fontsize=9)
+    axes.legend(fontsize=8)
     axes.grid(alpha=0.3, axis="y")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def phase_noise(table, output):
+    lines = Path(table).read_text().splitlines()
+    names = lines[1].lstrip("# ").split() if len(lines) > 1 else []
+    data = np.loadtxt(table, ndmin=2)
+    if len(names) < 3 or names[0] != "offset_hz" or data.shape[1] != len(names) or data.shape[0] < 10:
+        raise SystemExit(f"{table}: not a phase noise table by source")
+    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
+    for column, name in enumerate(names[1:], start=1):
+        style = "--" if name in NOISELESS else "-"
+        axes.semilogx(data[:, 0], data[:, column], style, label=name + (" (noiseless)" if name in NOISELESS else ""))
+    axes.set_xlabel("offset from the 2.0 GHz output (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(lines[0].lstrip("# "), fontsize=8)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -92,5 +122,7 @@ if __name__ == "__main__":
         {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
     elif len(sys.argv) == 6 and sys.argv[1] == "jitter":
         jitter(sys.argv[2:5], sys.argv[5])
+    elif len(sys.argv) == 4 and sys.argv[1] == "phasenoise":
+        phase_noise(sys.argv[2], sys.argv[3])
     else:
         raise SystemExit(__doc__)
