@@ -1389,7 +1389,8 @@ def main():
     folder = Path(settings["dir"]) / "model"
     vdd = settings["vdd"]
     print("every jitter figure below is an estimate: ngspice devices are silent in transient and it has no "
-          "periodic noise analysis, so noise comes from .noise at bias points and simulated sensitivities")
+          "periodic noise analysis, so noise comes from .noise at bias points and simulated sensitivities; the "
+          "modulator's quantization and folding come from noiseless edge runs and are not random jitter")
 
     # block runs at the corner
     start = cpu_seconds()
