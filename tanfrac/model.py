@@ -1371,16 +1371,19 @@ def write_phase_noise(path, densities, worst, carrier=TARGET / 2):
     """Single-sideband phase noise in dBc/Hz at the output by source over the band, an estimate, with the
     modulator's noiseless terms at the worst fraction beside it."""
     grid = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 121)
-    sources = dict(densities)
+
+    def on_grid(frequency, density):
+        return np.interp(np.log(grid), np.log(frequency), np.maximum(density, 1e-300))
+
+    sources = {name: on_grid(*value) for name, value in densities.items()}
+    sources["random"] = sum(sources.values())
     frequency, quantization, folding = worst["spectrum"]
-    sources["quantization"] = (frequency, quantization)
-    sources["folding"] = (frequency, folding)
-    columns = [grid]
-    for frequency, density in sources.values():
-        values = np.interp(np.log(grid), np.log(frequency), np.maximum(density, 1e-300))
-        columns.append(10 * np.log10(np.maximum((2 * np.pi * carrier) ** 2 * values / 2, 1e-30)))
-    header = (f"model estimate at the {carrier / 1e9:.1f} GHz output, dBc/Hz; quantization and folding are noiseless "
-              f"terms at fraction {worst['fraction']:.8f}\noffset_hz " + " ".join(sources))
+    sources["quantization"] = on_grid(frequency, quantization)
+    sources["folding"] = on_grid(frequency, folding)
+    columns = [grid] + [10 * np.log10(np.maximum((2 * np.pi * carrier) ** 2 * values / 2, 1e-30))
+                        for values in sources.values()]
+    header = (f"model estimate at the {carrier / 1e9:.1f} GHz output in dBc/Hz, noiseless modulator terms at "
+              f"fraction {worst['fraction']:.6f}\noffset_hz " + " ".join(sources))
     np.savetxt(path, np.stack(columns, axis=1), fmt="%.6g", header=header)
 
 

@@ -221,9 +221,10 @@ def test_phase_noise_table(tmp_path):
     path = tmp_path / "phase_noise.txt"
     model.write_phase_noise(path, densities, worst)
     text = path.read_text()
-    assert "model estimate" in text and "offset_hz osc pump quantization folding" in text
+    assert "model estimate" in text and "offset_hz osc pump random quantization folding" in text
     table = np.loadtxt(path)
-    assert table.shape == (121, 5)
     expected = 10 * np.log10((2 * np.pi * 2.0e9) ** 2 * 1e-30 / 2)
+    assert table.shape == (121, 6)
+    assert table[:, 3] == pytest.approx(expected + 10 * np.log10(5), abs=1e-3)
     assert table[:, 1] == pytest.approx(expected, abs=1e-3)
     assert table[:, 2] - table[:, 1] == pytest.approx(10 * np.log10(4), abs=1e-3)

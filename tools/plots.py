@@ -88,7 +88,9 @@ def phase_noise(table, output):
     figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
     for column, name in enumerate(names[1:], start=1):
         style = "--" if name in NOISELESS else "-"
-        axes.semilogx(data[:, 0], data[:, column], style, label=name + (" (noiseless)" if name in NOISELESS else ""))
+        width = 2.0 if name == "random" else 1.0
+        axes.semilogx(data[:, 0], data[:, column], style, linewidth=width,
+                      label=name + (" (noiseless)" if name in NOISELESS else ""))
     axes.set_xlabel("offset from the 2.0 GHz output (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(lines[0].lstrip("# "), fontsize=8)
