@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tanfrac import acq, fit, loop, loopmeasure, spice, tdc, waves
+from tanfrac import acq, fit, inlock, loop, loopmeasure, spice, tdc, waves
 
 LEAVES = ("bias", "pfd", "cp", "vwin", "lpf", "coil", "vco_bank", "vbuf", "div23_cml", "div23_tspc",
           "cml2cmos", "postdiv", "counter", "tdc", "smpdly")
@@ -147,9 +147,9 @@ def settle(settings, folder, record, cycles):
     start = loop.cpu_seconds()
     run = folder / "transistor"
     loop.build_verilog(run, "mash.vvp", ["rtl/mash111.sv", "rtl/cosim/mash_cosim.sv"])
-    deck = loop.transistor_deck(settings, run, code, tail, pump, vtune_start, latency, cycles=cycles,
-                                offset=loop.PHASE_ERROR, title=f"{cycles} reference cycles from a 1 ns phase error")
-    stop_ns = (loop.FIRST_EDGE + cycles * loop.PERIOD) * 1e9 + 1.5
+    deck = inlock.transistor_deck(settings, run, code, tail, pump, vtune_start, latency, cycles=cycles,
+                                  offset=loop.PHASE_ERROR, title=f"{cycles} reference cycles from a 1 ns phase error")
+    stop_ns = (inlock.FIRST_EDGE + cycles * loop.PERIOD) * 1e9 + 1.5
     run_budget("transistor settling run", stop_ns, SETTLE_SECONDS_PER_NS)
     record.add(f"transistor settling run started {time.strftime('%H:%M:%S')}: {cycles} reference cycles, "
                f"{stop_ns:.1f} ns, vtune from {vtune_start:.4f} V")
@@ -158,11 +158,11 @@ def settle(settings, folder, record, cycles):
 
     names = ["tank", "ref", "fb", "up", "dn", "p0", "p1", "p2", "p3", "vtune", "dck"]
     moment, value = waves.read_wrdata(run / "transistor.txt", names)
-    loop.check_idle(value["dck"], settings["vdd"])
+    inlock.check_idle(value["dck"], settings["vdd"])
     half = settings["vdd"] / 2
     reference = waves.crossings(moment, value["ref"], half)
     feedback = waves.crossings(moment, value["fb"], half)
-    feedback = feedback[feedback > loop.FIRST_EDGE - loop.PERIOD / 2]
+    feedback = feedback[feedback > inlock.FIRST_EDGE - loop.PERIOD / 2]
     reference, error = paired_edges(reference, feedback, loop.PERIOD)
     for index, offset in enumerate(error):
         print(f"reference cycle {index}: fb - ref {offset * 1e12:.1f} ps")

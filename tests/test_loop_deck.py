@@ -35,27 +35,6 @@ def test_settling_deck_ratio_and_period(tmp_path):
     assert "pulse(0 1.2 2e-09 2.5e-11 2.5e-11 3.225e-09 6.5e-09)" in deck
 
 
-def test_transistor_deck_keeps_counter_and_tdc_and_saves_dck(tmp_path):
-    deck = loop.transistor_deck(SETTINGS, tmp_path, 14, 8, 25, 0.75, 8e-9)
-    assert re.search(r"^xcount .* counter$", deck, re.M)
-    assert re.search(r"^xtdc .* tdc$", deck, re.M)
-    saved = re.search(r"^save (.*)$", deck, re.M).group(1).split()
-    written = re.search(r"^wrdata transistor\.txt (.*)$", deck, re.M).group(1).split()
-    assert "v(dck)" in saved and written[-1] == "v(dck)"
-
-
-def test_check_idle():
-    loop.check_idle(np.full(50, 0.01), 1.2)
-    toggling = np.zeros(50)
-    toggling[20:30] = 1.2
-    with pytest.raises(WaveError):
-        loop.check_idle(toggling, 1.2)
-    with pytest.raises(WaveError):
-        loop.check_idle([], 1.2)
-    with pytest.raises(WaveError):
-        loop.check_idle([0.0, np.nan], 1.2)
-
-
 def test_tank_state():
     time = np.linspace(0, 10e-9, 2001)
     swinging = 0.3 * np.sin(2 * np.pi * 4e9 * time)
