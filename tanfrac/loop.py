@@ -26,7 +26,17 @@ SETTLE_CYCLES = 352
 # a 10 ps limit gives the same phase errors within 2.5 ps and the same ripple, at twice the cpu
 SETTLE_STEP = 100e-12
 EDGE = 25e-12
+
+# the model bench's filter fit still takes this typed-in load; this bench measures its own
 VARACTOR_LOAD = 0.2e-12
+
+# vtune steps 50 mV through the lock level once the tank has settled, and the
+# charge is read after the varactor gates' bias resistors have settled again
+LOAD_STEP = 0.05
+LOAD_FLAT = 10e-9
+LOAD_RAMP = 1e-9
+LOAD_SETTLED = 22e-9
+LOAD_STOP = 30e-9
 
 # the reference steps 1 ns late at the end of the settling run, and the
 # model's response to the same step is compared over the cycles after it
@@ -204,6 +214,44 @@ def oscillator_fit(settings, folder):
     return code, tail, curves[code]
 
 
+def varactor_deck(settings, code, tail, vtune):
+    vdd = settings["vdd"]
+    code_bits = " ".join(level(bit) for bit in bits(code, 5))
+    tail_bits = " ".join(level(bit) for bit in bits(tail, 4))
+    low, high = vtune - LOAD_STEP / 2, vtune + LOAD_STEP / 2
+    return f"""varactor load on vtune at code {code}, tail {tail}, vtune {vtune:.3f} V
+{header(settings)}.include cells/vco.spice
+vsupply vdd 0 {vdd}
+vtune vtune 0 pwl(0 {low:.5f} {LOAD_FLAT:.4g} {low:.5f} {LOAD_FLAT + LOAD_RAMP:.4g} {high:.5f})
+iosc ibvco 0 50u
+{vbn_diode()}xvco vdd 0 vtune {code_bits} {tail_bits} ibvco outp outn amp_hi vco
+xbuf vdd 0 outp outn vbn bufp bufn vbuf
+* mmd, post divider and counter inputs
+cloadp bufp 0 55f
+cloadn bufn 0 55f
+.ic v(outp)={vdd + KICK} v(outn)={vdd - KICK}
+.options method=trap
+.control
+save v(outp) v(outn) i(vtune)
+tran 5p {LOAD_STOP:.4g} 0 5p
+wrdata load.txt v(outp)-v(outn) i(vtune)
+.endc
+.end
+"""
+
+
+def varactor_load(settings, folder, code, tail, vtune):
+    """Capacitance on vtune with the tank running at code and tail, over a 50 mV step centred on vtune."""
+    spice.run(varactor_deck(settings, code, tail, vtune), folder / "load", "load")
+    time, value = waves.read_wrdata(folder / "load" / "load.txt", ["tank", "current"])
+    clock = waves.crossings(time, value["tank"], 0.0)
+    load = loopmeasure.load_capacitance(time, value["current"], clock, 0.6 * LOAD_FLAT, LOAD_FLAT,
+                                        LOAD_SETTLED, LOAD_STEP)
+    if not load > 0:
+        raise waves.WaveError(f"the varactors' load on vtune reads {load * 1e12:.3f} pF")
+    return load
+
+
 def divider_deck(settings, code, tail, vtune, release, stop):
     vdd = settings["vdd"]
     code_bits = " ".join(level(bit) for bit in bits(code, 5))
@@ -319,7 +367,7 @@ def reference_source(vdd, first, period, cycles, step_cycles=0, phase_step=PHASE
     return "vref ref_source 0 pwl(" + "\n+ ".join(lines) + ")"
 
 
-def settling_deck(settings, folder, curve, pump, vtune_start, delay, cycles, step=SETTLE_STEP,
+def settling_deck(settings, folder, curve, pump, vtune_start, delay, cycles, load, step=SETTLE_STEP,
                   n_int=N_INT, n_frac=N_FRAC, step_cycles=0):
     vdd = settings["vdd"]
     period = (n_int + n_frac / 2**24) / TARGET
@@ -344,7 +392,7 @@ xpfd_rst pfd_rst pfd_rst_source vdd 0 sg13g2_buf_2
 {core(pump)}
 * the oscillator's reference diode loads ibvco, and its varactors vtune, in place of the behavioural oscillator
 xmibvco ibvco ibvco vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-cvaractor vtune 0 {VARACTOR_LOAD:.4g}
+cvaractor vtune 0 {load:.4g}
 
 * behavioural oscillator and divider, fitted at this corner
 * the oscillator runs at half rate and the divider counts both of its edges,
@@ -380,7 +428,7 @@ def lock_us(reference, error):
         return None
 
 
-def settling_run(settings, folder, curve, pump, delay):
+def settling_run(settings, folder, curve, pump, delay, load):
     """Settling from a phase and vtune error, then the response to a reference phase step.
 
     The settling figures come from the cycles before the step, so the step
@@ -388,7 +436,8 @@ def settling_run(settings, folder, curve, pump, delay):
     """
     build_verilog(folder, "settle.vvp", ["rtl/mash111.sv", "rtl/cosim/mmd_behav.sv", "rtl/cosim/settle_cosim.sv"])
     vtune_start = curve.vtune_for(TARGET) - VTUNE_ERROR
-    deck = settling_deck(settings, folder, curve, pump, vtune_start, delay, SETTLE_CYCLES, step_cycles=STEP_CYCLES)
+    deck = settling_deck(settings, folder, curve, pump, vtune_start, delay, SETTLE_CYCLES, load,
+                         step_cycles=STEP_CYCLES)
     spice.run(deck, folder, "settle")
     time, value = waves.read_wrdata(folder / "settle.txt", ["ref", "fb", "vtune", "up", "dn"])
     half = settings["vdd"] / 2
@@ -415,7 +464,7 @@ def settling_run(settings, folder, curve, pump, delay):
     }
 
 
-def model_comparison(settings, folder, code, curve, pump, delay, settled):
+def model_comparison(settings, folder, code, curve, pump, delay, settled, load):
     """The model's share of the step in rms difference from the settling run's step response.
 
     The model is built from the filter and pump fitted at the corner and the
@@ -427,7 +476,13 @@ def model_comparison(settings, folder, code, curve, pump, delay, settled):
     before = settled["before"]
     edge = int(np.argmin(np.abs(settled["feedback"] - settled["reference"][before - 1])))
     moduli = loopmeasure.fb_moduli(settled["feedback"], edge, TARGET, 64, STEP_CYCLES)
-    filter, filter_error = model.lpf_fit(settings, folder)
+
+    # filter with the measured varactor load, where the model bench's own fit takes a typed-in one
+    model.simulate(settings, folder / "lpf", "lpf", {"cload": load})
+    data = np.loadtxt(folder / "lpf" / "lpf.txt", ndmin=2)
+    if data.shape[1] != 6 or data.shape[0] < 20:
+        raise model.ModelError(f"lpf.txt has shape {data.shape}")
+    filter, filter_error = model.fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
     vtune = curve.vtune_for(TARGET)
     fitted_pump = model.pump_fit(settings, folder, vtune / settings["vdd"])[0]
     band = model.Band(curve, code, settings["vdd"])
@@ -457,10 +512,13 @@ def main():
     kvco = curve.gain(vtune_lock)
     pump = fit.pump_code(kvco, N)
     delay, latency = divider_fit(settings, folder / "fit", code, tail, vtune_lock)
+    load = varactor_load(settings, folder / "fit", code, tail, vtune_lock)
     report("divider_delay_ps", delay * 1e12)
     report("divider_latency_ns", latency * 1e9)
     report("fit_residual_mhz", curve.residual / 1e6)
     report("kvco_mhz_per_v", kvco / 1e6)
+    report("vtune_lock_v", vtune_lock)
+    report("varactor_load_pf", load * 1e12)
     report("bank_code", code)
     report("tail_code", tail)
     report("pump_code", pump)
@@ -468,7 +526,7 @@ def main():
 
     # settling run
     start = cpu_seconds()
-    settled = settling_run(settings, folder / "settle", curve, pump, delay)
+    settled = settling_run(settings, folder / "settle", curve, pump, delay, load)
     for name in ("vtune_start_v", "phase_start_ps", "settled_ps", "lock_us", "vtune_end_v", "vtune_ripple_mv"):
         if settled[name] is None:
             print(f"{name} not reached")
@@ -478,7 +536,7 @@ def main():
 
     # model against the settling run's phase step
     start = cpu_seconds()
-    compared = model_comparison(settings, folder / "model", code, curve, pump, delay, settled)
+    compared = model_comparison(settings, folder / "model", code, curve, pump, delay, settled, load)
     for name, value in compared.items():
         report(name, value)
     report("cpu_model_s", cpu_seconds() - start)

@@ -185,3 +185,51 @@ def fb_moduli(feedback, edge, frequency, before, after):
     if np.max(np.abs(periods - moduli)) > 0.25:
         raise WaveError("an fb cycle is not a whole number of oscillator periods")
     return moduli.astype(int)
+
+
+def delivered_charge(time, current):
+    """Charge that a source has delivered since the record's start.
+
+    current is the source's own current as ngspice gives it, positive into its
+    positive terminal, so the charge into the circuit is its negative integral.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1 or time.size < 2:
+        raise WaveError("time and current must be equal vectors of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise WaveError("non-finite sample in the current record")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time does not increase")
+    return -np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+
+
+def period_window(clock, start, end):
+    """First and last clock edge between start and end, at least two periods apart."""
+    clock = np.asarray(clock, dtype=float)
+    edges = clock[(clock >= start) & (clock <= end)]
+    if edges.size < 3:
+        raise WaveError(f"{edges.size} clock edges between {start:.4g} and {end:.4g} s, three or more needed")
+    return float(edges[0]), float(edges[-1])
+
+
+def load_capacitance(time, current, clock, settle, flat_end, final_start, step):
+    """Capacitance in F that a source sees when it steps by step volts between flat_end and final_start.
+
+    The charge is averaged over whole clock periods from settle to flat_end and
+    from final_start to the record's end, so a load that swings with the clock
+    cancels.
+    """
+    if not step:
+        raise WaveError("the step must not be zero")
+    time = np.asarray(time, dtype=float)
+    charge = delivered_charge(time, current)
+
+    def mean(start, end):
+        first, last = period_window(clock, start, end)
+        grid = np.linspace(first, last, 4097)
+        return float(np.mean(np.interp(grid, time, charge)))
+
+    if not settle < flat_end <= final_start < time[-1]:
+        raise WaveError("the two windows must lie in order within the record")
+    return (mean(final_start, time[-1]) - mean(settle, flat_end)) / step

@@ -12,7 +12,7 @@ SETTINGS = {"vdd": 1.2, "header": "header.spice", "netlist": "cells.spice"}
 def settling(tmp_path, **options):
     vtune = np.linspace(0.24, 0.96, 7)
     curve = fit.Curve(vtune, 3.98e9 + 40e6 * (vtune - 0.24))
-    return loop.settling_deck(SETTINGS, tmp_path, curve, 25, 0.7, 350e-12, 100, **options)
+    return loop.settling_deck(SETTINGS, tmp_path, curve, 25, 0.7, 350e-12, 100, 0.85e-12, **options)
 
 
 def ratio(deck):
@@ -78,4 +78,4 @@ def test_settling_deck_runs_on_through_the_step(tmp_path):
     deck = settling(tmp_path, step_cycles=64)
     assert re.search(r"^tran 1e-10 1.0516e-06 0 1e-10$", deck, re.M)
     assert re.search(r"^vref ref_source 0 pwl\(", deck, re.M)
-    assert re.search(r"^cvaractor vtune 0 2e-13$", deck, re.M)
+    assert re.search(r"^cvaractor vtune 0 8.5e-13$", deck, re.M)
