@@ -79,3 +79,15 @@ def test_settling_deck_runs_on_through_the_step(tmp_path):
     assert re.search(r"^tran 1e-10 1.0516e-06 0 1e-10$", deck, re.M)
     assert re.search(r"^vref ref_source 0 pwl\(", deck, re.M)
     assert re.search(r"^cvaractor vtune 0 8.5e-13$", deck, re.M)
+
+
+def test_varactor_deck_steps_vtune_across_the_lock_level(tmp_path):
+    deck = loop.varactor_deck(SETTINGS, 12, 6, 0.56)
+    source = re.search(r"^vtune vtune 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    levels = [float(value) for value in source[1::2]]
+    times = [float(value) for value in source[0::2]]
+    assert levels == pytest.approx([0.535, 0.535, 0.585])
+    assert times == pytest.approx([0, loop.LOAD_FLAT, loop.LOAD_FLAT + loop.LOAD_RAMP])
+    assert loop.LOAD_FLAT + loop.LOAD_RAMP < loop.LOAD_SETTLED < loop.LOAD_STOP
+    assert re.search(r"^wrdata load\.txt v\(outp\)-v\(outn\) i\(vtune\)$", deck, re.M)
+    assert "xvco vdd 0 vtune 0 0 vdd vdd 0 0 vdd vdd 0 ibvco" in deck

@@ -281,3 +281,51 @@ def test_fb_moduli_short_or_garbled_fails():
     late[6] = np.nan
     with pytest.raises(WaveError):
         loopmeasure.fb_moduli(late, 4, 4.0e9, 4, 6)
+
+
+def stepped_source(capacitance, step=0.05, swing=20e-15, leak=0.0):
+    """Time, source current and tank edges of a load stepped by step volts from 10 to 11 ns, with a charge
+    that swings at twice the 4 GHz tank and a leakage current."""
+    time = np.linspace(0, 30e-9, 60001)
+    volts = np.interp(time, [0, 10e-9, 11e-9], [0.0, 0.0, step])
+    charge = capacitance * volts + swing * np.sin(2 * np.pi * 8e9 * time + 0.3) + leak * time
+    clock = np.arange(0.13e-9, 30e-9, 0.25e-9)
+    return time, -np.gradient(charge, time), clock
+
+
+def test_load_capacitance_known_answer():
+    for capacitance in (0.4e-12, 1.3e-12):
+        time, current, clock = stepped_source(capacitance)
+        found = loopmeasure.load_capacitance(time, current, clock, 6e-9, 10e-9, 22e-9, 0.05)
+        assert found == pytest.approx(capacitance, rel=0.01)
+
+
+def test_load_capacitance_sign_follows_the_step_and_the_current():
+    time, current, clock = stepped_source(0.8e-12, step=-0.05)
+    assert loopmeasure.load_capacitance(time, current, clock, 6e-9, 10e-9, 22e-9, -0.05) == pytest.approx(0.8e-12, rel=0.01)
+    assert loopmeasure.load_capacitance(time, -current, clock, 6e-9, 10e-9, 22e-9, -0.05) == pytest.approx(-0.8e-12, rel=0.01)
+
+
+def test_load_capacitance_takes_whole_periods_of_a_large_swing():
+    time, current, clock = stepped_source(0.4e-12, swing=200e-15)
+    assert loopmeasure.load_capacitance(time, current, clock, 6e-9, 10e-9, 22e-9, 0.05) == pytest.approx(0.4e-12, rel=0.01)
+
+
+def test_load_capacitance_missing_or_garbled_fails():
+    time, current, clock = stepped_source(0.8e-12)
+    with pytest.raises(WaveError):
+        loopmeasure.load_capacitance(time, current, clock, 6e-9, 10e-9, 22e-9, 0.0)
+    with pytest.raises(WaveError):
+        loopmeasure.load_capacitance(time, current[:-1], clock, 6e-9, 10e-9, 22e-9, 0.05)
+    with pytest.raises(WaveError):
+        loopmeasure.load_capacitance(time[time < 20e-9], current[time < 20e-9], clock, 6e-9, 10e-9, 22e-9, 0.05)
+    with pytest.raises(WaveError):
+        loopmeasure.load_capacitance(time, current, clock[clock < 9.6e-9], 6e-9, 10e-9, 22e-9, 0.05)
+    with pytest.raises(WaveError):
+        loopmeasure.load_capacitance(time, current, clock, 10e-9, 6e-9, 22e-9, 0.05)
+    garbled = current.copy()
+    garbled[100] = np.nan
+    with pytest.raises(WaveError):
+        loopmeasure.load_capacitance(time, garbled, clock, 6e-9, 10e-9, 22e-9, 0.05)
+    with pytest.raises(WaveError):
+        loopmeasure.load_capacitance(time[::-1], current, clock, 6e-9, 10e-9, 22e-9, 0.05)
