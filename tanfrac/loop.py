@@ -20,16 +20,23 @@ HOLD_LEVEL = 8
 VTUNE_POINTS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 VTUNE_ERROR = 0.02
 PHASE_ERROR = 1e-9
-OFFSET = 50e-12
-FIRST_EDGE = 10e-9
-TRANSISTOR_CYCLES = 10
 # the slow tail of the filter's zero leaves the 16-cycle mean at tt by about
 # cycle 290, so the last 64 cycles of the run start after it
 SETTLE_CYCLES = 352
 # a 10 ps limit gives the same phase errors within 2.5 ps and the same ripple, at twice the cpu
 SETTLE_STEP = 100e-12
 EDGE = 25e-12
+
+# the model bench's filter fit still takes this typed-in load; this bench measures its own
 VARACTOR_LOAD = 0.2e-12
+
+# vtune steps 50 mV through the lock level once the tank has settled, and the
+# charge is read after the varactor gates' bias resistors have settled again
+LOAD_STEP = 0.05
+LOAD_FLAT = 10e-9
+LOAD_RAMP = 1e-9
+LOAD_SETTLED = 22e-9
+LOAD_STOP = 30e-9
 
 # the reference steps 1 ns late at the end of the settling run, and the
 # model's response to the same step is compared over the cycles after it
@@ -207,6 +214,44 @@ def oscillator_fit(settings, folder):
     return code, tail, curves[code]
 
 
+def varactor_deck(settings, code, tail, vtune):
+    vdd = settings["vdd"]
+    code_bits = " ".join(level(bit) for bit in bits(code, 5))
+    tail_bits = " ".join(level(bit) for bit in bits(tail, 4))
+    low, high = vtune - LOAD_STEP / 2, vtune + LOAD_STEP / 2
+    return f"""varactor load on vtune at code {code}, tail {tail}, vtune {vtune:.3f} V
+{header(settings)}.include cells/vco.spice
+vsupply vdd 0 {vdd}
+vtune vtune 0 pwl(0 {low:.5f} {LOAD_FLAT:.4g} {low:.5f} {LOAD_FLAT + LOAD_RAMP:.4g} {high:.5f})
+iosc ibvco 0 50u
+{vbn_diode()}xvco vdd 0 vtune {code_bits} {tail_bits} ibvco outp outn amp_hi vco
+xbuf vdd 0 outp outn vbn bufp bufn vbuf
+* mmd, post divider and counter inputs
+cloadp bufp 0 55f
+cloadn bufn 0 55f
+.ic v(outp)={vdd + KICK} v(outn)={vdd - KICK}
+.options method=trap
+.control
+save v(outp) v(outn) i(vtune)
+tran 5p {LOAD_STOP:.4g} 0 5p
+wrdata load.txt v(outp)-v(outn) i(vtune)
+.endc
+.end
+"""
+
+
+def varactor_load(settings, folder, code, tail, vtune):
+    """Capacitance on vtune with the tank running at code and tail, over a 50 mV step centred on vtune."""
+    spice.run(varactor_deck(settings, code, tail, vtune), folder / "load", "load")
+    time, value = waves.read_wrdata(folder / "load" / "load.txt", ["tank", "current"])
+    clock = waves.crossings(time, value["tank"], 0.0)
+    load = loopmeasure.load_capacitance(time, value["current"], clock, 0.6 * LOAD_FLAT, LOAD_FLAT,
+                                        LOAD_SETTLED, LOAD_STEP)
+    if not load > 0:
+        raise waves.WaveError(f"the varactors' load on vtune reads {load * 1e12:.3f} pF")
+    return load
+
+
 def divider_deck(settings, code, tail, vtune, release, stop):
     vdd = settings["vdd"]
     code_bits = " ".join(level(bit) for bit in bits(code, 5))
@@ -322,7 +367,7 @@ def reference_source(vdd, first, period, cycles, step_cycles=0, phase_step=PHASE
     return "vref ref_source 0 pwl(" + "\n+ ".join(lines) + ")"
 
 
-def settling_deck(settings, folder, curve, pump, vtune_start, delay, cycles, step=SETTLE_STEP,
+def settling_deck(settings, folder, curve, pump, vtune_start, delay, cycles, load, step=SETTLE_STEP,
                   n_int=N_INT, n_frac=N_FRAC, step_cycles=0):
     vdd = settings["vdd"]
     period = (n_int + n_frac / 2**24) / TARGET
@@ -347,7 +392,7 @@ xpfd_rst pfd_rst pfd_rst_source vdd 0 sg13g2_buf_2
 {core(pump)}
 * the oscillator's reference diode loads ibvco, and its varactors vtune, in place of the behavioural oscillator
 xmibvco ibvco ibvco vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-cvaractor vtune 0 {VARACTOR_LOAD:.4g}
+cvaractor vtune 0 {load:.4g}
 
 * behavioural oscillator and divider, fitted at this corner
 * the oscillator runs at half rate and the divider counts both of its edges,
@@ -383,7 +428,7 @@ def lock_us(reference, error):
         return None
 
 
-def settling_run(settings, folder, curve, pump, delay):
+def settling_run(settings, folder, curve, pump, delay, load):
     """Settling from a phase and vtune error, then the response to a reference phase step.
 
     The settling figures come from the cycles before the step, so the step
@@ -391,7 +436,8 @@ def settling_run(settings, folder, curve, pump, delay):
     """
     build_verilog(folder, "settle.vvp", ["rtl/mash111.sv", "rtl/cosim/mmd_behav.sv", "rtl/cosim/settle_cosim.sv"])
     vtune_start = curve.vtune_for(TARGET) - VTUNE_ERROR
-    deck = settling_deck(settings, folder, curve, pump, vtune_start, delay, SETTLE_CYCLES, step_cycles=STEP_CYCLES)
+    deck = settling_deck(settings, folder, curve, pump, vtune_start, delay, SETTLE_CYCLES, load,
+                         step_cycles=STEP_CYCLES)
     spice.run(deck, folder, "settle")
     time, value = waves.read_wrdata(folder / "settle.txt", ["ref", "fb", "vtune", "up", "dn"])
     half = settings["vdd"] / 2
@@ -418,7 +464,7 @@ def settling_run(settings, folder, curve, pump, delay):
     }
 
 
-def model_comparison(settings, folder, code, curve, pump, delay, settled):
+def model_comparison(settings, folder, code, curve, pump, delay, settled, load):
     """The model's share of the step in rms difference from the settling run's step response.
 
     The model is built from the filter and pump fitted at the corner and the
@@ -430,7 +476,13 @@ def model_comparison(settings, folder, code, curve, pump, delay, settled):
     before = settled["before"]
     edge = int(np.argmin(np.abs(settled["feedback"] - settled["reference"][before - 1])))
     moduli = loopmeasure.fb_moduli(settled["feedback"], edge, TARGET, 64, STEP_CYCLES)
-    filter, filter_error = model.lpf_fit(settings, folder)
+
+    # filter with the measured varactor load, where the model bench's own fit takes a typed-in one
+    model.simulate(settings, folder / "lpf", "lpf", {"cload": load})
+    data = np.loadtxt(folder / "lpf" / "lpf.txt", ndmin=2)
+    if data.shape[1] != 6 or data.shape[0] < 20:
+        raise model.ModelError(f"lpf.txt has shape {data.shape}")
+    filter, filter_error = model.fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
     vtune = curve.vtune_for(TARGET)
     fitted_pump = model.pump_fit(settings, folder, vtune / settings["vdd"])[0]
     band = model.Band(curve, code, settings["vdd"])
@@ -442,139 +494,6 @@ def model_comparison(settings, folder, code, curve, pump, delay, settled):
     return {
         "model_filter_fit_pct": 100 * filter_error,
         "model_error_pct": loopmeasure.model_error_pct(measured, modelled, 64, PHASE_STEP),
-    }
-
-
-def transistor_deck(settings, folder, code, tail, pump, vtune_start, latency,
-                    cycles=TRANSISTOR_CYCLES, offset=OFFSET, title="ten reference cycles from lock"):
-    vdd = settings["vdd"]
-    ref_edge = FIRST_EDGE
-    release = ref_edge + EDGE / 2 + offset - latency
-    stop = ref_edge + cycles * PERIOD + 1.5e-9
-    code_bits = " ".join(level(bit) for bit in bits(code, 5))
-    tail_bits = " ".join(level(bit) for bit in bits(tail, 4))
-    clock = {"vdd": "vdd", "vss": "0", "ckp": "bufp", "ckn": "bufn", "vbn": "vbn"}
-    idle = {"en": "0", "smp": "0"}
-    return f"""loop transistor run, {title}
-{header(settings)}.include cells/vco.spice
-.include cells/mmd.spice
-vsupply vdd 0 {vdd}
-
-* reference through a kit buffer
-vref ref_source 0 pulse(0 {vdd} {ref_edge} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-xref ref ref_source vdd 0 sg13g2_buf_2
-cw_ref ref 0 5f  ; wire estimate
-
-* pfd held clear until shortly before the first reference edge
-vpfd_rst pfd_rst_source 0 pwl(0 {vdd} {ref_edge - 2e-9} {vdd} {ref_edge - 2e-9 + EDGE} 0)
-xpfd_rst pfd_rst pfd_rst_source vdd 0 sg13g2_buf_2
-
-* pfd, bias, pump and filter
-{core(pump)}
-* oscillator and buffer
-xvco vdd 0 vtune {code_bits} {tail_bits} ibvco outp outn amp_hi vco
-xamp amp amp_hi vdd 0 sg13g2_buf_2
-xbuf vdd 0 outp outn vbn bufp bufn vbuf
-cw_outp outp 0 10f  ; wire estimate
-cw_outn outn 0 10f  ; wire estimate
-cw_bufp bufp 0 20f  ; wire estimate
-cw_bufn bufn 0 20f  ; wire estimate
-cw_amp_hi amp_hi 0 3f  ; wire estimate
-
-* divider, restarted so that its first fb edge lands just after a reference edge
-vmmd_rst mmd_rst_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + EDGE:.6g} 0)
-xmmd_rst mmd_rst mmd_rst_source vdd 0 sg13g2_buf_2
-{instance("xmmd", "mmd", clock | {"p0": "p0", "p1": "p1", "p2": "p2", "p3": "p3", "rst": "mmd_rst", "fb": "fb"})}
-cw_mmd_rst mmd_rst 0 3f  ; wire estimate
-cw_fb fb 0 10f  ; wire estimate
-
-* post divider at 2 with its output buffer
-{instance("xpost", "postdiv", clock | {"s0": "0", "s1": "0", "en": "vdd", "outp": "postp", "outn": "postn"})}
-{instance("xout", "cml2cmos", {"vdd": "vdd", "vss": "0", "inp": "postp", "inn": "postn", "out": "ck_out", "outb": "ck_outb"})}
-cw_postp postp 0 5f  ; wire estimate
-cw_postn postn 0 5f  ; wire estimate
-cout ck_out 0 200f
-coutb ck_outb 0 200f
-
-* idle counter and tdc
-{instance("xcount", "counter", clock | idle | {"dck": "dck"}, spare=["q[0-9]+"])}
-{instance("xtdc", "tdc", {"vdd": "vdd", "vss": "0", "dck": "dck"} | idle, spare=["t[0-9]+"])}
-cw_dck dck 0 10f  ; wire estimate
-
-* modulator: fb through a kit buffer into the logic, p back through kit buffers
-xfb fb_buffered fb vdd 0 sg13g2_buf_2
-vmash_rst mash_rst_source 0 pwl(0 0 {ref_edge - 4e-9} 0 {ref_edge - 4e-9 + EDGE} {vdd})
-abridge_in [fb_buffered mash_rst_source] [fbd mash_rstn] to_logic
-amash [fbd mash_rstn {ratio_bits()}] [pd3 pd2 pd1 pd0 refused] mash
-* the logic's clock-to-output delay, longer than the 5 ps step as d_cosim needs
-.model mash d_cosim simulation="ivlng" sim_args=["{folder / 'mash.vvp'}"] delay=5e-11
-{logic_models(settings)}
-abridge_p [pd0 pd1 pd2 pd3] [pl0 pl1 pl2 pl3] to_analog
-xp0 p0 pl0 vdd 0 sg13g2_buf_2
-xp1 p1 pl1 vdd 0 sg13g2_buf_2
-xp2 p2 pl2 vdd 0 sg13g2_buf_2
-xp3 p3 pl3 vdd 0 sg13g2_buf_2
-cw_p0 p0 0 5f  ; wire estimate
-cw_p1 p1 0 5f  ; wire estimate
-cw_p2 p2 0 5f  ; wire estimate
-cw_p3 p3 0 5f  ; wire estimate
-
-.ic v(vctrl)={vtune_start:.5f} v(vtune)={vtune_start:.5f} v(outp)={vdd + KICK} v(outn)={vdd - KICK}
-.options method=trap
-.control
-save v(outp) v(outn) v(ref) v(fb) v(up) v(dn) v(p0) v(p1) v(p2) v(p3) v(vtune) v(dck)
-tran 5p {stop:.6g} 0 5p
-wrdata transistor.txt v(outp)-v(outn) v(ref) v(fb) v(up) v(dn) v(p0) v(p1) v(p2) v(p3) v(vtune) v(dck)
-.endc
-.end
-"""
-
-
-def check_idle(dck, vdd):
-    """Fail when dck leaves the low level, because the counter and tdc are meant to be idle through the run."""
-    dck = np.asarray(dck, dtype=float)
-    if dck.size == 0 or not np.all(np.isfinite(dck)):
-        raise waves.WaveError("no finite dck record")
-    highest = float(np.max(dck))
-    if highest > vdd / 2:
-        raise waves.WaveError(f"dck reached {highest:.3f} V with the counter idle, so the tdc is not idle")
-
-
-def transistor_run(settings, folder, code, tail, pump, vtune_start, latency):
-    build_verilog(folder, "mash.vvp", ["rtl/mash111.sv", "rtl/cosim/mash_cosim.sv"])
-    deck = transistor_deck(settings, folder, code, tail, pump, vtune_start, latency)
-    spice.run(deck, folder, "transistor")
-    names = ["tank", "ref", "fb", "up", "dn", "p0", "p1", "p2", "p3", "vtune", "dck"]
-    time, value = waves.read_wrdata(folder / "transistor.txt", names)
-    half = settings["vdd"] / 2
-    check_idle(value["dck"], settings["vdd"])
-    reference = waves.crossings(time, value["ref"], half)
-    feedback = waves.crossings(time, value["fb"], half)
-    clock = waves.crossings(time, value["tank"], 0.0)
-    feedback = feedback[feedback > FIRST_EDGE - PERIOD / 2]
-    if reference.size < TRANSISTOR_CYCLES + 1 or feedback.size < TRANSISTOR_CYCLES + 1:
-        raise waves.WaveError(f"{reference.size} reference and {feedback.size} fb edges, "
-                              f"{TRANSISTOR_CYCLES + 1} of each needed")
-    reference = reference[-(TRANSISTOR_CYCLES + 1):]
-    feedback = feedback[-(TRANSISTOR_CYCLES + 1):]
-    offsets = loopmeasure.phase_errors(reference, feedback, PERIOD)
-
-    # the mmd loads p for a cycle during the cycle before, so each cycle's
-    # modulus is read from the p inputs 1 ns before the fb edge that starts it
-    loaded = feedback[:-1] - 1e-9
-    moduli = 16 + sum((np.interp(loaded, time, value[f"p{index}"]) > half).astype(int) << index for index in range(4))
-    counts = loopmeasure.edge_counts(clock, feedback)
-    for index, (count, modulus) in enumerate(zip(counts, moduli)):
-        print(f"divider cycle {index}: {count} oscillator cycles, modulus {modulus}")
-
-    net = loopmeasure.net_widths(reference, loopmeasure.pulses(time, value["up"], half),
-                                 loopmeasure.pulses(time, value["dn"], half), PERIOD)
-    for index, (offset, correction) in enumerate(zip(offsets, net)):
-        print(f"reference cycle {index}: fb - ref {offset * 1e12:.1f} ps, up - dn {correction * 1e12:.1f} ps")
-    return {
-        "count_errors": loopmeasure.count_errors(counts, moduli),
-        "sign_errors": loopmeasure.sign_errors(offsets, net),
-        "transistor_frequency_ghz": (counts.sum() / (feedback[-1] - feedback[0])) / 1e9,
     }
 
 
@@ -593,10 +512,13 @@ def main():
     kvco = curve.gain(vtune_lock)
     pump = fit.pump_code(kvco, N)
     delay, latency = divider_fit(settings, folder / "fit", code, tail, vtune_lock)
+    load = varactor_load(settings, folder / "fit", code, tail, vtune_lock)
     report("divider_delay_ps", delay * 1e12)
     report("divider_latency_ns", latency * 1e9)
     report("fit_residual_mhz", curve.residual / 1e6)
     report("kvco_mhz_per_v", kvco / 1e6)
+    report("vtune_lock_v", vtune_lock)
+    report("varactor_load_pf", load * 1e12)
     report("bank_code", code)
     report("tail_code", tail)
     report("pump_code", pump)
@@ -604,7 +526,7 @@ def main():
 
     # settling run
     start = cpu_seconds()
-    settled = settling_run(settings, folder / "settle", curve, pump, delay)
+    settled = settling_run(settings, folder / "settle", curve, pump, delay, load)
     for name in ("vtune_start_v", "phase_start_ps", "settled_ps", "lock_us", "vtune_end_v", "vtune_ripple_mv"):
         if settled[name] is None:
             print(f"{name} not reached")
@@ -612,16 +534,9 @@ def main():
             report(name, settled[name])
     report("cpu_settle_s", cpu_seconds() - start)
 
-    # transistor run from lock
-    start = cpu_seconds()
-    checked = transistor_run(settings, folder / "transistor", code, tail, pump, settled["vtune_end_v"], latency)
-    for name in ("count_errors", "sign_errors", "transistor_frequency_ghz"):
-        report(name, checked[name])
-    report("cpu_transistor_s", cpu_seconds() - start)
-
     # model against the settling run's phase step
     start = cpu_seconds()
-    compared = model_comparison(settings, folder / "model", code, curve, pump, delay, settled)
+    compared = model_comparison(settings, folder / "model", code, curve, pump, delay, settled, load)
     for name, value in compared.items():
         report(name, value)
     report("cpu_model_s", cpu_seconds() - start)

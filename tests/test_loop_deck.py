@@ -12,7 +12,7 @@ SETTINGS = {"vdd": 1.2, "header": "header.spice", "netlist": "cells.spice"}
 def settling(tmp_path, **options):
     vtune = np.linspace(0.24, 0.96, 7)
     curve = fit.Curve(vtune, 3.98e9 + 40e6 * (vtune - 0.24))
-    return loop.settling_deck(SETTINGS, tmp_path, curve, 25, 0.7, 350e-12, 100, **options)
+    return loop.settling_deck(SETTINGS, tmp_path, curve, 25, 0.7, 350e-12, 100, 0.85e-12, **options)
 
 
 def ratio(deck):
@@ -33,27 +33,6 @@ def test_settling_deck_ratio_and_period(tmp_path):
     deck = settling(tmp_path, n_int=26, n_frac=0)
     assert ratio(deck) == (26, 0)
     assert "pulse(0 1.2 2e-09 2.5e-11 2.5e-11 3.225e-09 6.5e-09)" in deck
-
-
-def test_transistor_deck_keeps_counter_and_tdc_and_saves_dck(tmp_path):
-    deck = loop.transistor_deck(SETTINGS, tmp_path, 14, 8, 25, 0.75, 8e-9)
-    assert re.search(r"^xcount .* counter$", deck, re.M)
-    assert re.search(r"^xtdc .* tdc$", deck, re.M)
-    saved = re.search(r"^save (.*)$", deck, re.M).group(1).split()
-    written = re.search(r"^wrdata transistor\.txt (.*)$", deck, re.M).group(1).split()
-    assert "v(dck)" in saved and written[-1] == "v(dck)"
-
-
-def test_check_idle():
-    loop.check_idle(np.full(50, 0.01), 1.2)
-    toggling = np.zeros(50)
-    toggling[20:30] = 1.2
-    with pytest.raises(WaveError):
-        loop.check_idle(toggling, 1.2)
-    with pytest.raises(WaveError):
-        loop.check_idle([], 1.2)
-    with pytest.raises(WaveError):
-        loop.check_idle([0.0, np.nan], 1.2)
 
 
 def test_tank_state():
@@ -99,4 +78,16 @@ def test_settling_deck_runs_on_through_the_step(tmp_path):
     deck = settling(tmp_path, step_cycles=64)
     assert re.search(r"^tran 1e-10 1.0516e-06 0 1e-10$", deck, re.M)
     assert re.search(r"^vref ref_source 0 pwl\(", deck, re.M)
-    assert re.search(r"^cvaractor vtune 0 2e-13$", deck, re.M)
+    assert re.search(r"^cvaractor vtune 0 8.5e-13$", deck, re.M)
+
+
+def test_varactor_deck_steps_vtune_across_the_lock_level(tmp_path):
+    deck = loop.varactor_deck(SETTINGS, 12, 6, 0.56)
+    source = re.search(r"^vtune vtune 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    levels = [float(value) for value in source[1::2]]
+    times = [float(value) for value in source[0::2]]
+    assert levels == pytest.approx([0.535, 0.535, 0.585])
+    assert times == pytest.approx([0, loop.LOAD_FLAT, loop.LOAD_FLAT + loop.LOAD_RAMP])
+    assert loop.LOAD_FLAT + loop.LOAD_RAMP < loop.LOAD_SETTLED < loop.LOAD_STOP
+    assert re.search(r"^wrdata load\.txt v\(outp\)-v\(outn\) i\(vtune\)$", deck, re.M)
+    assert "xvco vdd 0 vtune 0 0 vdd vdd 0 0 vdd vdd 0 ibvco" in deck
