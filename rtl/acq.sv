@@ -25,6 +25,11 @@ module acq #(
     output logic            busy,
     output logic            done,
     output logic            cal_fail,
+
+    // the kept code's frequency below the target, times the code span of the step it was predicted by
+    output logic signed [26:0] kept_offset,
+    output logic [4:0]      kept_span,
+
     // Kvco table read, one entry a cycle. An instance without the table reads the nominal gain.
     input  logic [KW-1:0]   kvco = KW'(KVCO_NOMINAL),
     output logic [4:0]      kvco_code,
@@ -45,7 +50,7 @@ module acq #(
     localparam logic [1:0] LEVEL_MID  = 2'd1;
     localparam logic [1:0] LEVEL_HIGH = 2'd2;
 
-    typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, EVALUATE, DIVIDE, CHOOSE, FINISH} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, LEAD, WINDOW, EVALUATE, DIVIDE, CHOOSE, FINISH} state_t;
     typedef enum logic [1:0] {AT_FIRST, AT_SECOND, AT_CHECK} step_t;
 
     state_t state;
@@ -217,6 +222,56 @@ module acq #(
             end
     end
 
+    // Check window placement. The check code's phase is read from one lead sample, and the start
+    // edge (one of three cycles) and the sample delay are chosen from the frequency predicted by the
+    // code step, so that both ends of the window are expected clear of the wrap. A start lies
+    // LEAD_CYCLES to LEAD_CYCLES + 2 cycles after the lead, and each cycle ahead costs a sixteenth of
+    // a tap of clearance, for the error of the predicted frequency.
+    localparam int LEAD_CYCLES = READ_DELAY + 3;
+
+    logic                 leading;
+    logic signed [FW-1:0] predicted;
+    logic [PW-1:0]        lead_phase, lead_full;
+    logic [PW-1:0]        lead_period;
+    logic [1:0]           placed_late;
+    logic [1:0]           placed_gap;
+
+    assign lead_period = (period != '0) ? PW'(16 * int'(period)) : period_sixteenths;
+
+    // phase that n reference cycles at the predicted frequency add
+    function automatic logic [PW+3:0] ahead_phase(input int cycles, input logic signed [FW-1:0] count,
+                                                  input logic [PW-1:0] full);
+        logic [10:0] turn;
+        turn = 11'(cycles * int'(count));
+        return (PW + 4)'((32'(full) * 32'(turn)) >> 11);
+    endfunction
+
+    always_comb begin
+        logic [PW+3:0]        phase_start, phase_end;
+        logic signed [PW+1:0] score_start, score_end, score, best;
+        logic [1:0]           position;
+        best        = -(PW + 2)'(1 << PW);
+        placed_late = late;
+        placed_gap  = '0;
+        for (int g = 0; g < 3; g++)
+            for (int offset = 0; offset < 3; offset++) begin
+                position    = 2'((int'(late) + offset) % 3);
+                phase_start = wrapped((PW + 4)'(lead_phase) + ahead_phase(LEAD_CYCLES + g, predicted, lead_full)
+                                      + (PW + 4)'(sample_delay(position)), lead_full);
+                phase_end   = wrapped(phase_start + ahead_phase(CHECK_CYCLES, predicted, lead_full), lead_full);
+                score_start = clearance(phase_start, lead_full, guard) - (PW + 2)'(LEAD_CYCLES + g)
+                            - (PW + 2)'(offset != 0 ? 4 : 0);
+                score_end   = clearance(phase_end, lead_full, guard) - (PW + 2)'(LEAD_CYCLES + g + CHECK_CYCLES)
+                            - (PW + 2)'(offset != 0 ? 4 : 0);
+                score       = (score_start < score_end) ? score_start : score_end;
+                if (score > best) begin
+                    best        = score;
+                    placed_late = position;
+                    placed_gap  = 2'(g);
+                end
+            end
+    end
+
     // second code, eight codes toward the target, reflected at the ends
     logic       below_target, step_up;
     logic [5:0] raised, lowered;
@@ -322,6 +377,12 @@ module acq #(
             end_keep           <= 1'b0;
             end_period         <= '0;
             gap                <= '0;
+            leading            <= 1'b0;
+            predicted          <= '0;
+            lead_phase         <= '0;
+            lead_full          <= '0;
+            kept_offset        <= '0;
+            kept_span          <= '0;
             window_time        <= '0;
             anchor_time        <= '0;
             anchor_phase       <= '0;
@@ -370,6 +431,7 @@ module acq #(
                         gap       <= 6'(SETTLE_CYCLES - 1);
                         window_time  <= '0;
                         anchor_valid <= 1'b0;
+                        leading   <= 1'b0;
                         cnt_en    <= 1'b1;
                         busy      <= 1'b1;
                         done      <= 1'b0;
@@ -383,7 +445,26 @@ module acq #(
                     if (timer == 7'(gap)) begin
                         timer <= '0;
                         smp   <= 1'b1;
-                        state <= WINDOW;
+                        if (leading)
+                            state <= LEAD;
+                        else
+                            state <= WINDOW;
+                    end
+                end
+
+                // the lead sample's word gives the phase, then the window's start and delay are placed
+                LEAD: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 7'(READ_DELAY)) begin
+                        lead_full  <= lead_period;
+                        lead_phase <= undelayed(phase_of(frac, lead_period), late, lead_period);
+                    end
+                    if (timer == 7'(READ_DELAY + 1)) begin
+                        leading <= 1'b0;
+                        late    <= placed_late;
+                        gap     <= 6'(placed_gap);
+                        timer   <= '0;
+                        state   <= SETTLE;
                     end
                 end
 
@@ -480,9 +561,12 @@ module acq #(
                             cal_fail <= 1'b1;
                             state    <= FINISH;
                         end else if (step == AT_SECOND) begin
-                            code  <= next_code[4:0];
-                            step  <= AT_CHECK;
-                            state <= SETTLE;
+                            code      <= next_code[4:0];
+                            step      <= AT_CHECK;
+                            leading   <= 1'b1;
+                            predicted <= target + FW'((reference_negative ? -quotient_distance : quotient_distance)
+                                                      >>> $clog2(CODE_STEP));
+                            state     <= SETTLE;
                         end else begin
                             code            <= next_code[4:0];
                             center_code     <= next_code[4:0];
@@ -534,8 +618,11 @@ module acq #(
                 FINISH: begin
                     if (busy && !cal_fail && step == AT_CHECK) begin
                         // keep the code whose lock level lies nearer the hold level, within a quarter of VDD of it
+                        kept_span   <= 5'(reference_negative ? -reference_codes : reference_codes);
+                        kept_offset <= reference_negative ? center_distance : -center_distance;
                         if (next_exists && center_weight < next_weight) begin
-                            code <= next_code_kept;
+                            code        <= next_code_kept;
+                            kept_offset <= reference_negative ? next_distance : -next_distance;
                             if ((DW + KW + 1)'(size_of(next_distance)) * 2 > next_reach)
                                 cal_fail <= 1'b1;
                         end else if ((DW + KW + 1)'(size_of(center_distance)) * 2 > center_reach) begin

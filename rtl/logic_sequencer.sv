@@ -144,6 +144,8 @@ module logic_sequencer #(
     logic       acq_start, acq_smp, acq_cnt_en, acq_busy, acq_done, acq_fail;
     logic [4:0] acq_code, acq_c0;
     logic [1:0] acq_late;
+    logic signed [26:0] acq_offset;
+    logic [4:0]         acq_span;
 
     // the computed acquisition reads the table in counts of eight cycles per quarter of vdd,
     // 64-cycle counts per ladder step times 291 / 256
@@ -157,7 +159,7 @@ module logic_sequencer #(
     acq #(.TAPS(TAPS), .CODE_RAISES_FREQUENCY(CODE_RAISES_FREQUENCY)) acquisition (
         .ref_clk, .rst_n, .start(acq_start), .n_int(ratio_int), .n_frac(ratio_frac), .c0(acq_c0), .cnt_q, .tdc_t, .guard,
         .code(acq_code), .smp(acq_smp), .late(acq_late), .cnt_en(acq_cnt_en), .busy(acq_busy),
-        .done(acq_done), .cal_fail(acq_fail), .kvco(acq_kvco), .kvco_code(lookup_code),
+        .done(acq_done), .cal_fail(acq_fail), .kept_offset(acq_offset), .kept_span(acq_span), .kvco(acq_kvco), .kvco_code(lookup_code),
         .kvco_level(lookup_level), .kvco_read(lookup_read)
     );
 
@@ -204,8 +206,13 @@ module logic_sequencer #(
     logic signed [27:0] offset;
     logic signed [12:0] partial_level;
 
-    assign offset = 28'(target) * 28'(8 * CHECK_SEGMENTS)
-                  - 28'(evaluating_other ? other_counts : chosen_counts) * 28'sd8;
+    // The computed acquisition gives its kept code's offset from the target times a code span
+    // instead of a window's counts, so the level's divisors carry the same span.
+    logic       computed;
+    logic [4:0] span;
+
+    assign offset = computed ? 28'(acq_offset) * 28'sd16
+                  : 28'(target) * 28'(8 * CHECK_SEGMENTS) - 28'(evaluating_other ? other_counts : chosen_counts) * 28'sd8;
     assign partial_level = 13'sd112 + quotient;
 
     logic near_target, above_mid;
@@ -327,6 +334,8 @@ module logic_sequencer #(
             other_active     <= 1'b0;
             other_ready      <= 1'b0;
             other_failed     <= 1'b0;
+            computed         <= 1'b0;
+            span             <= 5'd1;
         end else begin
             // the neighbour's window runs while the first code's lock level is divided out
             if (other_active && window_done) begin
@@ -462,6 +471,8 @@ module logic_sequencer #(
                 end
 
                 MEASURE: begin
+                    computed         <= 1'b0;
+                    span             <= 5'd1;
                     other_exists     <= 1'b0;
                     evaluating_other <= 1'b0;
                     other_ready      <= 1'b0;
@@ -487,10 +498,13 @@ module logic_sequencer #(
                             cal_fail <= 1'b1;
                             state    <= FAIL;
                         end else begin
-                            chosen          <= acq_code;
-                            window_log <= 3'(CHECK_LOG);
-                            window_start    <= 1'b1;
-                            state           <= CHECK;
+                            // acq's own check window and band choice stand, so no window repeats them
+                            chosen        <= acq_code;
+                            computed      <= 1'b1;
+                            span          <= acq_span;
+                            table_code    <= acq_code;
+                            evaluate_step <= '0;
+                            state         <= EVALUATE;
                         end
                     end
                 end
@@ -537,7 +551,7 @@ module logic_sequencer #(
                             // The neighbour on the target's side is measured where there is one, unless the
                             // target lies within a quarter of KDCO_NOM of this code. The neighbour can't lie
                             // nearer then, as long as every band step is at least half of KDCO_NOM.
-                            if (!evaluating_other && !force_code && next_exists(chosen, above_mid) && !near_target) begin
+                            if (!evaluating_other && !computed && !force_code && next_exists(chosen, above_mid) && !near_target) begin
                                 other        <= next_code(chosen, above_mid);
                                 other_exists <= 1'b1;
                                 other_active <= 1'b1;
@@ -545,7 +559,7 @@ module logic_sequencer #(
                                 window_start <= 1'b1;
                             end
                             numerator     <= 40'(offset) <<< 4;
-                            denominator   <= 30'(kvco_mid) * 30'(CHECK_SEGMENTS);
+                            denominator   <= 30'(kvco_mid) * 30'(CHECK_SEGMENTS) * 30'(span);
                             divide_start  <= 1'b1;
                             evaluate_step <= 2'd1;
                         end
@@ -557,12 +571,12 @@ module logic_sequencer #(
                                     level         <= 13'sd4095;
                                     evaluate_step <= 2'd3;
                                 end else if (partial_level > 13'sd176 && kvco_high > 0) begin
-                                    numerator    <= 40'(offset - 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS)) <<< 4;
-                                    denominator  <= 30'(kvco_high) * 30'(CHECK_SEGMENTS);
+                                    numerator    <= 40'(offset - 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS) * 28'(span)) <<< 4;
+                                    denominator  <= 30'(kvco_high) * 30'(CHECK_SEGMENTS) * 30'(span);
                                     divide_start <= 1'b1;
                                 end else if (partial_level < 13'sd64 && kvco_low > 0) begin
-                                    numerator    <= 40'(offset + 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS)) <<< 4;
-                                    denominator  <= 30'(kvco_low) * 30'(CHECK_SEGMENTS);
+                                    numerator    <= 40'(offset + 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS) * 28'(span)) <<< 4;
+                                    denominator  <= 30'(kvco_low) * 30'(CHECK_SEGMENTS) * 30'(span);
                                     divide_start <= 1'b1;
                                 end else begin
                                     evaluate_step <= 2'd3;

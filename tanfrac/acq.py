@@ -19,6 +19,11 @@ GUARD = tdc.GUARD
 # Eight windows hold a discard at each of the two measured codes and the check.
 MAX_WINDOWS = 8
 
+# The check code's lead sample is a run of its own with one sample edge. It runs on to LEAD_STOP_NS,
+# so that the tank's period, which places every later run at the code, comes from its zero
+# crossings after BAND_FROM_NS as in the band runs.
+LEAD_STOP_NS = 12.0
+
 # At ss dck starts 3.4 ns into a run and the line holds about 2.9 ns, so the first sample waits
 # 7 ns for a full line. The count lands 2.4 to 2.8 ns after a sample at ss, so the read waits
 # 3.4 ns and the bits must hold for the last 0.4 ns of it.
@@ -122,7 +127,8 @@ def write_samples(path, samples, taps):
 def parse_replay(output):
     """The logic's next step.
 
-    ('request', code, late, cycle, cycles) for a window of cycles reference cycles, ('kvco', code,
+    ('request', code, late, cycle, cycles) for a window of cycles reference cycles (0 for a lead
+    sample, which stands alone), ('kvco', code,
     level) for a Kvco table entry, or ('done', code, cal_fail, choice) with the band choice's
     figures, or None when there was no choice.
     """
@@ -133,7 +139,7 @@ def parse_replay(output):
         raise AcqError("replay printed neither one request nor done: " + output.strip()[-300:])
     if request:
         code, late, cycle, cycles = (int(group) for group in request.groups())
-        if not (0 <= code <= 31 and late in (0, 1, 2) and cycles in (8, 16)):
+        if not (0 <= code <= 31 and late in (0, 1, 2) and cycles in (0, 8, 16)):
             raise AcqError(f"request out of range: code {code} late {late} cycles {cycles}")
         return "request", code, late, cycle, cycles
     if table:
@@ -182,7 +188,8 @@ def acquire(run_window, image, folder, n, start_code, taps, guard=GUARD, max_win
     """Alternate the logic and the window runs until the logic is done.
 
     run_window(code, late, cycle, cycles) returns the two samples (count, word) of one window of
-    cycles reference cycles whose first sample edge is the logic's reference cycle number cycle.
+    cycles reference cycles whose first sample edge is the logic's reference cycle number cycle, or
+    the one sample of a lead when cycles is 0. Leads do not count against max_windows.
     gains(code) returns the code's three Kvco table entries when the logic first reads one.
     """
     samples = []
@@ -198,13 +205,15 @@ def acquire(run_window, image, folder, n, start_code, taps, guard=GUARD, max_win
             table[step[1]] = tuple(gains(step[1]))
             continue
         _, code, late, cycle, cycles = step
-        if len(windows) == max_windows:
+        if sum(1 for window in windows if window[3]) == max_windows:
             break
+        if cycles == 0 and sum(1 for window in windows if not window[3]) == max_windows:
+            raise AcqError(f"more than {max_windows} lead samples")
         pair = run_window(code, late, cycle, cycles)
-        if len(pair) != 2:
-            raise AcqError("a window must give two samples")
+        if len(pair) != (2 if cycles else 1):
+            raise AcqError("a window must give two samples and a lead one")
         samples.extend(pair)
-        windows.append((code, late, pair))
+        windows.append((code, late, pair, cycles))
     raise AcqError(f"logic not done after {max_windows} windows")
 
 
@@ -213,7 +222,8 @@ class PhaseKeeper:
     continuously running oscillator would show at the logic's reference cycle.
 
     Every run at a code starts identically, so a window's phase is set by delaying its first sample
-    edge by the elapsed reference time modulo the dck period measured in the code's first run.
+    edge by the elapsed reference time modulo the dck period. The elapsed time counts from the
+    code's first run, and the period is the one measured over the longest span at the code so far.
     """
 
     def __init__(self):
@@ -222,13 +232,16 @@ class PhaseKeeper:
     def delay_ns(self, code, cycle):
         if code not in self.first:
             return 0.0
-        first_cycle, period_ns = self.first[code]
+        first_cycle, period_ns, _ = self.first[code]
         return ((cycle - first_cycle) * REFERENCE_NS) % period_ns
 
-    def record(self, code, cycle, period_ns):
-        if not period_ns > 0:
-            raise AcqError(f"bad dck period {period_ns}")
-        self.first.setdefault(code, (cycle, period_ns))
+    def record(self, code, cycle, period_ns, span_ns=0.0):
+        if not period_ns > 0 or not span_ns >= 0:
+            raise AcqError(f"bad dck period {period_ns} over {span_ns} ns")
+        if code not in self.first:
+            self.first[code] = (cycle, period_ns, span_ns)
+        elif span_ns > self.first[code][2]:
+            self.first[code] = (self.first[code][0], period_ns, span_ns)
 
 
 # transistor decks
@@ -280,11 +293,18 @@ ikick outp outn pulse(0 1m 20p 20p 20p 40p 1)
 def window_deck(settings, code, late, taps, tail, delay_ns=0.0, step_ps=STEP_PS, nodeset="", cycles=8,
                 read_after_ns=READ_AFTER_NS, save=True):
     """One window: smp at two reference edges cycles reference periods apart, count and word read
-    after each, and probed at PROBE_NS steps before the read to show when they settled."""
-    length_ns = cycles * REFERENCE_NS
+    after each, and probed at PROBE_NS steps before the read to show when they settled. A lead
+    (cycles 0) has the first edge alone and runs to LEAD_STOP_NS at least."""
     first_ns = FIRST_SAMPLE_NS + delay_ns
-    end_ns = first_ns + length_ns
-    stop_ns = end_ns + read_after_ns + 0.1
+    if cycles:
+        length_ns = cycles * REFERENCE_NS
+        end_ns = first_ns + length_ns
+        stop_ns = end_ns + read_after_ns + 0.1
+        reads = (("s", first_ns + read_after_ns), ("e", end_ns + read_after_ns))
+    else:
+        length_ns = 2 * LEAD_STOP_NS
+        stop_ns = max(first_ns + read_after_ns + 0.1, LEAD_STOP_NS)
+        reads = (("s", first_ns + read_after_ns),)
     hold = {f"hl{index}": bit for index, bit in enumerate(bits(HOLD_CODE, 4))}
     pump = {"en": 1, "hold": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     pump.update({f"icp{index}": 0 for index in range(6)})
@@ -316,12 +336,14 @@ xtdc vdd 0 dck en smpd {tap_ports} tdc
 {chr(10).join(f"cload_{port} {port} 0 5f" for port in (count_ports + " " + tap_ports).split())}
 {nodeset}
 .options method=trap
+* KLU solves this deck's matrix faster than Sparse, with the same figures
+.options klu
 .control
 {"save outp outn smpd dck " + count_ports + " " + tap_ports if save else ""}
 tran {step_ps}p {stop_ns:.4f}n
 wrdata window.txt v(outp)-v(outn) v(smpd) v(dck)
 """
-    for end, at_ns in (("s", first_ns + read_after_ns), ("e", end_ns + read_after_ns)):
+    for end, at_ns in reads:
         for probe in range(PROBES):
             early = f"p{probe}x" if probe else ""
             for index in range(8):
@@ -369,14 +391,14 @@ def probe_bits(values, vdd, taps, end, probe):
     return levels
 
 
-def read_samples(values, vdd, taps, settled=SETTLED_PROBES):
-    """(count, word) at both ends of a window from the measured levels.
+def read_samples(values, vdd, taps, settled=SETTLED_PROBES, ends=("s", "e")):
+    """(count, word) at the ends of a window from the measured levels.
 
     The bits probed up to settled probes before the read must agree with it, so that a count or a
     tap still moving at the read fails the window rather than passing as a logic level.
     """
     samples = []
-    for end in ("s", "e"):
+    for end in ends:
         reads = []
         for probe in range(settled + 1):
             levels = probe_bits(values, vdd, taps, end, probe)
@@ -394,10 +416,10 @@ def read_samples(values, vdd, taps, settled=SETTLED_PROBES):
     return samples
 
 
-def settled_after_ns(values, vdd, taps, read_after_ns=READ_AFTER_NS):
-    """Time after the sample edge from which every probe agrees with the read, worse of both ends."""
+def settled_after_ns(values, vdd, taps, read_after_ns=READ_AFTER_NS, ends=("s", "e")):
+    """Time after the sample edge from which every probe agrees with the read, worst of the ends."""
     worst = 0.0
-    for end in ("s", "e"):
+    for end in ends:
         final = [level >= 0.5 for level in probe_bits(values, vdd, taps, end, 0)]
         probe = 0
         while probe + 1 < PROBES:
@@ -440,6 +462,19 @@ def zero_crossing_reference(time, tank, sample, vdd):
         raise AcqError("the oscillator does not run in the window")
     frequency = (inside.size - 1) / (inside[-1] - inside[0])
     return edges, frequency, (edges[1] - edges[0]) * frequency / 2
+
+
+def lead_reference(time, tank, sample, vdd, start_ns=BAND_FROM_NS):
+    """The lead's sample edge, and the tank's frequency from its rising zero crossings after
+    start_ns and the span they cover."""
+    edges = waves.crossings(time, sample, vdd / 2, "rise")
+    if edges.size != 1:
+        raise AcqError(f"{edges.size} sample edges in a lead, expected 1")
+    rises = waves.crossings(time, tank, 0.0, "rise")
+    rises = rises[rises >= start_ns * 1e-9]
+    if rises.size < 3:
+        raise AcqError("the oscillator does not run in the lead")
+    return edges[0], (rises.size - 1) / (rises[-1] - rises[0]), rises[-1] - rises[0]
 
 
 def child_cpu_s():
@@ -650,24 +685,34 @@ def main():
     print(f"operating point: cpu {child_cpu_s() - before:.0f} s", flush=True)
 
     def run_window(code, late, cycle, cycles):
-        name = f"window{len(runs)}"
+        name = f"{'window' if cycles else 'lead'}{len(runs)}"
+        ends = ("s", "e") if cycles else ("s",)
         delay = phases.delay_ns(code, cycle)
         before = child_cpu_s()
         log = spice.run(window_deck(settings, code, late, taps, tail, delay, nodeset=nodeset, cycles=cycles),
                         folder / name, name)
         cpu = child_cpu_s() - before
         values = spice.measures(log)
-        samples = read_samples(values, settings["vdd"], taps)
-        settled = settled_after_ns(values, settings["vdd"], taps)
+        samples = read_samples(values, settings["vdd"], taps, ends=ends)
+        settled = settled_after_ns(values, settings["vdd"], taps, ends=ends)
         fracs, period_taps, keep = tdc.decode([word for _, word in samples], GUARD, folder / name / "decode", taps)
         for (_, word), period in zip(samples, period_taps):
             if not line_filled(word, taps, int(period)):
                 raise AcqError(f"{name}: word {word:x} shows a line still filling at the sample")
 
         time_s, nodes = waves.read_wrdata(folder / name / "window.txt", ["tank", "sample", "dck"])
+        if not cycles:
+            edge, tank_hz, span_s = lead_reference(time_s, nodes["tank"], nodes["sample"], settings["vdd"])
+            phases.record(code, cycle, 2e9 / tank_hz, span_s * 1e9)
+            runs.append({"code": code, "late": late, "cycles": 0, "cpu": cpu, "kept": bool(keep.all()),
+                         "settled": settled})
+            print(f"{name}: lead sample at code {code} late {late} cycle {cycle} delay {delay * 1e3:.0f} ps, sample "
+                  f"{samples[0][0]}/{samples[0][1]:x} at {edge * 1e9:.3f} ns, frac {int(fracs[0])} of "
+                  f"{int(period_taps[0])} taps, tank {tank_hz / 1e9:.5f} GHz, cpu {cpu:.0f} s", flush=True)
+            return samples
         edges, tank_hz, tank_periods = zero_crossing_reference(time_s, nodes["tank"], nodes["sample"],
                                                                settings["vdd"])
-        phases.record(code, cycle, 2e9 / tank_hz)
+        phases.record(code, cycle, 2e9 / tank_hz, (edges[1] - edges[0]) * 1e9)
         periods = window_periods(samples, fracs)
         measured_hz = 2 * periods / (edges[1] - edges[0])
         run = {"code": code, "late": late, "cycles": cycles, "cpu": cpu, "kept": bool(keep.all()),
@@ -692,8 +737,11 @@ def main():
         return entries
 
     result = acquire(run_window, image, folder / "logic", TARGET_N, START_CODE, taps, gains=gains)
+    leads = [run for run in runs if not run["cycles"]]
+    runs[:] = [run for run in runs if run["cycles"]]
     codes = " ".join(str(run["code"]) + ("" if run["kept"] else "x") for run in runs)
-    print(f"window codes {codes}, final code {result['code']}, cal_fail {result['cal_fail']}")
+    print(f"window codes {codes}, lead samples at codes {' '.join(str(run['code']) for run in leads) or 'none'}, "
+          f"final code {result['code']}, cal_fail {result['cal_fail']}")
 
     kept = [run for run in runs if run["kept"]]
 
@@ -751,7 +799,7 @@ def main():
     else:
         print("no window was kept, so no window error is given")
     print(f"window_cpu_s = {max(run['cpu'] for run in runs):.0f}")
-    print(f"read_settled_ns = {max(run['settled'] for run in runs):.1f}")
+    print(f"read_settled_ns = {max(run['settled'] for run in runs + leads):.1f}")
     print(f"band_cpu_s = {bands.cpu:.0f}")
     print(f"acq_cpu_s = {child_cpu_s():.0f}")
     print(f"covers = {covered}")

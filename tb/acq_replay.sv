@@ -21,6 +21,8 @@ module acq_replay;
     logic [4:0]      kvco_code;
     logic [1:0]      kvco_level;
     logic            kvco_read;
+    logic signed [26:0] kept_offset;
+    logic [4:0]      kept_span;
 
     acq #(.TAPS(TAPS)) dut (.*);
 
@@ -29,6 +31,7 @@ module acq_replay;
     string path, table_path;
     int    file;
     int    samples = 0;
+    bit    open_window = 1'b0;
     int    cycles = 0;
 
     // reference cycles since start, so that the window runner can keep the oscillator's phase
@@ -82,17 +85,22 @@ module acq_replay;
             $finish;
         end
 
-    // one line a sample edge: the count in decimal and the word in hex, tap 0 in the lowest bit
+    // One line a sample edge: the count in decimal and the word in hex, tap 0 in the lowest bit. A lead
+    // sample stands alone, as a window of zero cycles.
     always @(posedge smp) begin
         int       count, fields;
+        bit       lead;
         logic [TAPS-1:0] word;
+        lead = dut.leading;
         fields = $fscanf(file, "%d %h\n", count, word);
         if (fields != 2) begin
-            if (samples % 2 != 0) $fatal(1, "samples end inside a window");
-            $display("request code=%0d late=%0d cycle=%0d cycles=%0d", code, late, cycles, dut.window_cycles);
+            if (open_window) $fatal(1, "samples end open_window a window");
+            $display("request code=%0d late=%0d cycle=%0d cycles=%0d", code, late, cycles, lead ? 0 : dut.window_cycles);
             $finish;
         end
         if (count < 0 || count > 255 || $isunknown(word)) $fatal(1, "garbled sample %0d", samples);
+        if (!lead)
+            open_window = !open_window;
         samples++;
         #1;
         cnt_q = 8'(count);

@@ -40,6 +40,8 @@ def fake_windows(seed=1):
         phases.setdefault(code, generator.random() * 1000 - cycle * acq.REFERENCE_NS / period_ns)
         start = phases[code] + (cycle * acq.REFERENCE_NS + DELAYS_NS[late]) / period_ns
         calls.append((code, late, cycles))
+        if cycles == 0:
+            return [ideal_sample(start, period_ns)]
         return [ideal_sample(start, period_ns), ideal_sample(start + cycles * acq.REFERENCE_NS / period_ns, period_ns)]
 
     return run_window, calls
@@ -63,8 +65,10 @@ def test_acquire_reaches_nearest_band(image, tmp_path, n):
     assert result["code"] == nearest(n * 0.15625)
     assert calls[0][0] == 16 and calls[0][2] == 8
     assert abs(next(code for code, _, _ in calls if code != 16) - 16) == 8
-    # the last window is the sixteen-cycle check, and the table is read for the centre and one neighbour
-    assert calls[-1][2] == 16 and all(cycles == 8 for _, _, cycles in calls[:-1] if _ != calls[-1][0])
+    # the last window is the sixteen-cycle check after its lead sample, and the table is read for the
+    # centre and one neighbour
+    assert calls[-1][2] == 16 and calls[-2] == (calls[-1][0], calls[-2][1], 0)
+    assert all(cycles == 8 for _, _, cycles in calls[:-2])
     assert len(asked) == 2 and abs(asked[0] - asked[1]) == 1 and result["code"] in asked
     assert set(result["table"]) == set(asked)
 
