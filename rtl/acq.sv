@@ -30,6 +30,12 @@ module acq #(
     output logic signed [26:0] kept_offset,
     output logic [4:0]      kept_span,
 
+    // end sample of the last window
+    output logic [7:0]      last_count,
+    output logic [7:0]      last_frac,
+    output logic [7:0]      last_period,
+    output logic            last_keep,
+
     // Kvco table read, one entry a cycle. An instance without the table reads the nominal gain.
     input  logic [KW-1:0]   kvco = KW'(KVCO_NOMINAL),
     output logic [4:0]      kvco_code,
@@ -84,6 +90,11 @@ module acq #(
 
     logic [7:0] start_q, start_frac, end_q, end_frac, end_period;
     logic       start_keep, end_keep;
+
+    assign last_count  = end_q;
+    assign last_frac   = end_frac;
+    assign last_period = end_period;
+    assign last_keep   = end_keep;
 
     logic signed [FW-1:0] measured;
     logic [7:0]           whole_periods;

@@ -146,6 +146,8 @@ module logic_sequencer #(
     logic [1:0] acq_late;
     logic signed [26:0] acq_offset;
     logic [4:0]         acq_span;
+    logic [7:0]         acq_count, acq_frac, acq_period;
+    logic               acq_keep;
 
     // the computed acquisition reads the table in counts of eight cycles per quarter of vdd,
     // 64-cycle counts per ladder step times 291 / 256
@@ -159,7 +161,8 @@ module logic_sequencer #(
     acq #(.TAPS(TAPS), .CODE_RAISES_FREQUENCY(CODE_RAISES_FREQUENCY)) acquisition (
         .ref_clk, .rst_n, .start(acq_start), .n_int(ratio_int), .n_frac(ratio_frac), .c0(acq_c0), .cnt_q, .tdc_t, .guard,
         .code(acq_code), .smp(acq_smp), .late(acq_late), .cnt_en(acq_cnt_en), .busy(acq_busy),
-        .done(acq_done), .cal_fail(acq_fail), .kept_offset(acq_offset), .kept_span(acq_span), .kvco(acq_kvco), .kvco_code(lookup_code),
+        .done(acq_done), .cal_fail(acq_fail), .kept_offset(acq_offset), .kept_span(acq_span),
+        .last_count(acq_count), .last_frac(acq_frac), .last_period(acq_period), .last_keep(acq_keep), .kvco(acq_kvco), .kvco_code(lookup_code),
         .kvco_level(lookup_level), .kvco_read(lookup_read)
     );
 
@@ -275,10 +278,21 @@ module logic_sequencer #(
     assign acq_c0   = c0;
     assign busy     = state != IDLE && state != TRACK && state != FAIL;
 
-    assign last_count  = window_count;
-    assign last_frac   = window_frac;
-    assign last_period = window_period;
-    assign last_keep   = window_keep;
+    // the last window is acq's from its start until another window runs
+    logic acq_last;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            acq_last <= 1'b0;
+        else if (acq_start)
+            acq_last <= 1'b1;
+        else if (window_start)
+            acq_last <= 1'b0;
+
+    assign last_count  = acq_last ? acq_count : window_count;
+    assign last_frac   = acq_last ? acq_frac : window_frac;
+    assign last_period = acq_last ? acq_period : window_period;
+    assign last_keep   = acq_last ? acq_keep : window_keep;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin

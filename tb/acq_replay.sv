@@ -23,6 +23,8 @@ module acq_replay;
     logic            kvco_read;
     logic signed [26:0] kept_offset;
     logic [4:0]      kept_span;
+    logic [7:0]      last_count, last_frac, last_period;
+    logic            last_keep;
 
     acq #(.TAPS(TAPS)) dut (.*);
 

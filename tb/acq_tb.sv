@@ -28,6 +28,10 @@ module acq_tb;
     logic [4:0]      kvco_code;
     logic [1:0]      kvco_level;
     logic            kvco_read;
+    logic signed [26:0] kept_offset;
+    logic [4:0]      kept_span;
+    logic [7:0]      last_count, last_frac, last_period;
+    logic            last_keep;
 
     int passed = 0;
     int failed = 0;
@@ -124,13 +128,20 @@ module acq_tb;
     int       all_windows = 0;
     int       all_discards = 0;
 
+    // a lead sample before the check window belongs to no window
+    int leads = 0;
+
     always @(posedge smp) begin
-        if (samples % 2 == 0) begin
-            window_codes.push_back(code);
-            window_steps.push_back(int'(dut.step));
-            window_lates.push_back(late);
+        if (dut.leading) begin
+            leads++;
+        end else begin
+            if (samples % 2 == 0) begin
+                window_codes.push_back(code);
+                window_steps.push_back(int'(dut.step));
+                window_lates.push_back(late);
+            end
+            samples++;
         end
-        samples++;
     end
 
     // repeats placed after a discard, and how many of them land on the wrap again
