@@ -207,7 +207,6 @@ module logic_sequencer #(
     logic               chosen_valid, other_valid;
     logic [1:0]         evaluate_step;
     logic signed [27:0] offset;
-    logic signed [12:0] partial_level;
 
     // The computed acquisition gives its kept code's offset from the target times a code span
     // instead of a window's counts, so the level's divisors carry the same span.
@@ -216,7 +215,14 @@ module logic_sequencer #(
 
     assign offset = computed ? 28'(acq_offset) * 28'sd16
                   : 28'(target) * 28'(8 * CHECK_SEGMENTS) - 28'(evaluating_other ? other_counts : chosen_counts) * 28'sd8;
-    assign partial_level = 13'sd112 + quotient;
+
+    // offsets at the ends of the table's middle segment, 176 and 64 in level units
+    logic signed [5:0]  span_signed;
+    logic signed [27:0] high_reach, low_reach;
+
+    assign span_signed = $signed({1'b0, span});
+    assign high_reach  = 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS) * 28'(span_signed);
+    assign low_reach   = 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS) * 28'(span_signed);
 
     logic near_target, above_mid;
     logic other_active, other_ready, other_failed;
@@ -572,35 +578,25 @@ module logic_sequencer #(
                                 window_log   <= 3'(CHECK_LOG);
                                 window_start <= 1'b1;
                             end
+                            // the segment of the table is picked by the offset, so one divide gives the level
+                            level         <= 13'sd112;
                             numerator     <= 40'(offset) <<< 4;
-                            denominator   <= 30'(kvco_mid) * 30'(CHECK_SEGMENTS) * 30'(span);
+                            denominator   <= 30'(kvco_mid) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            if (offset > high_reach && kvco_high > 0) begin
+                                level       <= 13'sd176;
+                                numerator   <= 40'(offset - high_reach) <<< 4;
+                                denominator <= 30'(kvco_high) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            end else if (offset < -low_reach && kvco_low > 0) begin
+                                level       <= 13'sd64;
+                                numerator   <= 40'(offset + low_reach) <<< 4;
+                                denominator <= 30'(kvco_low) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            end
                             divide_start  <= 1'b1;
                             evaluate_step <= 2'd1;
                         end
                         2'd1: begin
                             if (divide_ready && !divide_start) begin
-                                level         <= partial_level;
-                                evaluate_step <= 2'd2;
-                                if (kvco_mid <= 0 || divide_overflow) begin
-                                    level         <= 13'sd4095;
-                                    evaluate_step <= 2'd3;
-                                end else if (partial_level > 13'sd176 && kvco_high > 0) begin
-                                    numerator    <= 40'(offset - 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS) * 28'(span)) <<< 4;
-                                    denominator  <= 30'(kvco_high) * 30'(CHECK_SEGMENTS) * 30'(span);
-                                    divide_start <= 1'b1;
-                                end else if (partial_level < 13'sd64 && kvco_low > 0) begin
-                                    numerator    <= 40'(offset + 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS) * 28'(span)) <<< 4;
-                                    denominator  <= 30'(kvco_low) * 30'(CHECK_SEGMENTS) * 30'(span);
-                                    divide_start <= 1'b1;
-                                end else begin
-                                    evaluate_step <= 2'd3;
-                                end
-                            end
-                        end
-                        2'd2: begin
-                            if (divide_ready && !divide_start) begin
-                                level         <= divide_overflow ? 13'sd4095
-                                               : (level > 13'sd176 ? 13'sd176 : 13'sd64) + quotient;
+                                level         <= (kvco_mid <= 0 || divide_overflow) ? 13'sd4095 : level + quotient;
                                 evaluate_step <= 2'd3;
                             end
                         end

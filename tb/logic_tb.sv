@@ -73,6 +73,13 @@ module logic_tb;
         if (rst_n && !hold)
             open_loop_changes++;
 
+    // acq's check window is the only one of a computed relock, so the sequencer starts none of its own
+    int computed_windows = 0;
+    always @(posedge ref_clk)
+        if (dut.sequencer.window_start && dut.sequencer.table_ready && !dut.sequencer.search
+            && !dut.sequencer.force_code)
+            computed_windows++;
+
     // register port
     task automatic write(input logic [4:0] address, input logic [31:0] data);
         @(negedge ref_clk);
@@ -377,6 +384,7 @@ module logic_tb;
             check(code == 5'd14, $sformatf("forced code %0d", code));
         end
 
+        check(computed_windows == 0, $sformatf("%0d sequencer windows in computed relocks", computed_windows));
         check(open_loop_changes == 0, $sformatf("modulator word changed %0d times with the loop closed", open_loop_changes));
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -20,29 +20,31 @@ def bank_ghz(code):
     return 1 / math.sqrt(top + (bottom - top) * code / 31)
 
 
-def ideal_sample(phase, period_ns):
+def ideal_sample(phase, period_ns, taps=TAPS, tap_ns=TAP_NS):
     count = (math.floor(phase) + 1) % 256
     word = 0
-    for index in range(TAPS):
-        if (phase - index * TAP_NS / period_ns) % 1.0 < 0.5:
+    for index in range(taps):
+        if (phase - index * tap_ns / period_ns) % 1.0 < 0.5:
             word |= 1 << index
     return count, word
 
 
-def fake_windows(seed=1):
+def fake_windows(seed=1, taps=TAPS, tap_ns=TAP_NS):
     generator = random.Random(seed)
     calls = []
     phases = {}
+    delays_ns = [0.0, 37 / 16 * tap_ns, 74 / 16 * tap_ns]
 
     # the oscillator keeps its phase at a code, as the transistor runs do through the first sample delay
     def run_window(code, late, cycle, cycles):
         period_ns = 2 / bank_ghz(code)
         phases.setdefault(code, generator.random() * 1000 - cycle * acq.REFERENCE_NS / period_ns)
-        start = phases[code] + (cycle * acq.REFERENCE_NS + DELAYS_NS[late]) / period_ns
+        start = phases[code] + (cycle * acq.REFERENCE_NS + delays_ns[late]) / period_ns
         calls.append((code, late, cycles))
+        first = ideal_sample(start, period_ns, taps, tap_ns)
         if cycles == 0:
-            return [ideal_sample(start, period_ns)]
-        return [ideal_sample(start, period_ns), ideal_sample(start + cycles * acq.REFERENCE_NS / period_ns, period_ns)]
+            return [first]
+        return [first, ideal_sample(start + cycles * acq.REFERENCE_NS / period_ns, period_ns, taps, tap_ns)]
 
     return run_window, calls
 
@@ -71,6 +73,48 @@ def test_acquire_reaches_nearest_band(image, tmp_path, n):
     assert all(cycles == 8 for _, _, cycles in calls[:-2])
     assert len(asked) == 2 and abs(asked[0] - asked[1]) == 1 and result["code"] in asked
     assert set(result["table"]) == set(asked)
+
+
+@pytest.fixture(scope="module")
+def line40(tmp_path_factory):
+    return acq.build_replay(tmp_path_factory.mktemp("logic40"), 40)
+
+
+def test_check_window_placed_from_its_lead(line40, tmp_path):
+    # With 54 ps taps a divided period holds about nine, and with a guard of one tap an unplaced
+    # window loses an end to the wrap in about a third of the cases. The lead sample and the
+    # predicted frequency place the check clear of it. A case that runs out of windows at the two
+    # measured codes is left out.
+    placed = discarded = 0
+    for n in (24.96, 25.3, 25.6, 26.0, 26.24):
+        for seed in range(1, 5):
+            run_window, calls = fake_windows(seed, 40, 0.054)
+            try:
+                acq.acquire(run_window, line40, tmp_path, n, 16, 40, gains=lambda code: GAINS)
+            except acq.AcqError:
+                pass
+            leads = [index for index, (_, _, cycles) in enumerate(calls) if cycles == 0]
+            if not leads:
+                continue
+            assert len(leads) == 1 and calls[leads[0] + 1][0] == calls[leads[0]][0]
+            assert calls[leads[0] + 1][2] == 16 and calls[-1][2] == 16
+            placed += 1
+            discarded += sum(cycles == 16 for _, _, cycles in calls) > 1
+    assert placed >= 15 and discarded <= 2
+
+
+def test_acquire_counts_a_lead_apart(image, tmp_path):
+    run_window, calls = fake_windows()
+
+    def doubled_lead(code, late, cycle, cycles):
+        samples = run_window(code, late, cycle, cycles)
+        return samples * 2 if cycles == 0 else samples
+
+    with pytest.raises(acq.AcqError):
+        acq.acquire(doubled_lead, image, tmp_path, 26.24, 16, TAPS, gains=lambda code: GAINS)
+    run_window, calls = fake_windows()
+    result = acq.acquire(run_window, image, tmp_path, 26.24, 16, TAPS, max_windows=3, gains=lambda code: GAINS)
+    assert [cycles for _, _, cycles in calls] == [8, 8, 0, 16] and result["cal_fail"] == 0
 
 
 def test_acquire_keeps_the_nearer_lock_level(image, tmp_path):
@@ -122,6 +166,7 @@ def test_replay_rejects_half_window(image, tmp_path):
 
 def test_parse_replay():
     assert acq.parse_replay("request code=9 late=2 cycle=40 cycles=16\n") == ("request", 9, 2, 40, 16)
+    assert acq.parse_replay("request code=9 late=1 cycle=31 cycles=0\n") == ("request", 9, 1, 31, 0)
     assert acq.parse_replay("x\ndone code=30 cal_fail=1 samples=6\n") == ("done", 30, 1, None)
     assert acq.parse_replay("request kvco code=12 level=2\n") == ("kvco", 12, 2)
     choice = acq.parse_replay("choice centre=9 neighbour=8 exists=1 centre_distance=-120 neighbour_distance=400 "
@@ -269,6 +314,41 @@ def test_check_window_deck_is_sixteen_cycles():
     assert "vt3src t3src 0 {vdd}" in deck and "vt0src t0src 0 0" in deck
 
 
+def test_lead_deck_has_one_sample_edge():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
+    deck = acq.window_deck(settings, 9, 1, 40, 8, cycles=0)
+    assert f"pulse(0 {{vdd}} {acq.FIRST_SAMPLE_NS:.4f}n 25p 25p 3.2n {2 * acq.LEAD_STOP_NS}n)" in deck
+    assert f"tran {acq.STEP_PS}p {acq.LEAD_STOP_NS:.4f}n" in deck
+    assert sum(line.startswith("meas tran ") for line in deck.splitlines()) == acq.PROBES * (8 + 40)
+    assert "meas tran te" not in deck and "meas tran qs7 " in deck
+    assert "vlate0src late0src 0 {vdd}" in deck and "vlate1src late1src 0 0" in deck
+
+
+def test_window_and_operating_point_decks_use_klu():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
+    deck = acq.window_deck(settings, 9, 0, 40, 8)
+    assert "\n.options klu\n" in deck
+    assert "\n.options klu\n" in acq.operating_point_deck(deck)
+    band = acq.band_deck(settings, 9, 0.5, 8, acq.STEP_PS)
+    assert "klu" not in band
+
+
+def test_lead_reference_known_tone():
+    time = np.arange(0, 12e-9, 2e-12)
+    tank = np.sin(2 * np.pi * 4.1e9 * time) * (time > 1e-9)
+    sample = 1.2 * ((time > 7e-9) & (time < 10.2e-9))
+    edge, frequency, span = acq.lead_reference(time, tank, sample, 1.2)
+    assert edge == pytest.approx(7e-9, abs=3e-12)
+    assert frequency == pytest.approx(4.1e9, rel=1e-5)
+    assert span == pytest.approx(6e-9, abs=0.3e-9)
+    with pytest.raises(acq.AcqError):
+        acq.lead_reference(time, tank, 0 * sample, 1.2)
+    with pytest.raises(acq.AcqError):
+        acq.lead_reference(time, tank, sample + 1.2 * (time > 11e-9), 1.2)
+    with pytest.raises(acq.AcqError):
+        acq.lead_reference(time, tank * (time < 5e-9), sample, 1.2)
+
+
 def test_window_deck_keeps_word_apart_from_tail_code():
     # the oscillator's tail code t0..t3 and the tdc word once shared nets, which tied the
     # first four taps to the tail code
@@ -310,6 +390,18 @@ def test_phase_keeper_delays_repeats_by_elapsed_time():
     assert keeper.delay_ns(8, 20) == 0.0
     with pytest.raises(acq.AcqError):
         keeper.record(9, 4, float("nan"))
+
+
+def test_phase_keeper_takes_the_period_of_the_longest_span():
+    # a lead's short run starts the code, and the check window's longer run then sets the period
+    keeper = acq.PhaseKeeper()
+    keeper.record(9, 30, 0.51, 5.0)
+    assert keeper.delay_ns(9, 35) == pytest.approx(5 * 6.4 % 0.51)
+    keeper.record(9, 35, 0.49, 100.0)
+    keeper.record(9, 60, 0.53, 50.0)
+    assert keeper.delay_ns(9, 60) == pytest.approx(30 * 6.4 % 0.49)
+    with pytest.raises(acq.AcqError):
+        keeper.record(9, 60, 0.5, -1.0)
 
 
 def test_worst_by_size_either_order():
