@@ -144,6 +144,10 @@ module logic_sequencer #(
     logic       acq_start, acq_smp, acq_cnt_en, acq_busy, acq_done, acq_fail;
     logic [4:0] acq_code, acq_c0;
     logic [1:0] acq_late;
+    logic signed [26:0] acq_offset;
+    logic [4:0]         acq_span;
+    logic [7:0]         acq_count, acq_frac, acq_period;
+    logic               acq_keep;
 
     // the computed acquisition reads the table in counts of eight cycles per quarter of vdd,
     // 64-cycle counts per ladder step times 291 / 256
@@ -157,7 +161,8 @@ module logic_sequencer #(
     acq #(.TAPS(TAPS), .CODE_RAISES_FREQUENCY(CODE_RAISES_FREQUENCY)) acquisition (
         .ref_clk, .rst_n, .start(acq_start), .n_int(ratio_int), .n_frac(ratio_frac), .c0(acq_c0), .cnt_q, .tdc_t, .guard,
         .code(acq_code), .smp(acq_smp), .late(acq_late), .cnt_en(acq_cnt_en), .busy(acq_busy),
-        .done(acq_done), .cal_fail(acq_fail), .kvco(acq_kvco), .kvco_code(lookup_code),
+        .done(acq_done), .cal_fail(acq_fail), .kept_offset(acq_offset), .kept_span(acq_span),
+        .last_count(acq_count), .last_frac(acq_frac), .last_period(acq_period), .last_keep(acq_keep), .kvco(acq_kvco), .kvco_code(lookup_code),
         .kvco_level(lookup_level), .kvco_read(lookup_read)
     );
 
@@ -202,11 +207,22 @@ module logic_sequencer #(
     logic               chosen_valid, other_valid;
     logic [1:0]         evaluate_step;
     logic signed [27:0] offset;
-    logic signed [12:0] partial_level;
 
-    assign offset = 28'(target) * 28'(8 * CHECK_SEGMENTS)
-                  - 28'(evaluating_other ? other_counts : chosen_counts) * 28'sd8;
-    assign partial_level = 13'sd112 + quotient;
+    // The computed acquisition gives its kept code's offset from the target times a code span
+    // instead of a window's counts, so the level's divisors carry the same span.
+    logic       computed;
+    logic [4:0] span;
+
+    assign offset = computed ? 28'(acq_offset) * 28'sd16
+                  : 28'(target) * 28'(8 * CHECK_SEGMENTS) - 28'(evaluating_other ? other_counts : chosen_counts) * 28'sd8;
+
+    // offsets at the ends of the table's middle segment, 176 and 64 in level units
+    logic signed [5:0]  span_signed;
+    logic signed [27:0] high_reach, low_reach;
+
+    assign span_signed = $signed({1'b0, span});
+    assign high_reach  = 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS) * 28'(span_signed);
+    assign low_reach   = 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS) * 28'(span_signed);
 
     logic near_target, above_mid;
     logic other_active, other_ready, other_failed;
@@ -268,10 +284,21 @@ module logic_sequencer #(
     assign acq_c0   = c0;
     assign busy     = state != IDLE && state != TRACK && state != FAIL;
 
-    assign last_count  = window_count;
-    assign last_frac   = window_frac;
-    assign last_period = window_period;
-    assign last_keep   = window_keep;
+    // the last window is acq's from its start until another window runs
+    logic acq_last;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            acq_last <= 1'b0;
+        else if (acq_start)
+            acq_last <= 1'b1;
+        else if (window_start)
+            acq_last <= 1'b0;
+
+    assign last_count  = acq_last ? acq_count : window_count;
+    assign last_frac   = acq_last ? acq_frac : window_frac;
+    assign last_period = acq_last ? acq_period : window_period;
+    assign last_keep   = acq_last ? acq_keep : window_keep;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -327,6 +354,8 @@ module logic_sequencer #(
             other_active     <= 1'b0;
             other_ready      <= 1'b0;
             other_failed     <= 1'b0;
+            computed         <= 1'b0;
+            span             <= 5'd1;
         end else begin
             // the neighbour's window runs while the first code's lock level is divided out
             if (other_active && window_done) begin
@@ -462,6 +491,8 @@ module logic_sequencer #(
                 end
 
                 MEASURE: begin
+                    computed         <= 1'b0;
+                    span             <= 5'd1;
                     other_exists     <= 1'b0;
                     evaluating_other <= 1'b0;
                     other_ready      <= 1'b0;
@@ -487,10 +518,13 @@ module logic_sequencer #(
                             cal_fail <= 1'b1;
                             state    <= FAIL;
                         end else begin
-                            chosen          <= acq_code;
-                            window_log <= 3'(CHECK_LOG);
-                            window_start    <= 1'b1;
-                            state           <= CHECK;
+                            // acq's own check window and band choice stand, so no window repeats them
+                            chosen        <= acq_code;
+                            computed      <= 1'b1;
+                            span          <= acq_span;
+                            table_code    <= acq_code;
+                            evaluate_step <= '0;
+                            state         <= EVALUATE;
                         end
                     end
                 end
@@ -537,42 +571,32 @@ module logic_sequencer #(
                             // The neighbour on the target's side is measured where there is one, unless the
                             // target lies within a quarter of KDCO_NOM of this code. The neighbour can't lie
                             // nearer then, as long as every band step is at least half of KDCO_NOM.
-                            if (!evaluating_other && !force_code && next_exists(chosen, above_mid) && !near_target) begin
+                            if (!evaluating_other && !computed && !force_code && next_exists(chosen, above_mid) && !near_target) begin
                                 other        <= next_code(chosen, above_mid);
                                 other_exists <= 1'b1;
                                 other_active <= 1'b1;
                                 window_log   <= 3'(CHECK_LOG);
                                 window_start <= 1'b1;
                             end
+                            // the segment of the table is picked by the offset, so one divide gives the level
+                            level         <= 13'sd112;
                             numerator     <= 40'(offset) <<< 4;
-                            denominator   <= 30'(kvco_mid) * 30'(CHECK_SEGMENTS);
+                            denominator   <= 30'(kvco_mid) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            if (offset > high_reach && kvco_high > 0) begin
+                                level       <= 13'sd176;
+                                numerator   <= 40'(offset - high_reach) <<< 4;
+                                denominator <= 30'(kvco_high) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            end else if (offset < -low_reach && kvco_low > 0) begin
+                                level       <= 13'sd64;
+                                numerator   <= 40'(offset + low_reach) <<< 4;
+                                denominator <= 30'(kvco_low) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            end
                             divide_start  <= 1'b1;
                             evaluate_step <= 2'd1;
                         end
                         2'd1: begin
                             if (divide_ready && !divide_start) begin
-                                level         <= partial_level;
-                                evaluate_step <= 2'd2;
-                                if (kvco_mid <= 0 || divide_overflow) begin
-                                    level         <= 13'sd4095;
-                                    evaluate_step <= 2'd3;
-                                end else if (partial_level > 13'sd176 && kvco_high > 0) begin
-                                    numerator    <= 40'(offset - 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS)) <<< 4;
-                                    denominator  <= 30'(kvco_high) * 30'(CHECK_SEGMENTS);
-                                    divide_start <= 1'b1;
-                                end else if (partial_level < 13'sd64 && kvco_low > 0) begin
-                                    numerator    <= 40'(offset + 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS)) <<< 4;
-                                    denominator  <= 30'(kvco_low) * 30'(CHECK_SEGMENTS);
-                                    divide_start <= 1'b1;
-                                end else begin
-                                    evaluate_step <= 2'd3;
-                                end
-                            end
-                        end
-                        2'd2: begin
-                            if (divide_ready && !divide_start) begin
-                                level         <= divide_overflow ? 13'sd4095
-                                               : (level > 13'sd176 ? 13'sd176 : 13'sd64) + quotient;
+                                level         <= (kvco_mid <= 0 || divide_overflow) ? 13'sd4095 : level + quotient;
                                 evaluate_step <= 2'd3;
                             end
                         end
