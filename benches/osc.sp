@@ -1,6 +1,6 @@
 oscillator band coverage and gain, every bank code at vtune 0.2, 0.4, 0.6 and 0.8 of vdd
 .include cells/vco.spice
-.param code=16 frac=0.5 tail=15
+.param code=16 frac=0.5 tail=15 kick=6m
 
 * supply and bias
 vsup vdd 0 {vdd}
@@ -59,20 +59,25 @@ cw_bp bp 0 10f  ; wire estimate
 cw_bn bn 0 10f  ; wire estimate
 xlogic amp_hi_buf amp_hi vdd 0 sg13g2_buf_2
 
-* a short differential current pulse starts every run with about 0.3 V on the tank, near the
-* trimmed swing, so the frequency settles within eight cycles. .ic stalled the step at vtune.
-ikick outp outn pulse(0 6m 20p 20p 20p 40p 1)
-.options method=trap
+* a short differential current pulse starts every run. .ic stalled the step at vtune
+ikick outp outn pulse(0 {kick} 20p 20p 20p 40p 1)
+
+* the operating point's plain Newton start fails here after 100 iterations, so every run goes
+* straight to gmin stepping. klu gives the same time points and iterations as sparse, faster.
+.options method=trap noopiter klu
 
 .control
 setplot const
-let supply = 0
+let supply = @vsup[dc]
 let high = 0
-let low = 0
 let f2 = vector(32)*0
 let f4 = vector(32)*0
 let f6 = vector(32)*0
 let f8 = vector(32)*0
+let v2 = vector(32)*0
+let v4 = vector(32)*0
+let v6 = vector(32)*0
+let v8 = vector(32)*0
 let vds_max = 0
 let vox_max = 0
 let vgb_max = 0
@@ -80,8 +85,11 @@ let buf_swing = 10
 let amp_min = 10
 let buf_drop_min = 10
 let buf_drop_max = 0
-let stop = 12n
-let late_from = 6n
+let swing_change_max = 0
+let vtune_offset_max = 0
+let reruns = 0
+let late_from = 0
+let kick = 18m
 
 * every transistor as name, drain, gate, source, bulk
 set devices = ( xosc.xm1 outp outn xosc.tail ground xosc.xm2 outn outp xosc.tail ground )
@@ -125,11 +133,9 @@ while tc le 15
     quit 1
   end
   meas tran swing_hi avg v(amp_hi) from=9n to=10n
-  meas tran supply avg v(vdd) from=9n to=10n
-  let const.supply = supply
-  let const.high = swing_hi gt supply/2
-  let const.stop = 10n
+  let const.high = swing_hi gt const.supply/2
   let const.late_from = 6n
+
   * stress after the kick has settled
   * gate oxide is taken from gate to source and to drain, and gate to bulk is printed apart,
   * because an inverted channel shields the bulk
@@ -182,9 +188,13 @@ echo "tail code $&tc"
 alterparam tail=$&tc
 
 * bands
-* each run lasts 21 cycles of the code's lowest frequency, and frequency is taken over rises 8 to 20
+* every run starts at its own operating point, and a kick sized from the runs before puts the swing
+* within a few percent of its settled value. the band is read over rises 6 to 11, and a run whose
+* swing moves more than 0.25 % between the first and the last cycle of that span is run again with
+* its kick corrected. the swing is the rms of one cycle of the tank's differential voltage.
 let c = 0
 while c lt 32
+  set swing_line = "swing $&c"
   foreach fraction 0.2 0.4 0.6 0.8
     if c = 0
       let slowest = 3.3e9
@@ -194,52 +204,102 @@ while c lt 32
     if $fraction > 0.2
       let slowest = 0.99e9*f2[c]
     end
-    let stop = 21/slowest + 0.3n
-    let late_from = stop - 2n
-    alterparam code=$&c
-    alterparam frac=$fraction
-    reset
-    tran 5p $&stop 0 5p
-    let end = vecmax(time)
-    let vd = v(outp)-v(outn)
-    let amplitude = vecmax(abs(vd)*(time gt const.stop - 1.5n))/2
-    if end lt const.stop - 1p
-      echo "error: code $&c at vtune $fraction vdd stopped at $&end s"
-      quit 1
+    let stop = 11/slowest + 0.1n
+    let level = $fraction*supply
+    let tries = 0
+    let settled = 0
+    while settled = 0
+      alterparam code=$&c
+      alterparam frac=$fraction
+      alterparam kick=$&kick
+      reset
+      tran 5p $&stop 0 5p
+      let end = vecmax(time)
+      let vd = v(outp)-v(outn)
+      let amplitude = vecmax(abs(vd)*(time gt const.stop - 1n))/2
+      if end lt const.stop - 1p
+        echo "error: code $&c at vtune $fraction vdd stopped at $&end s"
+        quit 1
+      end
+      if amplitude lt 0.1
+        echo "error: code $&c at vtune $fraction vdd does not oscillate, $&amplitude V at the end"
+        quit 1
+      end
+
+      * span and swing
+      let early_from = 0
+      let early_to = 0
+      let span_from = 0
+      let first_to = 0
+      let last_from = 0
+      let span_to = 0
+      meas tran early_from when vd=0 rise=2
+      meas tran early_to when vd=0 rise=3
+      meas tran span_from when vd=0 rise=6
+      meas tran first_to when vd=0 rise=7
+      meas tran last_from when vd=0 rise=10
+      meas tran span_to when vd=0 rise=11
+      let ordered = (early_from gt 0) * (early_to gt early_from) * (span_from gt early_to)
+      let ordered = ordered * (first_to gt span_from) * (last_from gt first_to) * (span_to gt last_from)
+      if ordered = 0
+        echo "error: code $&c at vtune $fraction vdd has too few cycles"
+        quit 1
+      end
+      meas tran swing_early rms vd from=$&early_from to=$&early_to
+      meas tran swing_first rms vd from=$&span_from to=$&first_to
+      meas tran swing_last rms vd from=$&last_from to=$&span_to
+      meas tran vtune_mean avg v(vtune) from=$&span_from to=$&span_to
+      let change = 100*abs(swing_last - swing_first)/swing_first
+      let f = 5/(span_to - span_from)/1e9
+
+      * the swing after the kick grows about as the square root of the kick
+      let factor = (swing_last/swing_early)^2
+      if factor gt 2
+        let factor = 2
+      end
+      if factor lt 0.5
+        let factor = 0.5
+      end
+      let const.kick = const.kick*factor
+      let tries = tries + 1
+      if change le 0.25
+        let settled = 1
+      else
+        if tries ge 3
+          echo "error: code $&c at vtune $fraction vdd, swing still moves $&change % over rises 6 to 11"
+          quit 1
+        end
+        let const.reruns = const.reruns + 1
+        destroy all
+      end
     end
-    if amplitude lt 0.1
-      echo "error: code $&c at vtune $fraction vdd does not oscillate, $&amplitude V at the end"
-      quit 1
-    end
-    if amplitude lt const.amp_min
-      let const.amp_min = amplitude
-    end
-    let first = 0
-    let last = 0
-    meas tran first when vd=0 rise=8
-    meas tran last when vd=0 rise=20
-    if last le first
-      echo "error: code $&c at vtune $fraction vdd has too few cycles"
-      quit 1
-    end
-    let f = 12/(last-first)/1e9
     if $fraction = 0.2
       let const.f2[c] = f
+      let const.v2[c] = vtune_mean
     end
     if $fraction = 0.4
       let const.f4[c] = f
+      let const.v4[c] = vtune_mean
     end
     if $fraction = 0.6
       let const.f6[c] = f
+      let const.v6[c] = vtune_mean
     end
     if $fraction = 0.8
       let const.f8[c] = f
+      let const.v8[c] = vtune_mean
     end
+    if change gt const.swing_change_max
+      let const.swing_change_max = change
+    end
+    set swing_line = "$swing_line $&change"
 
-    * stress after the kick has settled
-    * gate oxide is taken from gate to source and to drain, and gate to bulk is printed apart,
-    * because an inverted channel shields the bulk
-    let late = time gt const.late_from
+    * stress and amplitude over the settled span
+    let late = time ge span_from
+    let amplitude = vecmax(abs(vd)*late)/2
+    if amplitude lt const.amp_min
+      let const.amp_min = amplitude
+    end
     let n = 0
     while n lt $#devices
       let i = n + 1
@@ -275,7 +335,6 @@ while c lt 32
     end
 
     * buffer output, worst over every run
-    let late = time gt const.late_from
     let swing = vecmax(abs(v(bp)-v(bn))*late)
     let drop = const.supply - mean((v(bp)+v(bn))/2*late)/mean(late)
     if swing lt const.buf_swing
@@ -289,49 +348,41 @@ while c lt 32
     end
     destroy all
   end
+
+  * band at the levels
+  * the starting swing lifts vtune a few millivolts above its level for tens of ns, so each point
+  * is read at its span's mean vtune and moved to the level along the band's own slope
+  let r2 = f2[c]
+  let r4 = f4[c]
+  let r6 = f6[c]
+  let r8 = f8[c]
+  let x2 = v2[c]
+  let x4 = v4[c]
+  let x6 = v6[c]
+  let x8 = v8[c]
+  let f2[c] = r2 - (x2 - 0.2*supply)*(r4 - r2)/(x4 - x2)
+  let f4[c] = r4 - (x4 - 0.4*supply)*(r6 - r2)/(x6 - x2)
+  let f6[c] = r6 - (x6 - 0.6*supply)*(r8 - r4)/(x8 - x4)
+  let f8[c] = r8 - (x8 - 0.8*supply)*(r8 - r6)/(x8 - x6)
+  let offsets = vector(4)*0
+  let offsets[0] = 1000*(x2 - 0.2*supply)
+  let offsets[1] = 1000*(x4 - 0.4*supply)
+  let offsets[2] = 1000*(x6 - 0.6*supply)
+  let offsets[3] = 1000*(x8 - 0.8*supply)
+  if vecmax(abs(offsets)) gt vtune_offset_max
+    let vtune_offset_max = vecmax(abs(offsets))
+  end
   let low = f2[c]
   let high = f8[c]
   let mid_low = f4[c]
   let mid_high = f6[c]
+  let o2 = offsets[0]
+  let o4 = offsets[1]
+  let o6 = offsets[2]
+  let o8 = offsets[3]
   echo "band $&c $&low $&mid_low $&mid_high $&high GHz at 0.2 0.4 0.6 0.8 vdd"
-  let c = c + 1
-end
-
-* table points
-* codes 6 to 12 at the lock level's limits and mid-supply
-let c = 6
-while c le 12
-  set line = "table $&c"
-  foreach fraction 0.25 0.5 0.75
-    let stop = 21/(0.99e9*f2[c]) + 0.3n
-    alterparam code=$&c
-    alterparam frac=$fraction
-    reset
-    tran 5p $&stop 0 5p
-    let end = vecmax(time)
-    let vd = v(outp)-v(outn)
-    let amplitude = vecmax(abs(vd)*(time gt const.stop - 1.5n))/2
-    if end lt const.stop - 1p
-      echo "error: code $&c at vtune $fraction vdd stopped at $&end s"
-      quit 1
-    end
-    if amplitude lt 0.1
-      echo "error: code $&c at vtune $fraction vdd does not oscillate, $&amplitude V at the end"
-      quit 1
-    end
-    let first = 0
-    let last = 0
-    meas tran first when vd=0 rise=8
-    meas tran last when vd=0 rise=20
-    if last le first
-      echo "error: code $&c at vtune $fraction vdd has too few cycles"
-      quit 1
-    end
-    let f = 12/(last-first)/1e9
-    set line = "$line $&f"
-    destroy all
-  end
-  echo "$line GHz at 0.25 0.5 0.75 vdd"
+  echo "vtune offset $&c $&o2 $&o4 $&o6 $&o8 mV from the level over rises 6 to 11 at 0.2 0.4 0.6 0.8 vdd"
+  echo "$swing_line % swing change over rises 6 to 11 at 0.2 0.4 0.6 0.8 vdd"
   let c = c + 1
 end
 
@@ -408,6 +459,9 @@ echo "amplitude_min_v = $&amp_min"
 echo "vbuf_swing_v = $&buf_swing"
 echo "vbuf_cm_drop_min_v = $&buf_drop_min"
 echo "vbuf_cm_drop_max_v = $&buf_drop_max"
+echo "swing_change_max_pct = $&swing_change_max"
+echo "vtune_offset_max_mv = $&vtune_offset_max"
+echo "band_reruns = $&reruns"
 echo "tail_code = $&tc"
 .endc
 .end
