@@ -206,8 +206,8 @@ while c lt 32
     end
     let stop = 11/slowest + 0.1n
     let level = $fraction*supply
-    let tries = 0
-    let settled = 0
+    let const.tries = 0
+    let const.settled = 0
     while settled = 0
       alterparam code=$&c
       alterparam frac=$fraction
@@ -261,11 +261,11 @@ while c lt 32
         let factor = 0.5
       end
       let const.kick = const.kick*factor
-      let tries = tries + 1
+      let const.tries = const.tries + 1
       if change le 0.25
-        let settled = 1
+        let const.settled = 1
       else
-        if tries ge 3
+        if const.tries ge 3
           echo "error: code $&c at vtune $fraction vdd, swing still moves $&change % over rises 6 to 11"
           quit 1
         end
@@ -351,7 +351,8 @@ while c lt 32
 
   * band at the levels
   * the starting swing lifts vtune a few millivolts above its level for tens of ns, so each point
-  * is read at its span's mean vtune and moved to the level along the band's own slope
+  * is read at its span's mean vtune and moved to the level along the slope of a parabola through
+  * it and its two neighbours
   let r2 = f2[c]
   let r4 = f4[c]
   let r6 = f6[c]
@@ -360,10 +361,15 @@ while c lt 32
   let x4 = v4[c]
   let x6 = v6[c]
   let x8 = v8[c]
-  let f2[c] = r2 - (x2 - 0.2*supply)*(r4 - r2)/(x4 - x2)
-  let f4[c] = r4 - (x4 - 0.4*supply)*(r6 - r2)/(x6 - x2)
-  let f6[c] = r6 - (x6 - 0.6*supply)*(r8 - r4)/(x8 - x4)
-  let f8[c] = r8 - (x8 - 0.8*supply)*(r8 - r6)/(x8 - x6)
+  let s24 = (r4 - r2)/(x4 - x2)
+  let s26 = (r6 - r2)/(x6 - x2)
+  let s46 = (r6 - r4)/(x6 - x4)
+  let s48 = (r8 - r4)/(x8 - x4)
+  let s68 = (r8 - r6)/(x8 - x6)
+  let f2[c] = r2 - (x2 - 0.2*supply)*(s24 + s26 - s46)
+  let f4[c] = r4 - (x4 - 0.4*supply)*(s24 + s46 - s26)
+  let f6[c] = r6 - (x6 - 0.6*supply)*(s46 + s68 - s48)
+  let f8[c] = r8 - (x8 - 0.8*supply)*(s68 + s48 - s46)
   let offsets = vector(4)*0
   let offsets[0] = 1000*(x2 - 0.2*supply)
   let offsets[1] = 1000*(x4 - 0.4*supply)
