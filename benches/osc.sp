@@ -88,6 +88,8 @@ let buf_drop_max = 0
 let swing_change_max = 0
 let vtune_offset_max = 0
 let reruns = 0
+let tries = 0
+let settled = 0
 let late_from = 0
 let kick = 18m
 
