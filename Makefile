@@ -5,7 +5,7 @@ CONFIG := signoff/tanfrac.toml
 SETTLE_CYCLES ?= 40
 COLD_CYCLES ?= 30
 
-.PHONY: setup test signoff lock settle-transistors cold-start clean
+.PHONY: setup test signoff lock settle-transistors cold-start crossings crossing-runs force clean
 
 setup: $(VENV)/.installed
 
@@ -28,6 +28,35 @@ settle-transistors: setup
 
 cold-start: setup
 	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m tanfrac.longruns cold-start --corner tt --cycles $(COLD_CYCLES) --out runs/cold-start
+
+# each block's shortest bench at the crossings of the specification's ranges, shortest first;
+# pump stands for pfd and cp, hold for bias and lpf, osc for coil, vco_bank and vbuf,
+# postdiv for cml2cmos, tdc for counter and smpdly
+CROSSINGS_CONFIG := crossings/tanfrac.toml
+CROSSINGS_CORNERS ?= ss_cold ff_hot ss_bcs ff_wcs
+CROSSINGS_BENCHES ?= vwin hold pump postdiv mmd osc tdc
+CROSSINGS_JOBS ?= 2
+CROSSINGS_OUT := build/crossings
+CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(CROSSINGS_OUT)/$(bench)-$(corner).cpu))
+
+crossings: setup
+	mkdir -p $(CROSSINGS_OUT)
+	status=0; $(MAKE) --no-print-directory -k -j $(CROSSINGS_JOBS) crossing-runs || status=$$?; \
+	for run in $(CROSSINGS_RUNS); do \
+	  echo "== $$run"; cat $$run $${run%.cpu}/spec/table.md || echo "no result, see $${run%.cpu}.log"; \
+	done; exit $$status
+
+crossing-runs: $(CROSSINGS_RUNS)
+
+# one run a bench and corner, so that each gets its own folder and CPU time; a missed row or a
+# run that fails exits non-zero, which fails the target after the other runs
+$(CROSSINGS_OUT)/%.cpu: force
+	rm -f $@
+	PATH=$(CURDIR)/$(BIN):$$PATH /usr/bin/time -f "cpu_s = %U user %S system" -o $@ \
+	  signoff sim $(CROSSINGS_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  --samples 0 -j 1 --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1
+
+force:
 
 clean:
 	rm -rf build runs
