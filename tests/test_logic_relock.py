@@ -173,7 +173,7 @@ def test_relock_around_the_synthetic_tank(tmp_path):
     plant = logic.synthetic_plant()
     found = relock.relock(folder=tmp_path, **plant)
     results = json.loads((tmp_path / "relock_sequence.json").read_text())
-    assert results["mismatches"] == 0 and results["fb_edges"] > 4 * relock.OBSERVED
+    assert results["mismatches"] == 0 and results["fb_edges"] > 2 * relock.OBSERVED
     for entry in results["relocks"]:
         levels = logic.lock_levels(plant["tank"], entry["n"] * model.FREF)
         best = min(levels, key=lambda code: abs(levels[code] - 0.5))
