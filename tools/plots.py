@@ -2,11 +2,12 @@
 
     python tools/plots.py tuning OSC_RUN_LOG doc/plots/tuning_tt.png
     python tools/plots.py lock LOOP_SETTLE_FOLDER doc/plots/lock_tt.png
-    python tools/plots.py jitter MODEL_LOG_TT MODEL_LOG_SS MODEL_LOG_FF doc/plots/jitter.png
+    python tools/plots.py jitter MODEL_LOG_TT [MODEL_LOG_SS MODEL_LOG_FF] doc/plots/jitter.png
     python tools/plots.py phasenoise MODEL_PHASE_NOISE_TABLE doc/plots/phase_noise_tt.png
 """
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -63,7 +64,7 @@ def jitter(logs, output):
     width = 0.25
     for index, (corner, log) in enumerate(zip(corners, logs)):
         shares, fraction = jitter_shares(log)
-        positions = np.arange(len(sources)) + (index - 1) * width
+        positions = np.arange(len(sources)) + (index - (len(logs) - 1) / 2) * width
         bars = axes.bar(positions, [shares[source] for source in sources], width,
                         label=f"{corner}, worst fraction {fraction:.4f}")
         for bar in bars[len(RANDOM):]:
@@ -91,9 +92,10 @@ def phase_noise(table, output):
         width = 2.0 if name == "random" else 1.0
         axes.semilogx(data[:, 0], data[:, column], style, linewidth=width,
                       label=name + (" (noiseless)" if name in NOISELESS else ""))
+    axes.set_ylim(bottom=max(axes.get_ylim()[0], -180))
     axes.set_xlabel("offset from the 2.0 GHz output (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(lines[0].lstrip("# "), fontsize=8)
+    axes.set_title(textwrap.fill(lines[0].lstrip("# "), 90), fontsize=8)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
@@ -122,8 +124,8 @@ def lock(folder, output):
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] in ("tuning", "lock"):
         {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
-    elif len(sys.argv) == 6 and sys.argv[1] == "jitter":
-        jitter(sys.argv[2:5], sys.argv[5])
+    elif len(sys.argv) in (4, 6) and sys.argv[1] == "jitter":
+        jitter(sys.argv[2:-1], sys.argv[-1])
     elif len(sys.argv) == 4 and sys.argv[1] == "phasenoise":
         phase_noise(sys.argv[2], sys.argv[3])
     else:
