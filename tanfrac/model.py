@@ -1484,12 +1484,15 @@ def main():
     report("mash_swing_ps", swing * 1e12)
     report("model_offset_ps", lock_row["offset"] * 1e12)
 
-    # random jitter by source, device noise alone
+    # random jitter by source, device noise alone; while fb and ref are apart one switch conducts, with
+    # about half the noise of both, so the modulator's swing adds half its mean to the on-time
     grid, density = pump_noise
     output = output_fit(settings, folder)
+    on_time = pump.overlap + swing / 2
+    report("pump_on_time_ps", on_time * 1e12)
     densities = {
         "osc": oscillator_density(offsets, osc_density, loop, TARGET),
-        "pump": pump_density(grid, density * pump_code / pump.code, (pump.overlap + swing) / PERIOD, loop),
+        "pump": pump_density(grid, density * pump_code / pump.code, on_time / PERIOD, loop),
         "filter": filter_density(filter, loop, settings["temp"] + 273.15, TARGET),
         "reference": reference_density(*reference_noise, reference_slope, loop),
     }
