@@ -1280,7 +1280,7 @@ def edge_errors(filter, pumps, pump_code, kvco, n_int, n_fracs, record=SWEEP_REC
     groups = [slice(index * n_fracs.size, (index + 1) * n_fracs.size) for index in range(len(pumps))]
     half = PERIOD / 2
 
-    # the integrator's mode is given a decay of 1e-9 a period, so that the closed forms below stay exact
+    # the integrator's mode is given a decay of 1e-9 a period, so that the closed forms below stay finite
     rates = -np.maximum(-np.asarray(filter.eigenvalues, dtype=float), 1e-9 / PERIOD)
     drive = np.asarray(filter.input, dtype=float)
     weight = np.asarray(filter.output, dtype=float)
@@ -1329,7 +1329,12 @@ def edge_errors(filter, pumps, pump_code, kvco, n_int, n_fracs, record=SWEEP_REC
 
 def record_density(errors, segment=SWEEP_SEGMENT):
     """One-sided density of each row of time errors in s^2/Hz, from Welch segments as long as the band's lower
-    edge needs."""
+    edge needs.
+
+    Segments of 2^14 reference cycles give bins of 9.5 kHz, so the lowest bin
+    lies at the band's 10 kHz edge, and a record of one and a half segments
+    gives two of them with half overlap.
+    """
     errors = np.atleast_2d(errors)
     if errors.shape[1] < segment or not np.all(np.isfinite(errors)):
         raise ModelError("a time-error record is shorter than one segment or not finite")
