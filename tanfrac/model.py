@@ -1359,7 +1359,7 @@ def edge_errors(filter, pumps, pump_code, kvco, n_int, n_fracs, record=SWEEP_REC
     groups = [slice(index * n_fracs.size, (index + 1) * n_fracs.size) for index in range(len(pumps))]
     half = PERIOD / 2
 
-    # the integrator's mode is given a decay of 1e-9 a period, so that the closed forms below stay exact
+    # the integrator's mode is given a decay of 1e-9 a period, so that the closed forms below stay finite
     rates = -np.maximum(-np.asarray(filter.eigenvalues, dtype=float), 1e-9 / PERIOD)
     drive = np.asarray(filter.input, dtype=float)
     weight = np.asarray(filter.output, dtype=float)
@@ -1408,7 +1408,12 @@ def edge_errors(filter, pumps, pump_code, kvco, n_int, n_fracs, record=SWEEP_REC
 
 def record_density(errors, segment=SWEEP_SEGMENT):
     """One-sided density of each row of time errors in s^2/Hz, from Welch segments as long as the band's lower
-    edge needs."""
+    edge needs.
+
+    Segments of 2^14 reference cycles give bins of 9.5 kHz, so the lowest bin
+    lies at the band's 10 kHz edge, and a record of one and a half segments
+    gives two of them with half overlap.
+    """
     errors = np.atleast_2d(errors)
     if errors.shape[1] < segment or not np.all(np.isfinite(errors)):
         raise ModelError("a time-error record is shorter than one segment or not finite")
@@ -1563,12 +1568,15 @@ def main():
     report("mash_swing_ps", swing * 1e12)
     report("model_offset_ps", lock_row["offset"] * 1e12)
 
-    # random jitter by source, device noise alone
+    # random jitter by source, device noise alone; while fb and ref are apart one switch conducts, with
+    # about half the noise of both, so the modulator's swing adds half its mean to the on-time
     grid, density = pump_noise
     output = output_fit(settings, folder)
+    on_time = pump.overlap + swing / 2
+    report("pump_on_time_ps", on_time * 1e12)
     densities = {
         "osc": oscillator_density(offsets, osc_density, loop, TARGET),
-        "pump": pump_density(grid, density * pump_code / pump.code, (pump.overlap + swing) / PERIOD, loop),
+        "pump": pump_density(grid, density * pump_code / pump.code, on_time / PERIOD, loop),
         "filter": filter_density(filter, loop, settings["temp"] + 273.15, TARGET),
         "reference": reference_density(*reference_noise, reference_slope, loop),
     }
