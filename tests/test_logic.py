@@ -10,8 +10,9 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 LOGIC = [str(path) for path in RTL] + [str(ROOT / "tests/cases/analog_standin.sv"), str(ROOT / "tb/logic_tb.sv")]
 
 # The transistor line has 40 taps of 40 to 80 ps, and the Kvco windows run 256 cycles there. On a
-# 70 ps line the computed acquisition still runs out of discards on the 4.1 GHz relock and ends in
-# cal_fail, a listed miss.
+# 70 ps line the computed acquisition still runs out of discards at its second code and ends in
+# cal_fail on the first relock after power-up, the same-frequency relock and the rewrite of the
+# active set-point, a listed miss.
 LINES = [
     pytest.param([], id="64taps"),
     pytest.param(["-Plogic_tb.TAPS=40", "-Plogic_tb.TAP_NS=0.056", "-Plogic_tb.GUARD=1"], id="40taps_56ps"),
