@@ -229,18 +229,20 @@ while c lt 32
       end
 
       * span and swing
+      * rises are counted from the kick's full current, because the operating point leaves a
+      * fraction of a millivolt of ringing on the tank that can cross zero before it
       let early_from = 0
       let early_to = 0
       let span_from = 0
       let first_to = 0
       let last_from = 0
       let span_to = 0
-      meas tran early_from when vd=0 rise=2
-      meas tran early_to when vd=0 rise=3
-      meas tran span_from when vd=0 rise=6
-      meas tran first_to when vd=0 rise=7
-      meas tran last_from when vd=0 rise=10
-      meas tran span_to when vd=0 rise=11
+      meas tran early_from when vd=0 rise=2 td=40p
+      meas tran early_to when vd=0 rise=3 td=40p
+      meas tran span_from when vd=0 rise=6 td=40p
+      meas tran first_to when vd=0 rise=7 td=40p
+      meas tran last_from when vd=0 rise=10 td=40p
+      meas tran span_to when vd=0 rise=11 td=40p
       let ordered = (early_from gt 0) * (early_to gt early_from) * (span_from gt early_to)
       let ordered = ordered * (first_to gt span_from) * (last_from gt first_to) * (span_to gt last_from)
       if ordered = 0

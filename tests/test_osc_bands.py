@@ -21,11 +21,15 @@ def figures(output):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
 
 
-def run_span(tmp_path, frequency_ghz=4.0, growth_per_ns=0.0, stop_ns=3.2, tries=0, amplitude=0.4):
+def run_span(tmp_path, frequency_ghz=4.0, growth_per_ns=0.0, stop_ns=3.2, tries=0, amplitude=0.4, ringing=0.0):
     # tank voltage starting at a trough, so rise k falls (k - 0.75) periods in
     period = 1e-9 / frequency_ghz
     swing = f"{amplitude}*(1+{growth_per_ns}*time*1e9)"
     wave = f"{swing}*sin(6.283185307*{frequency_ghz}e9*time-1.570796327)/2"
+    if ringing:
+        # the tank sits at zero until the kick, with a small fast ringing as a real operating point leaves
+        wave = (f"(time<20p ? {ringing}*sin(6.283185307*300e9*time) : "
+                f"{swing}*sin(6.283185307*{frequency_ghz}e9*time-1.570796327)/2)")
     lines = [
         "span test",
         f"bp outp 0 v = 1.2 + {wave}",
@@ -74,6 +78,14 @@ def test_steady_swing_reads_its_frequency(tmp_path):
     assert found["change_pct"] == pytest.approx(0, abs=0.01)
     assert found["vtune_mean_v"] == pytest.approx(0.5, abs=1e-3)
     assert found["tries_count"] == 1
+
+
+def test_ringing_before_the_kick_is_not_counted(tmp_path):
+    done, found = run_span(tmp_path, ringing=3e-4)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert found["f_ghz"] == pytest.approx(4.0, rel=2e-5)
+    span_from = float(re.search(r"^span_from\s+=\s+(\S+)", done.stdout, re.M).group(1))
+    assert span_from == pytest.approx(5.25e-9 / 4, rel=1e-3)
 
 
 def test_lower_frequency(tmp_path):
