@@ -92,6 +92,7 @@ let tries = 0
 let settled = 0
 let late_from = 0
 let kick = 18m
+let kicks = vector(4)*0 + 18m
 
 * every transistor as name, drain, gate, source, bulk
 set devices = ( xosc.xm1 outp outn xosc.tail ground xosc.xm2 outn outp xosc.tail ground )
@@ -190,8 +191,8 @@ echo "tail code $&tc"
 alterparam tail=$&tc
 
 * bands
-* every run starts at its own operating point, and a kick sized from the runs before puts the swing
-* within a few percent of its settled value. the band is read over rises 6 to 11, and a run whose
+* every run starts at its own operating point, and a kick sized from the runs before at the same
+* level puts the swing within a few percent of its settled value. the band is read over rises 6 to 11, and a run whose
 * swing moves more than 0.25 % between the first and the last cycle of that span is run again with
 * its kick corrected. the swing is the rms of one cycle of the tank's differential voltage.
 let c = 0
@@ -208,6 +209,8 @@ while c lt 32
     end
     let stop = 11/slowest + 0.1n
     let level = $fraction*supply
+    let index = floor($fraction*5 - 0.5)
+    let kick = kicks[index]
     let const.tries = 0
     let const.settled = 0
     while settled = 0
@@ -277,6 +280,7 @@ while c lt 32
         destroy all
       end
     end
+    let const.kicks[index] = const.kick
     if $fraction = 0.2
       let const.f2[c] = f
       let const.v2[c] = vtune_mean
