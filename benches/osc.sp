@@ -92,6 +92,7 @@ let tries = 0
 let settled = 0
 let late_from = 0
 let kick = 18m
+let kicks = vector(4)*0 + 18m
 
 * every transistor as name, drain, gate, source, bulk
 set devices = ( xosc.xm1 outp outn xosc.tail ground xosc.xm2 outn outp xosc.tail ground )
@@ -190,8 +191,8 @@ echo "tail code $&tc"
 alterparam tail=$&tc
 
 * bands
-* every run starts at its own operating point, and a kick sized from the runs before puts the swing
-* within a few percent of its settled value. the band is read over rises 6 to 11, and a run whose
+* every run starts at its own operating point, and a kick sized from the runs before at the same
+* level puts the swing within a few percent of its settled value. the band is read over rises 6 to 11, and a run whose
 * swing moves more than 0.25 % between the first and the last cycle of that span is run again with
 * its kick corrected. the swing is the rms of one cycle of the tank's differential voltage.
 let c = 0
@@ -208,6 +209,8 @@ while c lt 32
     end
     let stop = 11/slowest + 0.1n
     let level = $fraction*supply
+    let index = floor($fraction*5 - 0.5)
+    let kick = kicks[index]
     let const.tries = 0
     let const.settled = 0
     while settled = 0
@@ -229,18 +232,20 @@ while c lt 32
       end
 
       * span and swing
+      * rises are counted from the kick's full current, because the operating point leaves a
+      * fraction of a millivolt of ringing on the tank that can cross zero before it
       let early_from = 0
       let early_to = 0
       let span_from = 0
       let first_to = 0
       let last_from = 0
       let span_to = 0
-      meas tran early_from when vd=0 rise=2
-      meas tran early_to when vd=0 rise=3
-      meas tran span_from when vd=0 rise=6
-      meas tran first_to when vd=0 rise=7
-      meas tran last_from when vd=0 rise=10
-      meas tran span_to when vd=0 rise=11
+      meas tran early_from when vd=0 rise=2 td=40p
+      meas tran early_to when vd=0 rise=3 td=40p
+      meas tran span_from when vd=0 rise=6 td=40p
+      meas tran first_to when vd=0 rise=7 td=40p
+      meas tran last_from when vd=0 rise=10 td=40p
+      meas tran span_to when vd=0 rise=11 td=40p
       let ordered = (early_from gt 0) * (early_to gt early_from) * (span_from gt early_to)
       let ordered = ordered * (first_to gt span_from) * (last_from gt first_to) * (span_to gt last_from)
       if ordered = 0
@@ -275,6 +280,7 @@ while c lt 32
         destroy all
       end
     end
+    let const.kicks[index] = const.kick
     if $fraction = 0.2
       let const.f2[c] = f
       let const.v2[c] = vtune_mean
