@@ -29,9 +29,7 @@ settle-transistors: setup
 cold-start: setup
 	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m tanfrac.longruns cold-start --corner tt --cycles $(COLD_CYCLES) --out runs/cold-start
 
-# each block's shortest bench at the crossings of the specification's ranges, shortest first;
-# pump stands for pfd and cp, hold for bias and lpf, osc for coil, vco_bank and vbuf,
-# postdiv for cml2cmos, tdc for counter and smpdly
+# each block's shortest bench at the crossings of the ranges, shortest first
 CROSSINGS_CONFIG := crossings/tanfrac.toml
 CROSSINGS_CORNERS ?= ss_cold ff_hot ss_bcs ff_wcs
 CROSSINGS_BENCHES ?= vwin hold pump postdiv mmd osc tdc
@@ -48,8 +46,8 @@ crossings: setup
 
 crossing-runs: $(CROSSINGS_RUNS)
 
-# one run a bench and corner, so that each gets its own folder and CPU time; a missed row or a
-# run that fails exits non-zero, which fails the target after the other runs
+# one run a bench and corner, each with its own folder and CPU time
+# A missed row or a failed run exits non-zero and fails the target once the other runs end.
 $(CROSSINGS_OUT)/%.cpu: force
 	rm -f $@
 	PATH=$(CURDIR)/$(BIN):$$PATH /usr/bin/time -f "cpu_s = %U user %S system" -o $@ \

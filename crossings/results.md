@@ -1,0 +1,102 @@
+# Crossings
+
+The specification asks, before the corners count as closed, for each block's shortest bench to
+run once at the crossings that its supply, temperature and process ranges allow. `make
+crossings` runs them outside CI through `crossings/tanfrac.toml`, which includes the sign-off
+configuration and adds four corners. The cells, benches and rows are the sign-off's, so every
+figure is judged against the same locked rows and the project's own rows. Each run is one
+`signoff sim` of one bench at one corner without mismatch samples, in its own folder
+`build/crossings/BENCH-CORNER`. A missed row or a run that fails makes the target fail after
+the other runs have ended.
+
+| Crossing | Transistors | VDD | Temperature | Passives (res, cap, hbt) | coil_rs |
+|---|---|---|---|---|---|
+| ss_cold, slow and cold | ss | 1.14 V | −40 °C | wcs | 1.1 |
+| ff_hot, fast and hot at low supply | ff | 1.14 V | 125 °C | bcs | 0.9 |
+| ss_bcs, slow transistors against fast passives | ss | 1.14 V | 125 °C | bcs | 0.9 |
+| ff_wcs, fast transistors against slow passives | ff | 1.26 V | −40 °C | wcs | 1.1 |
+
+coil_rs scales the coil's series loss, which is a spread of the passives, so it follows the
+passive corner (1.1 with wcs and 0.9 with bcs, as at the ss and ff corners).
+
+## Benches
+
+Each leaf cell of the library is covered by the shortest bench whose figures judge its
+function.
+
+| Cells | Bench | Why this bench |
+|---|---|---|
+| vwin | vwin | the comparators alone |
+| bias, lpf | hold | the bias, the pump's hold buffer and the filter with its R1 short |
+| pfd, cp | pump | the nominal run without mismatch samples |
+| cml2cmos, postdiv | postdiv | every ratio through the output buffer into 200 fF |
+| div23_cml, div23_tspc | mmd | every modulus at 3.9 and 4.1 GHz |
+| coil, vco_bank, vbuf | osc | every code at four Vctrl levels, with the swing trim |
+| counter, tdc, smpdly | tdc | the sample sweep decoded by the logic's decoder |
+
+The spur and power benches run these same cells but judge the pump's ripple and the supply
+current alone, so they are not in the target.
+
+## Results
+
+All figures come from the schematic (kit transistors with junction areas and estimated wire
+loads), from the runs listed in the table, made on 2026-12-21 on a shared machine. CPU is the
+user time of the run's `signoff sim`.
+
+| Cells | Bench | Crossing | Figures against the rows' limits | CPU (s) | Result |
+|---|---|---|---|---|---|
+| vwin | vwin | ss_cold | vwin_high 80.26 % (79 to 81), vwin_low 19.84 % (19 to 21) | 7 | met |
+| vwin | vwin | ff_hot | vwin_high 80.49 %, vwin_low 19.69 % | 7 | met |
+| vwin | vwin | ss_bcs | vwin_high 80.46 %, vwin_low 19.67 % | 6 | met |
+| vwin | vwin | ff_wcs | vwin_high 80.25 %, vwin_low 19.84 % | 7 | met |
+| bias, lpf | hold | ss_cold | hold_level 2.69 mV (at most 8), hold_settle 78.6 ns (at most 60) | 88 | hold_settle missed |
+| bias, lpf | hold | ff_hot | hold_level 2.91 mV, hold_settle 38.4 ns | 67 | met |
+| bias, lpf | hold | ss_bcs | hold_level 6.01 mV, hold_settle 48.0 ns | 66 | met |
+| bias, lpf | hold | ff_wcs | hold_level 4.07 mV, hold_settle 56.8 ns | 106 | met |
+| cml2cmos, postdiv | postdiv | ss_cold | postdiv_output 1.9992 GHz (1.99 to 2.01), postdiv_duty 50.7 % (45 to 55) | 199 | met |
+| cml2cmos, postdiv | postdiv | ff_hot | postdiv_output 1.99995 GHz, postdiv_duty 51.5 % | 174 | met |
+| cml2cmos, postdiv | postdiv | ss_bcs | no output edge after 20 ns at any ratio, both rows not measured | 195 | missed, the block stops |
+| cml2cmos, postdiv | postdiv | ff_wcs | postdiv_output 1.9990 GHz, postdiv_duty 46.4 % | 221 | met |
+| div23_cml, div23_tspc | mmd | ss_cold | mmd_count 0 (at most 0), mmd_p_window 2.67 ns (at least 1.5) | 1077 | met |
+| div23_cml, div23_tspc | mmd | ff_hot | the run is void because the 17th fb edge falls after its end; the counts read show two wrong moduli at each frequency | 954 | missed, wrong moduli |
+| div23_cml, div23_tspc | mmd | ss_bcs | mmd_count 0, mmd_p_window 2.76 ns | 923 | met |
+| div23_cml, div23_tspc | mmd | ff_wcs | mmd_count 0, mmd_p_window 2.60 ns | 1074 | met |
+OSC_ROWS
+
+## What is seen
+
+### Hold settling at ss_cold
+
+The hold bench at ss_cold settles Vctrl and C1 within 2 mV after 78.6 ns from 0.2 VDD to code 15
+and after 75.9 ns from 0.8 VDD to code 0, against 60 ns. Both directions slow down alike, and
+the hold levels stay right (2.69 mV worst). The same bench takes 56.8 ns at ff_wcs, 48.0 ns at
+ss_bcs and 38.4 ns at ff_hot, so settling follows the passives and the temperature more than
+the transistors: the two cold runs with wcs resistors are the slowest. The hold buffer's tails
+mirror the bias cell's constant-gm reference, whose current falls as rppd rises and as
+mobility rises in the cold, so its slew into C1 is lowest there. HOLD_DIAG Mending it means
+sizing the hold buffer's output current for the lowest reference current (more tail and output
+current, or a reference that does not fall at wcs and −40 °C), and keeping ss_cold as a corner
+of the hold rows.
+
+### Post divider at ss_bcs
+
+POSTDIV_DIAG
+
+### MMD at ff_hot
+
+At ff_hot the divider counts 30 and 31 input cycles where p asks for 22 and 23 (p = 6 and 7,
+16 + p + 8) at 3.9 GHz, and 38 and 31 at 4.1 GHz; every other modulus in the sequence is right.
+The extra cycles push the 17th fb edge past the end of the run, so the bench's measure finds
+no edge, the run is void and neither row gets a value. The other three crossings count every
+modulus right at both frequencies, and the ff corner of the sign-off (1.26 V, −40 °C) does
+too. ff_hot is the only run that joins fast transistors with 125 °C and 1.14 V, where the
+dynamic nodes of the TSPC cells leak fastest and are driven by the lowest supply, so a lost
+dynamic state in one of the TSPC 2/3 cells is the likely cause. It was not confirmed with a
+waveform run. Mending it means keepers on the TSPC cells' dynamic nodes (or static latches in
+the last cells, which run slowest), checked with a run at ff_hot that saves each cell's output,
+and keeping ff_hot as a corner of mmd_count.
+
+
+## Runs not made
+
+NOT_RUN
