@@ -61,6 +61,8 @@ user time of the run's `signoff sim`.
 | div23_cml, div23_tspc | mmd | ff_hot | the run is void because the 17th fb edge falls after its end; the counts read show two wrong moduli at each frequency | 954 | missed, wrong moduli |
 | div23_cml, div23_tspc | mmd | ss_bcs | mmd_count 0, mmd_p_window 2.76 ns | 923 | met |
 | div23_cml, div23_tspc | mmd | ff_wcs | mmd_count 0, mmd_p_window 2.60 ns | 1074 | met |
+| coil, vco_bank, vbuf | osc | ss_cold | osc_low 3.496 GHz (at most 3.9), osc_high 4.271 GHz (at least 4.1), osc_overlap 29.7 MHz (at least 0), osc_kvco_spread 36.6 % (at most 20), osc_tail_code 5 (at most 12) | 935 | osc_kvco_spread missed |
+| coil, vco_bank, vbuf | osc | ff_hot | osc_low 3.702 GHz, osc_high 4.401 GHz, osc_overlap 28.6 MHz, osc_kvco_spread 22.5 %, osc_tail_code 8 | 863 | osc_kvco_spread missed |
 OSC_ROWS
 
 ## What is seen
@@ -77,6 +79,22 @@ mobility rises in the cold, so its slew into C1 is lowest there. HOLD_DIAG Mendi
 sizing the hold buffer's output current for the lowest reference current (more tail and output
 current, or a reference that does not fall at wcs and −40 °C), and keeping ss_cold as a corner
 of the hold rows.
+
+### Oscillator gain across the window at ss_cold and ff_hot
+
+Both temperature crossings keep the bands over 3.9 to 4.1 GHz with overlap (3.496 to 4.271 GHz
+at ss_cold, 3.702 to 4.401 GHz at ff_hot) and start with margin (tail codes 5 and 8), but the
+gain's spread over 0.3 to 0.7 VDD misses its 20 % on every code. At ss_cold Kvco falls at the
+top of the window (code 16 gives 97, 108 and 59 MHz/V at 0.3, 0.5 and 0.7 VDD, code 0 gives
+124, 141 and 71 MHz/V), and at ff_hot it falls at the bottom (code 16 gives 65, 88 and
+95 MHz/V). The varactors' capacitance step therefore moves up the window as the threshold rises
+at ss and −40 °C and down as it falls at ff and 125 °C, further than the spread of the pairs'
+bias levels covers. A lock level near 0.7 VDD at ss_cold would see about 0.55 of the gain at
+mid-supply, which takes the loop's bandwidth toward the bandwidth_drift_low limit unless the
+pump code follows the Kvco table at the lock level. Mending it means spreading the pairs' bias
+levels wider, or deriving them from a replica of the varactor's threshold so that the step
+follows the threshold, and keeping ss_cold and ff_hot as corners of osc_kvco_spread. The gate
+to bulk peak stays at 1.60 V at ss_cold and 1.65 V at ff_hot (vgb_max_v, no row).
 
 ### Post divider at ss_bcs
 
