@@ -60,3 +60,35 @@ def test_miller_path_from_vbpc_to_rep():
     capacitor, _ = device(CELL, "xmc")
     assert resistor == ["vbpc", "mz", "vss", "rppd"]
     assert capacitor == ["mz", "rep", "cap_cmim"]
+
+
+def same_size(text, first, second):
+    _, first_values = device(text, first)
+    _, second_values = device(text, second)
+    keys = ("w", "l", "ng", "m")
+    return all(first_values.get(key, "1") == second_values.get(key, "1") for key in keys)
+
+
+@pytest.mark.parametrize("first, second", [("xsup", "xsud"), ("xsup", "xrsp"), ("xsdn", "xsdd"), ("xsdn", "xrsn"),
+                                           ("xbn1", "xbn2"), ("xbp1", "xbp2"), ("xbk1", "xbk2"), ("xbq1", "xbq2"),
+                                           ("xbm1", "xbm2"), ("xbs1", "xbs2")])
+def test_matched_pairs(first, second):
+    assert same_size(CELL, first, second)
+
+
+def test_size_reader_sees_a_changed_device():
+    text = ("xa a b c d sg13_lv_pmos w=24u l=0.13u ng=6\n"
+            "xb e f g h sg13_lv_pmos w=24u l=0.13u ng=6\n")
+    assert same_size(text, "xa", "xb")
+    assert not same_size(text.replace("ng=6\nxb", "ng=3\nxb"), "xa", "xb")
+    with pytest.raises(AssertionError):
+        same_size(text, "xa", "xmissing")
+
+
+def test_dummy_buffer_feedback_on_the_output_side():
+    for name, gate, drain in (("xbn2", "dummy", "bfb"), ("xbp2", "dummy", "bfd"),
+                              ("xbn1", "vctrl", "bfa"), ("xbp1", "vctrl", "bfc")):
+        nodes, _ = device(CELL, name)
+        assert nodes[:2] == [drain, gate], name
+    assert device(CELL, "xbk2")[0][0] == "dummy"
+    assert device(CELL, "xbq2")[0][0] == "dummy"
