@@ -116,8 +116,8 @@ let slopes = vector(4)
 let supply = 0
 
 * zero crossing at every level and code, from two cycles 25 ps either side of zero
-* the first starts from the operating point, which is the settled state near zero because both
-* pulses are then short and equal
+* the first starts from the operating point with both pulses off, which near zero differs from
+* the settled state only by two short and equal pulses
 let m = 0
 while m lt 4
   let c = all_codes[m]
@@ -182,11 +182,12 @@ while m lt 4
 end
 
 * charge against phase at every level and code, in the nominal run alone
-* each phase follows one 25 ps away, after two settling cycles at the first, so every cycle
-* starts from the state its own phase leaves
+* each phase runs for two cycles and the second is read, so every read cycle follows one at its
+* own phase. A ramp of single cycles carried the dummy node's recovery from one phase into the
+* next, and its zero lay 17 ps from the settled one.
 if sample = 0
   let points = 41
-  let per = 1
+  let per = 2
   let m = 0
   while m lt 4
     let c = all_codes[m]

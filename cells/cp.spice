@@ -65,10 +65,10 @@ xnu5 bot vbnf nsrc5 vss sg13_lv_nmos w=12u l=6u ng=2 m=32
 xnsw5 nsrc5 nen5 vss vss sg13_lv_nmos w=32u l=0.13u ng=1
 
 * steering
-xsup top upb vctrl vdd sg13_lv_pmos w=24u l=0.13u ng=6    ; 50 mv drop, halves the length mismatch's step
-xsud top up dummy vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xsdn bot dn vctrl vss sg13_lv_nmos w=32u l=0.13u ng=8    ; injection balances the pmos
-xsdd bot dnb dummy vss sg13_lv_nmos w=32u l=0.13u ng=8
+xsup top upb vctrl vdd sg13_lv_pmos w=12u l=0.13u ng=3    ; up headroom
+xsud top up dummy vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xsdn bot dn vctrl vss sg13_lv_nmos w=16u l=0.13u ng=4    ; injection balances the pmos
+xsdd bot dnb dummy vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * replica of the arrays
 xrinv0 ren0 icp0 vdd vss sg13g2_inv_1
@@ -101,8 +101,8 @@ xrpsw5 rpsrc5 ren5 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1
 xrpu5 rtop vbpc rpsrc5 vdd sg13_lv_pmos w=16u l=2u ng=2 m=32
 xrnu5 rbot vbnf rnsrc5 vss sg13_lv_nmos w=12u l=6u ng=2 m=32
 xrnsw5 rnsrc5 icp5 vss vss sg13_lv_nmos w=32u l=0.13u ng=1
-xrsp rtop vss rep vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xrsn rbot vdd rep vss sg13_lv_nmos w=32u l=0.13u ng=8
+xrsp rtop vss rep vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xrsn rbot vdd rep vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * replica amplifier, sets vbpc so that rep sits at vctrl
 * both pairs fold into diode loads, so their drains stay near a gate-source voltage from the rail
@@ -129,29 +129,19 @@ xmz vbpc mz vss rppd w=1u l=37.45u    ; 10 kohm
 xmc mz rep cap_cmim w=81.65u l=81.65u    ; 10 pf
 
 * dummy buffer, holds dummy at vctrl
-* its offset is stepped onto the top and bottom nodes at every switch edge, so it sets most of
-* the static phase error. A folded cascode with both input pairs and a cascoded mirror holds
-* dummy within 0.5 mv of vctrl from 0.3 to 0.7 vdd at tt, against 4 to 7 mv for a single stage.
-xbn1 bfa vctrl bsn vss sg13_lv_nmos w=40u l=2u ng=8    ; four times the area for offset
-xbn2 bfb dummy bsn vss sg13_lv_nmos w=40u l=2u ng=8
-xbp1 bfc vctrl bsp vdd sg13_lv_pmos w=80u l=2u ng=16
-xbp2 bfd dummy bsp vdd sg13_lv_pmos w=80u l=2u ng=16
-xbtn bsn vbnl vss vss sg13_lv_nmos w=4u l=1u ng=1 m=4    ; 40 ua
-xbtp bsp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=8    ; 40 ua
-xbs1 bfa ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=12    ; 60 ua, each pair's half and a fold
-xbs2 bfb ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=12
-xbk1 bmg bcp bfa vdd sg13_lv_pmos w=128u l=1u ng=16    ; wide for headroom at 0.7 vdd
-xbk2 dummy bcp bfb vdd sg13_lv_pmos w=128u l=1u ng=16
-xbq1 bmg bcn bfc vss sg13_lv_nmos w=32u l=1u ng=4    ; wide for headroom at 0.3 vdd
-xbq2 dummy bcn bfd vss sg13_lv_nmos w=32u l=1u ng=4
-xbm1 bfc bmg vss vss sg13_lv_nmos w=48u l=6u ng=8    ; large for offset, strong inversion for its cascode
-xbm2 bfd bmg vss vss sg13_lv_nmos w=48u l=6u ng=8
-* cascode gates
-xbcn bcn bcn vss vss sg13_lv_nmos w=1u l=2u ng=1    ; mirror drains near 0.2 v
-xbcns bcn ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
-xbcp bcp bcp vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1    ; source drains near 0.2 v under vdd
-xbcps bcp vbnl vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
-xcd dummy vss cap_cmim w=81.65u l=81.65u m=3    ; 30 pf, a 0.5 ns pulse of the largest code moves it 5 mv
+* its offset is stepped onto the top and bottom nodes, about 0.3 pf together, at every switch
+* edge, so it sets most of the static phase error. Lower tail currents keep the tails saturated.
+xbn1 bdn1 vctrl bsn vss sg13_lv_nmos w=20u l=1u ng=4
+xbn2 dummy dummy bsn vss sg13_lv_nmos w=20u l=1u ng=4
+xbl1 bdn1 bdn1 vdd vdd sg13_lv_pmos w=80u l=1u ng=16    ; low vsg, xbn1 saturated at 0.7 vdd
+xbl2 dummy bdn1 vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+xbp1 bdp1 vctrl bsp vdd sg13_lv_pmos w=40u l=1u ng=8
+xbp2 dummy dummy bsp vdd sg13_lv_pmos w=40u l=1u ng=8
+xbm1 bdp1 bdp1 vss vss sg13_lv_nmos w=40u l=1u ng=8    ; low vgs, xbp1 saturated at 0.3 vdd
+xbm2 dummy bdp1 vss vss sg13_lv_nmos w=40u l=1u ng=8
+xbtn bsn vbnl vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8    ; absorbs a one-sided pulse
+xbtp bsp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=16
+xcd dummy vss cap_cmim w=60u l=60u     ; 5.4 pf, holds dummy within 20 mv through a 0.6 ns pulse
 
 * hold buffer, drives vctrl and c1 to the ladder level, off outside hold
 xhen henb hold en vdd vss sg13g2_nand2_1
@@ -256,15 +246,10 @@ cw_kr kr vss 1f ; wire estimate
 cw_enb enb vss 3f ; wire estimate
 cw_asn asn vss 1f ; wire estimate
 cw_asp asp vss 1f ; wire estimate
-cw_bfa bfa vss 2f ; wire estimate
-cw_bfb bfb vss 2f ; wire estimate
-cw_bfc bfc vss 2f ; wire estimate
-cw_bfd bfd vss 2f ; wire estimate
-cw_bmg bmg vss 2f ; wire estimate
-cw_bcn bcn vss 1f ; wire estimate
-cw_bcp bcp vss 1f ; wire estimate
+cw_bdn1 bdn1 vss 1f ; wire estimate
 cw_bsn bsn vss 1f ; wire estimate
 cw_bsp bsp vss 1f ; wire estimate
+cw_bdp1 bdp1 vss 1f ; wire estimate
 cw_level level vss 3f ; wire estimate
 cw_ladtop ladtop vss 1f ; wire estimate
 cw_pen0 pen0 vss 1f ; wire estimate

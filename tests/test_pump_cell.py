@@ -70,8 +70,7 @@ def same_size(text, first, second):
 
 
 @pytest.mark.parametrize("first, second", [("xsup", "xsud"), ("xsup", "xrsp"), ("xsdn", "xsdd"), ("xsdn", "xrsn"),
-                                           ("xbn1", "xbn2"), ("xbp1", "xbp2"), ("xbk1", "xbk2"), ("xbq1", "xbq2"),
-                                           ("xbm1", "xbm2"), ("xbs1", "xbs2")])
+                                           ("xbn1", "xbn2"), ("xbp1", "xbp2"), ("xbm1", "xbm2"), ("xbl1", "xbl2")])
 def test_matched_pairs(first, second):
     assert same_size(CELL, first, second)
 
@@ -83,12 +82,3 @@ def test_size_reader_sees_a_changed_device():
     assert not same_size(text.replace("ng=6\nxb", "ng=3\nxb"), "xa", "xb")
     with pytest.raises(AssertionError):
         same_size(text, "xa", "xmissing")
-
-
-def test_dummy_buffer_feedback_on_the_output_side():
-    for name, gate, drain in (("xbn2", "dummy", "bfb"), ("xbp2", "dummy", "bfd"),
-                              ("xbn1", "vctrl", "bfa"), ("xbp1", "vctrl", "bfc")):
-        nodes, _ = device(CELL, name)
-        assert nodes[:2] == [drain, gate], name
-    assert device(CELL, "xbk2")[0][0] == "dummy"
-    assert device(CELL, "xbq2")[0][0] == "dummy"
