@@ -41,7 +41,8 @@ current alone, so they are not in the target.
 
 All figures come from the schematic (kit transistors with junction areas and estimated wire
 loads), from the runs listed in the table, made on 2026-12-21 on a shared machine. CPU is the
-user time of the run's `signoff sim`.
+user time of the run's `signoff sim`. osc_low, osc_high and osc_overlap are the specification's
+locked rows, and the other rows are the project's own.
 
 | Cells | Bench | Crossing | Figures against the rows' limits | CPU (s) | Result |
 |---|---|---|---|---|---|
@@ -72,10 +73,13 @@ OSC_ROWS
 The hold bench at ss_cold settles Vctrl and C1 within 2 mV after 78.6 ns from 0.2 VDD to code 15
 and after 75.9 ns from 0.8 VDD to code 0, against 60 ns. Both directions slow down alike, and
 the hold levels stay right (2.69 mV worst). The same bench takes 56.8 ns at ff_wcs, 48.0 ns at
-ss_bcs and 38.4 ns at ff_hot, so settling follows the passives and the temperature more than
-the transistors: the two cold runs with wcs resistors are the slowest. The hold buffer's tails
-mirror the bias cell's constant-gm reference, whose current falls as rppd rises and as
-mobility rises in the cold, so its slew into C1 is lowest there. HOLD_DIAG Mending it means
+ss_bcs and 38.4 ns at ff_hot. The two cold runs with wcs resistors are the slowest, so settling
+follows the passives and the temperature more than the transistors. The hold buffer's tails
+mirror the bias cell's constant-gm reference, whose current falls as rppd rises and as mobility
+rises in the cold. A rerun of the bench's settling case from 0.2 VDD, made with ngspice outside
+signoff (build/diag/hold), slews Vctrl at 19.3 V/µs at ss_cold against 42.2 V/µs with the same
+deck at the ss corner's 125 °C. The bench draws 1.49 mA against 2.56 mA while it slews, and the
+slew from 0.3 VDD to within 50 mV of the level takes 21.0 ns against 9.5 ns. Mending it means
 sizing the hold buffer's output current for the lowest reference current (more tail and output
 current, or a reference that does not fall at wcs and −40 °C), and keeping ss_cold as a corner
 of the hold rows.
@@ -98,7 +102,19 @@ to bulk peak stays at 1.60 V at ss_cold and 1.65 V at ff_hot (vgb_max_v, no row)
 
 ### Post divider at ss_bcs
 
-POSTDIV_DIAG
+At ss_bcs the post divider gives no output edge at any ratio, and the bench's measures find
+nothing after 20 ns. A rerun of the bench's deck at ÷2 alone, made with ngspice outside signoff
+(build/diag/postdiv), shows why. The ÷2 latches sit balanced, with both outputs of the master
+and of the slave within 6 µV of each other (both near 0.93 V) from 15 to 24 ns, while the clock
+reaches their clock pairs with 0.31 V of differential swing and the tails carry their usual
+current. The latches' hold gain is below one, so they keep no state and never toggle. The same
+latches divide at ss with wcs resistors in CI and at ff_hot with bcs, so the margin is set by
+the loads' resistance at slow transistors. The rppd loads of 1.6 kΩ (about 0.45 V of swing)
+lose about 10 % at bcs, while the MMD's CML cell, with 2 kΩ loads and a stated margin at ss,
+divides at ss_bcs. Mending it means more latch gain at ss with bcs resistors (larger loads
+with the same current, or wider keeper pairs), and keeping ss_bcs as a corner of the post
+divider's rows. The ÷3 and ÷5 latches use the same loads and give no output either, but only the ÷2 latches
+were examined.
 
 ### MMD at ff_hot
 
@@ -117,4 +133,7 @@ and keeping ff_hot as a corner of mmd_count.
 
 ## Runs not made
 
-NOT_RUN
+| Cells | Bench | Crossings | Reason |
+|---|---|---|---|
+| pfd, cp | pump | all four | the PFD and the pump are being redesigned, so their crossings wait for the new cells; the target includes the bench |
+| counter, tdc, smpdly | tdc | all four | about 1500 s of CPU a corner in CI and longer on this shared machine, so no run could end within the time set for this record; tdc_consistency and tdc_kept already miss at the ss and ff corners |
