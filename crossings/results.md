@@ -59,12 +59,13 @@ locked rows, and the other rows are the project's own.
 | cml2cmos, postdiv | postdiv | ss_bcs | no output edge after 20 ns at any ratio, both rows not measured | 195 | missed, the block stops |
 | cml2cmos, postdiv | postdiv | ff_wcs | postdiv_output 1.9990 GHz, postdiv_duty 46.4 % | 221 | met |
 | div23_cml, div23_tspc | mmd | ss_cold | mmd_count 0 (at most 0), mmd_p_window 2.67 ns (at least 1.5) | 1077 | met |
-| div23_cml, div23_tspc | mmd | ff_hot | the run is void because the 17th fb edge falls after its end; the counts read show two wrong moduli at each frequency | 954 | missed, wrong moduli |
+| div23_cml, div23_tspc | mmd | ff_hot | the run is void because the 17th fb edge falls after its end, and the counts read show two wrong moduli at each frequency | 954 | missed, wrong moduli |
 | div23_cml, div23_tspc | mmd | ss_bcs | mmd_count 0, mmd_p_window 2.76 ns | 923 | met |
 | div23_cml, div23_tspc | mmd | ff_wcs | mmd_count 0, mmd_p_window 2.60 ns | 1074 | met |
 | coil, vco_bank, vbuf | osc | ss_cold | osc_low 3.496 GHz (at most 3.9), osc_high 4.271 GHz (at least 4.1), osc_overlap 29.7 MHz (at least 0), osc_kvco_spread 36.6 % (at most 20), osc_tail_code 5 (at most 12) | 935 | osc_kvco_spread missed |
 | coil, vco_bank, vbuf | osc | ff_hot | osc_low 3.702 GHz, osc_high 4.401 GHz, osc_overlap 28.6 MHz, osc_kvco_spread 22.5 %, osc_tail_code 8 | 863 | osc_kvco_spread missed |
-OSC_ROWS
+| coil, vco_bank, vbuf | osc | ss_bcs | osc_low 3.747 GHz, osc_high 4.487 GHz, osc_overlap 31.4 MHz, osc_kvco_spread 10.6 %, osc_tail_code 8 | 836 | met |
+| coil, vco_bank, vbuf | osc | ff_wcs | osc_low 3.451 GHz, osc_high 4.154 GHz, osc_overlap 32.4 MHz, osc_kvco_spread 10.6 %, osc_tail_code 6 | 943 | met |
 
 ## What is seen
 
@@ -97,8 +98,13 @@ bias levels covers. A lock level near 0.7 VDD at ss_cold would see about 0.55 of
 mid-supply, which takes the loop's bandwidth toward the bandwidth_drift_low limit unless the
 pump code follows the Kvco table at the lock level. Mending it means spreading the pairs' bias
 levels wider, or deriving them from a replica of the varactor's threshold so that the step
-follows the threshold, and keeping ss_cold and ff_hot as corners of osc_kvco_spread. The gate
-to bulk peak stays at 1.60 V at ss_cold and 1.65 V at ff_hot (vgb_max_v, no row).
+follows the threshold, and keeping ss_cold and ff_hot as corners of osc_kvco_spread.
+
+The passive crossings meet every oscillator row. ff_wcs has the least margin on osc_high
+(4.154 GHz against 4.1) and the highest stress, with a gate to bulk peak of 1.81 V in the pair
+at the trimmed tail (vgb_max_v), against 1.66 V at ss_bcs, 1.65 V at ff_hot and 1.60 V at
+ss_cold. No row holds that figure, and it lies further over the pair's 1.65 V rating than the
+1.77 V of the ff corner.
 
 ### Post divider at ss_bcs
 
@@ -106,34 +112,36 @@ At ss_bcs the post divider gives no output edge at any ratio, and the bench's me
 nothing after 20 ns. A rerun of the bench's deck at ÷2 alone, made with ngspice outside signoff
 (build/diag/postdiv), shows why. The ÷2 latches sit balanced, with both outputs of the master
 and of the slave within 6 µV of each other (both near 0.93 V) from 15 to 24 ns, while the clock
-reaches their clock pairs with 0.31 V of differential swing and the tails carry their usual
-current. The latches' hold gain is below one, so they keep no state and never toggle. The same
-latches divide at ss with wcs resistors in CI and at ff_hot with bcs, so the margin is set by
-the loads' resistance at slow transistors. The rppd loads of 1.6 kΩ (about 0.45 V of swing)
-lose about 10 % at bcs, while the MMD's CML cell, with 2 kΩ loads and a stated margin at ss,
-divides at ss_bcs. Mending it means more latch gain at ss with bcs resistors (larger loads
-with the same current, or wider keeper pairs), and keeping ss_bcs as a corner of the post
-divider's rows. The ÷3 and ÷5 latches use the same loads and give no output either, but only the ÷2 latches
-were examined.
+reaches their clock pairs with 0.31 V of differential swing and the tails carry about 0.28 mA,
+near the 300 µA they are sized for. The latches' hold gain is below one, so they keep no state
+and never toggle. The same latches divide at ss with wcs resistors in CI and at ff_hot with bcs,
+so the margin is set by the loads' resistance at slow transistors. The rppd loads of 1.6 kΩ
+(about 0.45 V of swing) lose about 10 % at bcs, while the MMD's CML cell, with 2 kΩ loads and
+gain to spare at ss, divides at ss_bcs. Mending it means more latch gain at ss with bcs
+resistors (larger loads with the same current, or wider keeper pairs), and keeping ss_bcs as a
+corner of the post divider's rows. The ÷3 and ÷5 latches use the same loads and give no output
+either, but only the ÷2 latches were examined.
+
+Outside the rows, the ÷6 output reads 0.6619 GHz at ss_cold and 0.6647 GHz at ff_wcs over its
+first eight periods after 20 ns, against 0.6667 GHz at ff_hot, and the ÷3 duty cycle is 45.0 %
+at ff_hot. No row holds these figures, and their cause was not examined.
 
 ### MMD at ff_hot
 
-At ff_hot the divider counts 30 and 31 input cycles where p asks for 22 and 23 (p = 6 and 7,
-16 + p + 8) at 3.9 GHz, and 38 and 31 at 4.1 GHz; every other modulus in the sequence is right.
-The extra cycles push the 17th fb edge past the end of the run, so the bench's measure finds
-no edge, the run is void and neither row gets a value. The other three crossings count every
-modulus right at both frequencies, and the ff corner of the sign-off (1.26 V, −40 °C) does
-too. ff_hot is the only run that joins fast transistors with 125 °C and 1.14 V, where the
-dynamic nodes of the TSPC cells leak fastest and are driven by the lowest supply, so a lost
-dynamic state in one of the TSPC 2/3 cells is the likely cause. It was not confirmed with a
-waveform run. Mending it means keepers on the TSPC cells' dynamic nodes (or static latches in
-the last cells, which run slowest), checked with a run at ff_hot that saves each cell's output,
-and keeping ff_hot as a corner of mmd_count.
-
+At ff_hot the divider counts 30 and 31 input cycles where p asks for 22 and 23 (p of 6 and 7,
+eight cycles over 16 + p) at 3.9 GHz, and 38 and 31 at 4.1 GHz. Every other modulus in the sequence is right. The
+extra cycles push the 17th fb edge past the end of the run, so the bench's measure finds no
+edge, the run is void and neither row gets a value. The other three crossings count every
+modulus right at both frequencies, and the ff corner of the sign-off (1.26 V, −40 °C) does too.
+ff_hot is the only run that joins fast transistors with 125 °C and 1.14 V, where the dynamic
+nodes of the TSPC cells leak fastest, so a lost dynamic state in one of the TSPC 2/3 cells is
+the likely cause. It was not confirmed with a waveform run. Mending it means keepers on the TSPC
+cells' dynamic nodes (or static latches in the last cells, which run slowest), checked with a
+run at ff_hot that saves each cell's output, and keeping ff_hot as a corner of mmd_count.
 
 ## Runs not made
 
 | Cells | Bench | Crossings | Reason |
 |---|---|---|---|
-| pfd, cp | pump | all four | the PFD and the pump are being redesigned, so their crossings wait for the new cells; the target includes the bench |
-| counter, tdc, smpdly | tdc | all four | about 1500 s of CPU a corner in CI and longer on this shared machine, so no run could end within the time set for this record; tdc_consistency and tdc_kept already miss at the ss and ff corners |
+| pfd, cp | pump | all four | The PFD and the pump are being redesigned, so their crossings wait for the new cells. The target includes the bench. |
+| counter, tdc, smpdly | tdc | all four | The bench takes about 1500 s of CPU a corner in CI and longer on this shared machine, so no run could end before this record was closed. tdc_consistency and tdc_kept already miss at the ss and ff corners. |
