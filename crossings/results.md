@@ -129,15 +129,16 @@ at ff_hot. No row holds these figures, and their cause was not examined.
 ### MMD at ff_hot
 
 At ff_hot the divider counts 30 and 31 input cycles where p asks for 22 and 23 (p of 6 and 7,
-eight cycles over 16 + p) at 3.9 GHz, and 38 and 31 at 4.1 GHz. Every other modulus in the sequence is right. The
-extra cycles push the 17th fb edge past the end of the run, so the bench's measure finds no
-edge, the run is void and neither row gets a value. The other three crossings count every
-modulus right at both frequencies, and the ff corner of the sign-off (1.26 V, −40 °C) does too.
-ff_hot is the only run that joins fast transistors with 125 °C and 1.14 V, where the dynamic
-nodes of the TSPC cells leak fastest, so a lost dynamic state in one of the TSPC 2/3 cells is
-the likely cause. It was not confirmed with a waveform run. Mending it means keepers on the TSPC
-cells' dynamic nodes (or static latches in the last cells, which run slowest), checked with a
-run at ff_hot that saves each cell's output, and keeping ff_hot as a corner of mmd_count.
+eight cycles over 16 + p) at 3.9 GHz, and 38 and 31 at 4.1 GHz. Every other modulus in the
+sequence is right. The extra cycles push the 17th fb edge past the end of the run, so the
+bench's measure finds no edge, the run is void and neither row gets a value. The other three
+crossings count every modulus right at both frequencies, and the ff corner of the sign-off (1.26
+V, −40 °C) does too. ff_hot is the only run that joins fast transistors with 125 °C and 1.14 V,
+where the dynamic nodes of the TSPC cells leak fastest, so a lost dynamic state in one of the
+TSPC 2/3 cells is the likely cause. It was not confirmed with a waveform run. Mending it means
+keepers on the TSPC cells' dynamic nodes (or static latches in the last cells, which run
+slowest), checked with a run at ff_hot that saves each cell's output, and keeping ff_hot as a
+corner of mmd_count.
 
 ## Runs not made
 
