@@ -430,9 +430,11 @@ class Bench:
     def measure(self, taken, n, settled=SETTLED):
         """Relock figures of the record since the set-point write at edge taken, to ratio n."""
         marks = [mark for mark in self.marks if mark["edge"] > taken]
-        if len(marks) != 1:
-            raise RelockError(f"{len(marks)} releases after the set-point write, not one")
-        mark = marks[0]
+        if not marks:
+            raise RelockError("no release after the set-point write")
+
+        # a rail retry releases again, and the loop is compared from the last release
+        mark = marks[-1]
         n_int, n_frac = self.registers[SP0 + int(self.dut.setpoint.value)]
         target = (n_int + n_frac / 2**24) * model.FREF
         if abs(target / model.FREF - n) > 1e-6:
@@ -451,7 +453,8 @@ class Bench:
         aligned[max(first, 0):] = locked[max(-first, 0):]
         if first > 0:
             aligned[:first] = locked[0] - np.arange(first, 0, -1) * target * model.PERIOD
-        out = {"release": (mark["edge"] - taken) * model.PERIOD, "record": (phases.size - 1 - taken) * model.PERIOD,
+        out = {"release": (marks[0]["edge"] - taken) * model.PERIOD, "releases": len(marks),
+               "record": (phases.size - 1 - taken) * model.PERIOD,
                "code": code, "level": float(np.mean(self.vctrl[-64:])) / self.vdd, "mismatches": self.mismatches}
         try:
             edge = relock_edge(phases, aligned, taken, target, settled=settled)
@@ -617,6 +620,7 @@ def figures(results):
             raise RelockError(f"the {name} relocks are missing or garbled")
         out[f"relock_{name}_us"] = max(times) * 1e6
         out[f"release_{name}_us"] = max(releases) * 1e6
+        out[f"retries_{name}"] = sum(entry["releases"] - 1 for entry in relocks if entry["search"] == search)
     codes = {}
     for entry in relocks:
         codes.setdefault(entry["n"], {})[entry["search"]] = entry["code"]

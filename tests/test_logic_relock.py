@@ -113,13 +113,19 @@ def test_worst_error_both_orders(first, second):
     assert relock.worst_error(record(errors), 500, TARGET) * 1e6 == pytest.approx(abs(second) * 1e6, rel=1e-6)
 
 
-def entries(times, codes, record=15e-6, releases=(1e-6, 2e-6, 3e-6, 4e-6)):
+def entries(times, codes, record=15e-6, releases=(1e-6, 2e-6, 3e-6, 4e-6), counts=(1, 1, 1, 1)):
     out = []
-    for (search, n), time, code, release in zip([(False, 26.24), (False, 24.96), (True, 26.24), (True, 24.96)],
-                                                times, codes, releases):
+    for (search, n), time, code, release, count in zip([(False, 26.24), (False, 24.96), (True, 26.24),
+                                                        (True, 24.96)], times, codes, releases, counts):
         out.append({"search": search, "n": n, "time": time, "record": record, "code": code, "level": 0.5,
-                    "release": release})
+                    "release": release, "releases": count})
     return {"relocks": out}
+
+
+def test_figures_count_rail_retries_in_each_mode():
+    found = relock.figures(entries((3e-6, 4e-6, 5e-6, 6e-6), (10, 20, 10, 20), counts=(1, 2, 3, 1)))
+    assert found["retries_computed"] == 1
+    assert found["retries_search"] == 2
 
 
 @pytest.mark.parametrize("times", [(3e-6, 4e-6, 5e-6, 6e-6), (4e-6, 3e-6, 6e-6, 5e-6)])
