@@ -1,9 +1,6 @@
 static phase error and charge against phase of the pump path at lock
 .param code=20 level=0.5 edge=25p pref=6.4n tfb=3.5n tck={pref/13} tlaunch=0.21n
-.csparam pref={pref}
-.csparam tfb={tfb}
-.csparam edge={edge}
-.csparam vsupply={vdd}
+.param p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 p10=0 p11=0
 
 * supply and controls
 vdd vdd 0 {vdd}
@@ -21,9 +18,20 @@ vh1 hl1 0 0
 vh2 hl2 0 0
 vh3 hl3 0 {vdd}
 
-* reference through a kit buffer
-* its edges are written by the control section, each cycle at its own phase
-vref ref_source 0 pwl(0 0 1n 0)
+* reference through a kit buffer, each edge at its own phase
+vref ref_source 0 pwl(0 0
++ {tfb-p0} 0 {tfb-p0+edge} {vdd} {tfb-p0+pref/2} {vdd} {tfb-p0+pref/2+edge} 0
++ {tfb+1*pref-p1} 0 {tfb+1*pref-p1+edge} {vdd} {tfb+1*pref-p1+pref/2} {vdd} {tfb+1*pref-p1+pref/2+edge} 0
++ {tfb+2*pref-p2} 0 {tfb+2*pref-p2+edge} {vdd} {tfb+2*pref-p2+pref/2} {vdd} {tfb+2*pref-p2+pref/2+edge} 0
++ {tfb+3*pref-p3} 0 {tfb+3*pref-p3+edge} {vdd} {tfb+3*pref-p3+pref/2} {vdd} {tfb+3*pref-p3+pref/2+edge} 0
++ {tfb+4*pref-p4} 0 {tfb+4*pref-p4+edge} {vdd} {tfb+4*pref-p4+pref/2} {vdd} {tfb+4*pref-p4+pref/2+edge} 0
++ {tfb+5*pref-p5} 0 {tfb+5*pref-p5+edge} {vdd} {tfb+5*pref-p5+pref/2} {vdd} {tfb+5*pref-p5+pref/2+edge} 0
++ {tfb+6*pref-p6} 0 {tfb+6*pref-p6+edge} {vdd} {tfb+6*pref-p6+pref/2} {vdd} {tfb+6*pref-p6+pref/2+edge} 0
++ {tfb+7*pref-p7} 0 {tfb+7*pref-p7+edge} {vdd} {tfb+7*pref-p7+pref/2} {vdd} {tfb+7*pref-p7+pref/2+edge} 0
++ {tfb+8*pref-p8} 0 {tfb+8*pref-p8+edge} {vdd} {tfb+8*pref-p8+pref/2} {vdd} {tfb+8*pref-p8+pref/2+edge} 0
++ {tfb+9*pref-p9} 0 {tfb+9*pref-p9+edge} {vdd} {tfb+9*pref-p9+pref/2} {vdd} {tfb+9*pref-p9+pref/2+edge} 0
++ {tfb+10*pref-p10} 0 {tfb+10*pref-p10+edge} {vdd} {tfb+10*pref-p10+pref/2} {vdd} {tfb+10*pref-p10+pref/2+edge} 0
++ {tfb+11*pref-p11} 0 {tfb+11*pref-p11+edge} {vdd} {tfb+11*pref-p11+pref/2} {vdd} {tfb+11*pref-p11+pref/2+edge} 0)
 xbref ref ref_source vdd 0 sg13g2_buf_2
 cw_ref ref 0 5f  ; wire estimate
 
@@ -91,210 +99,157 @@ cw_dnb dnb 0 3f  ; wire estimate
 rfix vctrl force 1
 vforce force 0 {level*vdd}
 
-* mismatch probe
-* the kit draws mismatch for every device, so two equal devices agree exactly in the nominal run alone
-iprobe_a vdd probe_a 1u
-iprobe_b vdd probe_b 1u
-xprobe_a probe_a probe_a 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
-xprobe_b probe_b probe_b 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
-
-* the default truncation tolerance moved the zero by about 4 ps against a 10 ps step limit. With
-* trtol=1 a 100 ps limit reads the same charge as a 50 ps one within 0.01 fc, and 200 ps does not
-.options noopiter trtol=1
+.options noopiter
 .control
+set wr_singlescale
 setplot const
-let vmid = vsupply / 2
+let vmid = 0
 let lag = 0
-let sample = 0
-compose codes values 20 43
-compose all_codes values 20 20 20 43
-compose all_levels values 0.5 0.3 0.7 0.5
-* a figure that cannot be computed stays far outside its limit
-let zeros = vector(4) * 0 + 1e6
-let eps = vector(4) * 0 + 1e3
-let slopes = vector(4)
 let supply = 0
+compose codes values 20 43
+let phases = vector(12)
+let phases[0] = -600
+let phases[1] = -300
+let phases[2] = -150
+let phases[3] = -60
+let phases[4] = -20
+let phases[5] = -5
+let phases[6] = 5
+let phases[7] = 20
+let phases[8] = 60
+let phases[9] = 150
+let phases[10] = 300
+let phases[11] = 600
+let charge = vector(12)
+let phase = vector(12)
 
-* zero crossing at every level and code, from two cycles 25 ps either side of zero
-* the first starts from the operating point with both pulses off, which near zero differs from
-* the settled state only by two short and equal pulses
+* launch lag at source phase 0
+tran 10p 4.2n 0 50p
+meas tran vsup find v(vdd) at=1n
+let const.vmid = vsup / 2
+meas tran tr when v(ref)=$&vmid rise=1
+meas tran tf when v(fb)=$&vmid rise=1
+let const.lag = tf - tr
+setplot const
+
+* charge a cycle against phase at mid level and the smallest code, each cycle for one
+* reference period from 2 ns before its fb edge
+let shift = phases[0] * 1e-12 - lag
+alterparam p0 = $&shift
+let shift = phases[1] * 1e-12 - lag
+alterparam p1 = $&shift
+let shift = phases[2] * 1e-12 - lag
+alterparam p2 = $&shift
+let shift = phases[3] * 1e-12 - lag
+alterparam p3 = $&shift
+let shift = phases[4] * 1e-12 - lag
+alterparam p4 = $&shift
+let shift = phases[5] * 1e-12 - lag
+alterparam p5 = $&shift
+let shift = phases[6] * 1e-12 - lag
+alterparam p6 = $&shift
+let shift = phases[7] * 1e-12 - lag
+alterparam p7 = $&shift
+let shift = phases[8] * 1e-12 - lag
+alterparam p8 = $&shift
+let shift = phases[9] * 1e-12 - lag
+alterparam p9 = $&shift
+let shift = phases[10] * 1e-12 - lag
+alterparam p10 = $&shift
+let shift = phases[11] * 1e-12 - lag
+alterparam p11 = $&shift
+reset
+tran 10p 78.5n 0 50p
+set curve = $curplot
+setplot const
+let k = 0
+while k lt 12
+  let n = k + 1
+  setplot $curve
+  meas tran tr when v(ref)=$&vmid rise=$&n
+  meas tran tf when v(fb)=$&vmid rise=$&n
+  let from = tf - 2n
+  let to = from + 6.4n
+  meas tran q integ i(vsense) from=$&from to=$&to
+  let const.phase[k] = (tf - tr) * 1e12
+  let const.charge[k] = q * 1e15
+  if k = 6
+    meas tran idd avg i(vdd) from=$&from to=$&to
+    let const.supply = -idd * 1e6
+  end
+  setplot const
+  let k = k + 1
+end
+let k = 0
+while k lt 12
+  let pk = phase[k]
+  let qk = charge[k]
+  echo "phase $&pk ps: $&qk fC"
+  let k = k + 1
+end
+let slope = (charge[7] - charge[4]) / (phase[7] - phase[4])
+let zero = phase[5] - charge[5] / slope
+let k = 0
+while k lt 11
+  if charge[k] le 0
+    if charge[k+1] gt 0
+      let zero = phase[k] - charge[k] * (phase[k+1] - phase[k]) / (charge[k+1] - charge[k])
+    end
+  end
+  let k = k + 1
+end
+let rise = (charge[11] - charge[7]) / (phase[11] - phase[7])
+let fall = (charge[4] - charge[0]) / (phase[4] - phase[0])
+let eps_window = 200 * (rise - fall) / (rise + fall)
+
+* static phase at the other levels for the smallest code and at mid level for the largest,
+* from one cycle near the zero and the slope there, scaled with the code
+compose other_codes values 20 20 43
+compose other_levels values 0.3 0.7 0.5
+let zeros = vector(4)
+let zeros[0] = zero
+let shift = zero * 1e-12 - lag
+alterparam p0 = $&shift
 let m = 0
-while m lt 4
-  let c = all_codes[m]
-  let lv = all_levels[m]
+while m lt 3
+  let c = other_codes[m]
+  let lv = other_levels[m]
   alterparam code = $&c
   alterparam level = $&lv
   reset
-  compose shifts values -25e-12 25e-12
-  let cycles = 2
-  let pwl = vector(2 + 8 * cycles)
-  let pwl[0] = 0
-  let pwl[1] = 0
-  let k = 0
-  while k lt cycles
-    let j = 2 + 8 * k
-    let t = tfb + k * pref - shifts[k]
-    let pwl[j] = t
-    let pwl[j+1] = 0
-    let pwl[j+2] = t + edge
-    let pwl[j+3] = vsupply
-    let pwl[j+4] = t + pref / 2
-    let pwl[j+5] = vsupply
-    let pwl[j+6] = t + pref / 2 + edge
-    let pwl[j+7] = 0
-    let k = k + 1
-  end
-  alter @vref[pwl] = pwl
-  let stop = tfb + (cycles - 1) * pref + 4.5n
-  tran 10p $&stop 0 100p
-  let phase = vector(2)
-  let charge = vector(2)
-  let k = 0
-  while k lt 2
-    let n = k + 1
-    meas tran tr when v(ref)=$&vmid rise=$&n
-    meas tran tf when v(fb)=$&vmid rise=$&n
-    let from = tf - 2n
-    let to = from + pref
-    meas tran q integ i(vsense) from=$&from to=$&to
-    let phase[k] = (tf - tr) * 1e12
-    let charge[k] = q * 1e15
-    let k = k + 1
-  end
-  let slope = 0
-  if abs(phase[1] - phase[0]) gt 1
-    let slope = (charge[1] - charge[0]) / (phase[1] - phase[0])
-  end
-  if slope gt 0
-    let const.zeros[m] = phase[0] - charge[0] / slope
-  end
-  let const.slopes[m] = slope * 1000
-  if m = 0
-    meas tran idd avg i(vdd) from=$&from to=$&to
-    meas tran probe_a find v(probe_a) at=1n
-    meas tran probe_b find v(probe_b) at=1n
-    let const.supply = -idd * 1e6
-    let const.lag = (phase[0] - shifts[0] * 1e12) * 1e-12
-    let const.sample = abs(probe_a - probe_b) gt 1e-6
-  end
+  tran 10p 8n 0 50p
+  meas tran tr when v(ref)=$&vmid rise=1
+  meas tran tf when v(fb)=$&vmid rise=1
+  let from = tf - 2n
+  let to = from + 6.4n
+  meas tran qa integ i(vsense) from=$&from to=$&to
+  let pa = (tf - tr) * 1e12
+  let const.zeros[m+1] = pa - qa * 1e15 / (slope * c / codes[0])
   setplot const
   let m = m + 1
 end
 
-* charge against phase at every level and code, in the nominal run alone
-* each phase runs for two cycles and the second is read, so every read cycle follows one at its
-* own phase. A ramp of single cycles carried the dummy node's recovery from one phase into the
-* next, and its zero lay 17 ps from the settled one.
-if sample = 0
-  let points = 41
-  let per = 2
-  let m = 0
-  while m lt 4
-    let c = all_codes[m]
-    let lv = all_levels[m]
-    alterparam code = $&c
-    alterparam level = $&lv
-    reset
-    let cycles = per * points + 1
-    let pwl = vector(2 + 8 * cycles)
-    let pwl[0] = 0
-    let pwl[1] = 0
-    let k = 0
-    while k lt cycles
-      let step = floor((k - 1 + per) / per) - 1
-      if step lt 0
-        let step = 0
-      end
-      let j = 2 + 8 * k
-      let t = tfb + k * pref - (step * 25e-12 - 500e-12) + lag
-      let pwl[j] = t
-      let pwl[j+1] = 0
-      let pwl[j+2] = t + edge
-      let pwl[j+3] = vsupply
-      let pwl[j+4] = t + pref / 2
-      let pwl[j+5] = vsupply
-      let pwl[j+6] = t + pref / 2 + edge
-      let pwl[j+7] = 0
-      let k = k + 1
-    end
-    alter @vref[pwl] = pwl
-    let stop = tfb + (cycles - 1) * pref + 4.5n
-    tran 10p $&stop 0 100p
-    set curve = $curplot
-    setplot const
-    let phase = vector(points)
-    let charge = vector(points)
-    let i = 0
-    while i lt points
-      let n = per * (i + 1) + 1
-      setplot $curve
-      meas tran tr when v(ref)=$&vmid rise=$&n
-      meas tran tf when v(fb)=$&vmid rise=$&n
-      let from = tf - 2n
-      let to = from + pref
-      meas tran q integ i(vsense) from=$&from to=$&to
-      let const.phase[i] = (tf - tr) * 1e12
-      let const.charge[i] = q * 1e15
-      setplot const
-      let i = i + 1
-    end
-    echo "charge against phase, code $&c at $&lv vdd"
-    let i = 0
-    while i lt points
-      let pk = phase[i]
-      let qk = charge[i]
-      echo "curve $&c $&lv: $&pk ps $&qk fC"
-      let i = i + 1
-    end
-
-    * gain each side of the middle point by least squares
-    let half = (points - 1) / 2
-    let side = 0
-    let gains = vector(2) * 0
-    while side lt 2
-      let x = vector(half + 1)
-      let y = vector(half + 1)
-      let i = 0
-      while i le half
-        let x[i] = phase[side * half + i]
-        let y[i] = charge[side * half + i]
-        let i = i + 1
-      end
-      let gains[side] = mean((x - mean(x)) * (y - mean(y))) / mean((x - mean(x)) * (x - mean(x)))
-      let side = side + 1
-    end
-    let complete = (length(phase) = points) * (length(charge) = points)
-    if complete
-      if gains[0] gt 0
-        if gains[1] gt 0
-          let eps[m] = 200 * (gains[1] - gains[0]) / (gains[1] + gains[0])
-        end
-      end
-    end
-    let down_ua = gains[0] * 1000
-    let up_ua = gains[1] * 1000
-    echo "code $&c at $&lv vdd: up $&up_ua ua, down $&down_ua ua"
-    let m = m + 1
-  end
-end
-
+compose all_codes values 20 20 20 43
+compose all_levels values 0.5 0.3 0.7 0.5
 let m = 0
 while m lt 4
   let c = all_codes[m]
   let lv = all_levels[m]
   let z = zeros[m]
   let e = abs(z)
-  let s = slopes[m]
-  echo "code $&c at $&lv vdd: zero at $&z ps, slope $&s ua"
+  echo "code $&c at $&lv vdd: zero at $&z ps"
   echo "phase_error_ps = $&e"
-  if sample = 0
-    let g = eps[m]
-    echo "eps_window_pct = $&g"
-  end
   let m = m + 1
 end
+let slope_ua = slope * 1000
+let rise_ua = rise * 1000
+let fall_ua = fall * 1000
 let lag_ps = lag * 1e12
 echo "lag_ps = $&lag_ps"
+echo "slope_at_zero_ua = $&slope_ua"
+echo "up_gain_ua = $&rise_ua"
+echo "down_gain_ua = $&fall_ua"
+echo "eps_window_pct = $&eps_window"
 echo "supply_ua = $&supply"
 .endc
 .end
