@@ -35,18 +35,20 @@ choutb houtb 0 200f
 bdiff diff 0 v=v(outp)-v(outn)
 
 .control
-tran 2p 2.2n 0 2p
-meas tran cross when v(diff)=0 rise=1 td=1.2n
+* the divider's latches start from balance, and at ss they take about 4.5 ns to toggle
+tran 2p 8n 0 2p
+meas tran swing pp v(diff) from=6.5n to=7.5n
+meas tran cross when v(diff)=0 rise=1 td=6.5n
 let before = cross - 10p
 let after = cross + 10p
 meas tran dlow find v(diff) at=$&before
 meas tran dhigh find v(diff) at=$&after
 meas tran ylow find v(xout.ya) at=$&before
 meas tran yhigh find v(xout.ya) at=$&after
-meas tran cm avg v(outp) from=1.2n to=2.2n
+meas tran cm avg v(outp) from=6.5n to=7.5n
 let sdiv = (dhigh - dlow) / 20p
 let sbuf = abs(yhigh - ylow) / 20p
-echo "output_edges $&sdiv $&sbuf $&cm"
+echo "output_edges $&sdiv $&sbuf $&cm $&swing"
 
 alter vcommon dc = $&cm
 noise v(xheld.ya) vheld dec 10 1k 20g

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. They worked concrete cases by hand and reported only faults
 they could show with a failing case. A second review, also by reading alone, added the
-cases P1 to P4. The table keeps each finding, its fix and the test or run that covers it.
+cases P1 to P4. The review of the first loop added L1 to L9, that of the revised plan V1 to V5,
+and the review of the calibrated loop C1 to C13, with W1 to W5 from the plan revised after it.
+The table keeps each finding, its fix and the test or run that covers it.
 Where that test belongs to work not built yet, the row says so, and the item stands in
 ``signoff/pending``.
 
@@ -277,3 +279,94 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        saturated inputs make the pump more linear; eps and static phase are still
        pending.
      - pump bench, charge against phase over ±0.6 ns, 20 mismatch samples
+   * - C1
+     - A 32-cycle window spans 205 ns, so 10 ppm is 2 ps between its ends, and a loop locked
+       for good shows 6.7 to 7.4 ppm rms over such windows from the modulator's pattern.
+       Every relock therefore ran to the record's end.
+     - serious
+     - The relock is judged on its transient: each 32-cycle mean frequency less that of the
+       same plant locked at the target under a reference sequence, within 10 ppm to the
+       record's end. The absolute 32-cycle and 256-cycle errors are printed beside it.
+     - ``tests/test_logic_relock.py`` (a decaying 20 ppm transient gives its time, an
+       11 ppm offset and a ratio 65 ppm off never settle, a garbled record fails); model
+       bench (rows relock_computed and relock_search)
+   * - C2
+     - The relock bench tied the logic's fb low and divided the plant by its own Python
+       modulator, rebuilt at every ratio change, so the relock records saw a quieter
+       sequence than the IP makes.
+     - serious
+     - The plant's fb edges clock the logic, and the plant divides by the logic's p. The
+       register's MASH 1-1-1, modelled apart from the logic, checks p at every fb edge.
+     - ``tests/test_relock_mash.py`` (the logic's moduli bit-exact against the independent
+       modulator across ratio changes and in integer mode, latency found by the test); the
+       model bench's relock runs check p at every fb edge (8660 edges at tt)
+   * - C3
+     - The zero crossing spreads 15.6 ps rms over 20 seeds at tt, 61 % from the pump's
+       switched nodes and 39 % from the PFD, with the dummy driver's offset and the UP and
+       DN drivers of different types setting the nominal offset.
+     - serious
+     - Planned: a dummy driver of 60 dB gain, wider switches on matched complementary
+       drivers, buffered flop outputs and larger or commonly reset flops. Two attempts
+       (Design failures, Folded-cascode dummy driver, Skewed splitter outputs) made the
+       spread worse and were returned to the landed cells.
+     - pump bench (row static_phase, 20 samples), pending
+   * - C4
+     - UP runs 3.5 to 4.3 % under DN however the cycles are ordered, the MASH uses the whole
+       ±0.5 ns of the curve, and the PFD's loaded outputs kink the curve near zero.
+     - serious
+     - As C3, and the pump bench takes each phase from a settled periodic state in 25 ps
+       steps over ±0.5 ns at every level and code. That bench took about 40 minutes of CPU a
+       corner and was not landed (Design failures, Charge curve at every level and code).
+     - pump bench (row pump_gain_match), pending
+   * - C5
+     - rj_ps summed device noise with the modulator's quantization and folding from a
+       noiseless run, left the modulator's swing out of the pump's on-time, and did not
+       count the post divider and output buffer.
+     - serious
+     - rj_ps holds device noise alone, with the on-time including the modulator's mean
+       swing and the output path from .noise of the post divider and buffer. Quantization
+       and folding are printed apart, and jitter_total is the root sum of squares.
+     - ``tests/test_jitter.py`` (an integer ratio has no quantization or folding, a linear
+       pump folds nothing); model bench (rows jitter and jitter_total)
+   * - C11
+     - The loop bench and the model took the varactors' load on Vtune as 0.2 pF, against
+       1.29 pF at 0.36 V and 0.39 pF at 0.84 V at tt, and typed in the hold time, ladder,
+       window levels and sample delays.
+     - moderate
+     - Both benches measure the load with the tank running at the lock level (loop bench
+       0.906 pF at 0.56 V at tt, model bench 0.83 pF at the lock level), and the model takes
+       the hold time, ladder, window levels and sample delays from its own decks at the
+       corner.
+     - ``tests/test_loop_measure.py`` and ``tests/test_jitter.py`` (load measures),
+       ``tests/test_relock_levels.py`` (plant levels); loop and model benches print them
+   * - C13
+     - CI held about 825 CPU-minutes and took 115 minutes on 8 cores.
+     - serious
+     - The ten-cycle transistor run is its own bench inlock with KLU, beside the settling
+       run. The osc bench reads settled bands without the runs nothing read, the acq bench
+       runs one check window with KLU, and the logic's own row runs at tt alone.
+     - the CPU table in the README (item ci-time pending)
+   * - W1
+     - A reference run that replays the logic's own moduli settles onto a wrong ratio with
+       the relock run, so their difference hides it.
+     - serious
+     - The reference comes from an independent MASH 1-1-1 of the register's n_int and
+       n_frac, and the absolute 256-cycle mean must stay within 10 ppm after the relock
+       time.
+     - ``tests/test_logic_relock.py`` (a ratio 65 ppm off shared by the reference never
+       settles)
+   * - W3
+     - The worst set-point fraction was not defined, and the fractions in use under-read
+       the worst folding by up to two times.
+     - moderate
+     - The model sweeps 32 even fractions with 1/3, 2/3, 2^-k and 1 − 2^-k from a fixed
+       starting state and prints the worst fraction with its figures (2/3 at tt).
+     - ``tests/test_jitter.py`` (the sweep covers the named set, the worst is picked in
+       both orders); model bench
+   * - W5
+     - The CI budget was written in the review machine's seconds, 1.5 to 1.85 times shorter
+       than those of the machine that runs CI.
+     - serious
+     - The README's CPU table gives each bench's CPU on the machine that runs CI, with the
+       machine named.
+     - the CPU table in the README

@@ -21,8 +21,7 @@ No oscillation at ss on the low bands
    The first 24u/0.26 pair gave less negative conductance than the tank loss at 1.14 V and
    125 °C (about 152 Ω of tank resistance at code 31), so the bench measured the ring of
    the start-up kick and reported passing frequencies. The pair is now 96u/0.26, the tail
-   DAC reaches 7.5 mA, and the osc bench fails any run whose swing is under 0.1 V after
-   8 ns.
+   DAC reaches 7.5 mA, and the osc bench fails any run whose swing is under 0.1 V at its end.
 
 Off bank switches over the oxide rating
    The switched nodes were pulled to VDD with the tank swing on top, against a gate at 0 V,
@@ -66,6 +65,18 @@ Swing trim from full tail
    2 V from gate to drain on the pair. The tail step is now 0.75 mA and the trim steps up from
    tail code 3 to the first code that sets amp_hi (6 at tt, 11 at ss and 4 at ff in the osc
    bench).
+
+Bands read while the swing still grew
+   The osc bench read each band over rises 8 to 20 of a run started by a kick, while the
+   swing still grew, and read 0.2 MHz (code 31) to 5.1 MHz (code 0) high at tt. Against 30 ns
+   runs at code 16 it read 2.6 to 3.2 MHz high. Stepping Vtune through four levels in one run
+   left Vtune sagging about 45 mV after each step, because the varactors' gates charge through
+   10 kΩ and the filter's 8 kΩ, and an ``alter`` without a reset started the next run with the
+   tank still ringing. Each point now runs from its own operating point with a kick sized from
+   the previous runs at its level, reads rises 6 to 11 counted from 40 ps, reruns when the
+   swing changes by more than 0.25 % over that span and fails after three tries, and is moved
+   to its exact level along the band. The error is now under 0.7 MHz against the long runs.
+   A slower drift of about 0.1 MHz per 10 ns remains at 30 ns, cause not found.
 
 Charge pump and phase detector
 ------------------------------
@@ -177,6 +188,39 @@ Static phase at loop conditions over the limit (open)
    same at every level and code, which points to a random skew between the UP and DN paths,
    including the PFD's clock-hold gates. Pulsed flop clocks were tried earlier and dropped.
 
+Folded-cascode dummy driver with a matched splitter (attempt on static_phase, open)
+   The dummy driver became a rail-to-rail folded cascode on 30 pF with an offset of 0.44,
+   0.01 and −0.39 mV at 0.3, 0.5 and 0.7 VDD (tt), the steering and replica switches were
+   made twice as wide, each flop output was buffered, and UP and DN left one splitter cell
+   with equal edges. The nominal zeros moved to −15.6, 15.3, −50.9 and −24.4 ps (0.3, 0.5
+   and 0.7 VDD at code 20, 0.5 VDD at code 43). With equal crossings both switches of a
+   steering pair are off at the window's edges, and the stranded node's charge moves the
+   zero. An ideal dummy source gives the same zeros, so the earlier buffer's offset had been
+   hiding this. The cells were returned to the landed design.
+
+Skewed splitter outputs (attempt on static_phase, open)
+   With the UP outputs falling fast and the DN outputs rising fast (5 to 1), the nominal
+   zeros came to 1.1, 2.0, −16.7 and −5.5 ps, but the worst of 20 mismatch samples at tt rose
+   to 68.3 ps (σ about 21 ps) against 51.6 ps landed. A 3 to 1 skew, 48 µm NMOS switches and
+   the landed buffer at four times the area were worse. The small, slow splitter devices and
+   the extra PFD stages add their own timing mismatch. The cells were returned to the landed
+   design. Larger splitter devices and own flops of four times the area are not tried yet.
+
+Gain mismatch from a slow dummy node (attempt on pump_gain_match, open)
+   With the dummy node on 30 pF, UP read 11.7 to 22 % under DN. The driver's output
+   resistance (about 1.6 kΩ) and its 50 ns time constant let the dummy drift with the mean
+   phase, and a curve read one cycle a phase carried that drift into the next point. A large
+   capacitor alone is therefore not the fix; the dummy needs a DC output resistance near
+   20 Ω from a two-stage driver.
+
+Charge curve at every level and code over the pump bench's time (open)
+   A pump bench that reads each phase on the second of two cycles, in 25 ps steps over
+   ±0.5 ns at 0.3, 0.5 and 0.7 VDD with code 20 and at 0.5 VDD with code 43, took about
+   10 minutes of CPU for each level's curve at tt, so about 40 minutes for the nominal run.
+   That is more than a job's share of CI, and the bench was not landed. The same deck found
+   that with trtol=1 a 100 ps step limit reads the charge within 0.01 fC of a 50 ps limit.
+   The curve needs an operating point by .op at each level and fewer cycles a point.
+
 Dividers
 --------
 
@@ -261,6 +305,17 @@ Far end of the line slowed by the sampling clock at ss (open)
    46.0 ps at ff), and the bench stops there at ss. With the check relaxed for a trial run,
    the same ss run went on to stop on two levels still mid-rail at the read. The check is
    kept, and the clock's kick on the line is to be cut.
+
+Crossings of the ranges (open)
+   ``make crossings`` runs each block's shortest bench at slow and cold, fast and hot at low
+   supply, and with the passives against the transistors (``crossings/results.md``). The hold
+   buffer settles in 78.6 ns at ss, 1.14 V and −40 °C against 60 ns, because its tails mirror
+   the bias cell's constant-gm reference, whose current is lowest with wcs resistors in the
+   cold. The post divider's ÷2 latches never toggle with ss transistors and bcs passives,
+   since their hold gain falls below one. The MMD counts 16 + p + 8 at p = 6 and 7 at ff,
+   1.14 V and 125 °C, probably from leakage of the TSPC cells' dynamic nodes. Kvco spreads
+   36.6 % at slow and cold and 22.5 % at fast and hot, because the varactors' step moves with
+   the threshold voltage. None of these is mended yet.
 
 Loop and acquisition benches
 ----------------------------
@@ -417,6 +472,16 @@ Operating point of the power bench
    logic does at power-up; tt converges by source stepping and gives 22.0 mW. The row is held
    at tt only, and ss was not run again.
 
+Ten-cycle transistor run stopped by its time-out
+   The first inlock run at tt stopped at its 45-minute limit, because a bench's limit counts
+   wall time and the run had half a core on a loaded machine. It took 2146 s of CPU (fit 232 s,
+   transistor run 1914 s) when rerun, and the loop and inlock limits are now 75 minutes.
+
+Lead sample prediction misses the bank's curvature (open)
+   See Computed acquisition releases late. Its first window at code 16 cannot be placed, as
+   nothing is known of the frequency before it, so a discard there costs two repeats of about
+   600 s each on transistors.
+
 Model
 -----
 
@@ -451,6 +516,21 @@ Model's Kvco table points differ from the logic's (open)
    entries, computed from the same fits, have a worst error of 5.09 % at tt, 4.94 % at ss and
    4.89 % at ff against the model's 2.88, 3.94 and 3.54 %.
 
+Output path noise at a held point
+   The post divider's clock reaches it through coupling capacitors, so its pair always sits
+   balanced at DC and an operating point at points through the edge did not converge. Its
+   noise is taken at the balanced state, found by gmin stepping in the same deck as the
+   transient, which covers the clock's crossing but not the whole cycle. With its input held
+   at the switching point the output buffer's keeper latch gave the inverters an unbounded
+   gain, so only the buffer's input stage over its slope is counted. Slopes from averaged
+   mid-levels moved with the record's length, and are now taken ±10 ps around the crossing of
+   the divider's outputs. The inverter stages are not counted (open).
+
+Model bench over its CPU share (open)
+   The model bench took 975 to 1037 s of CPU at tt on a loaded machine against 800 s. Its
+   pump deck alone takes about 254 s, the plant's hold, window and sample delay decks 45 s,
+   and the modulator's sweep over 51 fractions about 21 s.
+
 Logic
 -----
 
@@ -481,15 +561,31 @@ Logic bench read the previous cal_fail
    A set-point write clears cal_fail a cycle later, so the bench's first check read the old
    flag. The bench now waits for a cal_fail raised after the write.
 
-Relock never within 10 ppm (open)
-   Around the loops fitted at tt, ss and ff the logic releases in 1.3 to 2.5 µs on the
-   expected band, but the 32-cycle mean frequency still wanders 10 to 23 ppm after lock. A
-   32-cycle window spans 205 ns, so 10 ppm is 2 ps of phase between its ends, and the pump's
-   remaining UP/DN mismatch and the kink of its charge near zero fold the modulator's noise
-   into that much. With the pump linear through zero the tt plant relocks in 3.17 µs computed
-   and 4.70 µs searched.
+Relock never within 10 ppm
+   Around the loops fitted at tt, ss and ff the 32-cycle mean frequency still wandered 10 to
+   23 ppm after lock, so every relock ran to the record's end. A 32-cycle window spans
+   205 ns, so 10 ppm is 2 ps of phase between its ends, and the modulator's own pattern
+   through the loop swings such windows by 6 to 9 ppm. The relock is now judged on its
+   transient: each window's mean frequency less that of the same plant locked at the target
+   under an independent MASH 1-1-1 of the register's ratio, with the absolute 256-cycle mean
+   within 10 ppm over the same span. The plant's fb edges now clock the logic's modulator, and
+   the plant divides by the logic's p.
+
+Rail retry on the computed relock to 3.9 GHz (open)
+   With the varactors' measured load on Vtune in the filter and the sequencer taking acq's
+   kept code, the computed relock to 3.9 GHz at tt releases at 1.63 µs on code 17 at
+   0.54 VDD, then Vctrl swings to 1.04 V within about 25 cycles, sets vc_hi for 16 cycles and
+   the logic measures again. The second release locks at 0.57 VDD, and the relock ends at
+   6.03 µs. The relock to 4.1 GHz also dips from 0.52 to 0.37 V after release. The level error
+   is only about 30 mV, so the swing points to a phase error at release of the order of a
+   nanosecond between the divider's restart and the PFD's reset in the plant. Not mended.
 
 Computed acquisition releases late (open)
-   Release takes 1.3 to 2.6 µs against the 0.7 µs planned. Each discard adds two averaged
-   windows, and the sequencer repeats acq's check window at the chosen code. The divider
-   shared with acq now takes about 8 cycles a divide instead of 28.
+   Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two
+   averaged windows and the sequencer repeated acq's check window at the chosen code. The
+   sequencer now takes acq's kept code and offset, and acq places its check window from one
+   lead sample at the check code and the frequency predicted from the code step. Without a
+   discard the release comes at 0.97 µs (hold and trim 0.19 µs, acq 0.55 µs, the level divide
+   0.11 µs, pump code and level 0.11 µs). At ss the straight line through codes 16 and 8
+   predicted 4.1043 GHz at code 0 where the check read 4.1211 GHz, so the check landed on the
+   wrap again and took two repeats. A prediction that follows the bank's curvature is open.

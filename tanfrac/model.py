@@ -1242,6 +1242,10 @@ def reference_density(frequency, density, slope, loop, stages=PATH_STAGES):
     return grid, np.full_like(grid, variance / (FREF / 2)) * np.abs(loop.closed(grid)) ** 2
 
 
+# least differential swing of a post divider that toggles, in V
+OUTPUT_SWING = 0.2
+
+
 def edge_density(frequency, density, slope, rate):
     """Time-jitter density of edges at rate from a stage's noise (V^2/Hz) over its slope (V/s), outside the loop.
 
@@ -1262,9 +1266,11 @@ def output_fit(settings, folder):
     log = simulate(settings, folder / "output", "output", {})
     rows = [line.split()[1:] for line in log.splitlines() if line.startswith("output_edges")]
     try:
-        divider_slope, buffer_slope, _ = (float(value) for value in rows[0])
+        divider_slope, buffer_slope, _, swing = (float(value) for value in rows[0])
     except (IndexError, ValueError) as error:
         raise ModelError(f"the output deck gave no edge slopes: {rows}") from error
+    if not swing > OUTPUT_SWING:
+        raise ModelError(f"the post divider swings {swing:.3f} V in the output deck, so it does not toggle")
     return {"postdiv": (*read_noise(folder / "output" / "divnoise.txt"), divider_slope),
             "cml2cmos": (*read_noise(folder / "output" / "outnoise.txt"), buffer_slope)}
 

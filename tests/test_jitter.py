@@ -235,10 +235,20 @@ def test_output_fit_reads_slopes_and_refuses_a_missing_line(tmp_path, monkeypatc
     (tmp_path / "output").mkdir()
     for name in ("divnoise.txt", "outnoise.txt"):
         np.savetxt(tmp_path / "output" / name, np.stack([grid, np.full_like(grid, 1e-8)], axis=1))
-    monkeypatch.setattr(model, "simulate", lambda *args, **kwargs: "output_edges 6e9 5e9 1.0\n")
+    monkeypatch.setattr(model, "simulate", lambda *args, **kwargs: "output_edges 6e9 5e9 1.0 0.62\n")
     parts = model.output_fit({}, tmp_path)
     assert parts["postdiv"][2] == pytest.approx(6e9) and parts["cml2cmos"][2] == pytest.approx(5e9)
     assert parts["postdiv"][1] == pytest.approx(np.full_like(grid, 1e-16))
     monkeypatch.setattr(model, "simulate", lambda *args, **kwargs: "output_edges 6e9 nan-garbled\n")
     with pytest.raises(model.ModelError):
+        model.output_fit({}, tmp_path)
+
+
+def test_output_fit_refuses_a_divider_that_does_not_toggle(tmp_path, monkeypatch):
+    grid = np.logspace(3, 10, 71)
+    (tmp_path / "output").mkdir()
+    for name in ("divnoise.txt", "outnoise.txt"):
+        np.savetxt(tmp_path / "output" / name, np.stack([grid, np.full_like(grid, 1e-8)], axis=1))
+    monkeypatch.setattr(model, "simulate", lambda *args, **kwargs: "output_edges 1.3e6 1.8e7 0.95 0.002\n")
+    with pytest.raises(model.ModelError, match="does not toggle"):
         model.output_fit({}, tmp_path)

@@ -111,9 +111,10 @@ is not part of this repository. Its last line is the verdict, and only SIGNOFF P
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff sim signoff/tanfrac.toml BENCH --corner tt` runs one bench at one corner.
 
-Two long runs are make targets outside CI, and their results are recorded below:
-`make settle-transistors` (the whole loop on transistors from the preset state) and
-`make cold-start` (the cold start on transistors).
+Three long runs are make targets outside CI, and their results are recorded below:
+`make settle-transistors` (the whole loop on transistors from the preset state),
+`make cold-start` (the cold start on transistors) and `make crossings` (each block's shortest
+bench at the crossings of the specification's ranges).
 
 The Python packages are numpy, scipy, matplotlib, pytest and cocotb, installed from PyPI by
 the Makefile.
@@ -167,9 +168,12 @@ divided edge after the sample, so the window spans
 repeat is placed, in taps, at the sample position (0, 2.3 or 4.6 taps late) whose predicted
 phase lies clearest of the wrap. The second code lies eight codes from the first toward the
 target, or eight the other way where that leaves 0 to 31. The band step gives the computed
-code c, and a sixteen-cycle check window at c measures its band. Of c and its neighbour on
+code c. One lead sample at c, with the frequency predicted from the code step, sets the start
+edge and sample delay of a sixteen-cycle check window at c, so that its ends clear the wrap,
+and the check measures the band. Of c and its neighbour on
 the target's side, the code whose predicted lock level, mid + (ft − f(c))/Kvco with Kvco from
-the table, lies nearer mid-supply is kept. cal_fail is raised when the code leaves 0 to 31 or
+the table, lies nearer mid-supply is kept, and the sequencer takes that code and its offset
+from the target without a window of its own. cal_fail is raised when the code leaves 0 to 31 or
 the kept code's lock level lies more than a quarter of VDD from the hold level.
 
 At power-up the logic fills a Kvco table with every code's gain at the ladder levels near
@@ -215,11 +219,12 @@ It has not been through the OpenROAD flow yet.
 
 | Bench | Kind | Content | Rows | CPU a corner in CI (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | command `tanfrac/loop.py` | Oscillator and divider fit, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, ten-cycle transistor run, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, lock_count, lock_sign, loop_ripple, model_agreement | 4810, 4316, 5585 s (fit 242, 276, 230; settling 1789, 1642, 1841; transistor 2461, 2095, 3182; model 317, 303, 332) |
-| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run with the logic between runs through `tb/acq_replay.sv`, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 4315, 5146, 3009 s (five, five and three windows; a sixteen-cycle check window costs about 1100 to 1280 s) |
-| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the oscillator's impulse sensitivity from 24 charge kicks and .noise at 8 bias points), the fit, the linear loop on every band and the edge-by-edge loop with the MASH, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 950, 964, 1010 s (relock 77, 73, 58 s) |
+| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | LOOP_CPU |
+| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | INLOCK_CPU |
+| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the lead sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | ACQ_CPU |
+| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | MODEL_CPU |
 | tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1500, 1420, 1590 s |
-| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD; Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 1220, 1230, 1080 s |
+| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | OSC_CPU |
 | pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop; charge a cycle against phase over ±0.6 ns, static phase at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43), and the UP/DN gain mismatch | static_phase (20 mismatch samples), pump_gain_match | about 125, 100, 125 s a sample, 20 samples and the nominal run |
 | spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 225, 205, 210 s |
 | hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 95, 95, 100 s |
@@ -245,33 +250,53 @@ computed acquisition runs out of discards on its 4.1 GHz relock. It also runs yo
 read_slang on every module, a synthesis of the top, and a cocotb test of the top's registers and
 enable.
 
-The loop bench has two runs, because the whole loop on transistors at 50 steps a cycle costs
-hours a corner. The settling run keeps the PFD, pump, buffer, filter and bias on transistors
-and the MASH in SystemVerilog through d_cosim, with the oscillator and dividers behavioural
-(an XSPICE d_osc whose curve is fitted to the oscillator's own transistor runs at the corner,
-and a divider in Verilog with the MMD's fitted delay). It starts from the preset code and
-voltage with a 1 ns phase error and runs 352 reference cycles, and it prints the Vtune ripple
-over the last 64. The second run holds every block on transistors, the idle counter and TDC
-included, for ten reference cycles started in lock, and checks each divider cycle's count
-against the MASH's modulus and each pump correction's sign against the measured phase offset.
-A rerun of the tt settling run at a 10 ps step limit gave the same phase errors within 2.4 ps
-and the same ripple (22.3 against 22.3 mV), so the bench keeps its 100 ps limit.
+The closed loop is judged by two benches, because the whole loop on transistors at 50 steps
+a cycle costs hours a corner. The loop bench's settling run keeps the PFD, pump, buffer,
+filter and bias on transistors and the MASH in SystemVerilog through d_cosim, with the
+oscillator and dividers behavioural (an XSPICE d_osc whose curve is fitted to the oscillator's
+own transistor runs at the corner, and a divider in Verilog with the MMD's fitted delay) and
+the varactors' load on Vtune measured at the lock level by a short oscillator deck that steps
+Vtune 50 mV across it. It starts from the preset code and voltage with a 1 ns phase error and
+runs 352 reference cycles, and it prints the Vtune ripple over the last 64. The inlock bench
+fits the oscillator and divider itself, since benches share no results, and holds every block
+on transistors, the idle counter and TDC included, for ten reference cycles started at the
+fitted lock level. It checks each divider cycle's count against the MASH's modulus and each
+pump correction's sign against the measured phase offset. The two benches run side by side.
+An earlier rerun of the tt settling run at a 10 ps step limit gave the same phase errors
+within 2.4 ps and the same ripple, with the varactors' load then typed in as 0.2 pF; it has
+not been repeated with the measured load.
 
 The model bench gives random jitter as an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so the oscillator's share comes from .noise at eight bias
-points of its cycle through the impulse sensitivity measured with 24 charge kicks in one
-transient, and the pump, filter and reference shares from .noise of those blocks. The
-modulator's share and the folding by the pump's UP/DN mismatch come from the edge-by-edge loop,
-which solves the filter exactly between edges and drives it with the measured charge against
-phase. The relock times come from the logic top in Icarus, driven through cocotb around the
-edge-by-edge loop fitted at the corner: after the power-up Kvco table, the set-point is
-written through the register file from 3.9 to 4.1 GHz and back, in computed and in search
-mode. A relock ends at the first 32-cycle window after which every window, one at each
-reference edge, stays within 10 ppm over a record of 2400 reference cycles; a relock still
-outside at the record's end is counted as the record's length (15.36 µs). The loop bench
-compares the model with its settling run: the run goes on for 48 cycles with the reference
-1 ns late, the model is driven by the same moduli read from the run, and model_error_pct is
-the rms difference of the two phase responses as a share of the step.
+points of its cycle through the impulse sensitivity measured with 20 charge kicks in one
+transient, and the pump, filter, reference, post divider and output buffer shares from .noise
+of those blocks. The pump's share is taken over its on-time with the modulator's mean swing
+added to the reset overlap. rj_ps holds device noise alone. The modulator's quantization
+(through a linear pump) and the folding by the pump's measured charge against phase come
+from noiseless edge runs over 51 set-point fractions (32 even fractions with 1/3, 2/3,
+2^-k and 1 − 2^-k for k from 6 to 13, and the lock ratio's 0.6), each from the modulator's
+reset, and are printed apart at the worst fraction. jitter_total_ps is the root sum of
+squares of the three. The filter in the model carries the varactors' load measured by .ac
+with the tank running at the lock code, at five levels, so each band's loop takes the load at
+its own lock level. The plant's hold ladder, hold settling, window comparator levels and
+sample delays come from the model's own decks at the corner.
+
+The relock times come from the logic top in Icarus, driven through cocotb around the
+edge-by-edge loop fitted at the corner. The plant's fb edges clock the logic, and the plant
+divides by the logic's p. After the power-up Kvco table, the set-point is written through the
+register file from 3.9 to 4.1 GHz and back, in computed and in search mode. A relock ends at
+the end of the first 32-cycle window after which every window's mean frequency, less that of
+the same plant locked at the target under an independent MASH 1-1-1 of the register's ratio,
+stays within 10 ppm to the end of a record of 2400 reference cycles, and from which the
+absolute 256-cycle mean frequency stays within 10 ppm. The difference takes the modulator's
+own pattern out, and the 256-cycle gate catches a ratio that both runs would share. A relock
+that never ends is counted as the record's length (15.36 µs). A rail retry releases again,
+and the comparison starts at the last release. The relock prints the release time after the
+write, the retries, and the worst absolute 32-cycle and 256-cycle errors after the relock.
+
+The loop bench compares the model with its settling run: the run goes on for 48 cycles with
+the reference 1 ns late, the model is driven by the same moduli read from the run, and
+model_error_pct is the rms difference of the two phase responses as a share of the step.
 
 Three planted faults are patches in `tests/faults/`, each applied by the sign-off to a copy of
 the project, whose first lines say that it is a deliberate test bug:
@@ -280,10 +305,24 @@ the project, whose first lines say that it is a deliberate test bug:
 |---|---|---|
 | lpf_hold_switch_swapped | `cells/lpf.spice`, the gates of the switch across R1 swapped | hold bench, row hold_settle |
 | rail_retry_count | `rtl/logic_sequencer.sv`, cal_fail after one rail retry instead of two | logic bench, row logic_bench |
-| lpf_r1_short_length | `cells/lpf.spice`, R1 drawn at 25.8 µm instead of 52.8 µm | the model's filter fit and band loops in `tests/test_model.py` (bandwidth_low 0.90 MHz, peaking 3.30 dB on a stand-in tank), run alone because the whole model bench would cost about 14 minutes of CPU a corner on the copy |
+| lpf_r1_short_length | `cells/lpf.spice`, R1 drawn at 25.8 µm instead of 52.8 µm | the model's filter fit and band loops in `tests/test_model.py` (bandwidth_low 0.90 MHz, peaking 3.30 dB on a stand-in tank), run alone because the whole model bench would cost about 17 minutes of CPU a corner on the copy |
 
 The design review of the plan and of the first loop is in `doc/design_review.rst`, and the
 faults met while building the design, with their causes and fixes, in `doc/failures.rst`.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings of the
+specification's ranges: slow and cold (ss, 1.14 V, −40 °C), fast and hot at low supply (ff,
+1.14 V, 125 °C), and passives against transistors (ss with bcs passives, ff with wcs), through
+the configuration `crossings/tanfrac.toml`, which adds these four corners to the sign-off's.
+The results, on the schematic, are in `crossings/results.md`. The window comparators hold at
+every crossing, and the oscillator covers 3.9 to 4.1 GHz at each with overlapping bands. Four
+blocks miss there and are not mended yet: the hold buffer settles in 78.6 ns at slow and cold
+against 60 ns, the post divider stops with ss transistors and bcs passives, the MMD miscounts
+at fast and hot, and Kvco spreads 36.6 % at slow and cold and 22.5 % at fast and hot against
+20 %. pump_gain_match misses at three crossings as at the corners. The tdc bench has not been
+run there.
 
 ## Long runs
 

@@ -42,7 +42,9 @@ current alone, so they are not in the target.
 All figures come from the schematic (kit transistors with junction areas and estimated wire
 loads), from the runs listed in the table, made on 2026-12-21 on a shared machine. CPU is the
 user time of the run's `signoff sim`. osc_low, osc_high and osc_overlap are the specification's
-locked rows, and the other rows are the project's own.
+locked rows, and the other rows are the project's own. The osc runs were made with the osc bench as it was before it
+read each band where the swing has settled, so their band frequencies read up to about 5 MHz
+high, and they have not been repeated.
 
 | Cells | Bench | Crossing | Figures against the rows' limits | CPU (s) | Result |
 |---|---|---|---|---|---|
@@ -66,6 +68,10 @@ locked rows, and the other rows are the project's own.
 | coil, vco_bank, vbuf | osc | ff_hot | osc_low 3.702 GHz, osc_high 4.401 GHz, osc_overlap 28.6 MHz, osc_kvco_spread 22.5 %, osc_tail_code 8 | 863 | osc_kvco_spread missed |
 | coil, vco_bank, vbuf | osc | ss_bcs | osc_low 3.747 GHz, osc_high 4.487 GHz, osc_overlap 31.4 MHz, osc_kvco_spread 10.6 %, osc_tail_code 8 | 836 | met |
 | coil, vco_bank, vbuf | osc | ff_wcs | osc_low 3.451 GHz, osc_high 4.154 GHz, osc_overlap 32.4 MHz, osc_kvco_spread 10.6 %, osc_tail_code 6 | 943 | met |
+| pfd, cp | pump | ss_cold | zeros 7.3, 14.1, 2.2 and 1.9 ps without mismatch (static_phase needs the samples), pump_gain_match 1.48 % (±1.5) | 108 | met |
+| pfd, cp | pump | ff_hot | zeros 8.9, 1.5, 7.0 and 1.9 ps, pump_gain_match −5.55 % | 85 | pump_gain_match missed |
+| pfd, cp | pump | ss_bcs | zeros 1.8, 5.9, 0.3 and 1.7 ps, pump_gain_match −4.60 % | 80 | pump_gain_match missed |
+| pfd, cp | pump | ff_wcs | zeros 24.2, 30.3, 7.4 and 9.6 ps, pump_gain_match −8.87 % | 106 | pump_gain_match missed |
 
 ## What is seen
 
@@ -140,9 +146,15 @@ keepers on the TSPC cells' dynamic nodes (or static latches in the last cells, w
 slowest), checked with a run at ff_hot that saves each cell's output, and keeping ff_hot as a
 corner of mmd_count.
 
+### Pump at the crossings
+
+The pump bench ran on the landed PFD and pump without mismatch samples, so static_phase is not
+judged there. The zeros at 0.3, 0.5 and 0.7 VDD with code 20 and at 0.5 VDD with code 43 stay
+within 31 ps, the largest at ff_wcs. pump_gain_match misses at three crossings as it does at
+the tt, ss and ff corners, and ff_wcs is the worst at −8.87 %.
+
 ## Runs not made
 
 | Cells | Bench | Crossings | Reason |
 |---|---|---|---|
-| pfd, cp | pump | all four | The PFD and the pump are being redesigned, so their crossings wait for the new cells. The target includes the bench. |
 | counter, tdc, smpdly | tdc | all four | The bench takes about 1500 s of CPU a corner in CI and longer on this shared machine, so no run could end before this record was closed. tdc_consistency and tdc_kept already miss at the ss and ff corners. |
