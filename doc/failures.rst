@@ -580,6 +580,14 @@ Rail retry on the computed relock to 3.9 GHz (open)
    is only about 30 mV, so the swing points to a phase error at release of the order of a
    nanosecond between the divider's restart and the PFD's reset in the plant. Not mended.
 
+Relock at ss ends in cal_fail (open)
+   Around the plant fitted at ss, the logic's power-up Kvco table stalls at code 1 on the
+   ladder's level 4 (0.40 V) and raises cal_fail at edge 5337, so no relock is measured. With
+   the plant's levels at their nominal values in place of those measured at ss, the power-up
+   passes but the computed relock to 4.1 GHz ends in cal_fail, and with the logic's own sample
+   delays the stall is the same, so neither the measured delays nor the levels alone cause it.
+   The relock tests at tt pass with the same logic. Not found yet.
+
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two
    averaged windows and the sequencer repeated acq's check window at the chosen code. The

@@ -1611,9 +1611,13 @@ def main():
     for name, value in zip(("late_quarter_ps", "late_half_ps", "late_both_ps"), levels["late"][1:]):
         report(name, value * 1e12)
     report("cpu_levels_s", cpu_seconds() - relock_start)
-    for name, value in relock.relock(tank, filter, pump, tap, delay, vdd, tail, folder / "relock",
-                                     levels=levels).items():
-        report(name, value)
+    # a relock that ends without lock fails the relock rows, which then print no figure
+    try:
+        for name, value in relock.relock(tank, filter, pump, tap, delay, vdd, tail, folder / "relock",
+                                         levels=levels).items():
+            report(name, value)
+    except relock.RelockMissed as missed:
+        print(f"relock missed: {missed}; no relock figure is printed")
     report("cpu_relock_s", cpu_seconds() - relock_start)
     report("cpu_total_s", cpu_seconds())
 

@@ -53,6 +53,10 @@ class RelockError(RuntimeError):
     pass
 
 
+class RelockMissed(RelockError):
+    """The logic did not lock or relock around the plant: an outcome that fails the relock rows."""
+
+
 def ratio_words(n):
     whole = math.floor(n)
     return whole, round((n - whole) * 2**24)
@@ -559,16 +563,19 @@ async def relock_sequence(dut):
     bench = Bench(dut, **inputs["plant"])
     await bench.start()
     results = {"relocks": []}
-    if not await bench.power_up(LOW_N):
-        raise RelockError("no lock after power-up at 3.9 GHz")
-    results["table_edges"] = bench.releases[0]
-    for search in (False, True):
-        if search:
-            await bench.write(CTRL, control_word(search=True))
-            if not await bench.settle():
-                raise RelockError("no lock after the change to search mode")
-        for n in (HIGH_N, LOW_N):
-            results["relocks"].append({"search": search, "n": n} | await bench.relock(n))
+    try:
+        if not await bench.power_up(LOW_N):
+            raise RelockError("no lock after power-up at 3.9 GHz")
+        results["table_edges"] = bench.releases[0]
+        for search in (False, True):
+            if search:
+                await bench.write(CTRL, control_word(search=True))
+                if not await bench.settle():
+                    raise RelockError("no lock after the change to search mode")
+            for n in (HIGH_N, LOW_N):
+                results["relocks"].append({"search": search, "n": n} | await bench.relock(n))
+    except RelockError as failure:
+        results["missed"] = f"{failure} at edge {bench.edges}, cal_fail {bench.flag('cal_fail')}"
     results["fb_edges"], results["mismatches"] = bench.fb_edges, bench.mismatches
     Path(os.environ[INPUTS]).with_suffix(".json").write_text(json.dumps(results, indent=1))
 
@@ -652,6 +659,8 @@ def relock(tank, filter, pump, tap, delay, vdd, trimmed_tail, folder, taps=TAPS,
     inputs = {"plant": {"tank": tank, "filter": filter, "pump": pump, "tap": tap, "delay": delay, "vdd": vdd,
                         "trimmed_tail": trimmed_tail, "taps": taps, "levels": levels}}
     results = simulate(folder, "tanfrac.relock", "relock_sequence", inputs, taps)
+    if "missed" in results:
+        raise RelockMissed(results["missed"])
     if results.get("mismatches") != 0 or not results.get("fb_edges"):
         raise RelockError(f"the logic's p left the register's MASH 1-1-1 {results.get('mismatches')} times "
                           f"over {results.get('fb_edges')} fb edges")

@@ -212,3 +212,15 @@ def test_failed_simulation_is_an_error(tmp_path):
     plant["trimmed_tail"] = "eight"
     with pytest.raises(relock.RelockError):
         relock.simulate(tmp_path, "tanfrac.relock", "relock_sequence", {"plant": plant})
+
+
+def test_relock_that_cannot_lock_is_missed(tmp_path):
+    plant = logic.synthetic_plant()
+    points = [(code, 0.5, 1.25 * logic.synthetic_frequency(code, 0.5)) for code in model.BIT_CODES]
+    points += [(model.PRESET_CODE, share, 1.25 * logic.synthetic_frequency(model.PRESET_CODE, share))
+               for share in model.FIT_VTUNE if share != 0.5]
+    points += [(code, share, 1.25 * logic.synthetic_frequency(code, share)) for code in model.EDGE_CODES
+               for share in (0.2, 0.8)]
+    plant["tank"] = model.Tank(points, plant["vdd"])
+    with pytest.raises(relock.RelockMissed, match="no lock after power-up"):
+        relock.relock(folder=tmp_path, **plant)
