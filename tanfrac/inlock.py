@@ -151,11 +151,7 @@ def main():
 
     # oscillator and divider at the corner
     start = loop.cpu_seconds()
-    code, tail, curve = loop.oscillator_fit(settings, folder / "fit")
-    vtune_lock = curve.vtune_for(loop.TARGET)
-    kvco = curve.gain(vtune_lock)
-    pump = fit.pump_code(kvco, loop.N)
-    _, latency = loop.divider_fit(settings, folder / "fit", code, tail, vtune_lock)
+    code, tail, _, vtune_lock, kvco, pump, _, latency = loop.lock_fit(settings, folder / "fit")
     loop.report("divider_latency_ns", latency * 1e9)
     loop.report("kvco_mhz_per_v", kvco / 1e6)
     loop.report("vtune_lock_v", vtune_lock)

@@ -133,11 +133,7 @@ def run_budget(name, nanoseconds, rate):
 
 def settle(settings, folder, record, cycles):
     start = loop.cpu_seconds()
-    code, tail, curve = loop.oscillator_fit(settings, folder / "fit")
-    vtune_lock = curve.vtune_for(loop.TARGET)
-    kvco = curve.gain(vtune_lock)
-    pump = fit.pump_code(kvco, loop.N)
-    delay, latency = loop.divider_fit(settings, folder / "fit", code, tail, vtune_lock)
+    code, tail, curve, vtune_lock, kvco, pump, delay, latency = loop.lock_fit(settings, folder / "fit")
     vtune_start = vtune_lock - loop.VTUNE_ERROR
     record.add(f"fit: bank code {code}, tail code {tail}, pump code {pump}, Kvco {kvco / 1e6:.1f} MHz/V, "
                f"lock at vtune {vtune_lock:.4f} V, divider latency {latency * 1e9:.3f} ns")

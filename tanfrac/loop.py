@@ -311,6 +311,17 @@ def divider_fit(settings, folder, code, tail, vtune):
     return (fit.divider_lag(clock, feedback) + 1) * period, feedback[0] - release
 
 
+def lock_fit(settings, folder):
+    """Bank and tail codes, oscillator curve, lock level, Kvco, pump code and the divider's delay and
+    latency at the corner."""
+    code, tail, curve = oscillator_fit(settings, folder)
+    vtune_lock = curve.vtune_for(TARGET)
+    kvco = curve.gain(vtune_lock)
+    pump = fit.pump_code(kvco, N)
+    delay, latency = divider_fit(settings, folder, code, tail, vtune_lock)
+    return code, tail, curve, vtune_lock, kvco, pump, delay, latency
+
+
 def build_verilog(folder, output, sources):
     command = ["iverilog", "-g2012", "-o", str(folder / output)]
     command += [str(spice.ROOT / source) for source in sources]
@@ -507,11 +518,7 @@ def main():
 
     # oscillator and divider at the corner
     start = cpu_seconds()
-    code, tail, curve = oscillator_fit(settings, folder / "fit")
-    vtune_lock = curve.vtune_for(TARGET)
-    kvco = curve.gain(vtune_lock)
-    pump = fit.pump_code(kvco, N)
-    delay, latency = divider_fit(settings, folder / "fit", code, tail, vtune_lock)
+    code, tail, curve, vtune_lock, kvco, pump, delay, latency = lock_fit(settings, folder / "fit")
     load = varactor_load(settings, folder / "fit", code, tail, vtune_lock)
     report("divider_delay_ps", delay * 1e12)
     report("divider_latency_ns", latency * 1e9)

@@ -230,11 +230,16 @@ def test_phase_noise_table(tmp_path):
     assert table[:, 2] - table[:, 1] == pytest.approx(10 * np.log10(4), abs=1e-3)
 
 
-def test_output_fit_reads_slopes_and_refuses_a_missing_line(tmp_path, monkeypatch):
+def output_spectra(folder):
     grid = np.logspace(3, 10, 71)
-    (tmp_path / "output").mkdir()
+    (folder / "output").mkdir()
     for name in ("divnoise.txt", "outnoise.txt"):
-        np.savetxt(tmp_path / "output" / name, np.stack([grid, np.full_like(grid, 1e-8)], axis=1))
+        np.savetxt(folder / "output" / name, np.stack([grid, np.full_like(grid, 1e-8)], axis=1))
+    return grid
+
+
+def test_output_fit_reads_slopes_and_refuses_a_missing_line(tmp_path, monkeypatch):
+    grid = output_spectra(tmp_path)
     monkeypatch.setattr(model, "simulate", lambda *args, **kwargs: "output_edges 6e9 5e9 1.0 0.62\n")
     parts = model.output_fit({}, tmp_path)
     assert parts["postdiv"][2] == pytest.approx(6e9) and parts["cml2cmos"][2] == pytest.approx(5e9)
@@ -245,10 +250,7 @@ def test_output_fit_reads_slopes_and_refuses_a_missing_line(tmp_path, monkeypatc
 
 
 def test_output_fit_refuses_a_divider_that_does_not_toggle(tmp_path, monkeypatch):
-    grid = np.logspace(3, 10, 71)
-    (tmp_path / "output").mkdir()
-    for name in ("divnoise.txt", "outnoise.txt"):
-        np.savetxt(tmp_path / "output" / name, np.stack([grid, np.full_like(grid, 1e-8)], axis=1))
+    output_spectra(tmp_path)
     monkeypatch.setattr(model, "simulate", lambda *args, **kwargs: "output_edges 1.3e6 1.8e7 0.95 0.002\n")
     with pytest.raises(model.ModelError, match="does not toggle"):
         model.output_fit({}, tmp_path)
