@@ -27,74 +27,78 @@ Application* (Sung-Joon Lee, Seoul National University, 2022), section 3.3.
 Figures come from the schematic (kit transistors, junction areas from the kit's pre-layout
 models, estimated wire loads) or from the loop model fitted to schematic block runs at the
 corner, as each row says. No block is drawn yet, so no figure comes from an extracted layout.
-"CI" is the `signoff run` of `.ci/run` on a clean clone on 2026-12-21 (commit b6f4aec), which
-ended SIGNOFF OPEN: every row that failed is on the pending list. It took 115 minutes on 8
-cores, with `make test` (260 passed, 2 listed misses) running beside the sign-off. "Own" marks the project's own rows.
+"CI" is the `signoff run` of `.ci/run` on a clean clone of commit a9b08f9 on 2026-12-21, on the
+8-core machine that runs CI, which ended SIGNOFF OPEN: every row that failed is on the pending list. It took 103 minutes, with `make test`
+(361 passed, 2 listed misses) running beside the sign-off. "Own" marks the project's own rows.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.606 | 3.416 | 3.769 | schematic, osc bench, CI |
-| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.346 | 4.164 | 4.484 | schematic, osc bench, CI |
-| osc_overlap, worst band overlap (MHz) | ≥ 0 | 32.9 | 30.4 | 34.9 | schematic, osc bench, CI |
-| osc_kvco_spread (own), Kvco from its code's mean (%) | ≤ 20 | 6.8 | 13.5 | 10.4 | schematic, osc bench, CI |
+| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.606 | 3.419 | 3.763 | schematic, osc bench reading settled bands, CI |
+| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.341 | 4.163 | 4.475 | schematic, osc bench, CI |
+| osc_overlap, worst band overlap (MHz) | ≥ 0 | 32.7 | 29.2 | 36.3 | schematic, osc bench, CI |
+| osc_kvco_spread (own), Kvco from its code's mean (%) | ≤ 20 | 6.7 | 13.0 | 10.4 | schematic, osc bench, CI |
 | osc_tail_code (own), trim ends at | ≤ 12 | 6 | 11 | 4 | schematic, osc bench, CI |
 | static_phase, worst of 20 mismatch samples (ps) | < 50 | 51.6, not met | 57.7, not met | 49.5 | schematic, pump bench at loop conditions, CI |
-| pump_gain_match (own), UP against DN (%) | ±1.5 | −6.1, not met | −5.3, not met | −7.7, not met | schematic, pump bench without mismatch, CI; the 20 mismatch samples range from −1.6 to −10.1 at tt, −2.2 to −9.2 at ss and −2.1 to −13.0 at ff |
+| pump_gain_match (own), UP against DN (%) | ±1.5 | −6.1, not met | −5.3, not met | −7.7, not met | schematic, pump bench without mismatch, CI |
 | spur (dBc) | < −40 | −100.1 | −97.0 | −103.1 | schematic, spur bench, CI |
 | power (mW) | < 90 | 22.6 | | | schematic, power bench, CI |
 | tdc_consistency, misreads | 0 | 0 | no value | no value | schematic, tdc bench (clean source), CI |
 | tdc_kept (%) | ≥ 50 | 68.75 | no value | no value | schematic, tdc bench (clean source), CI |
-| acq_covers | 1 | 1 (code 7, lock level 0.537 VDD against 0.545 predicted, five windows) | 1 (code 1, lock level 0.510 VDD against 0.500 predicted, five windows) | 1 (code 14, lock level 0.480 VDD against 0.477 predicted, three windows) | schematic, acq bench, CI |
-| lock_typical and lock_corners, settled_ps (ps) | < 100 | 33.2 | 36.0 | 39.7 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
-| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, CI |
-| lock_sign, sign errors | 0 | 0 | 0 | 0 | schematic, loop bench ten-cycle transistor run, CI |
-| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 4.9 | 3.6 | 6.7 | as lock_typical |
-| model_agreement, model against the settling run's 1 ns step (%) | ≤ 20 | 9.1 | 12.6 | 8.9 | model and schematic, loop bench, CI |
-| jitter, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 1.15 | 1.02 | 1.25 | model estimate, model bench, CI |
-| bandwidth_low (MHz) | ≥ 1 | 1.62 | 1.89 | 1.47 | model, CI |
-| bandwidth_high (MHz) | ≤ 2 | 1.69 | 1.98 | 1.56 | model, CI |
-| peaking (dB) | < 2 | 1.27 | 1.04 | 1.54 | model, CI |
+| acq_covers | 1 | 1 (lock level 0.537 VDD) | 1 (lock level 0.510 VDD) | 1 (lock level 0.480 VDD) | schematic, acq bench, CI |
+| lock_typical and lock_corners, settled_ps (ps) | < 100 | 33.6 | 36.0 | 40.0 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
+| lock_count, count errors | 0 | 0 | 0 | 0 | schematic, inlock bench (ten cycles on transistors), CI |
+| lock_sign, sign errors | 0 | 0 | 0 | 0 | schematic, inlock bench, CI |
+| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 3.5 | 2.5 | 4.5 | as lock_typical |
+| model_agreement, model against the settling run's 1 ns step (%) | ≤ 20 | 9.3 | 12.5 | 9.3 | model and schematic, loop bench, CI |
+| jitter, random, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 0.28 | 0.38 | 0.22 | model estimate, model bench, CI |
+| jitter_total, with the modulator's quantization and folding at the worst fraction (ps) | < 1.5 | 1.43 (fraction 2/3) | 1.25 (fraction 2^-12) | 1.503 (fraction 2/3), not met | model estimate, model bench, CI |
+| bandwidth_low (MHz) | ≥ 1 | 1.64 | 1.86 | 1.52 | model with the varactors' measured load, CI |
+| bandwidth_high (MHz) | ≤ 2 | 1.71 | 1.96 | 1.60 | model, CI |
+| peaking (dB) | < 2 | 1.48 | 1.44 | 1.77 | model, CI |
 | kvco_table (own), worst entry with 256-cycle windows (%) | ≤ 5 | 2.88 | 3.94 | 3.54 | model, CI |
-| bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.26 to 2.18 | 1.53 to 2.29 | 1.14 to 2.19 | model, CI; the high end is not met |
-| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm (µs) | < 5 | 15.36, not met | 15.36, not met | 15.36, not met | model with the logic top in Icarus, model bench, CI; 15.36 µs is the record's length, counted when the 32-cycle mean still leaves 10 ppm at its end |
-| relock_search (µs) | < 7 | 15.36, not met | 15.36, not met | 15.36, not met | as relock_computed |
-| code_agreement (stretch), computed against searched code | ≤ 1 | 0 | 0 | 0 | as relock_computed |
-| logic_bench, failed checks | 0 | 0 of 152 | | | Icarus around the model with a typed-in tank, logic bench, CI |
+| bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.30 to 2.18 | 1.53 to 2.26 | 1.18 to 2.21 | model, CI; the high end is not met |
+| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm, worse direction (µs) | < 5 | 6.03, not met | no value | 3.37 | model with the logic top in Icarus, model bench, CI |
+| relock_search (µs) | < 7 | 4.26 | no value | 3.70 | as relock_computed |
+| code_agreement (stretch), computed against searched code | ≤ 1 | 0 | no value | 0 | as relock_computed |
+| logic_bench, failed checks | 0 | 0 of 153 | | | Icarus around the model with a typed-in tank, logic bench, CI |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic bench, CI |
 
 Every row that is not met stands in `signoff/pending` with its reason, and so do the flow rows,
-which are not built yet. "No value" means the bench stopped: at ss the sampling clock slows the
-TDC line's edges beyond the bench's pairing bound, and at ff, with the counter whose high bits
-now take their carry through one gate, two samples 0.2 ps apart fall on opposite sides of the
-counter's threshold. The replica loop of the pump no longer rings, so the Vtune ripple fell from
-22 to 26 mV to 3.6 to 6.7 mV and the jitter estimate from 2.9 to 4.0 ps to 1.0 to 1.25 ps. The
-pump's remaining UP/DN mismatch and the kink of its charge near zero still fold enough of the
-modulator's noise into 32-cycle windows that no relock stays within 10 ppm; with a pump linear
-through zero the tt plant relocks in 3.17 µs computed and 4.70 µs searched (doc/failures.rst,
-Relock never within 10 ppm).
+which are not built yet. "No value" means the bench printed none: the tdc bench stops at ss on
+its pairing bound and at ff on two samples 0.2 ps apart either side of the counter's threshold,
+and at ss the logic does not lock around the model's plant, so no relock is measured. A relock
+is now judged on its transient against the same plant locked under an independent modulator,
+so the modulator's own pattern no longer counts as unsettled. At tt the computed relock to
+3.9 GHz swings Vctrl to the top rail after its release and ends only after a rail retry
+(doc/failures.rst, Rail retry on the computed relock to 3.9 GHz). The pump's folding of the
+modulator at the worst set-point fraction sets jitter_total, which misses at ff by 3 fs.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-Tuning curves of the 32 bands at tt from the osc bench (schematic, CI, tail code 6), drawn by
-`tools/plots.py tuning`.
+Tuning curves of the 32 bands at tt from the osc bench (schematic, CI of commit a9b08f9, tail
+code 6), drawn by `tools/plots.py tuning`.
 
 ![Settling run at tt](doc/plots/lock_tt.png)
 
 The loop bench's settling run at tt (transistor PFD, pump, filter and bias; fitted behavioural
-oscillator and dividers; CI of commit b6f4aec), drawn by `tools/plots.py lock`. The loop locks
-from a 1 ns phase error in about 0.6 µs with 4.9 mV of Vtune ripple; the pattern of about
-±150 ps on fb − ref is the modulator's. At 2.25 µs the reference steps 1 ns late for the
-comparison with the model.
+oscillator and dividers; the varactors' measured load of 0.91 pF on Vtune; CI of commit
+a9b08f9), drawn by `tools/plots.py lock`. The loop locks from a 1 ns phase error in about
+0.76 µs with 3.5 mV of Vtune ripple; the pattern on fb − ref is the modulator's. At 2.25 µs the
+reference steps 1 ns late for the comparison with the model.
 
 ![Jitter by source](doc/plots/jitter.png)
 
-Jitter by source at the 2.0 GHz output, 10 kHz to 50 MHz, at tt, ss and ff (model estimates
-from .noise at the oscillator's bias points through its impulse sensitivity, .noise of the pump,
-filter and reference path, and the modulator through the edge-by-edge model), drawn by
-`tools/plots.py jitter` from the CI run of the earlier commit c8ec21a, before the pump's
-replica loop was compensated; it has not been redrawn, and its folding share (about 3 ps) is
-now about 1 ps (rj 1.15, 1.02 and 1.25 ps in the latest CI). A phase noise plot by source is not
-drawn yet.
+Jitter by source at the 2.0 GHz output, 10 kHz to 50 MHz, at tt, ss and ff (model estimates,
+CI of commit a9b08f9), drawn by `tools/plots.py jitter`. The device-noise shares come from
+.noise at the oscillator's bias points through its impulse sensitivity and from .noise of the
+pump, filter, reference path, post divider and output buffer. The hatched bars are the
+modulator's quantization and the pump's folding of it at the worst fraction, from noiseless
+edge runs, which are not random jitter.
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+Phase noise by source at the 2.0 GHz output at tt (model estimate, CI of commit a9b08f9),
+drawn by `tools/plots.py phasenoise` from the model bench's table.
 
 ## Set-up and use
 
@@ -219,27 +223,28 @@ It has not been through the OpenROAD flow yet.
 
 | Bench | Kind | Content | Rows | CPU a corner in CI (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | LOOP_CPU |
-| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | INLOCK_CPU |
-| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the lead sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | ACQ_CPU |
-| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | MODEL_CPU |
-| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1500, 1420, 1590 s |
-| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | OSC_CPU |
+| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 2228, 2073, 2227 s (fit 231, 255, 221; settling 1661, 1527, 1708; model 336, 291, 298) |
+| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 2108, 1910, 2645 s (fit 207, 233, 201; transistor run 1901, 1677, 2444) |
+| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the lead sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 3794, 4412, 2626 s |
+| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 975, 864, 1035 s (relock 121, 56, 116 s) |
+| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1262, 1164, 1269 s |
+| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 479, 528, 480 s |
 | pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop; charge a cycle against phase over ±0.6 ns, static phase at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43), and the UP/DN gain mismatch | static_phase (20 mismatch samples), pump_gain_match | about 125, 100, 125 s a sample, 20 samples and the nominal run |
-| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 225, 205, 210 s |
-| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 95, 95, 100 s |
+| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 198, 189, 210 s |
+| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 107, 93, 111 s |
 | vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 7 s |
-| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 1130, 1130, 1220 s |
-| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 290, 300, 300 s |
-| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 670 s at tt |
-| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | about 90 s, no corners |
+| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 817, 835, 905 s |
+| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 232, 229, 232 s |
+| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 420 s at tt |
+| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | about 130 s, once |
 
-Figures given as "about" are the wall time of the run in CI with eight or nine runs at once on
-8 cores, which is close to its CPU time; the others are the CPU time that the bench prints. The
-whole run held about 825 minutes of CPU and took 115 minutes on 8 cores, over the 60 minutes
-aimed at, and it cannot end within 120 minutes on fewer than eight cores (ci-time in
-`signoff/pending`). The loop bench at ff (5585 s) and the acq bench at ss (5146 s) set its
-length.
+Figures given as "about" are the wall time of the run in the CI above, with eight runs at once
+on 8 cores, which is close to its CPU time; the others are the CPU time that the bench prints.
+Both come from the machine that runs CI (8 cores, the same machine as the development runs). The
+pump bench runs 21 times a corner, once without mismatch and once for each of 20 samples,
+about 100 to 130 s each. The whole run took 103 minutes on 8 cores, over the 60 minutes
+aimed at (ci-time in `signoff/pending`). The acq bench at ss (4412 s) and the inlock bench at
+ff (2645 s) are its longest jobs.
 
 `make test` also runs the logic testbench `tb/logic_tb.sv` against a scripted stand-in for the
 analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40 taps of 56 and
