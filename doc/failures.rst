@@ -97,7 +97,7 @@ Replica amplifier on the NMOS gate
 UP and DN switched in a different order
    upb (Vctrl side) came one inverter after up (dummy side), while dn (Vctrl side) came
    before dnb, so UP broke before making and DN made before breaking. That gave +7 fC a cycle,
-   about 57 ps of static phase error. The Vctrl-side edge now leads on both halves.
+   about 57 ps of static phase error. The Vctrl-side edge now comes first on both halves.
 
 DN pass-gate delay
    A slow dn edge started DOWN about 100 ps late and gave 390 ps of static error. Matched
@@ -477,7 +477,7 @@ Ten-cycle transistor run stopped by its time-out
    wall time and the run had half a core on a loaded machine. It took 2146 s of CPU (fit 232 s,
    transistor run 1914 s) when rerun, and the loop and inlock limits are now 75 minutes.
 
-Lead sample prediction misses the bank's curvature (open)
+Pilot sample prediction misses the bank's curvature (open)
    See Computed acquisition releases late. Its first window at code 16 cannot be placed, as
    nothing is known of the frequency before it, so a discard there costs two repeats of about
    600 s each on transistors.
@@ -592,7 +592,7 @@ Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two
    averaged windows and the sequencer repeated acq's check window at the chosen code. The
    sequencer now takes acq's kept code and offset, and acq places its check window from one
-   lead sample at the check code and the frequency predicted from the code step. Without a
+   pilot sample at the check code and the frequency predicted from the code step. Without a
    discard the release comes at 0.97 µs (hold and trim 0.19 µs, acq 0.55 µs, the level divide
    0.11 µs, pump code and level 0.11 µs). At ss the straight line through codes 16 and 8
    predicted 4.1043 GHz at code 0 where the check read 4.1211 GHz, so the check landed on the

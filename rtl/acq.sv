@@ -56,7 +56,7 @@ module acq #(
     localparam logic [1:0] LEVEL_MID  = 2'd1;
     localparam logic [1:0] LEVEL_HIGH = 2'd2;
 
-    typedef enum logic [2:0] {IDLE, SETTLE, LEAD, WINDOW, EVALUATE, DIVIDE, CHOOSE, FINISH} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, PILOT, WINDOW, EVALUATE, DIVIDE, CHOOSE, FINISH} state_t;
     typedef enum logic [1:0] {AT_FIRST, AT_SECOND, AT_CHECK} step_t;
 
     state_t state;
@@ -233,21 +233,21 @@ module acq #(
             end
     end
 
-    // Check window placement. The check code's phase is read from one lead sample, and the start
+    // Check window placement. The check code's phase is read from one pilot sample, and the start
     // edge (one of three cycles) and the sample delay are chosen from the frequency predicted by the
     // code step, so that both ends of the window are expected clear of the wrap. A start lies
-    // LEAD_CYCLES to LEAD_CYCLES + 2 cycles after the lead, and each cycle ahead costs a sixteenth of
+    // PILOT_CYCLES to PILOT_CYCLES + 2 cycles after the pilot, and each cycle ahead costs a sixteenth of
     // a tap of clearance, for the error of the predicted frequency.
-    localparam int LEAD_CYCLES = READ_DELAY + 3;
+    localparam int PILOT_CYCLES = READ_DELAY + 3;
 
-    logic                 leading;
+    logic                 piloting;
     logic signed [FW-1:0] predicted;
-    logic [PW-1:0]        lead_phase, lead_full;
-    logic [PW-1:0]        lead_period;
+    logic [PW-1:0]        pilot_phase, pilot_full;
+    logic [PW-1:0]        pilot_period;
     logic [1:0]           placed_late;
     logic [1:0]           placed_gap;
 
-    assign lead_period = (period != '0) ? PW'(16 * int'(period)) : period_sixteenths;
+    assign pilot_period = (period != '0) ? PW'(16 * int'(period)) : period_sixteenths;
 
     // phase that n reference cycles at the predicted frequency add
     function automatic logic [PW+3:0] ahead_phase(input int cycles, input logic signed [FW-1:0] count,
@@ -267,12 +267,12 @@ module acq #(
         for (int g = 0; g < 3; g++)
             for (int offset = 0; offset < 3; offset++) begin
                 position    = 2'((int'(late) + offset) % 3);
-                phase_start = wrapped((PW + 4)'(lead_phase) + ahead_phase(LEAD_CYCLES + g, predicted, lead_full)
-                                      + (PW + 4)'(sample_delay(position)), lead_full);
-                phase_end   = wrapped(phase_start + ahead_phase(CHECK_CYCLES, predicted, lead_full), lead_full);
-                score_start = clearance(phase_start, lead_full, guard) - (PW + 2)'(LEAD_CYCLES + g)
+                phase_start = wrapped((PW + 4)'(pilot_phase) + ahead_phase(PILOT_CYCLES + g, predicted, pilot_full)
+                                      + (PW + 4)'(sample_delay(position)), pilot_full);
+                phase_end   = wrapped(phase_start + ahead_phase(CHECK_CYCLES, predicted, pilot_full), pilot_full);
+                score_start = clearance(phase_start, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g)
                             - (PW + 2)'(offset != 0 ? 4 : 0);
-                score_end   = clearance(phase_end, lead_full, guard) - (PW + 2)'(LEAD_CYCLES + g + CHECK_CYCLES)
+                score_end   = clearance(phase_end, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g + CHECK_CYCLES)
                             - (PW + 2)'(offset != 0 ? 4 : 0);
                 score       = (score_start < score_end) ? score_start : score_end;
                 if (score > best) begin
@@ -388,10 +388,10 @@ module acq #(
             end_keep           <= 1'b0;
             end_period         <= '0;
             gap                <= '0;
-            leading            <= 1'b0;
+            piloting            <= 1'b0;
             predicted          <= '0;
-            lead_phase         <= '0;
-            lead_full          <= '0;
+            pilot_phase         <= '0;
+            pilot_full          <= '0;
             kept_offset        <= '0;
             kept_span          <= '0;
             window_time        <= '0;
@@ -442,7 +442,7 @@ module acq #(
                         gap       <= 6'(SETTLE_CYCLES - 1);
                         window_time  <= '0;
                         anchor_valid <= 1'b0;
-                        leading   <= 1'b0;
+                        piloting   <= 1'b0;
                         cnt_en    <= 1'b1;
                         busy      <= 1'b1;
                         done      <= 1'b0;
@@ -456,22 +456,22 @@ module acq #(
                     if (timer == 7'(gap)) begin
                         timer <= '0;
                         smp   <= 1'b1;
-                        if (leading)
-                            state <= LEAD;
+                        if (piloting)
+                            state <= PILOT;
                         else
                             state <= WINDOW;
                     end
                 end
 
-                // the lead sample's word gives the phase, then the window's start and delay are placed
-                LEAD: begin
+                // the pilot sample's word gives the phase, then the window's start and delay are placed
+                PILOT: begin
                     timer <= timer + 1'b1;
                     if (timer == 7'(READ_DELAY)) begin
-                        lead_full  <= lead_period;
-                        lead_phase <= undelayed(phase_of(frac, lead_period), late, lead_period);
+                        pilot_full  <= pilot_period;
+                        pilot_phase <= undelayed(phase_of(frac, pilot_period), late, pilot_period);
                     end
                     if (timer == 7'(READ_DELAY + 1)) begin
-                        leading <= 1'b0;
+                        piloting <= 1'b0;
                         late    <= placed_late;
                         gap     <= 6'(placed_gap);
                         timer   <= '0;
@@ -574,7 +574,7 @@ module acq #(
                         end else if (step == AT_SECOND) begin
                             code      <= next_code[4:0];
                             step      <= AT_CHECK;
-                            leading   <= 1'b1;
+                            piloting   <= 1'b1;
                             predicted <= target + FW'((reference_negative ? -quotient_distance : quotient_distance)
                                                       >>> $clog2(CODE_STEP));
                             state     <= SETTLE;

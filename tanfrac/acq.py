@@ -19,10 +19,10 @@ GUARD = tdc.GUARD
 # Eight windows hold a discard at each of the two measured codes and the check.
 MAX_WINDOWS = 8
 
-# The check code's lead sample is a run of its own with one sample edge. It runs on to LEAD_STOP_NS,
+# The check code's pilot sample is a run of its own with one sample edge. It runs on to PILOT_STOP_NS,
 # so that the tank's period, which places every later run at the code, comes from its zero
 # crossings after BAND_FROM_NS as in the band runs.
-LEAD_STOP_NS = 12.0
+PILOT_STOP_NS = 12.0
 
 # At ss dck starts 3.4 ns into a run and the line holds about 2.9 ns, so the first sample waits
 # 7 ns for a full line. The count lands 2.4 to 2.8 ns after a sample at ss, so the read waits
@@ -127,7 +127,7 @@ def write_samples(path, samples, taps):
 def parse_replay(output):
     """The logic's next step.
 
-    ('request', code, late, cycle, cycles) for a window of cycles reference cycles (0 for a lead
+    ('request', code, late, cycle, cycles) for a window of cycles reference cycles (0 for a pilot
     sample, which stands alone), ('kvco', code,
     level) for a Kvco table entry, or ('done', code, cal_fail, choice) with the band choice's
     figures, or None when there was no choice.
@@ -189,7 +189,7 @@ def acquire(run_window, image, folder, n, start_code, taps, guard=GUARD, max_win
 
     run_window(code, late, cycle, cycles) returns the two samples (count, word) of one window of
     cycles reference cycles whose first sample edge is the logic's reference cycle number cycle, or
-    the one sample of a lead when cycles is 0. Leads do not count against max_windows.
+    the one sample of a pilot when cycles is 0. Pilots do not count against max_windows.
     gains(code) returns the code's three Kvco table entries when the logic first reads one.
     """
     samples = []
@@ -208,10 +208,10 @@ def acquire(run_window, image, folder, n, start_code, taps, guard=GUARD, max_win
         if sum(1 for window in windows if window[3]) == max_windows:
             break
         if cycles == 0 and sum(1 for window in windows if not window[3]) == max_windows:
-            raise AcqError(f"more than {max_windows} lead samples")
+            raise AcqError(f"more than {max_windows} pilot samples")
         pair = run_window(code, late, cycle, cycles)
         if len(pair) != (2 if cycles else 1):
-            raise AcqError("a window must give two samples and a lead one")
+            raise AcqError("a window must give two samples and a pilot one")
         samples.extend(pair)
         windows.append((code, late, pair, cycles))
     raise AcqError(f"logic not done after {max_windows} windows")
@@ -293,8 +293,8 @@ ikick outp outn pulse(0 1m 20p 20p 20p 40p 1)
 def window_deck(settings, code, late, taps, tail, delay_ns=0.0, step_ps=STEP_PS, nodeset="", cycles=8,
                 read_after_ns=READ_AFTER_NS, save=True):
     """One window: smp at two reference edges cycles reference periods apart, count and word read
-    after each, and probed at PROBE_NS steps before the read to show when they settled. A lead
-    (cycles 0) has the first edge alone and runs to LEAD_STOP_NS at least."""
+    after each, and probed at PROBE_NS steps before the read to show when they settled. A pilot
+    (cycles 0) has the first edge alone and runs to PILOT_STOP_NS at least."""
     first_ns = FIRST_SAMPLE_NS + delay_ns
     if cycles:
         length_ns = cycles * REFERENCE_NS
@@ -302,8 +302,8 @@ def window_deck(settings, code, late, taps, tail, delay_ns=0.0, step_ps=STEP_PS,
         stop_ns = end_ns + read_after_ns + 0.1
         reads = (("s", first_ns + read_after_ns), ("e", end_ns + read_after_ns))
     else:
-        length_ns = 2 * LEAD_STOP_NS
-        stop_ns = max(first_ns + read_after_ns + 0.1, LEAD_STOP_NS)
+        length_ns = 2 * PILOT_STOP_NS
+        stop_ns = max(first_ns + read_after_ns + 0.1, PILOT_STOP_NS)
         reads = (("s", first_ns + read_after_ns),)
     hold = {f"hl{index}": bit for index, bit in enumerate(bits(HOLD_CODE, 4))}
     pump = {"en": 1, "hold": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
@@ -464,16 +464,16 @@ def zero_crossing_reference(time, tank, sample, vdd):
     return edges, frequency, (edges[1] - edges[0]) * frequency / 2
 
 
-def lead_reference(time, tank, sample, vdd, start_ns=BAND_FROM_NS):
-    """The lead's sample edge, and the tank's frequency from its rising zero crossings after
+def pilot_reference(time, tank, sample, vdd, start_ns=BAND_FROM_NS):
+    """The pilot's sample edge, and the tank's frequency from its rising zero crossings after
     start_ns and the span they cover."""
     edges = waves.crossings(time, sample, vdd / 2, "rise")
     if edges.size != 1:
-        raise AcqError(f"{edges.size} sample edges in a lead, expected 1")
+        raise AcqError(f"{edges.size} sample edges in a pilot, expected 1")
     rises = waves.crossings(time, tank, 0.0, "rise")
     rises = rises[rises >= start_ns * 1e-9]
     if rises.size < 3:
-        raise AcqError("the oscillator does not run in the lead")
+        raise AcqError("the oscillator does not run in the pilot")
     return edges[0], (rises.size - 1) / (rises[-1] - rises[0]), rises[-1] - rises[0]
 
 
@@ -685,7 +685,7 @@ def main():
     print(f"operating point: cpu {child_cpu_s() - before:.0f} s", flush=True)
 
     def run_window(code, late, cycle, cycles):
-        name = f"{'window' if cycles else 'lead'}{len(runs)}"
+        name = f"{'window' if cycles else 'pilot'}{len(runs)}"
         ends = ("s", "e") if cycles else ("s",)
         delay = phases.delay_ns(code, cycle)
         before = child_cpu_s()
@@ -702,11 +702,11 @@ def main():
 
         time_s, nodes = waves.read_wrdata(folder / name / "window.txt", ["tank", "sample", "dck"])
         if not cycles:
-            edge, tank_hz, span_s = lead_reference(time_s, nodes["tank"], nodes["sample"], settings["vdd"])
+            edge, tank_hz, span_s = pilot_reference(time_s, nodes["tank"], nodes["sample"], settings["vdd"])
             phases.record(code, cycle, 2e9 / tank_hz, span_s * 1e9)
             runs.append({"code": code, "late": late, "cycles": 0, "cpu": cpu, "kept": bool(keep.all()),
                          "settled": settled})
-            print(f"{name}: lead sample at code {code} late {late} cycle {cycle} delay {delay * 1e3:.0f} ps, sample "
+            print(f"{name}: pilot sample at code {code} late {late} cycle {cycle} delay {delay * 1e3:.0f} ps, sample "
                   f"{samples[0][0]}/{samples[0][1]:x} at {edge * 1e9:.3f} ns, frac {int(fracs[0])} of "
                   f"{int(period_taps[0])} taps, tank {tank_hz / 1e9:.5f} GHz, cpu {cpu:.0f} s", flush=True)
             return samples
@@ -737,10 +737,10 @@ def main():
         return entries
 
     result = acquire(run_window, image, folder / "logic", TARGET_N, START_CODE, taps, gains=gains)
-    leads = [run for run in runs if not run["cycles"]]
+    pilots = [run for run in runs if not run["cycles"]]
     runs[:] = [run for run in runs if run["cycles"]]
     codes = " ".join(str(run["code"]) + ("" if run["kept"] else "x") for run in runs)
-    print(f"window codes {codes}, lead samples at codes {' '.join(str(run['code']) for run in leads) or 'none'}, "
+    print(f"window codes {codes}, pilot samples at codes {' '.join(str(run['code']) for run in pilots) or 'none'}, "
           f"final code {result['code']}, cal_fail {result['cal_fail']}")
 
     kept = [run for run in runs if run["kept"]]
@@ -799,7 +799,7 @@ def main():
     else:
         print("no window was kept, so no window error is given")
     print(f"window_cpu_s = {max(run['cpu'] for run in runs):.0f}")
-    print(f"read_settled_ns = {max(run['settled'] for run in runs + leads):.1f}")
+    print(f"read_settled_ns = {max(run['settled'] for run in runs + pilots):.1f}")
     print(f"band_cpu_s = {bands.cpu:.0f}")
     print(f"acq_cpu_s = {child_cpu_s():.0f}")
     print(f"covers = {covered}")

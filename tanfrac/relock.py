@@ -37,7 +37,7 @@ MASH_LATENCY = 0
 
 # reference cycles run ahead of the release, so that the reference loop is locked when the compared
 # record begins; the filter's slowest time constant is under 1 us
-LEAD_CYCLES = 4000
+RUN_IN_CYCLES = 4000
 
 # hold settling run: start level, hold edge and the band that counts as settled
 HOLD_START = 0.2
@@ -416,19 +416,19 @@ class Bench:
 
     def modulator_cycles(self, mark, count):
         """Whole moduli of the count fb cycles from a release on, from the register's modulator: the
-        relock's own, and the reference sequence that leads into them at the new ratio."""
+        relock's own, and the reference sequence that runs into them at the new ratio."""
         last = mark["fb"] + count
         future = copy.deepcopy(self.mash)
         outputs = list(self.outputs)
         while len(outputs) <= last:
             outputs.append(future.clock())
-        before = mark["mash"].before(LEAD_CYCLES + MASH_LATENCY + 2)
+        before = mark["mash"].before(RUN_IN_CYCLES + MASH_LATENCY + 2)
 
         def sequence(index):
             return before[len(before) - 1 - (mark["fb"] - index)] if index <= mark["fb"] else outputs[index]
 
         own = [16 + outputs[mark["fb"] + max(cycle, 1) - 1 - MASH_LATENCY] for cycle in range(count)]
-        reference = [16 + sequence(mark["fb"] + cycle - 1 - MASH_LATENCY) for cycle in range(-LEAD_CYCLES, count)]
+        reference = [16 + sequence(mark["fb"] + cycle - 1 - MASH_LATENCY) for cycle in range(-RUN_IN_CYCLES, count)]
         return own, reference
 
     def measure(self, taken, n, settled=SETTLED):
@@ -451,8 +451,8 @@ class Bench:
             raise RelockError("the plant's moduli are not the register's MASH 1-1-1 after the release")
         code, pump_code = int(self.dut.code.value), int(self.dut.icp.value)
         locked = locked_phases(self.tank, self.filter, self.pump, code, pump_code, self.delay, target, reference,
-                               LEAD_CYCLES + phases.size - mark["edge"])
-        first = mark["edge"] - LEAD_CYCLES
+                               RUN_IN_CYCLES + phases.size - mark["edge"])
+        first = mark["edge"] - RUN_IN_CYCLES
         aligned = np.empty(phases.size)
         aligned[max(first, 0):] = locked[max(-first, 0):]
         if first > 0:

@@ -87,21 +87,21 @@ module acq_replay;
             $finish;
         end
 
-    // One line a sample edge: the count in decimal and the word in hex, tap 0 in the lowest bit. A lead
+    // One line a sample edge: the count in decimal and the word in hex, tap 0 in the lowest bit. A pilot
     // sample stands alone, as a window of zero cycles.
     always @(posedge smp) begin
         int       count, fields;
-        bit       lead;
+        bit       pilot;
         logic [TAPS-1:0] word;
-        lead = dut.leading;
+        pilot = dut.piloting;
         fields = $fscanf(file, "%d %h\n", count, word);
         if (fields != 2) begin
             if (open_window) $fatal(1, "samples end open_window a window");
-            $display("request code=%0d late=%0d cycle=%0d cycles=%0d", code, late, cycles, lead ? 0 : dut.window_cycles);
+            $display("request code=%0d late=%0d cycle=%0d cycles=%0d", code, late, cycles, pilot ? 0 : dut.window_cycles);
             $finish;
         end
         if (count < 0 || count > 255 || $isunknown(word)) $fatal(1, "garbled sample %0d", samples);
-        if (!lead)
+        if (!pilot)
             open_window = !open_window;
         samples++;
         #1;

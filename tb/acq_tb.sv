@@ -128,12 +128,12 @@ module acq_tb;
     int       all_windows = 0;
     int       all_discards = 0;
 
-    // a lead sample before the check window belongs to no window
-    int leads = 0;
+    // a pilot sample before the check window belongs to no window
+    int pilots = 0;
 
     always @(posedge smp) begin
-        if (dut.leading) begin
-            leads++;
+        if (dut.piloting) begin
+            pilots++;
         end else begin
             if (samples % 2 == 0) begin
                 window_codes.push_back(code);

@@ -67,7 +67,7 @@ def test_acquire_reaches_nearest_band(image, tmp_path, n):
     assert result["code"] == nearest(n * 0.15625)
     assert calls[0][0] == 16 and calls[0][2] == 8
     assert abs(next(code for code, _, _ in calls if code != 16) - 16) == 8
-    # the last window is the sixteen-cycle check after its lead sample, and the table is read for the
+    # the last window is the sixteen-cycle check after its pilot sample, and the table is read for the
     # centre and one neighbour
     assert calls[-1][2] == 16 and calls[-2] == (calls[-1][0], calls[-2][1], 0)
     assert all(cycles == 8 for _, _, cycles in calls[:-2])
@@ -82,7 +82,7 @@ def line40(tmp_path_factory):
 
 def test_check_window_placed_from_its_lead(line40, tmp_path):
     # With 54 ps taps a divided period holds about nine, and with a guard of one tap an unplaced
-    # window loses an end to the wrap in about a third of the cases. The lead sample and the
+    # window loses an end to the wrap in about a third of the cases. The pilot sample and the
     # predicted frequency place the check clear of it. A case that runs out of windows at the two
     # measured codes is left out.
     placed = discarded = 0
@@ -93,11 +93,11 @@ def test_check_window_placed_from_its_lead(line40, tmp_path):
                 acq.acquire(run_window, line40, tmp_path, n, 16, 40, gains=lambda code: GAINS)
             except acq.AcqError:
                 pass
-            leads = [index for index, (_, _, cycles) in enumerate(calls) if cycles == 0]
-            if not leads:
+            pilots = [index for index, (_, _, cycles) in enumerate(calls) if cycles == 0]
+            if not pilots:
                 continue
-            assert len(leads) == 1 and calls[leads[0] + 1][0] == calls[leads[0]][0]
-            assert calls[leads[0] + 1][2] == 16 and calls[-1][2] == 16
+            assert len(pilots) == 1 and calls[pilots[0] + 1][0] == calls[pilots[0]][0]
+            assert calls[pilots[0] + 1][2] == 16 and calls[-1][2] == 16
             placed += 1
             discarded += sum(cycles == 16 for _, _, cycles in calls) > 1
     assert placed >= 15 and discarded <= 2
@@ -317,8 +317,8 @@ def test_check_window_deck_is_sixteen_cycles():
 def test_lead_deck_has_one_sample_edge():
     settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
     deck = acq.window_deck(settings, 9, 1, 40, 8, cycles=0)
-    assert f"pulse(0 {{vdd}} {acq.FIRST_SAMPLE_NS:.4f}n 25p 25p 3.2n {2 * acq.LEAD_STOP_NS}n)" in deck
-    assert f"tran {acq.STEP_PS}p {acq.LEAD_STOP_NS:.4f}n" in deck
+    assert f"pulse(0 {{vdd}} {acq.FIRST_SAMPLE_NS:.4f}n 25p 25p 3.2n {2 * acq.PILOT_STOP_NS}n)" in deck
+    assert f"tran {acq.STEP_PS}p {acq.PILOT_STOP_NS:.4f}n" in deck
     assert sum(line.startswith("meas tran ") for line in deck.splitlines()) == acq.PROBES * (8 + 40)
     assert "meas tran te" not in deck and "meas tran qs7 " in deck
     assert "vlate0src late0src 0 {vdd}" in deck and "vlate1src late1src 0 0" in deck
@@ -337,16 +337,16 @@ def test_lead_reference_known_tone():
     time = np.arange(0, 12e-9, 2e-12)
     tank = np.sin(2 * np.pi * 4.1e9 * time) * (time > 1e-9)
     sample = 1.2 * ((time > 7e-9) & (time < 10.2e-9))
-    edge, frequency, span = acq.lead_reference(time, tank, sample, 1.2)
+    edge, frequency, span = acq.pilot_reference(time, tank, sample, 1.2)
     assert edge == pytest.approx(7e-9, abs=3e-12)
     assert frequency == pytest.approx(4.1e9, rel=1e-5)
     assert span == pytest.approx(6e-9, abs=0.3e-9)
     with pytest.raises(acq.AcqError):
-        acq.lead_reference(time, tank, 0 * sample, 1.2)
+        acq.pilot_reference(time, tank, 0 * sample, 1.2)
     with pytest.raises(acq.AcqError):
-        acq.lead_reference(time, tank, sample + 1.2 * (time > 11e-9), 1.2)
+        acq.pilot_reference(time, tank, sample + 1.2 * (time > 11e-9), 1.2)
     with pytest.raises(acq.AcqError):
-        acq.lead_reference(time, tank * (time < 5e-9), sample, 1.2)
+        acq.pilot_reference(time, tank * (time < 5e-9), sample, 1.2)
 
 
 def test_window_deck_keeps_word_apart_from_tail_code():
@@ -393,7 +393,7 @@ def test_phase_keeper_delays_repeats_by_elapsed_time():
 
 
 def test_phase_keeper_takes_the_period_of_the_longest_span():
-    # a lead's short run starts the code, and the check window's longer run then sets the period
+    # a pilot's short run starts the code, and the check window's longer run then sets the period
     keeper = acq.PhaseKeeper()
     keeper.record(9, 30, 0.51, 5.0)
     assert keeper.delay_ns(9, 35) == pytest.approx(5 * 6.4 % 0.51)

@@ -97,10 +97,10 @@ def test_outputs_before_a_ratio_change_lead_in_at_the_new_ratio():
     for _ in range(500):
         mash.clock()
     mash.n_int, mash.n_frac = relock.ratio_words(26.24)
-    lead = mash.before(2000)
-    assert 16 + sum(lead) / len(lead) == pytest.approx(26.24, abs=2e-3)
+    run_in = mash.before(2000)
+    assert 16 + sum(run_in) / len(run_in) == pytest.approx(26.24, abs=2e-3)
     after = [mash.clock() for _ in range(2000)]
-    running = [sum(lead[:index]) - index * (26.24 - 16) for index in range(len(lead))]
+    running = [sum(run_in[:index]) - index * (26.24 - 16) for index in range(len(run_in))]
     running += [running[-1] + sum(after[:index]) - index * (26.24 - 16) for index in range(len(after))]
     assert max(running) - min(running) < 4
 

@@ -172,7 +172,7 @@ divided edge after the sample, so the window spans
 repeat is placed, in taps, at the sample position (0, 2.3 or 4.6 taps late) whose predicted
 phase lies clearest of the wrap. The second code lies eight codes from the first toward the
 target, or eight the other way where that leaves 0 to 31. The band step gives the computed
-code c. One lead sample at c, with the frequency predicted from the code step, sets the start
+code c. One pilot sample at c, with the frequency predicted from the code step, sets the start
 edge and sample delay of a sixteen-cycle check window at c, so that its ends clear the wrap,
 and the check measures the band. Of c and its neighbour on
 the target's side, the code whose predicted lock level, mid + (ft − f(c))/Kvco with Kvco from
@@ -225,7 +225,7 @@ It has not been through the OpenROAD flow yet.
 |---|---|---|---|---|
 | loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 2228, 2073, 2227 s (fit 231, 255, 221; settling 1661, 1527, 1708; model 336, 291, 298) |
 | inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 2108, 1910, 2645 s (fit 207, 233, 201; transistor run 1901, 1677, 2444) |
-| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the lead sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 3794, 4412, 2626 s |
+| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the pilot sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 3794, 4412, 2626 s |
 | model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 975, 864, 1035 s (relock 121, 56, 116 s) |
 | tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1262, 1164, 1269 s |
 | osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 479, 528, 480 s |
