@@ -727,7 +727,7 @@ class Mash111:
         return tuple(self.accumulators) + (self.c2_1, self.c3_1, self.c3_2)
 
     def before(self, count):
-        """The count outputs that lead into this state at this ratio, oldest first.
+        """The count outputs that run into this state at this ratio, oldest first.
 
         The accumulators step back exactly, and three clocks from the earliest of them refill the
         delayed carries.
@@ -1114,12 +1114,12 @@ def settle_time(tank, filter, pump, code, pump_code, delay, vtune_start, target,
         phases.append(loop.phase)
 
     # the loop's fb cycle j ends near edge j + 1 and divides by moduli[max(j, 1) - 1], so the reference
-    # leads in with the outputs that reach the reset state and then follows the loop from cycle 2
-    lead = relock.LEAD_CYCLES
-    cycles_in = [16 + value for value in Mash111(n_int, n_frac).before(lead + 1)] + moduli[1:]
+    # runs in with the outputs that reach the reset state and then follows the loop from cycle 2
+    run_in = relock.RUN_IN_CYCLES
+    cycles_in = [16 + value for value in Mash111(n_int, n_frac).before(run_in + 1)] + moduli[1:]
     try:
         reference = relock.locked_phases(tank, filter, pump, code, pump_code, delay, target, cycles_in,
-                                         lead + cycles)[lead - 1:]
+                                         run_in + cycles)[run_in - 1:]
         settled = relock.relock_edge(phases, reference, 0, target, window, relock.LONG_WINDOW, limit,
                                      relock.LONG_WINDOW)
     except relock.RelockError as failure:
@@ -1602,7 +1602,7 @@ def main():
 
     # relock through the logic top around the fitted loop, with the plant's levels from their decks
     relock_start = cpu_seconds()
-    levels = relock.plant_levels(settings, folder / "levels", VARACTOR_LOAD)
+    levels = relock.plant_levels(settings, folder / "levels", filter.load)
     report("hold_ladder_low_v", levels["ladder"][0])
     report("hold_ladder_high_v", levels["ladder"][-1])
     report("hold_tau_ns", levels["hold_tau"] * 1e9)
