@@ -578,7 +578,10 @@ Rail retry on the computed relock to 3.9 GHz (open)
    the logic measures again. The second release locks at 0.57 VDD, and the relock ends at
    6.03 µs. The relock to 4.1 GHz also dips from 0.52 to 0.37 V after release. The level error
    is only about 30 mV, so the swing points to a phase error at release of the order of a
-   nanosecond between the divider's restart and the PFD's reset in the plant. Not mended.
+   nanosecond between the divider's restart and the PFD's reset in the plant. With the hold
+   deck on the measured varactor load instead of 0.2 pF, the same tt plant relocks in 4.04 µs
+   computed without a retry, but the search relock to 4.1 GHz now takes a rail retry
+   (4.55 µs), so the release transient itself is not mended.
 
 Relock at ss ends in cal_fail (open)
    Around the plant fitted at ss, the logic's power-up Kvco table stalls at code 1 on the
