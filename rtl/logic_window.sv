@@ -1,8 +1,9 @@
 module logic_window #(
     parameter int TAPS          = 40,
     parameter int SETTLE_CYCLES = 4,
-    parameter int TRY_LIMIT     = 12,
-    parameter int LATE_STEP     = 64
+    parameter int TRY_LIMIT          = 12,
+    parameter int QUARTER_SIXTEENTHS = 37,
+    parameter int HALF_SIXTEENTHS    = 74
 ) (
     input  logic            ref_clk,
     input  logic            rst_n,
@@ -50,7 +51,11 @@ module logic_window #(
     // A repeat keeps the sample rhythm and starts one or two segments after the failed window, at one of
     // the three sample positions. Its ends are predicted from the failed window's count, allowing half a tap
     // for each word, 1 / segments taps for each segment of gap and half a tap for a change of position, and
-    // the widest predicted clearance in half taps wins.
+    // the widest predicted clearance in half taps wins. Phases are in sixteenths of a tap, so that the
+    // sample delays enter as the fixed times they are, as in acq. At ss a quarter-period step is about
+    // 1.5 taps short of the delay cell's step on the lowest bands.
+    localparam int PW = 14;
+
     logic [7:0]         segments;
     logic [23:0]        window_count;
     logic [7:0]         segment_step, window_step;
@@ -58,34 +63,58 @@ module logic_window #(
     logic [2:0]         best_gap, gap_left;
     logic [1:0]         best_late;
     logic               restart;
+    logic [PW-1:0]      full, end_phase, segment_advance, window_advance;
 
-    function automatic logic signed [18:0] clearance(input logic [7:0] phase, input logic [7:0] period_taps,
-                                                      input int uncertain_halves);
-        logic [8:0] distance;
-        distance = (phase >= 8'd128) ? 9'd256 - 9'(phase) : 9'(phase);
-        return $signed({1'b0, 18'(distance) * 18'(period_taps) * 18'd2}) - $signed(19'(uncertain_halves * 256));
+    function automatic logic [PW-1:0] sample_delay(input logic [1:0] position);
+        return (position == 2'd1) ? PW'(QUARTER_SIXTEENTHS) : (position == 2'd2) ? PW'(HALF_SIXTEENTHS) : '0;
     endfunction
 
-    assign segments     = 8'd1 << segment_log;
-    assign window_count = {whole + 16'(advance), 8'h00} + 24'(start_frac) - 24'(frac);
-    assign segment_step = 8'(window_count >> segment_log);
-    assign window_step  = window_count[7:0];
-    assign step_error   = (segment_log == 3'd0) ? 2'd2 : (segment_log == 3'd1) ? 2'd1 : 2'd0;
+    function automatic logic [PW-1:0] scaled(input logic [7:0] share, input logic [PW-1:0] period_sixteenths);
+        return PW'((32'(period_sixteenths) * 32'(share)) >> 8);
+    endfunction
+
+    // x modulo the period for 0 <= x < 8 periods
+    function automatic logic [PW+2:0] wrapped(input logic [PW+2:0] x, input logic [PW-1:0] period_sixteenths);
+        logic [PW+2:0] value;
+        value = x;
+        for (int k = 0; k < 8; k++)
+            if (value >= (PW + 3)'(period_sixteenths))
+                value = value - (PW + 3)'(period_sixteenths);
+        return value;
+    endfunction
+
+    function automatic logic signed [PW+2:0] clearance(input logic [PW+2:0] phase, input logic [PW-1:0] period_sixteenths,
+                                                       input int uncertain_halves);
+        logic [PW+2:0] distance;
+        distance = (2 * phase >= (PW + 3)'(period_sixteenths)) ? (PW + 3)'(period_sixteenths) - phase : phase;
+        return $signed(distance << 1) - $signed((PW + 3)'(uncertain_halves * 16));
+    endfunction
+
+    assign segments        = 8'd1 << segment_log;
+    assign window_count    = {whole + 16'(advance), 8'h00} + 24'(start_frac) - 24'(frac);
+    assign segment_step    = 8'(window_count >> segment_log);
+    assign window_step     = window_count[7:0];
+    assign step_error      = (segment_log == 3'd0) ? 2'd2 : (segment_log == 3'd1) ? 2'd1 : 2'd0;
+    assign full            = PW'(16 * int'(period));
+    assign end_phase       = scaled(frac, full);
+    assign segment_advance = scaled(segment_step, full);
+    assign window_advance  = scaled(window_step, full);
 
     always_comb begin
-        logic [7:0]         first_phase, last_phase;
-        logic signed [18:0] first_score, last_score, worst, best;
+        logic [PW+2:0]      first_phase, last_phase;
+        logic signed [PW+2:0] first_score, last_score, worst, best;
         int                 uncertain;
-        best      = -19'sd262143;
+        best      = -(PW + 3)'(1 << (PW + 1));
         best_gap  = 3'd1;
         best_late = late;
         for (int gap = 1; gap <= 2; gap++)
             for (int position = 0; position < 3; position++) begin
                 uncertain   = 2 * int'(guard) + 2 + int'(step_error) * gap + ((position != int'(late)) ? 1 : 0);
-                first_phase = frac - 8'(gap) * segment_step - 8'(position - int'(late)) * 8'(LATE_STEP);
-                last_phase  = first_phase - window_step;
-                first_score = clearance(first_phase, period, uncertain);
-                last_score  = clearance(last_phase, period, uncertain + 1);
+                first_phase = wrapped((PW + 3)'(end_phase) + (PW + 3)'(4 * int'(full)) - (PW + 3)'(gap) * (PW + 3)'(segment_advance)
+                                      - (PW + 3)'(sample_delay(2'(position))) + (PW + 3)'(sample_delay(late)), full);
+                last_phase  = wrapped(first_phase + (PW + 3)'(full) - (PW + 3)'(window_advance), full);
+                first_score = clearance(first_phase, full, uncertain);
+                last_score  = clearance(last_phase, full, uncertain + 1);
                 worst       = (first_score < last_score) ? first_score : last_score;
                 if (worst > best) begin
                     best      = worst;
