@@ -752,12 +752,17 @@ module logic_sequencer #(
         return upward ? from + 1'b1 : from - 1'b1;
     endfunction
 
-    // the pfd leaves reset half a reference cycle after the divider restarts, ahead of the next
-    // reference edge and the first feedback edge
+    // the pfd leaves reset a reference cycle and a half after the divider restarts, after the divider's
+    // first edge (about 32 oscillator cycles, 1.25 reference cycles) and ahead of its second
+    logic restart_wait;
+
     always_ff @(negedge ref_clk or negedge rst_n)
-        if (!rst_n)
-            pfd_rst <= 1'b1;
-        else
-            pfd_rst <= hold || div_rst;
+        if (!rst_n) begin
+            restart_wait <= 1'b1;
+            pfd_rst      <= 1'b1;
+        end else begin
+            restart_wait <= hold || div_rst;
+            pfd_rst      <= hold || div_rst || restart_wait;
+        end
 
 endmodule

@@ -79,7 +79,40 @@ module tanfrac_logic #(
     );
 
     // the set-point word changes only in hold, so a word torn across fb edges never reaches a closed loop
-    mash111 modulator (.fb, .rst_n, .n_int(ratio_int), .n_frac(ratio_frac), .p, .refused);
+    logic [3:0] mash_p;
+
+    mash111 modulator (.fb, .rst_n, .n_int(ratio_int), .n_frac(ratio_frac), .p(mash_p), .refused);
+
+    // The divider's first edge after a restart comes about 32 oscillator cycles after div_rst falls, so
+    // the cycle after it is given 2 N - 48, which puts the second edge on the second reference edge. The
+    // pfd leaves reset between the two, so the loop starts near zero phase error.
+    localparam int RESTART_CYCLES = 32;
+
+    logic [24:0] doubled;
+    logic [6:0]  restart_sum;
+    logic [3:0]  restart_p;
+    logic        restarting;
+
+    assign doubled     = {1'b0, ratio_frac} + 25'h400000;
+    assign restart_sum = {ratio_int, 1'b0} + 7'(doubled[24:23]) - 7'(RESTART_CYCLES + 16);
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            restart_p <= '0;
+        else if (restart_sum[6])
+            restart_p <= '0;
+        else if (restart_sum > 7'd15)
+            restart_p <= 4'd15;
+        else
+            restart_p <= restart_sum[3:0];
+
+    always_ff @(posedge fb or posedge div_rst)
+        if (div_rst)
+            restarting <= 1'b1;
+        else
+            restarting <= 1'b0;
+
+    assign p = restarting ? restart_p : mash_p;
 
     assign postdiv_en = lock;
 

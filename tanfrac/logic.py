@@ -26,6 +26,7 @@ VDD = 1.2
 TAP = 54e-12
 DELAY = 300e-12
 TRIMMED_TAIL = 8
+RESTART_CYCLES = 32.0
 
 # plant ladder, vdd (0.3 + 0.4 step / 15), and the steps of the Kvco table's points
 LADDER_POINTS = (0, 4, 11, 15)
@@ -56,7 +57,7 @@ def synthetic_plant():
     offsets = np.array([-0.6, -0.3, -0.1, 0, 0.1, 0.3, 0.6]) * 1e-9
     return {"tank": model.Tank(points, VDD), "filter": model.Filter(13e3, 60e-12, 1.5e-12, 8e3, 1.2e-12),
             "pump": model.Pump(offsets, 125e-6 * offsets, 25, 0.2e-9), "tap": TAP, "delay": DELAY, "vdd": VDD,
-            "trimmed_tail": TRIMMED_TAIL, "taps": relock.TAPS}
+            "trimmed_tail": TRIMMED_TAIL, "restart_cycles": RESTART_CYCLES, "taps": relock.TAPS}
 
 
 def ladder(step):
@@ -229,8 +230,8 @@ class LogicBench:
         self.check(int(dut.tail.value) == TRIMMED_TAIL + 1, "power-up: swing trim ends on the first code over the swing",
                    f"tail {int(dut.tail.value)}")
         delays = bench.restart_delays
-        self.check(bool(delays) and all(0.4 * 6.4 < delay < 0.6 * 6.4 for delay in delays),
-                   "power-up: PFD released half a reference cycle after the divider restart", f"{delays}")
+        self.check(bool(delays) and all(1.4 * 6.4 < delay < 1.6 * 6.4 for delay in delays),
+                   "power-up: PFD released a reference cycle and a half after the divider restart", f"{delays}")
         self.check(self.flag("postdiv_en") and self.flag("cp_en"), "power-up: post divider and pump enabled in lock")
 
     async def lock_loss(self):

@@ -811,6 +811,7 @@ class EdgeLoop:
         self.ref_time = None
         self.fb_time = None
         self.overlap_end = None
+        self.pfd_held = None
         self.log = []
         self.moduli = []
 
@@ -905,6 +906,11 @@ class EdgeLoop:
         return guess
 
     def _pfd(self, kind):
+        if self.pfd_held is not None and self.pfd_held[0] <= self.time <= self.pfd_held[1]:
+            self.ref_time = self.fb_time = None
+            if self.overlap_end is None:
+                self.current = 0.0
+            return
         if kind == "ref" and self.ref_time is None:
             self.ref_time = self.time
         if kind == "fb" and self.fb_time is None:
@@ -982,11 +988,16 @@ class Plant:
     ladder's 16 levels and its settling time constant, the window
     comparators' assert and release levels, and the sample delay added by
     each late code. Without it the plant takes the design's nominal values.
+    restart_cycles is the divider's time from its restart to its first fb
+    edge in oscillator cycles, as the divider bench measures it. Without it
+    the first fb edge comes one modulus and the divider's delay after the
+    restart.
     """
 
     def __init__(self, loop, vdd, tap, trimmed_tail, taps=40, late_sixteenths=(0, 37, 74, 111), hold_tau=20e-9,
-                 levels=None):
+                 levels=None, restart_cycles=None):
         self.loop, self.vdd, self.tap, self.trimmed_tail, self.taps = loop, vdd, tap, trimmed_tail, taps
+        self.restart_cycles = restart_cycles
         if levels is None:
             levels = {"ladder": [(0.3 + 0.4 * step / 15) * vdd for step in range(16)], "hold_tau": hold_tau,
                       "window": (0.8 * vdd, 0.8 * vdd, 0.2 * vdd, 0.2 * vdd),
@@ -1003,15 +1014,19 @@ class Plant:
         self.loop.mash = Mash111(n_int, n_frac)
 
     def restart(self, code, p=None):
-        """Divider restart as div_rst falls: the next fb edge one modulus after this reference edge,
-        and the PFD cleared."""
+        """Divider restart as div_rst falls on this reference edge, with the PFD cleared. The first fb
+        edge comes restart_cycles later, and the cycle after it takes p."""
         loop = self.loop
         if code != loop.code:
             loop.set_code(code)
         if p is not None:
             loop.mash.p = p
-        loop.count = loop.phase + 16 + loop.mash.p
-        loop.moduli.append(16 + loop.mash.p)
+        if self.restart_cycles is None:
+            loop.count = loop.phase + 16 + loop.mash.p
+            loop.moduli.append(16 + loop.mash.p)
+        else:
+            frequency = loop.oscillator(loop.vtune())[0]
+            loop.count = loop.phase + self.restart_cycles - loop.delay * frequency
         loop.pending_fb = []
         loop.ref_time = loop.fb_time = loop.overlap_end = None
         loop.current = 0.0
@@ -1035,9 +1050,12 @@ class Plant:
         while not self.loop.run_until(stop, pause=True):
             self.loop.mash.p = yield self.loop.time
 
-    def walk(self, code, pump_code, p=None, hold=False, hold_level=8, tail=None, smp=False, late=0):
+    def walk(self, code, pump_code, p=None, hold=False, hold_level=8, tail=None, smp=False, late=0, pfd_reset=None):
         """One reference cycle as a generator: it yields the time of each fb edge and takes the modulus
-        offset that the edge clocks out, then returns the readings."""
+        offset that the edge clocks out, then returns the readings.
+
+        pfd_reset holds the PFD's reset over the first and the second half of the cycle, the second
+        half taking the reference edge that ends it. The PFD ignores edges while it is held."""
         loop = self.loop
         if code != loop.code:
             loop.set_code(code)
@@ -1047,6 +1065,11 @@ class Plant:
             loop.mash.p = p
         edge = loop.reference_edges * PERIOD
         end = edge + PERIOD
+        loop.pfd_held = None
+        if pfd_reset is not None:
+            first, second = pfd_reset
+            if first or second:
+                loop.pfd_held = (edge if first else edge + PERIOD / 2, end + PERIOD / 4 if second else edge + PERIOD / 2)
         first = len(loop.log)
         readings = {"ref_time": end}
         if smp:
@@ -1526,8 +1549,10 @@ def main():
     report("lock_kvco_mhz_per_v", kvco / 1e6)
     report("lock_pump_code", pump_code)
     start = cpu_seconds()
-    delay, _ = loop_bench.divider_fit(settings, folder / "divider", code, tail, vtune)
+    delay, latency = loop_bench.divider_fit(settings, folder / "divider", code, tail, vtune)
     report("divider_delay_ps", delay * 1e12)
+    restart_cycles = latency * float(tank(code, vtune))
+    report("divider_restart_cycles", restart_cycles)
 
     # oscillator noise, and the varactors' load on vtune with the tank running at the lock band
     offsets, osc_density, isf, held = oscillator_noise(settings, folder / "oscnoise", code, tail, vtune / vdd, TARGET)
@@ -1613,7 +1638,7 @@ def main():
     report("cpu_levels_s", cpu_seconds() - relock_start)
     # a relock that ends without lock fails the relock rows, which then print no figure
     try:
-        for name, value in relock.relock(tank, filter, pump, tap, delay, vdd, tail, folder / "relock",
+        for name, value in relock.relock(tank, filter, pump, tap, delay, vdd, tail, restart_cycles, folder / "relock",
                                          levels=levels).items():
             report(name, value)
     except relock.RelockMissed as missed:

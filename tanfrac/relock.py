@@ -48,6 +48,9 @@ LADDER_STEPS = (0, 5, 10, 15)
 # sim time between an fb edge and the read of the p that it clocks out, in ps
 FB_PULSE_PS = 5
 
+# oscillator cycles from a divider restart to its first fb edge that the logic's restart modulus assumes
+RESTART_CYCLES = 32
+
 
 class RelockError(RuntimeError):
     pass
@@ -233,6 +236,12 @@ def legal(n_int, n_frac):
     return 19 <= n_int <= 27 if n_frac else 16 <= n_int <= 31
 
 
+def restart_offset(n_int, n_frac, cycles=RESTART_CYCLES):
+    """Modulus offset of the divider's cycle after its first edge from a restart, so that the two cycles
+    together span two reference periods: round(2 N) - cycles - 16, held within 0 to 15."""
+    return min(max(2 * n_int + ((n_frac + 2**22) >> 23) - cycles - 16, 0), 15)
+
+
 class ShiftedTank:
     """A tank moved by a fixed frequency offset, for a drift after lock."""
 
@@ -258,10 +267,10 @@ class Bench:
     active set-point's ratio at each release. It gives the reference sequence and checks p.
     """
 
-    def __init__(self, dut, tank, filter, pump, tap, delay, vdd, trimmed_tail, taps=TAPS, levels=None):
+    def __init__(self, dut, tank, filter, pump, tap, delay, vdd, trimmed_tail, restart_cycles, taps=TAPS, levels=None):
         self.dut, self.vdd, self.tank = dut, vdd, tank
         loop = model.EdgeLoop(tank, filter, pump, PRESET, pump.code, delay, 0.5 * vdd)
-        self.plant = model.Plant(loop, vdd, tap, trimmed_tail, taps=taps, levels=levels)
+        self.plant = model.Plant(loop, vdd, tap, trimmed_tail, taps=taps, levels=levels, restart_cycles=restart_cycles)
         self.pump, self.delay = pump, delay
         self.edges = 0
         self.phases = [loop.phase]
@@ -339,6 +348,9 @@ class Bench:
             code, icp, hl = int(dut.code.value), int(dut.icp.value), int(dut.hl.value)
             hold, tail, smp = bool(int(dut.hold.value)), int(dut.tail.value), bool(int(dut.smp.value))
             late, div_rst, cp_en = int(dut.smp_late.value), bool(int(dut.div_rst.value)), bool(int(dut.cp_en.value))
+
+            # the pfd's reset changes on the falling edge, so its second half comes from what it samples there
+            pfd_reset = (bool(int(dut.pfd_rst.value)), hold or div_rst or bool(int(dut.sequencer.restart_wait.value)))
             ratio = (int(dut.sequencer.ratio_int.value), int(dut.sequencer.ratio_frac.value))
             p = int(dut.p.value)
             failing = bool(int(dut.cal_fail.value))
@@ -365,7 +377,8 @@ class Bench:
                 loop.phase += self.phase_kick
                 self.phase_kick = 0.0
             start = loop.reference_edges * model.PERIOD
-            walk = self.plant.walk(code, icp if cp_en else 0, hold=hold, hold_level=hl, tail=tail, smp=smp, late=late)
+            walk = self.plant.walk(code, icp if cp_en else 0, hold=hold, hold_level=hl, tail=tail, smp=smp, late=late,
+                                   pfd_reset=pfd_reset)
             try:
                 moment = next(walk)
                 while True:
@@ -387,11 +400,13 @@ class Bench:
 
     def release(self, p, code):
         """div_rst falls: the register's modulator takes the active set-point's ratio, and the divider
-        restarts on the logic's p."""
+        restarts with the logic's restart modulus for its second cycle."""
         self.mash.n_int, self.mash.n_frac = self.registers[SP0 + int(self.dut.setpoint.value)]
+        offset = restart_offset(self.mash.n_int, self.mash.n_frac)
         self.marks.append({"edge": self.edges, "fb": self.fb_edges, "mash": copy.deepcopy(self.mash),
-                           "cycle": len(self.loop.moduli)})
-        self.check_p(p, self.fb_edges)
+                           "cycle": len(self.loop.moduli), "restart": offset})
+        if p != offset:
+            self.mismatches += 1
         self.plant.restart(code, p)
 
     def check_p(self, p, edge):
@@ -427,7 +442,7 @@ class Bench:
         def sequence(index):
             return before[len(before) - 1 - (mark["fb"] - index)] if index <= mark["fb"] else outputs[index]
 
-        own = [16 + outputs[mark["fb"] + max(cycle, 1) - 1 - MASH_LATENCY] for cycle in range(count)]
+        own = [16 + mark["restart"]] + [16 + outputs[mark["fb"] + cycle - MASH_LATENCY] for cycle in range(1, count)]
         reference = [16 + sequence(mark["fb"] + cycle - 1 - MASH_LATENCY) for cycle in range(-RUN_IN_CYCLES, count)]
         return own, reference
 
@@ -637,10 +652,12 @@ def figures(results):
     return out
 
 
-def check_plant(tank, filter, pump, tap, delay, vdd, trimmed_tail):
+def check_plant(tank, filter, pump, tap, delay, vdd, trimmed_tail, restart_cycles):
     for name, value in (("tap", tap), ("vdd", vdd)):
         if not (isinstance(value, (float, int)) and math.isfinite(value) and value > 0):
             raise RelockError(f"{name} must be a positive number, not {value!r}")
+    if not (isinstance(restart_cycles, (float, int)) and 16 <= restart_cycles <= 64):
+        raise RelockError(f"the divider's restart must take 16 to 64 oscillator cycles, not {restart_cycles!r}")
     if not (isinstance(delay, (float, int)) and math.isfinite(delay) and delay >= 0):
         raise RelockError(f"the divider delay must be a number of zero or more, not {delay!r}")
     if not (isinstance(trimmed_tail, (int, np.integer)) and 0 <= trimmed_tail < 15):
@@ -653,11 +670,12 @@ def check_plant(tank, filter, pump, tap, delay, vdd, trimmed_tail):
         raise RelockError("the tank gives no frequency at mid-supply")
 
 
-def relock(tank, filter, pump, tap, delay, vdd, trimmed_tail, folder, taps=TAPS, levels=None):
+def relock(tank, filter, pump, tap, delay, vdd, trimmed_tail, restart_cycles, folder, taps=TAPS, levels=None):
     """Relock figures of the logic top around the model at one corner, with every relock printed."""
-    check_plant(tank, filter, pump, tap, delay, vdd, trimmed_tail)
+    check_plant(tank, filter, pump, tap, delay, vdd, trimmed_tail, restart_cycles)
     inputs = {"plant": {"tank": tank, "filter": filter, "pump": pump, "tap": tap, "delay": delay, "vdd": vdd,
-                        "trimmed_tail": trimmed_tail, "taps": taps, "levels": levels}}
+                        "trimmed_tail": trimmed_tail, "restart_cycles": restart_cycles, "taps": taps,
+                        "levels": levels}}
     results = simulate(folder, "tanfrac.relock", "relock_sequence", inputs, taps)
     if "missed" in results:
         raise RelockMissed(results["missed"])

@@ -286,7 +286,7 @@ module logic_tb;
 
         // first relock after the table, then the sequences
         relock("first", 25.6, 0, 0, 0.0);
-        check(pfd_at - restart_at > 0.4 * REF_NS && pfd_at - restart_at < 0.6 * REF_NS,
+        check(pfd_at - restart_at > 1.4 * REF_NS && pfd_at - restart_at < 1.6 * REF_NS,
               $sformatf("pfd reset released %.2f ns after the divider restart", pfd_at - restart_at));
         check(postdiv_en && cp_en, "post divider and pump enabled in lock");
         relock("4.1 GHz", 26.24, 1);

@@ -191,6 +191,22 @@ def test_relock_around_the_synthetic_tank(tmp_path):
     assert found["code_error_steps"] <= 1
 
 
+@pytest.mark.parametrize("cycles", [None, 8.0, 90.0, "32"])
+def test_garbled_restart_fails_before_the_simulation(tmp_path, cycles):
+    plant = logic.synthetic_plant()
+    plant["restart_cycles"] = cycles
+    with pytest.raises(relock.RelockError):
+        relock.relock(folder=tmp_path, **plant)
+
+
+@pytest.mark.parametrize("n, offset", [(25.6, 3), (24.96, 2), (26.24, 4), (26.3, 5), (25.0, 2), (19.5, 0), (27.9, 8),
+                                       (31.0, 14)])
+def test_restart_offset_spans_two_reference_periods(n, offset):
+    assert relock.restart_offset(*relock.ratio_words(n)) == offset
+    if 0 < offset < 15:
+        assert abs(relock.RESTART_CYCLES + 16 + offset - 2 * n) <= 0.5
+
+
 def test_plant_from_main_travels_by_its_attributes():
     plant = logic.synthetic_plant()
     kind = type("Tank", (model.Tank,), {"__module__": "__main__"})
@@ -200,7 +216,7 @@ def test_plant_from_main_travels_by_its_attributes():
         pickle.dumps(foreign)
     plant["tank"] = foreign
     relock.check_plant(**{name: plant[name] for name in ("tank", "filter", "pump", "tap", "delay", "vdd",
-                                                          "trimmed_tail")})
+                                                          "trimmed_tail", "restart_cycles")})
     rebuilt = relock.unpacked(pickle.loads(pickle.dumps(relock.packed(plant))))
     assert type(rebuilt["tank"]) is model.Tank
     assert rebuilt["tank"](16, 0.6) == pytest.approx(logic.synthetic_frequency(16, 0.5), rel=1e-3)

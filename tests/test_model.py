@@ -285,6 +285,77 @@ def test_plant_hold_moves_vctrl_to_the_level():
     assert readings["vc_hi"] is False and readings["vc_lo"] is False
 
 
+def walk_cycle(plant, code, p, **options):
+    """One plant cycle with every fb edge given offset p; the fb moments and the readings."""
+    walk = plant.walk(code, 25, **options)
+    moments = []
+    try:
+        moment = next(walk)
+        while True:
+            moments.append(moment)
+            moment = walk.send(p)
+    except StopIteration as done:
+        return moments, done.value
+
+
+@pytest.mark.parametrize("cycles", [32.0, 30.0, None])
+def test_plant_restart_places_the_first_fb_edge_after_the_divider_latency(cycles):
+    tank, _ = slope_tank()
+    code = 30
+    vtune = tank.vtune_for(code, 4.0e9)
+    loop = model.EdgeLoop(tank, model.Filter(*NOMINAL), linear_pump(), code, 25, 300e-12, vtune)
+    plant = model.Plant(loop, 1.2, 50e-12, trimmed_tail=8, restart_cycles=cycles)
+    plant.hold_divider()
+    assert walk_cycle(plant, code, 3, pfd_reset=(True, True))[0] == []
+    edge = loop.reference_edges * model.PERIOD
+    frequency = float(tank(code, vtune))
+    plant.restart(code, 3)
+    moments = walk_cycle(plant, code, 3, pfd_reset=(True, True))[0]
+    moments += walk_cycle(plant, code, 3, pfd_reset=(True, False))[0]
+    first = 19 / frequency + 300e-12 if cycles is None else cycles / frequency
+    assert moments[0] - edge == pytest.approx(first, abs=1e-12)
+    assert moments[1] - moments[0] == pytest.approx(19 / frequency, abs=1e-12)
+    if cycles is not None:
+        # the first fb edge falls in the pfd's reset, so the first pair is the second edge and reference edge
+        assert len(loop.log) == 1
+        ref_time, offset = loop.log[0]
+        assert ref_time == pytest.approx(edge + 2 * model.PERIOD, abs=1e-15)
+        assert offset == pytest.approx((cycles + 19) / frequency - 2 * model.PERIOD, abs=1e-12)
+
+
+def test_held_pfd_ignores_edges_in_its_reset_only():
+    tank, _ = slope_tank()
+    loop = model.EdgeLoop(tank, model.Filter(*NOMINAL), linear_pump(), 30, 25, 0.0, 0.6)
+    loop.pfd_held = (1e-9, 2e-9)
+    loop.time = 1.5e-9
+    loop._pfd("ref")
+    assert loop.ref_time is None and loop.current == 0.0
+    loop.time = 2.5e-9
+    loop._pfd("ref")
+    assert loop.ref_time == 2.5e-9 and loop.current > 0
+    loop.ref_time, loop.current = None, 0.0
+    loop.pfd_held = (3e-9, 4e-9)
+    loop.time = 2.9e-9
+    loop._pfd("fb")
+    assert loop.fb_time == 2.9e-9 and loop.current < 0
+
+
+@pytest.mark.parametrize("reset, held", [((True, True), (0.0, 1.25)), ((True, False), (0.0, 0.5)),
+                                         ((False, True), (0.5, 1.25)), ((False, False), None)])
+def test_plant_holds_the_pfd_over_each_half_cycle(reset, held):
+    tank, _ = slope_tank()
+    code = 30
+    loop = model.EdgeLoop(tank, model.Filter(*NOMINAL), linear_pump(), code, 25, 300e-12, 0.6)
+    plant = model.Plant(loop, 1.2, 50e-12, trimmed_tail=8)
+    walk_cycle(plant, code, 9)
+    edge = loop.reference_edges * model.PERIOD
+    walk_cycle(plant, code, 9, pfd_reset=reset)
+    if held is None:
+        assert loop.pfd_held is None
+    else:
+        assert loop.pfd_held == pytest.approx(tuple(edge + share * model.PERIOD for share in held))
+
+
 def test_settle_time_grows_with_the_start_error():
     tank, _ = slope_tank()
     code = 30
