@@ -240,7 +240,7 @@ module acq #(
     // a tap of clearance, for the error of the predicted frequency.
     localparam int PILOT_CYCLES = READ_DELAY + 3;
 
-    logic                 piloting;
+    logic                 piloting, rechecked;
     logic signed [FW-1:0] predicted;
     logic [PW-1:0]        pilot_phase, pilot_full;
     logic [PW-1:0]        pilot_period;
@@ -390,6 +390,7 @@ module acq #(
             gap                <= '0;
             piloting            <= 1'b0;
             predicted          <= '0;
+            rechecked          <= 1'b0;
             pilot_phase         <= '0;
             pilot_full          <= '0;
             kept_offset        <= '0;
@@ -443,6 +444,7 @@ module acq #(
                         window_time  <= '0;
                         anchor_valid <= 1'b0;
                         piloting   <= 1'b0;
+                        rechecked <= 1'b0;
                         cnt_en    <= 1'b1;
                         busy      <= 1'b1;
                         done      <= 1'b0;
@@ -545,10 +547,9 @@ module acq #(
                                 state       <= SETTLE;
                             end
                             default: begin
-                                if (step == AT_SECOND) begin
-                                    second_code  <= code;
-                                    second_count <= window_count;
-                                end
+                                // a check becomes the reference of a second check
+                                second_code  <= code;
+                                second_count <= window_count;
                                 if (step_count == '0) begin
                                     cal_fail <= 1'b1;
                                     state    <= FINISH;
@@ -577,6 +578,12 @@ module acq #(
                             piloting   <= 1'b1;
                             predicted <= target + FW'((reference_negative ? -quotient_distance : quotient_distance)
                                                       >>> $clog2(CODE_STEP));
+                            state     <= SETTLE;
+                        end else if (!rechecked && (quotient > 7'sd1 || quotient < -7'sd1)) begin
+                            // A code two or more from the check would rest on the bank's straight line,
+                            // so it gets a check window of its own, stepped from this one.
+                            code      <= next_code[4:0];
+                            rechecked <= 1'b1;
                             state     <= SETTLE;
                         end else begin
                             code            <= next_code[4:0];

@@ -340,24 +340,30 @@ class Bench:
 
     async def run(self):
         dut = self.dut
+        sequencer = dut.sequencer
+        reads = [dut.code, dut.icp, dut.hl, dut.hold, dut.tail, dut.smp, dut.smp_late, dut.div_rst, dut.cp_en,
+                 dut.pfd_rst, sequencer.restart_wait, sequencer.ratio_int, sequencer.ratio_frac, dut.p, dut.cal_fail,
+                 sequencer.other_active]
+        outputs = [dut.win, dut.vc_hi, dut.vc_lo, dut.amp_hi]
+
+        # the flags are written only when they change, which saves most of the simulator's writes
+        written = [0, 0, 0, 0]
         while True:
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
             self.edge_time = round(get_sim_time("ps"))
             self.latest = self.edge_time + round(model.PERIOD * 1e12) - 4 * FB_PULSE_PS
-            code, icp, hl = int(dut.code.value), int(dut.icp.value), int(dut.hl.value)
-            hold, tail, smp = bool(int(dut.hold.value)), int(dut.tail.value), bool(int(dut.smp.value))
-            late, div_rst, cp_en = int(dut.smp_late.value), bool(int(dut.div_rst.value)), bool(int(dut.cp_en.value))
+            (code, icp, hl, hold, tail, smp, late, div_rst, cp_en, pfd_rst, restart_wait, ratio_int, ratio_frac, p,
+             failing, other_active) = (int(handle.value) for handle in reads)
+            hold, smp, div_rst, cp_en, failing = bool(hold), bool(smp), bool(div_rst), bool(cp_en), bool(failing)
 
             # the pfd's reset changes on the falling edge, so its second half comes from what it samples there
-            pfd_reset = (bool(int(dut.pfd_rst.value)), hold or div_rst or bool(int(dut.sequencer.restart_wait.value)))
-            ratio = (int(dut.sequencer.ratio_int.value), int(dut.sequencer.ratio_frac.value))
-            p = int(dut.p.value)
-            failing = bool(int(dut.cal_fail.value))
+            pfd_reset = (bool(pfd_rst), hold or div_rst or bool(restart_wait))
+            ratio = (ratio_int, ratio_frac)
             if failing and not self.failing:
                 self.failures.append(self.edges)
             self.failing = failing
-            if int(dut.sequencer.other_active.value):
+            if other_active:
                 self.neighbour_edges.append(self.edges)
             await Timer(1, unit="ns")
             loop = self.loop
@@ -390,10 +396,11 @@ class Bench:
             self.vctrl.append(self.vctrl_now())
             self.holds.append(hold)
             self.rails.append(readings["vc_hi"] or readings["vc_lo"])
-            dut.win.value = int(readings["win"])
-            dut.vc_hi.value = int(readings["vc_hi"])
-            dut.vc_lo.value = int(readings["vc_lo"])
-            dut.amp_hi.value = int(readings["amp_hi"])
+            for index, name in enumerate(("win", "vc_hi", "vc_lo", "amp_hi")):
+                value = int(readings[name])
+                if value != written[index]:
+                    outputs[index].value = value
+                    written[index] = value
             if smp:
                 dut.cnt_q.value = readings["cnt_q"]
                 dut.tdc_t.value = readings["tdc_t"]
