@@ -1069,7 +1069,8 @@ class Plant:
         if pfd_reset is not None:
             first, second = pfd_reset
             if first or second:
-                loop.pfd_held = (edge if first else edge + PERIOD / 2, end + PERIOD / 4 if second else edge + PERIOD / 2)
+                middle = edge + PERIOD / 2
+                loop.pfd_held = (edge if first else middle, end + PERIOD / 4 if second else middle)
         first = len(loop.log)
         readings = {"ref_time": end}
         if smp:
