@@ -571,25 +571,39 @@ Relock never within 10 ppm
    within 10 ppm over the same span. The plant's fb edges now clock the logic's modulator, and
    the plant divides by the logic's p.
 
-Rail retry on the computed relock to 3.9 GHz (open)
+Rail retry on the computed relock to 3.9 GHz
    With the varactors' measured load on Vtune in the filter and the sequencer taking acq's
-   kept code, the computed relock to 3.9 GHz at tt releases at 1.63 µs on code 17 at
-   0.54 VDD, then Vctrl swings to 1.04 V within about 25 cycles, sets vc_hi for 16 cycles and
-   the logic measures again. The second release locks at 0.57 VDD, and the relock ends at
-   6.03 µs. The relock to 4.1 GHz also dips from 0.52 to 0.37 V after release. The level error
-   is only about 30 mV, so the swing points to a phase error at release of the order of a
-   nanosecond between the divider's restart and the PFD's reset in the plant. With the hold
-   deck on the measured varactor load instead of 0.2 pF, the same tt plant relocks in 4.04 µs
-   computed without a retry, but the search relock to 4.1 GHz now takes a rail retry
-   (4.55 µs), so the release transient itself is not mended.
+   kept code, the computed relock to 3.9 GHz at tt released at 1.63 µs on code 17 at
+   0.54 VDD, then Vctrl swung to 1.04 V within about 25 cycles, set vc_hi for 16 cycles and
+   the logic measured again, so the relock ended at 6.03 µs. The level error was only about
+   30 mV. The cause was the divider's restart: the plant restarted one modulus after div_rst,
+   while the MMD deck needs about 32 oscillator cycles to its first edge whatever p is
+   (31.93 to 31.96 cycles at tt for p from 0 to 15, 32.28 at ss), so the loop started
+   −0.2 to +1.9 ns off zero phase, and the IP itself would have started about 1.6 ns late.
+   Fix: the logic gives the cycle after the divider's first edge the modulus 2N − 32, so the
+   second edge falls on the second reference edge, and the PFD leaves reset a reference cycle
+   and a half after div_rst, between the two; the plant takes the first edge's latency from
+   the divider deck. Start errors are now −0.13 to +0.09 ns, and the model runs at tt, ss and
+   ff relock without a rail retry.
 
-Relock at ss ends in cal_fail (open)
-   Around the plant fitted at ss, the logic's power-up Kvco table stalls at code 1 on the
-   ladder's level 4 (0.40 V) and raises cal_fail at edge 5337, so no relock is measured. With
-   the plant's levels at their nominal values in place of those measured at ss, the power-up
-   passes but the computed relock to 4.1 GHz ends in cal_fail, and with the logic's own sample
-   delays the stall is the same, so neither the measured delays nor the levels alone cause it.
-   The relock tests at tt pass with the same logic. Not found yet.
+Relock at ss ends in cal_fail
+   Around the plant fitted at ss, the logic's power-up Kvco table stalled at code 1 on the
+   ladder's level 4 (0.40 V) and raised cal_fail at edge 5337, so no relock was measured. The
+   window repeats assumed that the sample delay cells step a quarter and a half of a divided
+   period, but at ss they step 195, 380 and 542 ps, 2.6, 5.1 and 7.3 taps against a period
+   of 7 taps at code 1, so the twelve repeats cycled through three placements that all lay on
+   the wrap. Fix: the repeat logic predicts each placement in sixteenths of a tap from the
+   delay cells' fixed steps, as acq does. The model at ss then relocks in 4.81 µs computed and
+   4.32 µs searched.
+
+Kept code far from the check window
+   With the repeats placed in taps, acq at ss kept a code predicted four codes from its check
+   window, from the straight line through the first two codes, and on the 56 ps line this
+   locked the lowest band at 0.218 VDD, outside the window. Fix: a kept code two or more codes
+   from the check gets a check window of its own before release. A kept code one step from
+   the check across the bank's largest step (codes 15 to 16) still rests on the line: on the
+   relock to 3.9 GHz at tt the release level came 133 mV under the lock level, and the relock
+   still met at 4.14 µs (open).
 
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two

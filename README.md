@@ -177,14 +177,17 @@ edge and sample delay of a sixteen-cycle check window at c, so that its ends cle
 and the check measures the band. Of c and its neighbour on
 the target's side, the code whose predicted lock level, mid + (ft − f(c))/Kvco with Kvco from
 the table, lies nearer mid-supply is kept, and the sequencer takes that code and its offset
-from the target without a window of its own. cal_fail is raised when the code leaves 0 to 31 or
+from the target without a window of its own. A kept code two or more codes from the check,
+which would rest on the bank's straight line, gets one check window of its own first. cal_fail is raised when the code leaves 0 to 31 or
 the kept code's lock level lies more than a quarter of VDD from the hold level.
 
 At power-up the logic fills a Kvco table with every code's gain at the ladder levels near
 0.35, 0.5 and 0.65 VDD, from windows of 64 · 2^k reference cycles (k from the GUARD register, 2 after reset, so 256 cycles).
 The pump code is PUMP_TABLE[c] · (N / 25.6) · Kvco_nominal(c) / Kvco(c, level) at the
-predicted lock level. The loop is released at that level: div_rst falls on a reference edge
-and the PFD's reset half a reference cycle later. In search mode the same windows compare the
+predicted lock level. The loop is released at that level: div_rst falls on a reference edge,
+the divider's first edge comes about 32 oscillator cycles later, the cycle after it takes the
+modulus 2N − 32 so that the second edge falls on the second reference edge, and the PFD leaves
+reset a reference cycle and a half after div_rst, between the two. In search mode the same windows compare the
 band with the target one bit at a time from the MSB, and one more window on the neighbour
 across the target keeps the code whose lock level lies nearer mid-supply. After release, vc_hi
 or vc_lo for 16 reference cycles starts a new measurement, and two retries precede cal_fail.
