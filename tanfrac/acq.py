@@ -34,6 +34,12 @@ PROBES = 8
 SETTLED_PROBES = 2
 STEP_PS = 8
 
+# Newton tolerances of every deck, looser than ngspice's reltol 1e-3, abstol 1 pA and vntol 1 uV.
+# They cut the iterations a time point from 3.8 to 3.1 in a window run, which is held at the step
+# limit throughout. At tt a window at code 16 read the same count and word with them, and band 7 at
+# mid-supply moved by 45 kHz.
+TOLERANCES = ".options reltol=1e-2 abstol=1e-9 vntol=1e-4"
+
 # Trap integration runs the tank slow by about (2 pi f h)^2 / 12, 15 MHz at 8 ps and 4.1 GHz. The
 # band runs that stand in for the Kvco windows and judge the lock level use the windows' step, so
 # that they see the oscillator that the windows measured. A second run at 4 ps gives the chosen
@@ -336,12 +342,14 @@ xtdc vdd 0 dck en smpd {tap_ports} tdc
 {chr(10).join(f"cload_{port} {port} 0 5f" for port in (count_ports + " " + tap_ports).split())}
 {nodeset}
 .options method=trap
+{TOLERANCES}
 * KLU solves this deck's matrix faster than Sparse, with the same figures
 .options klu
 .control
 {"save outp outn smpd dck " + count_ports + " " + tap_ports if save else ""}
 tran {step_ps}p {stop_ns:.4f}n
 wrdata window.txt v(outp)-v(outn) v(smpd) v(dck)
+rusage traniter accept rejected
 """
     for end, at_ns in reads:
         for probe in range(PROBES):
@@ -379,6 +387,25 @@ def nodeset_lines(text):
     if not lines:
         raise AcqError("no node voltages in the operating point")
     return "\n".join(lines) + "\n"
+
+
+def time_points(log):
+    """Accepted and rejected time points and Newton iterations of a run's transient, from its log."""
+    found = {}
+    for key, pattern in (("accepted", "Accepted timepoints"), ("rejected", "Rejected timepoints"),
+                         ("iterations", "Transient iterations")):
+        match = re.findall(rf"^{pattern} = (\d+)\s*$", log, re.MULTILINE)
+        if len(match) != 1:
+            raise AcqError(f"{pattern} not given once in the log")
+        found[key] = int(match[0])
+    if not found["accepted"] > 0:
+        raise AcqError("a transient with no accepted time point")
+    return found
+
+
+def profile(points):
+    return (f"{points['accepted']} time points accepted and {points['rejected']} rejected, "
+            f"{points['iterations'] / points['accepted']:.2f} iterations a point")
 
 
 def probe_bits(values, vdd, taps, end, probe):
@@ -507,6 +534,7 @@ clcp bp 0 25f
 clcn bn 0 25f
 
 .options method=trap
+{TOLERANCES}
 .control
 tran {step_ps}p {stop_ns}n
 {"meas tran swing_hi avg v(amp_hi) from=" + str(stop_ns - 1) + "n to=" + str(stop_ns) + "n" if trim else "wrdata band.txt v(outp)-v(outn)"}
@@ -692,6 +720,7 @@ def main():
         log = spice.run(window_deck(settings, code, late, taps, tail, delay, nodeset=nodeset, cycles=cycles),
                         folder / name, name)
         cpu = child_cpu_s() - before
+        points = time_points(log)
         values = spice.measures(log)
         samples = read_samples(values, settings["vdd"], taps, ends=ends)
         settled = settled_after_ns(values, settings["vdd"], taps, ends=ends)
@@ -708,7 +737,8 @@ def main():
                          "settled": settled})
             print(f"{name}: pilot sample at code {code} late {late} cycle {cycle} delay {delay * 1e3:.0f} ps, sample "
                   f"{samples[0][0]}/{samples[0][1]:x} at {edge * 1e9:.3f} ns, frac {int(fracs[0])} of "
-                  f"{int(period_taps[0])} taps, tank {tank_hz / 1e9:.5f} GHz, cpu {cpu:.0f} s", flush=True)
+                  f"{int(period_taps[0])} taps, tank {tank_hz / 1e9:.5f} GHz, cpu {cpu:.0f} s, {profile(points)}",
+                  flush=True)
             return samples
         edges, tank_hz, tank_periods = zero_crossing_reference(time_s, nodes["tank"], nodes["sample"],
                                                                settings["vdd"])
@@ -723,8 +753,8 @@ def main():
               f"{samples[0][0]}/{samples[0][1]:x} {samples[1][0]}/{samples[1][1]:x}, "
               f"{'kept' if run['kept'] else 'discarded'}, {periods:.3f} dck periods against "
               f"{tank_periods:.3f} from zero crossings, {measured_hz / 1e9:.5f} GHz against "
-              f"{tank_hz / 1e9:.5f} GHz, settled {settled:.1f} ns after the sample or earlier, cpu {cpu:.0f} s",
-              flush=True)
+              f"{tank_hz / 1e9:.5f} GHz, settled {settled:.1f} ns after the sample or earlier, cpu {cpu:.0f} s, "
+              f"{profile(points)}", flush=True)
         return samples
 
     # The logic's Kvco table is filled at power-up from windows at the three levels. Here the band

@@ -542,3 +542,30 @@ def test_line_filled():
     for bad in (0, 40):
         with pytest.raises(acq.AcqError):
             acq.line_filled(full, 40, bad)
+
+
+def test_every_deck_takes_the_tolerances():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
+    window = acq.window_deck(settings, 9, 0, 40, 8)
+    decks = (window, acq.operating_point_deck(window), acq.band_deck(settings, 9, 0.5, 8, acq.STEP_PS),
+             acq.band_deck(settings, 16, 0.49, 8, acq.TRIM_STEP_PS, acq.TRIM_STOP_NS, trim=True))
+    for deck in decks:
+        assert "\n" + acq.TOLERANCES + "\n" in deck
+    assert "\nrusage traniter accept rejected\n" in window
+
+
+def test_time_points_known_log():
+    log = ("Transient iterations = 24556\n\nAccepted timepoints = 7791\n\nRejected timepoints = 1\n"
+           "Note: Simulation executed from .control section\n")
+    assert acq.time_points(log) == {"accepted": 7791, "rejected": 1, "iterations": 24556}
+    assert acq.profile(acq.time_points(log)) == "7791 time points accepted and 1 rejected, 3.15 iterations a point"
+
+
+@pytest.mark.parametrize("log", ["", "Accepted timepoints = 7791\nRejected timepoints = 1\n",
+                                 "Transient iterations = 9\nAccepted timepoints = 0\nRejected timepoints = 0\n",
+                                 "Transient iterations = 9\nAccepted timepoints = x\nRejected timepoints = 0\n",
+                                 "Transient iterations = 9\nAccepted timepoints = 5\nAccepted timepoints = 5\n"
+                                 "Rejected timepoints = 0\n"])
+def test_time_points_missing_or_garbled_fails(log):
+    with pytest.raises(acq.AcqError):
+        acq.time_points(log)
