@@ -25,20 +25,14 @@ MAX_WINDOWS = 8
 PILOT_STOP_NS = 12.0
 
 # At ss dck starts 3.4 ns into a run and the line holds about 2.9 ns, so the first sample waits
-# 7 ns for a full line. The count lands 2.4 to 2.8 ns after a sample at ss, so the read waits
-# 3.4 ns and the bits must hold for the last 0.4 ns of it.
+# 7 ns for a full line. At ss a rising count bit passes 0.8 of VDD only about 3.0 ns after a
+# sample, so the read waits 3.8 ns and the bits must hold for the last 0.4 ns of it.
 FIRST_SAMPLE_NS = 7.0
-READ_AFTER_NS = 3.4
+READ_AFTER_NS = 3.8
 PROBE_NS = 0.2
 PROBES = 8
 SETTLED_PROBES = 2
 STEP_PS = 8
-
-# Newton tolerances of every deck, looser than ngspice's reltol 1e-3, abstol 1 pA and vntol 1 uV.
-# They cut the iterations a time point from 3.8 to 3.1 in a window run, which is held at the step
-# limit throughout. At tt a window at code 16 read the same count and word with them, and band 7 at
-# mid-supply moved by 45 kHz.
-TOLERANCES = ".options reltol=1e-2 abstol=1e-9 vntol=1e-4"
 
 # Trap integration runs the tank slow by about (2 pi f h)^2 / 12, 15 MHz at 8 ps and 4.1 GHz. The
 # band runs that stand in for the Kvco windows and judge the lock level use the windows' step, so
@@ -342,7 +336,6 @@ xtdc vdd 0 dck en smpd {tap_ports} tdc
 {chr(10).join(f"cload_{port} {port} 0 5f" for port in (count_ports + " " + tap_ports).split())}
 {nodeset}
 .options method=trap
-{TOLERANCES}
 * KLU solves this deck's matrix faster than Sparse, with the same figures
 .options klu
 .control
@@ -534,7 +527,6 @@ clcp bp 0 25f
 clcn bn 0 25f
 
 .options method=trap
-{TOLERANCES}
 .control
 tran {step_ps}p {stop_ns}n
 {"meas tran swing_hi avg v(amp_hi) from=" + str(stop_ns - 1) + "n to=" + str(stop_ns) + "n" if trim else "wrdata band.txt v(outp)-v(outn)"}

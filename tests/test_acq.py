@@ -544,14 +544,24 @@ def test_line_filled():
             acq.line_filled(full, 40, bad)
 
 
-def test_every_deck_takes_the_tolerances():
+def test_decks_keep_the_default_tolerances_and_print_time_points():
     settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
     window = acq.window_deck(settings, 9, 0, 40, 8)
     decks = (window, acq.operating_point_deck(window), acq.band_deck(settings, 9, 0.5, 8, acq.STEP_PS),
              acq.band_deck(settings, 16, 0.49, 8, acq.TRIM_STEP_PS, acq.TRIM_STOP_NS, trim=True))
     for deck in decks:
-        assert "\n" + acq.TOLERANCES + "\n" in deck
+        assert not any(name in deck for name in ("reltol", "abstol", "vntol", "chgtol", "trtol"))
     assert "\nrusage traniter accept rejected\n" in window
+
+
+def test_window_read_comes_after_the_slowest_count_bit():
+    # at ss a rising count bit passes 0.8 of vdd about 3.0 ns after the sample
+    assert acq.READ_AFTER_NS - acq.SETTLED_PROBES * acq.PROBE_NS >= 3.4 - 1e-9
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.14, "corner": "ss"}
+    deck = acq.window_deck(settings, 0, 2, 40, 10, cycles=16)
+    start = acq.FIRST_SAMPLE_NS + 3.8
+    assert f"meas tran qs0 find v(q0) at={start:.4f}n" in deck
+    assert f"meas tran qsp2x0 find v(q0) at={start - 0.4:.4f}n" in deck
 
 
 def test_time_points_known_log():
