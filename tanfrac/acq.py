@@ -25,10 +25,10 @@ MAX_WINDOWS = 8
 PILOT_STOP_NS = 12.0
 
 # At ss dck starts 3.4 ns into a run and the line holds about 2.9 ns, so the first sample waits
-# 7 ns for a full line. The count lands 2.4 to 2.8 ns after a sample at ss, so the read waits
-# 3.4 ns and the bits must hold for the last 0.4 ns of it.
+# 7 ns for a full line. At ss a rising count bit passes 0.8 of VDD only about 3.0 ns after a
+# sample, so the read waits 3.8 ns and the bits must hold for the last 0.4 ns of it.
 FIRST_SAMPLE_NS = 7.0
-READ_AFTER_NS = 3.4
+READ_AFTER_NS = 3.8
 PROBE_NS = 0.2
 PROBES = 8
 SETTLED_PROBES = 2
@@ -342,6 +342,7 @@ xtdc vdd 0 dck en smpd {tap_ports} tdc
 {"save outp outn smpd dck " + count_ports + " " + tap_ports if save else ""}
 tran {step_ps}p {stop_ns:.4f}n
 wrdata window.txt v(outp)-v(outn) v(smpd) v(dck)
+rusage traniter accept rejected
 """
     for end, at_ns in reads:
         for probe in range(PROBES):
@@ -379,6 +380,25 @@ def nodeset_lines(text):
     if not lines:
         raise AcqError("no node voltages in the operating point")
     return "\n".join(lines) + "\n"
+
+
+def time_points(log):
+    """Accepted and rejected time points and Newton iterations of a run's transient, from its log."""
+    found = {}
+    for key, pattern in (("accepted", "Accepted timepoints"), ("rejected", "Rejected timepoints"),
+                         ("iterations", "Transient iterations")):
+        match = re.findall(rf"^{pattern} = (\d+)\s*$", log, re.MULTILINE)
+        if len(match) != 1:
+            raise AcqError(f"{pattern} not given once in the log")
+        found[key] = int(match[0])
+    if not found["accepted"] > 0:
+        raise AcqError("a transient with no accepted time point")
+    return found
+
+
+def profile(points):
+    return (f"{points['accepted']} time points accepted and {points['rejected']} rejected, "
+            f"{points['iterations'] / points['accepted']:.2f} iterations a point")
 
 
 def probe_bits(values, vdd, taps, end, probe):
@@ -692,6 +712,7 @@ def main():
         log = spice.run(window_deck(settings, code, late, taps, tail, delay, nodeset=nodeset, cycles=cycles),
                         folder / name, name)
         cpu = child_cpu_s() - before
+        points = time_points(log)
         values = spice.measures(log)
         samples = read_samples(values, settings["vdd"], taps, ends=ends)
         settled = settled_after_ns(values, settings["vdd"], taps, ends=ends)
@@ -708,7 +729,8 @@ def main():
                          "settled": settled})
             print(f"{name}: pilot sample at code {code} late {late} cycle {cycle} delay {delay * 1e3:.0f} ps, sample "
                   f"{samples[0][0]}/{samples[0][1]:x} at {edge * 1e9:.3f} ns, frac {int(fracs[0])} of "
-                  f"{int(period_taps[0])} taps, tank {tank_hz / 1e9:.5f} GHz, cpu {cpu:.0f} s", flush=True)
+                  f"{int(period_taps[0])} taps, tank {tank_hz / 1e9:.5f} GHz, cpu {cpu:.0f} s, {profile(points)}",
+                  flush=True)
             return samples
         edges, tank_hz, tank_periods = zero_crossing_reference(time_s, nodes["tank"], nodes["sample"],
                                                                settings["vdd"])
@@ -723,8 +745,8 @@ def main():
               f"{samples[0][0]}/{samples[0][1]:x} {samples[1][0]}/{samples[1][1]:x}, "
               f"{'kept' if run['kept'] else 'discarded'}, {periods:.3f} dck periods against "
               f"{tank_periods:.3f} from zero crossings, {measured_hz / 1e9:.5f} GHz against "
-              f"{tank_hz / 1e9:.5f} GHz, settled {settled:.1f} ns after the sample or earlier, cpu {cpu:.0f} s",
-              flush=True)
+              f"{tank_hz / 1e9:.5f} GHz, settled {settled:.1f} ns after the sample or earlier, cpu {cpu:.0f} s, "
+              f"{profile(points)}", flush=True)
         return samples
 
     # The logic's Kvco table is filled at power-up from windows at the three levels. Here the band

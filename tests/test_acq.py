@@ -542,3 +542,40 @@ def test_line_filled():
     for bad in (0, 40):
         with pytest.raises(acq.AcqError):
             acq.line_filled(full, 40, bad)
+
+
+def test_decks_keep_the_default_tolerances_and_print_time_points():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
+    window = acq.window_deck(settings, 9, 0, 40, 8)
+    decks = (window, acq.operating_point_deck(window), acq.band_deck(settings, 9, 0.5, 8, acq.STEP_PS),
+             acq.band_deck(settings, 16, 0.49, 8, acq.TRIM_STEP_PS, acq.TRIM_STOP_NS, trim=True))
+    for deck in decks:
+        assert not any(name in deck for name in ("reltol", "abstol", "vntol", "chgtol", "trtol"))
+    assert "\nrusage traniter accept rejected\n" in window
+
+
+def test_window_read_comes_after_the_slowest_count_bit():
+    # at ss a rising count bit passes 0.8 of vdd about 3.0 ns after the sample
+    assert acq.READ_AFTER_NS - acq.SETTLED_PROBES * acq.PROBE_NS >= 3.4 - 1e-9
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.14, "corner": "ss"}
+    deck = acq.window_deck(settings, 0, 2, 40, 10, cycles=16)
+    start = acq.FIRST_SAMPLE_NS + 3.8
+    assert f"meas tran qs0 find v(q0) at={start:.4f}n" in deck
+    assert f"meas tran qsp2x0 find v(q0) at={start - 0.4:.4f}n" in deck
+
+
+def test_time_points_known_log():
+    log = ("Transient iterations = 24556\n\nAccepted timepoints = 7791\n\nRejected timepoints = 1\n"
+           "Note: Simulation executed from .control section\n")
+    assert acq.time_points(log) == {"accepted": 7791, "rejected": 1, "iterations": 24556}
+    assert acq.profile(acq.time_points(log)) == "7791 time points accepted and 1 rejected, 3.15 iterations a point"
+
+
+@pytest.mark.parametrize("log", ["", "Accepted timepoints = 7791\nRejected timepoints = 1\n",
+                                 "Transient iterations = 9\nAccepted timepoints = 0\nRejected timepoints = 0\n",
+                                 "Transient iterations = 9\nAccepted timepoints = x\nRejected timepoints = 0\n",
+                                 "Transient iterations = 9\nAccepted timepoints = 5\nAccepted timepoints = 5\n"
+                                 "Rejected timepoints = 0\n"])
+def test_time_points_missing_or_garbled_fails(log):
+    with pytest.raises(acq.AcqError):
+        acq.time_points(log)
