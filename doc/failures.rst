@@ -410,8 +410,10 @@ First sample before the line is full
 
 Count still moving at the read
    At ss the count lands 2.4 to 2.8 ns after a sample edge, against a read at 3.0 ns. The read
-   now comes 3.4 ns after the sample, and the bits must agree at probes 0.2 and 0.4 ns before
-   it.
+   then came 3.4 ns after the sample, and the bits must agree at probes 0.2 and 0.4 ns before
+   it. In the acq bench at ss the rising count bits later passed 0.8 VDD about 3.0 ns after
+   the sample, exactly at the earliest probe, so the margin was zero. The read now waits
+   3.8 ns (acq bench at ss, schematic, read settled at 3.0 ns).
 
 Counter high bits at ss (open at ff)
    In an ss window run at 4.118 GHz the sixteen-cycle check window's count should have
@@ -476,6 +478,22 @@ Ten-cycle transistor run stopped by its time-out
    The first inlock run at tt stopped at its 45-minute limit, because a bench's limit counts
    wall time and the run had half a core on a loaded machine. It took 2146 s of CPU (fit 232 s,
    transistor run 1914 s) when rerun, and the loop and inlock limits are now 75 minutes.
+
+Acq bench over its CPU share (open)
+   The acq bench took 3794 s of CPU at tt and 4412 s at ss in a clean-clone CI run against
+   2200 s a corner. A profile of one eight-cycle window at code 16 (tt, 469 s) puts 75 % of
+   it in the window between the reads, at the 8 ps step limit throughout (125 points a
+   nanosecond, 3.9 Newton iterations a point, 91 % in device evaluation, one rejected
+   point), so the windows the logic asks for cost about 7 s a nanosecond: 307 ns at tt and
+   410 ns at ss, about 2270 s and 2900 s before the trim, operating point and band runs.
+   Attempt 1, looser Newton tolerances (reltol 1e-2, abstol 1 nA, vntol 0.1 mV): windows
+   about 15 % cheaper, but the pilot word at tt moved one tap and at ss the check window's
+   first sample moved a whole divided period and a count bit was read at 0.82 V, so the
+   default tolerances stay. Attempt 2, a 10 ps step limit: the same CPU, and the end word of
+   the window at code 16 moved onto the wrap, because trapezoidal integration slows the
+   tank more at a longer step; not adopted. Attempt 3, KLU in the band and trim decks: 7.2 s
+   against 6.6 s for a band deck, not adopted. The bench now takes 3355 s at tt and 3831 s
+   at ss with every window's count and word, the codes and the lock level unchanged.
 
 Pilot sample prediction misses the bank's curvature (open)
    See Computed acquisition releases late. Its first window at code 16 cannot be placed, as
