@@ -1,6 +1,9 @@
 static phase error and charge against phase of the pump path at lock
 .param code=20 level=0.5 edge=25p pref=6.4n tfb=3.5n tck={pref/13} tlaunch=0.21n
-.param p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 p10=0 p11=0
+.csparam pref={pref}
+.csparam tfb={tfb}
+.csparam edge={edge}
+.csparam vsupply={vdd}
 
 * supply and controls
 vdd vdd 0 {vdd}
@@ -18,20 +21,9 @@ vh1 hl1 0 0
 vh2 hl2 0 0
 vh3 hl3 0 {vdd}
 
-* reference through a kit buffer, each edge at its own phase
-vref ref_source 0 pwl(0 0
-+ {tfb-p0} 0 {tfb-p0+edge} {vdd} {tfb-p0+pref/2} {vdd} {tfb-p0+pref/2+edge} 0
-+ {tfb+1*pref-p1} 0 {tfb+1*pref-p1+edge} {vdd} {tfb+1*pref-p1+pref/2} {vdd} {tfb+1*pref-p1+pref/2+edge} 0
-+ {tfb+2*pref-p2} 0 {tfb+2*pref-p2+edge} {vdd} {tfb+2*pref-p2+pref/2} {vdd} {tfb+2*pref-p2+pref/2+edge} 0
-+ {tfb+3*pref-p3} 0 {tfb+3*pref-p3+edge} {vdd} {tfb+3*pref-p3+pref/2} {vdd} {tfb+3*pref-p3+pref/2+edge} 0
-+ {tfb+4*pref-p4} 0 {tfb+4*pref-p4+edge} {vdd} {tfb+4*pref-p4+pref/2} {vdd} {tfb+4*pref-p4+pref/2+edge} 0
-+ {tfb+5*pref-p5} 0 {tfb+5*pref-p5+edge} {vdd} {tfb+5*pref-p5+pref/2} {vdd} {tfb+5*pref-p5+pref/2+edge} 0
-+ {tfb+6*pref-p6} 0 {tfb+6*pref-p6+edge} {vdd} {tfb+6*pref-p6+pref/2} {vdd} {tfb+6*pref-p6+pref/2+edge} 0
-+ {tfb+7*pref-p7} 0 {tfb+7*pref-p7+edge} {vdd} {tfb+7*pref-p7+pref/2} {vdd} {tfb+7*pref-p7+pref/2+edge} 0
-+ {tfb+8*pref-p8} 0 {tfb+8*pref-p8+edge} {vdd} {tfb+8*pref-p8+pref/2} {vdd} {tfb+8*pref-p8+pref/2+edge} 0
-+ {tfb+9*pref-p9} 0 {tfb+9*pref-p9+edge} {vdd} {tfb+9*pref-p9+pref/2} {vdd} {tfb+9*pref-p9+pref/2+edge} 0
-+ {tfb+10*pref-p10} 0 {tfb+10*pref-p10+edge} {vdd} {tfb+10*pref-p10+pref/2} {vdd} {tfb+10*pref-p10+pref/2+edge} 0
-+ {tfb+11*pref-p11} 0 {tfb+11*pref-p11+edge} {vdd} {tfb+11*pref-p11+pref/2} {vdd} {tfb+11*pref-p11+pref/2+edge} 0)
+* reference through a kit buffer
+* its edges are written by the control section, each cycle at its own phase
+vref ref_source 0 pwl(0 0 1n 0)
 xbref ref ref_source vdd 0 sg13g2_buf_2
 cw_ref ref 0 5f  ; wire estimate
 
@@ -99,138 +91,252 @@ cw_dnb dnb 0 3f  ; wire estimate
 rfix vctrl force 1
 vforce force 0 {level*vdd}
 
-.options noopiter
+* mismatch probe
+* a sample draws mismatch for every device, so two equal devices agree exactly in the nominal run alone
+iprobe_a vdd probe_a 1u
+iprobe_b vdd probe_b 1u
+xprobe_a probe_a probe_a 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xprobe_b probe_b probe_b 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* a 100 ps step limit with trtol=1 reads the charge within about 0.1 fc of a 10 ps limit. The
+* default trtol of 7 moved the gain by up to 2.5 %, and a 200 ps limit moved the charge by 0.3 fc.
+.options noopiter trtol=1
 .control
-set wr_singlescale
 setplot const
-let vmid = 0
-let lag = 0
-let supply = 0
+save v(ref) v(fb) vsense#branch vdd#branch v(probe_a) v(probe_b)
+let vmid = vsupply / 2
 compose codes values 20 43
-let phases = vector(12)
-let phases[0] = -600
-let phases[1] = -300
-let phases[2] = -150
-let phases[3] = -60
-let phases[4] = -20
-let phases[5] = -5
-let phases[6] = 5
-let phases[7] = 20
-let phases[8] = 60
-let phases[9] = 150
-let phases[10] = 300
-let phases[11] = 600
-let charge = vector(12)
-let phase = vector(12)
+compose all_codes values 20 20 20 43
+compose all_levels values 0.5 0.3 0.7 0.5
 
-* launch lag at source phase 0
-tran 10p 4.2n 0 50p
-meas tran vsup find v(vdd) at=1n
-let const.vmid = vsup / 2
-meas tran tr when v(ref)=$&vmid rise=1
-meas tran tf when v(fb)=$&vmid rise=1
-let const.lag = tf - tr
-setplot const
+* a figure that cannot be computed stays far outside its limit
+let zeros = vector(4) * 0 + 1e6
+let eps = vector(4) * 0 + 1e3
+let up_gains = vector(4) * 0
+let down_gains = vector(4) * 0
+let lag = 0
+let slope = 0
+let sample = 1
+let supply = 0
 
-* charge a cycle against phase at mid level and the smallest code, each cycle for one
-* reference period from 2 ns before its fb edge
-let shift = phases[0] * 1e-12 - lag
-alterparam p0 = $&shift
-let shift = phases[1] * 1e-12 - lag
-alterparam p1 = $&shift
-let shift = phases[2] * 1e-12 - lag
-alterparam p2 = $&shift
-let shift = phases[3] * 1e-12 - lag
-alterparam p3 = $&shift
-let shift = phases[4] * 1e-12 - lag
-alterparam p4 = $&shift
-let shift = phases[5] * 1e-12 - lag
-alterparam p5 = $&shift
-let shift = phases[6] * 1e-12 - lag
-alterparam p6 = $&shift
-let shift = phases[7] * 1e-12 - lag
-alterparam p7 = $&shift
-let shift = phases[8] * 1e-12 - lag
-alterparam p8 = $&shift
-let shift = phases[9] * 1e-12 - lag
-alterparam p9 = $&shift
-let shift = phases[10] * 1e-12 - lag
-alterparam p10 = $&shift
-let shift = phases[11] * 1e-12 - lag
-alterparam p11 = $&shift
-reset
-tran 10p 78.5n 0 50p
-set curve = $curplot
-setplot const
-let k = 0
-while k lt 12
-  let n = k + 1
-  setplot $curve
-  meas tran tr when v(ref)=$&vmid rise=$&n
-  meas tran tf when v(fb)=$&vmid rise=$&n
-  let from = tf - 2n
-  let to = from + 6.4n
-  meas tran q integ i(vsense) from=$&from to=$&to
-  let const.phase[k] = (tf - tr) * 1e12
-  let const.charge[k] = q * 1e15
-  if k = 6
-    meas tran idd avg i(vdd) from=$&from to=$&to
-    let const.supply = -idd * 1e6
-  end
-  setplot const
-  let k = k + 1
+* runs and the phases that their cycles are aimed at, in ps
+* run 0 takes two cycles 25 ps either side of zero at mid level and the smallest code, and runs 1
+* to 3 one cycle each at that zero for the other levels and the largest code. In the nominal run,
+* runs 4 to 11 take the charge curves, each level and code as two ramps from zero outward in
+* 25 ps steps. Each ramp starts from the operating point, which near zero differs from the
+* settled state only by two short and equal pulses, and each cycle follows one 25 ps closer to
+* zero, so the dummy node's memory of about half a cycle moves a point by under 0.1 fc.
+let runs = 12
+let points = 41
+let half = 20
+let run_pair = vector(runs) * 0
+let run_first = vector(runs) * 0
+let run_count = vector(runs) * 0
+let targets = vector(5 + 4 * points) * 0
+let phases = vector(5 + 4 * points) * 0
+let charges = vector(5 + 4 * points) * 0
+let targets[0] = -25
+let targets[1] = 25
+let run_count[0] = 2
+let r = 1
+while r lt 4
+  let run_pair[r] = r
+  let run_first[r] = r + 1
+  let run_count[r] = 1
+  let r = r + 1
 end
-let k = 0
-while k lt 12
-  let pk = phase[k]
-  let qk = charge[k]
-  echo "phase $&pk ps: $&qk fC"
-  let k = k + 1
-end
-let slope = (charge[7] - charge[4]) / (phase[7] - phase[4])
-let zero = phase[5] - charge[5] / slope
-let k = 0
-while k lt 11
-  if charge[k] le 0
-    if charge[k+1] gt 0
-      let zero = phase[k] - charge[k] * (phase[k+1] - phase[k]) / (charge[k+1] - charge[k])
-    end
-  end
-  let k = k + 1
-end
-let rise = (charge[11] - charge[7]) / (phase[11] - phase[7])
-let fall = (charge[4] - charge[0]) / (phase[4] - phase[0])
-let eps_window = 200 * (rise - fall) / (rise + fall)
-
-* static phase at the other levels for the smallest code and at mid level for the largest,
-* from one cycle near the zero and the slope there, scaled with the code
-compose other_codes values 20 20 43
-compose other_levels values 0.3 0.7 0.5
-let zeros = vector(4)
-let zeros[0] = zero
-let shift = zero * 1e-12 - lag
-alterparam p0 = $&shift
 let m = 0
-while m lt 3
-  let c = other_codes[m]
-  let lv = other_levels[m]
-  alterparam code = $&c
-  alterparam level = $&lv
-  reset
-  tran 10p 8n 0 50p
-  meas tran tr when v(ref)=$&vmid rise=1
-  meas tran tf when v(fb)=$&vmid rise=1
-  let from = tf - 2n
-  let to = from + 6.4n
-  meas tran qa integ i(vsense) from=$&from to=$&to
-  let pa = (tf - tr) * 1e12
-  let const.zeros[m+1] = pa - qa * 1e15 / (slope * c / codes[0])
-  setplot const
+while m lt 4
+  let up = 4 + 2 * m
+  let down = up + 1
+  let run_pair[up] = m
+  let run_pair[down] = m
+  let run_first[up] = 5 + points * m
+  let run_first[down] = run_first[up] + half + 1
+  let run_count[up] = half + 1
+  let run_count[down] = half
+  let i = 0
+  while i le half
+    let at = run_first[up] + i
+    let targets[at] = 25 * i
+    let i = i + 1
+  end
+  let i = 0
+  while i lt half
+    let at = run_first[down] + i
+    let targets[at] = -25 * (i + 1)
+    let i = i + 1
+  end
   let m = m + 1
 end
 
-compose all_codes values 20 20 20 43
-compose all_levels values 0.5 0.3 0.7 0.5
+let r = 0
+while r lt runs
+  if r ge 4
+    if sample = 1
+      break
+    end
+  end
+
+  * code and level of the run
+  let c = all_codes[run_pair[r]]
+  let lv = all_levels[run_pair[r]]
+  let bit = vsupply * (c - 2 * floor(c / 2))
+  alter @vc0[dc] = bit
+  let bit = vsupply * (floor(c / 2) - 2 * floor(c / 4))
+  alter @vc1[dc] = bit
+  let bit = vsupply * (floor(c / 4) - 2 * floor(c / 8))
+  alter @vc2[dc] = bit
+  let bit = vsupply * (floor(c / 8) - 2 * floor(c / 16))
+  alter @vc3[dc] = bit
+  let bit = vsupply * (floor(c / 16) - 2 * floor(c / 32))
+  alter @vc4[dc] = bit
+  let bit = vsupply * (floor(c / 32) - 2 * floor(c / 64))
+  alter @vc5[dc] = bit
+  let force = lv * vsupply
+  alter @vforce[dc] = force
+
+  * reference edges, each cycle at its own phase
+  let cycles = run_count[r]
+  let pwl = vector(2 + 8 * cycles) * 0
+  let k = 0
+  while k lt cycles
+    let j = 2 + 8 * k
+    let t = tfb + k * pref - (targets[run_first[r] + k] * 1e-12 - lag)
+    let pwl[j] = t
+    let pwl[j+2] = t + edge
+    let pwl[j+3] = vsupply
+    let pwl[j+4] = t + pref / 2
+    let pwl[j+5] = vsupply
+    let pwl[j+6] = t + pref / 2 + edge
+    let k = k + 1
+  end
+  alter @vref[pwl] = pwl
+  let stop = tfb + (cycles - 1) * pref + 4.5n
+  tran 10p $&stop 0 100p
+  set run_plot = $curplot
+
+  * charge a cycle, for one reference period from 2 ns before its fb edge
+  let k = 0
+  while k lt cycles
+    let n = k + 1
+    meas tran tr when v(ref)=$&vmid rise=$&n
+    meas tran tf when v(fb)=$&vmid rise=$&n
+    let from = tf - 2n
+    let to = from + pref
+    meas tran q integ i(vsense) from=$&from to=$&to
+    let at = run_first[r] + k
+    let const.phases[at] = (tf - tr) * 1e12
+    let const.charges[at] = q * 1e15
+    let k = k + 1
+  end
+  if r = 0
+    meas tran idd avg i(vdd) from=$&from to=$&to
+    meas tran probe_a find v(probe_a) at=1n
+    meas tran probe_b find v(probe_b) at=1n
+    let const.supply = -idd * 1e6
+    let const.sample = abs(probe_a - probe_b) gt 1e-6
+  end
+  setplot const
+  destroy $run_plot
+
+  * zero and slope from the two cycles of run 0
+  if r = 0
+    let pair_phase = phases[0,1]
+    let pair_charge = charges[0,1]
+    let zero_pair = 1e6
+    let slope_pair = 0
+    if abs(pair_phase[1] - pair_phase[0]) gt 1
+      let slope_pair = (pair_charge[1] - pair_charge[0]) / (pair_phase[1] - pair_phase[0])
+    end
+    if slope_pair gt 0
+      let zero_pair = pair_phase[0] - pair_charge[0] / slope_pair
+    end
+    let zeros[0] = zero_pair
+    let slope = slope_pair
+    let lag = (phases[1] - targets[1]) * 1e-12
+    let i = 1
+    while i lt 4
+      let targets[i + 1] = zero_pair
+      let i = i + 1
+    end
+  end
+
+  * zero of a single cycle from run 0's slope, scaled with the code
+  if r ge 1
+    if r le 3
+      if slope gt 0
+        let zeros[r] = phases[r + 1] - charges[r + 1] / (slope * c / codes[0])
+      end
+    end
+  end
+
+  * charge against phase once both ramps of a level and code are in
+  if r ge 5
+    if r - 2 * floor(r / 2) = 1
+      let m = run_pair[r]
+      let up = r - 1
+      let curve_phase = vector(points)
+      let curve_charge = vector(points)
+      let i = 0
+      while i lt half
+        let curve_phase[i] = phases[run_first[r] + half - 1 - i]
+        let curve_charge[i] = charges[run_first[r] + half - 1 - i]
+        let i = i + 1
+      end
+      while i lt points
+        let curve_phase[i] = phases[run_first[up] + i - half]
+        let curve_charge[i] = charges[run_first[up] + i - half]
+        let i = i + 1
+      end
+      echo "charge against phase, code $&c at $&lv vdd"
+      let i = 0
+      while i lt points
+        let p = curve_phase[i]
+        let q = curve_charge[i]
+        echo "curve $&c $&lv: $&p ps $&q fC"
+        let i = i + 1
+      end
+
+      * gain each side of the middle point by least squares
+      let gains = vector(2)
+      let side = 0
+      while side lt 2
+        let lo = side * half
+        let hi = lo + half
+        let x = curve_phase[lo,hi]
+        let y = curve_charge[lo,hi]
+        let gains[side] = mean((x - mean(x)) * (y - mean(y))) / mean((x - mean(x)) * (x - mean(x)))
+        let side = side + 1
+      end
+      let eps_curve = 1e3
+      if gains[0] gt 0
+        if gains[1] gt 0
+          let eps_curve = 200 * (gains[1] - gains[0]) / (gains[1] + gains[0])
+        end
+      end
+      let eps[m] = eps_curve
+      let down_gains[m] = gains[0] * 1000
+      let up_gains[m] = gains[1] * 1000
+
+      * zero of the curve between the points either side
+      let zero_curve = 1e6
+      let i = 0
+      while i lt points - 1
+        if curve_charge[i] le 0
+          if curve_charge[i + 1] gt 0
+            let zero_curve = curve_phase[i] - curve_charge[i] * (curve_phase[i + 1] - curve_phase[i]) / (curve_charge[i + 1] - curve_charge[i])
+          end
+        end
+        let i = i + 1
+      end
+      echo "code $&c at $&lv vdd: curve crosses zero at $&zero_curve ps"
+    end
+  end
+  let r = r + 1
+end
+
+* figures
 let m = 0
 while m lt 4
   let c = all_codes[m]
@@ -241,15 +347,23 @@ while m lt 4
   echo "phase_error_ps = $&e"
   let m = m + 1
 end
+if sample = 0
+  let m = 0
+  while m lt 4
+    let c = all_codes[m]
+    let lv = all_levels[m]
+    let u = up_gains[m]
+    let d = down_gains[m]
+    let g = eps[m]
+    echo "code $&c at $&lv vdd: up $&u ua, down $&d ua"
+    echo "eps_window_pct = $&g"
+    let m = m + 1
+  end
+end
 let slope_ua = slope * 1000
-let rise_ua = rise * 1000
-let fall_ua = fall * 1000
 let lag_ps = lag * 1e12
 echo "lag_ps = $&lag_ps"
 echo "slope_at_zero_ua = $&slope_ua"
-echo "up_gain_ua = $&rise_ua"
-echo "down_gain_ua = $&fall_ua"
-echo "eps_window_pct = $&eps_window"
 echo "supply_ua = $&supply"
 .endc
 .end

@@ -39,9 +39,8 @@ def test_every_lock_level_at_the_smallest_code():
     smallest, largest = re.search(r"^compose codes values (\d+) (\d+)$", BENCH, re.MULTILINE).groups()
     assert {level for code, level in pairs if code == smallest} == {0.3, 0.5, 0.7}
     assert (largest, 0.5) in pairs
-    others = [re.search(rf"^compose other_{name} values (.+)$", BENCH, re.MULTILINE).group(1).split()
-              for name in ("codes", "levels")]
-    assert pairs == [(smallest, 0.5)] + [(code, float(level)) for code, level in zip(*others)]
+    assert pairs[0] == (smallest, 0.5), "run 0's slope is scaled from the smallest code"
+    assert len(pairs) == len(set(pairs)) == 4
 
 
 def test_launch_is_the_dividers_retiming_flop():
