@@ -98,8 +98,9 @@ iprobe_b vdd probe_b 1u
 xprobe_a probe_a probe_a 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 xprobe_b probe_b probe_b 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* a 100 ps step limit with trtol=1 reads the charge within about 0.1 fc of a 10 ps limit. The
-* default trtol of 7 moved the gain by up to 2.5 %, and a 200 ps limit moved the charge by 0.3 fc.
+* a 100 ps step limit with trtol=1 reads the charge within about 0.1 fc of a 10 ps limit, and
+* each side's gain within 0.3 %. The default trtol of 7 moved a gain by up to 2.5 %, trtol=3 by
+* 1 %, and a 200 ps limit moved the charge by 0.3 fc.
 .options noopiter trtol=1
 .control
 setplot const
@@ -125,7 +126,8 @@ let supply = 0
 * runs 4 to 11 take the charge curves, each level and code as two ramps from zero outward in
 * 25 ps steps. Each ramp starts from the operating point, which near zero differs from the
 * settled state only by two short and equal pulses, and each cycle follows one 25 ps closer to
-* zero, so the dummy node's memory of about half a cycle moves a point by under 0.1 fc.
+* zero. The dummy node keeps about half of each cycle's disturbance into the next, so the ends
+* of the window read 0.1 to 0.2 fc larger than after six cycles at one phase, on both sides alike.
 let runs = 12
 let points = 41
 let half = 20
