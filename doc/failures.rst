@@ -214,12 +214,42 @@ Gain mismatch from a slow dummy node (attempt on pump_gain_match, open)
    20 Ω from a two-stage driver.
 
 Charge curve at every level and code over the pump bench's time (open)
-   A pump bench that reads each phase on the second of two cycles, in 25 ps steps over
+   A pump bench that read each phase on the second of two cycles, in 25 ps steps over
    ±0.5 ns at 0.3, 0.5 and 0.7 VDD with code 20 and at 0.5 VDD with code 43, took about
-   10 minutes of CPU for each level's curve at tt, so about 40 minutes for the nominal run.
-   That is more than a job's share of CI, and the bench was not landed. The same deck found
-   that with trtol=1 a 100 ps step limit reads the charge within 0.01 fC of a 50 ps limit.
-   The curve needs an operating point by .op at each level and fewer cycles a point.
+   10 minutes of CPU for each level's curve at tt. The bench now takes each level's operating
+   point by alter in one run, reads each curve as two ramps outward from zero in the nominal
+   run alone, and the mismatch samples read only their zeros, two cycles at ±25 ps at
+   0.5 VDD and one at each other level and code. The nominal run still costs 956 to 1048 s
+   and a sample 41 to 55 s (development runs of signoff sim on a loaded machine), against
+   about 600 s and 35 s: each reference cycle costs about 1100 Newton iterations, and each
+   operating point 813 iterations of gmin stepping, since direct Newton fails and ngspice
+   does not start from the previous solution. trtol 7, 3 and 2 moved a gain by 2.5 %, 1 %
+   and 0.6 fC at the middle point, a 200 ps step limit moved the charge by 0.3 fC, and
+   smooth sources and KLU saved about 5 % each, so the bench keeps a 100 ps limit with
+   trtol 1, within 0.1 fC and 0.3 % a side of a 10 ps limit.
+
+Folded-cascode dummy driver with the landed splitter (attempt on static_phase, open)
+   The earlier attempt's folded-cascode driver on 5.4 pF, with the landed splitter, gave
+   nominal zeros of 42.9, 1.1, −33.6 and −1.4 ps at tt (0.3, 0.5 and 0.7 VDD at code 20,
+   0.5 VDD at code 43). The Vctrl-side switch's turn-off strands the steering node by an
+   amount that depends on the level, and the landed buffer's offset had partly cancelled it.
+   Switches twice as wide gave 90.6, 11.1, −72.0 and 2.2 ps, and half-size charge-cancelling
+   devices 42.0, 0.7, −30.3 and −1.5 ps, so the channel charge is not the cause. An overlap
+   of both switches through each transition is not tried yet. Cells returned to the landed
+   design.
+
+Pump drivers four times as strong (attempt on static_phase, open)
+   inv_4 and buf_4 drivers in place of the landed ones gave nominal zeros of 10.9, 15.7, 3.5
+   and 2.9 ps at tt and a worst of 20 samples of 50.3 ps against 53.2 ps landed with the same
+   bench and seeds, but 59.2 ps at ss against 49.8 ps, and eps −5.6 % at tt against −5.1 %.
+   Eight-fold output stages gave zeros of 35.6, 45.2, 29.4 and 29.1 ps. The larger drivers
+   widen the spread at ss. Cells returned to the landed design.
+
+Both pulses ended by one common delayed reset (attempt on static_phase, open)
+   nand2_2 gates on the reset delayed by two or four buf_1 ended both pulses. The nominal
+   zeros came to 91.5, 74.5, 38.4 and 60.4 ps with two buffers and 54.9, 56.3, 31.8 and
+   37.5 ps with four, a large UP deficit whose cause is not found. Not run with mismatch,
+   cells returned to the landed design.
 
 Dividers
 --------
