@@ -87,6 +87,9 @@ xpb2 p2 pa2 vdd vss sg13g2_buf_2
 xpb3 p3 pa3 vdd vss sg13g2_buf_2
 
 .control
+* the xspice bridges would lower trtol to 1 for the whole deck, so the default
+* is kept and the step limit of 50 points a cycle sets the step
+set xtrtol=7
 let freqs = vector(2)
 let freqs[0] = 4.1e9
 let freqs[1] = 3.9e9

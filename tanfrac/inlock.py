@@ -89,6 +89,9 @@ cw_p3 p3 0 5f  ; wire estimate
 * klu speeds up this large deck, and stays out of .noise decks, which it breaks
 .options klu
 .control
+* the xspice bridges would lower trtol to 1 for the whole deck, so the default
+* of the fit's runs is kept and the 5 ps limit sets the step on the oscillator
+set xtrtol=7
 save v(outp) v(outn) v(ref) v(fb) v(up) v(dn) v(p0) v(p1) v(p2) v(p3) v(vtune) v(dck)
 tran 5p {stop:.6g} 0 5p
 wrdata transistor.txt v(outp)-v(outn) v(ref) v(fb) v(up) v(dn) v(p0) v(p1) v(p2) v(p3) v(vtune) v(dck)

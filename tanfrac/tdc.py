@@ -14,7 +14,8 @@ CLOCK_HZ = 4.0e9
 POSITIONS = 32
 SPACING = 4
 NEAR = 4
-SETTLE = 28.0e-9
+# dck's period settles within about 2 ns at tt and 4 ns at ss, so the first sample comes at 8 ns
+SETTLE = 8.0e-9
 EDGE = 40e-12
 SOURCE_OHMS = 500.0
 LOAD_F = 5e-15
@@ -374,6 +375,7 @@ def deck(settings):
     loads = "\n".join([f"cload_q{bit} q{bit} 0 {LOAD_F}" for bit in range(BITS)]
                       + [f"cload_t{tap} t{tap} 0 {LOAD_F}" for tap in range(TAPS)])
     sampled = " ".join([f"v(q{bit})" for bit in range(BITS)] + [f"v(t{tap})" for tap in range(TAPS)])
+    edges = f"v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd)"
     return f"""tdc bench
 .include {settings['header']}
 .include {settings['netlist']}
@@ -410,11 +412,14 @@ xtdc vdd 0 dck en smpd {tt} tdc
 
 .ic v(xcounter.masterp)={high} v(xcounter.mastern)={low}
 .options method=trap
+* klu speeds up this large deck, which runs no .noise
+.options klu
+.save {edges} {sampled}
 .tran 50p {stop} 0 5p uic
 
 .control
 run
-wrdata edges.txt v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd)
+wrdata edges.txt {edges}
 linearize
 wrdata samples.txt {sampled}
 quit

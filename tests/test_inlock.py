@@ -41,3 +41,10 @@ def test_transistor_deck_starts_at_the_lock_level_and_releases_the_divider_after
     assert "v(vctrl)=0.61230 v(vtune)=0.61230" in deck
     release = inlock.FIRST_EDGE + inlock.loop.EDGE / 2 + inlock.OFFSET - 8e-9
     assert f"vmmd_rst mmd_rst_source 0 pwl(0 1.2 {release:.6g} 1.2" in deck
+
+
+def test_transistor_deck_keeps_the_default_trtol_before_its_transient(tmp_path):
+    deck = inlock.transistor_deck(SETTINGS, tmp_path, 14, 8, 25, 0.75, 8e-9)
+    control = deck[deck.index(".control"):]
+    assert re.search(r"^set xtrtol=7$", control, re.M)
+    assert control.index("set xtrtol=7") < control.index("\ntran 5p ")

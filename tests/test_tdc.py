@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -245,3 +247,29 @@ def test_decoder_removes_one_tap_bubbles(tmp_path):
     bubbled = clean ^ (1 << inside[2]) ^ (1 << inside[-3])
     fracs, periods, keep = tdc.decode([clean, bubbled], 1, tmp_path)
     assert fracs[0] == fracs[1] and periods[0] == periods[1] == 9
+
+
+DECK_SETTINGS = {"vdd": 1.2, "header": "header.spice", "netlist": "cells.spice"}
+
+
+def test_deck_uses_klu_and_saves_every_vector_it_writes():
+    deck = tdc.deck(DECK_SETTINGS)
+    assert re.search(r"^\.options klu$", deck, re.M)
+    assert not re.search(r"^\.noise", deck, re.M)
+    saved = set(re.search(r"^\.save (.*)$", deck, re.M).group(1).split())
+    written = [vector for line in re.findall(r"^wrdata \S+ (.*)$", deck, re.M) for vector in line.split()]
+    assert len(written) == 6 + tdc.BITS + tdc.TAPS
+    assert set(written) <= saved
+
+
+def test_first_sample_at_8_ns_and_the_late_code_steps_between_samples():
+    starts, word_reads, count_reads = tdc.sample_times()
+    assert starts[0] == pytest.approx(8.0125e-9)
+    assert np.all(word_reads < np.append(starts[1:], np.inf)) and np.all(count_reads > starts + 2 * 2 / tdc.CLOCK_HZ)
+    deck = tdc.deck(DECK_SETTINGS)
+    assert "vsmp smpsource 0 pulse(0 {vdd} 8e-09 " in deck
+    stop = float(re.search(r"^\.tran 50p (\S+) ", deck, re.M).group(1))
+    assert count_reads[-1] < stop < count_reads[-1] + 1e-9
+    late = re.search(r"^vlate0 late0source 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    changes = np.array(late[2::2], dtype=float)
+    assert np.all((changes > starts[0]) & (changes < starts[-1]))
