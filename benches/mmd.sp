@@ -10,8 +10,11 @@ ib vdd vbn 100u
 xbias vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cml clock, vdd-0.25 common mode, 0.4 v differential peak
-vckp sckp 0 pulse({vdd-0.45} {vdd-0.05} 0 30p 30p {0.5/fin-30p} {1/fin})
-vckn sckn 0 pulse({vdd-0.05} {vdd-0.45} 0 30p 30p {0.5/fin-30p} {1/fin})
+* The trapezoid of a pulse source with 30 ps edges, written as a behavioural
+* source, which sets no breakpoint at each corner. Those cost about a quarter
+* more time points.
+bckp sckp 0 v={vdd-0.45}+0.4*min(1,max(0,min((time-floor(time*{fin})*{1/fin})/30p,({0.5/fin+30p}-(time-floor(time*{fin})*{1/fin}))/30p)))
+bckn sckn 0 v={vdd-0.05}-0.4*min(1,max(0,min((time-floor(time*{fin})*{1/fin})/30p,({0.5/fin+30p}-(time-floor(time*{fin})*{1/fin}))/30p)))
 rckp sckp ckp 150
 rckn sckn ckn 150
 
@@ -85,6 +88,9 @@ xpb0 p0 pa0 vdd vss sg13g2_buf_2
 xpb1 p1 pa1 vdd vss sg13g2_buf_2
 xpb2 p2 pa2 vdd vss sg13g2_buf_2
 xpb3 p3 pa3 vdd vss sg13g2_buf_2
+
+* klu, since this deck runs no .noise
+.options klu
 
 .control
 * the xspice bridges would lower trtol to 1 for the whole deck, so the default

@@ -361,6 +361,17 @@ def measure_aperture(settings, folder):
     return aperture(clock, data, seen, vdd, 1.0 / CLOCK_HZ)
 
 
+def trapezoid(name, node, first, second):
+    """The clock source, a trapezoid from first to second and back with EDGE ramps.
+
+    A pulse source sets a breakpoint at each of its corners, and the short steps after them add about
+    a quarter to the deck's time points. This behavioural source draws the same waveform without them.
+    """
+    phase = f"(time-floor(time*{CLOCK_HZ:.6g})/{CLOCK_HZ:.6g})"
+    share = f"min(1,max(0,min({phase}/{EDGE:.6g},({0.5 / CLOCK_HZ + EDGE:.6g}-{phase})/{EDGE:.6g})))"
+    return f"{name} {node} 0 v={first:.6g}{second - first:+.6g}*{share}"
+
+
 def deck(settings):
     vdd = settings["vdd"]
     clock = 1.0 / CLOCK_HZ
@@ -369,7 +380,6 @@ def deck(settings):
     repeat = SPACING * dck + step
     stop = SETTLE + POSITIONS * repeat + 3 * dck
     high, low = vdd - 0.05, vdd - 0.45
-    width = clock / 2 - EDGE
     tq = " ".join(f"q{bit}" for bit in range(BITS))
     tt = " ".join(f"t{tap}" for tap in range(TAPS))
     loads = "\n".join([f"cload_q{bit} q{bit} 0 {LOAD_F}" for bit in range(BITS)]
@@ -387,8 +397,8 @@ ibias vdd vbn 100u
 xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * clean 4 GHz cml-like clock behind its source resistance
-vsourcep sourcep 0 pulse({low} {high} 0 {EDGE} {EDGE} {width} {clock})
-vsourcen sourcen 0 pulse({high} {low} 0 {EDGE} {EDGE} {width} {clock})
+{trapezoid("bsourcep", "sourcep", low, high)}
+{trapezoid("bsourcen", "sourcen", high, low)}
 rsourcep sourcep ckp {SOURCE_OHMS}
 rsourcen sourcen ckn {SOURCE_OHMS}
 

@@ -273,3 +273,25 @@ def test_first_sample_at_8_ns_and_the_late_code_steps_between_samples():
     late = re.search(r"^vlate0 late0source 0 pwl\((.*)\)$", deck, re.M).group(1).split()
     changes = np.array(late[2::2], dtype=float)
     assert np.all((changes > starts[0]) & (changes < starts[-1]))
+
+
+def trapezoid_level(line, time):
+    expression = line.split(" v=", 1)[1]
+    return eval(expression, {"min": min, "max": max, "floor": np.floor, "time": time})
+
+
+def test_trapezoid_clock_known_answer_and_direction():
+    line = tdc.trapezoid("bsourcep", "sourcep", 0.75, 1.15)
+    assert line.startswith("bsourcep sourcep 0 v=")
+    period, edge = 1 / tdc.CLOCK_HZ, tdc.EDGE
+    for cycle in (0, 7):
+        start = cycle * period
+        assert trapezoid_level(line, start + 1e-15) == pytest.approx(0.75, abs=1e-4)
+        assert trapezoid_level(line, start + edge / 2) == pytest.approx(0.95)
+        assert trapezoid_level(line, start + edge + 1e-12) == pytest.approx(1.15)
+        assert trapezoid_level(line, start + period / 2) == pytest.approx(1.15)
+        assert trapezoid_level(line, start + period / 2 + edge / 4) == pytest.approx(1.05)
+        assert trapezoid_level(line, start + period / 2 + edge + 1e-12) == pytest.approx(0.75)
+    falling = tdc.trapezoid("bsourcen", "sourcen", 1.15, 0.75)
+    assert trapezoid_level(falling, edge / 4) == pytest.approx(1.05)
+    assert trapezoid_level(falling, 0.7 * period) == pytest.approx(1.15)
