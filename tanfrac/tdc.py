@@ -1,3 +1,4 @@
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -507,6 +508,15 @@ def measure(settings, folder):
     }
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulators it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     settings = spice.corner()
     folder = Path(settings["dir"]) / "tdc"
@@ -523,6 +533,7 @@ def main():
     print(f"aperture_ps = {aperture_ps:.4g}")
     print(f"guard_needed_taps = {np.ceil(needed):.4g}")
     print(f"guard_taps = {GUARD}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 
