@@ -295,3 +295,12 @@ def test_trapezoid_clock_known_answer_and_direction():
     falling = tdc.trapezoid("bsourcen", "sourcen", 1.15, 0.75)
     assert trapezoid_level(falling, edge / 4) == pytest.approx(1.05)
     assert trapezoid_level(falling, 0.7 * period) == pytest.approx(1.15)
+
+
+def test_cpu_seconds_counts_this_process():
+    before = tdc.cpu_seconds()
+    total = 0
+    for index in range(3_000_000):
+        total += index
+    after = tdc.cpu_seconds()
+    assert before >= 0 and after > before
