@@ -1,3 +1,4 @@
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +15,8 @@ CLOCK_HZ = 4.0e9
 POSITIONS = 32
 SPACING = 4
 NEAR = 4
-SETTLE = 28.0e-9
+# dck's period settles within about 2 ns at tt and 4 ns at ss, so the first sample comes at 8 ns
+SETTLE = 8.0e-9
 EDGE = 40e-12
 SOURCE_OHMS = 500.0
 LOAD_F = 5e-15
@@ -360,6 +362,17 @@ def measure_aperture(settings, folder):
     return aperture(clock, data, seen, vdd, 1.0 / CLOCK_HZ)
 
 
+def trapezoid(name, node, first, second):
+    """The clock source, a trapezoid from first to second and back with EDGE ramps.
+
+    A pulse source sets a breakpoint at each of its corners, and the short steps after them add about
+    a quarter to the deck's time points. This behavioural source draws the same waveform without them.
+    """
+    phase = f"(time-floor(time*{CLOCK_HZ:.6g})/{CLOCK_HZ:.6g})"
+    share = f"min(1,max(0,min({phase}/{EDGE:.6g},({0.5 / CLOCK_HZ + EDGE:.6g}-{phase})/{EDGE:.6g})))"
+    return f"{name} {node} 0 v={first:.6g}{second - first:+.6g}*{share}"
+
+
 def deck(settings):
     vdd = settings["vdd"]
     clock = 1.0 / CLOCK_HZ
@@ -368,12 +381,12 @@ def deck(settings):
     repeat = SPACING * dck + step
     stop = SETTLE + POSITIONS * repeat + 3 * dck
     high, low = vdd - 0.05, vdd - 0.45
-    width = clock / 2 - EDGE
     tq = " ".join(f"q{bit}" for bit in range(BITS))
     tt = " ".join(f"t{tap}" for tap in range(TAPS))
     loads = "\n".join([f"cload_q{bit} q{bit} 0 {LOAD_F}" for bit in range(BITS)]
                       + [f"cload_t{tap} t{tap} 0 {LOAD_F}" for tap in range(TAPS)])
     sampled = " ".join([f"v(q{bit})" for bit in range(BITS)] + [f"v(t{tap})" for tap in range(TAPS)])
+    edges = f"v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd)"
     return f"""tdc bench
 .include {settings['header']}
 .include {settings['netlist']}
@@ -385,8 +398,8 @@ ibias vdd vbn 100u
 xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * clean 4 GHz cml-like clock behind its source resistance
-vsourcep sourcep 0 pulse({low} {high} 0 {EDGE} {EDGE} {width} {clock})
-vsourcen sourcen 0 pulse({high} {low} 0 {EDGE} {EDGE} {width} {clock})
+{trapezoid("bsourcep", "sourcep", low, high)}
+{trapezoid("bsourcen", "sourcen", high, low)}
 rsourcep sourcep ckp {SOURCE_OHMS}
 rsourcen sourcen ckn {SOURCE_OHMS}
 
@@ -410,11 +423,14 @@ xtdc vdd 0 dck en smpd {tt} tdc
 
 .ic v(xcounter.masterp)={high} v(xcounter.mastern)={low}
 .options method=trap
+* klu speeds up this large deck, which runs no .noise
+.options klu
+.save {edges} {sampled}
 .tran 50p {stop} 0 5p uic
 
 .control
 run
-wrdata edges.txt v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd)
+wrdata edges.txt {edges}
 linearize
 wrdata samples.txt {sampled}
 quit
@@ -492,6 +508,15 @@ def measure(settings, folder):
     }
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulators it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     settings = spice.corner()
     folder = Path(settings["dir"]) / "tdc"
@@ -508,6 +533,7 @@ def main():
     print(f"aperture_ps = {aperture_ps:.4g}")
     print(f"guard_needed_taps = {np.ceil(needed):.4g}")
     print(f"guard_taps = {GUARD}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -245,3 +247,60 @@ def test_decoder_removes_one_tap_bubbles(tmp_path):
     bubbled = clean ^ (1 << inside[2]) ^ (1 << inside[-3])
     fracs, periods, keep = tdc.decode([clean, bubbled], 1, tmp_path)
     assert fracs[0] == fracs[1] and periods[0] == periods[1] == 9
+
+
+DECK_SETTINGS = {"vdd": 1.2, "header": "header.spice", "netlist": "cells.spice"}
+
+
+def test_deck_uses_klu_and_saves_every_vector_it_writes():
+    deck = tdc.deck(DECK_SETTINGS)
+    assert re.search(r"^\.options klu$", deck, re.M)
+    assert not re.search(r"^\.noise", deck, re.M)
+    saved = set(re.search(r"^\.save (.*)$", deck, re.M).group(1).split())
+    written = [vector for line in re.findall(r"^wrdata \S+ (.*)$", deck, re.M) for vector in line.split()]
+    assert len(written) == 6 + tdc.BITS + tdc.TAPS
+    assert set(written) <= saved
+
+
+def test_first_sample_at_8_ns_and_the_late_code_steps_between_samples():
+    starts, word_reads, count_reads = tdc.sample_times()
+    assert starts[0] == pytest.approx(8.0125e-9)
+    assert np.all(word_reads < np.append(starts[1:], np.inf)) and np.all(count_reads > starts + 2 * 2 / tdc.CLOCK_HZ)
+    deck = tdc.deck(DECK_SETTINGS)
+    assert "vsmp smpsource 0 pulse(0 {vdd} 8e-09 " in deck
+    stop = float(re.search(r"^\.tran 50p (\S+) ", deck, re.M).group(1))
+    assert count_reads[-1] < stop < count_reads[-1] + 1e-9
+    late = re.search(r"^vlate0 late0source 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    changes = np.array(late[2::2], dtype=float)
+    assert np.all((changes > starts[0]) & (changes < starts[-1]))
+
+
+def trapezoid_level(line, time):
+    expression = line.split(" v=", 1)[1]
+    return eval(expression, {"min": min, "max": max, "floor": np.floor, "time": time})
+
+
+def test_trapezoid_clock_known_answer_and_direction():
+    line = tdc.trapezoid("bsourcep", "sourcep", 0.75, 1.15)
+    assert line.startswith("bsourcep sourcep 0 v=")
+    period, edge = 1 / tdc.CLOCK_HZ, tdc.EDGE
+    for cycle in (0, 7):
+        start = cycle * period
+        assert trapezoid_level(line, start + 1e-15) == pytest.approx(0.75, abs=1e-4)
+        assert trapezoid_level(line, start + edge / 2) == pytest.approx(0.95)
+        assert trapezoid_level(line, start + edge + 1e-12) == pytest.approx(1.15)
+        assert trapezoid_level(line, start + period / 2) == pytest.approx(1.15)
+        assert trapezoid_level(line, start + period / 2 + edge / 4) == pytest.approx(1.05)
+        assert trapezoid_level(line, start + period / 2 + edge + 1e-12) == pytest.approx(0.75)
+    falling = tdc.trapezoid("bsourcen", "sourcen", 1.15, 0.75)
+    assert trapezoid_level(falling, edge / 4) == pytest.approx(1.05)
+    assert trapezoid_level(falling, 0.7 * period) == pytest.approx(1.15)
+
+
+def test_cpu_seconds_counts_this_process():
+    before = tdc.cpu_seconds()
+    total = 0
+    for index in range(3_000_000):
+        total += index
+    after = tdc.cpu_seconds()
+    assert before >= 0 and after > before
