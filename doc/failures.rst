@@ -327,6 +327,16 @@ Pulsed sampling latch
    0.6 µm. At ss a tap whose node is in transit at the clock still resolves 300 to 800 ps
    after it, and the tdc bench reads some of them mid-rail, so the rows stay open at ss.
 
+First tdc sample at 8 ns moves the kept share at tt (open)
+   The tdc bench now takes its first sample at 8 ns, with KLU and a clean clock drawn as a
+   trapezoid without corner breakpoints, and costs 656 s at tt against about 1262 s. Starting
+   20 ns earlier, the counter reaches every sample 40 counts lower, and at tt one sample's
+   word then differs in tap 1 and falls inside the guard, and another is counted one dck edge
+   late, so the kept share went from 68.75 to 65.62 % and the skew from −9.4 to −21.3 ps,
+   with misreads still 0 and the tap, span and aperture unchanged (development runs of signoff
+   sim, schematic). A counter started in a preset state would give the same counts; not
+   tried.
+
 Far end of the line slowed by the sampling clock at ss (open)
    The tdc bench requires the delay to the far end of the line to stay within a tenth of a
    period over every edge, which shows that its edges pair. Each sampling clock slows the
