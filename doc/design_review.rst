@@ -306,17 +306,22 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        DN drivers of different types setting the nominal offset.
      - serious
      - Planned: a dummy driver of 60 dB gain, wider switches on matched complementary
-       drivers, buffered flop outputs and larger or commonly reset flops. Two attempts
-       (Design failures, Folded-cascode dummy driver, Skewed splitter outputs) made the
-       spread worse and were returned to the landed cells.
+       drivers, buffered flop outputs and larger or commonly reset flops. Five attempts
+       (Design failures, Folded-cascode dummy driver, Skewed splitter outputs, Folded-cascode
+       dummy driver with the landed splitter, Pump drivers four times as strong, Both pulses
+       ended by one common delayed reset) made the spread or the zeros worse and were
+       returned to the landed cells. With the bench reading settled zeros, static_phase is
+       met at ss and ff and missed at tt.
      - pump bench (row static_phase, 20 samples), pending
    * - C4
      - UP runs 3.5 to 4.3 % under DN however the cycles are ordered, the MASH uses the whole
        ±0.5 ns of the curve, and the PFD's loaded outputs kink the curve near zero.
      - serious
      - As C3, and the pump bench takes each phase from a settled periodic state in 25 ps
-       steps over ±0.5 ns at every level and code. That bench took about 40 minutes of CPU a
-       corner and was not landed (Design failures, Charge curve at every level and code).
+       steps over ±0.5 ns at every level and code in its nominal run, from an operating
+       point by alter at each level, and prints the charge against phase. UP still runs
+       about 5 % under DN (Design failures, Charge curve at every level and code over the
+       pump bench's time).
      - pump bench (row pump_gain_match), pending
    * - C5
      - rj_ps summed device noise with the modulator's quantization and folding from a
@@ -343,8 +348,13 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
      - CI held about 825 CPU-minutes and took 115 minutes on 8 cores.
      - serious
      - The ten-cycle transistor run is its own bench inlock with KLU, beside the settling
-       run. The osc bench reads settled bands without the runs nothing read, the acq bench
-       runs one check window with KLU, and the logic's own row runs at tt alone.
+       run, and its deck and the mmd deck restore ngspice's trtol of 7, which XSPICE devices
+       lower to 1. The osc bench reads settled bands without the runs nothing read, the acq
+       bench runs one check window with KLU, the tdc bench samples from 8 ns with KLU, the
+       clean clocks of the mmd and tdc decks are trapezoids without corner breakpoints, the
+       pump bench takes its operating points by alter and its curves in the nominal run
+       alone, and the logic's own row runs at tt alone. The acq bench stays over its share
+       (Design failures, Acq bench over its CPU share).
      - the CPU table in the README (item ci-time pending)
    * - W1
      - A reference run that replays the logic's own moduli settles onto a wrong ratio with
