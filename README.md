@@ -227,12 +227,12 @@ It has not been through the OpenROAD flow yet.
 | Bench | Kind | Content | Rows | CPU a corner in CI (tt, ss, ff) |
 |---|---|---|---|---|
 | loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 2228, 2073, 2227 s (fit 231, 255, 221; settling 1661, 1527, 1708; model 336, 291, 298) |
-| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 2108, 1910, 2645 s (fit 207, 233, 201; transistor run 1901, 1677, 2444) |
+| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level with ngspice's trtol of 7 kept beside the XSPICE bridges, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 2108, 1910, 2645 s (fit 207, 233, 201; transistor run 1901, 1677, 2444) |
 | acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the pilot sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 3794, 4412, 2626 s |
 | model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 975, 864, 1035 s (relock 121, 56, 116 s) |
-| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source, 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1262, 1164, 1269 s |
+| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1262, 1164, 1269 s |
 | osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 479, 528, 480 s |
-| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop; charge a cycle against phase over ±0.6 ns, static phase at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43), and the UP/DN gain mismatch | static_phase (20 mismatch samples), pump_gain_match | about 125, 100, 125 s a sample, 20 samples and the nominal run |
+| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop, each level's operating point by alter; static phase from settled cycles at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43) in every run; in the nominal run alone, the charge a cycle against phase in 25 ps steps over ±0.5 ns at each level and code, printed in fC against ps, and the UP/DN gain mismatch from it | static_phase (20 mismatch samples), pump_gain_match | about 125, 100, 125 s a sample, 20 samples and the nominal run |
 | spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 198, 189, 210 s |
 | hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 107, 93, 111 s |
 | vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 7 s |
