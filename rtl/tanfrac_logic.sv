@@ -57,8 +57,40 @@ module tanfrac_logic #(
     logic [1:0]  lookup_level;
     logic signed [11:0] lookup_kvco;
 
+    // reset synchronisers, asserted at once and released on the second edge of each clock
+    logic [1:0] ref_reset_chain, fb_reset_chain;
+    logic       ref_rst_n, fb_rst_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            ref_reset_chain <= '0;
+        else
+            ref_reset_chain <= {ref_reset_chain[0], 1'b1};
+
+    // fb runs only after the first release, so the modulator leaves reset on that release's second fb edge
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n)
+            fb_reset_chain <= '0;
+        else
+            fb_reset_chain <= {fb_reset_chain[0], 1'b1};
+
+    assign ref_rst_n = ref_reset_chain[1];
+    assign fb_rst_n  = fb_reset_chain[1];
+
+    // set-point pin synchroniser
+    logic [1:0] setpoint_meta, setpoint_sync;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            setpoint_meta <= '0;
+            setpoint_sync <= '0;
+        end else begin
+            setpoint_meta <= setpoint;
+            setpoint_sync <= setpoint_meta;
+        end
+
     logic_registers #(.TAPS(TAPS)) registers (
-        .ref_clk, .rst_n, .cfg_addr, .cfg_wdata, .cfg_we, .cfg_rdata,
+        .ref_clk, .rst_n(ref_rst_n), .cfg_addr, .cfg_wdata, .cfg_we, .cfg_rdata,
         .select(active), .n_int, .n_frac, .postdiv(postdiv_sel), .enable, .search, .preset, .force_code,
         .forced_code, .force_pump, .forced_pump, .kdco_nom, .guard, .kvco_log, .control_written,
         .setpoint_written, .written_index,
@@ -69,19 +101,20 @@ module tanfrac_logic #(
     );
 
     logic_sequencer #(.TAPS(TAPS), .CODE_RAISES_FREQUENCY(CODE_RAISES_FREQUENCY)) sequencer (
-        .ref_clk, .rst_n, .enable, .search, .preset, .force_code, .forced_code, .force_pump, .forced_pump,
+        .ref_clk, .rst_n(ref_rst_n), .enable, .search, .preset, .force_code, .forced_code, .force_pump, .forced_pump,
         .control_written, .guard, .kdco_nom, .kvco_log, .n_int, .n_frac, .setpoint_written,
         .written_index, .ratio_int, .ratio_frac, .table_pump, .kvco_nominal, .kvco_low,
         .kvco_mid, .kvco_high, .lookup_code, .lookup_level, .lookup_kvco, .active, .table_code, .kvco_we, .kvco_write_code, .kvco_write_low, .kvco_write_mid,
-        .kvco_write_high, .table_ready, .retries, .busy, .setpoint, .cnt_q, .tdc_t, .win, .vc_hi, .vc_lo,
+        .kvco_write_high, .table_ready, .retries, .busy, .setpoint(setpoint_sync), .cnt_q, .tdc_t, .win, .vc_hi, .vc_lo,
         .amp_hi, .code, .tail, .icp, .hl, .hold, .pfd_rst, .div_rst, .cp_en, .cnt_en, .smp, .smp_late,
         .lock, .cal_fail, .last_count, .last_frac, .last_period, .last_keep, .last_word
     );
 
-    // the set-point word changes only in hold, so a word torn across fb edges never reaches a closed loop
     logic [3:0] mash_p;
 
-    mash111 modulator (.fb, .rst_n, .n_int(ratio_int), .n_frac(ratio_frac), .p(mash_p), .refused);
+    mash111 modulator (
+        .ref_clk, .ref_rst_n, .fb, .fb_rst_n, .n_int(ratio_int), .n_frac(ratio_frac), .p(mash_p), .refused
+    );
 
     // The divider's first edge after a restart comes about 32 oscillator cycles after div_rst falls, so
     // the cycle after it is given 2 N - 48, which puts the second edge on the second reference edge. The
@@ -96,8 +129,8 @@ module tanfrac_logic #(
     assign doubled     = {1'b0, ratio_frac} + 25'h400000;
     assign restart_sum = {ratio_int, 1'b0} + 7'(doubled[24:23]) - 7'(RESTART_CYCLES + 16);
 
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n)
             restart_p <= '0;
         else if (restart_sum[6])
             restart_p <= '0;

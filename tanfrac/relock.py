@@ -33,7 +33,10 @@ TABLE_CYCLES = 150000
 LOCK_CYCLES = 6000
 
 # fb edges from the register's MASH 1-1-1 to the logic's p, found by the modulator's test
-MASH_LATENCY = 0
+MASH_LATENCY = 2
+
+# fb edges that the logic's fb reset synchroniser holds the modulator in reset after power-up
+FB_RESET_EDGES = 2
 
 # reference cycles run ahead of the release, so that the reference loop is locked when the compared
 # record begins; the filter's slowest time constant is under 1 us
@@ -432,7 +435,7 @@ class Bench:
         p = int(dut.p.value)
         dut.fb.value = 0
         self.fb_edges += 1
-        self.outputs.append(self.mash.clock())
+        self.outputs.append(self.mash.clock() if self.fb_edges > FB_RESET_EDGES else self.mash.p)
         self.check_p(p, self.fb_edges)
         return p
 

@@ -59,7 +59,7 @@ module reset_tb;
     int passed = 0;
     int failed = 0;
 
-    mash111 mash (.fb, .rst_n, .n_int, .n_frac, .p, .refused);
+    mash111 mash (.ref_clk, .ref_rst_n(rst_n), .fb, .fb_rst_n(rst_n), .n_int, .n_frac, .p, .refused);
     acq acquisition (.ref_clk, .rst_n, .start, .n_int, .n_frac, .c0, .cnt_q, .tdc_t, .guard,
                      .code, .smp, .late, .cnt_en, .busy, .done, .cal_fail);
 

@@ -16,19 +16,31 @@ OUTPUT = "TANFRAC_MASH_OUTPUT"
 RATIOS = [(25.6, 3000), (26.24, 3000), (24.96, 2000), (25.0, 200), (25.125, 600), (26.24, 1000)]
 
 
+async def reference_edges(dut, count):
+    for _ in range(count):
+        dut.ref_clk.value = 1
+        await Timer(3, unit="ns")
+        dut.ref_clk.value = 0
+        await Timer(3, unit="ns")
+
+
 @cocotb.test()
 async def mash_edges(dut):
-    """fb edges at the fb period, with each ratio changed while fb is stopped; p after every edge."""
+    """fb edges at the fb period, with each ratio changed while fb is stopped and taken by three reference
+    edges; p after every edge."""
     dut.fb.value = 0
-    dut.rst_n.value = 0
+    dut.ref_clk.value = 0
+    dut.ref_rst_n.value = 0
+    dut.fb_rst_n.value = 0
     n_int, n_frac = relock.ratio_words(RATIOS[0][0])
     dut.n_int.value, dut.n_frac.value = n_int, n_frac
     await Timer(10, unit="ns")
-    dut.rst_n.value = 1
+    dut.ref_rst_n.value = 1
+    dut.fb_rst_n.value = 1
     outputs = [int(dut.p.value)]
     for n, edges in RATIOS:
         dut.n_int.value, dut.n_frac.value = relock.ratio_words(n)
-        await Timer(20, unit="ns")
+        await reference_edges(dut, 3)
         for _ in range(edges):
             dut.fb.value = 1
             await Timer(2, unit="ns")

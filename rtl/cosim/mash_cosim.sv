@@ -6,13 +6,16 @@ module mash_cosim (
     output logic [4:0]  out_bits
 );
 
+    // the ratio is held through the run, so fb also clocks the modulator's ratio registers
     mash111 mash (
-        .fb     (in_bits[30]),
-        .rst_n  (in_bits[29]),
-        .n_int  (in_bits[28:24]),
-        .n_frac (in_bits[23:0]),
-        .p      (out_bits[4:1]),
-        .refused(out_bits[0])
+        .ref_clk  (in_bits[30]),
+        .ref_rst_n(in_bits[29]),
+        .fb       (in_bits[30]),
+        .fb_rst_n (in_bits[29]),
+        .n_int    (in_bits[28:24]),
+        .n_frac   (in_bits[23:0]),
+        .p        (out_bits[4:1]),
+        .refused  (out_bits[0])
     );
 
 endmodule

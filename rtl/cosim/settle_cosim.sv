@@ -18,13 +18,16 @@ module settle_cosim (
         .fb (fb)
     );
 
+    // the ratio is held through the run, so fb also clocks the modulator's ratio registers
     mash111 mash (
-        .fb     (fb),
-        .rst_n  (in_bits[29]),
-        .n_int  (in_bits[28:24]),
-        .n_frac (in_bits[23:0]),
-        .p      (p),
-        .refused(refused)
+        .ref_clk  (fb),
+        .ref_rst_n(in_bits[29]),
+        .fb       (fb),
+        .fb_rst_n (in_bits[29]),
+        .n_int    (in_bits[28:24]),
+        .n_frac   (in_bits[23:0]),
+        .p        (p),
+        .refused  (refused)
     );
 
     assign out_bits = {fb, p, refused};
