@@ -37,19 +37,29 @@ module mash111 (
             end
         end
 
-    // three accumulators, one stage an fb cycle
-    // Each stage adds the registered output of the stage before, so the second and third stages run one
-    // and two cycles behind the first. The integer flag and n_int travel with the stages, so a ratio
-    // change leaves p exactly as the unpipelined modulator's p two cycles later.
-    logic [23:0] acc1, acc2, acc3;
-    logic [23:0] sum1, sum2, sum3;
-    logic        c1, c2, c3;
-    logic        integer1, integer2;
-    logic [4:0]  int1, int2;
+    // three accumulators, each in two 12-bit halves
+    // Each stage adds the registered output of the stage before, and each high half adds one cycle after
+    // its low half with the low half's registered carry, so one 12-bit add lies between fb edges. Stage s
+    // runs s - 1 cycles behind the first, and its high half one more. The integer flag, n_int and the
+    // fraction's high half travel with the data, so a ratio change leaves p exactly as the unpipelined
+    // modulator's p three cycles later.
+    localparam int HALF = 12;
 
-    assign {c1, sum1} = {1'b0, acc1} + {1'b0, use_frac};
-    assign {c2, sum2} = {1'b0, acc2} + {1'b0, acc1};
-    assign {c3, sum3} = {1'b0, acc3} + {1'b0, acc2};
+    logic [HALF-1:0] low1, low2, low3, high1, high2, high3;
+    logic [HALF-1:0] low_sum1, low_sum2, low_sum3, high_sum1, high_sum2, high_sum3;
+    logic            low_carry1, low_carry2, low_carry3;
+    logic            held_carry1, held_carry2, held_carry3;
+    logic            c1, c2, c3;
+    logic [HALF-1:0] frac_high1;
+    logic            integer1, integer2, integer3;
+    logic [4:0]      int1, int2, int3;
+
+    assign {low_carry1, low_sum1} = {1'b0, low1} + {1'b0, use_frac[HALF-1:0]};
+    assign {low_carry2, low_sum2} = {1'b0, low2} + {1'b0, low1};
+    assign {low_carry3, low_sum3} = {1'b0, low3} + {1'b0, low2};
+    assign {c1, high_sum1} = {1'b0, high1} + {1'b0, frac_high1} + {{HALF{1'b0}}, held_carry1};
+    assign {c2, high_sum2} = {1'b0, high2} + {1'b0, high1} + {{HALF{1'b0}}, held_carry2};
+    assign {c3, high_sum3} = {1'b0, high3} + {1'b0, high2} + {{HALF{1'b0}}, held_carry3};
 
     // error cancellation, y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3, with c1 two cycles and c2 one cycle late
     logic       c1_1, c1_2, c2_1, c2_2, c3_1, c3_2;
@@ -57,47 +67,65 @@ module mash111 (
 
     // a zero fraction clears the accumulators, because their residue would still
     // swing the modulus by up to -3..+4 and n_int 16 or 31 would wrap
-    assign next_p = integer2 ? {2'b00, int2} - 7'd16
-                  : {2'b00, int2} - 7'd16 + {6'd0, c1_2} + {6'd0, c2_1} - {6'd0, c2_2}
+    assign next_p = integer3 ? {2'b00, int3} - 7'd16
+                  : {2'b00, int3} - 7'd16 + {6'd0, c1_2} + {6'd0, c2_1} - {6'd0, c2_2}
                     + {6'd0, c3} - {5'd0, c3_1, 1'b0} + {6'd0, c3_2};
 
     always_ff @(posedge fb or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
-            acc1     <= '0;
-            acc2     <= '0;
-            acc3     <= '0;
-            integer1 <= 1'b1;
-            integer2 <= 1'b1;
-            int1     <= RESET_INT;
-            int2     <= RESET_INT;
-            c1_1     <= 1'b0;
-            c1_2     <= 1'b0;
-            c2_1     <= 1'b0;
-            c2_2     <= 1'b0;
-            c3_1     <= 1'b0;
-            c3_2     <= 1'b0;
-            p        <= 4'(RESET_INT - 5'd16);
+            low1        <= '0;
+            low2        <= '0;
+            low3        <= '0;
+            high1       <= '0;
+            high2       <= '0;
+            high3       <= '0;
+            held_carry1 <= 1'b0;
+            held_carry2 <= 1'b0;
+            held_carry3 <= 1'b0;
+            frac_high1  <= '0;
+            integer1    <= 1'b1;
+            integer2    <= 1'b1;
+            integer3    <= 1'b1;
+            int1        <= RESET_INT;
+            int2        <= RESET_INT;
+            int3        <= RESET_INT;
+            c1_1        <= 1'b0;
+            c1_2        <= 1'b0;
+            c2_1        <= 1'b0;
+            c2_2        <= 1'b0;
+            c3_1        <= 1'b0;
+            c3_2        <= 1'b0;
+            p           <= 4'(RESET_INT - 5'd16);
         end else begin
-            integer1 <= use_integer;
-            int1     <= use_int;
-            integer2 <= integer1;
-            int2     <= int1;
-            p        <= next_p[3:0];
+            integer1   <= use_integer;
+            integer2   <= integer1;
+            integer3   <= integer2;
+            int1       <= use_int;
+            int2       <= int1;
+            int3       <= int2;
+            frac_high1 <= use_frac[23:HALF];
+            p          <= next_p[3:0];
 
             // first stage
-            acc1 <= use_integer ? '0 : sum1;
-            c1_1 <= !use_integer && c1;
-            c1_2 <= c1_1;
+            low1        <= use_integer ? '0 : low_sum1;
+            held_carry1 <= low_carry1;
+            high1       <= integer1 ? '0 : high_sum1;
+            c1_1        <= !integer1 && c1;
+            c1_2        <= c1_1;
 
             // second stage
-            acc2 <= integer1 ? '0 : sum2;
-            c2_1 <= !integer1 && c2;
-            c2_2 <= !integer2 && c2_1;
+            low2        <= integer1 ? '0 : low_sum2;
+            held_carry2 <= low_carry2;
+            high2       <= integer2 ? '0 : high_sum2;
+            c2_1        <= !integer2 && c2;
+            c2_2        <= !integer3 && c2_1;
 
             // third stage
-            acc3 <= integer2 ? '0 : sum3;
-            c3_1 <= !integer2 && c3;
-            c3_2 <= !integer2 && c3_1;
+            low3        <= integer2 ? '0 : low_sum3;
+            held_carry3 <= low_carry3;
+            high3       <= integer3 ? '0 : high_sum3;
+            c3_1        <= !integer3 && c3;
+            c3_2        <= !integer3 && c3_1;
         end
     end
 

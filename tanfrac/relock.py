@@ -33,7 +33,7 @@ TABLE_CYCLES = 150000
 LOCK_CYCLES = 6000
 
 # fb edges from the register's MASH 1-1-1 to the logic's p, found by the modulator's test
-MASH_LATENCY = 2
+MASH_LATENCY = 3
 
 # fb edges that the logic's fb reset synchroniser holds the modulator in reset after power-up
 FB_RESET_EDGES = 2

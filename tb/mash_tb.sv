@@ -5,7 +5,7 @@ module mash_tb;
     localparam int CYCLES = 1 << 16;
 
     // fb edges from the ratio's change to its first modulus
-    localparam int LATENCY = 2;
+    localparam int LATENCY = 3;
 
     logic        ref_clk = 1'b0;
     logic        fb = 1'b0;
