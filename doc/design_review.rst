@@ -333,6 +333,36 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        and folding are printed apart, and jitter_total is the root sum of squares.
      - ``tests/test_jitter.py`` (an integer ratio has no quantization or folding, a linear
        pump folds nothing); model bench (rows jitter and jitter_total)
+   * - C9
+     - mash111 alone, routed by the stock flow, had −2.25 ns of setup slack at slow: the
+       fraction multiplexer and three chained 24-bit adders lay between fb edges.
+     - serious
+     - The ratio, its legality and the integer flag are registered on ref_clk, where they
+       change only in hold. Each accumulator adds the previous stage's registered output,
+       in 12-bit halves with the high half a cycle behind, and the first two carries are
+       delayed to meet the third, so one 12-bit add lies between fb edges and p leaves a
+       flop three fb cycles after the unpipelined modulator. p's output delay is
+       T_fb − 1.4 ns against fb in ``flow/constraint.sdc``.
+     - ``tb/mash_tb.sv`` in ``tests/test_rtl.py`` (60 dB a decade of shaping, moduli 21 to
+       30 at 24.96, 25.6 and 26.24 and across a ratio change with fb running);
+       ``tests/test_relock_mash.py`` (p bit-exact against the independent modulator at
+       latency 3, found by the test); ``tests/test_synthesis.py`` (mash111 alone on the
+       slow Liberty against the logic's constraints, positive setup and hold slack); model
+       bench relock rows
+   * - C10
+     - setpoint[1:0] fed the state machine raw from the pins, rst_n was released
+       asynchronously into every flop, and the count and TDC words crossed with no stated
+       multicycle.
+     - moderate
+     - Two-flop synchronisers on the set-point pins, a reset synchroniser for ref_clk and
+       one for fb (asserted at once, released on the second edge of its clock), and
+       ``flow/constraint.sdc`` with both clocks, the quasi-static ref-to-fb crossing, the
+       synchronised inputs, and the count and TDC words read on the third reference edge
+       after the sample.
+     - logic bench (rows logic_reset and logic_bench, with the set-point pin change and p
+       checked at every fb edge against a reference that holds the fb reset synchroniser's
+       two edges); ``tb/reset_tb.sv``; ``tests/test_synthesis.py`` (the whole logic's count
+       and slack against the constraints)
    * - C11
      - The loop bench and the model took the varactors' load on Vtune as 0.2 pF, against
        1.29 pF at 0.36 V and 0.39 pF at 0.84 V at tt, and typed in the hold time, ladder,

@@ -663,6 +663,15 @@ Kept code far from the check window
    relock to 3.9 GHz at tt the release level came 133 mV under the lock level, and the relock
    still met at 4.14 µs (open).
 
+Modulator's whole adders over the fb period
+   The first pipelined modulator kept each accumulator's 24-bit add whole, two fb cycles
+   behind the unpipelined one. Mapped alone to the slow Liberty with Kogge-Stone adders and
+   timed by OpenSTA against the logic's constraints without wire loads, it had −0.40 ns of
+   setup slack at 5.385 ns with the 5 % derate (−0.71 ns with yosys's default adders), since
+   ABC's area mapping folds the prefix adder back into a carry chain of about twenty cells.
+   Fix: each accumulator in 12-bit halves with the high half a cycle behind, three fb cycles
+   in all, which leaves +1.115 ns (``tests/test_synthesis.py``, no wires).
+
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two
    averaged windows and the sequencer repeated acq's check window at the chosen code. The

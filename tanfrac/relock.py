@@ -35,7 +35,8 @@ LOCK_CYCLES = 6000
 # fb edges from the register's MASH 1-1-1 to the logic's p, found by the modulator's test
 MASH_LATENCY = 3
 
-# fb edges that the logic's fb reset synchroniser holds the modulator in reset after power-up
+# edges of each clock that the logic's reset synchronisers hold its domain in reset after rst_n rises
+REF_RESET_EDGES = 2
 FB_RESET_EDGES = 2
 
 # reference cycles run ahead of the release, so that the reference loop is locked when the compared
@@ -328,7 +329,10 @@ class Bench:
             getattr(dut, name).value = 0
         await Timer(20, unit="ns")
         dut.rst_n.value = 1
-        await FallingEdge(dut.ref_clk)
+
+        # the reset synchroniser releases the registers on the second reference edge
+        for _ in range(REF_RESET_EDGES + 1):
+            await FallingEdge(dut.ref_clk)
         cocotb.start_soon(self.run())
         cocotb.start_soon(self.watch_restart())
 

@@ -20,7 +20,10 @@ async def start(dut):
     dut.amp_hi.value = 1
     await Timer(20, unit="ns")
     dut.rst_n.value = 1
-    await FallingEdge(dut.ref_clk)
+
+    # the reset synchroniser releases the registers on the second reference edge
+    for _ in range(3):
+        await FallingEdge(dut.ref_clk)
 
 
 async def write(dut, address, data):

@@ -203,7 +203,7 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | logic_search | `rtl/logic_search.sv` | Binary band search from the MSB |
 | logic_lock | `rtl/logic_lock.sv` | Synchronisers, lock and loss of lock from win, the rail timer |
 | logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle, with overflow; shared by the sequencer and acq |
-| mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, clocked by fb; p = 16 + modulus offset, registered |
+| mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, pipelined on fb with the ratio selected on ref_clk; p = 16 + modulus offset, registered |
 | acq | `rtl/acq.sv` | Computed acquisition: windows, discards and repeats, second code, computed code, check window, band choice by the Kvco table, cal_fail |
 | tdc_decode | `rtl/tdc_decode.sv` | TDC word to the fraction of a divided period and the period in taps, with the guard |
 
@@ -219,8 +219,46 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | STATUS | 10 | lock, cal_fail, refused write, busy, code, tail, pump code, hold level, set-point, retries |
 | WINDOW, TDC word | 11 to 13 | last count, fraction, period and keep flag; raw TDC word |
 
-The logic is read by yosys with read_slang and synthesised with `synth -noabc` in `make test`.
-It has not been through the OpenROAD flow yet.
+The logic runs on two clocks. ref_clk clocks everything but the modulator's stages, which run
+on fb. rst_n is asserted at once and released through a two-flop synchroniser in each domain.
+fb runs only after the first release, so the modulator leaves reset on that release's second
+fb edge. The set-point pins pass a two-flop synchroniser, as win, vc_hi, vc_lo and amp_hi do in
+the sequencer and the lock detector. The modulator's ratio and integer flag, the restart
+modulus and div_rst cross from ref_clk to fb without a synchroniser, because they change only
+in hold, while div_rst stops fb.
+
+The modulator is pipelined. Each accumulator adds the registered output of the stage before,
+in two 12-bit halves with the high half a cycle behind the low one, so one 12-bit add lies
+between fb edges. The first two carries are delayed to meet the third in the cancellation
+network, which keeps the (1 − z⁻¹)³ shaping. n_int and the integer flag travel with the data,
+so p is the unpipelined modulator's p three fb cycles later, across ratio changes too. p leaves
+the modulator's flop and passes only the restart multiplexer. After a release the first two
+moduli therefore still come from the ratio before the hold.
+
+`flow/constraint.sdc` holds the logic's constraints for OpenSTA and the stock flow.
+
+| Constraint | Value |
+|---|---|
+| ref clock on ref_clk | 6.4 ns |
+| fb clock on fb | 21 oscillator cycles at 3.9 GHz, 5.385 ns, the shortest locked fb period |
+| Derate | 0.95 early, 1.05 late |
+| ref to fb | false path, since every word that crosses changes only while fb is stopped |
+| setpoint, win, vc_hi, vc_lo, amp_hi, rst_n | false path into their synchronisers |
+| cnt_q, tdc_t | input delay 3.8 ns on ref, read on the third reference edge after the sample (multicycle 3, hold 2) |
+| cfg_addr, cfg_wdata, cfg_we, cfg_rdata | 0 ns on ref |
+| p | output delay T_fb − 1.4 ns on fb, from the MMD's window for p in the mmd bench |
+
+`make test` maps the logic to the kit's standard cells at the slow corner (yosys with
+read_slang, Kogge-Stone adders as in the stock flow, the slow_1p08V_125C Liberty) and times the
+netlist with OpenSTA against these constraints, without wire loads (`tests/test_synthesis.py`,
+`python -m tanfrac.synthesis`). The aim is under 15 k cells and no negative slack.
+
+| Netlist | Cells | Worst setup slack | Worst hold slack | Run |
+|---|---|---|---|---|
+| mash111 alone | 639 | +1.115 ns (fb) | +0.277 ns | `make test` on commit COMMIT |
+| tanfrac_logic | WHOLE | | | |
+
+The logic has not been through the OpenROAD flow yet.
 
 ## Verification
 
