@@ -672,6 +672,13 @@ Modulator's whole adders over the fb period
    Fix: each accumulator in 12-bit halves with the high half a cycle behind, three fb cycles
    in all, which leaves +1.115 ns (``tests/test_synthesis.py``, no wires).
 
+Register writes lost behind the reset synchroniser
+   With the reset synchroniser on ref_clk, the registers leave reset on the second reference
+   edge after rst_n rises. The relock bench wrote SP0 on that edge, so the logic kept its
+   reset ratio of 25.6 while the bench's modulator ran at 24.96, and the model bench at tt
+   stopped on the first relock with 1847 of 2321 fb edges differing. Fix: the relock bench and
+   the top's cocotb test write from the third reference edge after reset.
+
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two
    averaged windows and the sequencer repeated acq's check window at the chosen code. The

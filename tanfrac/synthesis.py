@@ -18,7 +18,7 @@ SLOW = "slow_1p08V_125C"
 CELL_AIM = 15000
 
 # CPU seconds for yosys on the whole logic, and for OpenSTA on its netlist
-SYNTHESIS_CPU = 300
+SYNTHESIS_CPU = 240
 TIMING_CPU = 120
 
 
@@ -55,6 +55,10 @@ def run_limited(command, folder, cpu_seconds, log_name):
     # the limit ends the tool, or the wrapper shell that started it, with SIGXCPU
     if result.returncode in (-signal.SIGXCPU, 128 + signal.SIGXCPU):
         raise SynthesisLimit(f"{command[0]} passed its limit of {cpu_seconds} CPU seconds")
+    # yosys reports ABC's end by SIGXCPU as a failure with the wait status in hexadecimal
+    if any(int(status, 16) in (signal.SIGXCPU, 128 + signal.SIGXCPU)
+           for status in re.findall(r"ABC failed with status ([0-9a-fA-F]+)\b", output)):
+        raise SynthesisLimit(f"{command[0]}'s ABC passed its limit of {cpu_seconds} CPU seconds")
     if result.returncode != 0:
         raise SynthesisError(f"{command[0]} failed with exit {result.returncode}: {output.strip()[-800:]}")
     return output

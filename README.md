@@ -73,6 +73,20 @@ so the modulator's own pattern no longer counts as unsettled. At tt the computed
 (doc/failures.rst, Rail retry on the computed relock to 3.9 GHz). The pump's folding of the
 modulator at the worst set-point fraction sets jitter_total, which misses at ff by 3 fs.
 
+The modulator is now pipelined, three fb cycles deep, with synchronised resets and set-point
+pins. Development runs of signoff sim on commit 93f2079 (model with the logic top in Icarus)
+give relock_computed 4.36, 4.19 and 3.75 µs, relock_search 4.74, 4.70 and 4.00 µs and
+code_agreement 1, 0 and 0 codes at tt, ss and ff, with the logic's p equal to the independent
+modulator's at every fb edge. The same relock runs with the logic of commit 45bfcea, before
+the pipeline and the synchronisers, around the same fitted plants gave 4.14, 4.81 and 3.41 µs
+computed and 3.49, 4.32 and 3.49 µs searched. After each release the pipeline still holds three
+moduli of the ratio before the hold, and the synchronisers move every window by two reference
+cycles, which changes some chosen codes (26.24 computed at tt takes code 8 against 7), so the
+searched relock at tt is 1.25 µs slower and the computed relock at ss 0.62 µs faster. The loop
+bench at tt on commit 818eef3, whose modulator is the
+same, gives lock_typical 41.3 ps, model_agreement 9.6 % and loop_ripple 3.0 mV (schematic),
+and the logic bench on 93f2079 passes all 153 checks with no unknown output after reset.
+
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Tuning curves of the 32 bands at tt from the osc bench (schematic, CI of commit a9b08f9, tail
@@ -222,7 +236,8 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 The logic runs on two clocks. ref_clk clocks everything but the modulator's stages, which run
 on fb. rst_n is asserted at once and released through a two-flop synchroniser in each domain.
 fb runs only after the first release, so the modulator leaves reset on that release's second
-fb edge. The set-point pins pass a two-flop synchroniser, as win, vc_hi, vc_lo and amp_hi do in
+fb edge, and the registers accept a write from the third reference edge after rst_n rises.
+The set-point pins pass a two-flop synchroniser, as win, vc_hi, vc_lo and amp_hi do in
 the sequencer and the lock detector. The modulator's ratio and integer flag, the restart
 modulus and div_rst cross from ref_clk to fb without a synchroniser, because they change only
 in hold, while div_rst stops fb.
@@ -250,13 +265,28 @@ moduli therefore still come from the ratio before the hold.
 
 `make test` maps the logic to the kit's standard cells at the slow corner (yosys with
 read_slang, Kogge-Stone adders as in the stock flow, the slow_1p08V_125C Liberty) and times the
-netlist with OpenSTA against these constraints, without wire loads (`tests/test_synthesis.py`,
-`python -m tanfrac.synthesis`). The aim is under 15 k cells and no negative slack.
+netlist with OpenSTA against these constraints, without wire loads, and prints the figures
+after its summary (`tests/test_synthesis.py`, or `python -m tanfrac.synthesis` alone). yosys
+and ABC each get 240 s of CPU. The modulator alone is timed against the constraints that name
+its ports. The aim is under 15 k cells and no negative slack.
 
-| Netlist | Cells | Worst setup slack | Worst hold slack | Run |
-|---|---|---|---|---|
-| mash111 alone | 639 | +1.115 ns (fb) | +0.277 ns | `make test` on commit COMMIT |
-| tanfrac_logic | WHOLE | | | |
+| Netlist | Kit cells | Worst setup slack | Worst hold slack |
+|---|---|---|---|
+| mash111 alone | 670 | +1.115 ns (fb) | +0.277 ns |
+| tanfrac_logic | not read | not read | not read |
+| logic_registers alone | 7782 | not timed | not timed |
+| logic_divide alone | 1318 | not timed | not timed |
+| logic_search alone | 191 | not timed | not timed |
+| logic_lock alone | 76 | not timed | not timed |
+
+The modulator's row comes from `tests/test_synthesis.py` on commit 93f2079, the others from
+`tanfrac/synthesis.py` run on each module alone on the same RTL, all pre-layout netlists
+without wire loads. The whole logic does not leave synthesis within the test's limit. yosys
+spends about 170 s of CPU before ABC, and ABC's mapping to the slow Liberty ran past 300 s
+without ending, so `make test` lists the whole logic as a miss and its count and slack are not
+read (logic-size in `signoff/pending`). tdc_decode, logic_window and acq alone each ran past
+150 s of ABC. The count therefore stands well over the 15 k cells aimed at, with the register
+file's tables alone at 7.8 k.
 
 The logic has not been through the OpenROAD flow yet.
 
