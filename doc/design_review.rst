@@ -361,8 +361,10 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        after the sample.
      - logic bench (rows logic_reset and logic_bench, with the set-point pin change and p
        checked at every fb edge against a reference that holds the fb reset synchroniser's
-       two edges); ``tb/reset_tb.sv``; ``tests/test_synthesis.py`` (the whole logic's count
-       and slack against the constraints)
+       two edges); ``tb/reset_tb.sv``; ``tests/test_synthesis.py`` (every input of the top
+       constrained, OpenSTA timing p at 1.4 ns after fb and the count read over three
+       reference cycles on a two-flop stand-in, and the whole logic's count and slack, a
+       listed miss while its synthesis passes the test's CPU limit)
    * - C11
      - The loop bench and the model took the varactors' load on Vtune as 0.2 pF, against
        1.29 pF at 0.36 V and 0.39 pF at 0.84 V at tt, and typed in the hold time, ladder,

@@ -99,12 +99,17 @@ def synthesize(folder, top=TOP, sources=LOGIC_SOURCES, corner=SLOW, cpu_seconds=
     return cell_count(statistics.read_text()), folder / "netlist.v"
 
 
+def port_names(text):
+    """Port names, without their bit selects, in the get_ports of a constraint text."""
+    groups = re.findall(r"get_ports (?:\{([^}]*)\}|([^\s\]]+))", text)
+    return [name.split("[")[0] for braced, bare in groups for name in (braced or bare).split()]
+
+
 def constraints_for(ports, constraints=CONSTRAINTS):
     """The logic's constraints that name only the given ports, for a block synthesised alone."""
     kept = []
     for line in Path(constraints).read_text().splitlines():
-        names = [name for group in re.findall(r"get_ports \{?([^}\]]+)", line) for name in group.split()]
-        if all(name.split("[")[0] in ports for name in names):
+        if all(name in ports for name in port_names(line)):
             kept.append(line)
     return "\n".join(kept) + "\n"
 

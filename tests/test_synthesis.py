@@ -1,4 +1,6 @@
 import json
+import re
+import subprocess
 
 import pytest
 
@@ -104,3 +106,49 @@ def test_logic_size_and_slack(tmp_path, figures):
     slacks = synthesis.timing(tmp_path, netlist)
     for (kind, group), value in sorted(slacks.items()):
         figures.append(f"tanfrac_logic: worst {'setup' if kind == 'max' else 'hold'} slack of {group} {value:.3f} ns")
+
+
+def test_port_names_read():
+    assert synthesis.port_names("a [get_ports {cnt_q[*] tdc_t[*]}] [get_ports fb] [get_clocks ref]") == \
+        ["cnt_q", "tdc_t", "fb"]
+
+
+def top_ports(folder):
+    sources = " ".join(str(synthesis.ROOT / source) for source in synthesis.LOGIC_SOURCES)
+    listing = folder / "ports.txt"
+    result = subprocess.run(["yosys", "-q", "-p", f"read_slang --top {synthesis.TOP} {sources}; "
+                             f"tee -q -o {listing} portlist {synthesis.TOP}"],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0 and listing.is_file(), result.stderr[-2000:]
+    ports = {name: direction for direction, name in
+             re.findall(r"^(input|output) \[\d+:0\] (\w+)$", listing.read_text(), re.MULTILINE)}
+    assert "ref_clk" in ports and "p" in ports, listing.read_text()[-2000:]
+    return ports
+
+
+def test_constraints_name_every_input_of_the_top(tmp_path):
+    ports = top_ports(tmp_path)
+    named = set(synthesis.port_names(synthesis.CONSTRAINTS.read_text()))
+    assert named <= set(ports), named - set(ports)
+    inputs = {name for name, direction in ports.items() if direction == "input"}
+    assert inputs <= named, inputs - named
+
+
+# one flop on each clock: p[0] from an fb flop, and cnt_q[0] into a reference flop
+STAND_IN = """module tanfrac_logic (input ref_clk, input rst_n, input fb, input [7:0] cnt_q, input [39:0] tdc_t,
+                      output [3:0] p);
+    sg13g2_dfrbpq_1 launch (.D(rst_n), .CLK(fb), .RESET_B(rst_n), .Q(p[0]));
+    sg13g2_dfrbpq_1 capture (.D(cnt_q[0]), .CLK(ref_clk), .RESET_B(rst_n), .Q(p[1]));
+endmodule
+"""
+
+
+def test_constraints_time_p_and_the_count_read(tmp_path):
+    """p must land 1.4 ns after fb less the flop's delay, and the count has three reference cycles."""
+    netlist = tmp_path / "stand_in.v"
+    netlist.write_text(STAND_IN)
+    constraints = tmp_path / "stand_in.sdc"
+    constraints.write_text(synthesis.constraints_for({"ref_clk", "rst_n", "fb", "cnt_q", "tdc_t", "p"}))
+    slacks = synthesis.timing(tmp_path, netlist, constraints=constraints)
+    assert 0.6 < slacks[("max", "fb")] < 1.3
+    assert 3 * 6.4 - 3.8 - 0.6 < slacks[("max", "ref")] < 3 * 6.4 - 3.8

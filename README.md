@@ -268,7 +268,9 @@ read_slang, Kogge-Stone adders as in the stock flow, the slow_1p08V_125C Liberty
 netlist with OpenSTA against these constraints, without wire loads, and prints the figures
 after its summary (`tests/test_synthesis.py`, or `python -m tanfrac.synthesis` alone). yosys
 and ABC each get 240 s of CPU. The modulator alone is timed against the constraints that name
-its ports. The aim is under 15 k cells and no negative slack.
+its ports. The same test checks that the constraints name every input of the top, and that
+OpenSTA reading them times a two-flop stand-in with p due 1.4 ns after fb and the count read
+over three reference cycles. The aim is under 15 k cells and no negative slack.
 
 | Netlist | Kit cells | Worst setup slack | Worst hold slack |
 |---|---|---|---|
