@@ -679,6 +679,13 @@ Register writes lost behind the reset synchroniser
    stopped on the first relock with 1847 of 2321 fb edges differing. Fix: the relock bench and
    the top's cocotb test write from the third reference edge after reset.
 
+Set-point pin judged before its synchroniser
+   ``tb/logic_tb.sv`` judged a relock from the reference edge after the set-point pin
+   changed. With the pin's two-flop synchroniser, a relock out of cal_fail still showed
+   cal_fail there, so the bench read it as not released (64 taps: 89 passed, 3 failed). Fix:
+   the bench waits two reference edges for the synchroniser and still times the release from
+   the pin change.
+
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two
    averaged windows and the sequencer repeated acq's check window at the chosen code. The

@@ -177,6 +177,9 @@ module logic_tb;
         @(negedge ref_clk);
         setpoint = 2'(slot);
         changed_at = $realtime;
+
+        // the pin reaches the sequencer through its two-flop synchroniser
+        repeat (2) @(negedge ref_clk);
         settle(released, cycles);
         if (expect_fail) begin
             check(cal_fail && hold && !lock, $sformatf("%s: cal_fail with hold expected", name));
