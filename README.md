@@ -247,8 +247,14 @@ in two 12-bit halves with the high half a cycle behind the low one, so one 12-bi
 between fb edges. The first two carries are delayed to meet the third in the cancellation
 network, which keeps the (1 − z⁻¹)³ shaping. n_int and the integer flag travel with the data,
 so p is the unpipelined modulator's p three fb cycles later, across ratio changes too. p leaves
-the modulator's flop and passes only the restart multiplexer. After a release the first two
-moduli therefore still come from the ratio before the hold.
+the modulator's flop and passes only the restart multiplexer.
+
+fb stops in hold, so after a divider restart the pipeline still holds three moduli of the
+ratio before the hold. The restart multiplexer therefore gives the restart cycle its 2 N − 48,
+then three cycles of the new ratio rounded in first order, round(k f) − round((k − 1) f) over
+n_int for k = 1 to 3, and then hands p to the modulator, whose fourth output after the restart
+is the first of the new ratio. The three cycles together stay within half an oscillator cycle
+of 3 N.
 
 `flow/constraint.sdc` holds the logic's constraints for OpenSTA and the stock flow.
 
