@@ -124,6 +124,7 @@ module tanfrac_logic #(
     logic [24:0] doubled;
     logic [6:0]  restart_sum;
     logic [3:0]  restart_p;
+    logic        restarting;
 
     assign doubled     = {1'b0, ratio_frac} + 25'h400000;
     assign restart_sum = {ratio_int, 1'b0} + 7'(doubled[24:23]) - 7'(RESTART_CYCLES + 16);
@@ -138,46 +139,13 @@ module tanfrac_logic #(
         else
             restart_p <= restart_sum[3:0];
 
-    // The modulator's pipeline still holds three moduli of the ratio before the hold when the divider
-    // restarts, so the three cycles after the restart cycle take the new ratio rounded in first order.
-    logic [24:0] once;
-    logic [25:0] twice, thrice;
-    logic [1:0]  rounded1, rounded2, rounded3;
-    logic [3:0]  bridge_p [1:3];
-    logic [2:0]  restart_stage;
-
-    assign once     = {1'b0, ratio_frac} + 25'h800000;
-    assign twice    = {1'b0, ratio_frac, 1'b0} + 26'h800000;
-    assign thrice   = {2'b00, ratio_frac} + {1'b0, ratio_frac, 1'b0} + 26'h800000;
-    assign rounded1 = 2'(once[24]);
-    assign rounded2 = twice[25:24];
-    assign rounded3 = thrice[25:24];
-
-    always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            bridge_p[1] <= '0;
-            bridge_p[2] <= '0;
-            bridge_p[3] <= '0;
-        end else begin
-            bridge_p[1] <= 4'(ratio_int - 5'd16) + 4'(rounded1);
-            bridge_p[2] <= 4'(ratio_int - 5'd16) + 4'(rounded2 - rounded1);
-            bridge_p[3] <= 4'(ratio_int - 5'd16) + 4'(rounded3 - rounded2);
-        end
-
     always_ff @(posedge fb or posedge div_rst)
         if (div_rst)
-            restart_stage <= '0;
-        else if (restart_stage != 3'd4)
-            restart_stage <= restart_stage + 1'b1;
+            restarting <= 1'b1;
+        else
+            restarting <= 1'b0;
 
-    always_comb
-        case (restart_stage)
-            3'd0:    p = restart_p;
-            3'd1:    p = bridge_p[1];
-            3'd2:    p = bridge_p[2];
-            3'd3:    p = bridge_p[3];
-            default: p = mash_p;
-        endcase
+    assign p = restarting ? restart_p : mash_p;
 
     assign postdiv_en = lock;
 

@@ -35,10 +35,6 @@ LOCK_CYCLES = 6000
 # fb edges from the register's MASH 1-1-1 to the logic's p, found by the modulator's test
 MASH_LATENCY = 3
 
-# fb cycles after the restart cycle that take the new ratio rounded in first order, while the modulator's
-# pipeline still holds moduli of the ratio before the hold
-BRIDGE_CYCLES = 3
-
 # edges of each clock that the logic's reset synchronisers hold its domain in reset after rst_n rises
 REF_RESET_EDGES = 2
 FB_RESET_EDGES = 2
@@ -250,12 +246,6 @@ def restart_offset(n_int, n_frac, cycles=RESTART_CYCLES):
     return min(max(2 * n_int + ((n_frac + 2**22) >> 23) - cycles - 16, 0), 15)
 
 
-def bridge_offsets(n_int, n_frac):
-    """Modulus offsets of the three cycles after the restart cycle: the new ratio rounded in first order."""
-    rounded = [(step * n_frac + 2**23) >> 24 for step in range(4)]
-    return [n_int - 16 + rounded[step] - rounded[step - 1] for step in range(1, 4)]
-
-
 class ShiftedTank:
     """A tank moved by a fixed frequency offset, for a drift after lock."""
 
@@ -309,8 +299,6 @@ class Bench:
         self.outputs = [self.mash.p]
         self.marks = []
         self.fb_edges = 0
-        self.released_fb = -BRIDGE_CYCLES - 1
-        self.bridge = []
         self.mismatches = 0
         self.edge_time = 0
         self.latest = 0
@@ -429,20 +417,14 @@ class Bench:
         restarts with the logic's restart modulus for its second cycle."""
         self.mash.n_int, self.mash.n_frac = self.registers[SP0 + int(self.dut.setpoint.value)]
         offset = restart_offset(self.mash.n_int, self.mash.n_frac)
-        self.bridge = bridge_offsets(self.mash.n_int, self.mash.n_frac)
-        self.released_fb = self.fb_edges
         self.marks.append({"edge": self.edges, "fb": self.fb_edges, "mash": copy.deepcopy(self.mash),
-                           "cycle": len(self.loop.moduli), "restart": offset, "bridge": self.bridge})
+                           "cycle": len(self.loop.moduli), "restart": offset})
         if p != offset:
             self.mismatches += 1
         self.plant.restart(code, p)
 
     def check_p(self, p, edge):
-        since = edge - self.released_fb
-        if 1 <= since <= BRIDGE_CYCLES:
-            if p != self.bridge[since - 1]:
-                self.mismatches += 1
-        elif edge - MASH_LATENCY >= 0 and p != self.outputs[edge - MASH_LATENCY]:
+        if edge - MASH_LATENCY >= 0 and p != self.outputs[edge - MASH_LATENCY]:
             self.mismatches += 1
 
     async def clock_fb(self, moment):
@@ -474,8 +456,7 @@ class Bench:
         def sequence(index):
             return before[len(before) - 1 - (mark["fb"] - index)] if index <= mark["fb"] else outputs[index]
 
-        own = [16 + mark["restart"]] + [16 + offset for offset in mark["bridge"]]
-        own += [16 + outputs[mark["fb"] + cycle - MASH_LATENCY] for cycle in range(1 + BRIDGE_CYCLES, count)]
+        own = [16 + mark["restart"]] + [16 + outputs[mark["fb"] + cycle - MASH_LATENCY] for cycle in range(1, count)]
         reference = [16 + sequence(mark["fb"] + cycle - 1 - MASH_LATENCY) for cycle in range(-RUN_IN_CYCLES, count)]
         return own, reference
 

@@ -126,12 +126,3 @@ def test_integer_ratio_clears_the_accumulators():
     mash.n_int, mash.n_frac = relock.ratio_words(25.6)
     fresh = model.Mash111(*relock.ratio_words(25.6))
     assert [mash.clock() for _ in range(50)] == [fresh.clock() for _ in range(50)]
-
-
-def test_bridge_offsets_round_the_new_ratio():
-    assert relock.bridge_offsets(*relock.ratio_words(25.5)) == [10, 9, 10]
-    assert relock.bridge_offsets(*relock.ratio_words(24.96)) == [9, 9, 9]
-    assert relock.bridge_offsets(*relock.ratio_words(26.24)) == [10, 10, 11]
-    assert relock.bridge_offsets(31, 0) == [15, 15, 15]
-    for n in (24.96, 25.125, 25.6, 26.24, 27.99):
-        assert abs(sum(relock.bridge_offsets(*relock.ratio_words(n))) - 3 * (n - 16)) <= 0.5
