@@ -341,14 +341,14 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        change only in hold. Each accumulator adds the previous stage's registered output,
        in 12-bit halves with the high half a cycle behind, and the first two carries are
        delayed to meet the third, so one 12-bit add lies between fb edges and p leaves a
-       flop three fb cycles after the unpipelined modulator. The three cycles after a
-       divider restart, which the pipeline would fill with the old ratio, take the new ratio
-       rounded in first order. p's output delay is T_fb − 1.4 ns against fb in
-       ``flow/constraint.sdc``.
+       flop three fb cycles after the unpipelined modulator. p's output delay is
+       T_fb − 1.4 ns against fb in ``flow/constraint.sdc``. The three moduli of the old
+       ratio that follow each restart stay (Design failures, Old ratio's moduli after a
+       restart).
      - ``tb/mash_tb.sv`` in ``tests/test_rtl.py`` (60 dB a decade of shaping, moduli 21 to
        30 at 24.96, 25.6 and 26.24 and across a ratio change with fb running);
        ``tests/test_relock_mash.py`` (p bit-exact against the independent modulator at
-       latency 3, found by the test, and the rounded cycles after a restart);
+       latency 3, found by the test);
        ``tests/test_synthesis.py`` (mash111 alone on the slow Liberty against the logic's
        constraints, positive setup and hold slack); the logic and model benches' relock runs,
        which check p at every fb edge (model bench rows relock_computed, relock_search and

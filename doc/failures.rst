@@ -686,15 +686,19 @@ Set-point pin judged before its synchroniser
    the bench waits two reference edges for the synchroniser and still times the release from
    the pin change.
 
-Old ratio's moduli after a restart
-   With the modulator three fb cycles deep, fb stopped in hold with three moduli of the
-   ratio before the hold still in the pipeline, and they came out after the restart cycle.
-   From 24.96 to 26.24 that is about 3.8 oscillator cycles of phase on top of the restart's
-   own error. Around the same fitted plants the relock runs gave 4.36, 4.19 and 3.75 µs
-   computed and 4.74, 4.70 and 4.00 µs searched at tt, ss and ff, against 4.14, 4.81 and
-   3.41 µs and 3.49, 4.32 and 3.49 µs with the unpipelined logic of commit 45bfcea. Fix: the
-   three cycles after the restart cycle take the new ratio rounded in first order, which gave
-   2.59, 4.02 and 3.31 µs computed and 4.41, 3.85 and 3.79 µs searched in the same runs.
+Old ratio's moduli after a restart (open)
+   With the modulator three fb cycles deep, fb stops in hold with three moduli of the ratio
+   before the hold still in the pipeline, and they come out after the restart cycle. From
+   24.96 to 26.24 that is about 3.8 oscillator cycles of phase on top of the restart's own
+   error. Around the same fitted plants the relock runs gave 4.36, 4.19 and 3.75 µs computed
+   and 4.74, 4.70 and 4.00 µs searched at tt, ss and ff, against 4.14, 4.81 and 3.41 µs and
+   3.49, 4.32 and 3.49 µs with the unpipelined logic of commit 45bfcea. An attempt gave the
+   three cycles after the restart cycle the new ratio rounded in first order (commit
+   797ac2f): the model bench then gave 2.59, 4.02 and 3.31 µs computed and 4.41, 3.85 and
+   3.79 µs searched, but the logic bench's half-integer relock chose code 17 at 0.369 VDD
+   against code 18 nearest mid-supply, so logic_bench failed one check and the attempt was
+   taken out. Without the rounding that relock chose code 18; why the rounding moved it was
+   not traced.
 
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two

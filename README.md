@@ -77,15 +77,15 @@ The modulator is now pipelined, three fb cycles deep, with synchronised resets a
 pins. Development runs of signoff sim on commit 93f2079 (model with the logic top in Icarus)
 give relock_computed 4.36, 4.19 and 3.75 µs, relock_search 4.74, 4.70 and 4.00 µs and
 code_agreement 1, 0 and 0 codes at tt, ss and ff, with the logic's p equal to the independent
-modulator's at every fb edge. The same relock runs with the logic of commit 45bfcea, before
-the pipeline and the synchronisers, around the same fitted plants gave 4.14, 4.81 and 3.41 µs
-computed and 3.49, 4.32 and 3.49 µs searched. After each release the pipeline still holds three
-moduli of the ratio before the hold, and the synchronisers move every window by two reference
-cycles, which changes some chosen codes (26.24 computed at tt takes code 8 against 7), so the
-searched relock at tt is 1.25 µs slower and the computed relock at ss 0.62 µs faster. The loop
-bench at tt on commit 818eef3, whose modulator is the
-same, gives lock_typical 41.3 ps, model_agreement 9.6 % and loop_ripple 3.0 mV (schematic),
-and the logic bench on 93f2079 passes all 153 checks with no unknown output after reset.
+modulator's at every fb edge. The same relock runs with the logic of commit 45bfcea, before the
+pipeline and the synchronisers, around the same fitted plants gave 4.14, 4.81 and 3.41 µs
+computed and 3.49, 4.32 and 3.49 µs searched. The three moduli of the old ratio after each
+restart slow the settling, and the later release from reset moves every window by two
+reference cycles against the plant, which changes some chosen codes (26.24 computed at tt
+takes code 8 against 7), so the figures move both ways. The loop bench at tt on commit
+818eef3, whose modulator is the same, gives lock_typical 41.3 ps, model_agreement 9.6 % and
+loop_ripple 3.0 mV (schematic), and the logic bench on commit 93f2079 passes all 153 checks
+with no unknown output after reset.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -250,11 +250,8 @@ so p is the unpipelined modulator's p three fb cycles later, across ratio change
 the modulator's flop and passes only the restart multiplexer.
 
 fb stops in hold, so after a divider restart the pipeline still holds three moduli of the
-ratio before the hold. The restart multiplexer therefore gives the restart cycle its 2 N − 48,
-then three cycles of the new ratio rounded in first order, round(k f) − round((k − 1) f) over
-n_int for k = 1 to 3, and then hands p to the modulator, whose fourth output after the restart
-is the first of the new ratio. The three cycles together stay within half an oscillator cycle
-of 3 N.
+ratio before the hold, and they follow the restart cycle. From 24.96 to 26.24 they add about
+3.8 oscillator cycles of phase to the restart's own error.
 
 `flow/constraint.sdc` holds the logic's constraints for OpenSTA and the stock flow.
 
