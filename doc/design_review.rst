@@ -348,11 +348,10 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
      - ``tb/mash_tb.sv`` in ``tests/test_rtl.py`` (60 dB a decade of shaping, moduli 21 to
        30 at 24.96, 25.6 and 26.24 and across a ratio change with fb running);
        ``tests/test_relock_mash.py`` (p bit-exact against the independent modulator at
-       latency 3, found by the test);
-       ``tests/test_synthesis.py`` (mash111 alone on the slow Liberty against the logic's
-       constraints, positive setup and hold slack); the logic and model benches' relock runs,
-       which check p at every fb edge (model bench rows relock_computed, relock_search and
-       code_agreement)
+       latency 3, found by the test); ``tests/test_synthesis.py`` (mash111 alone on the slow
+       Liberty against the logic's constraints, +1.115 ns of setup slack without wires); the
+       logic and model benches' relock runs, which check p at every fb edge (model bench rows
+       relock_computed, relock_search and code_agreement)
    * - C10
      - setpoint[1:0] fed the state machine raw from the pins, rst_n was released
        asynchronously into every flop, and the count and TDC words crossed with no stated
@@ -365,7 +364,8 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        after the sample.
      - logic bench (rows logic_reset and logic_bench, with the set-point pin change and p
        checked at every fb edge against a reference that holds the fb reset synchroniser's
-       two edges); ``tb/reset_tb.sv``; ``tests/test_synthesis.py`` (every input of the top
+       two edges); ``tb/reset_tb.sv``; ``tb/logic_tb.sv`` in ``tests/test_logic.py``
+       (relocks by pin through the synchroniser); ``tests/test_synthesis.py`` (every input of the top
        constrained, OpenSTA timing p at 1.4 ns after fb and the count read over three
        reference cycles on a two-flop stand-in, and the whole logic's count and slack, a
        listed miss while its synthesis passes the test's CPU limit)

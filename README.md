@@ -328,8 +328,12 @@ analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40
 neighbour targets, a same-frequency relock, cal_fail with hold kept beyond both ends of the
 bank, a rail retry and two retries before cal_fail. The 70 ps line is a listed miss: the
 computed acquisition runs out of discards on its 4.1 GHz relock. It also runs yosys with
-read_slang on every module, a synthesis of the top, and a cocotb test of the top's registers and
-enable.
+read_slang on every module, a synthesis of the top, the mapping to kit cells and its timing
+described under Logic, and a cocotb test of the top's registers and enable. The modulator's
+bench `tb/mash_tb.sv` reads the noise shaping's slope through a third-order comb at 8 and 80
+cycles (60.1, 60.0 and 60.0 dB a decade at 24.96, 25.6 and 26.24 on commit 7256b72), every
+modulus at those ratios and across a ratio change with fb running, and the refusals of illegal
+words.
 
 The closed loop is judged by two benches, because the whole loop on transistors at 50 steps
 a cycle costs hours a corner. The loop bench's settling run keeps the PFD, pump, buffer,
