@@ -284,7 +284,7 @@ over three reference cycles. The aim is under 15 k cells and no negative slack.
 | logic_search alone | 191 | not timed | not timed |
 | logic_lock alone | 76 | not timed | not timed |
 
-The modulator's row comes from `tests/test_synthesis.py` on commit 93f2079, the others from
+The modulator's row comes from `make test` on commit 7256b72, the others from
 `tanfrac/synthesis.py` run on each module alone on the same RTL, all pre-layout netlists
 without wire loads. The whole logic does not leave synthesis within the test's limit. yosys
 spends about 170 s of CPU before ABC, and ABC's mapping to the slow Liberty ran past 300 s
