@@ -21,13 +21,15 @@ module logic_divide #(
     logic                   negative, running;
     logic [$clog2(QW+1):0]  count;
 
-    logic [NW-1:0] numerator_size;
-    logic [DW-1:0] denominator_size;
-    logic [AW+QW-1:0] shifted;
+    logic [NW-1:0]    numerator_size;
+    logic [DW-1:0]    denominator_size;
+    logic [AW+QW:0]   difference;
 
     assign numerator_size   = numerator[NW-1] ? NW'(-numerator) : NW'(numerator);
     assign denominator_size = denominator[DW-1] ? DW'(-denominator) : DW'(denominator);
-    assign shifted          = divisor >> count;
+
+    // the divisor shifts down a bit a step, and one subtraction both compares and reduces
+    assign difference = {1'b0, (AW + QW)'(remainder)} - {1'b0, divisor};
 
     // |n| / |d| rounded is (2|n| + |d|) / 2|d|, truncated
     always_ff @(posedge clk or negedge rst_n) begin
@@ -51,11 +53,12 @@ module logic_divide #(
             overflow  <= (denominator_size == '0);
         end else if (running) begin
             // a quotient of QW bits or more raises overflow, which callers read as out of range
-            if ((AW + QW)'(remainder) >= shifted) begin
+            divisor <= divisor >> 1;
+            if (!difference[AW+QW]) begin
                 if (count == 0)
                     overflow <= 1'b1;
                 else begin
-                    remainder <= AW'((AW + QW)'(remainder) - shifted);
+                    remainder <= AW'(difference);
                     bits      <= {bits[QW-2:0], 1'b1};
                 end
             end else if (count != 0) begin
