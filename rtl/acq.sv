@@ -47,6 +47,7 @@ module acq #(
     localparam int WINDOW_CYCLES = 8;
     localparam int READ_DELAY    = 2;
     localparam int CODE_STEP     = 8;
+    localparam int CHOICE_ROWS   = 3;
 
     // frequencies are dck periods per eight-cycle window in 1/256 units, 4 N at the target
     localparam int FW = 18;
@@ -79,7 +80,7 @@ module acq #(
 
     assign checking      = step == AT_CHECK;
     assign window_cycles = checking ? 7'(CHECK_CYCLES) : 7'(WINDOW_CYCLES);
-    assign evaluate_at   = window_cycles + 7'(READ_DELAY + 3);
+    assign evaluate_at   = window_cycles + 7'(READ_DELAY + 3 + CHOICE_ROWS - 1);
     assign span          = checking ? 2'(CHECK_CYCLES / WINDOW_CYCLES) : 2'd1;
 
     // decoder of the captured word
@@ -122,7 +123,8 @@ module acq #(
     // less half a tap (a quarter once refined) for each window predicted ahead, and the best is
     // taken, the shorter gap on a tie. A repeat that was itself discarded moves to another
     // position, because near a half-integer advance the same gap and position land on the wrap
-    // again however the prediction errs.
+    // again however the prediction errs. One gap is scored a cycle, its three positions side by
+    // side, and the repeat's wait is shortened by the cycles this takes.
     localparam int PW = 14;
 
     logic [PW-1:0]        period_sixteenths;
@@ -132,6 +134,12 @@ module acq #(
     logic [1:0]           best_late;
     logic signed [PW+1:0] best_score;
     logic [5:0]           gap;
+
+    // best of the gaps scored so far
+    logic [1:0]           choice_row;
+    logic [2:0]           kept_windows;
+    logic [1:0]           kept_late;
+    logic signed [PW+1:0] kept_score;
 
     function automatic logic [PW-1:0] sample_delay(input logic [1:0] position);
         return (position == 2'd1) ? PW'(QUARTER_SIXTEENTHS) : (position == 2'd2) ? PW'(HALF_SIXTEENTHS) : '0;
@@ -208,44 +216,45 @@ module acq #(
         logic [1:0]           position;
         int                   penalty;
         penalty      = refined ? 4 : 8;
-        best_score   = -(PW + 2)'(1 << PW);
-        best_windows = first_windows;
-        best_late    = late;
-        for (int j = 0; j < 3; j++)
-            for (int offset = 0; offset < 3; offset++) begin
-                windows     = first_windows + 3'(j);
-                position    = 2'((int'(late) + offset) % 3);
-                ahead       = windows - reference_windows;
-                phase_start = wrapped((PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(advance)
-                                      + (PW + 4)'(sample_delay(position)) + (PW + 4)'(period_sixteenths)
-                                      - (PW + 4)'(sample_delay(late)), period_sixteenths);
-                phase_end   = wrapped(phase_start + (PW + 4)'(span) * (PW + 4)'(advance), period_sixteenths);
-                score_start = clearance(phase_start, period_sixteenths, guard) - (PW + 2)'(penalty * int'(ahead))
-                            - (PW + 2)'(offset != 0 ? 4 : 0);
-                score_end   = clearance(phase_end, period_sixteenths, guard) - (PW + 2)'(penalty * (int'(ahead) + int'(span)))
-                            - (PW + 2)'(offset != 0 ? 4 : 0);
-                score       = (score_start < score_end) ? score_start : score_end;
-                if (score > best_score && !(offset == 0 && !clean && averaging)) begin
-                    best_score   = score;
-                    best_windows = windows;
-                    best_late    = position;
-                end
+        best_score   = (choice_row == '0) ? -(PW + 2)'(1 << PW) : kept_score;
+        best_windows = (choice_row == '0) ? first_windows : kept_windows;
+        best_late    = (choice_row == '0) ? late : kept_late;
+        for (int offset = 0; offset < 3; offset++) begin
+            windows     = first_windows + 3'(choice_row);
+            position    = 2'((int'(late) + offset) % 3);
+            ahead       = windows - reference_windows;
+            phase_start = wrapped((PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(advance)
+                                  + (PW + 4)'(sample_delay(position)) + (PW + 4)'(period_sixteenths)
+                                  - (PW + 4)'(sample_delay(late)), period_sixteenths);
+            phase_end   = wrapped(phase_start + (PW + 4)'(span) * (PW + 4)'(advance), period_sixteenths);
+            score_start = clearance(phase_start, period_sixteenths, guard) - (PW + 2)'(penalty * int'(ahead))
+                        - (PW + 2)'(offset != 0 ? 4 : 0);
+            score_end   = clearance(phase_end, period_sixteenths, guard) - (PW + 2)'(penalty * (int'(ahead) + int'(span)))
+                        - (PW + 2)'(offset != 0 ? 4 : 0);
+            score       = (score_start < score_end) ? score_start : score_end;
+            if (score > best_score && !(offset == 0 && !clean && averaging)) begin
+                best_score   = score;
+                best_windows = windows;
+                best_late    = position;
             end
+        end
     end
 
     // Check window placement. The check code's phase is read from one pilot sample, and the start
     // edge (one of three cycles) and the sample delay are chosen from the frequency predicted by the
     // code step, so that both ends of the window are expected clear of the wrap. A start lies
     // PILOT_CYCLES to PILOT_CYCLES + 2 cycles after the pilot, and each cycle ahead costs a sixteenth of
-    // a tap of clearance, for the error of the predicted frequency.
-    localparam int PILOT_CYCLES = READ_DELAY + 3;
+    // a tap of clearance, for the error of the predicted frequency. The starts are scored one a cycle,
+    // each with its three delays side by side, in the cycles before the first of them.
+    localparam int PILOT_CYCLES = READ_DELAY + 3 + CHOICE_ROWS - 1;
 
     logic                 piloting, rechecked;
     logic signed [FW-1:0] predicted;
     logic [PW-1:0]        pilot_phase, pilot_full;
     logic [PW-1:0]        pilot_period;
     logic [1:0]           placed_late;
-    logic [1:0]           placed_gap;
+    logic [1:0]           placed_gap, kept_gap;
+    logic signed [PW+1:0] placed_score;
 
     assign pilot_period = (period != '0) ? PW'(16 * int'(period)) : period_sixteenths;
 
@@ -259,28 +268,29 @@ module acq #(
 
     always_comb begin
         logic [PW+3:0]        phase_start, phase_end;
-        logic signed [PW+1:0] score_start, score_end, score, best;
+        logic signed [PW+1:0] score_start, score_end, score;
         logic [1:0]           position;
-        best        = -(PW + 2)'(1 << PW);
-        placed_late = late;
-        placed_gap  = '0;
-        for (int g = 0; g < 3; g++)
-            for (int offset = 0; offset < 3; offset++) begin
-                position    = 2'((int'(late) + offset) % 3);
-                phase_start = wrapped((PW + 4)'(pilot_phase) + ahead_phase(PILOT_CYCLES + g, predicted, pilot_full)
-                                      + (PW + 4)'(sample_delay(position)), pilot_full);
-                phase_end   = wrapped(phase_start + ahead_phase(CHECK_CYCLES, predicted, pilot_full), pilot_full);
-                score_start = clearance(phase_start, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g)
-                            - (PW + 2)'(offset != 0 ? 4 : 0);
-                score_end   = clearance(phase_end, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g + CHECK_CYCLES)
-                            - (PW + 2)'(offset != 0 ? 4 : 0);
-                score       = (score_start < score_end) ? score_start : score_end;
-                if (score > best) begin
-                    best        = score;
-                    placed_late = position;
-                    placed_gap  = 2'(g);
-                end
+        int                   g;
+        g            = int'(choice_row);
+        placed_score = (choice_row == '0) ? -(PW + 2)'(1 << PW) : kept_score;
+        placed_late  = (choice_row == '0) ? late : kept_late;
+        placed_gap   = (choice_row == '0) ? 2'd0 : kept_gap;
+        for (int offset = 0; offset < 3; offset++) begin
+            position    = 2'((int'(late) + offset) % 3);
+            phase_start = wrapped((PW + 4)'(pilot_phase) + ahead_phase(PILOT_CYCLES + g, predicted, pilot_full)
+                                  + (PW + 4)'(sample_delay(position)), pilot_full);
+            phase_end   = wrapped(phase_start + ahead_phase(CHECK_CYCLES, predicted, pilot_full), pilot_full);
+            score_start = clearance(phase_start, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g)
+                        - (PW + 2)'(offset != 0 ? 4 : 0);
+            score_end   = clearance(phase_end, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g + CHECK_CYCLES)
+                        - (PW + 2)'(offset != 0 ? 4 : 0);
+            score       = (score_start < score_end) ? score_start : score_end;
+            if (score > placed_score) begin
+                placed_score = score;
+                placed_late  = position;
+                placed_gap   = choice_row;
             end
+        end
     end
 
     // second code, eight codes toward the target, reflected at the ends
@@ -388,6 +398,11 @@ module acq #(
             end_keep           <= 1'b0;
             end_period         <= '0;
             gap                <= '0;
+            choice_row         <= '0;
+            kept_windows       <= '0;
+            kept_late          <= '0;
+            kept_score         <= '0;
+            kept_gap           <= '0;
             piloting            <= 1'b0;
             predicted          <= '0;
             rechecked          <= 1'b0;
@@ -472,12 +487,19 @@ module acq #(
                         pilot_full  <= pilot_period;
                         pilot_phase <= undelayed(phase_of(frac, pilot_period), late, pilot_period);
                     end
-                    if (timer == 7'(READ_DELAY + 1)) begin
-                        piloting <= 1'b0;
-                        late    <= placed_late;
-                        gap     <= 6'(placed_gap);
-                        timer   <= '0;
-                        state   <= SETTLE;
+                    if (timer > 7'(READ_DELAY)) begin
+                        kept_score <= placed_score;
+                        kept_late  <= placed_late;
+                        kept_gap   <= placed_gap;
+                        choice_row <= choice_row + 1'b1;
+                    end
+                    if (timer == 7'(READ_DELAY + CHOICE_ROWS)) begin
+                        choice_row <= '0;
+                        piloting   <= 1'b0;
+                        late       <= placed_late;
+                        gap        <= 6'(placed_gap);
+                        timer      <= '0;
+                        state      <= SETTLE;
                     end
                 end
 
@@ -502,67 +524,75 @@ module acq #(
                 // A window with either end near the wrap is discarded, and the code is measured again
                 // as the mean of two clean windows. Each repeat is placed by the choice above.
                 EVALUATE: begin
-                    timer <= '0;
-                    gap   <= 6'(SETTLE_CYCLES - 1);
-                    window_time  <= '0;
-                    anchor_valid <= 1'b0;
-                    if (repeat_window) begin
-                        gap          <= 6'(7'(WINDOW_CYCLES) * 7'(best_windows) - evaluate_at);
-                        late         <= best_late;
-                        window_time  <= window_time + 6'(best_windows);
-                        anchor_valid <= anchor_valid || sample_valid;
-                        if (!anchor_valid && sample_valid) begin
-                            anchor_phase  <= first_phase;
-                            anchor_time   <= first_time;
-                            known_advance <= wait_advance;
-                        end else if (refined) begin
-                            known_advance <= refined_advance;
-                        end
-                    end
-
-                    if (!clean) begin
-                        averaging <= 1'b1;
-                        discards  <= discards + 1'b1;
-                        if (discards == 4'(DISCARD_LIMIT - 1)) begin
-                            cal_fail <= 1'b1;
-                            state    <= FINISH;
-                        end else begin
-                            state <= SETTLE;
-                        end
-                    end else if (repeat_window) begin
-                        discards   <= '0;
-                        first_half <= measured;
-                        half_done  <= 1'b1;
-                        state      <= SETTLE;
+                    kept_score   <= best_score;
+                    kept_windows <= best_windows;
+                    kept_late    <= best_late;
+                    choice_row   <= '0;
+                    if (repeat_window && choice_row != 2'(CHOICE_ROWS - 1)) begin
+                        choice_row <= choice_row + 1'b1;
                     end else begin
-                        discards  <= '0;
-                        averaging <= 1'b0;
-                        half_done <= 1'b0;
-                        case (step)
-                            AT_FIRST: begin
-                                first_code  <= code;
-                                first_count <= window_count;
-                                code        <= second_choice;
-                                step        <= AT_SECOND;
-                                state       <= SETTLE;
+                        timer <= '0;
+                        gap   <= 6'(SETTLE_CYCLES - 1);
+                        window_time  <= '0;
+                        anchor_valid <= 1'b0;
+                        if (repeat_window) begin
+                            gap          <= 6'(7'(WINDOW_CYCLES) * 7'(best_windows) - evaluate_at);
+                            late         <= best_late;
+                            window_time  <= window_time + 6'(best_windows);
+                            anchor_valid <= anchor_valid || sample_valid;
+                            if (!anchor_valid && sample_valid) begin
+                                anchor_phase  <= first_phase;
+                                anchor_time   <= first_time;
+                                known_advance <= wait_advance;
+                            end else if (refined) begin
+                                known_advance <= refined_advance;
                             end
-                            default: begin
-                                // a check becomes the reference of a second check
-                                second_code  <= code;
-                                second_count <= window_count;
-                                if (step_count == '0) begin
-                                    cal_fail <= 1'b1;
-                                    state    <= FINISH;
-                                end else begin
-                                    numerator          <= 25'(target - window_count) * 25'(to_reference);
-                                    denominator        <= step_count;
-                                    reference_codes    <= to_reference;
-                                    reference_negative <= to_reference < 0;
-                                    divide_start       <= 1'b1;
-                                    state              <= DIVIDE;
+                        end
+
+                        if (!clean) begin
+                            averaging <= 1'b1;
+                            discards  <= discards + 1'b1;
+                            if (discards == 4'(DISCARD_LIMIT - 1)) begin
+                                cal_fail <= 1'b1;
+                                state    <= FINISH;
+                            end else begin
+                                state <= SETTLE;
+                            end
+                        end else if (repeat_window) begin
+                            discards   <= '0;
+                            first_half <= measured;
+                            half_done  <= 1'b1;
+                            state      <= SETTLE;
+                        end else begin
+                            discards  <= '0;
+                            averaging <= 1'b0;
+                            half_done <= 1'b0;
+                            case (step)
+                                AT_FIRST: begin
+                                    first_code  <= code;
+                                    first_count <= window_count;
+                                    code        <= second_choice;
+                                    step        <= AT_SECOND;
+                                    state       <= SETTLE;
                                 end
-                            end
-                        endcase
+                                default: begin
+                                    // a check becomes the reference of a second check
+                                    second_code  <= code;
+                                    second_count <= window_count;
+                                    if (step_count == '0) begin
+                                        cal_fail <= 1'b1;
+                                        state    <= FINISH;
+                                    end else begin
+                                        numerator          <= 25'(target - window_count) * 25'(to_reference);
+                                        denominator        <= step_count;
+                                        reference_codes    <= to_reference;
+                                        reference_negative <= to_reference < 0;
+                                        divide_start       <= 1'b1;
+                                        state              <= DIVIDE;
+                                    end
+                                end
+                            endcase
+                        end
                     end
                 end
 

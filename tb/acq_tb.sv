@@ -150,7 +150,7 @@ module acq_tb;
     bit  after_discard = 1'b0;
 
     always @(posedge ref_clk)
-        if (dut.state.name() == "EVALUATE") begin
+        if (dut.state.name() == "EVALUATE" && dut.choice_row == 0) begin
             all_windows++;
             all_discards += !dut.clean;
             repeat_windows += after_discard;
@@ -159,7 +159,7 @@ module acq_tb;
         end
 
     always @(posedge ref_clk)
-        if (dut.state.name() == "EVALUATE")
+        if (dut.state.name() == "EVALUATE" && dut.choice_row == 0)
             window_kept.push_back(dut.clean);
 
     // one clean window a code, or a discard followed by exactly two clean windows
