@@ -53,7 +53,8 @@ module logic_window #(
     // for each word, 1 / segments taps for each segment of gap and half a tap for a change of position, and
     // the widest predicted clearance in half taps wins. Phases are in sixteenths of a tap, so that the
     // sample delays enter as the fixed times they are, as in acq. At ss a quarter-period step is about
-    // 1.5 taps short of the delay cell's step on the lowest bands.
+    // 1.5 taps short of the delay cell's step on the lowest bands. The two gaps are scored in the read's
+    // cycle and the next, each with its three positions side by side, well ahead of the repeat's edge.
     localparam int PW = 14;
 
     logic [7:0]         segments;
@@ -62,7 +63,10 @@ module logic_window #(
     logic [1:0]         step_error;
     logic [2:0]         best_gap, gap_left;
     logic [1:0]         best_late;
-    logic               restart;
+    logic               restart, placing;
+    logic signed [PW+2:0] best, kept_score;
+    logic [2:0]         kept_gap;
+    logic [1:0]         kept_late;
     logic [PW-1:0]      full, end_phase, segment_advance, window_advance;
 
     function automatic logic [PW-1:0] sample_delay(input logic [1:0] position);
@@ -73,13 +77,13 @@ module logic_window #(
         return PW'((32'(period_sixteenths) * 32'(share)) >> 8);
     endfunction
 
-    // x modulo the period for 0 <= x < 8 periods
+    // x modulo the period for 0 <= x < 8 periods, four, two and one period off in turn
     function automatic logic [PW+2:0] wrapped(input logic [PW+2:0] x, input logic [PW-1:0] period_sixteenths);
         logic [PW+2:0] value;
         value = x;
-        for (int k = 0; k < 8; k++)
-            if (value >= (PW + 3)'(period_sixteenths))
-                value = value - (PW + 3)'(period_sixteenths);
+        for (int k = 2; k >= 0; k--)
+            if (value >= (PW + 3)'(period_sixteenths) << k)
+                value = value - ((PW + 3)'(period_sixteenths) << k);
         return value;
     endfunction
 
@@ -101,27 +105,27 @@ module logic_window #(
     assign window_advance  = scaled(window_step, full);
 
     always_comb begin
-        logic [PW+2:0]      first_phase, last_phase;
-        logic signed [PW+2:0] first_score, last_score, worst, best;
-        int                 uncertain;
-        best      = -(PW + 3)'(1 << (PW + 1));
-        best_gap  = 3'd1;
-        best_late = late;
-        for (int gap = 1; gap <= 2; gap++)
-            for (int position = 0; position < 3; position++) begin
-                uncertain   = 2 * int'(guard) + 2 + int'(step_error) * gap + ((position != int'(late)) ? 1 : 0);
-                first_phase = wrapped((PW + 3)'(end_phase) + (PW + 3)'(4 * int'(full)) - (PW + 3)'(gap) * (PW + 3)'(segment_advance)
-                                      - (PW + 3)'(sample_delay(2'(position))) + (PW + 3)'(sample_delay(late)), full);
-                last_phase  = wrapped(first_phase + (PW + 3)'(full) - (PW + 3)'(window_advance), full);
-                first_score = clearance(first_phase, full, uncertain);
-                last_score  = clearance(last_phase, full, uncertain + 1);
-                worst       = (first_score < last_score) ? first_score : last_score;
-                if (worst > best) begin
-                    best      = worst;
-                    best_gap  = 3'(gap);
-                    best_late = 2'(position);
-                end
+        logic [PW+2:0]        first_phase, last_phase;
+        logic signed [PW+2:0] first_score, last_score, worst;
+        int                   uncertain, gap;
+        gap       = placing ? 2 : 1;
+        best      = placing ? kept_score : -(PW + 3)'(1 << (PW + 1));
+        best_gap  = placing ? kept_gap : 3'd1;
+        best_late = placing ? kept_late : late;
+        for (int position = 0; position < 3; position++) begin
+            uncertain   = 2 * int'(guard) + 2 + int'(step_error) * gap + ((position != int'(late)) ? 1 : 0);
+            first_phase = wrapped((PW + 3)'(end_phase) + (PW + 3)'(4 * int'(full)) - (PW + 3)'(gap) * (PW + 3)'(segment_advance)
+                                  - (PW + 3)'(sample_delay(2'(position))) + (PW + 3)'(sample_delay(late)), full);
+            last_phase  = wrapped(first_phase + (PW + 3)'(full) - (PW + 3)'(window_advance), full);
+            first_score = clearance(first_phase, full, uncertain);
+            last_score  = clearance(last_phase, full, uncertain + 1);
+            worst       = (first_score < last_score) ? first_score : last_score;
+            if (worst > best) begin
+                best      = worst;
+                best_gap  = 3'(gap);
+                best_late = 2'(position);
             end
+        end
     end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -133,6 +137,10 @@ module logic_window #(
             previous_q  <= '0;
             gap_left    <= '0;
             restart     <= 1'b0;
+            placing     <= 1'b0;
+            kept_score  <= '0;
+            kept_gap    <= '0;
+            kept_late   <= '0;
             start_frac  <= '0;
             start_keep  <= 1'b0;
             whole       <= '0;
@@ -176,6 +184,14 @@ module logic_window #(
 
                 RUN: begin
                     timer <= timer + 1'b1;
+
+                    // second gap of a repeat's placement
+                    if (placing) begin
+                        placing  <= 1'b0;
+                        late     <= best_late;
+                        gap_left <= best_gap;
+                    end
+
                     if (timer == 4'(SEGMENT_CYCLES - 1)) begin
                         timer <= '0;
                         if (gap_left > 3'd1) begin
@@ -221,10 +237,12 @@ module logic_window #(
                                 failed <= 1'b1;
                                 state  <= IDLE;
                             end else begin
-                                tries    <= tries + 1'b1;
-                                late     <= best_late;
-                                gap_left <= best_gap;
-                                restart  <= 1'b1;
+                                tries      <= tries + 1'b1;
+                                kept_score <= best;
+                                kept_gap   <= best_gap;
+                                kept_late  <= best_late;
+                                placing    <= 1'b1;
+                                restart    <= 1'b1;
                             end
                         end
                     end
