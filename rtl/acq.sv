@@ -149,13 +149,13 @@ module acq #(
         return PW'((32'(full) * (32'd256 - 32'(frac_value))) >> 8);
     endfunction
 
-    // x modulo the period for 0 <= x < 12 periods
+    // x modulo the period for 0 <= x < 16 periods, eight, four, two and one period off in turn
     function automatic logic [PW+3:0] wrapped(input logic [PW+3:0] x, input logic [PW-1:0] full);
         logic [PW+3:0] value;
         value = x;
-        for (int k = 0; k < 12; k++)
-            if (value >= (PW + 4)'(full))
-                value = value - (PW + 4)'(full);
+        for (int k = 3; k >= 0; k--)
+            if (value >= (PW + 4)'(full) << k)
+                value = value - ((PW + 4)'(full) << k);
         return value;
     endfunction
 
