@@ -36,6 +36,11 @@ module acq #(
     output logic [7:0]      last_period,
     output logic            last_keep,
 
+    // the word now on the line, decoded, for the sequencer's windows
+    output logic [7:0]      word_frac,
+    output logic [7:0]      word_period,
+    output logic            word_keep,
+
     // Kvco table read, one entry a cycle. An instance without the table reads the nominal gain.
     input  logic [KW-1:0]   kvco = KW'(KVCO_NOMINAL),
     output logic [4:0]      kvco_code,
@@ -88,6 +93,10 @@ module acq #(
     logic       keep;
 
     tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .keep);
+
+    assign word_frac   = frac;
+    assign word_period = period;
+    assign word_keep   = keep;
 
     logic [7:0] start_q, start_frac, end_q, end_frac, end_period;
     logic       start_keep, end_keep;

@@ -1,5 +1,4 @@
 module logic_window #(
-    parameter int TAPS          = 40,
     parameter int SETTLE_CYCLES = 4,
     parameter int TRY_LIMIT          = 12,
     parameter int QUARTER_SIXTEENTHS = 37,
@@ -10,7 +9,9 @@ module logic_window #(
     input  logic            start,
     input  logic [2:0]      segment_log,
     input  logic [7:0]      cnt_q,
-    input  logic [TAPS-1:0] tdc_t,
+    input  logic [7:0]      frac,
+    input  logic [7:0]      period,
+    input  logic            keep,
     input  logic [5:0]      guard,
     output logic            smp,
     output logic [1:0]      late,
@@ -31,11 +32,6 @@ module logic_window #(
     typedef enum logic [1:0] {IDLE, SETTLE, RUN} state_t;
 
     state_t state;
-
-    logic [7:0] frac, period;
-    logic       keep;
-
-    tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .keep);
 
     logic [3:0]  timer;
     logic [7:0]  segment;

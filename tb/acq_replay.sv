@@ -25,6 +25,8 @@ module acq_replay;
     logic [4:0]      kept_span;
     logic [7:0]      last_count, last_frac, last_period;
     logic            last_keep;
+    logic [7:0]      word_frac, word_period;
+    logic            word_keep;
 
     acq #(.TAPS(TAPS)) dut (.*);
 

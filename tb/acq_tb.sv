@@ -32,6 +32,8 @@ module acq_tb;
     logic [4:0]      kept_span;
     logic [7:0]      last_count, last_frac, last_period;
     logic            last_keep;
+    logic [7:0]      word_frac, word_period;
+    logic            word_keep;
 
     int passed = 0;
     int failed = 0;
