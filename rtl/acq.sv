@@ -150,6 +150,13 @@ module acq #(
     logic [1:0]           kept_late;
     logic signed [PW+1:0] kept_score;
 
+    // the row of candidates scored this cycle
+    logic [PW+3:0]        score_base, score_span;
+    logic [PW-1:0]        score_full;
+    logic signed [PW+1:0] start_penalty, end_penalty, row_score;
+    logic                 skip_first, row_taken;
+    logic [1:0]           row_late;
+
     function automatic logic [PW-1:0] sample_delay(input logic [1:0] position);
         return (position == 2'd1) ? PW'(QUARTER_SIXTEENTHS) : (position == 2'd2) ? PW'(HALF_SIXTEENTHS) : '0;
     endfunction
@@ -218,36 +225,9 @@ module acq #(
 
     assign advance = refined ? refined_advance : wait_advance;
 
-    always_comb begin
-        logic [PW+3:0]        phase_start, phase_end;
-        logic signed [PW+1:0] score_start, score_end, score;
-        logic [2:0]           windows, ahead;
-        logic [1:0]           position;
-        int                   penalty;
-        penalty      = refined ? 4 : 8;
-        best_score   = (choice_row == '0) ? -(PW + 2)'(1 << PW) : kept_score;
-        best_windows = (choice_row == '0) ? first_windows : kept_windows;
-        best_late    = (choice_row == '0) ? late : kept_late;
-        for (int offset = 0; offset < 3; offset++) begin
-            windows     = first_windows + 3'(choice_row);
-            position    = 2'((int'(late) + offset) % 3);
-            ahead       = windows - reference_windows;
-            phase_start = wrapped((PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(advance)
-                                  + (PW + 4)'(sample_delay(position)) + (PW + 4)'(period_sixteenths)
-                                  - (PW + 4)'(sample_delay(late)), period_sixteenths);
-            phase_end   = wrapped(phase_start + (PW + 4)'(span) * (PW + 4)'(advance), period_sixteenths);
-            score_start = clearance(phase_start, period_sixteenths, guard) - (PW + 2)'(penalty * int'(ahead))
-                        - (PW + 2)'(offset != 0 ? 4 : 0);
-            score_end   = clearance(phase_end, period_sixteenths, guard) - (PW + 2)'(penalty * (int'(ahead) + int'(span)))
-                        - (PW + 2)'(offset != 0 ? 4 : 0);
-            score       = (score_start < score_end) ? score_start : score_end;
-            if (score > best_score && !(offset == 0 && !clean && averaging)) begin
-                best_score   = score;
-                best_windows = windows;
-                best_late    = position;
-            end
-        end
-    end
+    assign best_score   = row_score;
+    assign best_late    = row_late;
+    assign best_windows = row_taken ? first_windows + 3'(choice_row) : (choice_row == '0) ? first_windows : kept_windows;
 
     // Check window placement. The check code's phase is read from one pilot sample, and the start
     // edge (one of three cycles) and the sample delay are chosen from the frequency predicted by the
@@ -275,29 +255,51 @@ module acq #(
         return (PW + 4)'((32'(full) * 32'(turn)) >> 11);
     endfunction
 
+    assign placed_score = row_score;
+    assign placed_late  = row_late;
+    assign placed_gap   = row_taken ? choice_row : (choice_row == '0) ? 2'd0 : kept_gap;
+
+    // One row of candidates, the repeat's gap or the pilot's start, with its three delays side by
+    // side. The two never run at once, so they share the scoring.
     always_comb begin
         logic [PW+3:0]        phase_start, phase_end;
         logic signed [PW+1:0] score_start, score_end, score;
+        logic [2:0]           ahead;
         logic [1:0]           position;
-        int                   g;
-        g            = int'(choice_row);
-        placed_score = (choice_row == '0) ? -(PW + 2)'(1 << PW) : kept_score;
-        placed_late  = (choice_row == '0) ? late : kept_late;
-        placed_gap   = (choice_row == '0) ? 2'd0 : kept_gap;
+        int                   penalty;
+        penalty = refined ? 4 : 8;
+        ahead   = first_windows + 3'(choice_row) - reference_windows;
+        if (piloting) begin
+            score_base    = (PW + 4)'(pilot_phase) + ahead_phase(PILOT_CYCLES + int'(choice_row), predicted, pilot_full);
+            score_span    = ahead_phase(CHECK_CYCLES, predicted, pilot_full);
+            score_full    = pilot_full;
+            start_penalty = (PW + 2)'(PILOT_CYCLES + int'(choice_row));
+            end_penalty   = (PW + 2)'(PILOT_CYCLES + int'(choice_row) + CHECK_CYCLES);
+            skip_first    = 1'b0;
+        end else begin
+            score_base    = (PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(advance)
+                          + (PW + 4)'(period_sixteenths) - (PW + 4)'(sample_delay(late));
+            score_span    = (PW + 4)'(span) * (PW + 4)'(advance);
+            score_full    = period_sixteenths;
+            start_penalty = (PW + 2)'(penalty * int'(ahead));
+            end_penalty   = (PW + 2)'(penalty * (int'(ahead) + int'(span)));
+            skip_first    = !clean && averaging;
+        end
+
+        row_score = (choice_row == '0) ? -(PW + 2)'(1 << PW) : kept_score;
+        row_late  = (choice_row == '0) ? late : kept_late;
+        row_taken = 1'b0;
         for (int offset = 0; offset < 3; offset++) begin
             position    = 2'((int'(late) + offset) % 3);
-            phase_start = wrapped((PW + 4)'(pilot_phase) + ahead_phase(PILOT_CYCLES + g, predicted, pilot_full)
-                                  + (PW + 4)'(sample_delay(position)), pilot_full);
-            phase_end   = wrapped(phase_start + ahead_phase(CHECK_CYCLES, predicted, pilot_full), pilot_full);
-            score_start = clearance(phase_start, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g)
-                        - (PW + 2)'(offset != 0 ? 4 : 0);
-            score_end   = clearance(phase_end, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g + CHECK_CYCLES)
-                        - (PW + 2)'(offset != 0 ? 4 : 0);
+            phase_start = wrapped(score_base + (PW + 4)'(sample_delay(position)), score_full);
+            phase_end   = wrapped(phase_start + score_span, score_full);
+            score_start = clearance(phase_start, score_full, guard) - start_penalty - (PW + 2)'(offset != 0 ? 4 : 0);
+            score_end   = clearance(phase_end, score_full, guard) - end_penalty - (PW + 2)'(offset != 0 ? 4 : 0);
             score       = (score_start < score_end) ? score_start : score_end;
-            if (score > placed_score) begin
-                placed_score = score;
-                placed_late  = position;
-                placed_gap   = choice_row;
+            if (score > row_score && !(offset == 0 && skip_first)) begin
+                row_score = score;
+                row_late  = position;
+                row_taken = 1'b1;
             end
         end
     end
