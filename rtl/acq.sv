@@ -144,7 +144,7 @@ module acq #(
     logic signed [PW+1:0] best_score;
     logic [5:0]           gap;
 
-    // best of the gaps scored so far
+    // best of the rows scored so far
     logic [1:0]           choice_row;
     logic [2:0]           kept_windows;
     logic [1:0]           kept_late;
@@ -185,8 +185,7 @@ module acq #(
 
     assign period_sixteenths = PW'(16 * int'(end_period));
     assign wait_advance      = PW'((32'(period_sixteenths) * 32'(checking ? measured[8:1] : measured[7:0])) >> 8);
-    assign reference_phase   = (!start_keep && end_keep) ? phase_of(end_frac, period_sixteenths)
-                                                         : phase_of(start_frac, period_sixteenths);
+    assign reference_phase   = phase_of((!start_keep && end_keep) ? end_frac : start_frac, period_sixteenths);
     assign reference_windows = (!start_keep && end_keep) ? 3'(span) : 3'd0;
     assign first_windows     = checking ? 3'd3 : 3'd2;
 
@@ -194,8 +193,9 @@ module acq #(
     localparam int AW = 20;
 
     logic [5:0]    window_time, anchor_time, sample_time, first_time;
-    logic [PW-1:0] anchor_phase, known_advance, sample_phase, first_phase;
+    logic [PW-1:0] anchor_phase, known_advance, sample_phase;
     logic          anchor_valid, sample_valid, refined;
+    logic [7:0]    anchor_source;
     logic [PW-1:0] refined_advance, advance;
 
     function automatic logic [PW-1:0] undelayed(input logic [PW-1:0] phase, input logic [1:0] position,
@@ -203,11 +203,13 @@ module acq #(
         return PW'(wrapped((PW + 4)'(phase) + (PW + 4)'(full) - (PW + 4)'(sample_delay(position)), full));
     endfunction
 
-    assign sample_valid = start_keep || end_keep;
-    assign sample_phase = undelayed(phase_of(end_keep ? end_frac : start_frac, period_sixteenths), late, period_sixteenths);
-    assign sample_time  = end_keep ? window_time + 6'(span) : window_time;
-    assign first_phase  = undelayed(phase_of(start_keep ? start_frac : end_frac, period_sixteenths), late, period_sixteenths);
-    assign first_time   = start_keep ? window_time : window_time + 6'(span);
+    assign sample_valid  = start_keep || end_keep;
+
+    // the latest clean sample refines the advance once the code has an anchor, and the first one sets it
+    assign anchor_source = anchor_valid ? (end_keep ? end_frac : start_frac) : (start_keep ? start_frac : end_frac);
+    assign sample_phase  = undelayed(phase_of(anchor_source, period_sixteenths), late, period_sixteenths);
+    assign sample_time   = end_keep ? window_time + 6'(span) : window_time;
+    assign first_time    = start_keep ? window_time : window_time + 6'(span);
 
     always_comb begin
         logic [5:0]    elapsed;
@@ -376,14 +378,16 @@ module acq #(
     logic signed [DW-1:0] quotient_distance;
     logic                 toward_up;
     logic [5:0]           neighbour;
-    logic [DW+KW:0]       center_weight, next_weight, center_reach, next_reach;
+    logic [DW+KW:0]       weight, center_weight, next_weight, center_reach, next_reach;
 
     assign quotient_distance = $signed(DW'(quotient)) * $signed(DW'(denominator)) - $signed(DW'(numerator));
     assign toward_up         = (quotient_distance < 0) == (denominator > 0);
     assign neighbour         = toward_up ? {1'b0, next_code[4:0]} + 6'd1 : {1'b0, next_code[4:0]} - 6'd1;
 
-    assign center_weight = (DW + KW + 1)'(size_of(next_distance)) * (DW + KW + 1)'(center_gain);
-    assign next_weight   = (DW + KW + 1)'(size_of(center_distance)) * (DW + KW + 1)'(next_gain);
+    // one product a cycle, the centre's weight while the table is read and the neighbour's at the choice
+    assign weight      = (state == CHOOSE) ? (DW + KW + 1)'(size_of(next_distance)) * (DW + KW + 1)'(center_gain)
+                                           : (DW + KW + 1)'(size_of(center_distance)) * (DW + KW + 1)'(next_gain);
+    assign next_weight = weight;
     assign center_reach  = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes) * (DW + KW + 1)'(center_gain);
     assign next_reach    = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes) * (DW + KW + 1)'(next_gain);
 
@@ -440,6 +444,7 @@ module acq #(
             center_gain        <= '0;
             next_gain          <= '0;
             gain_mid           <= '0;
+            center_weight      <= '0;
             kvco_code          <= '0;
             kvco_level         <= LEVEL_MID;
             kvco_read          <= 1'b0;
@@ -552,7 +557,7 @@ module acq #(
                             window_time  <= window_time + 6'(best_windows);
                             anchor_valid <= anchor_valid || sample_valid;
                             if (!anchor_valid && sample_valid) begin
-                                anchor_phase  <= first_phase;
+                                anchor_phase  <= sample_phase;
                                 anchor_time   <= first_time;
                                 known_advance <= wait_advance;
                             end else if (refined) begin
@@ -669,7 +674,8 @@ module acq #(
                         default: begin
                             if (next_exists)
                                 next_gain <= (KW + 1)'(gain_mid) + (KW + 1)'(kvco);
-                            state <= FINISH;
+                            center_weight <= weight;
+                            state         <= FINISH;
                         end
                     endcase
                 end
