@@ -230,6 +230,14 @@ module logic_sequencer #(
     assign high_reach  = 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS) * 28'(span_signed);
     assign low_reach   = 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS) * 28'(span_signed);
 
+    // Kvco of the table's segment that the offset falls in
+    logic               above_segment, below_segment;
+    logic signed [11:0] segment_kvco;
+
+    assign above_segment = offset > high_reach && kvco_high > 0;
+    assign below_segment = !above_segment && offset < -low_reach && kvco_low > 0;
+    assign segment_kvco  = above_segment ? kvco_high : below_segment ? kvco_low : kvco_mid;
+
     logic near_target, above_mid;
     logic other_active, other_ready, other_failed;
 
@@ -587,15 +595,13 @@ module logic_sequencer #(
                             // the segment of the table is picked by the offset, so one divide gives the level
                             level         <= 13'sd112;
                             numerator     <= 40'(offset) <<< 4;
-                            denominator   <= 30'(kvco_mid) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
-                            if (offset > high_reach && kvco_high > 0) begin
-                                level       <= 13'sd176;
-                                numerator   <= 40'(offset - high_reach) <<< 4;
-                                denominator <= 30'(kvco_high) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
-                            end else if (offset < -low_reach && kvco_low > 0) begin
-                                level       <= 13'sd64;
-                                numerator   <= 40'(offset + low_reach) <<< 4;
-                                denominator <= 30'(kvco_low) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            denominator   <= 30'(segment_kvco) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            if (above_segment) begin
+                                level     <= 13'sd176;
+                                numerator <= 40'(offset - high_reach) <<< 4;
+                            end else if (below_segment) begin
+                                level     <= 13'sd64;
+                                numerator <= 40'(offset + low_reach) <<< 4;
                             end
                             divide_start  <= 1'b1;
                             evaluate_step <= 2'd1;
