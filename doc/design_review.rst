@@ -333,6 +333,22 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        and folding are printed apart, and jitter_total is the root sum of squares.
      - ``tests/test_jitter.py`` (an integer ratio has no quantization or folding, a linear
        pump folds nothing); model bench (rows jitter and jitter_total)
+   * - C8
+     - yosys with read_slang maps the logic to about 156 k kit cells. The repeat choice after
+       a discard is about 800 cells deep in one reference cycle, the TDC decode about 400 and
+       the window logic about 530, and the pump code multiplies four factors in one cycle.
+     - serious
+     - Built in part. The divider shifts its divisor a bit a step. acq scores one repeat gap
+       or pilot start a cycle, its three delays side by side on one shared row, the logic
+       window its two gaps in two cycles, acq's decoder serves the windows, and the band
+       weights share one product. The logic maps to 40 565 cells, 520 cells deep. The TDC
+       decode, the refined advance and the pump code stay in one cycle (Design failures,
+       Logic too large to route, Sequential TDC decoder not taken in, Pump code's product
+       left in one cycle).
+     - ``tb/acq_tb.sv`` and ``tb/logic_tb.sv`` on the 64-tap, 56 ps and 70 ps lines; logic
+       bench (rows logic_bench and logic_reset); model bench at tt, ss and ff (rows
+       relock_computed, relock_search and code_agreement); acq bench at tt (row acq_covers);
+       the cell count in the README; pending (item logic-size)
    * - C11
      - The loop bench and the model took the varactors' load on Vtune as 0.2 pF, against
        1.29 pF at 0.36 V and 0.39 pF at 0.84 V at tt, and typed in the hold time, ladder,

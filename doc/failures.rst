@@ -672,3 +672,42 @@ Computed acquisition releases late (open)
    0.11 µs, pump code and level 0.11 µs). At ss the straight line through codes 16 and 8
    predicted 4.1043 GHz at code 0 where the check read 4.1211 GHz, so the check landed on the
    wrap again and took two repeats. A prediction that follows the bank's curvature is open.
+
+Logic too large to route (open)
+   yosys with read_slang mapped the logic to about 156 k kit cells, with the repeat choice
+   after a discard about 800 cells deep in one reference cycle, the TDC decode about 400 and
+   the window logic about 530, and the stock flow never left synthesis. The divider now
+   shifts its divisor a bit a step and compares by one subtraction, instead of a shifter and
+   a comparator. acq scores one repeat gap a cycle, its three sample delays side by side,
+   and shortens the repeat's wait by the two cycles this adds, so every repeat keeps its
+   edge. The pilot's three starts are scored the same way on the same hardware, which moves
+   the check window two cycles later and so changes which checks need a repeat. The logic
+   window scores its two gaps in the read's cycle and the next, ahead of the repeat's edge.
+   The phase wraps take off eight, four, two and one period in turn instead of one period at
+   a time, acq's decoder serves the windows too, and acq forms its two band weights on one
+   product in two cycles. The repeat rows, the shared decoder, the shared scoring and the
+   shared product each left the output of tb/acq_tb.sv and tb/logic_tb.sv unchanged line for
+   line on the 64-tap, 56 ps and 70 ps lines. The logic now maps to 40 565 cells with 3288
+   flip-flops, and its longest path is 520 cells, from acq's start fraction through the
+   refined advance's two divides into the repeat choice (yosys, slow Liberty, commit
+   1796cbd). The TDC decode, the refined advance, the band choice's reach products and the
+   pump code still compute in one cycle.
+
+Sequential TDC decoder not taken in
+   A decoder that scans the line eight taps a cycle, forms k (2r + 1) and k (r + guard + 1)
+   one bit of k a cycle and divides frac and the period through the bit-serial divider gave
+   the same frac, period and keep as the one-cycle decoder on 20 000 random and line-like
+   words at 40 and 64 taps (Icarus), in 1935 kit cells and 22 cells deep at 40 taps (yosys,
+   slow Liberty). It takes 23 cycles a word on 40 taps and 26 on 64, so one decoder for both
+   ends gives the end's fraction about 48 cycles after the start sample of an eight-cycle
+   window, against 10 now. A repeat after a discard is placed two or three windows after the
+   failed one, from an advance good to about half a tap a window, and would move seven or
+   eight windows ahead, where that error reaches three or four taps of a nine-tap period.
+   The decoder waits for a repeat placement that takes the phase from the tap positions,
+   which needs no divide.
+
+Pump code's product left in one cycle
+   At commit 45bfcea the computed relock at ss met its 5 µs at 4.81 µs (model bench), 30
+   reference cycles to spare. One shared multiplier taking the pump code's four factors
+   ahead of its divide would add 23 to 34 cycles before every release, so it was not built,
+   and the product stays in one cycle until it can run beside the level's divide.

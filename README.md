@@ -199,12 +199,12 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | tanfrac_logic | `rtl/tanfrac_logic.sv` | Top: registers, sequencer, acquisition, search, lock and the MASH |
 | logic_registers | `rtl/logic_registers.sv` | SP0 to SP3, CTRL, KDCO_NOM, GUARD, INDEX, PUMP_TABLE, KVCO (read-only), STATUS, and the last window and TDC word; refuses n_int outside 19 to 27 with a fraction (16 to 31 without) |
 | logic_sequencer | `rtl/logic_sequencer.sv` | Power-up Kvco table, hold, swing trim, acquisition or search, check of the neighbour, pump code, release with div_rst and the PFD reset, rail timer and retries, cal_fail with hold kept |
-| logic_window | `rtl/logic_window.sv` | Kvco windows of 2^k eight-cycle segments, with repeats placed by prediction |
+| logic_window | `rtl/logic_window.sv` | Kvco windows of 2^k eight-cycle segments, with repeats placed by prediction; reads the word through acq's decoder |
 | logic_search | `rtl/logic_search.sv` | Binary band search from the MSB |
 | logic_lock | `rtl/logic_lock.sv` | Synchronisers, lock and loss of lock from win, the rail timer |
 | logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle, with overflow; shared by the sequencer and acq |
 | mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, clocked by fb; p = 16 + modulus offset, registered |
-| acq | `rtl/acq.sv` | Computed acquisition: windows, discards and repeats, second code, computed code, check window, band choice by the Kvco table, cal_fail |
+| acq | `rtl/acq.sv` | Computed acquisition: windows, discards and repeats, second code, computed code, check window, band choice by the Kvco table, cal_fail; holds the TDC decoder that the windows share |
 | tdc_decode | `rtl/tdc_decode.sv` | TDC word to the fraction of a divided period and the period in taps, with the guard |
 
 | Register | Address | Fields |
@@ -220,7 +220,24 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | WINDOW, TDC word | 11 to 13 | last count, fraction, period and keep flag; raw TDC word |
 
 The logic is read by yosys with read_slang and synthesised with `synth -noabc` in `make test`.
-It has not been through the OpenROAD flow yet.
+Mapped to the kit's slow Liberty (yosys with read_slang keeping the hierarchy, then synth, abc
+and dfflibmap on sg13g2_stdcell_slow_1p08V_125C, a development run on commit 1796cbd), it holds
+40 565 cells with 3288 flip-flops, against the 156 k of the calibrated loop's review, before
+the repeat choices were spread over cycles. Each module's own cells, without the modules it
+holds, are in the table below. Its longest path between flip-flops is 520 cells, from acq's start fraction
+through the refined advance into the repeat choice, so the logic is neither under the 15 k
+cells nor near the 25 cells of depth aimed at (pending, item logic-size). It has not been
+through the OpenROAD flow yet.
+
+| Module | Cells | Flip-flops |
+|---|---|---|
+| acq | 17 109 | 473 |
+| logic_registers | 8753 | 1908 |
+| logic_sequencer | 6040 | 455 |
+| logic_window | 3956 | 125 |
+| tdc_decode | 2191 | 0 |
+| logic_divide, the sequencer's and acq's | 991 and 605 | 106 and 66 |
+| mash111 | 641 | 108 |
 
 ## Verification
 
