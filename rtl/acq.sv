@@ -85,7 +85,7 @@ module acq #(
 
     assign checking      = step == AT_CHECK;
     assign window_cycles = checking ? 7'(CHECK_CYCLES) : 7'(WINDOW_CYCLES);
-    assign evaluate_at   = window_cycles + 7'(READ_DELAY + 3 + CHOICE_ROWS - 1);
+    assign evaluate_at   = window_cycles + 7'(READ_DELAY + 3 + CHOICE_ROWS);
     assign span          = checking ? 2'(CHECK_CYCLES / WINDOW_CYCLES) : 2'd1;
 
     // decoder of the captured word
@@ -132,8 +132,9 @@ module acq #(
     // less half a tap (a quarter once refined) for each window predicted ahead, and the best is
     // taken, the shorter gap on a tie. A repeat that was itself discarded moves to another
     // position, because near a half-integer advance the same gap and position land on the wrap
-    // again however the prediction errs. One gap is scored a cycle, its three positions side by
-    // side, and the repeat's wait is shortened by the cycles this takes.
+    // again however the prediction errs. The advance is held a cycle first, then one gap is scored
+    // a cycle, its three positions side by side, and the repeat's wait is shortened by the cycles
+    // this takes.
     localparam int PW = 14;
 
     logic [PW-1:0]        period_sixteenths;
@@ -197,6 +198,10 @@ module acq #(
     logic          anchor_valid, sample_valid, refined;
     logic [7:0]    anchor_source;
     logic [PW-1:0] refined_advance, advance;
+
+    // advance and its refinement held for the repeat's rows
+    logic          advance_held, held_refined;
+    logic [PW-1:0] held_advance;
 
     function automatic logic [PW-1:0] undelayed(input logic [PW-1:0] phase, input logic [1:0] position,
                                                 input logic [PW-1:0] full);
@@ -269,7 +274,7 @@ module acq #(
         logic [2:0]           ahead;
         logic [1:0]           position;
         int                   penalty;
-        penalty = refined ? 4 : 8;
+        penalty = held_refined ? 4 : 8;
         ahead   = first_windows + 3'(choice_row) - reference_windows;
         if (piloting) begin
             score_base    = (PW + 4)'(pilot_phase) + ahead_phase(PILOT_CYCLES + int'(choice_row), predicted, pilot_full);
@@ -279,9 +284,9 @@ module acq #(
             end_penalty   = (PW + 2)'(PILOT_CYCLES + int'(choice_row) + CHECK_CYCLES);
             skip_first    = 1'b0;
         end else begin
-            score_base    = (PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(advance)
+            score_base    = (PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(held_advance)
                           + (PW + 4)'(period_sixteenths) - (PW + 4)'(sample_delay(late));
-            score_span    = (PW + 4)'(span) * (PW + 4)'(advance);
+            score_span    = (PW + 4)'(span) * (PW + 4)'(held_advance);
             score_full    = period_sixteenths;
             start_penalty = (PW + 2)'(penalty * int'(ahead));
             end_penalty   = (PW + 2)'(penalty * (int'(ahead) + int'(span)));
@@ -418,6 +423,9 @@ module acq #(
             kept_late          <= '0;
             kept_score         <= '0;
             kept_gap           <= '0;
+            advance_held       <= 1'b0;
+            held_refined       <= 1'b0;
+            held_advance       <= '0;
             piloting            <= 1'b0;
             predicted          <= '0;
             rechecked          <= 1'b0;
@@ -539,7 +547,11 @@ module acq #(
 
                 // A window with either end near the wrap is discarded, and the code is measured again
                 // as the mean of two clean windows. Each repeat is placed by the choice above.
-                EVALUATE: begin
+                EVALUATE: if (repeat_window && !advance_held) begin
+                    advance_held <= 1'b1;
+                    held_advance <= advance;
+                    held_refined <= refined;
+                end else begin
                     kept_score   <= best_score;
                     kept_windows <= best_windows;
                     kept_late    <= best_late;
@@ -547,6 +559,7 @@ module acq #(
                     if (repeat_window && choice_row != 2'(CHOICE_ROWS - 1)) begin
                         choice_row <= choice_row + 1'b1;
                     end else begin
+                        advance_held <= 1'b0;
                         timer <= '0;
                         gap   <= 6'(SETTLE_CYCLES - 1);
                         window_time  <= '0;

@@ -152,7 +152,7 @@ module acq_tb;
     bit  after_discard = 1'b0;
 
     always @(posedge ref_clk)
-        if (dut.state.name() == "EVALUATE" && dut.choice_row == 0) begin
+        if (dut.state.name() == "EVALUATE" && dut.choice_row == 0 && !dut.advance_held) begin
             all_windows++;
             all_discards += !dut.clean;
             repeat_windows += after_discard;
@@ -161,7 +161,7 @@ module acq_tb;
         end
 
     always @(posedge ref_clk)
-        if (dut.state.name() == "EVALUATE" && dut.choice_row == 0)
+        if (dut.state.name() == "EVALUATE" && dut.choice_row == 0 && !dut.advance_held)
             window_kept.push_back(dut.clean);
 
     // one clean window a code, or a discard followed by exactly two clean windows
