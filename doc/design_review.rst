@@ -340,8 +340,9 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
      - serious
      - Built in part. The divider shifts its divisor a bit a step. acq scores one repeat gap
        or pilot start a cycle, its three delays side by side on one shared row, the logic
-       window its two gaps in two cycles, acq's decoder serves the windows, and the band
-       weights share one product. The logic maps to 40 565 cells, 520 cells deep. The TDC
+       window its two gaps in two cycles, acq's decoder serves the windows, the band
+       weights share one product, and the advance is held a cycle before the repeat's rows.
+       The logic maps to 40 454 cells, 343 cells deep. The TDC
        decode, the refined advance and the pump code stay in one cycle (Design failures,
        Logic too large to route, Sequential TDC decoder not taken in, Pump code's product
        left in one cycle).

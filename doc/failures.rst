@@ -679,19 +679,22 @@ Logic too large to route (open)
    the window logic about 530, and the stock flow never left synthesis. The divider now
    shifts its divisor a bit a step and compares by one subtraction, instead of a shifter and
    a comparator. acq scores one repeat gap a cycle, its three sample delays side by side,
-   and shortens the repeat's wait by the two cycles this adds, so every repeat keeps its
-   edge. The pilot's three starts are scored the same way on the same hardware, which moves
-   the check window two cycles later and so changes which checks need a repeat. The logic
-   window scores its two gaps in the read's cycle and the next, ahead of the repeat's edge.
-   The phase wraps take off eight, four, two and one period in turn instead of one period at
-   a time, acq's decoder serves the windows too, and acq forms its two band weights on one
-   product in two cycles. The repeat rows, the shared decoder, the shared scoring and the
-   shared product each left the output of tb/acq_tb.sv and tb/logic_tb.sv unchanged line for
-   line on the 64-tap, 56 ps and 70 ps lines. The logic now maps to 40 565 cells with 3288
-   flip-flops, and its longest path is 520 cells, from acq's start fraction through the
-   refined advance's two divides into the repeat choice (yosys, slow Liberty, commit
-   1796cbd). The TDC decode, the refined advance, the band choice's reach products and the
-   pump code still compute in one cycle.
+   and shortens the repeat's wait by the cycles this adds, so every repeat keeps its edge.
+   The pilot's three starts are scored the same way on the same hardware, which moves the
+   check window two cycles later and so changes which checks need a repeat. The logic window
+   scores its two gaps in the read's cycle and the next, ahead of the repeat's edge. The
+   phase wraps take off eight, four, two and one period in turn instead of one period at a
+   time, acq's decoder serves the windows too, acq forms its two band weights on one product
+   in two cycles, and it holds the advance a cycle before the repeat's rows. The shared
+   decoder, the shared scoring and the shared product each left the output of tb/acq_tb.sv
+   and tb/logic_tb.sv unchanged line for line on the 64-tap, 56 ps and 70 ps lines, and the
+   repeat rows left acq_tb's windows unchanged on all three. The repeat rows and the held
+   advance add cycles to an evaluation that ends in cal_fail after six discards, which on
+   the 70 ps line moves later events in logic_tb. That line fails three of its checks,
+   against four at commit 45bfcea. The logic now maps to 40 454 cells with 3304 flip-flops,
+   and its longest path is 343 cells, from acq's start fraction through the refined
+   advance's two divides (yosys, slow Liberty, commit a482788). The TDC decode, the refined
+   advance, the band choice's reach products and the pump code still compute in one cycle.
 
 Sequential TDC decoder not taken in
    A decoder that scans the line eight taps a cycle, forms k (2r + 1) and k (r + guard + 1)

@@ -221,22 +221,22 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 
 The logic is read by yosys with read_slang and synthesised with `synth -noabc` in `make test`.
 Mapped to the kit's slow Liberty (yosys with read_slang keeping the hierarchy, then synth, abc
-and dfflibmap on sg13g2_stdcell_slow_1p08V_125C, a development run on commit 1796cbd), it holds
-40 565 cells with 3288 flip-flops, against the 156 k of the calibrated loop's review, before
+and dfflibmap on sg13g2_stdcell_slow_1p08V_125C, a development run on commit a482788), it holds
+40 454 cells with 3304 flip-flops, against the 156 k of the calibrated loop's review, before
 the repeat choices were spread over cycles. Each module's own cells, without the modules it
-holds, are in the table below. Its longest path between flip-flops is 520 cells, from acq's start fraction
-through the refined advance into the repeat choice, so the logic is neither under the 15 k
+holds, are in the table below. Its longest path between flip-flops is 343 cells, from acq's start fraction
+through the refined advance's two divides, so the logic is neither under the 15 k
 cells nor near the 25 cells of depth aimed at (pending, item logic-size). It has not been
 through the OpenROAD flow yet.
 
 | Module | Cells | Flip-flops |
 |---|---|---|
-| acq | 17 109 | 473 |
-| logic_registers | 8753 | 1908 |
-| logic_sequencer | 6040 | 455 |
+| acq | 17 040 | 489 |
+| logic_registers | 8711 | 1908 |
+| logic_sequencer | 6002 | 455 |
 | logic_window | 3956 | 125 |
 | tdc_decode | 2191 | 0 |
-| logic_divide, the sequencer's and acq's | 991 and 605 | 106 and 66 |
+| logic_divide, the sequencer's and acq's | 1029 and 605 | 106 and 66 |
 | mash111 | 641 | 108 |
 
 ## Verification
