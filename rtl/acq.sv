@@ -36,6 +36,11 @@ module acq #(
     output logic [7:0]      last_period,
     output logic            last_keep,
 
+    // the word now on the line, decoded, for the sequencer's windows
+    output logic [7:0]      word_frac,
+    output logic [7:0]      word_period,
+    output logic            word_keep,
+
     // Kvco table read, one entry a cycle. An instance without the table reads the nominal gain.
     input  logic [KW-1:0]   kvco = KW'(KVCO_NOMINAL),
     output logic [4:0]      kvco_code,
@@ -47,6 +52,7 @@ module acq #(
     localparam int WINDOW_CYCLES = 8;
     localparam int READ_DELAY    = 2;
     localparam int CODE_STEP     = 8;
+    localparam int CHOICE_ROWS   = 3;
 
     // frequencies are dck periods per eight-cycle window in 1/256 units, 4 N at the target
     localparam int FW = 18;
@@ -79,7 +85,7 @@ module acq #(
 
     assign checking      = step == AT_CHECK;
     assign window_cycles = checking ? 7'(CHECK_CYCLES) : 7'(WINDOW_CYCLES);
-    assign evaluate_at   = window_cycles + 7'(READ_DELAY + 3);
+    assign evaluate_at   = window_cycles + 7'(READ_DELAY + 3 + CHOICE_ROWS);
     assign span          = checking ? 2'(CHECK_CYCLES / WINDOW_CYCLES) : 2'd1;
 
     // decoder of the captured word
@@ -87,6 +93,10 @@ module acq #(
     logic       keep;
 
     tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .keep);
+
+    assign word_frac   = frac;
+    assign word_period = period;
+    assign word_keep   = keep;
 
     logic [7:0] start_q, start_frac, end_q, end_frac, end_period;
     logic       start_keep, end_keep;
@@ -122,7 +132,9 @@ module acq #(
     // less half a tap (a quarter once refined) for each window predicted ahead, and the best is
     // taken, the shorter gap on a tie. A repeat that was itself discarded moves to another
     // position, because near a half-integer advance the same gap and position land on the wrap
-    // again however the prediction errs.
+    // again however the prediction errs. The advance is held a cycle first, then one gap is scored
+    // a cycle, its three positions side by side, and the repeat's wait is shortened by the cycles
+    // this takes.
     localparam int PW = 14;
 
     logic [PW-1:0]        period_sixteenths;
@@ -133,6 +145,19 @@ module acq #(
     logic signed [PW+1:0] best_score;
     logic [5:0]           gap;
 
+    // best of the rows scored so far
+    logic [1:0]           choice_row;
+    logic [2:0]           kept_windows;
+    logic [1:0]           kept_late;
+    logic signed [PW+1:0] kept_score;
+
+    // the row of candidates scored this cycle
+    logic [PW+3:0]        score_base, score_span;
+    logic [PW-1:0]        score_full;
+    logic signed [PW+1:0] start_penalty, end_penalty, row_score;
+    logic                 skip_first, row_taken;
+    logic [1:0]           row_late;
+
     function automatic logic [PW-1:0] sample_delay(input logic [1:0] position);
         return (position == 2'd1) ? PW'(QUARTER_SIXTEENTHS) : (position == 2'd2) ? PW'(HALF_SIXTEENTHS) : '0;
     endfunction
@@ -141,13 +166,13 @@ module acq #(
         return PW'((32'(full) * (32'd256 - 32'(frac_value))) >> 8);
     endfunction
 
-    // x modulo the period for 0 <= x < 12 periods
+    // x modulo the period for 0 <= x < 16 periods, eight, four, two and one period off in turn
     function automatic logic [PW+3:0] wrapped(input logic [PW+3:0] x, input logic [PW-1:0] full);
         logic [PW+3:0] value;
         value = x;
-        for (int k = 0; k < 12; k++)
-            if (value >= (PW + 4)'(full))
-                value = value - (PW + 4)'(full);
+        for (int k = 3; k >= 0; k--)
+            if (value >= (PW + 4)'(full) << k)
+                value = value - ((PW + 4)'(full) << k);
         return value;
     endfunction
 
@@ -161,8 +186,7 @@ module acq #(
 
     assign period_sixteenths = PW'(16 * int'(end_period));
     assign wait_advance      = PW'((32'(period_sixteenths) * 32'(checking ? measured[8:1] : measured[7:0])) >> 8);
-    assign reference_phase   = (!start_keep && end_keep) ? phase_of(end_frac, period_sixteenths)
-                                                         : phase_of(start_frac, period_sixteenths);
+    assign reference_phase   = phase_of((!start_keep && end_keep) ? end_frac : start_frac, period_sixteenths);
     assign reference_windows = (!start_keep && end_keep) ? 3'(span) : 3'd0;
     assign first_windows     = checking ? 3'd3 : 3'd2;
 
@@ -170,20 +194,27 @@ module acq #(
     localparam int AW = 20;
 
     logic [5:0]    window_time, anchor_time, sample_time, first_time;
-    logic [PW-1:0] anchor_phase, known_advance, sample_phase, first_phase;
+    logic [PW-1:0] anchor_phase, known_advance, sample_phase;
     logic          anchor_valid, sample_valid, refined;
+    logic [7:0]    anchor_source;
     logic [PW-1:0] refined_advance, advance;
+
+    // advance and its refinement held for the repeat's rows
+    logic          advance_held, held_refined;
+    logic [PW-1:0] held_advance;
 
     function automatic logic [PW-1:0] undelayed(input logic [PW-1:0] phase, input logic [1:0] position,
                                                 input logic [PW-1:0] full);
         return PW'(wrapped((PW + 4)'(phase) + (PW + 4)'(full) - (PW + 4)'(sample_delay(position)), full));
     endfunction
 
-    assign sample_valid = start_keep || end_keep;
-    assign sample_phase = undelayed(phase_of(end_keep ? end_frac : start_frac, period_sixteenths), late, period_sixteenths);
-    assign sample_time  = end_keep ? window_time + 6'(span) : window_time;
-    assign first_phase  = undelayed(phase_of(start_keep ? start_frac : end_frac, period_sixteenths), late, period_sixteenths);
-    assign first_time   = start_keep ? window_time : window_time + 6'(span);
+    assign sample_valid  = start_keep || end_keep;
+
+    // the latest clean sample refines the advance once the code has an anchor, and the first one sets it
+    assign anchor_source = anchor_valid ? (end_keep ? end_frac : start_frac) : (start_keep ? start_frac : end_frac);
+    assign sample_phase  = undelayed(phase_of(anchor_source, period_sixteenths), late, period_sixteenths);
+    assign sample_time   = end_keep ? window_time + 6'(span) : window_time;
+    assign first_time    = start_keep ? window_time : window_time + 6'(span);
 
     always_comb begin
         logic [5:0]    elapsed;
@@ -201,51 +232,25 @@ module acq #(
 
     assign advance = refined ? refined_advance : wait_advance;
 
-    always_comb begin
-        logic [PW+3:0]        phase_start, phase_end;
-        logic signed [PW+1:0] score_start, score_end, score;
-        logic [2:0]           windows, ahead;
-        logic [1:0]           position;
-        int                   penalty;
-        penalty      = refined ? 4 : 8;
-        best_score   = -(PW + 2)'(1 << PW);
-        best_windows = first_windows;
-        best_late    = late;
-        for (int j = 0; j < 3; j++)
-            for (int offset = 0; offset < 3; offset++) begin
-                windows     = first_windows + 3'(j);
-                position    = 2'((int'(late) + offset) % 3);
-                ahead       = windows - reference_windows;
-                phase_start = wrapped((PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(advance)
-                                      + (PW + 4)'(sample_delay(position)) + (PW + 4)'(period_sixteenths)
-                                      - (PW + 4)'(sample_delay(late)), period_sixteenths);
-                phase_end   = wrapped(phase_start + (PW + 4)'(span) * (PW + 4)'(advance), period_sixteenths);
-                score_start = clearance(phase_start, period_sixteenths, guard) - (PW + 2)'(penalty * int'(ahead))
-                            - (PW + 2)'(offset != 0 ? 4 : 0);
-                score_end   = clearance(phase_end, period_sixteenths, guard) - (PW + 2)'(penalty * (int'(ahead) + int'(span)))
-                            - (PW + 2)'(offset != 0 ? 4 : 0);
-                score       = (score_start < score_end) ? score_start : score_end;
-                if (score > best_score && !(offset == 0 && !clean && averaging)) begin
-                    best_score   = score;
-                    best_windows = windows;
-                    best_late    = position;
-                end
-            end
-    end
+    assign best_score   = row_score;
+    assign best_late    = row_late;
+    assign best_windows = row_taken ? first_windows + 3'(choice_row) : (choice_row == '0) ? first_windows : kept_windows;
 
     // Check window placement. The check code's phase is read from one pilot sample, and the start
     // edge (one of three cycles) and the sample delay are chosen from the frequency predicted by the
     // code step, so that both ends of the window are expected clear of the wrap. A start lies
     // PILOT_CYCLES to PILOT_CYCLES + 2 cycles after the pilot, and each cycle ahead costs a sixteenth of
-    // a tap of clearance, for the error of the predicted frequency.
-    localparam int PILOT_CYCLES = READ_DELAY + 3;
+    // a tap of clearance, for the error of the predicted frequency. The starts are scored one a cycle,
+    // each with its three delays side by side, in the cycles before the first of them.
+    localparam int PILOT_CYCLES = READ_DELAY + 3 + CHOICE_ROWS - 1;
 
     logic                 piloting, rechecked;
     logic signed [FW-1:0] predicted;
     logic [PW-1:0]        pilot_phase, pilot_full;
     logic [PW-1:0]        pilot_period;
     logic [1:0]           placed_late;
-    logic [1:0]           placed_gap;
+    logic [1:0]           placed_gap, kept_gap;
+    logic signed [PW+1:0] placed_score;
 
     assign pilot_period = (period != '0) ? PW'(16 * int'(period)) : period_sixteenths;
 
@@ -257,30 +262,53 @@ module acq #(
         return (PW + 4)'((32'(full) * 32'(turn)) >> 11);
     endfunction
 
+    assign placed_score = row_score;
+    assign placed_late  = row_late;
+    assign placed_gap   = row_taken ? choice_row : (choice_row == '0) ? 2'd0 : kept_gap;
+
+    // One row of candidates, the repeat's gap or the pilot's start, with its three delays side by
+    // side. The two never run at once, so they share the scoring.
     always_comb begin
         logic [PW+3:0]        phase_start, phase_end;
-        logic signed [PW+1:0] score_start, score_end, score, best;
+        logic signed [PW+1:0] score_start, score_end, score;
+        logic [2:0]           ahead;
         logic [1:0]           position;
-        best        = -(PW + 2)'(1 << PW);
-        placed_late = late;
-        placed_gap  = '0;
-        for (int g = 0; g < 3; g++)
-            for (int offset = 0; offset < 3; offset++) begin
-                position    = 2'((int'(late) + offset) % 3);
-                phase_start = wrapped((PW + 4)'(pilot_phase) + ahead_phase(PILOT_CYCLES + g, predicted, pilot_full)
-                                      + (PW + 4)'(sample_delay(position)), pilot_full);
-                phase_end   = wrapped(phase_start + ahead_phase(CHECK_CYCLES, predicted, pilot_full), pilot_full);
-                score_start = clearance(phase_start, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g)
-                            - (PW + 2)'(offset != 0 ? 4 : 0);
-                score_end   = clearance(phase_end, pilot_full, guard) - (PW + 2)'(PILOT_CYCLES + g + CHECK_CYCLES)
-                            - (PW + 2)'(offset != 0 ? 4 : 0);
-                score       = (score_start < score_end) ? score_start : score_end;
-                if (score > best) begin
-                    best        = score;
-                    placed_late = position;
-                    placed_gap  = 2'(g);
-                end
+        int                   penalty;
+        penalty = held_refined ? 4 : 8;
+        ahead   = first_windows + 3'(choice_row) - reference_windows;
+        if (piloting) begin
+            score_base    = (PW + 4)'(pilot_phase) + ahead_phase(PILOT_CYCLES + int'(choice_row), predicted, pilot_full);
+            score_span    = ahead_phase(CHECK_CYCLES, predicted, pilot_full);
+            score_full    = pilot_full;
+            start_penalty = (PW + 2)'(PILOT_CYCLES + int'(choice_row));
+            end_penalty   = (PW + 2)'(PILOT_CYCLES + int'(choice_row) + CHECK_CYCLES);
+            skip_first    = 1'b0;
+        end else begin
+            score_base    = (PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(held_advance)
+                          + (PW + 4)'(period_sixteenths) - (PW + 4)'(sample_delay(late));
+            score_span    = (PW + 4)'(span) * (PW + 4)'(held_advance);
+            score_full    = period_sixteenths;
+            start_penalty = (PW + 2)'(penalty * int'(ahead));
+            end_penalty   = (PW + 2)'(penalty * (int'(ahead) + int'(span)));
+            skip_first    = !clean && averaging;
+        end
+
+        row_score = (choice_row == '0) ? -(PW + 2)'(1 << PW) : kept_score;
+        row_late  = (choice_row == '0) ? late : kept_late;
+        row_taken = 1'b0;
+        for (int offset = 0; offset < 3; offset++) begin
+            position    = 2'((int'(late) + offset) % 3);
+            phase_start = wrapped(score_base + (PW + 4)'(sample_delay(position)), score_full);
+            phase_end   = wrapped(phase_start + score_span, score_full);
+            score_start = clearance(phase_start, score_full, guard) - start_penalty - (PW + 2)'(offset != 0 ? 4 : 0);
+            score_end   = clearance(phase_end, score_full, guard) - end_penalty - (PW + 2)'(offset != 0 ? 4 : 0);
+            score       = (score_start < score_end) ? score_start : score_end;
+            if (score > row_score && !(offset == 0 && skip_first)) begin
+                row_score = score;
+                row_late  = position;
+                row_taken = 1'b1;
             end
+        end
     end
 
     // second code, eight codes toward the target, reflected at the ends
@@ -355,14 +383,16 @@ module acq #(
     logic signed [DW-1:0] quotient_distance;
     logic                 toward_up;
     logic [5:0]           neighbour;
-    logic [DW+KW:0]       center_weight, next_weight, center_reach, next_reach;
+    logic [DW+KW:0]       weight, center_weight, next_weight, center_reach, next_reach;
 
     assign quotient_distance = $signed(DW'(quotient)) * $signed(DW'(denominator)) - $signed(DW'(numerator));
     assign toward_up         = (quotient_distance < 0) == (denominator > 0);
     assign neighbour         = toward_up ? {1'b0, next_code[4:0]} + 6'd1 : {1'b0, next_code[4:0]} - 6'd1;
 
-    assign center_weight = (DW + KW + 1)'(size_of(next_distance)) * (DW + KW + 1)'(center_gain);
-    assign next_weight   = (DW + KW + 1)'(size_of(center_distance)) * (DW + KW + 1)'(next_gain);
+    // one product a cycle, the centre's weight while the table is read and the neighbour's at the choice
+    assign weight      = (state == CHOOSE) ? (DW + KW + 1)'(size_of(next_distance)) * (DW + KW + 1)'(center_gain)
+                                           : (DW + KW + 1)'(size_of(center_distance)) * (DW + KW + 1)'(next_gain);
+    assign next_weight = weight;
     assign center_reach  = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes) * (DW + KW + 1)'(center_gain);
     assign next_reach    = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes) * (DW + KW + 1)'(next_gain);
 
@@ -388,6 +418,14 @@ module acq #(
             end_keep           <= 1'b0;
             end_period         <= '0;
             gap                <= '0;
+            choice_row         <= '0;
+            kept_windows       <= '0;
+            kept_late          <= '0;
+            kept_score         <= '0;
+            kept_gap           <= '0;
+            advance_held       <= 1'b0;
+            held_refined       <= 1'b0;
+            held_advance       <= '0;
             piloting            <= 1'b0;
             predicted          <= '0;
             rechecked          <= 1'b0;
@@ -414,6 +452,7 @@ module acq #(
             center_gain        <= '0;
             next_gain          <= '0;
             gain_mid           <= '0;
+            center_weight      <= '0;
             kvco_code          <= '0;
             kvco_level         <= LEVEL_MID;
             kvco_read          <= 1'b0;
@@ -472,12 +511,19 @@ module acq #(
                         pilot_full  <= pilot_period;
                         pilot_phase <= undelayed(phase_of(frac, pilot_period), late, pilot_period);
                     end
-                    if (timer == 7'(READ_DELAY + 1)) begin
-                        piloting <= 1'b0;
-                        late    <= placed_late;
-                        gap     <= 6'(placed_gap);
-                        timer   <= '0;
-                        state   <= SETTLE;
+                    if (timer > 7'(READ_DELAY)) begin
+                        kept_score <= placed_score;
+                        kept_late  <= placed_late;
+                        kept_gap   <= placed_gap;
+                        choice_row <= choice_row + 1'b1;
+                    end
+                    if (timer == 7'(READ_DELAY + CHOICE_ROWS)) begin
+                        choice_row <= '0;
+                        piloting   <= 1'b0;
+                        late       <= placed_late;
+                        gap        <= 6'(placed_gap);
+                        timer      <= '0;
+                        state      <= SETTLE;
                     end
                 end
 
@@ -501,68 +547,81 @@ module acq #(
 
                 // A window with either end near the wrap is discarded, and the code is measured again
                 // as the mean of two clean windows. Each repeat is placed by the choice above.
-                EVALUATE: begin
-                    timer <= '0;
-                    gap   <= 6'(SETTLE_CYCLES - 1);
-                    window_time  <= '0;
-                    anchor_valid <= 1'b0;
-                    if (repeat_window) begin
-                        gap          <= 6'(7'(WINDOW_CYCLES) * 7'(best_windows) - evaluate_at);
-                        late         <= best_late;
-                        window_time  <= window_time + 6'(best_windows);
-                        anchor_valid <= anchor_valid || sample_valid;
-                        if (!anchor_valid && sample_valid) begin
-                            anchor_phase  <= first_phase;
-                            anchor_time   <= first_time;
-                            known_advance <= wait_advance;
-                        end else if (refined) begin
-                            known_advance <= refined_advance;
-                        end
-                    end
-
-                    if (!clean) begin
-                        averaging <= 1'b1;
-                        discards  <= discards + 1'b1;
-                        if (discards == 4'(DISCARD_LIMIT - 1)) begin
-                            cal_fail <= 1'b1;
-                            state    <= FINISH;
-                        end else begin
-                            state <= SETTLE;
-                        end
-                    end else if (repeat_window) begin
-                        discards   <= '0;
-                        first_half <= measured;
-                        half_done  <= 1'b1;
-                        state      <= SETTLE;
+                EVALUATE: if (repeat_window && !advance_held) begin
+                    advance_held <= 1'b1;
+                    held_advance <= advance;
+                    held_refined <= refined;
+                end else begin
+                    kept_score   <= best_score;
+                    kept_windows <= best_windows;
+                    kept_late    <= best_late;
+                    choice_row   <= '0;
+                    if (repeat_window && choice_row != 2'(CHOICE_ROWS - 1)) begin
+                        choice_row <= choice_row + 1'b1;
                     end else begin
-                        discards  <= '0;
-                        averaging <= 1'b0;
-                        half_done <= 1'b0;
-                        case (step)
-                            AT_FIRST: begin
-                                first_code  <= code;
-                                first_count <= window_count;
-                                code        <= second_choice;
-                                step        <= AT_SECOND;
-                                state       <= SETTLE;
+                        advance_held <= 1'b0;
+                        timer <= '0;
+                        gap   <= 6'(SETTLE_CYCLES - 1);
+                        window_time  <= '0;
+                        anchor_valid <= 1'b0;
+                        if (repeat_window) begin
+                            gap          <= 6'(7'(WINDOW_CYCLES) * 7'(best_windows) - evaluate_at);
+                            late         <= best_late;
+                            window_time  <= window_time + 6'(best_windows);
+                            anchor_valid <= anchor_valid || sample_valid;
+                            if (!anchor_valid && sample_valid) begin
+                                anchor_phase  <= sample_phase;
+                                anchor_time   <= first_time;
+                                known_advance <= wait_advance;
+                            end else if (refined) begin
+                                known_advance <= refined_advance;
                             end
-                            default: begin
-                                // a check becomes the reference of a second check
-                                second_code  <= code;
-                                second_count <= window_count;
-                                if (step_count == '0) begin
-                                    cal_fail <= 1'b1;
-                                    state    <= FINISH;
-                                end else begin
-                                    numerator          <= 25'(target - window_count) * 25'(to_reference);
-                                    denominator        <= step_count;
-                                    reference_codes    <= to_reference;
-                                    reference_negative <= to_reference < 0;
-                                    divide_start       <= 1'b1;
-                                    state              <= DIVIDE;
+                        end
+
+                        if (!clean) begin
+                            averaging <= 1'b1;
+                            discards  <= discards + 1'b1;
+                            if (discards == 4'(DISCARD_LIMIT - 1)) begin
+                                cal_fail <= 1'b1;
+                                state    <= FINISH;
+                            end else begin
+                                state <= SETTLE;
+                            end
+                        end else if (repeat_window) begin
+                            discards   <= '0;
+                            first_half <= measured;
+                            half_done  <= 1'b1;
+                            state      <= SETTLE;
+                        end else begin
+                            discards  <= '0;
+                            averaging <= 1'b0;
+                            half_done <= 1'b0;
+                            case (step)
+                                AT_FIRST: begin
+                                    first_code  <= code;
+                                    first_count <= window_count;
+                                    code        <= second_choice;
+                                    step        <= AT_SECOND;
+                                    state       <= SETTLE;
                                 end
-                            end
-                        endcase
+                                default: begin
+                                    // a check becomes the reference of a second check
+                                    second_code  <= code;
+                                    second_count <= window_count;
+                                    if (step_count == '0) begin
+                                        cal_fail <= 1'b1;
+                                        state    <= FINISH;
+                                    end else begin
+                                        numerator          <= 25'(target - window_count) * 25'(to_reference);
+                                        denominator        <= step_count;
+                                        reference_codes    <= to_reference;
+                                        reference_negative <= to_reference < 0;
+                                        divide_start       <= 1'b1;
+                                        state              <= DIVIDE;
+                                    end
+                                end
+                            endcase
+                        end
                     end
                 end
 
@@ -628,7 +687,8 @@ module acq #(
                         default: begin
                             if (next_exists)
                                 next_gain <= (KW + 1)'(gain_mid) + (KW + 1)'(kvco);
-                            state <= FINISH;
+                            center_weight <= weight;
+                            state         <= FINISH;
                         end
                     endcase
                 end

@@ -133,8 +133,13 @@ module logic_sequencer #(
     logic [7:0]         window_count, window_frac, window_period;
     logic               window_keep;
 
-    logic_window #(.TAPS(TAPS)) window (
-        .ref_clk, .rst_n, .start(window_start), .segment_log(window_log), .cnt_q, .tdc_t, .guard,
+    // acq's decoder serves the windows too, since the two never run at once
+    logic [7:0] word_frac, word_period;
+    logic       word_keep;
+
+    logic_window window (
+        .ref_clk, .rst_n, .start(window_start), .segment_log(window_log), .cnt_q, .frac(word_frac),
+        .period(word_period), .keep(word_keep), .guard,
         .smp(window_smp), .late(window_late), .cnt_en(window_cnt_en), .busy(window_busy),
         .done(window_done), .failed(window_failed), .measured(window_measured),
         .last_count(window_count), .last_frac(window_frac), .last_period(window_period), .last_keep(window_keep)
@@ -162,7 +167,8 @@ module logic_sequencer #(
         .ref_clk, .rst_n, .start(acq_start), .n_int(ratio_int), .n_frac(ratio_frac), .c0(acq_c0), .cnt_q, .tdc_t, .guard,
         .code(acq_code), .smp(acq_smp), .late(acq_late), .cnt_en(acq_cnt_en), .busy(acq_busy),
         .done(acq_done), .cal_fail(acq_fail), .kept_offset(acq_offset), .kept_span(acq_span),
-        .last_count(acq_count), .last_frac(acq_frac), .last_period(acq_period), .last_keep(acq_keep), .kvco(acq_kvco), .kvco_code(lookup_code),
+        .last_count(acq_count), .last_frac(acq_frac), .last_period(acq_period), .last_keep(acq_keep),
+        .word_frac, .word_period, .word_keep, .kvco(acq_kvco), .kvco_code(lookup_code),
         .kvco_level(lookup_level), .kvco_read(lookup_read)
     );
 
@@ -223,6 +229,14 @@ module logic_sequencer #(
     assign span_signed = $signed({1'b0, span});
     assign high_reach  = 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS) * 28'(span_signed);
     assign low_reach   = 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS) * 28'(span_signed);
+
+    // Kvco of the table's segment that the offset falls in
+    logic               above_segment, below_segment;
+    logic signed [11:0] segment_kvco;
+
+    assign above_segment = offset > high_reach && kvco_high > 0;
+    assign below_segment = !above_segment && offset < -low_reach && kvco_low > 0;
+    assign segment_kvco  = above_segment ? kvco_high : below_segment ? kvco_low : kvco_mid;
 
     logic near_target, above_mid;
     logic other_active, other_ready, other_failed;
@@ -581,15 +595,13 @@ module logic_sequencer #(
                             // the segment of the table is picked by the offset, so one divide gives the level
                             level         <= 13'sd112;
                             numerator     <= 40'(offset) <<< 4;
-                            denominator   <= 30'(kvco_mid) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
-                            if (offset > high_reach && kvco_high > 0) begin
-                                level       <= 13'sd176;
-                                numerator   <= 40'(offset - high_reach) <<< 4;
-                                denominator <= 30'(kvco_high) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
-                            end else if (offset < -low_reach && kvco_low > 0) begin
-                                level       <= 13'sd64;
-                                numerator   <= 40'(offset + low_reach) <<< 4;
-                                denominator <= 30'(kvco_low) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            denominator   <= 30'(segment_kvco) * 30'(CHECK_SEGMENTS) * 30'(span_signed);
+                            if (above_segment) begin
+                                level     <= 13'sd176;
+                                numerator <= 40'(offset - high_reach) <<< 4;
+                            end else if (below_segment) begin
+                                level     <= 13'sd64;
+                                numerator <= 40'(offset + low_reach) <<< 4;
                             end
                             divide_start  <= 1'b1;
                             evaluate_step <= 2'd1;

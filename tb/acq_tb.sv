@@ -32,6 +32,8 @@ module acq_tb;
     logic [4:0]      kept_span;
     logic [7:0]      last_count, last_frac, last_period;
     logic            last_keep;
+    logic [7:0]      word_frac, word_period;
+    logic            word_keep;
 
     int passed = 0;
     int failed = 0;
@@ -150,7 +152,7 @@ module acq_tb;
     bit  after_discard = 1'b0;
 
     always @(posedge ref_clk)
-        if (dut.state.name() == "EVALUATE") begin
+        if (dut.state.name() == "EVALUATE" && dut.choice_row == 0 && !dut.advance_held) begin
             all_windows++;
             all_discards += !dut.clean;
             repeat_windows += after_discard;
@@ -159,7 +161,7 @@ module acq_tb;
         end
 
     always @(posedge ref_clk)
-        if (dut.state.name() == "EVALUATE")
+        if (dut.state.name() == "EVALUATE" && dut.choice_row == 0 && !dut.advance_held)
             window_kept.push_back(dut.clean);
 
     // one clean window a code, or a discard followed by exactly two clean windows

@@ -213,12 +213,12 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | tanfrac_logic | `rtl/tanfrac_logic.sv` | Top: registers, sequencer, acquisition, search, lock and the MASH |
 | logic_registers | `rtl/logic_registers.sv` | SP0 to SP3, CTRL, KDCO_NOM, GUARD, INDEX, PUMP_TABLE, KVCO (read-only), STATUS, and the last window and TDC word; refuses n_int outside 19 to 27 with a fraction (16 to 31 without) |
 | logic_sequencer | `rtl/logic_sequencer.sv` | Power-up Kvco table, hold, swing trim, acquisition or search, check of the neighbour, pump code, release with div_rst and the PFD reset, rail timer and retries, cal_fail with hold kept |
-| logic_window | `rtl/logic_window.sv` | Kvco windows of 2^k eight-cycle segments, with repeats placed by prediction |
+| logic_window | `rtl/logic_window.sv` | Kvco windows of 2^k eight-cycle segments, with repeats placed by prediction; reads the word through acq's decoder |
 | logic_search | `rtl/logic_search.sv` | Binary band search from the MSB |
 | logic_lock | `rtl/logic_lock.sv` | Synchronisers, lock and loss of lock from win, the rail timer |
 | logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle, with overflow; shared by the sequencer and acq |
 | mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, pipelined on fb with the ratio selected on ref_clk; p = 16 + modulus offset, registered |
-| acq | `rtl/acq.sv` | Computed acquisition: windows, discards and repeats, second code, computed code, check window, band choice by the Kvco table, cal_fail |
+| acq | `rtl/acq.sv` | Computed acquisition: windows, discards and repeats, second code, computed code, check window, band choice by the Kvco table, cal_fail; holds the TDC decoder that the windows share |
 | tdc_decode | `rtl/tdc_decode.sv` | TDC word to the fraction of a divided period and the period in taps, with the guard |
 
 | Register | Address | Fields |
@@ -275,23 +275,23 @@ its ports. The same test checks that the constraints name every input of the top
 OpenSTA reading them times a two-flop stand-in with p due 1.4 ns after fb and the count read
 over three reference cycles. The aim is under 15 k cells and no negative slack.
 
-| Netlist | Kit cells | Worst setup slack | Worst hold slack |
-|---|---|---|---|
-| mash111 alone | 670 | +1.115 ns (fb) | +0.277 ns |
-| tanfrac_logic | not read | not read | not read |
-| logic_registers alone | 7782 | not timed | not timed |
-| logic_divide alone | 1318 | not timed | not timed |
-| logic_search alone | 191 | not timed | not timed |
-| logic_lock alone | 76 | not timed | not timed |
+Mapped to the kit's slow Liberty (yosys with read_slang keeping the hierarchy, then synth, abc
+and dfflibmap on sg13g2_stdcell_slow_1p08V_125C, a development run on commit a482788), the logic holds
+40 454 cells with 3304 flip-flops, against the 156 k of the calibrated loop's review, before
+the repeat choices were spread over cycles. Each module's own cells, without the modules it
+holds, are in the table below. Its longest path between flip-flops is 343 cells, from acq's start fraction
+through the refined advance's two divides, so the logic is neither under the 15 k
+cells nor near the 25 cells of depth aimed at (pending, item logic-size).
 
-The modulator's row comes from `make test` on commit 7256b72, the others from
-`tanfrac/synthesis.py` run on each module alone on the same RTL, all pre-layout netlists
-without wire loads. The whole logic does not leave synthesis within the test's limit. yosys
-spends about 170 s of CPU before ABC, and ABC's mapping to the slow Liberty ran past 300 s
-without ending, so `make test` lists the whole logic as a miss and its count and slack are not
-read (logic-size in `signoff/pending`). tdc_decode, logic_window and acq alone each ran past
-150 s of ABC. The count therefore stands well over the 15 k cells aimed at, with the register
-file's tables alone at 7.8 k.
+| Module | Cells | Flip-flops |
+|---|---|---|
+| acq | 17 040 | 489 |
+| logic_registers | 8711 | 1908 |
+| logic_sequencer | 6002 | 455 |
+| logic_window | 3956 | 125 |
+| tdc_decode | 2191 | 0 |
+| logic_divide, the sequencer's and acq's | 1029 and 605 | 106 and 66 |
+| mash111 | 641 | 108 |
 
 The logic has not been through the OpenROAD flow yet.
 
