@@ -697,8 +697,24 @@ Old ratio's moduli after a restart (open)
    797ac2f): the model bench then gave 2.59, 4.02 and 3.31 µs computed and 4.41, 3.85 and
    3.79 µs searched, but the logic bench's half-integer relock chose code 17 at 0.369 VDD
    against code 18 nearest mid-supply, so logic_bench failed one check and the attempt was
-   taken out. Without the rounding that relock chose code 18; why the rounding moved it was
-   not traced.
+   taken out. Without the rounding that relock chose code 18 on the modulator's own branch,
+   but with the logic's reduction beside it the same relock chose code 17 again (Half-integer
+   relock keeps the code farther from mid-supply).
+
+Half-integer relock keeps the code farther from mid-supply (open)
+   With the pipelined modulator and synchronisers and the logic's reduction together (merge
+   commit 5cfce95), the logic bench's relock to 25.125 kept code 17, whose lock level is
+   0.369 VDD, where code 18 lies at 0.558 VDD, so logic_bench missed one check of 153. Each
+   change alone kept code 18, and every other relock of the bench kept the same code as
+   before. Both changes move the reference cycle on which a relock's windows start (two
+   cycles of set-point synchroniser, the window's repeat and pilot scoring spread over
+   cycles), and the rounded restart attempt above, which changes only what follows a
+   release, moved the same relock to code 17, so the choice depends on the state the
+   earlier relocks leave. Code 17's lock level lies within the release range and the relock
+   settles in 3.23 µs, but a choice that fails between neighbours 0.13 and 0.06 VDD from
+   mid-supply means that the predicted lock levels erred by more than 0.07 VDD, against the
+   0.05 VDD that the check window's reading must hold. The predicted levels and the windows
+   of that relock have not been printed yet, so the cause is not traced.
 
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two
