@@ -27,9 +27,14 @@ Application* (Sung-Joon Lee, Seoul National University, 2022), section 3.3.
 Figures come from the schematic (kit transistors, junction areas from the kit's pre-layout
 models, estimated wire loads) or from the loop model fitted to schematic block runs at the
 corner, as each row says. No block is drawn yet, so no figure comes from an extracted layout.
-"CI" is the `signoff run` of `.ci/run` on a clean clone of commit a9b08f9 on 2026-12-21, on the
-8-core machine that runs CI, which ended SIGNOFF OPEN: every row that failed is on the pending list. It took 103 minutes, with `make test`
-(361 passed, 2 listed misses) running beside the sign-off. "Own" marks the project's own rows.
+"CI" is the `signoff run` of `.ci/run` on a clean clone of commit e09956d on 2026-12-21, on the
+8-core machine that runs CI. It took 80 minutes, with `make test` (434 passed, 4 listed misses)
+running beside the sign-off, and ended SIGNOFF FAIL on one item only: the fault
+rail_retry_count, which signoff asks to list as pending because its check, the logic bench,
+misses one check without the fault too. The next commit lists it (item
+tanfrac:faults:rail_retry_count), and the faults group alone, rerun on the clone with that list,
+is pending there. Every other row that failed is on the pending list. "Own" marks the project's
+own rows.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -38,54 +43,47 @@ corner, as each row says. No block is drawn yet, so no figure comes from an extr
 | osc_overlap, worst band overlap (MHz) | ≥ 0 | 32.7 | 29.2 | 36.3 | schematic, osc bench, CI |
 | osc_kvco_spread (own), Kvco from its code's mean (%) | ≤ 20 | 6.7 | 13.0 | 10.4 | schematic, osc bench, CI |
 | osc_tail_code (own), trim ends at | ≤ 12 | 6 | 11 | 4 | schematic, osc bench, CI |
-| static_phase, worst of 20 mismatch samples (ps) | < 50 | 51.6, not met | 57.7, not met | 49.5 | schematic, pump bench at loop conditions, CI |
-| pump_gain_match (own), UP against DN (%) | ±1.5 | −6.1, not met | −5.3, not met | −7.7, not met | schematic, pump bench without mismatch, CI |
+| static_phase, worst of 20 mismatch samples (ps) | < 50 | 53.2, not met | 49.8 | 48.4 | schematic, pump bench at loop conditions, CI |
+| pump_gain_match (own), UP against DN (%) | ±1.5 | −5.10, not met | −4.48, not met | −5.35, not met | schematic, pump bench's settled charge curves without mismatch, CI |
 | spur (dBc) | < −40 | −100.1 | −97.0 | −103.1 | schematic, spur bench, CI |
 | power (mW) | < 90 | 22.6 | | | schematic, power bench, CI |
 | tdc_consistency, misreads | 0 | 0 | no value | no value | schematic, tdc bench (clean source), CI |
-| tdc_kept (%) | ≥ 50 | 68.75 | no value | no value | schematic, tdc bench (clean source), CI |
-| acq_covers | 1 | 1 (lock level 0.537 VDD) | 1 (lock level 0.510 VDD) | 1 (lock level 0.480 VDD) | schematic, acq bench, CI |
-| lock_typical and lock_corners, settled_ps (ps) | < 100 | 33.6 | 36.0 | 40.0 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
+| tdc_kept (%) | ≥ 50 | 65.62 | no value | no value | schematic, tdc bench (clean source), CI |
+| acq_covers | 1 | 1 (code 7, lock level 0.537 VDD) | 1 (code 1, 0.510 VDD) | 1 (code 14, 0.480 VDD) | schematic, acq bench, CI |
+| lock_typical and lock_corners, settled_ps (ps) | < 100 | 41.3 | 47.6 | 44.4 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
 | lock_count, count errors | 0 | 0 | 0 | 0 | schematic, inlock bench (ten cycles on transistors), CI |
 | lock_sign, sign errors | 0 | 0 | 0 | 0 | schematic, inlock bench, CI |
-| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 3.5 | 2.5 | 4.5 | as lock_typical |
-| model_agreement, model against the settling run's 1 ns step (%) | ≤ 20 | 9.3 | 12.5 | 9.3 | model and schematic, loop bench, CI |
+| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 3.0 | 2.3 | 3.9 | as lock_typical |
+| model_agreement, model against the settling run's 1 ns step (%) | ≤ 20 | 9.6 | 12.9 | 9.7 | model and schematic, loop bench, CI |
 | jitter, random, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 0.28 | 0.38 | 0.22 | model estimate, model bench, CI |
-| jitter_total, with the modulator's quantization and folding at the worst fraction (ps) | < 1.5 | 1.43 (fraction 2/3) | 1.25 (fraction 2^-12) | 1.503 (fraction 2/3), not met | model estimate, model bench, CI |
+| jitter_total, with the modulator's quantization and folding at the worst fraction (ps) | < 1.5 | 1.43 | 1.25 | 1.503, not met | model estimate, model bench, CI |
 | bandwidth_low (MHz) | ≥ 1 | 1.64 | 1.86 | 1.52 | model with the varactors' measured load, CI |
 | bandwidth_high (MHz) | ≤ 2 | 1.71 | 1.96 | 1.60 | model, CI |
 | peaking (dB) | < 2 | 1.48 | 1.44 | 1.77 | model, CI |
 | kvco_table (own), worst entry with 256-cycle windows (%) | ≤ 5 | 2.88 | 3.94 | 3.54 | model, CI |
 | bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.30 to 2.18 | 1.53 to 2.26 | 1.18 to 2.21 | model, CI; the high end is not met |
-| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm, worse direction (µs) | < 5 | 6.03, not met | no value | 3.37 | model with the logic top in Icarus, model bench, CI |
-| relock_search (µs) | < 7 | 4.26 | no value | 3.70 | as relock_computed |
-| code_agreement (stretch), computed against searched code | ≤ 1 | 0 | no value | 0 | as relock_computed |
-| logic_bench, failed checks | 0 | 0 of 153 | | | Icarus around the model with a typed-in tank, logic bench, CI |
+| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm, worse direction (µs) | < 5 | 4.60 | 4.93 | 3.76 | model with the logic top in Icarus, model bench, CI |
+| relock_search (µs) | < 7 | 4.75 | 5.15 | 4.06 | as relock_computed |
+| code_agreement (stretch), computed against searched code | ≤ 1 | 1 | 0 | 0 | as relock_computed |
+| logic_bench, failed checks | 0 | 1 of 153, not met | | | Icarus around the model with a typed-in tank, logic bench, CI |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic bench, CI |
 
 Every row that is not met stands in `signoff/pending` with its reason, and so do the flow rows,
-which are not built yet. "No value" means the bench printed none: the tdc bench stops at ss on
-its pairing bound and at ff on two samples 0.2 ps apart either side of the counter's threshold,
-and at ss the logic does not lock around the model's plant, so no relock is measured. A relock
-is now judged on its transient against the same plant locked under an independent modulator,
-so the modulator's own pattern no longer counts as unsettled. At tt the computed relock to
-3.9 GHz swings Vctrl to the top rail after its release and ends only after a rail retry
-(doc/failures.rst, Rail retry on the computed relock to 3.9 GHz). The pump's folding of the
-modulator at the worst set-point fraction sets jitter_total, which misses at ff by 3 fs.
+which are not built yet. "No value" means the bench printed none: the tdc bench stops at ss
+because the line's far edges do not pair up within its bound, and at ff on two samples either
+side of the counter's threshold. A relock is judged on its transient against the same plant
+locked under an independent modulator, so the modulator's own pattern does not count as
+unsettled. The pump's folding of the modulator at the worst set-point fraction sets
+jitter_total, which misses at ff by 3 fs.
 
-The modulator is now pipelined, three fb cycles deep, with synchronised resets and set-point
-pins. Development runs of signoff sim on commit 93f2079 (model with the logic top in Icarus)
-give relock_computed 4.36, 4.19 and 3.75 µs, relock_search 4.74, 4.70 and 4.00 µs and
-code_agreement 1, 0 and 0 codes at tt, ss and ff, with the logic's p equal to the independent
-modulator's at every fb edge. The same relock runs with the logic of commit 45bfcea, before the
-pipeline and the synchronisers, around the same fitted plants gave 4.14, 4.81 and 3.41 µs
-computed and 3.49, 4.32 and 3.49 µs searched. The three moduli of the old ratio after each
-restart slow the settling, and the later release from reset moves every window by two
-reference cycles against the plant, which changes some chosen codes (26.24 computed at tt
-takes code 8 against 7), so the figures move both ways. The loop bench at tt on commit
-818eef3, whose modulator is the same, gives lock_typical 41.3 ps, model_agreement 9.6 % and
-loop_ripple 3.0 mV (schematic), and the logic bench on commit 93f2079 passes all 153 checks
-with no unknown output after reset.
+The modulator is pipelined three fb cycles deep, with synchronised resets and set-point pins,
+and the logic's repeat choices are spread over cycles. The logic of commit 45bfcea gave
+relock_computed 4.14, 4.81 and 3.41 µs and relock_search 3.49, 4.32 and 3.49 µs at tt, ss and ff
+(development runs of signoff sim), so the relocks now settle later, mostly the searched ones,
+because three moduli of the old ratio follow each restart and every window moves by a few
+reference cycles against the plant. At ss the computed relock keeps 0.07 µs of margin. The
+logic bench's relock to 25.125 keeps code 17 at 0.369 VDD where code 18 lies at 0.558 VDD
+(Design failures, Half-integer relock keeps the code farther from mid-supply).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -218,7 +216,7 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | logic_lock | `rtl/logic_lock.sv` | Synchronisers, lock and loss of lock from win, the rail timer |
 | logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle, with overflow; shared by the sequencer and acq |
 | mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, pipelined on fb with the ratio selected on ref_clk; p = 16 + modulus offset, registered |
-| acq | `rtl/acq.sv` | Computed acquisition: windows, discards and repeats, second code, computed code, check window, band choice by the Kvco table, cal_fail; holds the TDC decoder that the windows share |
+| acq | `rtl/acq.sv` | 3437, 3974, 2248 s |
 | tdc_decode | `rtl/tdc_decode.sv` | TDC word to the fraction of a divided period and the period in taps, with the guard |
 
 | Register | Address | Fields |
@@ -299,35 +297,45 @@ The logic has not been through the OpenROAD flow yet.
 
 | Bench | Kind | Content | Rows | CPU a corner in CI (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 2228, 2073, 2227 s (fit 231, 255, 221; settling 1661, 1527, 1708; model 336, 291, 298) |
-| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level with ngspice's trtol of 7 kept beside the XSPICE bridges, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 2108, 1910, 2645 s (fit 207, 233, 201; transistor run 1901, 1677, 2444) |
+| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 1980, 1899, 2030 s (fit 215, 241, 207; settling 1496, 1409, 1548; model 270, 250, 276) |
+| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level with ngspice's trtol of 7 kept beside the XSPICE bridges, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 1638, 1591, 1670 s (fit 198, 222, 187; transistor run 1440, 1369, 1483) |
 | acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the pilot sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 3794, 4412, 2626 s |
-| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 975, 864, 1035 s (relock 121, 56, 116 s) |
-| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | about 1262, 1164, 1269 s |
-| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 479, 528, 480 s |
-| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop, each level's operating point by alter; static phase from settled cycles at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43) in every run; in the nominal run alone, the charge a cycle against phase in 25 ps steps over ±0.5 ns at each level and code, printed in fC against ps, and the UP/DN gain mismatch from it | static_phase (20 mismatch samples), pump_gain_match | about 125, 100, 125 s a sample, 20 samples and the nominal run |
-| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 198, 189, 210 s |
-| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 107, 93, 111 s |
-| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 7 s |
-| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 817, 835, 905 s |
-| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 232, 229, 232 s |
-| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 420 s at tt |
-| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | about 130 s, once |
+| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 750, 797, 803 s (relock 71, 91, 75 s) |
+| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | 715 s at tt; ss and ff stop before printing it |
+| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 372, 353, 369 s |
+| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop, each level's operating point by alter; static phase from settled cycles at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43) in every run; in the nominal run alone, the charge a cycle against phase in 25 ps steps over ±0.5 ns at each level and code, printed in fC against ps, and the UP/DN gain mismatch from it | static_phase (20 mismatch samples), pump_gain_match | nominal run about 687, 589, 693 s; samples about 31 to 55, 25 to 27 and 33 to 46 s each |
+| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 171, 156, 184 s |
+| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 55, 47, 55 s |
+| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 4 s |
+| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 449, 425, 461 s |
+| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 143, 143, 146 s |
+| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 303 s at tt |
+| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | 49 s, once |
 
-Figures given as "about" are the wall time of the run in the CI above, with eight runs at once
-on 8 cores, which is close to its CPU time; the others are the CPU time that the bench prints.
-Both come from the machine that runs CI (8 cores, the same machine as the development runs). The
-pump bench runs 21 times a corner, once without mismatch and once for each of 20 samples,
-about 100 to 130 s each. The whole run took 103 minutes on 8 cores, over the 60 minutes
-aimed at (ci-time in `signoff/pending`). The acq bench at ss (4412 s) and the inlock bench at
-ff (2645 s) are its longest jobs.
+Figures given as "about" are the wall time of each deck's run in the CI above (from its files'
+times), with up to eight runs at once on 8 cores; the others are the CPU time that the bench
+prints. Both come from the machine that runs CI. The pump bench runs 21 times a corner, once
+without mismatch and once for each of 20 samples. The whole run took 80 minutes, over the 60
+minutes aimed at (ci-time in `signoff/pending`), and its longest jobs were the acq bench at ss
+(3974 s) and at tt (3437 s), over their 2200 s share and the 45 minutes a job.
+
+A CPU-second on this machine is about 3.5 times longer with eight large decks at once than
+with two or three. The acq bench's eight-cycle window at code 16 took 161 s of CPU at tt in a
+development run on commit 45bfcea with two other runs beside it, and 576 s in the CI above, and
+the whole bench 1070 s against 3437 s (1218 s against 3974 s at ss). The inlock bench's
+transistor run took 352 s at tt beside two or three other runs and 1440 s in CI. A twelve-
+nanosecond pilot deck of about 50 MB took 20 s alone and 26 to 30 s with eight copies at once,
+so the large decks (about 185 MB each) lose most of it, most likely in the shared cache and
+memory.
 
 `make test` also runs the logic testbench `tb/logic_tb.sv` against a scripted stand-in for the
 analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40 taps of 56 and
 70 ps: power-up with the Kvco table, relocks in both directions in both modes, the search's
 neighbour targets, a same-frequency relock, cal_fail with hold kept beyond both ends of the
 bank, a rail retry and two retries before cal_fail. The 70 ps line is a listed miss: the
-computed acquisition runs out of discards on its 4.1 GHz relock. It also runs yosys with
+computed acquisition runs out of discards on its 4.1 GHz relock. The logic bench's run in
+`tests/test_logic_bench.py` lists its half-integer relock's code as a miss, and fails on any
+other miss. It also runs yosys with
 read_slang on every module, a synthesis of the top, the mapping to kit cells and its timing
 described under Logic, and a cocotb test of the top's registers and enable. The modulator's
 bench `tb/mash_tb.sv` reads the noise shaping's slope through a third-order comb at 8 and 80
