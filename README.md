@@ -32,8 +32,9 @@ corner, as each row says. No block is drawn yet, so no figure comes from an extr
 running beside the sign-off, and ended SIGNOFF FAIL on one item only: the fault
 rail_retry_count, which signoff asks to list as pending because its check, the logic bench,
 misses one check without the fault too. The next commit lists it (item
-tanfrac:faults:rail_retry_count), and the faults group alone, rerun on the clone with that list,
-is pending there. Every other row that failed is on the pending list. "Own" marks the project's
+tanfrac:faults:rail_retry_count); the sign-off has not been run again with that list, because
+the faults group alone reruns the whole specification first. Every other row that failed is on
+the pending list. "Own" marks the project's
 own rows.
 
 | Row | Limit | tt | ss | ff | Source and run |
