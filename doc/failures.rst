@@ -702,7 +702,7 @@ Old ratio's moduli after a restart (open)
    797ac2f): the model bench then gave 2.59, 4.02 and 3.31 µs computed and 4.41, 3.85 and
    3.79 µs searched, but the logic bench's half-integer relock chose code 17 at 0.369 VDD
    against code 18 nearest mid-supply, so logic_bench failed one check and the attempt was
-   taken out. Without the rounding (commit 567d9c0) that relock chose code 18,
+   taken out. Without the rounding (commit 7256b72) that relock chose code 18,
    but with the logic's reduction beside it the same relock chose code 17 again (Half-integer
    relock keeps the code farther from mid-supply).
 
