@@ -711,15 +711,17 @@ Half-integer relock keeps the code farther from mid-supply (open)
    commit 5cfce95), the logic bench's relock to 25.125 kept code 17, whose lock level is
    0.369 VDD, where code 18 lies at 0.558 VDD, so logic_bench missed one check of 153. Each
    change alone kept code 18, and every other relock of the bench kept the same code as
-   before. Both changes move the reference cycle on which a relock's windows start (two
-   cycles of set-point synchroniser, the window's repeat and pilot scoring spread over
-   cycles), and the rounded restart attempt above, which changes only what follows a
-   release, moved the same relock to code 17, so the choice depends on the state the
-   earlier relocks leave. Code 17's lock level lies within the release range and the relock
-   settles in 3.23 µs, but a choice that fails between neighbours 0.13 and 0.06 VDD from
-   mid-supply means that the predicted lock levels erred by more than 0.07 VDD, against the
-   0.05 VDD that the check window's reading must hold. The predicted levels and the windows
-   of that relock have not been printed yet, so the cause is not traced.
+   before. A display of acq's band choice in a copy of the logic (not committed) shows the
+   cause. The relock started at code 19, and its check window at code 18 became the
+   reference of a second check one code away, so the step that placed code 17 was the
+   difference of the eight-cycle window at 19 (25572) and the check at 18 (25675), 103 in
+   units of 1/1024 of the ratio. One tap of the bench's 54 ps line moves an eight-cycle
+   reading by about 27 such units (4 MHz), a quarter of that step. Code 17 was predicted 50
+   units above the target and code 18 read 53 below it, so the choice was a near tie decided
+   by that reading error, while the lock levels put code 17 about 79 units above. Which way
+   a near tie falls depends on where the samples land, so the later start of the windows
+   moved it. A step taken over the eight codes between the first two windows, or from the
+   power-up table, would carry an eighth of that error, and is the fix to try.
 
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two
