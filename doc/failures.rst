@@ -534,11 +534,11 @@ Acq bench over its CPU share (open)
    tank more at a longer step; not adopted. Attempt 3, KLU in the band and trim decks: 7.2 s
    against 6.6 s for a band deck, not adopted. The bench now takes 3355 s at tt and 3831 s
    at ss with every window's count and word, the codes and the lock level unchanged.
-   Most of the excess is load: on commit 45bfcea with two other runs beside it the bench took
-   1070 s at tt and 1218 s at ss (the window at code 16 161 s), and in the clean-clone CI of
-   e09956d, with eight runs at once, 3437 s and 3974 s (the same window 576 s), the same
-   windows, codes and lock levels in both. Running fewer large decks at once has not been
-   tried.
+   On commit 45bfcea with two other runs beside it the bench took 1070 s at tt and 1218 s
+   at ss (the window at code 16 161 s), and in the clean-clone CI of e09956d 3437 s and
+   3974 s (the same window 576 s), with the same windows, codes and lock levels. Eight
+   copies of a 20 ns window deck at once took 40 to 43 s each against 33 s for one alone,
+   so the CI's load does not explain the difference, and its cause is not found.
 
 Pilot sample prediction misses the bank's curvature (open)
    See Computed acquisition releases late. Its first window at code 16 cannot be placed, as

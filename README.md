@@ -320,14 +320,14 @@ without mismatch and once for each of 20 samples. The whole run took 80 minutes,
 minutes aimed at (ci-time in `signoff/pending`), and its longest jobs were the acq bench at ss
 (3974 s) and at tt (3437 s), over their 2200 s share and the 45 minutes a job.
 
-A CPU-second on this machine is about 3.5 times longer with eight large decks at once than
-with two or three. The acq bench's eight-cycle window at code 16 took 161 s of CPU at tt in a
-development run on commit 45bfcea with two other runs beside it, and 576 s in the CI above, and
-the whole bench 1070 s against 3437 s (1218 s against 3974 s at ss). The inlock bench's
-transistor run took 352 s at tt beside two or three other runs and 1440 s in CI. A twelve-
-nanosecond pilot deck of about 50 MB took 20 s alone and 26 to 30 s with eight copies at once,
-so the large decks (about 185 MB each) lose most of it, most likely in the shared cache and
-memory.
+The same runs took far more CPU in CI than in the development runs on the same machine. The
+acq bench's eight-cycle window at code 16 took 161 s of CPU at tt in a development run on
+commit 45bfcea with two other runs beside it, and 576 s in the CI above, and the whole bench
+1070 s against 3437 s (1218 s against 3974 s at ss). The inlock bench's transistor run took
+352 s at tt beside two or three other runs and 1440 s in CI. Load alone does not explain it:
+after the CI, a 20 ns copy of that window deck took 33 s of CPU alone, 37 to 38 s with four
+copies at once and 40 to 43 s with eight. The cause has not been found, so the CPU column
+above may hold up to about 3.5 times what the same benches take on a quiet machine.
 
 `make test` also runs the logic testbench `tb/logic_tb.sv` against a scripted stand-in for the
 analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40 taps of 56 and
