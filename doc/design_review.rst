@@ -374,7 +374,9 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        asynchronously into every flop, and the count and TDC words crossed with no stated
        multicycle.
      - moderate
-     - Two-flop synchronisers on the set-point pins, a reset synchroniser for ref_clk and
+     - Two-flop synchronisers on the set-point pins in the sequencer, beside its other
+       input synchronisers (a torn two-bit word for one cycle is open, Design failures,
+       Torn set-point word), a reset synchroniser for ref_clk and
        one for fb (asserted at once, released on the second edge of its clock), and
        ``flow/constraint.sdc`` with both clocks, the quasi-static ref-to-fb crossing, the
        synchronised inputs, and the count and TDC words read on the third reference edge

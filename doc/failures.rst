@@ -706,6 +706,15 @@ Old ratio's moduli after a restart (open)
    but with the logic's reduction beside it the same relock chose code 17 again (Half-integer
    relock keeps the code farther from mid-supply).
 
+Torn set-point word (open)
+   The set-point pins pass a two-flop synchroniser bit by bit, so a pin change from 0 to 3
+   whose bits land on different edges shows 2 at the sequencer for one reference cycle, and a
+   relock toward set-point 2 can start from it. An attempt took a set-point only once two
+   synchronised samples agree, which a bench with such a change showed to hold, but the one
+   reference cycle that it adds to every pin relock moved the windows of the 64-tap line's
+   relock to 23.5 in tb/logic_tb.sv into cal_fail at code 1, so it was taken out. That
+   relock's sensitivity to one cycle is not traced.
+
 Half-integer relock keeps the code farther from mid-supply (open)
    With the pipelined modulator and synchronisers and the logic's reduction together (merge
    commit 5cfce95), the logic bench's relock to 25.125 kept code 17, whose lock level is

@@ -110,12 +110,18 @@ module logic_sequencer #(
 
     // synchronisers
     logic [1:0] amp_sync;
+    logic [1:0] setpoint_meta, setpoint_sync;
 
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n)
-            amp_sync <= '0;
-        else
-            amp_sync <= {amp_sync[0], amp_hi};
+        if (!rst_n) begin
+            amp_sync      <= '0;
+            setpoint_meta <= '0;
+            setpoint_sync <= '0;
+        end else begin
+            amp_sync      <= {amp_sync[0], amp_hi};
+            setpoint_meta <= setpoint;
+            setpoint_sync <= setpoint_meta;
+        end
 
     // target in 1/256 divided periods per eight reference cycles, 4 N
     logic signed [23:0] target;
@@ -269,7 +275,7 @@ module logic_sequencer #(
     logic [4:0] locked_code;
     logic       pending, rewritten;
 
-    assign pending = setpoint != active || rewritten;
+    assign pending = setpoint_sync != active || rewritten;
 
     // a write to the active set-point is kept until the next hold picks it up
     always_ff @(posedge ref_clk or negedge rst_n)
@@ -404,7 +410,7 @@ module logic_sequencer #(
                         c0       <= ever_locked ? locked_code : preset;
                         cal_fail <= 1'b0;
                         timer    <= '0;
-                        active   <= setpoint;
+                        active   <= setpoint_sync;
                         state    <= HOLD;
                     end
                 end
@@ -675,7 +681,7 @@ module logic_sequencer #(
                             icp <= quotient[5:0];
                         if (pending) begin
                             timer   <= '0;
-                            active  <= setpoint;
+                            active  <= setpoint_sync;
                             retries <= '0;
                             c0      <= chosen;
                             state   <= HOLD;
@@ -704,7 +710,7 @@ module logic_sequencer #(
                     if (!enable) begin
                         state <= IDLE;
                     end else if (pending || control_written) begin
-                        active  <= setpoint;
+                        active  <= setpoint_sync;
                         retries <= '0;
                         c0      <= lock ? chosen : (ever_locked ? locked_code : chosen);
                         timer   <= '0;
@@ -731,7 +737,7 @@ module logic_sequencer #(
                     if (!enable) begin
                         state <= IDLE;
                     end else if (pending || control_written) begin
-                        active   <= setpoint;
+                        active   <= setpoint_sync;
                         retries  <= '0;
                         cal_fail <= 1'b0;
                         timer    <= '0;

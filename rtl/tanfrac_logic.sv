@@ -77,18 +77,6 @@ module tanfrac_logic #(
     assign ref_rst_n = ref_reset_chain[1];
     assign fb_rst_n  = fb_reset_chain[1];
 
-    // set-point pin synchroniser
-    logic [1:0] setpoint_meta, setpoint_sync;
-
-    always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            setpoint_meta <= '0;
-            setpoint_sync <= '0;
-        end else begin
-            setpoint_meta <= setpoint;
-            setpoint_sync <= setpoint_meta;
-        end
-
     logic_registers #(.TAPS(TAPS)) registers (
         .ref_clk, .rst_n(ref_rst_n), .cfg_addr, .cfg_wdata, .cfg_we, .cfg_rdata,
         .select(active), .n_int, .n_frac, .postdiv(postdiv_sel), .enable, .search, .preset, .force_code,
@@ -105,7 +93,7 @@ module tanfrac_logic #(
         .control_written, .guard, .kdco_nom, .kvco_log, .n_int, .n_frac, .setpoint_written,
         .written_index, .ratio_int, .ratio_frac, .table_pump, .kvco_nominal, .kvco_low,
         .kvco_mid, .kvco_high, .lookup_code, .lookup_level, .lookup_kvco, .active, .table_code, .kvco_we, .kvco_write_code, .kvco_write_low, .kvco_write_mid,
-        .kvco_write_high, .table_ready, .retries, .busy, .setpoint(setpoint_sync), .cnt_q, .tdc_t, .win, .vc_hi, .vc_lo,
+        .kvco_write_high, .table_ready, .retries, .busy, .setpoint, .cnt_q, .tdc_t, .win, .vc_hi, .vc_lo,
         .amp_hi, .code, .tail, .icp, .hl, .hold, .pfd_rst, .div_rst, .cp_en, .cnt_en, .smp, .smp_late,
         .lock, .cal_fail, .last_count, .last_frac, .last_period, .last_keep, .last_word
     );

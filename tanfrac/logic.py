@@ -10,14 +10,12 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from tanfrac import model, relock
+from tanfrac import model, relock, synthesis
 from tanfrac.relock import CTRL, GUARD, INDEX, KVCO, PUMP_TABLE, SP0, STATUS, control_word, setpoint_word
 
 ROOT = Path(__file__).resolve().parent.parent
 
-RESET_SOURCES = ["rtl/mash111.sv", "rtl/acq.sv", "rtl/tdc_decode.sv", "rtl/logic_divide.sv", "rtl/logic_lock.sv",
-                 "rtl/logic_registers.sv", "rtl/logic_search.sv", "rtl/logic_sequencer.sv",
-                 "rtl/logic_window.sv", "rtl/tanfrac_logic.sv", "tb/reset_tb.sv"]
+RESET_SOURCES = synthesis.LOGIC_SOURCES + ["tb/reset_tb.sv"]
 
 # synthetic plant: 4.30 GHz at code 0 down to 3.70 GHz at code 31, about 87 MHz/V, 54 ps taps
 TOP_HZ, BOTTOM_HZ = 4.30e9, 3.70e9

@@ -236,8 +236,9 @@ The logic runs on two clocks. ref_clk clocks everything but the modulator's stag
 on fb. rst_n is asserted at once and released through a two-flop synchroniser in each domain.
 fb runs only after the first release, so the modulator leaves reset on that release's second
 fb edge, and the registers accept a write from the third reference edge after rst_n rises.
-The set-point pins pass a two-flop synchroniser, as win, vc_hi, vc_lo and amp_hi do in
-the sequencer and the lock detector. The modulator's ratio and integer flag, the restart
+The set-point pins pass a two-flop synchroniser in the sequencer, as amp_hi does there and
+win, vc_hi and vc_lo do in the lock detector. The two bits may cross on different edges, so a
+pin change can show a torn set-point for one cycle, which is open (pending, item logic). The modulator's ratio and integer flag, the restart
 modulus and div_rst cross from ref_clk to fb without a synchroniser, because they change only
 in hold, while div_rst stops fb.
 
