@@ -715,7 +715,7 @@ Torn set-point word (open)
    relock to 23.5 in tb/logic_tb.sv into cal_fail at code 1, so it was taken out. That
    relock's sensitivity to one cycle is not traced.
 
-Half-integer relock keeps the code farther from mid-supply (open)
+Half-integer relock keeps the code farther from mid-supply
    With the pipelined modulator and synchronisers and the logic's reduction together (merge
    commit 5cfce95), the logic bench's relock to 25.125 kept code 17, whose lock level is
    0.369 VDD, where code 18 lies at 0.558 VDD, so logic_bench missed one check of 153. Each
@@ -731,6 +731,26 @@ Half-integer relock keeps the code farther from mid-supply (open)
    a near tie falls depends on where the samples land, so the later start of the windows
    moved it. A step taken over the eight codes between the first two windows, or from the
    power-up table, would carry an eighth of that error, and is the fix to try.
+
+   First attempt: every check took its step from the first two windows. tb/acq_tb.sv on the
+   56 ps line then failed three cases that start from code 31, 0 and 8 and check 15 codes
+   from the pair, where the bank's curvature makes the pair's step wrong by more than a
+   tap's error over one code. The reference is now the nearer of the two earlier codes if it
+   lies four or more codes from the check, and the farther one otherwise. With it acq_tb and
+   logic_tb pass as before, and the logic bench's relock to 25.125 keeps code 18 at
+   0.558 VDD. The same run of the logic bench then failed its search relock above band 16 in
+   cal_fail (Search window repeats its failed placement).
+
+Search window repeats its failed placement
+   With acq's reference mended, the logic bench's searched relock above band 16 reached code
+   15, where an eight-cycle window advances 101.75 divided periods, and ran out of its twelve
+   tries. A display in a copy of the logic (not committed) showed every repeat reading the
+   same start and end words: sixteen cycles later the phase had moved half a period, and the
+   placement, whose predicted clearances were all below zero on the nine-tap period, moved the
+   sample delay by half a period back onto the same failed phase, twelve times. The window's
+   placement now passes over any start within a tap of the failed window's own start. The
+   logic bench then passed all 153 checks, and its run with the rail retry fault applied to a
+   copy missed the two rail timer checks, which is the fault's catch.
 
 Computed acquisition releases late (open)
    Release took 1.3 to 2.6 µs against the 0.7 µs planned, because each discard adds two

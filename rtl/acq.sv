@@ -323,15 +323,23 @@ module acq #(
     assign second_choice = step_up ? (raised > 6'd31 ? lowered[4:0] : raised[4:0])
                                    : (code < 5'(CODE_STEP) ? raised[4:0] : lowered[4:0]);
 
-    // reference point for the code step, the nearer of the two earlier codes other than this one
+    // Reference point for the code step: the nearer of the two earlier codes other than this one, or the
+    // farther where the nearer lies within MIN_SPAN codes. A window reads to about a tap, a quarter of a
+    // one-code step, and the bank's curvature favours the nearer code.
+    localparam int MIN_SPAN = 4;
+
     logic signed [6:0]    to_first, to_second, to_reference;
+    logic [6:0]           first_span, second_span;
     logic signed [FW-1:0] reference_count;
-    logic                 from_first;
+    logic                 from_first, first_nearer;
 
     assign to_first        = $signed({2'b00, code}) - $signed({2'b00, first_code});
     assign to_second       = $signed({2'b00, code}) - $signed({2'b00, second_code});
+    assign first_span      = to_first < 0 ? 7'(-to_first) : 7'(to_first);
+    assign second_span     = to_second < 0 ? 7'(-to_second) : 7'(to_second);
+    assign first_nearer    = first_span < second_span;
     assign from_first      = (step == AT_SECOND) || (to_second == 0)
-                          || (to_first != 0 && (to_first < 0 ? -to_first : to_first) < (to_second < 0 ? -to_second : to_second));
+                          || (to_first != 0 && (first_nearer ? first_span >= 7'(MIN_SPAN) : second_span < 7'(MIN_SPAN)));
     assign to_reference    = from_first ? to_first : to_second;
     assign reference_count = from_first ? first_count : second_count;
 

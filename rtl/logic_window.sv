@@ -101,13 +101,14 @@ module logic_window #(
     assign window_advance  = scaled(window_step, full);
 
     always_comb begin
-        logic [PW+2:0]        first_phase, last_phase;
+        logic [PW+2:0]        first_phase, last_phase, failed_phase, apart;
         logic signed [PW+2:0] first_score, last_score, worst;
         int                   uncertain, gap;
         gap       = placing ? 2 : 1;
         best      = placing ? kept_score : -(PW + 3)'(1 << (PW + 1));
         best_gap  = placing ? kept_gap : 3'd1;
         best_late = placing ? kept_late : late;
+        failed_phase = (PW + 3)'(scaled(start_frac, full));
         for (int position = 0; position < 3; position++) begin
             uncertain   = 2 * int'(guard) + 2 + int'(step_error) * gap + ((position != int'(late)) ? 1 : 0);
             first_phase = wrapped((PW + 3)'(end_phase) + (PW + 3)'(4 * int'(full)) - (PW + 3)'(gap) * (PW + 3)'(segment_advance)
@@ -116,7 +117,11 @@ module logic_window #(
             first_score = clearance(first_phase, full, uncertain);
             last_score  = clearance(last_phase, full, uncertain + 1);
             worst       = (first_score < last_score) ? first_score : last_score;
-            if (worst > best) begin
+            // a placement within a tap of the failed window's own start would read the same words again
+            apart       = (first_phase > failed_phase) ? first_phase - failed_phase : failed_phase - first_phase;
+            if (2 * apart > (PW + 3)'(full))
+                apart = (PW + 3)'(full) - apart;
+            if (worst > best && apart >= (PW + 3)'(16)) begin
                 best      = worst;
                 best_gap  = 3'(gap);
                 best_late = 2'(position);

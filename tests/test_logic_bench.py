@@ -41,9 +41,8 @@ def test_synthetic_table_entry():
     assert 100 < entry < 200
 
 
-# listed miss: the relock to 25.125 keeps code 17 where code 18 lies nearer mid-supply
-# (Design failures, Half-integer relock keeps the code farther from mid-supply)
-LISTED_MISSES = {"computed half-integer window: code"}
+# no listed misses: every check of the bench must pass
+LISTED_MISSES = set()
 
 
 def test_logic_bench_around_the_model(tmp_path):

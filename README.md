@@ -83,8 +83,10 @@ relock_computed 4.14, 4.81 and 3.41 µs and relock_search 3.49, 4.32 and 3.49 µ
 (development runs of signoff sim), so the relocks now settle later, mostly the searched ones,
 because three moduli of the old ratio follow each restart and every window moves by a few
 reference cycles against the plant. At ss the computed relock keeps 0.07 µs of margin. The
-logic bench's relock to 25.125 keeps code 17 at 0.369 VDD where code 18 lies at 0.558 VDD
-(Design failures, Half-integer relock keeps the code farther from mid-supply).
+logic bench passes all 153 checks since acq takes its code step over four codes or more and a
+window's repeat passes over the failed window's own start (development run of the bench in
+Icarus; Design failures, Half-integer relock keeps the code farther from mid-supply, and Search
+window repeats its failed placement).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -336,8 +338,7 @@ analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40
 neighbour targets, a same-frequency relock, cal_fail with hold kept beyond both ends of the
 bank, a rail retry and two retries before cal_fail. The 70 ps line is a listed miss: the
 computed acquisition runs out of discards on its 4.1 GHz relock. The logic bench's run in
-`tests/test_logic_bench.py` lists its half-integer relock's code as a miss, and fails on any
-other miss. It also runs yosys with
+`tests/test_logic_bench.py` lists no miss and fails on any. It also runs yosys with
 read_slang on every module, a synthesis of the top, the mapping to kit cells and its timing
 described under Logic, and a cocotb test of the top's registers and enable. The modulator's
 bench `tb/mash_tb.sv` reads the noise shaping's slope through a third-order comb at 8 and 80
