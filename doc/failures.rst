@@ -346,6 +346,20 @@ Far end of the line slowed by the sampling clock at ss (open)
    the same ss run went on to stop on two levels still mid-rail at the read. The check is
    kept, and the clock's kick on the line is to be cut.
 
+Count captured in two banks loads dck at ss (open)
+   A second bank of eight flops capturing the count on dck's falling edge, with the bank
+   chosen in the TDC decoder by the fraction's top bits, and a tdc bench on the product's
+   timing over the band range that the first two windows measure (sample positions 4.5 ns
+   apart, the word read 2 ns after the clock), were built and run on transistors but are not
+   in the repository. At tt and ff the bench gave no misreads and kept 62.5 and 87.5 % of the
+   samples, and the acq bench covered its target. At ss the second bank's clock load slowed
+   dck so that the delay line lost pulses above about 4.05 GHz, and the acq bench failed
+   there. The margin from a read to the chosen bank's flip missed its bound at tt and ff,
+   with the ÷2's duty error at 4.6 to 6.5 % against the 2 % the review assumed. Three
+   attempts to unload dck failed at ss: the second bank on a driver of its own from dckb, a
+   two-stage buffer, and a driver of 18 and 9 µm. The counter's single bank stands, and the
+   tdc rows at ss and ff stay open.
+
 Crossings of the ranges (open)
    ``make crossings`` runs each block's shortest bench at slow and cold, fast and hot at low
    supply, and with the passives against the transistors (``crossings/results.md``). The hold
