@@ -442,7 +442,8 @@ Same repeat after a discarded repeat
 Check window at a measured code
    With a check window on every computed code, a code equal to the first or second one took
    itself as the reference for the code step, a step of zero, and ended in cal_fail. The
-   logic bench caught it. The reference is now the nearer of the other measured codes.
+   logic bench caught it. The reference is now one of the other measured codes (Half-integer
+   relock keeps the code farther from mid-supply).
 
 Step limit slows the tank
    Trap integration runs an LC tank slow by about (2πfh)²/12. At code 16 and tt the band deck
