@@ -5,7 +5,7 @@ CONFIG := signoff/tanfrac.toml
 SETTLE_CYCLES ?= 40
 COLD_CYCLES ?= 30
 
-.PHONY: setup test signoff lock settle-transistors cold-start crossings crossing-runs force clean
+.PHONY: setup test signoff lock settle-transistors cold-start crossings crossing-runs layout layout-plot force clean
 
 setup: $(VENV)/.installed
 
@@ -53,6 +53,25 @@ $(CROSSINGS_OUT)/%.cpu: force
 	PATH=$(CURDIR)/$(BIN):$$PATH /usr/bin/time -f "cpu_s = %U user %S system" -o $@ \
 	  signoff sim $(CROSSINGS_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
 	  --samples 0 -j 1 --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1
+
+# the drawn bank; KLayout's Python module comes from $(PYTHON_EXE), not from the venv
+PYTHON_EXE ?= python3
+LAYOUT := build/layout
+
+layout: $(LAYOUT)/vco_bank.gds $(LAYOUT)/vco_bank.spice
+
+$(LAYOUT)/vco_bank.gds: layout/vco_bank.py
+	mkdir -p $(LAYOUT)
+	$(PYTHON_EXE) layout/vco_bank.py $@
+
+# LVS refuses ideal capacitors, so the layout is checked against the schematic without its wire-load estimates
+$(LAYOUT)/vco_bank.spice: cells/vco_bank.spice
+	mkdir -p $(LAYOUT)
+	grep -v '^cw_' $< > $@
+
+layout-plot:
+	mkdir -p $(LAYOUT)
+	$(PYTHON_EXE) layout/vco_bank.py $(LAYOUT)/vco_bank.gds --png doc/plots/vco_bank_layout.png
 
 force:
 
