@@ -817,3 +817,30 @@ Pump code's product left in one cycle
    reference cycles to spare. One shared multiplier taking the pump code's four factors
    ahead of its divide would add 23 to 34 cycles before every release, so it was not built,
    and the product stays in one cycle until it can run beside the level's divide.
+
+Drawn bank
+----------
+
+Inverter off the 5 nm grid
+   The first layout placed each bit's sg13g2_inv_1 so that its input pin's centre, 0.4675 µm
+   into the cell, lay under the switch's gate via. That put the whole cell off the 5 nm
+   drawing grid, and the kit's DRC deck gave 3.1 Offgrid markers on twelve layers. Every
+   coordinate and instance origin is now snapped to 5 nm, and the via sits 2.5 nm left of
+   the pin's centre.
+
+Notches beside the varactors' vtune bar
+   A Metal2 bar 0.3 µm wide joined each varactor's drain and source strips under the 0.5 µm
+   pad of its stack to Metal5. Where the pad ended inside a strip it left 0.09 µm notches,
+   16 M2.b markers in two of the five pairs. The bar is now as wide as the pad.
+
+Switch strips uneven between xa and xb
+   One nmos of 16 fingers has 17 strips, so the first bit-4 switch gave its sources (xb)
+   nine strips against eight on xa, and every switch of two or more fingers loaded xb with
+   one strip's junction more than xa. Each such switch is now two halves whose outer strips
+   go to opposite nodes, so both nodes get the same strips. LVS merges the halves.
+
+Bit inputs under the B side's capacitors
+   The first route took each bit input from its inverter to the bottom edge on Metal4, under
+   the B side's bottom plates, and the extraction gave b4 3.1 fF to xb4 against 1.4 fF to
+   xa4. The inputs now leave along the tank's axis on tracks of their own, which cross the
+   other switches' interleaved strips, and b4 loads xb4 with 1.1 fF and xa4 with 1.5 fF.

@@ -36,12 +36,16 @@ BIAS_DIVIDER_L = 20.0
 BIAS_PULLDOWN_L = 40.0
 GATE_FEED_L = 4.0
 
-# the tank buses clear the largest switched cap
+# the tank buses clear the largest switched cap and the dividers
 TANK_Y = 29.5
 TANK_WIDTH = 5.0
 LEFT_X = -1.5
-# rails of the inverters, which sit on the tank's axis
+# the inverters are centred on the tank's axis, so their rails sit half a cell off it
 RAIL_Y = 1.89
+# bias resistors start clear of the switch's strip bars and stacks
+RESISTOR_Y = 7.0
+# varactors clear the ladder's implants on the axis
+VARACTOR_Y = 3.2
 
 
 def snap(value):
@@ -105,6 +109,7 @@ class Bank:
                 if landed and metal == bottom:
                     continue
                 edge = 0.42 if metal == "TopMetal1" else (0.1 if cut == "TopVia1" else margin)
+                # pads of at least 0.5 um meet the metals' minimum area
                 half_w = max(width / 2 + edge, 0.25)
                 half_h = max(height / 2 + edge, 0.25)
                 self.rect(metal, x - half_w, y - half_h, x + half_w, y + half_h)
@@ -123,9 +128,7 @@ def hung_cap(bank, side, x, sign):
     cell = bank.pcell("cmim", w="%.2fu" % side, l="%.2fu" % side)
     low = TANK_Y - 1.0 - side
     trans = bank.place(cell, x, sign * low, sign < 0)
-    plate = bank.shapes_of(cell, "TopMetal1", trans)[0]
-    edge = plate.top if sign > 0 else plate.bottom
-    bank.rect("TopMetal1", plate.left, edge, plate.right, sign * (TANK_Y + 0.5))
+    tank_strap(bank, bank.shapes_of(cell, "TopMetal1", trans)[0], sign)
     return low - 0.3
 
 
@@ -139,8 +142,8 @@ def switched_bit(bank, bit, x0):
     switch_x = x0 + 1.4
 
     # switch on the axis, drains up to xa and sources down to xb
-    # From two fingers on, the switch is two mirrored halves, so xa and xb get the same
-    # number of strips and the same junction area.
+    # From two fingers on, the switch is drawn as two halves whose outer strips go to
+    # opposite nodes, so xa and xb get the same number of strips and the same junction area.
     halves = 1 if fingers == 1 else 2
     half = bank.pcell("nmos", w="%gu" % (SWITCH_FINGER * fingers / halves), l="0.13u",
                       ng=fingers // halves)
@@ -157,12 +160,14 @@ def switched_bit(bank, bit, x0):
     width = halves * half_width + (halves - 1) * 0.6
     top = SWITCH_FINGER / 2
 
-    # gate fingers joined by a poly bar above the channel, contacted beyond the last strip
+    # gate fingers joined by a poly bar 0.1 um above the channel, contacted beyond the last strip
     bank.rect("GatPoly", gates[0].left, top + 0.1, switch_x + width + 0.53, top + 0.4)
     gate_x = switch_x + width
     bank.rect("Cont", gate_x + 0.3, top + 0.17, gate_x + 0.46, top + 0.33)
     bank.rect("Metal1", gate_x + 0.25, top + 0.12, gate_x + 1.3, top + 0.38)
+
     # inverter beside the switch, input under the gate via
+    # The via sits 2.5 nm left of the input pin's centre to stay on the 5 nm grid.
     inverter_x = snap(gate_x + 0.6)
     via_x = inverter_x + 0.465
     bank.via(via_x, top + 0.25, "Metal1", "Metal2")
@@ -171,12 +176,14 @@ def switched_bit(bank, bit, x0):
     bank.via(via_x, input_y, "Metal1", "Metal2", landed=True)
     bank.rect("Metal2", via_x - 0.15, input_y, via_x + 0.15, top + 0.25)
     bank.via(via_x, top + 0.25, "Metal2", "Metal4")
+
     # Each bit leaves along the axis on its own Metal4 track, which crosses the other
     # switches' interleaved strips and so loads xa and xb alike.
     track_y = 1.2 - 0.6 * bit
     bank.rect("Metal4", via_x - 0.15, track_y - 0.15, via_x + 0.15, top + 0.25)
     bank.rect("Metal4", LEFT_X, track_y - 0.15, via_x + 0.15, track_y + 0.15)
     bank.pin("Metal4", "b%d" % bit, LEFT_X, track_y - 0.15, LEFT_X + 1.0, track_y + 0.15)
+
     output_x = inverter_x + 0.97
     output_y = -RAIL_Y + 0.85
     bank.via(output_x, output_y, "Metal1", "Metal2", landed=True)
@@ -192,7 +199,7 @@ def switched_bit(bank, bit, x0):
     divider = bank.pcell("rhigh", w="0.5u", l="%gu" % BIAS_DIVIDER_L)
     # the pull-down is folded into two halves in series to keep it inside the tank buses
     pulldown = bank.pcell("rhigh", w="0.5u", l="%gu" % (BIAS_PULLDOWN_L / 2))
-    resistor_y = 7.0
+    resistor_y = RESISTOR_Y
 
     for sign, strips_out in ((1, drains), (-1, sources)):
         # strips out to the bar, then a stack up to the cap's bottom plate
@@ -238,7 +245,7 @@ def varactor_pair(bank, index, x0):
     width = device.dbbox().width()
     feed = bank.pcell("rhigh", w="0.5u", l="%gu" % GATE_FEED_L)
     varactor_x = x0 + 1.8
-    varactor_y = 3.2
+    varactor_y = VARACTOR_Y
     feed_x = x0
     line_x = feed_x + 0.25
     gate_x = varactor_x + 0.86
@@ -263,14 +270,17 @@ def varactor_pair(bank, index, x0):
 
         # the gate leaves its ring on Metal2 only, from the ring's corner to clear the strips
         ring_y = varactor_y + height - 0.83
-        bank.rect("Via1", gate_x - 0.095, sign * (ring_y - 0.095), gate_x + 0.095, sign * (ring_y + 0.095))
-        bank.rect("Metal2", gate_x - 0.145, sign * (ring_y - 0.145), gate_x + 0.145, sign * feed_top)
+        bank.rect("Via1", gate_x - 0.095, sign * (ring_y - 0.095),
+                  gate_x + 0.095, sign * (ring_y + 0.095))
+        bank.rect("Metal2", gate_x - 0.145, sign * (ring_y - 0.145),
+                  gate_x + 0.145, sign * feed_top)
         bank.via(gate_x, sign * feed_top, "Metal2", "Metal5")
 
         # bias feed from the ladder
         bank.place(feed, feed_x, sign * (feed_bottom + 0.28), sign < 0)
         bank.via(line_x, sign * feed_top, "Metal1", "Metal2")
-        bank.rect("Metal2", line_x - 0.15, sign * (feed_top - 0.15), gate_x, sign * (feed_top + 0.15))
+        bank.rect("Metal2", line_x - 0.15, sign * (feed_top - 0.15),
+                  gate_x, sign * (feed_top + 0.15))
         bank.via(line_x, sign * feed_bottom, "Metal1", "Metal4")
 
         plate_y = hung_cap(bank, side, varactor_x + 0.6, sign)
@@ -314,8 +324,8 @@ def build():
         ladder_resistor(bank, length, junctions[index], junctions[index + 1])
     varactor_end = x
 
-    # vss lines beside the varactors, tied to the rail by a Metal2 jog under the vdd rail
-    guard_y = 3.2 + 0.19
+    # vss lines along the guard rings, tied to the rail by a Metal2 jog under the vdd rail
+    guard_y = VARACTOR_Y + 0.19
     for sign in (1, -1):
         bank.rect("Metal3", jog_x - 0.3, sign * (guard_y - 0.15), varactor_end - 1.5,
                   sign * (guard_y + 0.15))
@@ -331,6 +341,7 @@ def build():
     bank.pin("Metal5", "vtune", centres[0] - 0.4, -0.4, centres[-1] + 0.4, 0.4)
 
     # fixed capacitor across the axis, bottom plate to tb through TopVia1
+    # Its Metal5 plate loads tb alone, about 5 fF more than ta.
     fixed_x = varactor_end + 1.0
     cell = bank.pcell("cmim", w="%.1fu" % FIXED_CAP, l="%.1fu" % FIXED_CAP)
     trans = bank.place(cell, fixed_x + 0.6, -FIXED_CAP / 2)
@@ -351,8 +362,9 @@ def build():
 
 
 PICTURE_LAYERS = [
-    ("Activ", 0x2a9d2a), ("GatPoly", 0xc0392b), ("PolyRes", 0x6e2c00), ("Metal1", 0x2e86de), ("Metal2", 0x8e44ad),
-    ("Metal3", 0x16a085), ("Metal4", 0xd68910), ("Metal5", 0x7f8c8d), ("TopMetal1", 0xe6b0aa),
+    ("Activ", 0x2a9d2a), ("GatPoly", 0xc0392b), ("PolyRes", 0x6e2c00), ("Metal1", 0x2e86de),
+    ("Metal2", 0x8e44ad), ("Metal3", 0x16a085), ("Metal4", 0xd68910), ("Metal5", 0x7f8c8d),
+    ("TopMetal1", 0xe6b0aa),
 ]
 
 
@@ -384,7 +396,8 @@ def main(argv):
     os.makedirs(os.path.dirname(os.path.abspath(bank.gds_path)), exist_ok=True)
     bank.layout.write(bank.gds_path)
     box = bank.top.dbbox()
-    print("vco_bank %.1f x %.1f um, %.0f um2" % (box.width(), box.height(), box.width() * box.height()))
+    area = box.width() * box.height()
+    print("vco_bank %.1f x %.1f um, %.0f um2" % (box.width(), box.height(), area))
     if "--png" in argv:
         picture(bank, argv[argv.index("--png") + 1])
 

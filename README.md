@@ -26,7 +26,8 @@ Application* (Sung-Joon Lee, Seoul National University, 2022), section 3.3.
 
 Figures come from the schematic (kit transistors, junction areas from the kit's pre-layout
 models, estimated wire loads) or from the loop model fitted to schematic block runs at the
-corner, as each row says. No block is drawn yet, so no figure comes from an extracted layout.
+corner, as each row says. The switched bank and its varactors are drawn, but their extraction
+does not reach the benches yet, so no figure comes from an extracted layout.
 "CI" is the `signoff run` of `.ci/run` on a clean clone of commit e09956d on 2026-12-21, on the
 8-core machine that runs CI. It took 80 minutes, with `make test` (434 passed, 4 listed misses)
 running beside the sign-off, and ended SIGNOFF FAIL on one item only: the fault
@@ -115,6 +116,18 @@ edge runs, which are not random jitter.
 Phase noise by source at the 2.0 GHz output at tt (model estimate, CI of commit a9b08f9),
 drawn by `tools/plots.py phasenoise` from the model bench's table.
 
+![Drawn bank](doc/plots/vco_bank_layout.png)
+
+The switched bank and its varactors as drawn in KLayout from the kit's cells by
+`make layout`, 189 by 69 µm, pictured by `make layout-plot`. The five bits stand on the
+left, each switch on the tank's axis between its inverter and its bias resistors, with its
+capacitors hung from the ta bus above and the tb bus below. The varactor pairs follow on
+their ladder, and the fixed capacitor stands on the right. The kit's DRC deck finds no
+violation, LVS matches the schematic less its wire-load estimates, and Magic's extraction
+gives 27.4 fF from ta and 32.4 fF from tb to vss, the difference being the fixed
+capacitor's bottom plate (development run of `signoff run layout/bank_check.toml --only
+drc,lvs,pex` on this commit's layout).
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus Verilog,
@@ -129,6 +142,9 @@ The sign-off command `signoff` is a tool the project needs; it is installed on t
 is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff sim signoff/tanfrac.toml BENCH --corner tt` runs one bench at one corner.
+`make layout` draws the bank into `build/layout/vco_bank.gds` with KLayout's Python module
+from `$PYTHON_EXE`, and `signoff run layout/bank_check.toml --only drc,lvs,pex` checks it
+against the schematic less its wire-load estimates, which `make layout` also writes.
 
 Three long runs are make targets outside CI, and their results are recorded below:
 `make settle-transistors` (the whole loop on transistors from the preset state),
