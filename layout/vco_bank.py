@@ -139,6 +139,7 @@ def tank_strap(bank, plate, sign):
 
 def switched_bit(bank, bit, x0):
     side, fingers = BITS[bit]
+    # the switch's substrate tie takes the first 1.4 um of the column
     switch_x = x0 + 1.4
 
     # switch on the axis, drains up to xa and sources down to xb
@@ -149,6 +150,7 @@ def switched_bit(bank, bit, x0):
                       ng=fingers // halves)
     half_width = half.dbbox().width()
     drains, sources, gates = [], [], []
+    # halves 0.6 um apart leave room for each half's own strip ends
     for part in range(halves):
         trans = bank.place(half, switch_x + part * (half_width + 0.6), -SWITCH_FINGER / 2)
         strips = bank.shapes_of(half, "Metal1", trans)
@@ -167,7 +169,7 @@ def switched_bit(bank, bit, x0):
     bank.rect("Metal1", gate_x + 0.25, top + 0.12, gate_x + 1.3, top + 0.38)
 
     # inverter beside the switch, input under the gate via
-    # The via sits 2.5 nm left of the input pin's centre to stay on the 5 nm grid.
+    # Its NWell starts 0.36 um from the switch's Activ. The via sits 2.5 nm left of the input pin's centre to stay on the 5 nm grid.
     inverter_x = snap(gate_x + 0.6)
     via_x = inverter_x + 0.465
     bank.via(via_x, top + 0.25, "Metal1", "Metal2")
@@ -196,6 +198,7 @@ def switched_bit(bank, bit, x0):
     bank.via(x0 + 0.5, -RAIL_Y, "Metal1", "Metal3")
 
     resistor_x = x0 + max(0.5 + side + 1.2, inverter_x + 1.68 - x0) + 1.0
+    # bias resistors on a 1.4 um pitch, 0.5 um between their implant edges
     divider = bank.pcell("rhigh", w="0.5u", l="%gu" % BIAS_DIVIDER_L)
     # the pull-down is folded into two halves in series to keep it inside the tank buses
     pulldown = bank.pcell("rhigh", w="0.5u", l="%gu" % (BIAS_PULLDOWN_L / 2))
