@@ -15,12 +15,10 @@ sys.path += [os.path.join(tech, "python"),
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYER = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29,
-    "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125,
-    "TopMetal1": 126, "PolyRes": 128,
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30,
+    "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "PolyRes": 128,
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 # switched bits: cap side (um), switch fingers of 8 um
 BITS = [(5.13, 1), (7.01, 2), (9.77, 4), (13.70, 8), (19.30, 16)]
@@ -91,28 +89,23 @@ class Bank:
                        for box in (poly.bbox() for poly in region.each())),
                       key=lambda box: (box.left, box.bottom))
 
-    def via(self, x, y, bottom, top, columns=1, rows=1, landed=False):
-        """Cut stack from bottom to top metal; landed leaves out the bottom pad for a cell's pin."""
-        low, high = METALS.index(bottom), METALS.index(top)
-        x, y = snap(x), snap(y)
-        for index in range(low, high):
-            cut = CUTS[index]
-            size, pitch, margin = (0.42, 0.84, 0.42) if cut == "TopVia1" else (0.19, 0.41, 0.1)
-            width = size + (columns - 1) * pitch
-            height = size + (rows - 1) * pitch
-            for column in range(columns):
-                for row in range(rows):
-                    cx = x - width / 2 + column * pitch
-                    cy = y - height / 2 + row * pitch
-                    self.rect(cut, cx, cy, cx + size, cy + size)
-            for metal in (METALS[index], METALS[index + 1]):
-                if landed and metal == bottom:
-                    continue
-                edge = 0.42 if metal == "TopMetal1" else (0.1 if cut == "TopVia1" else margin)
-                # pads of at least 0.5 um meet the metals' minimum area
-                half_w = max(width / 2 + edge, 0.25)
-                half_h = max(height / 2 + edge, 0.25)
-                self.rect(metal, x - half_w, y - half_h, x + half_w, y + half_h)
+    def via(self, x, y, bottom, top, columns=1, rows=1, landed=False, bare=False):
+        """The kit's via_stack with pads of at least 0.5 um, which meet the metals' minimum area.
+
+        landed leaves out the bottom pad on a cell's pin, and bare leaves out every pad.
+        """
+        stack = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns,
+                           vn_rows=rows)
+        self.place(stack, x, y)
+        if bare:
+            return
+        box = stack.dbbox()
+        half_w = max(box.width() / 2, 0.25)
+        half_h = max(box.height() / 2, 0.25)
+        for metal in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+            if metal == "TopMetal1" or (landed and metal == bottom):
+                continue
+            self.rect(metal, x - half_w, y - half_h, x + half_w, y + half_h)
 
     def pin(self, name, net, x1, y1, x2, y2):
         self.rect(name, x1, y1, x2, y2)
@@ -273,8 +266,7 @@ def varactor_pair(bank, index, x0):
 
         # the gate leaves its ring on Metal2 only, from the ring's corner to clear the strips
         ring_y = varactor_y + height - 0.83
-        bank.rect("Via1", gate_x - 0.095, sign * (ring_y - 0.095),
-                  gate_x + 0.095, sign * (ring_y + 0.095))
+        bank.via(gate_x, sign * ring_y, "Metal1", "Metal2", bare=True)
         bank.rect("Metal2", gate_x - 0.145, sign * (ring_y - 0.145),
                   gate_x + 0.145, sign * feed_top)
         bank.via(gate_x, sign * feed_top, "Metal2", "Metal5")
