@@ -117,7 +117,7 @@ class Bank:
 
 
 def hung_cap(bank, side, x, sign):
-    """Hangs a cap_cmim from its tank bus and feeds its bottom plate from the axis on Metal5."""
+    """Hangs a cap_cmim from its tank bus and returns its bottom plate's edge nearest the axis."""
     cell = bank.pcell("cmim", w="%.2fu" % side, l="%.2fu" % side)
     low = TANK_Y - 1.0 - side
     trans = bank.place(cell, x, sign * low, sign < 0)
