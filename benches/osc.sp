@@ -1,5 +1,7 @@
 oscillator band coverage and gain, every bank code at vtune 0.2, 0.4, 0.6 and 0.8 of vdd
 .include cells/vco.spice
+.include cells/coil.spice
+.include cells/vbuf.spice
 .param code=16 frac=0.5 tail=15 kick=6m
 
 * supply and bias
