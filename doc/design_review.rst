@@ -333,6 +333,24 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        and folding are printed apart, and jitter_total is the root sum of squares.
      - ``tests/test_jitter.py`` (an integer ratio has no quantization or folding, a linear
        pump folds nothing); model bench (rows jitter and jitter_total)
+   * - C7
+     - The tdc bench stopped on its own method at ss and ff. At ss its pairing bound for the
+       line's far node, 2.9 ns down the line, was a fixed 50 ps, and it sampled every
+       2.016 ns and read the word 1.2 to 1.6 ns after the taps' clock. At ff two samples
+       0.2 ps apart through different sample-delay paths fell either side of the counter's
+       threshold, inside the retiming flop's aperture.
+     - moderate
+     - The bench follows the logic's timing within one deck: 16 positions 5.53 ns apart
+       rather than 4.5 ns, because at ss smp must stay low for longer than the line's delay,
+       smp high for 1.75 ns, the word read 2.5 ns after the taps' clock and the count just
+       before the next sample. The tap comes from edges that ran with the clock low and met
+       no clock edge, the pairing bound is a tenth of a period or 4 % of the node's delay,
+       and a count on either side of the threshold is accepted within the measured aperture,
+       its word judged by the misread count. No row's limit moved (Design failures, Tdc bench
+       on the logic's timing). Misreads 0 at every corner, with 68.75, 50.0 and 81.25 % kept.
+     - ``tests/test_tdc.py`` (timing of the deck, the tap from edges that met no sample, the
+       bound against the delay, the threshold's allowance in both orders); tdc bench at tt,
+       ss and ff (rows tdc_consistency and tdc_kept), development runs
    * - C8
      - yosys with read_slang maps the logic to about 156 k kit cells. The repeat choice after
        a discard is about 800 cells deep in one reference cycle, the TDC decode about 400 and

@@ -12,11 +12,24 @@ BITS = 8
 GUARD = 1
 
 CLOCK_HZ = 4.0e9
-POSITIONS = 32
-SPACING = 4
 NEAR = 4
 # dck's period settles within about 2 ns at tt and 4 ns at ss, so the first sample comes at 8 ns
 SETTLE = 8.0e-9
+
+# Samples follow the logic's timing within one deck. smp is held high while the taps resolve, and
+# then low for longer than the line's delay at ss (2.9 ns) plus the half-period late code, because
+# the clock's falling edge disturbs the pulses then in the line and the next word must not see them.
+# The word is read after smp has fallen, as the logic reads it, and the count just before the next
+# sample. Sixteen positions with the late codes still step the sample edge across dck in 31.25 ps.
+POSITIONS = 16
+SPACING = 11
+HIGH = 1.75e-9
+WORD_AFTER = 2.5e-9
+COUNT_BEFORE = 50e-12
+
+# either edge of the taps' clock disturbs the line for about this long
+KICK = 0.3e-9
+PAIRING_SHARE = 0.04
 EDGE = 40e-12
 SOURCE_OHMS = 500.0
 LOAD_F = 5e-15
@@ -144,30 +157,73 @@ def misreads(errors, keep, tap, period):
     return int(np.sum(np.abs(kept - latency) > tap)), latency
 
 
-def line_delay(first, near, last, near_taps, last_taps):
+def pairing_bound(delay, period):
+    """Widest spread of a node's delay over its edges that still shows the edges pair.
+
+    Each sample clock slows the edges then in flight by a share of their delay, so the bound grows
+    with the node's delay, from a tenth of a period for the nodes near the line's input.
+    """
+    if not delay > 0 or not period > 0:
+        raise TdcError("delay and period must be positive")
+    return max(0.1 * period, PAIRING_SHARE * delay)
+
+
+def line_delay(first, near, last, near_taps, last_taps, rises=(), falls=()):
     """Mean delay per tap along the line, from rising edges at three of its nodes.
 
     The near node lies less than a period down the line, so its edges pair with the first node's
-    without doubt. Its delay then picks, for each edge, the matching edge at the last node. Medians
-    are taken because each sampling pulse slows the line slightly for a few edges.
+    without doubt. Its delay then picks, for each edge, the matching edge at the last node. Only
+    edges that met no sample are used: they entered while the taps' clock (rises, falls) was low
+    and no clock edge came during their flight or within KICK before it. Each of those must pair.
+    With no clock edges given the samplers are taken as idle.
     """
-    first, near, last = (np.asarray(edges, dtype=float) for edges in (first, near, last))
+    first, near, last, rises, falls = (np.asarray(edges, dtype=float) for edges in (first, near, last, rises, falls))
     if min(first.size, near.size, last.size) < 4 or not 0 < near_taps < last_taps:
         raise TdcError("too few line edges")
+    if not np.all(np.isfinite(rises)) or not np.all(np.isfinite(falls)) or abs(rises.size - falls.size) > 1:
+        raise TdcError("garbled sample clock edges")
     period = float(np.median(np.diff(first)))
     following = np.searchsorted(near, first)
     usable = following < near.size
     short = near[following[usable]] - first[usable]
-    if short.size < 3 or np.ptp(short) > 0.1 * period or np.max(short) >= period:
+    if short.size < 3 or np.max(short) >= period or np.ptp(short) > pairing_bound(np.median(short), period):
         raise TdcError("line edges do not pair up")
+
     guess = first + np.median(short) * last_taps / near_taps
-    index = np.clip(np.searchsorted(last, guess), 1, last.size - 1)
-    nearest = np.where(np.abs(last[index] - guess) < np.abs(last[index - 1] - guess), last[index], last[index - 1])
-    matched = np.abs(nearest - guess) < period / 4
-    delays = (nearest - first)[matched]
-    if delays.size < 3 or np.ptp(delays) > 0.1 * period:
+    inside = (guess > last[0] + period / 4) & (guess < last[-1] - period / 4)
+    rises, falls = np.sort(rises), np.sort(falls)
+    switches = np.sort(np.r_[rises, falls])
+    met = np.searchsorted(switches, guess + period / 4) > np.searchsorted(switches, first - KICK)
+    latest_rise = np.r_[-np.inf, rises][np.searchsorted(rises, first)]
+    latest_fall = np.r_[-np.inf, falls][np.searchsorted(falls, first)]
+    high = latest_rise > latest_fall
+    free = inside & ~met & ~high
+    if np.count_nonzero(free) < 3:
+        raise TdcError("too few line edges met no sample")
+
+    lower = np.searchsorted(last, guess[free] - period / 2)
+    upper = np.searchsorted(last, guess[free] + period / 2)
+    if np.any(upper - lower != 1):
+        raise TdcError("line edges do not pair up")
+    nearest = last[lower]
+    delays = nearest - first[free]
+    if np.any(np.abs(nearest - guess[free]) >= period / 4) \
+            or np.ptp(delays) > pairing_bound(np.median(delays), period):
         raise TdcError("line edges do not pair up")
     return float(np.median(delays)) / last_taps
+
+
+def lost_edges(first, last, delay):
+    """Rising edges that entered the line in the run and never reached its last node."""
+    first, last = np.asarray(first, dtype=float), np.asarray(last, dtype=float)
+    if first.size < 2 or last.size < 2 or not delay > 0:
+        raise TdcError("too few line edges")
+    period = float(np.median(np.diff(first)))
+    arrivals = first + delay
+    inside = (arrivals > last[0] + period / 4) & (arrivals < last[-1] - period / 4)
+    index = np.clip(np.searchsorted(last, arrivals[inside]), 1, last.size - 1)
+    distance = np.minimum(np.abs(last[index] - arrivals[inside]), np.abs(last[index - 1] - arrivals[inside]))
+    return int(np.count_nonzero(distance >= period / 4))
 
 
 def sample_delays(starts, sources, delayed, codes):
@@ -191,18 +247,23 @@ def sample_delays(starts, sources, delayed, codes):
     return {code: float(np.median(values)) for code, values in found.items()}
 
 
-def counter_threshold(samples, counts, rises):
+def counter_threshold(samples, counts, rises, aperture):
     """Delay after the sample edge beyond which a dck edge is the counter's first, modulo a period,
     and the half-width of its bracket.
 
     The count less the index of the first dck edge after the sample takes two adjacent values: the
     samples with the higher one were caught an edge later. The counter's starting state is unknown, so
     the threshold is known only modulo a period, which is all the comparison with the word needs.
+    Samples inside the retiming flop's aperture may fall either way, so the earliest sample caught an
+    edge later may lie up to an aperture beyond the latest caught on time. The half-width is then
+    half that overlap. Whether such a count agrees with its word is left to the misread count.
     """
     samples, rises = np.asarray(samples, dtype=float), np.asarray(rises, dtype=float)
     counts = np.asarray(counts, dtype=int)
     if samples.size < 2 or samples.shape != counts.shape or rises.size < 3:
         raise TdcError("too few counter samples")
+    if not 0 <= aperture < 1.0 / CLOCK_HZ:
+        raise TdcError("the aperture must lie within half a dck period")
     period = float(np.median(np.diff(rises)))
     index = np.searchsorted(rises, samples)
     if np.any(index >= rises.size):
@@ -218,9 +279,9 @@ def counter_threshold(samples, counts, rises):
         raise TdcError("the counter's decisions are inconsistent")
     caught = margins + period * ((values - lower) % (1 << BITS))
     low, high = float(np.max(caught)) - period, float(np.min(caught))
-    if low > high:
+    if low - high > aperture:
         raise TdcError("the counter's decisions are inconsistent")
-    return (low + high) / 2, (high - low) / 2
+    return (low + high) / 2, abs(high - low) / 2
 
 
 def tdc_offset(samples, fracs, rises, period):
@@ -256,12 +317,12 @@ def duty_error(rises, falls):
 
 
 def late_source(name, bit, vdd):
-    """PWL source stepping the late code between samples, while smp is low."""
-    starts, _, _ = sample_times()
+    """PWL source stepping the late code between samples, halfway through smp's low time."""
+    starts, _ = sample_times()
     repeat = starts[1] - starts[0]
     points = [(0.0, LATE[0][bit] * vdd)]
     for index, start in enumerate(starts[1:], 1):
-        change = start - repeat / 4
+        change = start - (repeat - HIGH) / 2
         before, after = LATE[(index - 1) % len(LATE)][bit], LATE[index % len(LATE)][bit]
         points += [(change, before * vdd), (change + 20e-12, after * vdd)]
     return f"v{name} {name}source 0 pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
@@ -379,14 +440,15 @@ def deck(settings):
     dck = 2 * clock
     step = dck / POSITIONS
     repeat = SPACING * dck + step
-    stop = SETTLE + POSITIONS * repeat + 3 * dck
+    stop = SETTLE + POSITIONS * repeat + 100e-12
     high, low = vdd - 0.05, vdd - 0.45
     tq = " ".join(f"q{bit}" for bit in range(BITS))
     tt = " ".join(f"t{tap}" for tap in range(TAPS))
     loads = "\n".join([f"cload_q{bit} q{bit} 0 {LOAD_F}" for bit in range(BITS)]
                       + [f"cload_t{tap} t{tap} 0 {LOAD_F}" for tap in range(TAPS)])
     sampled = " ".join([f"v(q{bit})" for bit in range(BITS)] + [f"v(t{tap})" for tap in range(TAPS)])
-    edges = f"v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd)"
+    edges = (f"v(dck) v(xtdc.a1) v(xtdc.a{1 + NEAR}) v(xtdc.a{TAPS - 1}) v(smp) v(smpd) v(xtdc.clk) "
+             "v(xcounter.capture)")
     return f"""tdc bench
 .include {settings['header']}
 .include {settings['netlist']}
@@ -404,8 +466,8 @@ rsourcep sourcep ckp {SOURCE_OHMS}
 rsourcen sourcen ckn {SOURCE_OHMS}
 
 * logic inputs through kit buffers
-* smp stays high for 1.5 dck periods, so that at ss the retiming flops clear before the next sample
-vsmp smpsource 0 pulse(0 {{vdd}} {SETTLE} 25p 25p {1.5 * dck} {repeat})
+* smp stays high while the taps resolve, then low for longer than the line's delay at ss
+vsmp smpsource 0 pulse(0 {{vdd}} {SETTLE} 25p 25p {HIGH} {repeat})
 xsmpbuf smp smpsource vdd 0 sg13g2_buf_2
 ven ensource 0 {{vdd}}
 xenbuf en ensource vdd 0 sg13g2_buf_2
@@ -440,40 +502,75 @@ quit
 
 
 def sample_times():
-    """True times of the sample edges (the smp source's mid-point), and when to read the word and the count.
+    """True times of the sample edges (the smp source's mid-point), and when to read the count.
 
-    The word is read just before the next sample edge. The count is captured two dck periods after its
-    edge and settles later, so it is read two periods after the next edge, before that edge's capture.
+    The count is read just before the next sample edge, long after its capture has landed.
     """
     dck = 2.0 / CLOCK_HZ
     step = dck / POSITIONS
     repeat = SPACING * dck + step
     starts = SETTLE + 12.5e-12 + repeat * np.arange(POSITIONS)
-    return starts, starts + repeat - 2 * step, starts + repeat + 2 * dck
+    return starts, starts + repeat - COUNT_BEFORE
 
 
-def measure(settings, folder):
+def word_reads(starts, clocks):
+    """Read times of the words, WORD_AFTER past the first rise of the taps' clock after each sample edge."""
+    starts, clocks = np.asarray(starts, dtype=float), np.asarray(clocks, dtype=float)
+    if starts.size < 2 or clocks.size == 0:
+        raise TdcError("no sample clock edges")
+    repeat = float(np.min(np.diff(starts)))
+    index = np.searchsorted(clocks, starts)
+    if np.any(index >= clocks.size):
+        raise TdcError("a sample clock edge is missing")
+    found = clocks[index]
+    if np.any(found - starts > repeat - WORD_AFTER):
+        raise TdcError("a sample clock edge is missing")
+    return found + WORD_AFTER
+
+
+def capture_lead(starts, reads, captures):
+    """Shortest time from the end of a sample's count capture to its read. Every sample must have
+    exactly one capture pulse, ending between its edge and its read."""
+    starts, reads, captures = (np.asarray(values, dtype=float) for values in (starts, reads, captures))
+    if starts.size == 0 or starts.shape != reads.shape or np.any(reads <= starts):
+        raise TdcError("sample and read times must pair up")
+    leads = []
+    for start, read in zip(starts, reads):
+        ends = captures[(captures > start) & (captures < read)]
+        if ends.size != 1:
+            raise TdcError(f"{ends.size} count captures between a sample and its read")
+        leads.append(read - ends[0])
+    return float(np.min(leads))
+
+
+def measure(settings, folder, aperture_width):
     vdd = settings["vdd"]
     folder = Path(folder)
     spice.run(deck(settings), folder, "tdc")
 
-    time, nodes = waves.read_wrdata(folder / "edges.txt", ["dck", "first", "near", "last", "smp", "smpd"])
+    time, nodes = waves.read_wrdata(folder / "edges.txt",
+                                    ["dck", "first", "near", "last", "smp", "smpd", "clock", "capture"])
     rises = waves.crossings(time, nodes["dck"], vdd / 2, "rise")
     falls = waves.crossings(time, nodes["dck"], vdd / 2, "fall")
     rises = rises[rises > SETTLE]
     duty = duty_error(rises, falls)
+    clocks = waves.crossings(time, nodes["clock"], vdd / 2, "rise")
+    ends = waves.crossings(time, nodes["clock"], vdd / 2, "fall")
+    starts, count_reads = sample_times()
+    reads = word_reads(starts, clocks)
     line = [waves.crossings(time, nodes[name], vdd / 2, "rise") for name in ("first", "near", "last")]
     line = [edges[edges > SETTLE] for edges in line]
-    tap = line_delay(*line, NEAR, TAPS - 2)
+    tap = line_delay(*line, NEAR, TAPS - 2, clocks, ends)
+    lost = lost_edges(line[0], line[2], tap * (TAPS - 2))
+    lead = capture_lead(starts, count_reads, waves.crossings(time, nodes["capture"], vdd / 2, "fall"))
 
     names = [f"q{bit}" for bit in range(BITS)] + [f"t{tap}" for tap in range(TAPS)]
     grid, values = waves.read_wrdata(folder / "samples.txt", names)
-    starts, word_reads, count_reads = sample_times()
     if count_reads[-1] > grid[-1]:
         raise TdcError("the run ended before the last sample")
     counts = pack(levels_to_bits(np.array([np.interp(count_reads, grid, values[name])
                                            for name in names[:BITS]]).T, vdd))
-    words = pack(levels_to_bits(np.array([np.interp(word_reads, grid, values[name])
+    words = pack(levels_to_bits(np.array([np.interp(reads, grid, values[name])
                                           for name in names[BITS:]]).T, vdd))
 
     fracs, periods, keep = decode(words, GUARD, folder / "decode")
@@ -485,7 +582,7 @@ def measure(settings, folder):
     delays = sample_delays(starts, sources, delayed, codes)
     extra = np.array([delays[code] - delays[(0, 0)] for code in codes])
     samples = delayed[np.searchsorted(delayed, starts)]
-    threshold, spread = counter_threshold(samples, counts, rises)
+    threshold, spread = counter_threshold(samples, counts, rises, aperture_width)
     offset = tdc_offset(samples[keep], fracs[keep], rises, dck)
     skew = (threshold - offset + dck / 2) % dck - dck / 2
 
@@ -495,6 +592,7 @@ def measure(settings, folder):
         "misreads": wrong,
         "kept_pct": 100.0 * keep.mean(),
         "tap_ps": tap * 1e12,
+        "lost_far_edges": lost,
         "span_ps": tap * (TAPS - 1) * 1e12,
         "period_taps": float(np.median(periods[keep])),
         "duty_error_pct": 100.0 * duty,
@@ -504,6 +602,7 @@ def measure(settings, folder):
         "late_half_ps": delays[(0, 1)] * 1e12 - delays[(0, 0)] * 1e12,
         "skew_ps": skew * 1e12,
         "skew_resolution_ps": spread * 1e12,
+        "count_settle_ns": lead * 1e9,
         "samples": (counts, words, fracs, periods, keep, errors),
     }
 
@@ -519,8 +618,8 @@ def cpu_seconds():
 
 def main():
     settings = spice.corner()
-    folder = Path(settings["dir"]) / "tdc"
-    result = measure(settings, folder)
+    width = measure_aperture(settings, Path(settings["dir"]) / "aperture")
+    result = measure(settings, Path(settings["dir"]) / "tdc", width)
     counts, words, fracs, periods, keep, errors = result.pop("samples")
     for index in range(len(counts)):
         print(f"sample {index:2d}: q {counts[index]:3d} word {words[index]:012x} frac {fracs[index]:3d} "
@@ -528,7 +627,7 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.4g}", flush=True)
 
-    aperture_ps = measure_aperture(settings, Path(settings["dir"]) / "aperture") * 1e12
+    aperture_ps = width * 1e12
     needed = (abs(result["skew_ps"]) + result["skew_resolution_ps"] + aperture_ps / 2) / result["tap_ps"]
     print(f"aperture_ps = {aperture_ps:.4g}")
     print(f"guard_needed_taps = {np.ceil(needed):.4g}")

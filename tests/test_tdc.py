@@ -137,6 +137,92 @@ def test_line_delay_and_pairing():
         tdc.line_delay(first[:2], near[:2], last[:2], 4, 46)
 
 
+def test_pairing_bound_grows_with_the_delay():
+    assert tdc.pairing_bound(300e-12, 500e-12) == pytest.approx(50e-12)
+    assert tdc.pairing_bound(2.9e-9, 500e-12) == pytest.approx(116e-12)
+    assert tdc.pairing_bound(1.25e-9, 500e-12) == pytest.approx(50e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.pairing_bound(0.0, 500e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.pairing_bound(np.nan, 500e-12)
+
+
+def clocked_line(tap, slowed=20e-12, spread=0.0, high=1.75e-9, repeat=5.53125e-9, count=100, taps=38):
+    """Edges at taps 0, 4 and taps of a line sampled every repeat, and the taps' clock edges. An edge
+    that entered with the clock high, or met one of its edges, arrives slowed late at the last node,
+    and the others alternate by spread."""
+    period = 500e-12
+    first = 1e-9 + np.arange(count) * period
+    near = first + 4 * tap
+    last = first + taps * tap + spread / 2 * (-1) ** np.arange(count)
+    rises = 3e-9 + np.arange(int(count * period / repeat) + 1) * repeat
+    falls = rises + high
+    switches = np.sort(np.r_[rises, falls])
+    met = np.array([np.any((switches > start - 0.3e-9) & (switches < start + taps * tap + period / 4))
+                    for start in first])
+    high_at_entry = np.array([np.any((rises <= start) & (start < falls)) for start in first])
+    last[met | high_at_entry] += slowed
+    return first, near, last, rises, falls, ~(met | high_at_entry)
+
+
+def test_line_delay_from_edges_that_met_no_sample():
+    tap = 76e-12
+    first, near, last, rises, falls, free = clocked_line(tap, slowed=60e-12)
+    assert 3 <= free.sum() < free.size / 2
+    assert tdc.line_delay(first, near, last, 4, 38, rises, falls) == pytest.approx(tap)
+    assert tdc.line_delay(first, near, last, 4, 38, rises[::-1], falls[::-1]) == pytest.approx(tap)
+    assert tdc.line_delay(first, near, last, 4, 38) == pytest.approx(tap + 60e-12 / 38)
+
+
+def test_line_delay_skips_edges_that_ran_while_the_clock_was_high():
+    # at 39 ps taps a whole flight fits between a rise and its fall
+    tap = 39e-12
+    first, near, last, rises, falls, _ = clocked_line(tap, slowed=45e-12, high=2.5e-9)
+    assert tdc.line_delay(first, near, last, 4, 38, rises, falls) == pytest.approx(tap)
+
+
+def test_line_delay_far_bound_scales_with_the_delay():
+    # 100 ps of spread passes at the end of a 2.9 ns line and fails at the end of a 1.9 ns one
+    first, near, last, rises, falls, _ = clocked_line(76e-12, spread=100e-12)
+    assert tdc.line_delay(first, near, last, 4, 38, rises, falls) == pytest.approx(76e-12, abs=1.5e-12)
+    first, near, last, rises, falls, _ = clocked_line(50e-12, spread=100e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.line_delay(first, near, last, 4, 38, rises, falls)
+    first, near, last, rises, falls, _ = clocked_line(50e-12, spread=40e-12)
+    assert tdc.line_delay(first, near, last, 4, 38, rises, falls) == pytest.approx(50e-12, abs=1e-12)
+
+
+def test_line_delay_refuses_a_lost_edge_that_met_no_sample():
+    first, near, last, rises, falls, free = clocked_line(76e-12)
+    missing = np.nonzero(free)[0][2]
+    with pytest.raises(tdc.TdcError):
+        tdc.line_delay(first, near, np.delete(last, missing), 4, 38, rises, falls)
+    with pytest.raises(tdc.TdcError):
+        tdc.line_delay(first, near, np.sort(np.r_[last, last[missing] + 200e-12]), 4, 38, rises, falls)
+
+
+def test_lost_edges_counts_pulses_lost_after_a_sample():
+    first, near, last, rises, falls, free = clocked_line(76e-12)
+    assert tdc.lost_edges(first, last, 38 * 76e-12) == 0
+    lost = np.nonzero(~free)[0][[10, 20, 30]]
+    thinned = np.delete(last, lost)
+    assert tdc.line_delay(first, near, thinned, 4, 38, rises, falls) == pytest.approx(76e-12)
+    assert tdc.lost_edges(first, thinned, 38 * 76e-12) == 3
+    with pytest.raises(tdc.TdcError):
+        tdc.lost_edges(first, thinned, 0.0)
+
+
+def test_line_delay_needs_edges_that_met_no_sample():
+    first, near, last, rises, falls, _ = clocked_line(76e-12, repeat=3.5e-9)
+    with pytest.raises(tdc.TdcError):
+        tdc.line_delay(first, near, last, 4, 38, rises, falls)
+    first, near, last, rises, falls, _ = clocked_line(76e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.line_delay(first, near, last, 4, 38, np.r_[rises, np.nan], falls)
+    with pytest.raises(tdc.TdcError):
+        tdc.line_delay(first, near, last, 4, 38, rises, falls[:-3])
+
+
 def test_duty_error_sign():
     rises = np.arange(10) * 500e-12
     assert tdc.duty_error(rises, rises + 260e-12) == pytest.approx(0.02)
@@ -170,26 +256,74 @@ def counter_samples(threshold, period=500e-12, count=32, start=17):
 @pytest.mark.parametrize("threshold", [120e-12, 480e-12, -60e-12])
 def test_counter_threshold_known_answer(threshold):
     samples, counts, rises = counter_samples(threshold)
-    found, spread = tdc.counter_threshold(samples, counts, rises)
+    found, spread = tdc.counter_threshold(samples, counts, rises, 0.0)
     assert spread <= 500e-12 / 32 / 2 + 1e-15
     assert abs((found - threshold + 250e-12) % 500e-12 - 250e-12) <= spread
-    assert tdc.counter_threshold(samples[::-1], counts[::-1], rises) == (found, spread)
+    assert tdc.counter_threshold(samples[::-1], counts[::-1], rises, 0.0) == (found, spread)
+    assert tdc.counter_threshold(samples, counts, rises, 25e-12) == (found, spread)
 
 
 def test_counter_threshold_across_count_wrap():
     samples, counts, rises = counter_samples(120e-12, start=200)
     assert np.any(np.diff(counts) < 0)
-    found, spread = tdc.counter_threshold(samples, counts, rises)
+    found, spread = tdc.counter_threshold(samples, counts, rises, 0.0)
     assert abs(found - 120e-12) <= spread
+
+
+def straddled(early, late, threshold=260.1e-12, period=500e-12):
+    """Two samples whose first dck edge lies early and late seconds after them, caught on the wrong
+    sides of the threshold: the earlier edge missed, the later one counted."""
+    rises = np.arange(200) * period
+    samples = list(3e-9 + np.arange(16) * (9 * period + period / 16))
+    samples += [rises[40] - early, rises[60] - late]
+    samples = np.array(samples)
+    counts = [17 + np.nonzero(rises - sample > threshold)[0][0] for sample in samples[:-2]]
+    counts += [17 + 41, 17 + 60]
+    return samples, np.array(counts) % 256, rises
+
+
+def test_counter_threshold_accepts_a_straddle_within_the_aperture():
+    # the ff case: 260.0 ps counted, 260.2 ps missed
+    samples, counts, rises = straddled(260.2e-12, 260.0e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.counter_threshold(samples, counts, rises, 0.0)
+    found, spread = tdc.counter_threshold(samples, counts, rises, 20e-12)
+    assert found == pytest.approx(260.1e-12, abs=1e-15)
+    assert spread == pytest.approx(0.1e-12, abs=1e-15)
+    assert tdc.counter_threshold(samples[::-1], counts[::-1], rises, 20e-12) == pytest.approx((found, spread))
+
+
+def test_counter_threshold_refuses_a_straddle_wider_than_the_aperture():
+    samples, counts, rises = straddled(275e-12, 245e-12)
+    found, spread = tdc.counter_threshold(samples, counts, rises, 31e-12)
+    assert found == pytest.approx(260e-12) and spread == pytest.approx(15e-12)
+    for aperture in (29e-12, 0.0):
+        with pytest.raises(tdc.TdcError):
+            tdc.counter_threshold(samples, counts, rises, aperture)
+        with pytest.raises(tdc.TdcError):
+            tdc.counter_threshold(samples[::-1], counts[::-1], rises, aperture)
 
 
 def test_counter_threshold_refuses_garbled_counts():
     samples, counts, rises = counter_samples(120e-12)
     counts[3] += 5
     with pytest.raises(tdc.TdcError):
-        tdc.counter_threshold(samples, counts, rises)
+        tdc.counter_threshold(samples, counts, rises, 25e-12)
     with pytest.raises(tdc.TdcError):
-        tdc.counter_threshold(samples[:1], counts[:1], rises)
+        tdc.counter_threshold(samples[:1], counts[:1], rises, 25e-12)
+    samples, counts, rises = counter_samples(120e-12)
+    for aperture in (-1e-12, np.nan, 300e-12):
+        with pytest.raises(tdc.TdcError):
+            tdc.counter_threshold(samples, counts, rises, aperture)
+
+
+def test_a_straddled_count_against_its_word_is_a_misread():
+    # a count an edge late inside the aperture, read with the word of the edge before, is a whole period off
+    counts, fracs, times = sweep()
+    counts[7] = (counts[7] + 1) % 256
+    errors = tdc.timing_errors(counts, fracs, times, 500e-12)
+    wrong, _ = tdc.misreads(errors, np.ones(len(errors), dtype=bool), 40e-12, 500e-12)
+    assert wrong == 1
 
 
 @pytest.mark.parametrize("offset", [80e-12, 490e-12])
@@ -258,21 +392,59 @@ def test_deck_uses_klu_and_saves_every_vector_it_writes():
     assert not re.search(r"^\.noise", deck, re.M)
     saved = set(re.search(r"^\.save (.*)$", deck, re.M).group(1).split())
     written = [vector for line in re.findall(r"^wrdata \S+ (.*)$", deck, re.M) for vector in line.split()]
-    assert len(written) == 6 + tdc.BITS + tdc.TAPS
+    assert len(written) == 8 + tdc.BITS + tdc.TAPS
     assert set(written) <= saved
 
 
-def test_first_sample_at_8_ns_and_the_late_code_steps_between_samples():
-    starts, word_reads, count_reads = tdc.sample_times()
+def test_samples_5_5_ns_apart_from_8_ns_and_the_late_code_steps_while_smp_is_low():
+    starts, count_reads = tdc.sample_times()
     assert starts[0] == pytest.approx(8.0125e-9)
-    assert np.all(word_reads < np.append(starts[1:], np.inf)) and np.all(count_reads > starts + 2 * 2 / tdc.CLOCK_HZ)
+    assert np.diff(starts) == pytest.approx(np.full(tdc.POSITIONS - 1, 5.53125e-9))
+    assert count_reads - starts == pytest.approx(np.full(tdc.POSITIONS, 5.48125e-9))
     deck = tdc.deck(DECK_SETTINGS)
-    assert "vsmp smpsource 0 pulse(0 {vdd} 8e-09 " in deck
+    pulse = re.search(r"^vsmp smpsource 0 pulse\(0 \{vdd\} (\S+) 25p 25p (\S+) (\S+)\)$", deck, re.M).groups()
+    assert [float(value) for value in pulse] == pytest.approx([8e-9, 1.75e-9, 5.53125e-9])
     stop = float(re.search(r"^\.tran 50p (\S+) ", deck, re.M).group(1))
     assert count_reads[-1] < stop < count_reads[-1] + 1e-9
     late = re.search(r"^vlate0 late0source 0 pwl\((.*)\)$", deck, re.M).group(1).split()
-    changes = np.array(late[2::2], dtype=float)
-    assert np.all((changes > starts[0]) & (changes < starts[-1]))
+    changes = np.array(late[2::4], dtype=float)
+    assert changes.size == tdc.POSITIONS - 1
+    falls = starts[:-1] + 1.75e-9
+    assert np.all((changes > falls + 1.8e-9) & (changes < starts[1:] - 1.8e-9))
+
+
+def test_sample_positions_cover_a_dck_period_evenly():
+    starts, _ = tdc.sample_times()
+    added = {(0, 0): 0.0, (1, 0): 125e-12, (0, 1): 250e-12}
+    late = np.array([added[tdc.LATE[index % len(tdc.LATE)]] for index in range(tdc.POSITIONS)])
+    phases = np.sort((starts - starts[0] + late) % 500e-12)
+    assert np.diff(phases) == pytest.approx(np.full(tdc.POSITIONS - 1, 500e-12 / tdc.POSITIONS), abs=1e-15)
+
+
+def test_words_read_2_5_ns_after_the_taps_clock():
+    starts, _ = tdc.sample_times()
+    clocks = np.sort(np.r_[starts + 0.45e-9 + 0.3e-9 * (np.arange(starts.size) % 2), starts + 3.9e-9])
+    reads = tdc.word_reads(starts, clocks)
+    assert reads - starts == pytest.approx(2.95e-9 + 0.3e-9 * (np.arange(starts.size) % 2))
+    with pytest.raises(tdc.TdcError):
+        tdc.word_reads(starts, clocks[starts.size // 2:])
+    with pytest.raises(tdc.TdcError):
+        tdc.word_reads(starts, starts[:3] + 0.4e-9)
+    with pytest.raises(tdc.TdcError):
+        tdc.word_reads(starts, [])
+
+
+def test_capture_lead_known_answer_and_one_capture_a_sample():
+    starts, reads = tdc.sample_times()
+    captures = starts + 1.5e-9 + 0.1e-9 * (np.arange(starts.size) % 3)
+    assert tdc.capture_lead(starts, reads, captures) == pytest.approx(5.48125e-9 - 1.7e-9)
+    assert tdc.capture_lead(starts, reads, captures[::-1]) == pytest.approx(5.48125e-9 - 1.7e-9)
+    with pytest.raises(tdc.TdcError):
+        tdc.capture_lead(starts, reads, np.delete(captures, 4))
+    with pytest.raises(tdc.TdcError):
+        tdc.capture_lead(starts, reads, np.r_[captures, starts[2] + 2.5e-9])
+    with pytest.raises(tdc.TdcError):
+        tdc.capture_lead(starts, reads[:-1], captures)
 
 
 def trapezoid_level(line, time):

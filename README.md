@@ -70,9 +70,11 @@ own rows.
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic bench, CI |
 
 Every row that is not met stands in `signoff/pending` with its reason, and so do the flow rows,
-which are not built yet. "No value" means the bench printed none: the tdc bench stops at ss
-because the line's far edges do not pair up within its bound, and at ff on two samples either
-side of the counter's threshold. A relock is judged on its transient against the same plant
+which are not built yet. "No value" means the bench printed none: in that CI run the tdc bench
+stopped at ss because the line's far edges did not pair up within its bound, and at ff on two
+samples either side of the counter's threshold. The bench now samples on the logic's timing,
+and its development runs (signoff sim, schematic) give misreads 0 at tt, ss and ff with 68.75,
+50.0 and 81.25 % kept. A relock is judged on its transient against the same plant
 locked under an independent modulator, so the modulator's own pattern does not count as
 unsettled. The pump's folding of the modulator at the worst set-point fraction sets
 jitter_total, which misses at ff by 3 fs.
@@ -305,7 +307,7 @@ The logic has not been through the OpenROAD flow yet.
 | inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level with ngspice's trtol of 7 kept beside the XSPICE bridges, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 1638, 1591, 1670 s (fit 198, 222, 187; transistor run 1440, 1369, 1483) |
 | acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the pilot sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 3794, 4412, 2626 s |
 | model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 750, 797, 803 s (relock 71, 91, 75 s) |
-| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 32 sample positions over a divided period, decoded by `rtl/tdc_decode.sv` in Icarus; skew, aperture and the guard they need | tdc_consistency, tdc_kept | 715 s at tt; ss and ff stop before printing it |
+| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 16 sample positions 5.53 ns apart that with the late codes cover a divided period in 31.25 ps steps, smp high for 1.75 ns, the word read 2.5 ns after the taps' clock and the count just before the next sample, decoded by `rtl/tdc_decode.sv` in Icarus; the tap from line edges that met no sample, the skew within the retiming flop's aperture, and the guard they need | tdc_consistency, tdc_kept | 715 s at tt with the former 32 positions 2 ns apart; not yet run in CI on this timing (468, 458, 507 s in development runs) |
 | osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 372, 353, 369 s |
 | pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop, each level's operating point by alter; static phase from settled cycles at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43) in every run; in the nominal run alone, the charge a cycle against phase in 25 ps steps over ±0.5 ns at each level and code, printed in fC against ps, and the UP/DN gain mismatch from it | static_phase (20 mismatch samples), pump_gain_match | nominal run about 687, 589, 693 s; samples about 31 to 55, 25 to 27 and 33 to 46 s each |
 | spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 171, 156, 184 s |
