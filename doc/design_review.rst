@@ -333,6 +333,19 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        and folding are printed apart, and jitter_total is the root sum of squares.
      - ``tests/test_jitter.py`` (an integer ratio has no quantization or folding, a linear
        pump folds nothing); model bench (rows jitter and jitter_total)
+   * - C6
+     - The counter's decision point drifted against the TDC's wrap with the corner (−9.4 ps
+       at tt, +37.7 ps at ss, −23.6 ps at ff), and the nearest kept sample lay 6 to 37 ps
+       from the counter's flip at ss and ff, inside one tap. One count is 39 MHz.
+     - serious
+     - Tried, not in. A second bank capturing the count on dck's falling edge, chosen by the
+       fraction's top bits, held at tt and ff, but its clock load made the line lose dck
+       pulses at ss, and three attempts to unload dck failed there (Design failures, Count
+       captured in two banks loads dck at ss). The single bank stands with its wrap guard;
+       the tdc bench on the logic's timing (C7) finds no misread at any corner, and prints
+       the guard that the skew and aperture need (2 taps at ss and ff against 1).
+     - tdc bench at tt, ss and ff (rows tdc_consistency and tdc_kept); pending (item
+       calibrated-loop-review)
    * - C7
      - The tdc bench stopped on its own method at ss and ff. At ss its pairing bound for the
        line's far node, 2.9 ns down the line, was a fixed 50 ps, and it sampled every
@@ -438,6 +451,14 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        time.
      - ``tests/test_logic_relock.py`` (a ratio 65 ppm off shared by the reference never
        settles)
+   * - W2
+     - Two-phase capture's margin is one tap smaller than first claimed, because the bank is
+       chosen at fixed quadrant boundaries read to a tap, and a clean-source bench cannot
+       see it over the band range of the first two windows.
+     - serious
+     - Follows C6, which is not in, so there is no bank choice and no margin row. The tdc
+       bench still drives the counter from one clean 4.0 GHz source.
+     - pending (item calibrated-loop-review)
    * - W3
      - The worst set-point fraction was not defined, and the fractions in use under-read
        the worst folding by up to two times.
@@ -446,6 +467,15 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        starting state and prints the worst fraction with its figures (2/3 at tt).
      - ``tests/test_jitter.py`` (the sweep covers the named set, the worst is picked in
        both orders); model bench
+   * - W4
+     - An eight-cycle check window at ss moves the predicted lock level 0.07 to 0.09 VDD for
+       one 77 ps tap, against 0.05.
+     - serious
+     - The check window keeps 16 cycles at every corner, and its sample delay is set in
+       advance from a pilot sample at the check code. The acq bench prints how far one tap
+       moves the predicted lock level (0.016 VDD at tt and 0.013 at ff, development runs of
+       signoff sim).
+     - acq bench (check_error_vdd beside row acq_covers); ``tb/acq_tb.sv``
    * - W5
      - The CI budget was written in the review machine's seconds, 1.5 to 1.85 times shorter
        than those of the machine that runs CI.
