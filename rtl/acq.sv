@@ -208,6 +208,21 @@ module acq #(
         return PW'(wrapped((PW + 4)'(phase) + (PW + 4)'(full) - (PW + 4)'(sample_delay(position)), full));
     endfunction
 
+    // Long division on the divisor's own width, the remainder above the quotient. The period is a
+    // whole number of taps in sixteenths, so the turns are taken in taps after four bits come off.
+    function automatic logic [AW+7:0] divided(input logic [AW-1:0] dividend, input logic [7:0] divisor);
+        logic [8:0]    rest;
+        logic [AW-1:0] result;
+        rest = '0;
+        for (int i = AW - 1; i >= 0; i--) begin
+            rest = (rest << 1) | 9'(dividend[i]);
+            result[i] = rest >= {1'b0, divisor};
+            if (result[i])
+                rest = rest - {1'b0, divisor};
+        end
+        return {8'(rest), result};
+    endfunction
+
     assign sample_valid  = start_keep || end_keep;
 
     // the latest clean sample refines the advance once the code has an anchor, and the first one sets it
@@ -218,16 +233,21 @@ module acq #(
 
     always_comb begin
         logic [5:0]    elapsed;
-        logic [AW-1:0] moved, expected, turns, unwrapped;
+        logic [AW-1:0] moved, expected, ahead, unwrapped;
+        logic [7:0]    left;
         elapsed   = sample_time - anchor_time;
         moved     = AW'(wrapped((PW + 4)'(sample_phase) + (PW + 4)'(period_sixteenths) - (PW + 4)'(anchor_phase),
                                 period_sixteenths));
         expected  = AW'(elapsed) * AW'(known_advance);
-        turns     = (expected + AW'(period_sixteenths >> 1) >= moved && period_sixteenths != '0)
-                  ? (expected + AW'(period_sixteenths >> 1) - moved) / AW'(period_sixteenths) : '0;
-        unwrapped = moved + turns * AW'(period_sixteenths);
+
+        // the moved phase plus the whole turns nearest the expected phase, from the remainder alone
+        ahead     = expected + AW'(period_sixteenths >> 1) - moved;
+        left      = 8'(divided(ahead >> 4, end_period) >> AW);
+        unwrapped = (expected + AW'(period_sixteenths >> 1) >= moved && period_sixteenths != '0)
+                  ? expected + AW'(period_sixteenths >> 1) - {left, 4'(ahead)} : moved;
         refined   = anchor_valid && sample_valid && elapsed != '0 && elapsed < 6'd48;
-        refined_advance = refined ? PW'(wrapped((PW + 4)'(unwrapped / AW'(elapsed)), period_sixteenths)) : wait_advance;
+        refined_advance = refined ? PW'(wrapped((PW + 4)'(AW'(divided(unwrapped, 8'(elapsed)))), period_sixteenths))
+                                  : wait_advance;
     end
 
     assign advance = refined ? refined_advance : wait_advance;
@@ -391,18 +411,33 @@ module acq #(
     logic signed [DW-1:0] quotient_distance;
     logic                 toward_up;
     logic [5:0]           neighbour;
-    logic [DW+KW:0]       weight, center_weight, next_weight, center_reach, next_reach;
+    logic [DW+KW:0]       weight, center_weight, next_weight, kept_reach;
+    logic                 choosing, take_next;
+    logic [DW-1:0]        kept_distance;
 
-    assign quotient_distance = $signed(DW'(quotient)) * $signed(DW'(denominator)) - $signed(DW'(numerator));
+    // one product serves the code step's numerator and, after the divide, the distance
+    logic signed [6:0]    factor_codes;
+    logic signed [FW:0]   factor_count;
+    logic signed [DW-1:0] product;
+
+    assign factor_codes      = (state == DIVIDE) ? quotient : to_reference;
+    assign factor_count      = (state == DIVIDE) ? (FW + 1)'(denominator) : (FW + 1)'(target) - (FW + 1)'(window_count);
+    assign product           = DW'(factor_codes) * DW'(factor_count);
+    assign quotient_distance = product - $signed(DW'(numerator));
     assign toward_up         = (quotient_distance < 0) == (denominator > 0);
     assign neighbour         = toward_up ? {1'b0, next_code[4:0]} + 6'd1 : {1'b0, next_code[4:0]} - 6'd1;
 
     // one product a cycle, the centre's weight while the table is read and the neighbour's at the choice
-    assign weight      = (state == CHOOSE) ? (DW + KW + 1)'(size_of(next_distance)) * (DW + KW + 1)'(center_gain)
-                                           : (DW + KW + 1)'(size_of(center_distance)) * (DW + KW + 1)'(next_gain);
+    assign choosing    = state == CHOOSE;
+    assign weight      = (DW + KW + 1)'(size_of(choosing ? next_distance : center_distance))
+                       * (DW + KW + 1)'(choosing ? center_gain : next_gain);
     assign next_weight = weight;
-    assign center_reach  = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes) * (DW + KW + 1)'(center_gain);
-    assign next_reach    = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes) * (DW + KW + 1)'(next_gain);
+
+    // reach of the kept code alone
+    assign take_next     = next_exists && center_weight < next_weight;
+    assign kept_distance = size_of(take_next ? next_distance : center_distance);
+    assign kept_reach    = (DW + KW + 1)'(reference_codes < 0 ? -reference_codes : reference_codes)
+                         * (DW + KW + 1)'(take_next ? next_gain : center_gain);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -620,7 +655,7 @@ module acq #(
                                         cal_fail <= 1'b1;
                                         state    <= FINISH;
                                     end else begin
-                                        numerator          <= 25'(target - window_count) * 25'(to_reference);
+                                        numerator          <= 25'(product);
                                         denominator        <= step_count;
                                         reference_codes    <= to_reference;
                                         reference_negative <= to_reference < 0;
@@ -706,14 +741,12 @@ module acq #(
                         // keep the code whose lock level lies nearer the hold level, within a quarter of VDD of it
                         kept_span   <= 5'(reference_negative ? -reference_codes : reference_codes);
                         kept_offset <= reference_negative ? center_distance : -center_distance;
-                        if (next_exists && center_weight < next_weight) begin
+                        if (take_next) begin
                             code        <= next_code_kept;
                             kept_offset <= reference_negative ? next_distance : -next_distance;
-                            if ((DW + KW + 1)'(size_of(next_distance)) * 2 > next_reach)
-                                cal_fail <= 1'b1;
-                        end else if ((DW + KW + 1)'(size_of(center_distance)) * 2 > center_reach) begin
-                            cal_fail <= 1'b1;
                         end
+                        if ((DW + KW + 1)'(kept_distance) * 2 > kept_reach)
+                            cal_fail <= 1'b1;
                     end
                     cnt_en <= 1'b0;
                     busy   <= 1'b0;

@@ -14,22 +14,24 @@ module logic_divide #(
 );
 
     localparam int AW = NW + 2;
+    localparam int SW = AW + QW;
 
-    logic [AW-1:0]          remainder;
-    logic [AW+QW-1:0]       divisor;
+    logic [SW-1:0]          remainder;
+    logic [DW:0]            divisor;
     logic [QW-1:0]          bits;
     logic                   negative, running;
     logic [$clog2(QW+1):0]  count;
 
     logic [NW-1:0]    numerator_size;
     logic [DW-1:0]    denominator_size;
-    logic [AW+QW:0]   difference;
+    logic [AW:0]      difference;
 
     assign numerator_size   = numerator[NW-1] ? NW'(-numerator) : NW'(numerator);
     assign denominator_size = denominator[DW-1] ? DW'(-denominator) : DW'(denominator);
 
-    // the divisor shifts down a bit a step, and one subtraction both compares and reduces
-    assign difference = {1'b0, (AW + QW)'(remainder)} - {1'b0, divisor};
+    // The remainder shifts up a bit a step against the fixed divisor, so the subtraction that both
+    // compares and reduces spans the remainder's upper part alone.
+    assign difference = {1'b0, remainder[SW-1:QW]} - (AW + 1)'(divisor);
 
     // |n| / |d| rounded is (2|n| + |d|) / 2|d|, truncated
     always_ff @(posedge clk or negedge rst_n) begin
@@ -43,8 +45,8 @@ module logic_divide #(
             ready     <= 1'b0;
             overflow  <= 1'b0;
         end else if (start) begin
-            remainder <= {1'b0, numerator_size, 1'b0} + AW'(denominator_size);
-            divisor   <= (AW + QW)'({denominator_size, 1'b0}) << QW;
+            remainder <= SW'({1'b0, numerator_size, 1'b0} + AW'(denominator_size));
+            divisor   <= {denominator_size, 1'b0};
             bits      <= '0;
             negative  <= numerator[NW-1] ^ denominator[DW-1];
             running   <= 1'b1;
@@ -53,12 +55,12 @@ module logic_divide #(
             overflow  <= (denominator_size == '0);
         end else if (running) begin
             // a quotient of QW bits or more raises overflow, which callers read as out of range
-            divisor <= divisor >> 1;
-            if (!difference[AW+QW]) begin
+            remainder <= remainder << 1;
+            if (!difference[AW]) begin
                 if (count == 0)
                     overflow <= 1'b1;
                 else begin
-                    remainder <= AW'(difference);
+                    remainder <= {difference[AW-2:0], remainder[QW-1:0], 1'b0};
                     bits      <= {bits[QW-2:0], 1'b1};
                 end
             end else if (count != 0) begin

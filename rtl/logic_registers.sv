@@ -35,7 +35,6 @@ module logic_registers #(
     output logic signed [11:0] kvco_low,
     output logic signed [11:0] kvco_mid,
     output logic signed [11:0] kvco_high,
-    input  logic [4:0]      lookup_code,
     input  logic [1:0]      lookup_level,
     output logic signed [11:0] lookup_kvco,
     input  logic            kvco_we,
@@ -186,7 +185,7 @@ module logic_registers #(
     assign kvco_low     = kvco_table[kvco_code][0];
     assign kvco_mid     = kvco_table[kvco_code][1];
     assign kvco_high    = kvco_table[kvco_code][2];
-    assign lookup_kvco  = kvco_table[lookup_code][(lookup_level == 2'd3) ? 2'd2 : lookup_level];
+    assign lookup_kvco  = (lookup_level == 2'd0) ? kvco_low : (lookup_level == 2'd1) ? kvco_mid : kvco_high;
 
     // read port
     logic [63:0] word_wide;

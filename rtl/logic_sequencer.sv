@@ -36,7 +36,7 @@ module logic_sequencer #(
     input  logic signed [11:0] kvco_low,
     input  logic signed [11:0] kvco_mid,
     input  logic signed [11:0] kvco_high,
-    output logic [4:0]      lookup_code,
+    output logic [4:0]      kvco_code,
     output logic [1:0]      lookup_level,
     input  logic signed [11:0] lookup_kvco,
     output logic [1:0]      active,
@@ -163,11 +163,16 @@ module logic_sequencer #(
     // the computed acquisition reads the table in counts of eight cycles per quarter of vdd,
     // 64-cycle counts per ladder step times 291 / 256
     logic        lookup_read;
+    logic [4:0]  lookup_code;
     logic [9:0]  acq_kvco;
     logic [21:0] scaled_kvco;
 
     assign scaled_kvco = 22'(lookup_kvco) * 22'd291;
     assign acq_kvco    = (lookup_kvco <= 0) ? 10'd0 : (scaled_kvco[21:8] > 14'd1023) ? 10'd1023 : scaled_kvco[17:8];
+
+    // The table has one row port. acq reads it only while the sequencer waits in ACQUIRE, and the
+    // sequencer reads its own code's row only in EVALUATE and PUMP.
+    assign kvco_code = (state == ACQUIRE) ? lookup_code : table_code;
 
     acq #(.TAPS(TAPS), .CODE_RAISES_FREQUENCY(CODE_RAISES_FREQUENCY)) acquisition (
         .ref_clk, .rst_n, .start(acq_start), .n_int(ratio_int), .n_frac(ratio_frac), .c0(acq_c0), .cnt_q, .tdc_t, .guard,
@@ -230,11 +235,12 @@ module logic_sequencer #(
 
     // offsets at the ends of the table's middle segment, 176 and 64 in level units
     logic signed [5:0]  span_signed;
-    logic signed [27:0] high_reach, low_reach;
+    logic signed [27:0] segment_reach, high_reach, low_reach;
 
-    assign span_signed = $signed({1'b0, span});
-    assign high_reach  = 28'(kvco_mid) * 28'(4 * CHECK_SEGMENTS) * 28'(span_signed);
-    assign low_reach   = 28'(kvco_mid) * 28'(3 * CHECK_SEGMENTS) * 28'(span_signed);
+    assign span_signed   = $signed({1'b0, span});
+    assign segment_reach = 28'(kvco_mid) * 28'(CHECK_SEGMENTS) * 28'(span_signed);
+    assign high_reach    = segment_reach * 28'sd4;
+    assign low_reach     = segment_reach * 28'sd3;
 
     // Kvco of the table's segment that the offset falls in
     logic               above_segment, below_segment;

@@ -53,7 +53,7 @@ module tanfrac_logic #(
     logic [1:0]  written_index;
     logic [4:0]  ratio_int;
     logic [23:0] ratio_frac;
-    logic [4:0]  lookup_code, kvco_write_code;
+    logic [4:0]  kvco_code, kvco_write_code;
     logic [1:0]  lookup_level;
     logic signed [11:0] lookup_kvco;
 
@@ -82,8 +82,8 @@ module tanfrac_logic #(
         .select(active), .n_int, .n_frac, .postdiv(postdiv_sel), .enable, .search, .preset, .force_code,
         .forced_code, .force_pump, .forced_pump, .kdco_nom, .guard, .kvco_log, .control_written,
         .setpoint_written, .written_index,
-        .pump_code(table_code), .table_pump, .kvco_nominal, .kvco_code(table_code), .kvco_low, .kvco_mid,
-        .kvco_high, .lookup_code, .lookup_level, .lookup_kvco, .kvco_we, .kvco_write_code, .kvco_write_low, .kvco_write_mid, .kvco_write_high,
+        .pump_code(table_code), .table_pump, .kvco_nominal, .kvco_code, .kvco_low, .kvco_mid,
+        .kvco_high, .lookup_level, .lookup_kvco, .kvco_we, .kvco_write_code, .kvco_write_low, .kvco_write_mid, .kvco_write_high,
         .table_ready, .lock, .cal_fail, .busy, .code, .tail, .icp, .hl, .active, .retries, .last_count,
         .last_frac, .last_period, .last_keep, .last_word
     );
@@ -92,7 +92,7 @@ module tanfrac_logic #(
         .ref_clk, .rst_n(ref_rst_n), .enable, .search, .preset, .force_code, .forced_code, .force_pump, .forced_pump,
         .control_written, .guard, .kdco_nom, .kvco_log, .n_int, .n_frac, .setpoint_written,
         .written_index, .ratio_int, .ratio_frac, .table_pump, .kvco_nominal, .kvco_low,
-        .kvco_mid, .kvco_high, .lookup_code, .lookup_level, .lookup_kvco, .active, .table_code, .kvco_we, .kvco_write_code, .kvco_write_low, .kvco_write_mid,
+        .kvco_mid, .kvco_high, .kvco_code, .lookup_level, .lookup_kvco, .active, .table_code, .kvco_we, .kvco_write_code, .kvco_write_low, .kvco_write_mid,
         .kvco_write_high, .table_ready, .retries, .busy, .setpoint, .cnt_q, .tdc_t, .win, .vc_hi, .vc_lo,
         .amp_hi, .code, .tail, .icp, .hl, .hold, .pfd_rst, .div_rst, .cp_en, .cnt_en, .smp, .smp_late,
         .lock, .cal_fail, .last_count, .last_frac, .last_period, .last_keep, .last_word

@@ -43,7 +43,9 @@ module tdc_decode #(parameter int TAPS = 64) (
   logic [2*W+1:0]     need, spent;
   logic signed [2*W+2:0] remain;
   logic               valid;
-  logic [2*W+9:0]     numerator, quotient;
+  logic [2*W+9:0]     numerator;
+  logic [7:0]         quotient;
+  logic               saturated;
   logic [W:0]         whole;
 
   assign rise   = clean[0] ? first : second;
@@ -56,13 +58,34 @@ module tdc_decode #(parameter int TAPS = 64) (
   assign valid  = edges >= 2 && span != '0 && remain > 0;
 
   assign numerator = ((2 * W + 10)'(remain) << 7) + (2 * W + 10)'(span >> 1);
-  assign quotient  = valid ? numerator / (2 * W + 10)'(span) : '0;
-  assign whole     = ((W + 1)'(span) + (W + 1)'(cycles >> 1)) / (W + 1)'(cycles);
+
+  // long division, its remainder on the divisor's width
+  function automatic logic [W:0] divided(input logic [W:0] high, input logic [W:0] low, input int steps,
+                                         input logic [W-1:0] divisor);
+    logic [W:0] rest, result;
+    rest   = high;
+    result = '0;
+    for (int i = W; i >= 0; i--)
+      if (i < steps) begin
+        rest      = {rest[W-1:0], low[i]};
+        result[i] = rest >= (W + 1)'(divisor);
+        if (result[i])
+          rest = rest - (W + 1)'(divisor);
+      end
+    return result;
+  endfunction
+
+  // frac keeps eight bits of the quotient, so a numerator of 256 spans or more saturates
+  assign saturated = numerator >> 8 >= (2 * W + 10)'(span);
+  assign quotient  = 8'(divided((W + 1)'(numerator >> 8), (W + 1)'(numerator[7:0]), 8, span));
+
+  // cycles is never zero
+  assign whole = divided('0, (W + 1)'(span) + (W + 1)'(cycles >> 1), W + 1, cycles);
 
   // r >= guard and r + 1 + guard <= D / k
   assign need = (2 * W + 2)'(cycles) * ((2 * W + 2)'(rise) + (2 * W + 2)'(guard) + 1);
 
-  assign frac   = (quotient > 255) ? 8'd255 : quotient[7:0];
+  assign frac   = !valid ? 8'd0 : saturated ? 8'd255 : quotient;
   assign period = (whole > 255) ? 8'd255 : 8'(whole);
   assign keep   = valid && rise >= W'(guard) && need <= (2 * W + 2)'(span);
 
