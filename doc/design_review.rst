@@ -338,14 +338,15 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        a discard is about 800 cells deep in one reference cycle, the TDC decode about 400 and
        the window logic about 530, and the pump code multiplies four factors in one cycle.
      - serious
-     - Built in part. The divider shifts its divisor a bit a step. acq scores one repeat gap
-       or pilot start a cycle, its three delays side by side on one shared row, the logic
-       window its two gaps in two cycles, acq's decoder serves the windows, the band
-       weights share one product, and the advance is held a cycle before the repeat's rows.
-       The logic maps to 40 454 cells, 343 cells deep. The TDC
-       decode, the refined advance and the pump code stay in one cycle (Design failures,
-       Logic too large to route, Sequential TDC decoder not taken in, Pump code's product
-       left in one cycle).
+     - Built in part. The divider shifts its remainder a bit a step against a fixed divisor.
+       acq scores one repeat gap or pilot start a cycle, its three delays side by side on one
+       shared row, the logic window its two gaps in two cycles, acq's decoder serves the
+       windows, the band weights share one product, and the advance is held a cycle before
+       the repeat's rows. The Kvco table has one row port, and the TDC decode and the refined
+       advance divide by long division on an eight-bit divisor. The logic maps to 36 986
+       cells, 340 cells deep. The TDC decode, the refined advance and the pump code stay in
+       one cycle (Design failures, Logic too large to route, Sequential TDC decoder not taken
+       in, Pump code's product left in one cycle).
      - ``tb/acq_tb.sv`` and ``tb/logic_tb.sv`` on the 64-tap, 56 ps and 70 ps lines; logic
        bench (rows logic_bench and logic_reset); model bench at tt, ss and ff (rows
        relock_computed, relock_search and code_agreement); acq bench at tt (row acq_covers);

@@ -799,6 +799,32 @@ Logic too large to route (open)
    advance's two divides (yosys, slow Liberty, commit a482788). The TDC decode, the refined
    advance, the band choice's reach products and the pump code still compute in one cycle.
 
+   The Kvco table now has one row port. acq reads it while the sequencer waits in ACQUIRE,
+   and the sequencer reads its own code's row only in EVALUATE and PUMP, so the two never
+   meet. The TDC decode and the refined advance divide by long division on an eight-bit
+   divisor. The decode forms only the eight quotient bits that frac keeps and saturates
+   where a ninth would be needed, and the refined advance takes its whole turns from the
+   remainder instead of a product. The band choice checks the reach of the kept code alone,
+   one product serves acq's code step and the distance after its divide, the sequencer
+   forms both segment reaches from one product, and the bit-serial divider shifts its
+   remainder against a fixed divisor. Each of these left the output of tb/acq_tb.sv and
+   tb/logic_tb.sv unchanged line for line on the 64-tap, 56 ps and 70 ps lines. The decoder
+   and the divider were also run beside their former versions in Icarus, on 300 000 random
+   and line-like words at 40 and 64 taps and on 200 000 random divisions at both widths,
+   cycle for cycle, without a difference. The logic maps to 36 986 cells with 3347
+   flip-flops, and its longest path is 340 cells, from acq's anchor through the refined
+   advance's two divisions (yosys with read_slang on the slow Liberty, development run on
+   commit cef4b2e). The same script gives 41 452 cells and 347 cells of depth at commit
+   26a50e4. An unchanged module's count moved by up to 5 % between runs in which only other
+   modules changed (7213 to 7594 cells for the registers).
+   Two further shares were tried and taken out. The pilot's phase on the window sample's
+   product saved about 500 cells and the check window's span on the pilot's start product
+   about 250, but each put the TDC decode ahead of the repeat scoring. With both in, the
+   longest path was 460 cells, and with the span's share alone 359. What remains is mostly
+   acq's repeat scoring with the refined advance that feeds it (roughly 9 k cells), the
+   register file's 1908 flip-flops with their write enables, and the pump code's product
+   (about 1700 cells).
+
 Sequential TDC decoder not taken in
    A decoder that scans the line eight taps a cycle, forms k (2r + 1) and k (r + guard + 1)
    one bit of k a cycle and divides frac and the period through the bit-serial divider gave

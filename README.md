@@ -277,23 +277,23 @@ its ports. The same test checks that the constraints name every input of the top
 OpenSTA reading them times a two-flop stand-in with p due 1.4 ns after fb and the count read
 over three reference cycles. The aim is under 15 k cells and no negative slack.
 
-Mapped to the kit's slow Liberty (yosys with read_slang keeping the hierarchy, then synth, abc
-and dfflibmap on sg13g2_stdcell_slow_1p08V_125C, a development run on commit a482788), the logic holds
-40 454 cells with 3304 flip-flops, against the 156 k of the calibrated loop's review, before
+Mapped to the kit's slow Liberty (yosys with read_slang keeping the hierarchy, then synth, dfflibmap
+and abc on sg13g2_stdcell_slow_1p08V_125C, a development run on commit cef4b2e), the logic holds
+36 986 cells with 3347 flip-flops, against the 156 k of the calibrated loop's review, before
 the repeat choices were spread over cycles. Each module's own cells, without the modules it
-holds, are in the table below. Its longest path between flip-flops is 343 cells, from acq's start fraction
-through the refined advance's two divides, so the logic is neither under the 15 k
+holds, are in the table below. Its longest path between flip-flops is 340 cells, from acq's anchor
+through the refined advance's two divisions, so the logic is neither under the 15 k
 cells nor near the 25 cells of depth aimed at (pending, item logic-size).
 
 | Module | Cells | Flip-flops |
 |---|---|---|
-| acq | 17 040 | 489 |
-| logic_registers | 8711 | 1908 |
-| logic_sequencer | 6002 | 455 |
-| logic_window | 3956 | 125 |
-| tdc_decode | 2191 | 0 |
-| logic_divide, the sequencer's and acq's | 1029 and 605 | 106 and 66 |
-| mash111 | 641 | 108 |
+| acq | 14 770 | 492 |
+| logic_registers | 7323 | 1908 |
+| logic_sequencer | 5987 | 459 |
+| logic_window | 4725 | 125 |
+| tdc_decode | 1688 | 0 |
+| logic_divide, the sequencer's and acq's | 968 and 589 | 105 and 65 |
+| mash111 | 652 | 142 |
 
 The logic has not been through the OpenROAD flow yet.
 
