@@ -920,3 +920,19 @@ Bit inputs under the B side's capacitors
    the B side's bottom plates, and the extraction gave b4 3.1 fF to xb4 against 1.4 fF to
    xa4. The inputs now leave along the tank's axis on tracks of their own, which cross the
    other switches' interleaved strips, and b4 loads xb4 with 1.1 fF and xa4 with 1.5 fF.
+
+Drawn bank in the loop (open)
+   The IP's configuration was given the bank's layout key, with the fixed capacitor trimmed
+   from 22 to 21.15 µm a side in the layout and the schematic for the wiring's 56 fF across
+   the tank at code 0, and the wire-load estimates taken out of the bank's schematic, since
+   the extraction carries them. On the extracted bank the osc bench gave osc_high 4.331,
+   4.178 and 4.452 GHz and osc_low 3.643, 3.461 and 3.795 GHz at tt, ss and ff, and at tt the
+   model, loop and inlock benches met their rows (relock_computed 4.26 µs, settled 28.1 ps,
+   no count or sign errors). The acq bench kept code 8 at 0.432 VDD at tt and code 15 at
+   0.581 VDD at ff, but at ss its first window at code 16, its window at code 8 and its check
+   at code 0 were each discarded, so the logic asked for nine windows. The bench stopped at
+   eight, one short of the discard at each code that its cap was meant to hold, so the cap
+   is now nine. That run would have cost about 3100 s of CPU at ss in a development run, and
+   near twice that in CI, past the 90 minutes CI may take, so the IP's configuration keeps
+   the schematic bank until the acquisition at ss costs less (development runs of signoff
+   sim, extracted bank).

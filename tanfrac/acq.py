@@ -16,8 +16,9 @@ GUARD = tdc.GUARD
 
 # Run length and step, from 16 us per transistor per timepoint. An eight-cycle window of about
 # 7,000 timepoints takes about 300 s of CPU alone and the sixteen-cycle check about twice that.
-# Eight windows hold a discard at each of the two measured codes and the check.
-MAX_WINDOWS = 8
+# Nine windows hold a discard at each of the two measured codes and at the check, each discard
+# followed by its two repeats.
+MAX_WINDOWS = 9
 
 # The check code's pilot sample is a run of its own with one sample edge. It runs on to PILOT_STOP_NS,
 # so that the tank's period, which places every later run at the code, comes from its zero
