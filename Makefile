@@ -17,8 +17,9 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(BIN)/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff run $(CONFIG)
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff run signoff/tanfrac_bank.toml
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

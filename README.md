@@ -127,8 +127,11 @@ capacitors hung from the ta bus above and the tb bus below. The varactor pairs f
 their ladder, and the fixed capacitor stands on the right. The kit's DRC deck finds no
 violation, LVS matches the schematic less its wire-load estimates, and Magic's extraction
 gives 27.4 fF from ta and 32.4 fF from tb to vss, the difference being the fixed
-capacitor's bottom plate (development run of `signoff run layout/bank_check.toml --only
-drc,lvs,pex` on this commit's layout).
+capacitor's bottom plate (development run of `signoff run` on the drawn bank's
+configuration). That configuration, `signoff/tanfrac_bank.toml`, checks DRC, LVS and the
+extraction, runs the osc deck with the extracted bank for bank_overlap, and plants a switch
+drawn too narrow, which LVS must refuse. The IP's own benches still simulate the schematic
+bank (Design failures, Drawn bank in the loop).
 
 ## Set-up and use
 
@@ -137,7 +140,7 @@ Yosys, the IHP SG13G2 kit in `$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Makes the Python environment in `.venv` and runs `signoff run signoff/tanfrac.toml`, every bench at tt, ss and ff |
+| `make signoff` | Makes the Python environment in `.venv`, draws the bank, and runs `signoff run` on `signoff/tanfrac.toml` (every bench at tt, ss and ff) and on `signoff/tanfrac_bank.toml` (the drawn bank) |
 | `make test` | Makes the Python environment and runs the tests: measurement code, the Icarus logic benches and the reset test |
 
 The sign-off command `signoff` is a tool the project needs; it is installed on the machine and
@@ -145,8 +148,9 @@ is not part of this repository. Its last line is the verdict, and only SIGNOFF P
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff sim signoff/tanfrac.toml BENCH --corner tt` runs one bench at one corner.
 `make layout` draws the bank into `build/layout/vco_bank.gds` with KLayout's Python module
-from `$PYTHON_EXE`, and `signoff run layout/bank_check.toml --only drc,lvs,pex` checks it
-against the schematic less its wire-load estimates, which `make layout` also writes.
+from `$PYTHON_EXE`, and writes the bank's schematic less its wire-load estimates for LVS;
+`signoff/tanfrac_bank.toml` needs both before `signoff run`, and `make signoff` and `.ci/run`
+draw them first.
 
 Three long runs are make targets outside CI, and their results are recorded below:
 `make settle-transistors` (the whole loop on transistors from the preset state),
