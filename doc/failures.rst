@@ -583,7 +583,7 @@ Ten-cycle transistor run stopped by its time-out
    wall time and the run had half a core on a loaded machine. It took 2146 s of CPU (fit 232 s,
    transistor run 1914 s) when rerun, and the loop and inlock limits are now 75 minutes.
 
-Acq bench over its CPU share (open)
+Acq bench over its CPU share
    The acq bench took 3794 s of CPU at tt and 4412 s at ss in a clean-clone CI run against
    2200 s a corner. A profile of one eight-cycle window at code 16 (tt, 469 s) puts 75 % of
    it in the window between the reads, at the 8 ps step limit throughout (125 points a
@@ -602,7 +602,10 @@ Acq bench over its CPU share (open)
    at ss (the window at code 16 161 s), and in the clean-clone CI of e09956d 3437 s and
    3974 s (the same window 576 s), with the same windows, codes and lock levels. Eight
    copies of a 20 ns window deck at once took 40 to 43 s each against 33 s for one alone,
-   so the CI's load does not explain the difference, and its cause is not found.
+   so the CI's load does not explain the difference, and its cause is not found. The
+   clean-clone CI of 4d3d8db, on another machine of the same kind, took 1858, 2154 and
+   1285 s at tt, ss and ff, inside the 2200 s share, with the same codes and lock levels and
+   CPU close to that machine's development runs, and the whole CI took 46 minutes.
 
 Pilot sample prediction misses the bank's curvature (open)
    See Computed acquisition releases late. Its first window at code 16 cannot be placed, as

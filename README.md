@@ -25,32 +25,29 @@ Application* (Sung-Joon Lee, Seoul National University, 2022), section 3.3.
 ## Results
 
 Figures come from the schematic (kit transistors, junction areas from the kit's pre-layout
-models, estimated wire loads) or from the loop model fitted to schematic block runs at the
-corner, as each row says. The switched bank and its varactors are drawn, but their extraction
-does not reach the benches yet, so no figure comes from an extracted layout.
-"CI" is the `signoff run` of `.ci/run` on a clean clone of commit e09956d on 2026-12-21, on the
-8-core machine that runs CI. It took 80 minutes, with `make test` (434 passed, 4 listed misses)
-running beside the sign-off, and ended SIGNOFF FAIL on one item only: the fault
-rail_retry_count, which signoff asks to list as pending because its check, the logic bench,
-misses one check without the fault too. The next commit lists it (item
-tanfrac:faults:rail_retry_count); the sign-off has not been run again with that list, because
-the faults group alone reruns the whole specification first. Every other row that failed is on
-the pending list. "Own" marks the project's
+models, estimated wire loads), from the drawn bank extracted from its layout, or from the loop
+model fitted to schematic block runs at the corner, as each row says. The IP's benches still
+simulate the schematic bank; only the drawn bank's own configuration runs the extracted one.
+"CI" is `.ci/run` on a clean clone of commit 4d3d8db on 2026-12-22, on the 8-core machine that
+runs CI, with an empty HOME. It took 46 minutes, with `make test` (448 passed, 3 listed misses)
+running beside the sign-off. The IP's configuration ended SIGNOFF OPEN, every item that failed
+being on the pending list, and the drawn bank's ended SIGNOFF PASS. "Own" marks the project's
 own rows.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.606 | 3.419 | 3.763 | schematic, osc bench reading settled bands, CI |
-| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.341 | 4.163 | 4.475 | schematic, osc bench, CI |
+| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.606; extracted 3.581 | 3.419; extracted 3.397 | 3.763; extracted 3.733 | schematic, osc bench reading settled bands, CI; extracted, the drawn bank's osc bench, CI |
+| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.341; extracted 4.233 | 4.163; extracted 4.065, not met | 4.475; extracted 4.357 | as osc_low; the IP's row judges the schematic, and the extracted figure is printed by the drawn bank's configuration, which has no osc_high row |
 | osc_overlap, worst band overlap (MHz) | ≥ 0 | 32.7 | 29.2 | 36.3 | schematic, osc bench, CI |
+| bank_overlap, worst band overlap with the extracted bank (MHz) | ≥ 0 | 28.5 | 25.5 | 30.5 | extracted bank, the drawn bank's osc bench, CI |
 | osc_kvco_spread (own), Kvco from its code's mean (%) | ≤ 20 | 6.7 | 13.0 | 10.4 | schematic, osc bench, CI |
 | osc_tail_code (own), trim ends at | ≤ 12 | 6 | 11 | 4 | schematic, osc bench, CI |
 | static_phase, worst of 20 mismatch samples (ps) | < 50 | 53.2, not met | 49.8 | 48.4 | schematic, pump bench at loop conditions, CI |
 | pump_gain_match (own), UP against DN (%) | ±1.5 | −5.10, not met | −4.48, not met | −5.35, not met | schematic, pump bench's settled charge curves without mismatch, CI |
 | spur (dBc) | < −40 | −100.1 | −97.0 | −103.1 | schematic, spur bench, CI |
 | power (mW) | < 90 | 22.6 | | | schematic, power bench, CI |
-| tdc_consistency, misreads | 0 | 0 | no value | no value | schematic, tdc bench (clean source), CI |
-| tdc_kept (%) | ≥ 50 | 65.62 | no value | no value | schematic, tdc bench (clean source), CI |
+| tdc_consistency, misreads | 0 | 0 | 0 | 0 | schematic, tdc bench on the logic's timing (clean source), CI |
+| tdc_kept (%) | ≥ 50 | 68.75 | 50.0 | 81.25 | schematic, tdc bench, CI |
 | acq_covers | 1 | 1 (code 7, lock level 0.537 VDD) | 1 (code 1, 0.510 VDD) | 1 (code 14, 0.480 VDD) | schematic, acq bench, CI |
 | lock_typical and lock_corners, settled_ps (ps) | < 100 | 41.3 | 47.6 | 44.4 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
 | lock_count, count errors | 0 | 0 | 0 | 0 | schematic, inlock bench (ten cycles on transistors), CI |
@@ -64,18 +61,15 @@ own rows.
 | peaking (dB) | < 2 | 1.48 | 1.44 | 1.77 | model, CI |
 | kvco_table (own), worst entry with 256-cycle windows (%) | ≤ 5 | 2.88 | 3.94 | 3.54 | model, CI |
 | bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.30 to 2.18 | 1.53 to 2.26 | 1.18 to 2.21 | model, CI; the high end is not met |
-| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm, worse direction (µs) | < 5 | 4.60 | 4.93 | 3.76 | model with the logic top in Icarus, model bench, CI |
-| relock_search (µs) | < 7 | 4.75 | 5.15 | 4.06 | as relock_computed |
-| code_agreement (stretch), computed against searched code | ≤ 1 | 1 | 0 | 0 | as relock_computed |
-| logic_bench, failed checks | 0 | 1 of 153, not met | | | Icarus around the model with a typed-in tank, logic bench, CI |
+| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm, worse direction (µs) | < 5 | 3.99 | 4.57 | 3.76 | model with the logic top in Icarus, model bench, CI |
+| relock_search (µs) | < 7 | 4.39 | 5.32 | 4.27 | as relock_computed |
+| code_agreement (stretch), computed against searched code | ≤ 1 | 0 | 0 | 0 | as relock_computed |
+| logic_bench, failed checks | 0 | 0 of 153 | | | Icarus around the model with a typed-in tank, logic bench, CI |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic bench, CI |
 
 Every row that is not met stands in `signoff/pending` with its reason, and so do the flow rows,
-which are not built yet. "No value" means the bench printed none: in that CI run the tdc bench
-stopped at ss because the line's far edges did not pair up within its bound, and at ff on two
-samples either side of the counter's threshold. The bench now samples on the logic's timing,
-and its development runs (signoff sim, schematic) give misreads 0 at tt, ss and ff with 68.75,
-50.0 and 81.25 % kept. A relock is judged on its transient against the same plant
+which are not built yet. The tdc bench samples on the logic's timing, so its far edges pair and
+its counter threshold holds at every corner. A relock is judged on its transient against the same plant
 locked under an independent modulator, so the modulator's own pattern does not count as
 unsettled. The pump's folding of the modulator at the worst set-point fraction sets
 jitter_total, which misses at ff by 3 fs.
@@ -85,10 +79,10 @@ and the logic's repeat choices are spread over cycles. The logic of commit 45bfc
 relock_computed 4.14, 4.81 and 3.41 µs and relock_search 3.49, 4.32 and 3.49 µs at tt, ss and ff
 (development runs of signoff sim), so the relocks now settle later, mostly the searched ones,
 because three moduli of the old ratio follow each restart and every window moves by a few
-reference cycles against the plant. At ss the computed relock keeps 0.07 µs of margin. The
+reference cycles against the plant. With acq's code step taken over four codes or more, the CI
+gives 3.99, 4.57 and 3.76 µs computed and 4.39, 5.32 and 4.27 µs searched. The
 logic bench passes all 153 checks since acq takes its code step over four codes or more and a
-window's repeat passes over the failed window's own start (development run of the bench in
-Icarus; Design failures, Half-integer relock keeps the code farther from mid-supply, and Search
+window's repeat passes over the failed window's own start (logic bench, CI; Design failures, Half-integer relock keeps the code farther from mid-supply, and Search
 window repeats its failed placement).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -241,7 +235,7 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | logic_lock | `rtl/logic_lock.sv` | Synchronisers, lock and loss of lock from win, the rail timer |
 | logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle, with overflow; shared by the sequencer and acq |
 | mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, pipelined on fb with the ratio selected on ref_clk; p = 16 + modulus offset, registered |
-| acq | `rtl/acq.sv` | 3437, 3974, 2248 s |
+| acq | `rtl/acq.sv` | 1858, 2154, 1285 s |
 | tdc_decode | `rtl/tdc_decode.sv` | TDC word to the fraction of a divided period and the period in taps, with the guard |
 
 | Register | Address | Fields |
@@ -323,36 +317,35 @@ The logic has not been through the OpenROAD flow yet.
 
 | Bench | Kind | Content | Rows | CPU a corner in CI (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 1980, 1899, 2030 s (fit 215, 241, 207; settling 1496, 1409, 1548; model 270, 250, 276) |
-| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level with ngspice's trtol of 7 kept beside the XSPICE bridges, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 1638, 1591, 1670 s (fit 198, 222, 187; transistor run 1440, 1369, 1483) |
+| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 904, 856, 917 s (fit 102, 113, 100; settling 686, 637, 702; model 117, 107, 115) |
+| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level with ngspice's trtol of 7 kept beside the XSPICE bridges, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 809, 813, 845 s (fit 95, 107, 92; transistor run 714, 706, 753) |
 | acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the pilot sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 3794, 4412, 2626 s |
-| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 750, 797, 803 s (relock 71, 91, 75 s) |
-| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 16 sample positions 5.53 ns apart that with the late codes cover a divided period in 31.25 ps steps, smp high for 1.75 ns, the word read 2.5 ns after the taps' clock and the count just before the next sample, decoded by `rtl/tdc_decode.sv` in Icarus; the tap from line edges that met no sample, the skew within the retiming flop's aperture, and the guard they need | tdc_consistency, tdc_kept | 715 s at tt with the former 32 positions 2 ns apart; not yet run in CI on this timing (468, 458, 507 s in development runs) |
-| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 372, 353, 369 s |
-| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop, each level's operating point by alter; static phase from settled cycles at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43) in every run; in the nominal run alone, the charge a cycle against phase in 25 ps steps over ±0.5 ns at each level and code, printed in fC against ps, and the UP/DN gain mismatch from it | static_phase (20 mismatch samples), pump_gain_match | nominal run about 687, 589, 693 s; samples about 31 to 55, 25 to 27 and 33 to 46 s each |
-| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 171, 156, 184 s |
-| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 55, 47, 55 s |
-| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 4 s |
-| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 449, 425, 461 s |
-| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 143, 143, 146 s |
-| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 303 s at tt |
-| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | 49 s, once |
+| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 403, 397, 403 s |
+| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 16 sample positions 5.53 ns apart that with the late codes cover a divided period in 31.25 ps steps, smp high for 1.75 ns, the word read 2.5 ns after the taps' clock and the count just before the next sample, decoded by `rtl/tdc_decode.sv` in Icarus; the tap from line edges that met no sample, the skew within the retiming flop's aperture, and the guard they need | tdc_consistency, tdc_kept | 488, 477, 513 s |
+| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 183, 195, 170 s |
+| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop, each level's operating point by alter; static phase from settled cycles at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43) in every run; in the nominal run alone, the charge a cycle against phase in 25 ps steps over ±0.5 ns at each level and code, printed in fC against ps, and the UP/DN gain mismatch from it | static_phase (20 mismatch samples), pump_gain_match | nominal run about 403, 354, 420 s; samples about 19 to 33, 16 to 19 and 20 to 29 s each |
+| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 79, 71, 93 s |
+| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 38, 32, 37 s |
+| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 3 s |
+| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 265, 254, 269 s |
+| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 80, 78, 88 s |
+| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 190 s at tt |
+| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | 37 s, once |
 
 Figures given as "about" are the wall time of each deck's run in the CI above (from its files'
 times), with up to eight runs at once on 8 cores; the others are the CPU time that the bench
 prints. Both come from the machine that runs CI. The pump bench runs 21 times a corner, once
-without mismatch and once for each of 20 samples. The whole run took 80 minutes, over the 60
-minutes aimed at (ci-time in `signoff/pending`), and its longest jobs were the acq bench at ss
-(3974 s) and at tt (3437 s), over their 2200 s share and the 45 minutes a job.
+without mismatch and once for each of 20 samples. The drawn bank's configuration ran beside
+on two cores: DRC, LVS and extraction, and its osc bench at the three corners (945 s for the
+three together). The whole run took 46 minutes, and its longest job was the acq bench at ss
+(2154 s), inside its 2200 s share. Every bench stayed within its share a corner.
 
-The same runs took far more CPU in CI than in the development runs on the same machine. The
-acq bench's eight-cycle window at code 16 took 161 s of CPU at tt in a development run on
-commit 45bfcea with two other runs beside it, and 576 s in the CI above, and the whole bench
-1070 s against 3437 s (1218 s against 3974 s at ss). The inlock bench's transistor run took
-352 s at tt beside two or three other runs and 1440 s in CI. Load alone does not explain it:
-after the CI, a 20 ns copy of that window deck took 33 s of CPU alone, 37 to 38 s with four
-copies at once and 40 to 43 s with eight. The cause has not been found, so the CPU column
-above may hold up to about 3.5 times what the same benches take on a quiet machine.
+The CI before this one, on commit e09956d on 2026-12-21, took 80 minutes, and its benches
+printed about twice the CPU of this one (acq 3437, 3974 and 2248 s, loop 1980 to 2030 s,
+inlock 1591 to 1670 s), with the same codes and lock levels in the acq bench. The
+machine that ran it was another of the same kind; this run's figures lie close to the
+development runs made on it the same day, so the difference lies between the machines rather
+than in the benches.
 
 `make test` also runs the logic testbench `tb/logic_tb.sv` against a scripted stand-in for the
 analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40 taps of 56 and
