@@ -311,7 +311,21 @@ cells nor near the 25 cells of depth aimed at (pending, item logic-size).
 | logic_divide, the sequencer's and acq's | 968 and 589 | 105 and 65 |
 | mash111 | 652 | 142 |
 
-The logic has not been through the OpenROAD flow yet.
+The test's whole-logic synthesis does not end within its 240 s of CPU, so make test lists it
+as a miss and prints no figure for it. Run alone with no limit on commit 9d5f3a0, the same
+flattened synthesis took 552 s of CPU and gave 38 758 cells, and OpenSTA on that netlist
+against `flow/constraint.sdc` at the slow corner with the 5 % derate gave these worst slacks
+(pre-layout, no wire loads):
+
+| Paths | Setup slack | Hold slack |
+|---|---|---|
+| ref_clk | −80.7 ns | +0.109 ns |
+| fb | +0.736 ns | +0.277 ns |
+| asynchronous (reset release) | −94.2 ns | +3.026 ns |
+
+The ref_clk paths run through the same 340 cells that the depth above counts, so the logic
+misses its period by more than ten times until its arithmetic is spread over cycles. The
+logic has not been through the OpenROAD flow yet.
 
 ## Verification
 
