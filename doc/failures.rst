@@ -633,6 +633,20 @@ Kvco window need never read below the window in use
    The model started its needed-cycles figure at the window's length, so it could not show a
    shorter need. It now starts at zero.
 
+Jitter total at ff over its limit (open)
+   jitter_total is 1.503 ps at ff against 1.5 ps (model bench, CI of 4d3d8db), almost all of it
+   the pump's folding of the modulator at the fraction 2/3 (about 1.47 ps). Folding follows
+   the pump's gain mismatch (Pump and phase detector sections), and it is phase-detector
+   noise that the loop passes inside its bandwidth, so three attempts lowered the pump table's
+   target from 127 µA at 100 MHz/V, in the logic's reset table and in the model alike. At
+   123, 120 and 115 µA the model bench gave jitter_total 1.497, 1.492 and 1.486 ps at ff,
+   with peaking 1.80, 1.82 and 1.87 dB and bandwidth_low 1.47, 1.44 and 1.37 MHz there, and
+   at 115 µA bandwidth_drift_high at ff came to 2.00 MHz. At ss, though, the model's first
+   computed relock, to 26.24 after the table is filled, ended in cal_fail at the same
+   reference edge in all three, which the 127 µA table does not do; its cause was not traced
+   before the attempts were set aside (development runs of signoff sim at ff and ss). The
+   127 µA target stands.
+
 Bandwidth drift over 0.3 to 0.7 VDD (open)
    Kvco peaks near 0.62 to 0.65 VDD at 1.16 to 1.42 times its mid-supply value, so a pump
    code set at the lock level gives 2.18 to 2.29 MHz at the far side of the window. With the
