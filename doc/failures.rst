@@ -643,9 +643,12 @@ Jitter total at ff over its limit (open)
    with peaking 1.80, 1.82 and 1.87 dB and bandwidth_low 1.47, 1.44 and 1.37 MHz there, and
    at 115 µA bandwidth_drift_high at ff came to 2.00 MHz. At ss, though, the model's first
    computed relock, to 26.24 after the table is filled, ended in cal_fail at the same
-   reference edge in all three, which the 127 µA table does not do; its cause was not traced
-   before the attempts were set aside (development runs of signoff sim at ff and ss). The
-   127 µA target stands.
+   reference edge in all three, which the 127 µA table does not do (development runs of
+   signoff sim at ff and ss). A display in a copy of the logic (not committed), rerun on the
+   120 µA run's inputs, shows acq's band choice raising cal_fail on that relock, its kept code
+   predicted more than a quarter of VDD from the hold level, and the retry then running out
+   of discards. Why the pump target reaches the band choice was not traced, and the 127 µA
+   target stands.
 
 Bandwidth drift over 0.3 to 0.7 VDD (open)
    Kvco peaks near 0.62 to 0.65 VDD at 1.16 to 1.42 times its mid-supply value, so a pump
