@@ -645,9 +645,10 @@ Jitter total at ff over its limit (open)
    computed relock, to 26.24 after the table is filled, ended in cal_fail at the same
    reference edge in all three, which the 127 µA table does not do (development runs of
    signoff sim at ff and ss). A display in a copy of the logic (not committed), rerun on the
-   120 µA run's inputs, shows acq's band choice raising cal_fail on that relock, its kept code
-   predicted more than a quarter of VDD from the hold level, and the retry then running out
-   of discards. Why the pump target reaches the band choice was not traced, and the 127 µA
+   120 µA run's inputs, shows the first acquisition finishing and a second one starting about
+   2 µs later, which ran out of discards (six in a row) and raised cal_fail. The 127 µA logic
+   on the same inputs also starts a second acquisition there but finishes it. Why the lower
+   pump code leads to that second acquisition's discards was not traced, and the 127 µA
    target stands.
 
 Bandwidth drift over 0.3 to 0.7 VDD (open)
