@@ -391,7 +391,11 @@ Far end of the line loses short pulses at ss (open)
    word held no pulse past tap 30. The decoder still read its period as 7 taps and its time
    within a tap, and the logic samples far less often, so its words do not meet such a pulse.
    Eight pulses in that run never reached the last node (development run of signoff sim at
-   ss, schematic). The line's rise and fall are to be balanced at ss.
+   ss, schematic). In the CI run of 3c69645 at ss the pulse missing at the last node near
+   24.5 ns entered the line between the counter's capture pulse and the fall of the taps'
+   clock (21.5 to 21.9 ns), one line delay earlier, and pulses at the first node narrowed to
+   143 ps at the least against a median of 248 ps, so the clock's and the capture's edges
+   disturb the line. The line's rise and fall are to be balanced at ss.
 
 Count captured in two banks loads dck at ss (open)
    A second bank of eight flops capturing the count on dck's falling edge, with the bank

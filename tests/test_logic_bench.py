@@ -41,15 +41,8 @@ def test_synthetic_table_entry():
     assert 100 < entry < 200
 
 
-# no listed misses: every check of the bench must pass
-LISTED_MISSES = set()
-
-
 def test_logic_bench_around_the_model(tmp_path):
     results = logic.run_bench(tmp_path)
     misses, total = logic.failures(results)
     assert total > 100
-    unlisted = [entry for entry in misses if entry["name"] not in LISTED_MISSES]
-    assert not unlisted, unlisted
-    if misses:
-        pytest.xfail(f"listed miss: {misses}")
+    assert not misses, misses
