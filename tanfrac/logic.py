@@ -34,6 +34,10 @@ SETTLED = 320
 RELEASE_CYCLES = 6000
 LOCK_CYCLES = 3000
 LEAK_OHMS = 200.0
+
+# the post divider's ratio for each {s1, s0} (cells/postdiv.spice), and the frequency plan's ratio of each set-point
+POSTDIV_RATIO = {0b00: 2, 0b01: 3, 0b10: 5, 0b11: 6}
+PLAN_RATIO = (2, 3, 5, 6)
 DRIFT_HZ = -45e6
 KICK_CYCLES = 6
 
@@ -180,7 +184,10 @@ class LogicBench:
     async def registers(self):
         bench = self.bench
         self.check(await bench.read(SP0) == setpoint_word(25.6, 0), "registers: SP0 after reset")
-        self.check((await bench.read(SP0 + 1)) >> 29 == 0b10, "registers: SP1 post divider after reset")
+        for setpoint, planned in enumerate(PLAN_RATIO):
+            field = (await bench.read(SP0 + setpoint)) >> 29 & 0b11
+            self.check(POSTDIV_RATIO[field] == planned, f"registers: SP{setpoint} post divider after reset",
+                       f"field {field:#04b} divides by {POSTDIV_RATIO[field]}, the plan by {planned}")
         self.check(await bench.read(CTRL) == 16 << 2, "registers: CTRL after reset")
         guard = await bench.read(GUARD)
         self.check(guard == (2 << 8) | 1, "registers: GUARD after reset, 256-cycle Kvco windows", f"{guard:#x}")
