@@ -919,6 +919,15 @@ Pump code's product left in one cycle
    ahead of its divide would add 23 to 34 cycles before every release, so it was not built,
    and the product stays in one cycle until it can run beside the level's divide.
 
+Set-points 1 and 2 reset to each other's post divider
+   The register file reset SP1's post divider field to 0b10 and SP2's to 0b01, read as
+   {s0, s1}. The post divider decodes {s1, s0}, dividing by 3 with s0 alone and by 5 with s1
+   alone (the postdiv bench, and a run at tt through the oscillator buffer into 200 fF a pin
+   gave 5.00 and 3.00), so after reset set-point 1 delivered 0.8 GHz and set-point 2
+   1.333 GHz. The logic bench checked SP1's field against the same wrong code, so it held the
+   fault in place. Fix: SP1 resets to 0b01 and SP2 to 0b10, and the logic bench maps every
+   set-point's field through the post divider's decode to the frequency plan's ratio.
+
 Drawn bank
 ----------
 

@@ -73,7 +73,7 @@ module logic_registers #(
     localparam logic [4:0] WORD_LOW   = 5'd12;
     localparam logic [4:0] WORD_HIGH  = 5'd13;
 
-    // 25.6 at every set-point, post dividers 2, 3, 5 and 6 ({s1, s0} of the post divider)
+    // 25.6 at every set-point, post dividers 2, 3, 5 and 6 ({s1, s0} = 0, 1, 2, 3)
     localparam logic [23:0] RESET_FRAC = 24'd10066330;
     localparam logic [4:0]  RESET_INT  = 5'd25;
 
@@ -114,8 +114,8 @@ module logic_registers #(
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             setpoints[0]    <= {2'b00, RESET_INT, RESET_FRAC};
-            setpoints[1]    <= {2'b10, RESET_INT, RESET_FRAC};
-            setpoints[2]    <= {2'b01, RESET_INT, RESET_FRAC};
+            setpoints[1]    <= {2'b01, RESET_INT, RESET_FRAC};
+            setpoints[2]    <= {2'b10, RESET_INT, RESET_FRAC};
             setpoints[3]    <= {2'b11, RESET_INT, RESET_FRAC};
             control         <= 20'(16) << 2;
             kdco            <= 16'd157;

@@ -220,21 +220,23 @@ module logic_tb;
         rst_n = 1'b1;
         read(5'd0, data);
         check(data == setpoint_word(25.6, 0), $sformatf("SP0 reset %h", data));
-        read(5'd1, data);
-        check(data[30:29] == 2'b10, "SP1 post divider");
+        for (int index = 1; index < 4; index++) begin
+            read(5'(index), data);
+            check(data[30:29] == 2'(index), $sformatf("SP%0d post divider %b", index, data[30:29]));
+        end
         read(CTRL, data);
         check(data == 32'(16 << 2), $sformatf("CTRL reset %h", data));
         write(5'd2, setpoint_word(28.25, 1));
         read(5'd2, data);
-        check(data == setpoint_word(25.6, 1), "n_int 28 with a fraction refused");
+        check(data == setpoint_word(25.6, 2), "n_int 28 with a fraction refused");
         read(STATUS, data);
         check(data[2], "refused flag");
         write(5'd2, setpoint_word(18.5, 1));
         read(5'd2, data);
-        check(data == setpoint_word(25.6, 1), "n_int 18 with a fraction refused");
+        check(data == setpoint_word(25.6, 2), "n_int 18 with a fraction refused");
         write(5'd2, setpoint_word(15.0, 1));
         read(5'd2, data);
-        check(data == setpoint_word(25.6, 1), "n_int 15 refused");
+        check(data == setpoint_word(25.6, 2), "n_int 15 refused");
         foreach (points[i]) begin
             real legal [4] = '{19.75, 27.5, 16.0, 31.0};
             write(5'd2, setpoint_word(legal[i], 1));

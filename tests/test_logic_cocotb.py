@@ -48,7 +48,7 @@ async def registers_after_reset(dut):
     assert await read(dut, 0) == (25 << 24) | 10066330
     assert await read(dut, CTRL) == 16 << 2
     await write(dut, 1, (28 << 24) | 1)
-    assert await read(dut, 1) == (2 << 29) | (25 << 24) | 10066330
+    assert await read(dut, 1) == (1 << 29) | (25 << 24) | 10066330
     assert (await read(dut, STATUS)) & 0b100
 
 

@@ -240,7 +240,7 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 
 | Register | Address | Fields |
 |---|---|---|
-| SP0 to SP3 | 0 to 3 | n_frac[23:0], n_int[28:24], postdiv[30:29] |
+| SP0 to SP3 | 0 to 3 | n_frac[23:0], n_int[28:24], postdiv[30:29], the post divider's {s1, s0} (0 ÷2, 1 ÷3, 2 ÷5, 3 ÷6), reset to the frequency plan's ratio |
 | CTRL | 4 | enable[0], search[1], preset code[6:2], force_code[7], code[12:8], force_pump[13], pump[19:14] |
 | KDCO_NOM | 5 | nominal band step in counter units [15:0] |
 | GUARD | 6 | TDC guard in taps [5:0], Kvco window length 64 · 2^k cycles [9:8] |
