@@ -199,8 +199,11 @@ sampled at two reference edges eight cycles (51.2 ns) apart. The count is taken 
 divided clock's own domain through two retiming flops, and the TDC word times the first
 divided edge after the sample, so the window spans
 (q_end − q_start mod 256) + (frac_start − frac_end)/256 divided periods against a target of
-4·N. A window with either end within GUARD taps of the TDC's wrap is discarded, and the
-repeat is placed, in taps, at the sample position (0, 2.3 or 4.6 taps late) whose predicted
+4·N. A window with either end within GUARD taps of the TDC's wrap is discarded (one tap
+after reset). That guard is short at fast and hot: at ff, 1.26 V, 125 °C with bcs passives a
+sweep of the sample edge keeps a window end whose word lies about 1.3 taps from the wrap and
+whose count is one divided period high, which reads the band about 1 % (two codes) wrong. A
+guard of two taps keeps no misread there. The repeat is placed, in taps, at the sample position (0, 2.3 or 4.6 taps late) whose predicted
 phase lies clearest of the wrap. The second code lies eight codes from the first toward the
 target, or eight the other way where that leaves 0 to 31. The band step gives the computed
 code c. One pilot sample at c, with the frequency predicted from the code step, sets the start

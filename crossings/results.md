@@ -91,6 +91,16 @@ sizing the hold buffer's output current for the lowest reference current (more t
 current, or a reference that does not fall at wcs and −40 °C), and keeping ss_cold as a corner
 of the hold rows.
 
+A step of the hold level from code 0 to code 8 settles much more slowly at ss_cold, and does not
+settle within 200 ns. A deck like the hold bench with hl stepped from 0 to 8 after Vctrl has
+settled at code 0 (ngspice through `signoff sim` outside the target, build/diag/hold8) leaves
+Vctrl 163 mV short of its level 100 ns after the step and 54 mV short after 200 ns. Steps from 0
+to 7 and from 15 to 8 land within 1.3 mV by 100 ns there, and the step from 0 to 8 lands within
+0.5 mV by 100 ns at ss and tt. The sequencer waits 16 reference cycles (102 ns) after a level
+change. The cause is the ladder's level select. Code 8 (about 0.59 V) reaches the level node
+through the PMOS half of the select tree, whose devices have almost no overdrive there when the
+node starts low, so more hold buffer current would not reach this case.
+
 ### Oscillator gain across the window at ss_cold and ff_hot
 
 Both temperature crossings keep the bands over 3.9 to 4.1 GHz with overlap (3.496 to 4.271 GHz
