@@ -238,7 +238,7 @@ or vc_lo for 16 reference cycles starts a new measurement, and two retries prece
 | logic_lock | `rtl/logic_lock.sv` | Synchronisers, lock and loss of lock from win, the rail timer |
 | logic_divide | `rtl/logic_divide.sv` | Rounded signed divider, one bit a cycle, with overflow; shared by the sequencer and acq |
 | mash111 | `rtl/mash111.sv` | MASH 1-1-1, 24-bit fraction, pipelined on fb with the ratio selected on ref_clk; p = 16 + modulus offset, registered |
-| acq | `rtl/acq.sv` | 1858, 2154, 1285 s |
+| acq | `rtl/acq.sv` | Windows with discards and predicted repeats, second code, computed code, pilot sample and check window, the kept code, cal_fail |
 | tdc_decode | `rtl/tdc_decode.sv` | TDC word to the fraction of a divided period and the period in taps, with the guard |
 
 | Register | Address | Fields |
