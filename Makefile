@@ -5,7 +5,7 @@ CONFIG := signoff/tanfrac.toml
 SETTLE_CYCLES ?= 40
 COLD_CYCLES ?= 30
 
-.PHONY: setup test signoff lock settle-transistors cold-start crossings crossing-runs layout layout-plot force clean
+.PHONY: setup test signoff lock settle-transistors cold-start crossings crossing-runs bank-crossings bank-crossing-runs layout layout-plot force clean
 
 setup: $(VENV)/.installed
 
@@ -54,6 +54,29 @@ $(CROSSINGS_OUT)/%.cpu: force
 	PATH=$(CURDIR)/$(BIN):$$PATH /usr/bin/time -f "cpu_s = %U user %S system" -o $@ \
 	  signoff sim $(CROSSINGS_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
 	  --samples 0 -j 1 --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1
+
+# the drawn bank's osc bench, extracted, at every crossing of supply and temperature
+BANK_CROSSINGS_CONFIG := crossings/tanfrac_bank.toml
+BANK_CROSSINGS_CORNERS ?= ss ss_low_cold ss_high_cold ss_high_hot tt_low_cold tt_low_hot tt_high_cold \
+  tt_high_hot ff ff_low_cold ff_low_hot ff_high_hot
+BANK_CROSSINGS_JOBS ?= 3
+BANK_CROSSINGS_OUT := build/crossings-bank
+BANK_CROSSINGS_RUNS := $(foreach corner,$(BANK_CROSSINGS_CORNERS),$(BANK_CROSSINGS_OUT)/osc-$(corner).cpu)
+
+bank-crossings: setup layout
+	mkdir -p $(BANK_CROSSINGS_OUT)
+	status=0; $(MAKE) --no-print-directory -k -j $(BANK_CROSSINGS_JOBS) bank-crossing-runs || status=$$?; \
+	for run in $(BANK_CROSSINGS_RUNS); do \
+	  echo "== $$run"; cat $$run $${run%.cpu}/spec/table.md || echo "no result, see $${run%.cpu}.log"; \
+	done; exit $$status
+
+bank-crossing-runs: $(BANK_CROSSINGS_RUNS)
+
+$(BANK_CROSSINGS_OUT)/%.cpu: force
+	rm -f $@
+	PATH=$(CURDIR)/$(BIN):$$PATH /usr/bin/time -f "cpu_s = %U user %S system" -o $@ \
+	  signoff sim $(BANK_CROSSINGS_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  --samples 0 -j 1 --out $(BANK_CROSSINGS_OUT)/$* > $(BANK_CROSSINGS_OUT)/$*.log 2>&1
 
 # the drawn bank; KLayout's Python module comes from $(PYTHON_EXE), not from the venv
 PYTHON_EXE ?= python3

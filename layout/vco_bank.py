@@ -28,7 +28,8 @@ SWITCH_FINGER = 8.0
 # fingers of 6 to 8 um keep the extracted bank near 34 varactor instances
 VARACTORS = [(18, 3, 5.60), (24, 4, 6.47), (14, 2, 4.94), (16, 2, 5.28), (30, 5, 7.23)]
 LADDER = [9.0, 2.4, 2.4, 2.4, 1.8]
-FIXED_CAP = 22.0
+# trimmed from 22 um after the first extraction for the load of the drawn switches and wires
+FIXED_CAP = 21.0
 
 BIAS_DIVIDER_L = 20.0
 BIAS_PULLDOWN_L = 40.0
