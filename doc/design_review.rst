@@ -431,6 +431,11 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
        corner.
      - ``tests/test_loop_measure.py`` and ``tests/test_jitter.py`` (load measures),
        ``tests/test_relock_levels.py`` (plant levels); loop and model benches print them
+   * - C12
+     - Drawn switches and wires add 56 fF across the tank, and osc_high at ss falls to 4.065 GHz.
+     - serious
+     - Fixed capacitor trimmed to 21.0 µm, schematic wire loads from the extraction.
+     - drawn bank's osc bench (bank_osc_high), ``make bank-crossings``
    * - C13
      - CI held about 825 CPU-minutes and took 115 minutes on 8 cores.
      - serious

@@ -955,6 +955,32 @@ Bit inputs under the B side's capacitors
    xa4. The inputs now leave along the tank's axis on tracks of their own, which cross the
    other switches' interleaved strips, and b4 loads xb4 with 1.1 fF and xa4 with 1.5 fF.
 
+Top band of the drawn bank at ss
+   The extracted bank reached 4.065 GHz at ss against the 4.1 GHz of bank_osc_high, with
+   fmin 3.397 GHz and a worst overlap of 25.5 MHz (the drawn bank's osc bench on 0b74f66).
+   Against the schematic, the drawn switches, the bus and strap wiring and the MIM bottom
+   plates add 54 to 59 fF across the tank at code 0 and 22 to 27 fF at code 31 (the bank
+   alone, small-signal at 4 GHz at ss, extracted against schematic), and the schematic's 1 to
+   2 fF wire estimates carried none of it, so the schematic ran about 2.4 % fast at the top.
+   A development trim of the fixed capacitor to 21.15 µm gave 4.178 GHz at ss and 4.452 GHz
+   at ff with an fmin of 3.795 GHz at ff, which left about 80 MHz of margin at the top and
+   105 MHz at the bottom. The trim is 21.0 µm, in the layout and the schematic alike, which
+   leaves about 95 MHz at both ends: fmin 3.472, 3.654 and 3.805 GHz and fmax 4.195, 4.348
+   and 4.469 GHz at ss, tt and ff, overlap 27.5, 30.0 and 32.1 MHz, DRC clean, LVS matching
+   and the layout fault caught (the drawn bank's `signoff run` on 663bb08). At ss, 4.1 GHz
+   lies in band 2 at about 0.43 VDD and in band 3 at about 0.66 VDD (osc bench band lines).
+   The model bench with the extracted bank at ss relocked to 4.1 GHz at code 2 at 0.483 VDD
+   in 4.52 µs computed and 5.14 µs searched, and to 3.9 GHz at code 10 at 0.454 VDD
+   (development run on a copy of the IP's configuration with the bank's layout key).
+
+   The schematic's wire loads are now the extraction's per-net capacitances. The couplings
+   across the tank (ta to tb, each xa to its xb, ta to each xa and tb to each xb) stay
+   between their nodes, and the rest of each net's load goes to vss. The IP's osc bench on
+   the schematic then lies within −0.27 to +0.20 % of the extracted bank over every code and
+   Vtune level at tt, ss and ff, and osc_low, osc_high, osc_overlap, osc_kvco_spread and
+   osc_tail_code are met there (3.649/3.466/3.803 GHz, 4.351/4.196/4.474 GHz, 27.1/24.9/29.4
+   MHz, 5.7/10.5/9.9 %, codes 6/10/4).
+
 Drawn bank in the loop (open)
    The IP's configuration was given the bank's layout key, with the fixed capacitor trimmed
    from 22 to 21.15 µm a side in the layout and the schematic for the wiring's 56 fF across

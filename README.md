@@ -115,17 +115,20 @@ drawn by `tools/plots.py phasenoise` from the model bench's table.
 ![Drawn bank](doc/plots/vco_bank_layout.png)
 
 The switched bank and its varactors as drawn in KLayout from the kit's cells by
-`make layout`, 189 by 69 µm, pictured by `make layout-plot`. The five bits stand on the
+`make layout`, 188 by 69 µm, pictured by `make layout-plot`. The five bits stand on the
 left, each switch on the tank's axis between its inverter and its bias resistors, with its
 capacitors hung from the ta bus above and the tb bus below. The varactor pairs follow on
 their ladder, and the fixed capacitor stands on the right. The kit's DRC deck finds no
 violation, LVS matches the schematic less its wire-load estimates, and Magic's extraction
-gives 27.4 fF from ta and 32.4 fF from tb to vss, the difference being the fixed
-capacitor's bottom plate (development run of `signoff run` on the drawn bank's
-configuration). That configuration, `signoff/tanfrac_bank.toml`, checks DRC, LVS and the
-extraction, runs the osc deck with the extracted bank for bank_overlap, and plants a switch
-drawn too narrow, which LVS must refuse. The IP's own benches still simulate the schematic
-bank (Design failures, Drawn bank in the loop).
+gives 27.3 fF from ta and 31.9 fF from tb to vss and 3.7 fF from ta to tb, the difference
+between the buses being the fixed capacitor's bottom plate, with 469 fF of wiring over the
+whole bank (the drawn bank's `signoff run` on 663bb08). The fixed capacitor is 21.0 µm a side,
+trimmed from 22 µm after the first extraction, and the schematic's wire loads are the
+extraction's per-net capacitances, so the IP's osc bench on the schematic lies within −0.27 to
++0.20 % of the extracted bank over every code and Vtune level at tt, ss and ff. That
+configuration, `signoff/tanfrac_bank.toml`, checks DRC, LVS and the extraction, runs the osc
+deck with the extracted bank for bank_overlap, bank_osc_low and bank_osc_high, and plants a
+switch drawn too narrow, which LVS must refuse. The IP's own benches simulate that schematic, not the extracted bank (Design failures, Drawn bank in the loop).
 
 ## Set-up and use
 
@@ -146,10 +149,11 @@ from `$PYTHON_EXE`, and writes the bank's schematic less its wire-load estimates
 `signoff/tanfrac_bank.toml` needs both before `signoff run`, and `make signoff` and `.ci/run`
 draw them first.
 
-Three long runs are make targets outside CI, and their results are recorded below:
+Four long runs are make targets outside CI, and their results are recorded below:
 `make settle-transistors` (the whole loop on transistors from the preset state),
-`make cold-start` (the cold start on transistors) and `make crossings` (each block's shortest
-bench at the crossings of the specification's ranges).
+`make cold-start` (the cold start on transistors), `make crossings` (each block's shortest
+bench at the crossings of the specification's ranges) and `make bank-crossings` (the drawn
+bank's osc bench, extracted, at every crossing of supply and temperature).
 
 The Python packages are numpy, scipy, matplotlib, pytest and cocotb, installed from PyPI by
 the Makefile.
@@ -451,6 +455,14 @@ against 60 ns, the post divider stops with ss transistors and bcs passives, the 
 at fast and hot, and Kvco spreads 36.6 % at slow and cold and 22.5 % at fast and hot against
 20 %. pump_gain_match misses at three crossings as at the corners. The tdc bench has not been
 run there.
+
+`make bank-crossings` runs the drawn bank's osc bench on the extracted bank at ss, tt and ff
+with 1.14 and 1.26 V and −40 and 125 °C, through `crossings/tanfrac_bank.toml` (about 11
+minutes of CPU a run). Eleven of the twelve crossings meet bank_osc_low, bank_osc_high and
+bank_overlap, with the lowest top band at 4.192 GHz (ss, 1.26 V, 125 °C) and the highest
+bottom band at 3.812 GHz (ff, 1.14 V, −40 °C). At tt, 1.26 V, 125 °C ngspice stops on the
+extracted RF varactors at Vtune 0.252 V, so that crossing is not measured (`crossings/results.md`,
+runs on commit 663bb08).
 
 ## Long runs
 

@@ -168,3 +168,54 @@ the tt, ss and ff corners, and ff_wcs is the worst at −8.87 %.
 | Cells | Bench | Crossings | Reason |
 |---|---|---|---|
 | counter, tdc, smpdly | tdc | all four | The bench takes about 1500 s of CPU a corner in CI and longer on this shared machine, so no run could end before this record was closed. tdc_consistency and tdc_kept already miss at the ss and ff corners. |
+
+## The drawn bank
+
+`make bank-crossings` runs the drawn bank's osc bench, on the bank extracted from its layout,
+through `crossings/tanfrac_bank.toml`, which includes the drawn bank's configuration and adds
+ten corners. Together with its ss and ff they cover every crossing of supply and temperature
+at each process corner. The passives and coil_rs follow the process as at the sign-off
+corners (wcs and 1.1 with ss, typical and 1.0 with tt, bcs and 0.9 with ff). Each run is one
+`signoff sim` in `build/crossings-bank/osc-CORNER`. The rows are the drawn bank's
+bank_osc_low, bank_osc_high and bank_overlap. osc_kvco_spread and osc_tail_code are the IP's own
+rows on the schematic and are given for comparison.
+
+Runs on 663bb08 (extracted). The ten crossings come from `make bank-crossings` with
+BANK_CROSSINGS_CORNERS set to them and two jobs. The ss and ff rows come from the drawn bank's
+`signoff run` on the same commit.
+
+| Crossing | VDD | Temperature | fmin (GHz, ≤ 3.9) | fmax (GHz, ≥ 4.1) | Overlap (MHz, ≥ 0) | Kvco spread (%) | Tail code | CPU (s) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.14 V | 125 °C | 3.472 | 4.195 | 27.5 | 9.6 | 10 | sign-off run | met |
+| ss_low_cold | 1.14 V | −40 °C | 3.550 | 4.281 | 28.3 | 31.3 | 5 | 681 | met |
+| ss_high_cold | 1.26 V | −40 °C | 3.547 | 4.274 | 30.2 | 20.5 | 5 | 672 | met |
+| ss_high_hot | 1.26 V | 125 °C | 3.470 | 4.192 | 28.2 | 11.6 | 10 | 795 | met |
+| tt_low_cold | 1.14 V | −40 °C | 3.672 | 4.353 | 29.5 | 19.0 | 5 | 764 | met |
+| tt_low_hot | 1.14 V | 125 °C | 3.607 | 4.295 | 26.8 | 14.6 | 9 | 635 | met |
+| tt_high_cold | 1.26 V | −40 °C | 3.666 | 4.346 | 30.6 | 8.2 | 5 | 611 | met |
+| tt_high_hot | 1.26 V | 125 °C | | | | | 9 | 80 | not measured, ngspice stops |
+| ff | 1.26 V | −40 °C | 3.805 | 4.469 | 32.1 | 12.7 | 4 | sign-off run | met |
+| ff_low_cold | 1.14 V | −40 °C | 3.812 | 4.476 | 31.3 | 6.8 | 4 | 548 | met |
+| ff_low_hot | 1.14 V | 125 °C | 3.745 | 4.400 | 25.6 | 23.7 | 8 | 576 | met |
+| ff_high_hot | 1.26 V | 125 °C | 3.742 | 4.398 | 25.7 | 27.5 | 8 | 629 | met |
+
+The lowest top band is 4.192 GHz (ss, 1.26 V, 125 °C) and the highest bottom band 3.812 GHz
+(ff, 1.14 V, −40 °C), so both ends keep about 90 MHz of margin at every crossing measured.
+Before the trim the extracted bank reached 4.065 GHz at ss.
+
+### What is seen at tt, 1.26 V and 125 °C
+
+The osc run stops on the first band run, code 0 at Vtune 0.2 VDD (0.252 V), with "Timestep
+too small" at 50 fs and trouble at node vtune, after the swing trim ended at tail code 9. A
+copy of that deck gives the same stop at every code at 0.252 V, and runs at 0.19, 0.21, 0.4,
+0.6 and 0.8 VDD, at 27, 85 and 100 °C, and at 1.2 V. It stops in the same way with the
+extraction of the 22 µm layout (0b74f66), so the trim does not cause it. It runs with the
+schematic bank, with the schematic's varactors split into the layout's fingers, and with the
+extracted varactors at rfmode 0, and it still stops with the junction area that the extraction
+lumps on one varactor finger cut back, or with the extracted capacitances on vtune removed. The stop therefore comes from the kit's RF varactor
+model (rfmode 1) on the extracted one-finger devices at that one bias, and the bands at that
+crossing are not measured.
+
+osc_kvco_spread, the IP's own row, is over its 20 % at ss_low_cold, ss_high_cold, ff_low_hot
+and ff_high_hot on the extracted bank, as it was at ss_cold and ff_hot on the schematic
+(Crossings of the ranges).
