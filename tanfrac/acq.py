@@ -362,6 +362,18 @@ def operating_point_deck(window):
     return circuit + ".control\nop\nset wr_vecnames\nset wr_singlescale\nwrdata op.txt all\n.endc\n.end\n"
 
 
+def latch_nodesets(taps):
+    """.nodeset lines for every tdc latch at the word a sample of the resting line gives, each tap
+    low and its complement inside the tdc high."""
+    if taps <= 0:
+        raise AcqError("no tdc taps to set")
+    lines = []
+    for index in range(taps):
+        complement = f"xtdc.{'tb' if index % 2 else 'ta'}{index}"
+        lines.append(f".nodeset v(tap{index})=0 v({complement})={{vdd}}")
+    return "\n".join(lines) + "\n"
+
+
 def nodeset_lines(text):
     """.nodeset lines from an operating point written by wrdata with vector names.
 
@@ -700,8 +712,14 @@ def main():
 
     # One operating point at the start code seeds every window's, which then converges in a few
     # iterations instead of a minute of gmin and source stepping.
+    # The tdc's latches hold through the precharge with both inputs high, and without a .nodeset
+    # on them gmin and source stepping fail at tt. The nodeset is the word a sample of the resting
+    # line gives. At ss and ff they still settle at mid-rail, and the first sample overwrites them.
     before = child_cpu_s()
-    spice.run(operating_point_deck(window_deck(settings, START_CODE, 0, taps, tail)), folder / "op", "op")
+    deck = operating_point_deck(window_deck(settings, START_CODE, 0, taps, tail, nodeset=latch_nodesets(taps)))
+    log = spice.run(deck, folder / "op", "op")
+    if "nodeset on non-existent node" in log.lower():
+        raise AcqError("a tdc latch nodeset names no node of the netlist")
     nodeset = nodeset_lines((folder / "op" / "op.txt").read_text())
     print(f"operating point: cpu {child_cpu_s() - before:.0f} s", flush=True)
 

@@ -422,6 +422,17 @@ def test_nodeset_lines_keep_node_voltages_only():
             acq.nodeset_lines(garbled)
 
 
+def test_latch_nodesets_set_every_tap_low():
+    lines = acq.latch_nodesets(4).splitlines()
+    assert lines == [".nodeset v(tap0)=0 v(xtdc.ta0)={vdd}", ".nodeset v(tap1)=0 v(xtdc.tb1)={vdd}",
+                     ".nodeset v(tap2)=0 v(xtdc.ta2)={vdd}", ".nodeset v(tap3)=0 v(xtdc.tb3)={vdd}"]
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
+    deck = acq.operating_point_deck(acq.window_deck(settings, 16, 0, 40, 8, nodeset=acq.latch_nodesets(40)))
+    assert ".nodeset v(tap39)=0 v(xtdc.tb39)={vdd}\n" in deck and "xtdc.ta39" not in deck
+    with pytest.raises(acq.AcqError):
+        acq.latch_nodesets(0)
+
+
 def test_operating_point_deck_keeps_the_circuit():
     settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "corner": "tt"}
     deck = acq.operating_point_deck(acq.window_deck(settings, 16, 0, 40, 8, nodeset=".nodeset v(a)=1\n"))
