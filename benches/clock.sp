@@ -61,7 +61,7 @@ coutb ck_out_b 0 200f
 
 .control
 set wr_singlescale
-tran 1p 78n 0 4.878p
+tran 1p 90n 0 4.878p
 wrdata clock.txt v(outp)-v(outn) v(bp)-v(bn) v(vbn) v(dck) v(xcnt.capture) v(smp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(pden) v(s0) v(s1) v(ck_out)
 rusage traniter accept rejected
 .endc

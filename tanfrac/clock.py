@@ -26,7 +26,9 @@ COUNT_AFTER = 5e-9
 CAPTURE_WITHIN_DCK = 4
 MODULUS_TOLERANCE = 0.3
 SPAN_TOLERANCE = 0.25
-OUTPUT_SETTLE = 8e-9
+# The toggle for 6 is AC-coupled to the or gate and first fires up to 12 ns after the enable at
+# ss and -40 C, with its periods within 2 % about two periods later.
+OUTPUT_SETTLE = {2: 8e-9, 3: 8e-9, 5: 8e-9, 6: 18e-9}
 OUTPUT_PERIODS = 8
 PERIOD_TOLERANCE = 0.02
 DUTY_RANGE = (45.0, 55.0)
@@ -164,7 +166,7 @@ def postdiv_segments(time, nodes, fin, vdd):
         if None in select:
             raise ClockError(f"ratio select unresolved at {start:.4g} s")
         ratio = RATIO_OF_SELECT[select]
-        window = (rises >= start + OUTPUT_SETTLE) & (rises < end)
+        window = (rises >= start + OUTPUT_SETTLE[ratio]) & (rises < end)
         fout_ghz, duty_pct, good = output_check(rises[window], falls[(falls > start) & (falls < end)], fin, ratio)
         segments.append((ratio, fout_ghz, duty_pct, good))
     return segments

@@ -216,3 +216,17 @@ def test_deck_writes_every_vector_the_measure_reads(part):
     line = re.search(r"^wrdata clock\.txt (.*)$", deck, re.M).group(1)
     assert len(line.split()) == len(clock.NAMES[part])
     assert "set wr_singlescale" in deck
+
+
+def test_postdiv_segments_give_the_toggle_for_6_longer_to_start():
+    time = np.arange(0, 40e-9, 2e-12)
+    nodes = waveform_nodes(time)
+    nodes["pden"] = np.full_like(time, VDD)
+    nodes["s0"] = np.full_like(time, VDD)
+    nodes["s1"] = np.full_like(time, VDD)
+    sixes = (time * FIN / 6) % 1.0
+    slow = (time * FIN / 6.6) % 1.0
+    nodes["ck_out"] = np.where(time < 16e-9, np.where(slow < 0.5, VDD, 0.0), np.where(sixes < 0.5, VDD, 0.0))
+    segments = clock.postdiv_segments(time, nodes, FIN, VDD)
+    assert segments[0][0] == 6 and segments[0][3]
+    assert segments[0][1] == pytest.approx(FIN / 6e9, rel=1e-3)
