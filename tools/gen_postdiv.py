@@ -119,8 +119,13 @@ x62_n2 t62z x6c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 x63_p t6q t62 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 x63_n1 t6q x6c t63z vss sg13_lv_nmos w=2u l=0.13u ng=1
 x63_n2 t63z t62 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* The output for 6 is held unless 6 is selected. The idle or gate keeps some ripple, which
+* the self-biased inverter amplifies at ff and 125 c, and the toggle would then kick the output
+* select through its idle pair at a quarter of the input rate.
 xq6_p q6n t6q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xq6_n q6n t6q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xq6_e q6n e6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xq6_n q6n t6q q6s vss sg13_lv_nmos w=2u l=0.13u ng=1
+xq6_f q6s e6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xq6b_p q6p q6n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xq6b_n q6p q6n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 cw_x6a x6a vss 1f $ wire estimate
@@ -134,6 +139,7 @@ cw_t63z t63z vss 0.5f $ wire estimate
 cw_t6q t6q vss 1f $ wire estimate
 cw_q6p q6p vss 1f $ wire estimate
 cw_q6n q6n vss 1f $ wire estimate
+cw_q6s q6s vss 0.5f $ wire estimate
 """
 t += """
 * output select
