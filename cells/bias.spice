@@ -75,4 +75,23 @@ cw_atail atail vss 1f   ; wire estimate
 cw_adio adio vss 1f     ; wire estimate
 cw_gset gset vss 5f     ; wire estimate
 cw_vbn vbn vss 5f       ; wire estimate
+cw_d1 d1 vss 0.5f      ; wire estimate
+cw_d2 d2 vss 0.5f      ; wire estimate
+cw_d3 d3 vss 0.5f      ; wire estimate
+cw_d4 d4 vss 0.5f      ; wire estimate
+cw_d5 d5 vss 0.5f      ; wire estimate
+cw_d6 d6 vss 0.5f      ; wire estimate
+cw_d8 d8 vss 0.5f      ; wire estimate
+cw_d9 d9 vss 0.5f      ; wire estimate
+cw_d10 d10 vss 0.5f      ; wire estimate
+cw_d11 d11 vss 0.5f      ; wire estimate
+cw_d12 d12 vss 0.5f      ; wire estimate
+cw_d13 d13 vss 0.5f      ; wire estimate
+cw_d14 d14 vss 0.5f      ; wire estimate
+cw_d15 d15 vss 0.5f      ; wire estimate
+cw_d16 d16 vss 0.5f      ; wire estimate
+cw_d17 d17 vss 0.5f      ; wire estimate
+cw_d18 d18 vss 0.5f      ; wire estimate
+cw_d19 d19 vss 0.5f      ; wire estimate
+cw_dbot dbot vss 0.5f    ; wire estimate
 .ends bias
