@@ -33,10 +33,19 @@ cold-start: setup
 # each block's shortest bench at the crossings of the ranges, shortest first
 CROSSINGS_CONFIG := crossings/tanfrac.toml
 CROSSINGS_CORNERS ?= ss_cold ff_hot ss_bcs ff_wcs
-CROSSINGS_BENCHES ?= vwin hold pump postdiv mmd osc tdc
+CROSSINGS_BENCHES ?= vwin hold pump postdiv clock_mmd clock mmd osc tdc
 CROSSINGS_JOBS ?= 2
 CROSSINGS_OUT := build/crossings
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(CROSSINGS_OUT)/$(bench)-$(corner).cpu))
+
+# The clock benches' rows carry their own temperature and supply (at), which would replace a
+# crossing's, so these benches get the crossing's own again, as set in crossings/tanfrac.toml.
+CROSSINGS_PINNED := clock clock_mmd
+CROSSING_AT_ss_cold := --at temp=-40 --at vdd=1.14
+CROSSING_AT_ff_hot := --at temp=125 --at vdd=1.14
+CROSSING_AT_ss_bcs := --at temp=125 --at vdd=1.14
+CROSSING_AT_ff_wcs := --at temp=-40 --at vdd=1.26
+crossing_at = $(if $(filter $(1),$(CROSSINGS_PINNED)),$(CROSSING_AT_$(2)))
 
 crossings: setup
 	mkdir -p $(CROSSINGS_OUT)
@@ -53,6 +62,7 @@ $(CROSSINGS_OUT)/%.cpu: force
 	rm -f $@
 	PATH=$(CURDIR)/$(BIN):$$PATH /usr/bin/time -f "cpu_s = %U user %S system" -o $@ \
 	  signoff sim $(CROSSINGS_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  $(call crossing_at,$(word 1,$(subst -, ,$*)),$(word 2,$(subst -, ,$*))) \
 	  --samples 0 -j 1 --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1
 
 # the drawn bank; KLayout's Python module comes from $(PYTHON_EXE), not from the venv
