@@ -14,9 +14,9 @@ vsmp ssmp 0 pulse(0 {vdd} 6n 25p 25p 3.2n 12.8n)
 xbsmp smp ssmp vdd 0 sg13g2_buf_2
 
 * post divider ratio 2, 3, 5 then 6, each set while its enable is low as at a relock
-vpden spden 0 pwl(0 {vdd} 14n {vdd} 14.03n 0 16n 0 16.03n {vdd} 32n {vdd} 32.03n 0 34n 0 34.03n {vdd} 54n {vdd} 54.03n 0 56n 0 56.03n {vdd})
-vs0 ss0 0 pwl(0 0 15n 0 15.03n {vdd} 33n {vdd} 33.03n 0 55n 0 55.03n {vdd})
-vs1 ss1 0 pwl(0 0 33n 0 33.03n {vdd})
+vpden spden 0 pwl(0 {vdd} 19n {vdd} 19.03n 0 21n 0 21.03n {vdd} 42n {vdd} 42.03n 0 44n 0 44.03n {vdd} 69n {vdd} 69.03n 0 71n 0 71.03n {vdd})
+vs0 ss0 0 pwl(0 0 20n 0 20.03n {vdd} 43n {vdd} 43.03n 0 70n 0 70.03n {vdd})
+vs1 ss1 0 pwl(0 0 43n 0 43.03n {vdd})
 xbpden pden spden vdd 0 sg13g2_buf_2
 xbs0 s0 ss0 vdd 0 sg13g2_buf_2
 xbs1 s1 ss1 vdd 0 sg13g2_buf_2
@@ -61,7 +61,7 @@ coutb ck_out_b 0 200f
 
 .control
 set wr_singlescale
-tran 1p 90n 0 4.878p
+tran 1p 102n 0 4.878p
 wrdata clock.txt v(outp)-v(outn) v(bp)-v(bn) v(vbn) v(dck) v(xcnt.capture) v(smp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(pden) v(s0) v(s1) v(ck_out)
 rusage traniter accept rejected
 .endc

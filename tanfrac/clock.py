@@ -26,9 +26,10 @@ COUNT_AFTER = 5e-9
 CAPTURE_WITHIN_DCK = 4
 MODULUS_TOLERANCE = 0.3
 SPAN_TOLERANCE = 0.25
-# The toggle for 6 is AC-coupled to the or gate and first fires up to 12 ns after the enable at
-# ss and -40 C, with its periods within 2 % about two periods later.
-OUTPUT_SETTLE = {2: 8e-9, 3: 8e-9, 5: 8e-9, 6: 18e-9}
+# Each ratio is read from some time after its enable. In these noiseless runs the counter for 3
+# first fired 10 ns after the enable at ff, 125 C and 1.26 V, and the toggle for 6, AC-coupled to
+# the or gate, up to 12 ns after it at ss and -40 C, with its periods within 2 % two periods later.
+OUTPUT_SETTLE = {2: 14e-9, 3: 14e-9, 5: 14e-9, 6: 18e-9}
 OUTPUT_PERIODS = 8
 PERIOD_TOLERANCE = 0.02
 DUTY_RANGE = (45.0, 55.0)
