@@ -69,13 +69,11 @@ xmaster ckp ckn slaven slavep masterp mastern vbn vdd vss counter_latch
 xslave ckn ckp masterp mastern slavep slaven vbn vdd vss counter_latch
 
 * to cmos, stopped while en is low
-* Three units and 3 um devices, because with two units the tail falls to 175 ua at ss and
-* 125 c once vbn tracks vdd over rppd, and dck then peaked at 0.88 v at 4.16 ghz.
-xcvtail cvtail vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1 $ 300 uA
-xcvinp mirror slavep cvtail vss sg13_lv_nmos w=3u l=0.13u ng=1
-xcvinn cvout slaven cvtail vss sg13_lv_nmos w=3u l=0.13u ng=1
-xcvdiode mirror mirror vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xcvload cvout mirror vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xcvtail cvtail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 $ 200 uA
+xcvinp mirror slavep cvtail vss sg13_lv_nmos w=2u l=0.13u ng=1
+xcvinn cvout slaven cvtail vss sg13_lv_nmos w=2u l=0.13u ng=1
+xcvdiode mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xcvload cvout mirror vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xgatepd dckb cvout vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xgatepe dckb en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xgatend dckb cvout gatestack vss sg13_lv_nmos w=3u l=0.13u ng=1
