@@ -1,23 +1,10 @@
 .subckt div23_cml vdd vss ckp ckn p mi vbn op on mo
 
-* clock pairs biased at ckb over a resistive tail, which leaves room for three levels at 1.14 v
+* clock pairs biased at vbn over a resistive tail, which leaves room for three levels at 1.14 v
 xcp ckp ckip cap_cmim w=16u l=16u $ 380 ff against 60 ff of gates
 xcn ckn ckin cap_cmim w=16u l=16u
-xbp ckb ckip vss rhigh w=0.5u l=3.5u $ 10 kohm, 40 mhz corner
-xbn ckb ckin vss rhigh w=0.5u l=3.5u
-
-* ckb from a replica of a clock device over its tail, fed one unit of vbn, so every tail
-* carries a fixed multiple of the unit. With the pairs' gates on vbn itself the tails ran
-* 170 to 450 ua over the corners and crossings, and the cell stalled at ss with bcs passives.
-xrn rpd vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xrp1 rpd rpd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
-xrp2 ckb rpd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
-xrc ckb ckb rsrc vss sg13_lv_nmos w=6u l=0.13u ng=2 $ a clock device at the tails' density
-xrr rsrc vss vss rppd w=1u l=4.4u $ the tails' width, 270 ua a tail at tt
-xrcap ckb vss cap_cmim w=10u l=10u
-cw_rpd rpd vss 1f $ wire estimate
-cw_ckb ckb vss 2f $ wire estimate
-cw_rsrc rsrc vss 0.5f $ wire estimate
+xbp vbn ckip vss rhigh w=0.5u l=3.5u $ 10 kohm, 40 mhz corner
+xbn vbn ckin vss rhigh w=0.5u l=3.5u
 cw_ckip ckip vss 3f $ wire estimate
 cw_ckin ckin vss 3f $ wire estimate
 
