@@ -359,10 +359,7 @@ rusage traniter accept rejected
 def operating_point_deck(window):
     """The window deck with an operating point written in place of the transient."""
     circuit = window.split(".control\n")[0]
-    # Gmin and source stepping gave up at tt with the replica-loop bias block, because the dynamic
-    # nodes of the counter and the tdc have no dc path. 1 tohm from every node gives them one.
-    return (circuit + ".options rshunt=1e12\n"
-            + ".control\nop\nset wr_vecnames\nset wr_singlescale\nwrdata op.txt all\n.endc\n.end\n")
+    return circuit + ".control\nop\nset wr_vecnames\nset wr_singlescale\nwrdata op.txt all\n.endc\n.end\n"
 
 
 def nodeset_lines(text):

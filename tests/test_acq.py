@@ -329,8 +329,6 @@ def test_window_and_operating_point_decks_use_klu():
     deck = acq.window_deck(settings, 9, 0, 40, 8)
     assert "\n.options klu\n" in deck
     assert "\n.options klu\n" in acq.operating_point_deck(deck)
-    assert "\n.options rshunt=1e12\n" in acq.operating_point_deck(deck)
-    assert "rshunt" not in deck
     band = acq.band_deck(settings, 9, 0.5, 8, acq.STEP_PS)
     assert "klu" not in band
 
