@@ -6,6 +6,7 @@ specification and the plan. They worked concrete cases by hand and reported only
 they could show with a failing case. A second review, also by reading alone, added the
 cases P1 to P4. The review of the first loop added L1 to L9, that of the revised plan V1 to V5,
 and the review of the calibrated loop C1 to C13, with W1 to W5 from the plan revised after it.
+D1 and D2 are faults found later in runs of the built design.
 The table keeps each finding, its fix and the test or run that covers it.
 Where that test belongs to work not built yet, the row says so, and the item stands in
 ``signoff/pending``.
@@ -489,3 +490,13 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
      - The README's CPU table gives each bench's CPU on the machine that runs CI, with the
        machine named.
      - the CPU table in the README
+   * - D1
+     - Bias current 0.63 of typical at ss, −40 °C and 1.6 times at ff, 125 °C stops counter, MMD and post divider.
+     - serious
+     - Open after three attempts (Design failures, Clock chain at slow and cold and at fast and hot).
+     - clock and clock_mmd benches
+   * - D2
+     - After reset, set-points 1 and 2 selected ÷5 and ÷3, swapped.
+     - serious
+     - Reset fields follow the post divider's {s1, s0} decode.
+     - logic bench, every set-point's field

@@ -928,6 +928,40 @@ Set-points 1 and 2 reset to each other's post divider
    fault in place. Fix: SP1 resets to 0b01 and SP2 to 0b10, and the logic bench maps every
    set-point's field through the post divider's decode to the frequency plan's ratio.
 
+Clock chain at slow and cold and at fast and hot (open)
+   The mmd and postdiv benches fed vbn from an ideal 100 µA into a diode and clocked their
+   block from an ideal CML source, so they passed at the crossings while the IP's clock chain
+   did not. The clock and clock_mmd benches drive the counter, the post divider and the MMD at
+   4.1 GHz from the bias block and the oscillator buffer. At ss, 1.14 V, −40 °C every counter
+   interval, every post divider ratio and 9 of 15 MMD cycles were wrong (buffer peak 0.396 V,
+   dck high 0.95 V), and at ff, 125 °C the MMD's first cell never toggled and the post divider
+   gave no output at 2 at 1.26 V and at 1.14 V (development runs of signoff sim on commit
+   3889aaf, schematic). The cause is the bias block's constant-gm core, whose current goes as
+   1/(µR²): a unit tail carried 63 µA at slow and cold and 155 to 164 µA at fast and hot,
+   against 100 µA at tt. The tt, ss and ff corners pair ss with 125 °C and ff with −40 °C,
+   where the two drifts cancel (112 and 96 µA).
+
+   Three mends were tried and taken out. A replica loop that set vbn from 0.35 VDD over rppd
+   held a unit at 86.7 to 115.2 µA everywhere and made the clock chain work at both
+   crossings, apart from the MMD's TSPC miscount, but at ss and 125 °C the counter's
+   CML-to-CMOS stage then gave dck peaks of 0.98 to 1.09 V, 4 of 5 counter intervals went
+   wrong at 4.1 GHz and the acq bench's pilot sample read a one-tap word (at 87, 100 and 112 µA
+   from an ideal source the counter's dck peaked at 0.88, 1.10 and 1.14 V). Three units in
+   that stage moved dck's duty cycle to 52 % at ss, and the TDC line lost dck pulses. Clock
+   pairs biased from a replica of the tails gave the post divider no output at 3 and 6 at ff,
+   125 °C, 1.14 V. The blocks need about 80 µA a unit when cold and slow and about 100 to
+   112 µA when hot and slow, and the MMD's first cell stalls above about 130 µA when hot and
+   fast. ss transistors come with wcs resistors, so a current set over rppd falls where the
+   transistors need more, and no law of the constant-gm kind, of a voltage over rppd, or of a
+   blend of the two fits that window with 100 µA at tt. Mending it needs the counter's
+   CML-to-CMOS stage and the MMD's first cell to work over a wider range of tail current.
+
+   One change stays. With the replica loop the post divider's ratio 2 at ff, 125 °C, 1.26 V
+   ran periods of 2.054 and 1.946 input cycles, because the idle toggle for 6 amplified 30 mV
+   of ripple to a full swing and kicked the output select. The toggle's output is now held
+   unless 6 is selected, and the postdiv bench meets its rows at tt, ss and ff (2.0 GHz
+   within 0.02 %, duty 50.2, 52.6 and 49.8 %, development runs of signoff sim, schematic).
+
 Drawn bank
 ----------
 

@@ -48,6 +48,9 @@ own rows.
 | power (mW) | < 90 | 22.6 | | | schematic, power bench, CI |
 | tdc_consistency, misreads | 0 | 0 | 0 | 0 | schematic, tdc bench on the logic's timing (clean source), CI |
 | tdc_kept (%) | ≥ 50 | 68.75 | 50.0 | 81.25 | schematic, tdc bench, CI |
+| clock_counter_cold and _hot (own), counter intervals wrong at 4.1 GHz | 0 | | 5 of 5 at 1.14 V, −40 °C, not met | 0 at 125 °C, 1.26 and 1.14 V | schematic, clock bench from the bias block and the oscillator buffer, development run of `signoff sim` on commit 3889aaf |
+| clock_mmd_cold and _hot (own), MMD cycles wrong at 4.1 GHz | 0 | | 9 of 15 at 1.14 V, −40 °C, not met | 16 of 16 at 125 °C, 1.26 and 1.14 V (fb never rises), not met | schematic, clock_mmd bench, as clock_counter |
+| clock_postdiv_cold and _hot (own), post divider ratios wrong at 4.1 GHz | 0 | | 4 of 4 at 1.14 V, −40 °C, not met | 2 of 4 at 125 °C, 1.26 and 1.14 V, not met | schematic, clock bench, as clock_counter |
 | acq_covers | 1 | 1 (code 7, lock level 0.537 VDD) | 1 (code 1, 0.510 VDD) | 1 (code 14, 0.480 VDD) | schematic, acq bench, CI |
 | lock_typical and lock_corners, settled_ps (ps) | < 100 | 41.3 | 47.6 | 44.4 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
 | lock_count, count errors | 0 | 0 | 0 | 0 | schematic, inlock bench (ten cycles on transistors), CI |
@@ -350,6 +353,8 @@ logic has not been through the OpenROAD flow yet.
 | vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 3 s |
 | mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 265, 254, 269 s |
 | postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 80, 78, 88 s |
+| clock | deck `benches/clock.sp` | The bias block and the oscillator buffer, driven by a tank-like 4.1 GHz sine at VDD with 0.4 V a side, clock the counter (sampled six times 12.8 ns apart) and the post divider at 2, 3, 5 and 6 through the output buffer into 200 fF, with the logic pins through kit buffers; run at ss with −40 °C and at ff with 125 °C at 1.26 and 1.14 V | clock_counter_cold, clock_counter_hot, clock_postdiv_cold, clock_postdiv_hot | about 380 to 410 s a condition (development runs) |
+| clock_mmd | deck `benches/clock_mmd.sp` | The same drive into the MMD through every modulus in the mmd bench's sequence, fb into an or2 and 8 fF; at the same conditions | clock_mmd_cold, clock_mmd_hot | about 180 to 200 s a condition (development runs) |
 | power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 190 s at tt |
 | logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | 37 s, once |
 
@@ -463,6 +468,13 @@ bank_overlap, with the lowest top band at 4.192 GHz (ss, 1.26 V, 125 °C) and th
 bottom band at 3.812 GHz (ff, 1.14 V, −40 °C). At tt, 1.26 V, 125 °C ngspice stops on the
 extracted RF varactors at Vtune 0.252 V, so that crossing is not measured (`crossings/results.md`,
 runs on commit 663bb08).
+
+The clock and clock_mmd benches run in CI at slow and cold and at fast and hot, and in `make
+crossings` at each crossing's own temperature and supply. At slow and cold the counter, the
+MMD and the post divider stop, and at fast and hot the MMD's first cell does not toggle and
+the post divider misses two ratios, because the bias block's current falls to 0.63 of its
+typical value at ss, 1.14 V, −40 °C and rises to about 1.6 times at ff, 125 °C. This is not
+mended (Design failures, Clock chain at slow and cold and at fast and hot).
 
 ## Long runs
 
