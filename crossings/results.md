@@ -33,6 +33,8 @@ function.
 | div23_cml, div23_tspc | mmd | every modulus at 3.9 and 4.1 GHz |
 | coil, vco_bank, vbuf | osc | every code at four Vctrl levels, with the swing trim |
 | counter, tdc, smpdly | tdc | the sample sweep decoded by the logic's decoder |
+| bias, vbuf, counter, cml2cmos, postdiv | clock | the counter and every post divider ratio at 4.1 GHz, clocked as in the IP from the bias block and the oscillator buffer |
+| bias, vbuf, div23_cml, div23_tspc | clock_mmd | every modulus at 4.1 GHz, clocked the same way |
 
 The spur and power benches run these same cells but judge the pump's ripple and the supply
 current alone, so they are not in the target.
@@ -155,6 +157,33 @@ TSPC 2/3 cells is the likely cause. It was not confirmed with a waveform run. Me
 keepers on the TSPC cells' dynamic nodes (or static latches in the last cells, which run
 slowest), checked with a run at ff_hot that saves each cell's output, and keeping ff_hot as a
 corner of mmd_count.
+
+### Clock chain from the bias block
+
+The mmd and postdiv benches take vbn from an ideal 100 µA and an ideal CML clock, so they do
+not see the bias block's current move. The clock and clock_mmd benches clock the counter, the
+post divider and the MMD at 4.1 GHz from the bias block through the oscillator buffer, driven by
+a tank-like sine at VDD with 0.4 V a side. Their rows run in CI at ss with −40 °C and at ff with
+125 °C at 1.26 and 1.14 V, and `make crossings` runs them at each crossing's own temperature and
+supply.
+
+| Condition | vbn (V) | Buffer peak (V) | Counter intervals wrong | MMD cycles wrong | Post divider ratios wrong |
+|---|---|---|---|---|---|
+| ss_cold (ss, 1.14 V, −40 °C, wcs) | 0.647 | 0.396 | 5 of 5 | 9 of 15 | 4 of 4 (no output at 2, 3 and 6, 67.4 % duty at 5) |
+| ff_hot (ff, 1.14 V, 125 °C, bcs) | 0.786 | 0.530 | 0 | 16 of 16, fb never rises | 2 (no output at 2, 43.1 % duty at 3) |
+| ff, 1.26 V, 125 °C, bcs | 0.806 | 0.567 | 0 | 16 of 16, fb never rises | 2 (no output at 2, 44.2 % duty at 3) |
+| ss_bcs (ss, 1.14 V, 125 °C, bcs) | 0.868 | 0.498 | 0 | 16 of 16, fb never rises | 4 of 4 (no output at 2, 3 and 6, 1.059 GHz at 5) |
+| ff_wcs (ff, 1.26 V, −40 °C, wcs) | 0.566 | 0.485 | 0 | 0 | 1 (1.315 GHz at 3) |
+
+The first three rows come from `signoff sim signoff/tanfrac.toml clock` and `clock_mmd` at the
+rows' own conditions, and the last two from `make crossings` with those two benches and
+crossings, all on commit 3889aaf (schematic). A run takes about 380 to 445 s of CPU for clock
+and 180 to 200 s for clock_mmd. At slow and cold the bias block's unit carries 0.63 of its
+typical 100 µA, and at ff with 125 °C about 1.55 to 1.64 times, and the CML stages stop. The
+mends tried and their results are in Design failures, Clock chain at slow and cold and at fast
+and hot. The MMD at ss_bcs and the post divider's ratio 3 at ff_wcs fail in these benches
+while the mmd and postdiv benches, with their ideal bias and clock, passed there or missed for
+another reason, and they were not examined further.
 
 ### Pump at the crossings
 
