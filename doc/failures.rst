@@ -461,6 +461,29 @@ Slow operating point of the window runs
    Gmin and source stepping took about 60 s a window, and an ``.ic`` on the counter's latch
    made it fail. One operating point a corner is reused as ``.nodeset``.
 
+Operating point of the acq bench at tt
+   With the drawn bank's wire loads in the bank's schematic the acq bench stopped at tt in its
+   operating point deck after about 640 s, when ngspice's transient operating point failed
+   ("timestep too small" at vsup). Gmin and source stepping failed on that deck with the old
+   estimates too, and the bench had run on the transient fallback. The cause lies in the TDC's
+   40 set-reset latches, which hold between samples with both inputs precharged high and so
+   have a metastable DC solution besides their two states. The deck now carries a
+   ``.nodeset`` on both nodes of every latch at the word that a sample of the resting line
+   gives (every tap low). Dynamic gmin stepping then converges in 71 s at tt, 61 s at ss and
+   59 s at ff, and in 44 to 60 s at ff_hot, ss_bcs and ff_wcs. At ss and ff every node lies
+   within 0.1 mV of the former operating point, and a window at tt started from the opposite
+   word read the same samples, so the windows measure as before (development runs of signoff
+   sim on 24a917a, schematic).
+
+Operating point of the acq bench at ss_cold (open)
+   At ss, 1.14 V and −40 °C gmin stepping meets singular pivots at the counter's capture
+   device, which a nand of the retiming flops drives. Those TSPC outputs float while dck is
+   low and are held by leakage alone, most likely too little at −40 °C. The transient fallback
+   then stops at hold. It fails alike without the latch nodesets and with the old wire loads.
+   ``.options rshunt=1e12`` in the deck converged in 19 s, but at ss it moved leakage-held
+   nodes by up to 26 mV, so it was not taken in. The acq bench is not one of the crossings'
+   benches.
+
 Bit widths in the repeat search
    A 2-bit field turned a gap of four windows into zero, and a product inside a concatenation
    was cut to 8 bits. The 64-tap logic bench caught both.
