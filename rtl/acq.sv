@@ -39,6 +39,7 @@ module acq #(
     // the word now on the line, decoded, for the sequencer's windows
     output logic [7:0]      word_frac,
     output logic [7:0]      word_period,
+    output logic [11:0]     word_period_fine,
     output logic            word_keep,
 
     // Kvco table read, one entry a cycle. An instance without the table reads the nominal gain.
@@ -71,34 +72,41 @@ module acq #(
     logic [6:0] timer;
     logic [3:0] discards;
 
-    // after a discard the code's frequency is the mean of the next two clean windows
-    logic                 averaging, half_done;
+    // After a discard the code's frequency is the mean of the next two clean windows. Where the
+    // eight-cycle advance lies within a third of a period of the half, the two run back to back as one
+    // sixteen-cycle window (doubled), whose middle sample drops out of the mean.
+    logic                 averaging, half_done, doubled;
     logic signed [FW-1:0] first_half;
 
     logic signed [FW-1:0] target;
     logic [4:0]           first_code, second_code;
     logic signed [FW-1:0] first_count, second_count;
 
-    logic       checking;
+    logic       checking, long_window;
     logic [6:0] window_cycles, evaluate_at;
     logic [1:0] span;
 
     assign checking      = step == AT_CHECK;
-    assign window_cycles = checking ? 7'(CHECK_CYCLES) : 7'(WINDOW_CYCLES);
+    assign long_window   = checking || doubled;
+    assign window_cycles = checking ? 7'(CHECK_CYCLES) : doubled ? 7'(2 * WINDOW_CYCLES) : 7'(WINDOW_CYCLES);
     assign evaluate_at   = window_cycles + 7'(READ_DELAY + 3 + CHOICE_ROWS);
-    assign span          = checking ? 2'(CHECK_CYCLES / WINDOW_CYCLES) : 2'd1;
+    assign span          = checking ? 2'(CHECK_CYCLES / WINDOW_CYCLES) : doubled ? 2'd2 : 2'd1;
 
     // decoder of the captured word
     logic [7:0] frac, period;
     logic       keep;
 
-    tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .keep);
+    logic [11:0] period_fine;
+
+    tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .period_fine, .keep);
 
     assign word_frac   = frac;
     assign word_period = period;
+    assign word_period_fine = period_fine;
     assign word_keep   = keep;
 
     logic [7:0] start_q, start_frac, end_q, end_frac, end_period;
+    logic [11:0] end_fine;
     logic       start_keep, end_keep;
 
     assign last_count  = end_q;
@@ -118,23 +126,33 @@ module acq #(
                          + $signed(FW'(start_frac)) - $signed(FW'(end_frac));
     assign pair_sum      = $signed({first_half[FW-1], first_half}) + $signed({measured[FW-1], measured});
     assign window_total  = half_done ? FW'(pair_sum >>> 1) : measured;
-    assign window_count  = checking ? FW'((window_total + 1) >>> 1) : window_total;
+    assign window_count  = long_window ? FW'((window_total + 1) >>> 1) : window_total;
     assign clean         = start_keep && end_keep;
-    assign repeat_window = !clean || (averaging && !half_done);
+
+    // A word near the wrap still gives the phase, only its count is in doubt. frac is zero only for a
+    // word that shows no phase (fewer than two edges, or a rising edge a whole period back).
+    logic start_read, end_read;
+
+    assign start_read = start_frac != '0;
+    assign end_read   = end_frac != '0;
+    assign repeat_window = !clean || (averaging && !half_done && !doubled);
 
     // Repeat choice. Phases are taps since the last rising edge, in sixteenths of a tap, so that the
     // sample delays enter as the fixed times they are. At ff a quarter-period step would be a tap off.
-    // The repeat's phase is predicted from the clean end of the last window and the phase that an
-    // eight-cycle wait adds. That advance comes first from the window's whole measured period count,
-    // good to about a tap, and is refined at each later window at the code from the phase moved
-    // since the first clean sample there, so its error shrinks with the windows between them.
-    // Each candidate gap and position is scored by the clearance of both its ends from the guard,
-    // less half a tap (a quarter once refined) for each window predicted ahead, and the best is
-    // taken, the shorter gap on a tie. A repeat that was itself discarded moves to another
-    // position, because near a half-integer advance the same gap and position land on the wrap
-    // again however the prediction errs. The advance is held a cycle first, then one gap is scored
-    // a cycle, its three positions side by side, and the repeat's wait is shortened by the cycles
-    // this takes.
+    // The period comes from the end word in sixteenths, and the late end of the clear arc lies on its
+    // whole taps, because the decoder keeps a rising edge up to the floor of D/k less the guard.
+    // The repeat's phase is predicted from the last word of the window that gives a phase, kept or
+    // not, and the phase that an eight-cycle wait adds. That advance comes first from the window's
+    // whole measured period count, good to about a tap, and is refined at each later window at the
+    // code from the phase moved since the first such word there, so its error shrinks with the
+    // windows between them. Each candidate gap and position is scored by the clearance of both its
+    // ends from the guard, less half a tap (a quarter once refined) for each window predicted ahead,
+    // and the best is taken, the shorter gap on a tie. A repeat of the same length after a discarded
+    // repeat moves to another position, because the same gap and position can land on the wrap again
+    // however the prediction errs. Near a half-integer advance the eight-cycle arc that clears both
+    // ends is narrower than a tap or two at ss, so the repeat runs sixteen cycles, whose advance is
+    // then near a whole period. The advance is held a cycle first, then one gap is scored a cycle,
+    // its three positions side by side, and the repeat's wait is shortened by the cycles this takes.
     localparam int PW = 14;
 
     logic [PW-1:0]        period_sixteenths;
@@ -180,15 +198,15 @@ module acq #(
                                                        input logic [5:0] guard_taps);
         logic signed [PW+1:0] early, late_side;
         early     = $signed((PW + 2)'(phase)) - $signed((PW + 2)'(16 * int'(guard_taps) + 8));
-        late_side = $signed((PW + 2)'(full)) - $signed((PW + 2)'(16 * int'(guard_taps) + 8)) - $signed((PW + 2)'(phase));
+        late_side = $signed((PW + 2)'(full & ~PW'(15))) - $signed((PW + 2)'(16 * int'(guard_taps) + 8)) - $signed((PW + 2)'(phase));
         return (early < late_side) ? early : late_side;
     endfunction
 
-    assign period_sixteenths = PW'(16 * int'(end_period));
-    assign wait_advance      = PW'((32'(period_sixteenths) * 32'(checking ? measured[8:1] : measured[7:0])) >> 8);
-    assign reference_phase   = phase_of((!start_keep && end_keep) ? end_frac : start_frac, period_sixteenths);
-    assign reference_windows = (!start_keep && end_keep) ? 3'(span) : 3'd0;
-    assign first_windows     = checking ? 3'd3 : 3'd2;
+    assign period_sixteenths = PW'(end_fine);
+    assign wait_advance      = PW'((32'(period_sixteenths) * 32'(long_window ? measured[8:1] : measured[7:0])) >> 8);
+    assign reference_phase   = phase_of(end_read ? end_frac : start_frac, period_sixteenths);
+    assign reference_windows = end_read ? 3'(span) : 3'd0;
+    assign first_windows     = long_window ? 3'd3 : 3'd2;
 
     // advance refined across the windows at one code, times in eight-cycle steps from its first window
     localparam int AW = 20;
@@ -199,18 +217,22 @@ module acq #(
     logic [7:0]    anchor_source;
     logic [PW-1:0] refined_advance, advance;
 
-    // advance and its refinement held for the repeat's rows
-    logic          advance_held, held_refined;
+    // advance and its refinement held for the repeat's rows, and the repeat's length
+    logic          advance_held, held_refined, held_double;
     logic [PW-1:0] held_advance;
+    logic [PW+1:0] thrice;
+    logic [1:0]    repeat_span;
+
+    assign thrice      = 3 * (PW + 2)'(advance);
+    assign repeat_span = checking ? span : held_double ? 2'd2 : 2'd1;
 
     function automatic logic [PW-1:0] undelayed(input logic [PW-1:0] phase, input logic [1:0] position,
                                                 input logic [PW-1:0] full);
         return PW'(wrapped((PW + 4)'(phase) + (PW + 4)'(full) - (PW + 4)'(sample_delay(position)), full));
     endfunction
 
-    // Long division on the divisor's own width, the remainder above the quotient. The period is a
-    // whole number of taps in sixteenths, so the turns are taken in taps after four bits come off.
-    function automatic logic [AW+7:0] divided(input logic [AW-1:0] dividend, input logic [7:0] divisor);
+    // long division on the divisor's own width
+    function automatic logic [AW-1:0] divided(input logic [AW-1:0] dividend, input logic [7:0] divisor);
         logic [8:0]    rest;
         logic [AW-1:0] result;
         rest = '0;
@@ -220,33 +242,51 @@ module acq #(
             if (result[i])
                 rest = rest - {1'b0, divisor};
         end
-        return {8'(rest), result};
+        return result;
     endfunction
 
-    assign sample_valid  = start_keep || end_keep;
+    assign sample_valid  = start_read || end_read;
 
-    // the latest clean sample refines the advance once the code has an anchor, and the first one sets it
-    assign anchor_source = anchor_valid ? (end_keep ? end_frac : start_frac) : (start_keep ? start_frac : end_frac);
+    // the latest word with a phase refines the advance once the code has an anchor, and the first one sets it
+    assign anchor_source = anchor_valid ? (end_read ? end_frac : start_frac) : (start_read ? start_frac : end_frac);
     assign sample_phase  = undelayed(phase_of(anchor_source, period_sixteenths), late, period_sixteenths);
-    assign sample_time   = end_keep ? window_time + 6'(span) : window_time;
-    assign first_time    = start_keep ? window_time : window_time + 6'(span);
+    assign sample_time   = end_read ? window_time + 6'(span) : window_time;
+    assign first_time    = start_read ? window_time : window_time + 6'(span);
+
+    // Until the advance has been refined once, the whole turns are found from the mean of two windows'
+    // counts, because one window's count can be a tap off and the first refinement spans up to five windows.
+    logic                 known_refined;
+    logic signed [PW+1:0] count_step;
+    logic [PW-1:0]        estimate;
+
+    always_comb begin
+        count_step = $signed((PW + 2)'(wait_advance)) - $signed((PW + 2)'(known_advance));
+        if (count_step > $signed((PW + 2)'(period_sixteenths >> 1)))
+            count_step = count_step - $signed((PW + 2)'(period_sixteenths));
+        else if (count_step < -$signed((PW + 2)'(period_sixteenths >> 1)))
+            count_step = count_step + $signed((PW + 2)'(period_sixteenths));
+        count_step = $signed((PW + 2)'(known_advance) + (PW + 2)'(period_sixteenths)) + (count_step >>> 1);
+        estimate   = known_refined ? known_advance : PW'(wrapped((PW + 4)'(count_step), period_sixteenths));
+    end
 
     always_comb begin
         logic [5:0]    elapsed;
         logic [AW-1:0] moved, expected, ahead, unwrapped;
-        logic [7:0]    left;
         elapsed   = sample_time - anchor_time;
         moved     = AW'(wrapped((PW + 4)'(sample_phase) + (PW + 4)'(period_sixteenths) - (PW + 4)'(anchor_phase),
                                 period_sixteenths));
-        expected  = AW'(elapsed) * AW'(known_advance);
+        expected  = AW'(elapsed) * AW'(estimate);
 
-        // the moved phase plus the whole turns nearest the expected phase, from the remainder alone
+        // The moved phase plus the whole turns nearest the expected phase, from the remainder alone. Fewer
+        // than 48 turns fit in the elapsed windows, so six periods off in turn leave the remainder.
         ahead     = expected + AW'(period_sixteenths >> 1) - moved;
-        left      = 8'(divided(ahead >> 4, end_period) >> AW);
+        for (int k = 5; k >= 0; k--)
+            if (ahead >= AW'(period_sixteenths) << k)
+                ahead = ahead - (AW'(period_sixteenths) << k);
         unwrapped = (expected + AW'(period_sixteenths >> 1) >= moved && period_sixteenths != '0)
-                  ? expected + AW'(period_sixteenths >> 1) - {left, 4'(ahead)} : moved;
+                  ? expected + AW'(period_sixteenths >> 1) - ahead : moved;
         refined   = anchor_valid && sample_valid && elapsed != '0 && elapsed < 6'd48;
-        refined_advance = refined ? PW'(wrapped((PW + 4)'(AW'(divided(unwrapped, 8'(elapsed)))), period_sixteenths))
+        refined_advance = refined ? PW'(wrapped((PW + 4)'(divided(unwrapped, 8'(elapsed))), period_sixteenths))
                                   : wait_advance;
     end
 
@@ -272,7 +312,7 @@ module acq #(
     logic [1:0]           placed_gap, kept_gap;
     logic signed [PW+1:0] placed_score;
 
-    assign pilot_period = (period != '0) ? PW'(16 * int'(period)) : period_sixteenths;
+    assign pilot_period = (period != '0) ? PW'(period_fine) : period_sixteenths;
 
     // phase that n reference cycles at the predicted frequency add
     function automatic logic [PW+3:0] ahead_phase(input int cycles, input logic signed [FW-1:0] count,
@@ -306,11 +346,11 @@ module acq #(
         end else begin
             score_base    = (PW + 4)'(reference_phase) + (PW + 4)'(ahead) * (PW + 4)'(held_advance)
                           + (PW + 4)'(period_sixteenths) - (PW + 4)'(sample_delay(late));
-            score_span    = (PW + 4)'(span) * (PW + 4)'(held_advance);
+            score_span    = (PW + 4)'(repeat_span) * (PW + 4)'(held_advance);
             score_full    = period_sixteenths;
             start_penalty = (PW + 2)'(penalty * int'(ahead));
-            end_penalty   = (PW + 2)'(penalty * (int'(ahead) + int'(span)));
-            skip_first    = !clean && averaging;
+            end_penalty   = (PW + 2)'(penalty * (int'(ahead) + int'(repeat_span)));
+            skip_first    = !clean && averaging && held_double == doubled;
         end
 
         row_score = (choice_row == '0) ? -(PW + 2)'(1 << PW) : kept_score;
@@ -460,6 +500,7 @@ module acq #(
             end_frac           <= '0;
             end_keep           <= 1'b0;
             end_period         <= '0;
+            end_fine           <= '0;
             gap                <= '0;
             choice_row         <= '0;
             kept_windows       <= '0;
@@ -468,6 +509,8 @@ module acq #(
             kept_gap           <= '0;
             advance_held       <= 1'b0;
             held_refined       <= 1'b0;
+            held_double        <= 1'b0;
+            doubled            <= 1'b0;
             held_advance       <= '0;
             piloting            <= 1'b0;
             predicted          <= '0;
@@ -481,6 +524,7 @@ module acq #(
             anchor_phase       <= '0;
             anchor_valid       <= 1'b0;
             known_advance      <= '0;
+            known_refined      <= 1'b0;
             numerator          <= '0;
             denominator        <= '0;
             reference_codes    <= '0;
@@ -520,6 +564,7 @@ module acq #(
                         discards  <= '0;
                         averaging <= 1'b0;
                         half_done <= 1'b0;
+                        doubled   <= 1'b0;
                         timer     <= '0;
                         late      <= 2'd0;
                         gap       <= 6'(SETTLE_CYCLES - 1);
@@ -584,6 +629,7 @@ module acq #(
                         end_frac   <= frac;
                         end_keep   <= keep;
                         end_period <= period;
+                        end_fine   <= period_fine;
                         state      <= EVALUATE;
                     end
                 end
@@ -594,6 +640,9 @@ module acq #(
                     advance_held <= 1'b1;
                     held_advance <= advance;
                     held_refined <= refined;
+                    held_double  <= doubled || (!checking && !clean && !half_done
+                                                && thrice > (PW + 2)'(period_sixteenths)
+                                                && thrice < (PW + 2)'(period_sixteenths) << 1);
                 end else begin
                     kept_score   <= best_score;
                     kept_windows <= best_windows;
@@ -607,6 +656,7 @@ module acq #(
                         gap   <= 6'(SETTLE_CYCLES - 1);
                         window_time  <= '0;
                         anchor_valid <= 1'b0;
+                        doubled <= repeat_window && held_double;
                         if (repeat_window) begin
                             gap          <= 6'(7'(WINDOW_CYCLES) * 7'(best_windows) - evaluate_at);
                             late         <= best_late;
@@ -616,8 +666,10 @@ module acq #(
                                 anchor_phase  <= sample_phase;
                                 anchor_time   <= first_time;
                                 known_advance <= wait_advance;
+                                known_refined <= 1'b0;
                             end else if (refined) begin
                                 known_advance <= refined_advance;
+                                known_refined <= 1'b1;
                             end
                         end
 

@@ -11,6 +11,7 @@ module logic_window #(
     input  logic [7:0]      cnt_q,
     input  logic [7:0]      frac,
     input  logic [7:0]      period,
+    input  logic [11:0]     period_fine,
     input  logic            keep,
     input  logic [5:0]      guard,
     output logic            smp,
@@ -44,6 +45,13 @@ module logic_window #(
 
     assign advance = cnt_q - previous_q;
 
+    // Where a window's advance lies within a third of a period of the half, its repeats run twice as many
+    // segments and the count is halved, so that both ends can clear the wrap.
+    logic       doubled, doubling;
+    logic [2:0] span_log;
+
+    assign span_log = segment_log + 3'(doubled);
+
     // A repeat keeps the sample rhythm and starts one or two segments after the failed window, at one of
     // the three sample positions. Its ends are predicted from the failed window's count, allowing half a tap
     // for each word, 1 / segments taps for each segment of gap and half a tap for a change of position, and
@@ -54,7 +62,7 @@ module logic_window #(
     localparam int PW = 14;
 
     logic [7:0]         segments;
-    logic [23:0]        window_count;
+    logic [23:0]        window_count, halved;
     logic [7:0]         segment_step, window_step;
     logic [1:0]         step_error;
     logic [2:0]         best_gap, gap_left;
@@ -90,12 +98,14 @@ module logic_window #(
         return $signed(distance << 1) - $signed((PW + 3)'(uncertain_halves * 16));
     endfunction
 
-    assign segments        = 8'd1 << segment_log;
+    assign segments        = 8'd1 << span_log;
     assign window_count    = {whole + 16'(advance), 8'h00} + 24'(start_frac) - 24'(frac);
-    assign segment_step    = 8'(window_count >> segment_log);
-    assign window_step     = window_count[7:0];
-    assign step_error      = (segment_log == 3'd0) ? 2'd2 : (segment_log == 3'd1) ? 2'd1 : 2'd0;
-    assign full            = PW'(16 * int'(period));
+    assign halved          = (window_count + 24'd1) >> 1;
+    assign doubling        = doubled || (3 * int'(window_count[7:0]) > 256 && 3 * int'(window_count[7:0]) < 512);
+    assign segment_step    = 8'(window_count >> span_log);
+    assign window_step     = (doubling && !doubled) ? {window_count[6:0], 1'b0} : window_count[7:0];
+    assign step_error      = (span_log == 3'd0) ? 2'd2 : (span_log == 3'd1) ? 2'd1 : 2'd0;
+    assign full            = PW'(period_fine);
     assign end_phase       = scaled(frac, full);
     assign segment_advance = scaled(segment_step, full);
     assign window_advance  = scaled(window_step, full);
@@ -117,11 +127,12 @@ module logic_window #(
             first_score = clearance(first_phase, full, uncertain);
             last_score  = clearance(last_phase, full, uncertain + 1);
             worst       = (first_score < last_score) ? first_score : last_score;
-            // a placement within a tap of the failed window's own start would read the same words again
+            // a placement of the same length within a tap of the failed window's own start would read the
+            // same words again
             apart       = (first_phase > failed_phase) ? first_phase - failed_phase : failed_phase - first_phase;
             if (2 * apart > (PW + 3)'(full))
                 apart = (PW + 3)'(full) - apart;
-            if (worst > best && apart >= (PW + 3)'(16)) begin
+            if (worst > best && (apart >= (PW + 3)'(16) || doubling != doubled)) begin
                 best      = worst;
                 best_gap  = 3'(gap);
                 best_late = 2'(position);
@@ -138,6 +149,7 @@ module logic_window #(
             previous_q  <= '0;
             gap_left    <= '0;
             restart     <= 1'b0;
+            doubled     <= 1'b0;
             placing     <= 1'b0;
             kept_score  <= '0;
             kept_gap    <= '0;
@@ -165,6 +177,7 @@ module logic_window #(
                     if (start) begin
                         tries  <= '0;
                         timer  <= '0;
+                        doubled <= 1'b0;
                         cnt_en <= 1'b1;
                         busy   <= 1'b1;
                         failed <= 1'b0;
@@ -225,7 +238,7 @@ module logic_window #(
                         end
 
                         if (segment == segments) begin
-                            measured <= $signed(window_count);
+                            measured <= $signed(doubled ? halved : window_count);
                             if (start_keep && keep) begin
                                 cnt_en <= 1'b0;
                                 busy   <= 1'b0;
@@ -239,6 +252,7 @@ module logic_window #(
                                 state  <= IDLE;
                             end else begin
                                 tries      <= tries + 1'b1;
+                                doubled    <= doubling;
                                 kept_score <= best;
                                 kept_gap   <= best_gap;
                                 kept_late  <= best_late;

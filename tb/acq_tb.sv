@@ -2,10 +2,14 @@
 
 module acq_tb;
 
-    // the transistor line runs with TAPS 40, TAP_NS 0.056 and GUARD 1
+    // The transistor line runs with TAPS 40, TAP_NS 0.056 and GUARD 1. At ss its taps are 74 ps and the
+    // sample delays 195 and 380 ps, while the logic keeps its own delay constants (OWN_DELAYS).
     parameter int  TAPS = 64;
     parameter real TAP_NS = 0.009;
     parameter int  GUARD = 4;
+    parameter real QUARTER_NS = 0.125;
+    parameter real HALF_NS = 0.250;
+    parameter bit  OWN_DELAYS = 1'b0;
 
     localparam real REF_NS = 6.4;
     localparam real LOW_GHZ = 3.70;
@@ -33,6 +37,7 @@ module acq_tb;
     logic [7:0]      last_count, last_frac, last_period;
     logic            last_keep;
     logic [7:0]      word_frac, word_period;
+    logic [11:0]     word_period_fine;
     logic            word_keep;
 
     int passed = 0;
@@ -41,9 +46,9 @@ module acq_tb;
     int cases = 0;
     bit verbose = 1'b1;
 
-    // sample delays of 125 and 250 ps, as the model below applies them
-    localparam int QUARTER = $rtoi(2.0 / TAP_NS + 0.5);
-    localparam int HALF = $rtoi(4.0 / TAP_NS + 0.5);
+    // sample delays in sixteenths of a tap, as the model below applies them, or the logic's own
+    localparam int QUARTER = OWN_DELAYS ? 37 : $rtoi(16.0 * QUARTER_NS / TAP_NS + 0.5);
+    localparam int HALF = OWN_DELAYS ? 74 : $rtoi(16.0 * HALF_NS / TAP_NS + 0.5);
 
     acq #(.TAPS(TAPS), .QUARTER_SIXTEENTHS(QUARTER), .HALF_SIXTEENTHS(HALF)) dut (.*);
 
@@ -107,7 +112,7 @@ module acq_tb;
 
     always @(posedge smp) begin
         real sample, phase;
-        sample = $realtime + (late == 2'd0 ? 0.0 : late == 2'd1 ? 0.125 : 0.250);
+        sample = $realtime + (late == 2'd0 ? 0.0 : late == 2'd1 ? QUARTER_NS : HALF_NS);
         phase = phase_at(sample);
         if (align) begin
             phase_at_change += $ceil(phase) - 0.002 - phase;
@@ -125,6 +130,7 @@ module acq_tb;
     int       discards;
     int       window_codes[$];
     int       window_steps[$];
+    int       window_lengths[$];
     bit [1:0] window_lates[$];
     bit       window_kept[$];
     int       all_windows = 0;
@@ -140,6 +146,7 @@ module acq_tb;
             if (samples % 2 == 0) begin
                 window_codes.push_back(code);
                 window_steps.push_back(int'(dut.step));
+                window_lengths.push_back(int'(dut.window_cycles));
                 window_lates.push_back(late);
             end
             samples++;
@@ -164,7 +171,8 @@ module acq_tb;
         if (dut.state.name() == "EVALUATE" && dut.choice_row == 0 && !dut.advance_held)
             window_kept.push_back(dut.clean);
 
-    // one clean window a code, or a discard followed by exactly two clean windows
+    // One clean window a code, or a discard followed by exactly two clean windows. A sixteen-cycle
+    // repeat of an eight-cycle window counts as the two.
     function automatic bit averaged_after_discard();
         int first = 0;
         int kept;
@@ -175,7 +183,8 @@ module acq_tb;
                 last++;
             kept = 0;
             for (int i = first; i <= last; i++)
-                kept += window_kept[i];
+                if (window_kept[i])
+                    kept += (window_steps[i] != 2 && window_lengths[i] == 16) ? 2 : 1;
             if (window_kept[first] ? last != first : (kept != 2 || !window_kept[last]) && !cal_fail)
                 return 1'b0;
             first = last + 1;
@@ -189,6 +198,8 @@ module acq_tb;
             if (i > 0)
                 text = {text, " "};
             text = {text, $sformatf("%0d/%0d", window_codes[i], window_lates[i])};
+            if (window_steps[i] != 2 && window_lengths[i] == 16)
+                text = {text, "L"};
             if (i < window_kept.size() && !window_kept[i])
                 text = {text, "x"};
         end
@@ -239,6 +250,7 @@ module acq_tb;
         samples = 0;
         window_codes.delete();
         window_steps.delete();
+        window_lengths.delete();
         window_lates.delete();
         table_reads = 0;
         window_kept.delete();
@@ -348,12 +360,13 @@ module acq_tb;
         rising = 1'b0;
         verbose = 1'b1;
 
-        // N 25.625 holds 102.5 dck periods a window, started on the wrap
+        // N 25.625 holds 102.5 dck periods a window, started on the wrap; the repeat runs sixteen cycles
         offset_ghz = 25.625 * 0.15625 - bank_ghz(16);
         align = 1'b1;
         band_case("half-integer window on the wrap", 26.24, 16, 0.0);
-        check(window_codes.size() >= 2 && window_codes[1] == 16 && window_lates[1] != window_lates[0],
-              "half-integer window: first window not repeated at another position");
+        check(window_codes.size() >= 2 && window_codes[1] == 16 && window_lengths[1] == 16 && window_kept.size() >= 2
+              && !window_kept[0] && window_kept[1],
+              "half-integer window: the first window's repeat is not one kept sixteen-cycle window");
         // first window on the wrap over a spread of frequencies at code 16
         verbose = 1'b0;
         for (int k = 0; k < 40; k++) begin

@@ -9,17 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 LOGIC = [str(path) for path in RTL] + [str(ROOT / "tests/cases/analog_standin.sv"), str(ROOT / "tb/logic_tb.sv")]
 
-# The transistor line has 40 taps of 40 to 80 ps, and the Kvco windows run 256 cycles there. On a
-# 70 ps line the computed acquisition still runs out of discards at its second code and ends in
-# cal_fail on the first relock after power-up, the same-frequency relock and the rewrite of the
-# active set-point, a listed miss.
+# the transistor line has 40 taps of 40 to 80 ps, and the Kvco windows run 256 cycles there
 LINES = [
     pytest.param([], id="64taps"),
     pytest.param(["-Plogic_tb.TAPS=40", "-Plogic_tb.TAP_NS=0.056", "-Plogic_tb.GUARD=1"], id="40taps_56ps"),
-    pytest.param(["-Plogic_tb.TAPS=40", "-Plogic_tb.TAP_NS=0.070", "-Plogic_tb.GUARD=1"],
-                 id="40taps_70ps",
-                 marks=pytest.mark.xfail(reason="listed miss: the computed acquisition runs out of discards "
-                                                "on a 70 ps line", strict=False)),
+    pytest.param(["-Plogic_tb.TAPS=40", "-Plogic_tb.TAP_NS=0.070", "-Plogic_tb.GUARD=1"], id="40taps_70ps"),
 ]
 
 RELEASE = re.compile(r"^release (.+) = ([\d.]+) us, budget ([\d.]+) us$", re.MULTILINE)
