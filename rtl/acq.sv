@@ -39,7 +39,7 @@ module acq #(
     // the word now on the line, decoded, for the sequencer's windows
     output logic [7:0]      word_frac,
     output logic [7:0]      word_period,
-    output logic [11:0]     word_period_fine,
+    output logic [9:0]      word_period_quarters,
     output logic            word_keep,
 
     // Kvco table read, one entry a cycle. An instance without the table reads the nominal gain.
@@ -96,17 +96,17 @@ module acq #(
     logic [7:0] frac, period;
     logic       keep;
 
-    logic [11:0] period_fine;
+    logic [9:0] period_quarters;
 
-    tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .period_fine, .keep);
+    tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .period_quarters, .keep);
 
     assign word_frac   = frac;
     assign word_period = period;
-    assign word_period_fine = period_fine;
+    assign word_period_quarters = period_quarters;
     assign word_keep   = keep;
 
     logic [7:0] start_q, start_frac, end_q, end_frac, end_period;
-    logic [11:0] end_fine;
+    logic [9:0] end_quarters;
     logic       start_keep, end_keep;
 
     assign last_count  = end_q;
@@ -139,7 +139,7 @@ module acq #(
 
     // Repeat choice. Phases are taps since the last rising edge, in sixteenths of a tap, so that the
     // sample delays enter as the fixed times they are. At ff a quarter-period step would be a tap off.
-    // The period comes from the end word in sixteenths, and the late end of the clear arc lies on its
+    // The period comes from the end word in quarters of a tap, and the late end of the clear arc lies on its
     // whole taps, because the decoder keeps a rising edge up to the floor of D/k less the guard.
     // The repeat's phase is predicted from the last word of the window that gives a phase, kept or
     // not, and the phase that an eight-cycle wait adds. That advance comes first from the window's
@@ -202,7 +202,7 @@ module acq #(
         return (early < late_side) ? early : late_side;
     endfunction
 
-    assign period_sixteenths = PW'(end_fine);
+    assign period_sixteenths = PW'({end_quarters, 2'b00});
     assign wait_advance      = PW'((32'(period_sixteenths) * 32'(long_window ? measured[8:1] : measured[7:0])) >> 8);
     assign reference_phase   = phase_of(end_read ? end_frac : start_frac, period_sixteenths);
     assign reference_windows = end_read ? 3'(span) : 3'd0;
@@ -254,10 +254,12 @@ module acq #(
     assign first_time    = start_read ? window_time : window_time + 6'(span);
 
     // Until the advance has been refined once, the whole turns are found from the mean of two windows'
-    // counts, because one window's count can be a tap off and the first refinement spans up to five windows.
+    // counts, because one window's count can be a tap off and the first refinement spans up to five
+    // windows. The mean can lie up to a quarter period above one period, which the refined advance's
+    // own wrap takes off.
     logic                 known_refined;
     logic signed [PW+1:0] count_step;
-    logic [PW-1:0]        estimate;
+    logic [PW:0]          estimate;
 
     always_comb begin
         count_step = $signed((PW + 2)'(wait_advance)) - $signed((PW + 2)'(known_advance));
@@ -266,7 +268,9 @@ module acq #(
         else if (count_step < -$signed((PW + 2)'(period_sixteenths >> 1)))
             count_step = count_step + $signed((PW + 2)'(period_sixteenths));
         count_step = $signed((PW + 2)'(known_advance) + (PW + 2)'(period_sixteenths)) + (count_step >>> 1);
-        estimate   = known_refined ? known_advance : PW'(wrapped((PW + 4)'(count_step), period_sixteenths));
+        if (count_step >= $signed((PW + 2)'(period_sixteenths)))
+            count_step = count_step - $signed((PW + 2)'(period_sixteenths));
+        estimate   = known_refined ? (PW + 1)'(known_advance) : (PW + 1)'(count_step);
     end
 
     always_comb begin
@@ -312,7 +316,7 @@ module acq #(
     logic [1:0]           placed_gap, kept_gap;
     logic signed [PW+1:0] placed_score;
 
-    assign pilot_period = (period != '0) ? PW'(period_fine) : period_sixteenths;
+    assign pilot_period = (period != '0) ? PW'({period_quarters, 2'b00}) : period_sixteenths;
 
     // phase that n reference cycles at the predicted frequency add
     function automatic logic [PW+3:0] ahead_phase(input int cycles, input logic signed [FW-1:0] count,
@@ -500,7 +504,7 @@ module acq #(
             end_frac           <= '0;
             end_keep           <= 1'b0;
             end_period         <= '0;
-            end_fine           <= '0;
+            end_quarters       <= '0;
             gap                <= '0;
             choice_row         <= '0;
             kept_windows       <= '0;
@@ -629,7 +633,7 @@ module acq #(
                         end_frac   <= frac;
                         end_keep   <= keep;
                         end_period <= period;
-                        end_fine   <= period_fine;
+                        end_quarters <= period_quarters;
                         state      <= EVALUATE;
                     end
                 end

@@ -141,12 +141,12 @@ module logic_sequencer #(
 
     // acq's decoder serves the windows too, since the two never run at once
     logic [7:0]  word_frac, word_period;
-    logic [11:0] word_period_fine;
+    logic [9:0]  word_period_quarters;
     logic       word_keep;
 
     logic_window window (
         .ref_clk, .rst_n, .start(window_start), .segment_log(window_log), .cnt_q, .frac(word_frac),
-        .period(word_period), .period_fine(word_period_fine), .keep(word_keep), .guard,
+        .period(word_period), .period_quarters(word_period_quarters), .keep(word_keep), .guard,
         .smp(window_smp), .late(window_late), .cnt_en(window_cnt_en), .busy(window_busy),
         .done(window_done), .failed(window_failed), .measured(window_measured),
         .last_count(window_count), .last_frac(window_frac), .last_period(window_period), .last_keep(window_keep)
@@ -180,7 +180,7 @@ module logic_sequencer #(
         .code(acq_code), .smp(acq_smp), .late(acq_late), .cnt_en(acq_cnt_en), .busy(acq_busy),
         .done(acq_done), .cal_fail(acq_fail), .kept_offset(acq_offset), .kept_span(acq_span),
         .last_count(acq_count), .last_frac(acq_frac), .last_period(acq_period), .last_keep(acq_keep),
-        .word_frac, .word_period, .word_period_fine, .word_keep, .kvco(acq_kvco), .kvco_code(lookup_code),
+        .word_frac, .word_period, .word_period_quarters, .word_keep, .kvco(acq_kvco), .kvco_code(lookup_code),
         .kvco_level(lookup_level), .kvco_read(lookup_read)
     );
 

@@ -11,7 +11,7 @@ module logic_window #(
     input  logic [7:0]      cnt_q,
     input  logic [7:0]      frac,
     input  logic [7:0]      period,
-    input  logic [11:0]     period_fine,
+    input  logic [9:0]      period_quarters,
     input  logic            keep,
     input  logic [5:0]      guard,
     output logic            smp,
@@ -105,7 +105,7 @@ module logic_window #(
     assign segment_step    = 8'(window_count >> span_log);
     assign window_step     = (doubling && !doubled) ? {window_count[6:0], 1'b0} : window_count[7:0];
     assign step_error      = (span_log == 3'd0) ? 2'd2 : (span_log == 3'd1) ? 2'd1 : 2'd0;
-    assign full            = PW'(period_fine);
+    assign full            = PW'({period_quarters, 2'b00});
     assign end_phase       = scaled(frac, full);
     assign segment_advance = scaled(segment_step, full);
     assign window_advance  = scaled(window_step, full);

@@ -2,14 +2,14 @@
 // neighbours, which removes one-tap bubbles and leaves clean edges in place. r is the last rising edge (between taps
 // r and r + 1) and D spans k whole periods between the first edge and the farthest edge of the same kind (D = twice
 // the first pulse, k = 1, with two edges), so frac = round(256 * (1 - k * (r + 1/2) / D)). keep needs two edges and
-// r, D/k - 1 - r >= guard. period is D/k rounded to whole taps, and period_fine is D/k in sixteenths of a tap,
+// r, D/k - 1 - r >= guard. period is D/k rounded to whole taps, and period_quarters is D/k in quarters of a tap,
 // truncated, so that its whole taps are the floor of D/k.
 module tdc_decode #(parameter int TAPS = 64) (
   input  logic [TAPS-1:0] word,
   input  logic [5:0]      guard,
   output logic [7:0]      frac,
   output logic [7:0]      period,
-  output logic [11:0]     period_fine,
+  output logic [9:0]      period_quarters,
   output logic            keep);
 
   localparam int W = $clog2(TAPS) + 2;
@@ -48,7 +48,7 @@ module tdc_decode #(parameter int TAPS = 64) (
   logic [2*W+9:0]     numerator;
   logic [7:0]         quotient;
   logic               saturated;
-  logic [W+4:0]       fine;
+  logic [W+2:0]       quarters;
   logic [W:0]         whole;
 
   assign rise   = clean[0] ? first : second;
@@ -82,13 +82,13 @@ module tdc_decode #(parameter int TAPS = 64) (
   assign saturated = numerator >> 8 >= (2 * W + 10)'(span);
   assign quotient  = 8'(divided((W + 1)'(numerator >> 8), (W + 1)'(numerator[7:0]), 8, span));
 
-  // D/k in sixteenths, its long division on the divisor's width; cycles is never zero
-  function automatic logic [W+4:0] sixteenths(input logic [W-1:0] dividend, input logic [W-1:0] divisor);
+  // D/k in quarters, its long division on the divisor's width; cycles is never zero
+  function automatic logic [W+2:0] in_quarters(input logic [W-1:0] dividend, input logic [W-1:0] divisor);
     logic [W:0]   rest;
-    logic [W+4:0] shifted, result;
+    logic [W+2:0] shifted, result;
     rest    = '0;
-    shifted = (W + 5)'(dividend) << 4;
-    for (int i = W + 4; i >= 0; i--) begin
+    shifted = (W + 3)'(dividend) << 2;
+    for (int i = W + 2; i >= 0; i--) begin
       rest      = {rest[W-1:0], shifted[i]};
       result[i] = rest >= (W + 1)'(divisor);
       if (result[i])
@@ -97,17 +97,17 @@ module tdc_decode #(parameter int TAPS = 64) (
     return result;
   endfunction
 
-  assign fine = sixteenths(span, cycles);
+  assign quarters = in_quarters(span, cycles);
 
-  // the whole taps, rounded, are the fine value's plus a half
-  assign whole = (W + 1)'((fine + (W + 5)'(8)) >> 4);
+  // the whole taps, rounded, are the quarters' plus a half
+  assign whole = (W + 1)'((quarters + (W + 3)'(2)) >> 2);
 
   // r >= guard and r + 1 + guard <= D / k
   assign need = (2 * W + 2)'(cycles) * ((2 * W + 2)'(rise) + (2 * W + 2)'(guard) + 1);
 
   assign frac   = !valid ? 8'd0 : saturated ? 8'd255 : quotient;
   assign period = (whole > 255) ? 8'd255 : 8'(whole);
-  assign period_fine = (fine > (W + 5)'(4095)) ? 12'd4095 : 12'(fine);
+  assign period_quarters = (quarters > (W + 3)'(1023)) ? 10'd1023 : 10'(quarters);
   assign keep   = valid && rise >= W'(guard) && need <= (2 * W + 2)'(span);
 
 endmodule

@@ -26,7 +26,7 @@ module acq_replay;
     logic [7:0]      last_count, last_frac, last_period;
     logic            last_keep;
     logic [7:0]      word_frac, word_period;
-    logic [11:0]     word_period_fine;
+    logic [9:0]      word_period_quarters;
     logic            word_keep;
 
     acq #(.TAPS(TAPS)) dut (.*);

@@ -37,7 +37,7 @@ module acq_tb;
     logic [7:0]      last_count, last_frac, last_period;
     logic            last_keep;
     logic [7:0]      word_frac, word_period;
-    logic [11:0]     word_period_fine;
+    logic [9:0]      word_period_quarters;
     logic            word_keep;
 
     int passed = 0;

@@ -25,13 +25,13 @@ module window_tb;
     logic [7:0]      last_count, last_frac, last_period;
 
     logic [7:0]  frac, period;
-    logic [11:0] period_fine;
+    logic [9:0]  period_quarters;
     logic        keep;
 
     int passed = 0;
     int failed_checks = 0;
 
-    tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .period_fine, .keep);
+    tdc_decode #(.TAPS(TAPS)) decode (.word(tdc_t), .guard, .frac, .period, .period_quarters, .keep);
 
     logic_window dut (.*);
 
