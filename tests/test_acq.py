@@ -84,7 +84,7 @@ def test_check_window_placed_from_its_lead(line40, tmp_path):
     # With 54 ps taps a divided period holds about nine, and with a guard of one tap an unplaced
     # window loses an end to the wrap in about a third of the cases. The pilot sample and the
     # predicted frequency place the check clear of it. A case that runs out of windows at the two
-    # measured codes is left out.
+    # measured codes is left out, and the sixteen-cycle repeats before the pilot are not checks.
     placed = discarded = 0
     for n in (24.96, 25.3, 25.6, 26.0, 26.24):
         for seed in range(1, 5):
@@ -99,7 +99,7 @@ def test_check_window_placed_from_its_lead(line40, tmp_path):
             assert len(pilots) == 1 and calls[pilots[0] + 1][0] == calls[pilots[0]][0]
             assert calls[pilots[0] + 1][2] == 16 and calls[-1][2] == 16
             placed += 1
-            discarded += sum(cycles == 16 for _, _, cycles in calls) > 1
+            discarded += sum(cycles == 16 for _, _, cycles in calls[pilots[0] + 1:]) > 1
     assert placed >= 15 and discarded <= 2
 
 
