@@ -726,6 +726,28 @@ Relocks on 40-tap lines run out of discards (open)
    passes, but the cause was not removed. The 70 ps line still ends in cal_fail on its
    4.1 GHz relock and stays as a listed miss.
 
+Windows near a half-integer advance
+   With the fixed capacitor trimmed to 21.0 µm the acq bench at ss met code 16 at 3.768 GHz,
+   7.0 to 7.2 taps a divided period, where an eight-cycle window advanced 0.46 of a period.
+   The start phases that keep both ends clear then form an arc of about two taps, and the
+   repeat's predicted phase was about a tap off, so seven of eight windows were discarded and
+   the bench ended in cal_fail. The period rounded to whole taps, the sample delay constants
+   (0.3 and 0.5 taps short at ss), a refined advance that took a wrong whole turn, and a
+   repeat that read the same two words again at another position each added to the error.
+   The model bench at ss ended its power-up in cal_fail the same way in the logic's Kvco
+   window, where a 256-cycle window at code 26 advanced 0.54 of an 8-tap period.
+
+   After a discarded eight-cycle window whose advance lies within a third of a period of the
+   half, acq now runs its repeat over sixteen cycles and halves the count, since two
+   contiguous windows' middle sample drops out of their mean. The decoder gives the period
+   in quarters of a tap, acq ends the clear arc on its whole taps, the refinement takes its
+   first whole turns from two windows' mean, and the logic's Kvco window doubles its repeats
+   on the same rule. The model bench at ss then relocked in 4.68 µs computed and 5.00 µs
+   searched (development run of signoff sim on 6a0f44d, schematic). Sixteenths of a tap were
+   tried first and grew the logic by about 5500 cells for no better result on
+   ``tb/acq_tb.sv``. On that bench the 70 ps line and a line like ss's each miss one band
+   choice near a tie (3.3 to 3.5 MHz), and both stay as listed misses.
+
 Lock never asserted around the model
    The plant read win only from PFD pairs logged inside one reference cycle. A pair whose fb
    edge came early is closed by the next reference edge, so win fell each time the
