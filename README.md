@@ -211,7 +211,10 @@ after reset). That guard is short at fast and hot: at ff, 1.26 V, 125 °C with b
 sweep of the sample edge keeps a window end whose word lies about 1.3 taps from the wrap and
 whose count is one divided period high, which reads the band about 1 % (two codes) wrong. A
 guard of two taps keeps no misread there. The repeat is placed, in taps, at the sample position (0, 2.3 or 4.6 taps late) whose predicted
-phase lies clearest of the wrap. The second code lies eight codes from the first toward the
+phase lies clearest of the wrap, with the period from the decoder in quarters of a tap. Where
+the discarded window advanced within a third of a period of a half, the ends clear the wrap
+only over an arc of about two taps, so the repeat runs sixteen cycles and its count is halved.
+The second code lies eight codes from the first toward the
 target, or eight the other way where that leaves 0 to 31. The band step gives the computed
 code c. One pilot sample at c, with the frequency predicted from the code step, sets the start
 edge and sample delay of a sixteen-cycle check window at c, so that its ends clear the wrap,
@@ -223,7 +226,8 @@ which would rest on the bank's straight line, gets one check window of its own f
 the kept code's lock level lies more than a quarter of VDD from the hold level.
 
 At power-up the logic fills a Kvco table with every code's gain at the ladder levels near
-0.35, 0.5 and 0.65 VDD, from windows of 64 · 2^k reference cycles (k from the GUARD register, 2 after reset, so 256 cycles).
+0.35, 0.5 and 0.65 VDD, from windows of 64 · 2^k reference cycles (k from the GUARD register, 2 after reset, so 256 cycles),
+whose repeats are doubled on the same rule.
 The pump code is PUMP_TABLE[c] · (N / 25.6) · Kvco_nominal(c) / Kvco(c, level) at the
 predicted lock level. The loop is released at that level: div_rst falls on a reference edge,
 the divider's first edge comes about 32 oscillator cycles later, the cycle after it takes the
