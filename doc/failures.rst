@@ -637,7 +637,10 @@ Acq bench over its CPU share
 Pilot sample prediction misses the bank's curvature (open)
    See Computed acquisition releases late. Its first window at code 16 cannot be placed, as
    nothing is known of the frequency before it, so a discard there costs two repeats of about
-   600 s each on transistors.
+   600 s each on transistors. At ss with the fixed capacitor at 21.0 µm the check at code 1
+   (4.121 GHz), placed from the pilot, was discarded with the same word at both ends (its
+   sixteen cycles advanced 211.007 periods), and its repeat cost another 820 s (development
+   run of signoff sim on 6a0f44d, schematic).
 
 Model
 -----
