@@ -1063,6 +1063,15 @@ Top band of the drawn bank at ss
    osc_tail_code are met there (3.649/3.466/3.803 GHz, 4.351/4.196/4.474 GHz, 27.1/24.9/29.4
    MHz, 5.7/10.5/9.9 %, codes 6/10/4).
 
+   The trim moved code 16 at ss to 3.768 GHz, where an eight-cycle window advances close to half
+   a period, and the acq bench there and the model bench's power-up at ss ended in cal_fail
+   (Windows near a half-integer advance). With the sixteen-cycle repeats the acq bench covers
+   at every corner, with code 9 at 0.503 VDD, code 2 at 0.514 VDD and code 15 at 0.419 VDD at
+   tt, ss and ff, and the model bench relocks in 4.21, 4.68 and 3.65 µs computed and 5.03, 5.00
+   and 4.02 µs searched (CI of c717d33, schematic). On the extracted bank at ss the model bench
+   relocks in 4.79 µs computed and 4.94 µs searched (development run of signoff sim on 6d6e628
+   with the bank's layout key).
+
 Drawn bank in the loop (open)
    The IP's configuration was given the bank's layout key, with the fixed capacitor trimmed
    from 22 to 21.15 µm a side in the layout and the schematic for the wiring's 56 fF across

@@ -26,48 +26,50 @@ Application* (Sung-Joon Lee, Seoul National University, 2022), section 3.3.
 
 Figures come from the schematic (kit transistors, junction areas from the kit's pre-layout
 models, estimated wire loads), from the drawn bank extracted from its layout, or from the loop
-model fitted to schematic block runs at the corner, as each row says. The IP's benches still
-simulate the schematic bank; only the drawn bank's own configuration runs the extracted one.
-"CI" is `.ci/run` on a clean clone of commit 4d3d8db on 2026-12-22, on the 8-core machine that
-runs CI, with an empty HOME. It took 46 minutes, with `make test` (448 passed, 3 listed misses)
-running beside the sign-off. The IP's configuration ended SIGNOFF OPEN, every item that failed
-being on the pending list, and the drawn bank's ended SIGNOFF PASS. "Own" marks the project's
-own rows.
+model fitted to schematic block runs at the corner, as each row says. The IP's benches
+simulate the bank's schematic, whose wire loads are the extraction's; only the drawn bank's own
+configuration runs the extracted bank. "CI" is `.ci/run` on a clean clone of commit c717d33 on
+2026-12-23, on the 8-core machine that runs CI, with an empty HOME. It took 96 minutes, with
+`make test` (472 passed, 3 listed misses, and the whole-logic synthesis, a listed miss, ending
+within its limit) running beside the sign-off. The IP's configuration ended SIGNOFF OPEN, every
+item that failed being on the pending list. In that run the drawn bank's configuration ran at low
+priority and its osc runs reached their time-out, so its figures come from its own `signoff run`
+on commit 663bb08, which ended SIGNOFF PASS. "Own" marks the project's own rows.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.606; extracted 3.581 | 3.419; extracted 3.397 | 3.763; extracted 3.733 | schematic, osc bench reading settled bands, CI; extracted, the drawn bank's osc bench, CI |
-| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.341; extracted 4.233 | 4.163; extracted 4.065, not met | 4.475; extracted 4.357 | as osc_low; the IP's row judges the schematic, and the extracted figure is printed by the drawn bank's configuration, which has no osc_high row |
-| osc_overlap, worst band overlap (MHz) | ≥ 0 | 32.7 | 29.2 | 36.3 | schematic, osc bench, CI |
-| bank_overlap, worst band overlap with the extracted bank (MHz) | ≥ 0 | 28.5 | 25.5 | 30.5 | extracted bank, the drawn bank's osc bench, CI |
-| osc_kvco_spread (own), Kvco from its code's mean (%) | ≤ 20 | 6.7 | 13.0 | 10.4 | schematic, osc bench, CI |
-| osc_tail_code (own), trim ends at | ≤ 12 | 6 | 11 | 4 | schematic, osc bench, CI |
+| osc_low, lowest band reaches (GHz) | ≤ 3.9 | 3.649; extracted 3.654 | 3.466; extracted 3.472 | 3.803; extracted 3.805 | schematic, osc bench reading settled bands, CI; extracted, the drawn bank's osc bench (bank_osc_low), its signoff run on 663bb08 |
+| osc_high, highest band reaches (GHz) | ≥ 4.1 | 4.351; extracted 4.348 | 4.196; extracted 4.195 | 4.474; extracted 4.469 | as osc_low (bank_osc_high for the extracted bank) |
+| osc_overlap, worst band overlap (MHz) | ≥ 0 | 27.1 | 24.9 | 29.4 | schematic, osc bench, CI |
+| bank_overlap, worst band overlap with the extracted bank (MHz) | ≥ 0 | 30.0 | 27.5 | 32.1 | extracted bank, the drawn bank's osc bench, its signoff run on 663bb08 |
+| osc_kvco_spread (own), Kvco from its code's mean (%) | ≤ 20 | 5.7 | 10.5 | 9.9 | schematic, osc bench, CI |
+| osc_tail_code (own), trim ends at | ≤ 12 | 6 | 10 | 4 | schematic, osc bench, CI |
 | static_phase, worst of 20 mismatch samples (ps) | < 50 | 53.2, not met | 49.8 | 48.4 | schematic, pump bench at loop conditions, CI |
 | pump_gain_match (own), UP against DN (%) | ±1.5 | −5.10, not met | −4.48, not met | −5.35, not met | schematic, pump bench's settled charge curves without mismatch, CI |
-| spur (dBc) | < −40 | −100.1 | −97.0 | −103.1 | schematic, spur bench, CI |
+| spur (dBc) | < −40 | −102.1 | −98.7 | −104.8 | schematic, spur bench, CI |
 | power (mW) | < 90 | 22.6 | | | schematic, power bench, CI |
 | tdc_consistency, misreads | 0 | 0 | 0 | 0 | schematic, tdc bench on the logic's timing (clean source), CI |
 | tdc_kept (%) | ≥ 50 | 68.75 | 50.0 | 81.25 | schematic, tdc bench, CI |
-| clock_counter_cold and _hot (own), counter intervals wrong at 4.1 GHz | 0 | | 5 of 5 at 1.14 V, −40 °C, not met | 0 at 125 °C, 1.26 and 1.14 V | schematic, clock bench from the bias block and the oscillator buffer, development run of `signoff sim` on commit 3889aaf |
+| clock_counter_cold and _hot (own), counter intervals wrong at 4.1 GHz | 0 | | 5 of 5 at 1.14 V, −40 °C, not met | 0 at 125 °C, 1.26 and 1.14 V | schematic, clock bench from the bias block and the oscillator buffer, CI |
 | clock_mmd_cold and _hot (own), MMD cycles wrong at 4.1 GHz | 0 | | 9 of 15 at 1.14 V, −40 °C, not met | 16 of 16 at 125 °C, 1.26 and 1.14 V (fb never rises), not met | schematic, clock_mmd bench, as clock_counter |
 | clock_postdiv_cold and _hot (own), post divider ratios wrong at 4.1 GHz | 0 | | 4 of 4 at 1.14 V, −40 °C, not met | 2 of 4 at 125 °C, 1.26 and 1.14 V, not met | schematic, clock bench, as clock_counter |
-| acq_covers | 1 | 1 (code 7, lock level 0.537 VDD) | 1 (code 1, 0.510 VDD) | 1 (code 14, 0.480 VDD) | schematic, acq bench, CI |
-| lock_typical and lock_corners, settled_ps (ps) | < 100 | 41.3 | 47.6 | 44.4 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
+| acq_covers | 1 | 1 (code 9, lock level 0.503 VDD) | 1 (code 2, 0.514 VDD) | 1 (code 15, 0.419 VDD) | schematic, acq bench, CI |
+| lock_typical and lock_corners, settled_ps (ps) | < 100 | 20.9 | 42.5 | 23.8 | schematic with a fitted behavioural oscillator and dividers, loop bench settling run, CI |
 | lock_count, count errors | 0 | 0 | 0 | 0 | schematic, inlock bench (ten cycles on transistors), CI |
 | lock_sign, sign errors | 0 | 0 | 0 | 0 | schematic, inlock bench, CI |
-| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 3.0 | 2.3 | 3.9 | as lock_typical |
-| model_agreement, model against the settling run's 1 ns step (%) | ≤ 20 | 9.6 | 12.9 | 9.7 | model and schematic, loop bench, CI |
-| jitter, random, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 0.28 | 0.38 | 0.22 | model estimate, model bench, CI |
+| loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 4.0 | 2.9 | 5.6 | as lock_typical |
+| model_agreement, model against the settling run's 1 ns step (%) | ≤ 20 | 6.8 | 10.8 | 9.6 | model and schematic, loop bench, CI |
+| jitter, random, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 0.26 | 0.36 | 0.21 | model estimate, model bench, CI |
 | jitter_total, with the modulator's quantization and folding at the worst fraction (ps) | < 1.5 | 1.43 | 1.25 | 1.503, not met | model estimate, model bench, CI |
-| bandwidth_low (MHz) | ≥ 1 | 1.64 | 1.86 | 1.52 | model with the varactors' measured load, CI |
-| bandwidth_high (MHz) | ≤ 2 | 1.71 | 1.96 | 1.60 | model, CI |
-| peaking (dB) | < 2 | 1.48 | 1.44 | 1.77 | model, CI |
-| kvco_table (own), worst entry with 256-cycle windows (%) | ≤ 5 | 2.88 | 3.94 | 3.54 | model, CI |
-| bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.30 to 2.18 | 1.53 to 2.26 | 1.18 to 2.21 | model, CI; the high end is not met |
-| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm, worse direction (µs) | < 5 | 3.99 | 4.57 | 3.76 | model with the logic top in Icarus, model bench, CI |
-| relock_search (µs) | < 7 | 4.39 | 5.32 | 4.27 | as relock_computed |
+| bandwidth_low (MHz) | ≥ 1 | 1.65 | 1.86 | 1.52 | model with the varactors' measured load, CI |
+| bandwidth_high (MHz) | ≤ 2 | 1.70 | 1.96 | 1.60 | model, CI |
+| peaking (dB) | < 2 | 1.50 | 1.47 | 1.77 | model, CI |
+| kvco_table (own), worst entry with 256-cycle windows (%) | ≤ 5 | 3.45 | 4.13 | 3.75 | model, CI |
+| bandwidth_drift_low and _high (own), lock level 0.3 to 0.7 VDD (MHz) | 1 to 2 | 1.29 to 2.22 | 1.57 to 2.29 | 1.12 to 2.27 | model, CI; the high end is not met |
+| relock_computed, 3.9 to 4.1 GHz and back to 10 ppm, worse direction (µs) | < 5 | 4.21 | 4.68 | 3.65 | model with the logic top in Icarus, model bench, CI, on the bank's schematic; with the extracted bank at ss 4.79 (development run of `signoff sim` on 6d6e628) |
+| relock_search (µs) | < 7 | 5.03 | 5.00 | 4.02 | as relock_computed; with the extracted bank at ss 4.94 |
 | code_agreement (stretch), computed against searched code | ≤ 1 | 0 | 0 | 0 | as relock_computed |
-| logic_bench, failed checks | 0 | 0 of 153 | | | Icarus around the model with a typed-in tank, logic bench, CI |
+| logic_bench, failed checks | 0 | 0 of 156 | | | Icarus around the model with a typed-in tank, logic bench, CI |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, logic bench, CI |
 
 Every row that is not met stands in `signoff/pending` with its reason, and so do the flow rows,
@@ -75,17 +77,19 @@ which are not built yet. The tdc bench samples on the logic's timing, so its far
 its counter threshold holds at every corner. A relock is judged on its transient against the same plant
 locked under an independent modulator, so the modulator's own pattern does not count as
 unsettled. The pump's folding of the modulator at the worst set-point fraction sets
-jitter_total, which misses at ff by 3 fs.
+jitter_total, which misses at ff by 3 fs. The relock rows hold with the drawn bank too: the
+model bench on the extracted bank relocks at ss in 4.79 µs computed and 4.94 µs searched.
 
 The modulator is pipelined three fb cycles deep, with synchronised resets and set-point pins,
 and the logic's repeat choices are spread over cycles. The logic of commit 45bfcea gave
 relock_computed 4.14, 4.81 and 3.41 µs and relock_search 3.49, 4.32 and 3.49 µs at tt, ss and ff
 (development runs of signoff sim), so the relocks now settle later, mostly the searched ones,
 because three moduli of the old ratio follow each restart and every window moves by a few
-reference cycles against the plant. With acq's code step taken over four codes or more, the CI
-gives 3.99, 4.57 and 3.76 µs computed and 4.39, 5.32 and 4.27 µs searched. The
-logic bench passes all 153 checks since acq takes its code step over four codes or more and a
-window's repeat passes over the failed window's own start (logic bench, CI; Design failures, Half-integer relock keeps the code farther from mid-supply, and Search
+reference cycles against the plant. With acq's code step taken over four codes or more and the
+repeats of sixteen cycles near a half-integer advance, the CI gives 4.21, 4.68 and 3.65 µs
+computed and 5.03, 5.00 and 4.02 µs searched. The logic bench passes all 156 checks since acq
+takes its code step over four codes or more and a window's repeat passes over the failed
+window's own start (logic bench, CI; Design failures, Half-integer relock keeps the code farther from mid-supply, and Search
 window repeats its failed placement).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -345,37 +349,35 @@ logic has not been through the OpenROAD flow yet.
 
 | Bench | Kind | Content | Rows | CPU a corner in CI (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 904, 856, 917 s (fit 102, 113, 100; settling 686, 637, 702; model 117, 107, 115) |
-| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level with ngspice's trtol of 7 kept beside the XSPICE bridges, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 809, 813, 845 s (fit 95, 107, 92; transistor run 714, 706, 753) |
-| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the pilot sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 3794, 4412, 2626 s |
-| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 403, 397, 403 s |
-| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 16 sample positions 5.53 ns apart that with the late codes cover a divided period in 31.25 ps steps, smp high for 1.75 ns, the word read 2.5 ns after the taps' clock and the count just before the next sample, decoded by `rtl/tdc_decode.sv` in Icarus; the tap from line edges that met no sample, the skew within the retiming flop's aperture, and the guard they need | tdc_consistency, tdc_kept | 488, 477, 513 s |
-| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 183, 195, 170 s |
-| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop, each level's operating point by alter; static phase from settled cycles at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43) in every run; in the nominal run alone, the charge a cycle against phase in 25 ps steps over ±0.5 ns at each level and code, printed in fC against ps, and the UP/DN gain mismatch from it | static_phase (20 mismatch samples), pump_gain_match | nominal run about 403, 354, 420 s; samples about 19 to 33, 16 to 19 and 20 to 29 s each |
-| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 79, 71, 93 s |
-| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 38, 32, 37 s |
-| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 3 s |
-| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 265, 254, 269 s |
-| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 80, 78, 88 s |
-| clock | deck `benches/clock.sp` | The bias block and the oscillator buffer, driven by a tank-like 4.1 GHz sine at VDD with 0.4 V a side, clock the counter (sampled six times 12.8 ns apart) and the post divider at 2, 3, 5 and 6 through the output buffer into 200 fF, with the logic pins through kit buffers; run at ss with −40 °C and at ff with 125 °C at 1.26 and 1.14 V | clock_counter_cold, clock_counter_hot, clock_postdiv_cold, clock_postdiv_hot | about 380 to 410 s a condition (development runs) |
-| clock_mmd | deck `benches/clock_mmd.sp` | The same drive into the MMD through every modulus in the mmd bench's sequence, fb into an or2 and 8 fF; at the same conditions | clock_mmd_cold, clock_mmd_hot | about 180 to 200 s a condition (development runs) |
-| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 190 s at tt |
-| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | 37 s, once |
+| loop | command `tanfrac/loop.py` | Oscillator and divider fit, the varactors' load on Vtune with the tank running at the lock level, settling run of 352 reference cycles with the Vtune ripple after lock, then 48 cycles with the reference 1 ns late, and the model driven with the settling run's moduli through the same step | lock_typical, lock_corners, loop_ripple, model_agreement | 1687, 1573, 1661 s (fit 204, 210, 184; settling 1241, 1157, 1271; model 243, 206, 206) |
+| inlock | command `tanfrac/inlock.py` | Its own oscillator and divider fit, then ten reference cycles with every block on transistors (KLU), started at the fit's lock level with ngspice's trtol of 7 kept beside the XSPICE bridges, each divider cycle's count checked against the modulus and each pump correction's sign against the phase | lock_count, lock_sign | 1396, 1326, 1415 s (fit 192, 192, 171; transistor run 1204, 1134, 1244) |
+| acq | command `tanfrac/acq.py` | Swing trim, each window its own transistor run (KLU) with the logic between runs through `tb/acq_replay.sv`, the pilot sample before the check window, the Kvco table entries that the logic asks for from band runs at 0.35, 0.5 and 0.65 VDD, then the chosen band at Vtune 0.25, 0.5 and 0.75 VDD and its lock level, which must lie within 0.25 to 0.75 VDD | acq_covers | 4056, 3752, 4174 s |
+| model | command `tanfrac/model.py` | Block decks at the corner (`benches/model_*.sp`: filter, pump charge against phase and .noise, TDC line, oscillator bands and tail trim, the varactors' load on Vtune, the oscillator's impulse sensitivity from 20 charge kicks and .noise at 8 bias points, the post divider and output buffer's noise, the hold ladder and settling, the window comparators and the sample delays), the fit, the linear loop on every band, the modulator's quantization and folding over 51 set-point fractions, and the relock runs of the logic top in Icarus through cocotb around the fitted loop | jitter, jitter_total, bandwidth_low, bandwidth_high, peaking, kvco_table, bandwidth_drift_low, bandwidth_drift_high, relock_computed, relock_search, code_agreement | 698, 677, 830 s |
+| tdc | command `tanfrac/tdc.py` | Counter and TDC from a clean 4.0 GHz source (KLU, first sample at 8 ns), 16 sample positions 5.53 ns apart that with the late codes cover a divided period in 31.25 ps steps, smp high for 1.75 ns, the word read 2.5 ns after the taps' clock and the count just before the next sample, decoded by `rtl/tdc_decode.sv` in Icarus; the tap from line edges that met no sample, the skew within the retiming flop's aperture, and the guard they need | tdc_consistency, tdc_kept | 759, 749, 818 s |
+| osc | deck `benches/osc.sp` | Swing trim stepping up from tail code 3 with the stress at each step, then every code at Vctrl 0.2, 0.4, 0.6 and 0.8 VDD, each point its own run from its operating point, read over rises 6 to 11 once the swing has settled (rerun when it moves more than 0.25 %); Kvco at 0.3, 0.5 and 0.7 VDD from central differences and its worst spread | osc_low, osc_high, osc_overlap, osc_kvco_spread, osc_tail_code | about 357, 413, 369 s |
+| pump | deck `benches/pump.sp` | PFD, pump, buffer and filter with Vctrl held, ref through a kit buffer and fb launched by a copy of the divider's retiming flop, each level's operating point by alter; static phase from settled cycles at 0.3, 0.5 and 0.7 VDD for the smallest table code (20) and at 0.5 VDD for the largest (43) in every run; in the nominal run alone, the charge a cycle against phase in 25 ps steps over ±0.5 ns at each level and code, printed in fC against ps, and the UP/DN gain mismatch from it | static_phase (20 mismatch samples), pump_gain_match | nominal run about 930, 839, 995 s; samples about 41 to 64 s each |
+| spur | deck `benches/spur.sp` | Vtune ripple at the charge-cancelling offset, and the top band's Kvco in the same deck | spur | about 162, 162, 199 s |
+| hold | deck `benches/hold.sp` | Every ladder level, and settling of Vctrl and C1 from both window edges | hold_level, hold_settle | about 82, 74, 84 s |
+| vwin | deck `benches/vwin.sp` | Vctrl ramps through both thresholds | vwin_high, vwin_low | about 7 s |
+| mmd | deck `benches/mmd.sp` | Every modulus at 3.9 and 4.1 GHz, reset latency and the timing window of p | mmd_count, mmd_p_window | about 573, 547, 585 s |
+| postdiv | deck `benches/postdiv.sp` | Every ratio at 4.0 GHz through the output buffer into 200 fF | postdiv_output, postdiv_duty | about 200, 177, 173 s |
+| clock | deck `benches/clock.sp` | The bias block and the oscillator buffer, driven by a tank-like 4.1 GHz sine at VDD with 0.4 V a side, clock the counter (sampled six times 12.8 ns apart) and the post divider at 2, 3, 5 and 6 through the output buffer into 200 fF, with the logic pins through kit buffers; run at ss with −40 °C and at ff with 125 °C at 1.26 and 1.14 V | clock_counter_cold, clock_counter_hot, clock_postdiv_cold, clock_postdiv_hot | about 345 s cold, 380 and 396 s hot at 1.26 and 1.14 V |
+| clock_mmd | deck `benches/clock_mmd.sp` | The same drive into the MMD through every modulus in the mmd bench's sequence, fb into an or2 and 8 fF; at the same conditions | clock_mmd_cold, clock_mmd_hot | about 164 s cold, 160 and 167 s hot |
+| power | deck `benches/power.sp` | Every analog block running at 3.95 GHz with the ÷2 output | power | about 403 s at tt |
+| logic | command `tanfrac/logic.py` | Reset test of the logic's top in Icarus, then the self-checking bench: the logic top in Icarus through cocotb around the model's plant with a typed-in tank (4.30 to 3.70 GHz, about 87 MHz/V, 54 ps taps); register read-back and refusals, power-up with the Kvco table checked within 5 %, computed relocks to 3.9, 4.0 and 4.1 GHz and at integer and half-integer ratios, targets three quarters of a step past band 16 both ways, a set-point pin change, cal_fail beyond both ends, loss of lock after a phase step, a rail retry, two retries then cal_fail on a leaking filter in both modes, search relocks ending with the neighbour's window, a forced code | logic_reset, logic_bench, logic_checks (own) | 112 s, once |
 
 Figures given as "about" are the wall time of each deck's run in the CI above (from its files'
 times), with up to eight runs at once on 8 cores; the others are the CPU time that the bench
 prints. Both come from the machine that runs CI. The pump bench runs 21 times a corner, once
-without mismatch and once for each of 20 samples. The drawn bank's configuration ran beside
-on two cores: DRC, LVS and extraction, and its osc bench at the three corners (945 s for the
-three together). The whole run took 46 minutes, and its longest job was the acq bench at ss
-(2154 s), inside its 2200 s share. Every bench stayed within its share a corner.
-
-The CI before this one, on commit e09956d on 2026-12-21, took 80 minutes, and its benches
-printed about twice the CPU of this one (acq 3437, 3974 and 2248 s, loop 1980 to 2030 s,
-inlock 1591 to 1670 s), with the same codes and lock levels in the acq bench. The
-machine that ran it was another of the same kind; this run's figures lie close to the
-development runs made on it the same day, so the difference lies between the machines rather
-than in the benches.
+without mismatch and once for each of 20 samples. The whole run took 96 minutes against the 60
+planned, and its longest jobs were the acq bench's three corners (3752 to 4174 s, over their
+2200 s share). The acq bench at ff started only when the first of the other long jobs had ended,
+about 23 minutes in, so it ended last, and `.ci/run` now gives the IP's configuration nine jobs
+so that all three corners start at once. Each corner needed six windows, among them a
+sixteen-cycle repeat after a discard near a half-integer advance at every corner; the eight-cycle
+windows took 440 to 510 s and the sixteen-cycle ones 790 to 930 s. The machine ran slower than
+for the CI of commit 4d3d8db, whose loop settling runs took 637 to 702 s against 1157 to 1271 s
+here.
 
 `make test` also runs the logic testbench `tb/logic_tb.sv` against a scripted stand-in for the
 analog side (`tests/cases/analog_standin.sv`) on lines of 64 taps of 9 ps and 40 taps of 56 and
