@@ -60,7 +60,7 @@ on commit 663bb08, which ended SIGNOFF PASS. "Own" marks the project's own rows.
 | loop_ripple (own), Vtune after lock (mV) | ≤ 12 | 4.0 | 2.9 | 5.6 | as lock_typical |
 | model_agreement, model against the settling run's 1 ns step (%) | ≤ 20 | 6.8 | 10.8 | 9.6 | model and schematic, loop bench, CI |
 | jitter, random, 10 kHz to 50 MHz at 2.0 GHz (ps) | < 1.5 | 0.26 | 0.36 | 0.21 | model estimate, model bench, CI |
-| jitter_total, with the modulator's quantization and folding at the worst fraction (ps) | < 1.5 | 1.43 | 1.25 | 1.503, not met | model estimate, model bench, CI |
+| jitter_total, with the modulator's quantization and folding at the worst fraction (ps) | < 1.5 | 1.42 | 1.25 | 1.503, not met | model estimate, model bench, CI |
 | bandwidth_low (MHz) | ≥ 1 | 1.65 | 1.86 | 1.52 | model with the varactors' measured load, CI |
 | bandwidth_high (MHz) | ≤ 2 | 1.70 | 1.96 | 1.60 | model, CI |
 | peaking (dB) | < 2 | 1.50 | 1.47 | 1.77 | model, CI |
