@@ -372,8 +372,8 @@ prints. Both come from the machine that runs CI. The pump bench runs 21 times a 
 without mismatch and once for each of 20 samples. The whole run took 96 minutes against the 60
 planned, and its longest jobs were the acq bench's three corners (3752 to 4174 s, over their
 2200 s share). The acq bench at ff started only when the first of the other long jobs had ended,
-about 23 minutes in, so it ended last, and `.ci/run` now gives the IP's configuration nine jobs
-so that all three corners start at once. Each corner needed six windows, among them a
+about 23 minutes in, so it ended last. Nine jobs, which start all three corners at once,
+made the next run longer (104 minutes), so the sign-off keeps its own job count. Each corner needed six windows, among them a
 sixteen-cycle repeat after a discard near a half-integer advance at every corner; the eight-cycle
 windows took 440 to 510 s and the sixteen-cycle ones 790 to 930 s. The machine ran slower than
 for the CI of commit 4d3d8db, whose loop settling runs took 637 to 702 s against 1157 to 1271 s
