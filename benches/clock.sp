@@ -22,7 +22,7 @@ xbs0 s0 ss0 vdd 0 sg13g2_buf_2
 xbs1 s1 ss1 vdd 0 sg13g2_buf_2
 
 * bias, its other outputs into the pump's and the oscillator's reference diodes
-xbias vdd 0 en ibcp ibvco vbn vbc bias
+xbias vdd 0 en ibcp ibvco vbn bias
 xlcp ibcp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
 xlvco ibvco ibvco vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
@@ -38,7 +38,7 @@ cmmdp bp 0 80f  ; the divider's first cell
 cmmdn bn 0 80f
 
 * counter, with its dck loaded by the tdc's line gate
-xcnt vdd 0 bp bn cnt_en smp q0 q1 q2 q3 q4 q5 q6 q7 dck vbn vbc counter
+xcnt vdd 0 bp bn cnt_en smp q0 q1 q2 q3 q4 q5 q6 q7 dck vbn counter
 ctdc dck 0 3f
 cq0 q0 0 5f
 cq1 q1 0 5f

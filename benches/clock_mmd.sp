@@ -13,7 +13,7 @@ vrst srst 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
 xbrst rst srst vdd 0 sg13g2_buf_2
 
 * bias, its other outputs into the pump's and the oscillator's reference diodes
-xbias vdd 0 en ibcp ibvco vbn vbc bias
+xbias vdd 0 en ibcp ibvco vbn bias
 xlcp ibcp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
 xlvco ibvco ibvco vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 

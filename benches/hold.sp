@@ -24,7 +24,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 
 * pump, bias and filter, oscillator input as load
-xbias vdd 0 en ibcp ibvco vbn vbc bias
+xbias vdd 0 en ibcp ibvco vbn bias
 vvco vdd ibvco 0
 xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hl0 hl1 hl2 hl3 hold ibcp en vctrl cp
 xlpf vctrl vtune hold 0 vdd lpf

@@ -16,7 +16,7 @@ vt3 t3 0 {t3*vdd}
 
 * the bias block sinks from ibvco for its noise, and a noiseless source tops its current up
 * to the 50 ua of the transient runs so that the tank keeps their bias
-xbias vdd 0 vdd vdd ibsink vbnb vbcb bias
+xbias vdd 0 vdd vdd ibsink vbnb bias
 vsink ibvco ibsink 0
 itop ibvco 0 0
 cw_vbnb vbnb 0 5f  ; wire estimate

@@ -28,7 +28,7 @@ cw_ref ref 0 5f  ; wire estimate
 cw_fb fb 0 5f  ; wire estimate
 
 * pump path
-xbias vdd 0 en ibcp ibvco vbn vbc bias
+xbias vdd 0 en ibcp ibvco vbn bias
 vvco vdd ibvco 0
 xpfd vdd 0 ref fb upd upbd dnd dnbd win rst pfd
 xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hl0 hl1 hl2 hl3 hold ibcp en pumpout cp

@@ -12,7 +12,7 @@ vmeas vddm 0 {vdd}
 vpump vddc 0 {vdd}
 
 * bias and pump
-xbias vddc 0 en ibcp ibvco vbn vbc bias
+xbias vddc 0 en ibcp ibvco vbn bias
 xpfd vddc 0 ref fb up upb dn dnb win rstpfd pfd
 xcp vddc 0 up upb dn dnb i0 i1 i2 i3 i4 i5 h0 h1 h2 h3 hold ibcp en vctrl cp
 xlpf vctrl vtune hold 0 vddc lpf
@@ -33,7 +33,7 @@ cloadb ck_out_b 0 200f
 
 * counter and tdc counting, sample edges at the reference rate
 xdly vddm 0 smp late0 late1 smpd smpdly
-xcnt vddm 0 bp bn cnt_en smpd q0 q1 q2 q3 q4 q5 q6 q7 dck vbn vbc counter
+xcnt vddm 0 bp bn cnt_en smpd q0 q1 q2 q3 q4 q5 q6 q7 dck vbn counter
 xtdc vddm 0 dck cnt_en smpd t00 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 + t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 tdc
 

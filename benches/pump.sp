@@ -74,7 +74,7 @@ cw_fb fb 0 10f  ; wire estimate
 xlogic fb_logic fb vdd 0 sg13g2_buf_2
 
 * pump path
-xbias vdd 0 en ibcp ibvco vbn vbc bias
+xbias vdd 0 en ibcp ibvco vbn bias
 vvco vdd ibvco 0
 xpfd vdd 0 ref fb up upb dn dnb win rst pfd
 xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hl0 hl1 hl2 hl3 hold ibcp en pumpout cp

@@ -62,14 +62,14 @@ xbn y selb b vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbp y sel b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends
 
-.subckt counter vdd vss ckp ckn en smp q0 q1 q2 q3 q4 q5 q6 q7 dck vbn vbc
+.subckt counter vdd vss ckp ckn en smp q0 q1 q2 q3 q4 q5 q6 q7 dck vbn
 
 * divide by two
 xmaster ckp ckn slaven slavep masterp mastern vbn vdd vss counter_latch
 xslave ckn ckp masterp mastern slavep slaven vbn vdd vss counter_latch
 
 * to cmos, stopped while en is low
-xcvtail cvtail vbc vss vss sg13_lv_nmos w=4u l=0.5u ng=1 $ 200 uA
+xcvtail cvtail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 $ 200 uA
 xcvinp mirror slavep cvtail vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcvinn cvout slaven cvtail vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcvdiode mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

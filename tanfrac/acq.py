@@ -321,7 +321,7 @@ vsup vdd 0 {{vdd}}
 
 * bias, and vtune held by the pump's hold buffer through the filter
 {levels(pump)}{levels(hold)}
-xbias vdd 0 en ibcp ibvco vbn vbc bias
+xbias vdd 0 en ibcp ibvco vbn bias
 xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hl0 hl1 hl2 hl3 hold ibcp en vctrl cp
 xlpf vctrl vtune hold 0 vdd lpf
 .ic v(vctrl)={{{0.3 + HOLD_CODE * 0.412 / 15:.4f}*vdd}} v(xlpf.zero)={{{0.3 + HOLD_CODE * 0.412 / 15:.4f}*vdd}}
@@ -332,7 +332,7 @@ xbsmp smp smpsrc vdd 0 sg13g2_buf_2
 {levels({"late0": late & 1, "late1": late >> 1 & 1})}
 * counter and tdc, logic inputs as loads
 xdly vdd 0 smp late0 late1 smpd smpdly
-xcnt vdd 0 bp bn en smpd {count_ports} dck vbn vbc counter
+xcnt vdd 0 bp bn en smpd {count_ports} dck vbn counter
 xtdc vdd 0 dck en smpd {tap_ports} tdc
 {chr(10).join(f"cload_{port} {port} 0 5f" for port in (count_ports + " " + tap_ports).split())}
 {nodeset}
@@ -525,7 +525,7 @@ vsup vdd 0 {{vdd}}
 
 * the bias block as in the windows, whose tail current the ideal 50 uA of the oscillator bench
 * misses by enough to move the band about 5 MHz at tt
-{levels({"en": 1})}xbias vdd 0 en ibcp ibvco vbn vbc bias
+{levels({"en": 1})}xbias vdd 0 en ibcp ibvco vbn bias
 xlcp ibcp ibcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2  ; the pump's reference diode
 
 * vtune through the filter's last section, as in the oscillator bench

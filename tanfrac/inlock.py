@@ -18,7 +18,7 @@ def transistor_deck(settings, folder, code, tail, pump, vtune_start, latency,
     stop = ref_edge + cycles * loop.PERIOD + 1.5e-9
     code_bits = " ".join(loop.level(bit) for bit in loop.bits(code, 5))
     tail_bits = " ".join(loop.level(bit) for bit in loop.bits(tail, 4))
-    clock = {"vdd": "vdd", "vss": "0", "ckp": "bufp", "ckn": "bufn", "vbn": "vbn", "vbc": "vbc"}
+    clock = {"vdd": "vdd", "vss": "0", "ckp": "bufp", "ckn": "bufn", "vbn": "vbn"}
     idle = {"en": "0", "smp": "0"}
     return f"""loop transistor run, {title}
 {loop.header(settings)}.include cells/vco.spice

@@ -276,7 +276,7 @@ vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + loop.EDGE:.4g} 
 xrst rst_n rst_source vdd 0 sg13g2_buf_2
 
 * bias, pump in hold at the ladder's mid level, filter
-{loop.instance("xbias", "bias", {"vdd": "vdd", "vss": "0", "en": "enable", "ibcp": "ibcp", "ibvco": "ibvco", "vbn": "vbn", "vbc": "vbc"})}
+{loop.instance("xbias", "bias", {"vdd": "vdd", "vss": "0", "en": "enable", "ibcp": "ibcp", "ibvco": "ibvco", "vbn": "vbn"})}
 {loop.instance("xcp", "cp", {"vdd": "vdd", "vss": "0", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "hold": "vdd",
                              "ibcp": "ibcp", "en": "enable", "vctrl": "vctrl"} | pump_off | hold_bits)}
 {loop.instance("xlpf", "lpf", {"vctrl": "vctrl", "vtune": "vtune", "hold": "vdd", "vss": "0", "vdd": "vdd"})}

@@ -350,7 +350,7 @@ def ratio_bits(n_int=N_INT, n_frac=N_FRAC):
 
 def core(pump):
     """PFD, bias, pump and filter on transistors, with their wire estimates."""
-    common = {"vdd": "vdd", "vss": "0", "en": "vdd", "ibcp": "ibcp", "ibvco": "ibvco", "vbn": "vbn", "vbc": "vbc",
+    common = {"vdd": "vdd", "vss": "0", "en": "vdd", "ibcp": "ibcp", "ibvco": "ibvco", "vbn": "vbn",
               "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "hold": "0", "vctrl": "vctrl", "vtune": "vtune"}
     pump_bits = {f"icp{index}": level(bit) for index, bit in enumerate(bits(pump, 6))}
     hold_bits = {f"hl{index}": level(bit) for index, bit in enumerate(bits(HOLD_LEVEL, 4))}

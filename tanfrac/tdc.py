@@ -477,7 +477,7 @@ xlate0buf late0 late0source vdd 0 sg13g2_buf_2
 xlate1buf late1 late1source vdd 0 sg13g2_buf_2
 
 xdelay vdd 0 smp late0 late1 smpd smpdly
-xcounter vdd 0 ckp ckn en smpd {tq} dck vbn vbn counter
+xcounter vdd 0 ckp ckn en smpd {tq} dck vbn counter
 xtdc vdd 0 dck en smpd {tt} tdc
 
 * logic inputs, an equal load
