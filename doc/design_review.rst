@@ -493,7 +493,7 @@ is built but its row is not yet met, the row stands in ``signoff/pending``.
    * - D1
      - Bias current 0.63 of typical at ss, −40 °C and 1.6 times at ff, 125 °C stops counter, MMD and post divider.
      - serious
-     - Open after three attempts (Design failures, Clock chain at slow and cold and at fast and hot).
+     - Open after four attempts (Design failures, Clock chain at slow and cold and at fast and hot).
      - clock and clock_mmd benches
    * - D2
      - After reset, set-points 1 and 2 selected ÷5 and ÷3, swapped.

@@ -1001,8 +1001,32 @@ Clock chain at slow and cold and at fast and hot (open)
    112 µA when hot and slow, and the MMD's first cell stalls above about 130 µA when hot and
    fast. ss transistors come with wcs resistors, so a current set over rppd falls where the
    transistors need more, and no law of the constant-gm kind, of a voltage over rppd, or of a
-   blend of the two fits that window with 100 µA at tt. Mending it needs the counter's
-   CML-to-CMOS stage and the MMD's first cell to work over a wider range of tail current.
+   blend of the two fits that window with 100 µA at tt.
+
+   A fourth mend split the bias and was taken out too. vbn came from the replica loop again,
+   and the counter's CML-to-CMOS stage alone took a second output, vbc, a diode fed from the
+   core as vbn had been, so that stage kept its current at tt, ss and ff. The bias block's
+   unit then moved 0.87 to 1.15 times its tt value over the eight conditions (short decks of
+   the bias block outside signoff, with a stand-in for the IP's load on vbn), and the
+   counter, the post divider and the MMD's CML cell worked at ss, −40 °C and at ff, 125 °C at
+   both supplies (only the TSPC miscount was left, 5 and 3 of 15 cycles). At the ss corner's
+   own conditions (1.14 V, 125 °C, wcs), however, every counter interval was wrong with dck
+   peaking at 1.02 V, and the post divider's ratio 2 ran at 56.4 % duty, where the present
+   block counts every interval and gives 51.8 %. At ss_bcs the counter failed as well. The
+   divide-by-two latches, not the CML-to-CMOS stage, set the counter's limit. With both
+   latches also on vbc the counter worked at ss, 125 °C but not at ss, −40 °C (dck 0.58 V).
+   Latch loads of 3.6 µm met ss_bcs but left 3 of 5 intervals wrong at ss, 125 °C. Four
+   units with 2.25 µm loads met ss, 125 °C but left 4 wrong at ss_bcs. Four units with
+   2.7 µm loads left one interval wrong at ss, 125 °C and one at ss, −40 °C, and two units
+   from vbn and one from vbc with 3.6 µm loads left one wrong at ss, 125 °C. The post
+   divider's mirror tails on vbc gave 51.8 % at ss, 125 °C and 57.8 % at ss, −40 °C. So at
+   1.14 V these stages need more current or swing when slow and hot than a share of VDD over
+   rppd gives, and more than the core gives when slow and cold. Apart from the bias block's unit, these figures come from development
+   runs of signoff sim on the clock, clock_mmd and inlock benches, schematic (inlock at ss
+   kept lock_count and lock_sign at 0). The acq bench was not run to its end with any of them.
+   Mending it needs the counter's divide-by-two latches and the post divider's output stages
+   resized for margin at ss, 125 °C with the swing that the replica loop holds, then the
+   replica loop in, and the acq bench run again at every corner.
 
    One change stays. With the replica loop the post divider's ratio 2 at ff, 125 °C, 1.26 V
    ran periods of 2.054 and 1.946 input cycles, because the idle toggle for 6 amplified 30 mV
