@@ -1021,12 +1021,27 @@ Clock chain at slow and cold and at fast and hot (open)
    from vbn and one from vbc with 3.6 µm loads left one wrong at ss, 125 °C. The post
    divider's mirror tails on vbc gave 51.8 % at ss, 125 °C and 57.8 % at ss, −40 °C. So at
    1.14 V these stages need more current or swing when slow and hot than a share of VDD over
-   rppd gives, and more than the core gives when slow and cold. Apart from the bias block's unit, these figures come from development
-   runs of signoff sim on the clock, clock_mmd and inlock benches, schematic (inlock at ss
-   kept lock_count and lock_sign at 0). The acq bench was not run to its end with any of them.
-   Mending it needs the counter's divide-by-two latches and the post divider's output stages
-   resized for margin at ss, 125 °C with the swing that the replica loop holds, then the
-   replica loop in, and the acq bench run again at every corner.
+   rppd gives, and more than the core gives when slow and cold. Apart from the bias block's
+   unit, these figures come from development runs of signoff sim on the clock, clock_mmd and
+   inlock benches, schematic (inlock at ss kept lock_count and lock_sign at 0). The acq bench
+   was not run to its end with any of them.
+
+   Short decks of the counter alone, with vbn from an ideal unit current and a 0.45 V sine or
+   the oscillator buffer as drive (outside signoff, schematic), show where the counter stops
+   at ss, 125 °C with 87 µA a unit (106 µA at ss_bcs). The latches still divide, but their
+   tails sit in triode, 0.29 V across against a saturation voltage of 0.41 V, because the tail
+   node lies one clock-device Vgs below the clock's peak. The slave's differential peak falls
+   from 0.39 V at tt to 0.29 V, the CML-to-CMOS stage swings only from 0.87 to 0.20 V, and its
+   nand cannot pull dckb below 0.28 V against the dck inverter, so dck peaks at 0.79 V with the
+   sine and at 1.016 V with the buffer. Four latch units with 2.25 µm loads and 12 µm clock
+   devices, a three-unit CML-to-CMOS stage with 3 µm devices and a 6 µm nand gave dck above
+   0.9 VDD and a correct bit 0 at ss, ss_bcs, ss at −40 °C, ff at 125 °C at both supplies and tt,
+   at 4.1 and 4.2 GHz, for 300 µA more at tt and 15.5 fF more on each buffer output. Its
+   margin is 34 mV at ss_bcs and 4.2 GHz, and dck's duty falls to 37 to 43 % when slow and
+   hot, where the three-unit stage above already made the TDC line lose pulses. It was not run
+   in the clock, tdc or acq benches. Mending the fault needs such a counter, the post
+   divider's output stages resized likewise, the replica loop, and the acq and tdc benches at
+   every corner.
 
    One change stays. With the replica loop the post divider's ratio 2 at ff, 125 °C, 1.26 V
    ran periods of 2.054 and 1.946 input cycles, because the idle toggle for 6 amplified 30 mV
