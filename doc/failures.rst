@@ -1013,8 +1013,9 @@ Clock chain at slow and cold and at fast and hot (open)
    own conditions (1.14 V, 125 °C, wcs), however, every counter interval was wrong with dck
    peaking at 1.02 V, and the post divider's ratio 2 ran at 56.4 % duty, where the present
    block counts every interval and gives 51.8 %. At ss_bcs the counter failed as well. The
-   divide-by-two latches, not the CML-to-CMOS stage, set the counter's limit. With both
-   latches also on vbc the counter worked at ss, 125 °C but not at ss, −40 °C (dck 0.58 V).
+   CML-to-CMOS stage kept its current, so the smaller swing of the divide-by-two latches on vbn
+   stopped it. With both latches also on vbc the counter worked at ss, 125 °C but not at ss,
+   −40 °C (dck 0.58 V).
    Latch loads of 3.6 µm met ss_bcs but left 3 of 5 intervals wrong at ss, 125 °C. Four
    units with 2.25 µm loads met ss, 125 °C but left 4 wrong at ss_bcs. Four units with
    2.7 µm loads left one interval wrong at ss, 125 °C and one at ss, −40 °C, and two units
